@@ -1,0 +1,61 @@
+# also-sized flow: netlists, layouts and sign-off of every block
+PYTHON ?= python3
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS = csa
+export PYTHONPATH := $(CURDIR)/src
+
+.PHONY: all setup netlist views gds drc lvs pex extract signoff test pytest pending clean
+
+all: setup netlist gds signoff
+
+# SET-UP
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+# NETLISTS AND LAYOUTS
+# Views are built under build/views; `make views` copies them over the committed ones,
+# and sign-off checks that the committed ones equal a fresh build.
+build/views/%.spice: cells/%.json src/also_sized/netlist.py
+	mkdir -p build/views
+	$(PYTHON) -m also_sized.netlist $< -o $@
+
+build/views/%.tcl: cells/%.json $(wildcard src/also_sized/layout/*.py)
+	mkdir -p build/views
+	$(PYTHON) -m also_sized.layout $< -o $@
+
+build/gds/%.gds: build/views/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
+
+netlist: $(CELLS:%=build/views/%.spice) $(CELLS:%=build/views/%.tcl)
+
+views: netlist
+	for cell in $(CELLS); do cp build/views/$$cell.spice cells/; cp build/views/$$cell.tcl layout/; done
+
+gds: netlist $(CELLS:%=build/gds/%.gds)
+
+# SIGN-OFF
+drc lvs pex: gds
+	for cell in $(CELLS); do signoff run signoff/$$cell.toml --only $@ || exit 1; done
+
+extract: gds
+	for cell in $(CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+signoff: gds
+	for cell in $(CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+
+# TESTS
+pytest: setup netlist
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+test: pytest signoff
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+* csa operating point and output window headroom
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref vref 0 0.6
+vtest test 0 0.6
+ib vdd ibias 0.25u
+cdet in 0 500f
+vloop amp fb 0
+cl out 0 100f
+xdut in test amp fb out vref ibias vdd vss csa
+
+.control
+* REST POINT
+* ib is fed from the vdd node, so i(vdd) already holds the bias current.
+op
+let idd_ua = -i(vdd)*1e6
+let amp_v = v(amp)
+let out_v = v(out)
+let in_v = v(in)
+echo "idd_ua = $&idd_ua"
+echo "amp_v = $&amp_v"
+echo "out_v = $&out_v"
+echo "in_v = $&in_v"
+let vref_rest = v(vref)
+set rest = "$&vref_rest"
+
+* HEADROOM AT REST AND AT BOTH WINDOW EDGES
+* The reset holds amp at vref, so moving vref walks amp across the output window.
+foreach shift 0 -0.325 0.325
+  set point = mid
+  if $shift < 0
+    set point = lo
+  end
+  if $shift > 0
+    set point = hi
+  end
+  let level = $rest + $shift
+  alter vref dc = $&level
+  op
+  let sink = (v(xdut.fold) - v(xdut.sdeg))*1e3
+  let degen = v(xdut.sdeg)*1e3
+  let ncas = (v(amp) - v(xdut.fold))*1e3
+  let pcas = (v(xdut.ld) - v(amp))*1e3
+  let load = (v(vdd) - v(xdut.ld))*1e3
+  let amp_point = v(amp)
+  echo "sink_vds_{$point}_mv = $&sink"
+  echo "degen_{$point}_mv = $&degen"
+  echo "ncas_vds_{$point}_mv = $&ncas"
+  echo "pcas_vsd_{$point}_mv = $&pcas"
+  echo "load_vsd_{$point}_mv = $&load"
+  if $shift ne 0
+    echo "amp_{$point}_v = $&amp_point"
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,47 @@
+# also-sized
+
+also-sized sizes a microwatt charge front end on SKY130 with the gm/ID method. Its first block is
+`csa`, a pixel charge-sensitive amplifier for a 500 fF detector at 1.2 V: a single pfet_01v8_lvt
+input device, a folded cascode with a degenerated fold sink, a Krummenacher continuous reset held at
+`vref`, 4 fF feedback and an nfet_03v3_nvt source follower. Its track-and-hold `th`, the gm/ID
+tables and the sizer are still to come (see signoff/pending).
+
+## Use
+
+    make            # set-up, netlists, layouts and sign-off of every block
+    make test       # pytest, then a whole `signoff run` on every block
+    make gds        # build/gds/CELL.gds from the generated Magic Tcl
+    make drc lvs pex
+    make views      # rewrite the committed cells/CELL.spice and layout/CELL.tcl from cells/CELL.json
+
+Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,
+scipy, spicelib, jinja2 and pytest). The command-line tool is `also-sized`; its `lut`, `size` and
+`verify` commands are not built yet.
+
+## Tools
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation, through `signoff` |
+| Magic 8.3 with the sky130A tech files | layout from Tcl, GDS, extraction |
+| netgen, KLayout | LVS and DRC, through `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and every row of the specification on the extracted netlist |
+| Python 3.11 | netlist and layout generators, bench post scripts, tests |
+
+`signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+signoff/pending with its reason.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | CELL.json, the sizing record, and CELL.spice, generated from it |
+| layout/ | CELL.tcl, Magic Tcl generated from the sizing record |
+| benches/CELL/ | ngspice testbenches and their post scripts |
+| signoff/ | CELL.toml, the locked CELL.limits.toml and the pending list |
+| src/also_sized/ | the netlist and layout generators |
+| doc/ | hand sizing notes and the design review table |
+| tests/ | pytest, cases/, fixtures/ and the planted faults in faults/ |
+
+GDS, waveforms and extraction output are built under build/ and never committed.
