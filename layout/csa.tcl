@@ -14,1555 +14,1586 @@ proc expect_instance {name x1 y1 x2 y2} {
 }
 
 # TRANSISTORS AND RESISTORS
-box values 0.265um 1.905um 0.265um 1.905um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+box values 0.265um 4.305um 0.265um 4.305um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt m2d w 2 l 0.35 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrfp 0 328 592 850
-box values 4.495um 1.905um 4.495um 1.905um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcn w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrfcn 846 328 1438 850
-box values 8.725um 1.905um 8.725um 1.905um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrfcp 1692 328 2284 850
-box values 12.955um 1.905um 12.955um 1.905um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk3 w 0.42 l 10 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk3 2538 328 4930 850
-box values 24.855um 1.905um 24.855um 1.905um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkd w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkd 4918 328 6910 850
-box values 34.755um 1.905um 34.755um 1.905um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkc w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkc 6898 328 8890 850
-box values 0.265um 9.880um 0.265um 9.880um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk2 w 4 l 0.5 nf 16 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk2 0 1923 2862 3161
-box values 26.575um 9.880um 26.575um 9.880um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt min w 4 l 0.5 nf 20 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance min 5262 1923 8756 3161
-box values 0.265um 20.735um 0.265um 20.735um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbpd w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbpd 0 4094 1192 5332
-box values 6.165um 20.735um 6.165um 20.735um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcapcp w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcapcp 1180 4094 8378 5332
-box values 43.215um 21.600um 43.215um 21.600um
-magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt mfol w 2 l 0.5 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mfol 8578 4255 9134 5171
-box values 0.265um 29.965um 0.265um 29.965um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcp w 4 l 0.5 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcp 0 5940 1124 7178
-box values 5.825um 29.965um 5.825um 29.965um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mload w 4 l 4 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mload 1112 5940 3162 7178
-box values 16.015um 29.965um 16.015um 29.965um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbsr w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbsr 3150 5940 4342 7178
-box values 22.375um 30.010um 22.375um 30.010um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcn w 4 l 0.3 nf 6 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcn 4422 5949 5464 7169
-box values 27.525um 31.010um 27.525um 31.010um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mfsink w 2 l 4 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mfsink 5452 6149 7502 6969
-box values 37.715um 31.010um 37.715um 31.010um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbn w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbn 7490 6149 8682 6969
-box values 0.265um 41.595um 0.265um 41.595um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msr w 2 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msr 0 8266 1992 9086
-box values 10.165um 40.595um 10.165um 40.595um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapcn w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcapcn 1980 8066 9178 9286
-box values 0.265um 47.635um 0.265um 47.635um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_0 w 2 l 8 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_0 0 9474 8624 10294
-box values 0.265um 54.075um 0.265um 54.075um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_1 w 2 l 8 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_1 0 10762 8624 11582
-box values 0.265um 59.115um 0.265um 59.115um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_2 w 2 l 8 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_2 0 11770 8624 12590
-box values 0.265um 65.555um 0.265um 65.555um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_3 w 2 l 8 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_3 0 13058 8624 13878
-box values 0.265um 70.595um 0.265um 70.595um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkb w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkb 0 14066 1992 14570
-box values 10.165um 70.850um 10.165um 70.850um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rdeg w 0.35 l 16 nx 1 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
-load csa
-select cell rdeg; rotate 90; select clear
-expect_instance rdeg 1980 14117 6344 14519
-box values 31.925um 70.595um 31.925um 70.595um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mka w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mka 6332 14066 8324 14570
-box values 0.265um 79.700um 0.265um 79.700um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrf w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrf 0 15887 592 16409
-box values 3.625um 78.955um 3.625um 78.955um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_5 w 2 l 8 nf 4 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_5 672 15738 7638 16558
-box values 0.265um 86.095um 0.265um 86.095um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_4 w 2 l 8 nf 4 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_4 0 17166 6966 17986
-box values 35.035um 86.095um 35.035um 86.095um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbp w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbp 6954 17166 8146 17986
-box values 0.265um 93.935um 0.265um 93.935um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mk1 w 0.42 l 20 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk1 0 18734 4392 19238
-box values 22.165um 93.935um 22.165um 93.935um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mk4 w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk4 4380 18734 6372 19238
-box values 32.065um 93.935um 32.065um 93.935um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkt w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkt 6360 18734 8352 19238
-box values 0.265um 98.795um 0.265um 98.795um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rsr0_rsr11 w 0.35 l 38.3 nx 12 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
+expect_instance m2d 0 808 590 1646
+box values 3.615um 0.830um 3.615um 0.830um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rsr0_rsr11 w 0.35 l 52.7 nx 12 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
 load csa
 select cell rsr0_rsr11; rotate 90; select clear
-expect_instance rsr0_rsr11 0 19706 8824 21934
+expect_instance rsr0_rsr11 670 113 12374 2341
+box values 0.265um 26.055um 0.265um 26.055um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcn w 4 l 0.3 nf 6 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcn 0 5158 1042 6378
+box values 44.975um 26.010um 44.975um 26.010um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt min w 4 l 0.5 nf 20 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance min 8942 5149 12436 6387
+box values 0.265um 46.930um 0.265um 46.930um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfb 0 9333 592 9855
+box values 4.495um 46.930um 4.495um 46.930um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrf w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrf 846 9333 1438 9855
+box values 7.855um 46.185um 7.855um 46.185um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2n w 2 l 1 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance m2n 1518 9184 2368 10004
+box values 12.045um 45.185um 12.045um 45.185um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapbn w 4 l 4 nf 4 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcapbn 2356 8984 6122 10204
+box values 30.815um 46.185um 30.815um 46.185um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mfsink w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mfsink 6110 9184 7302 10004
+box values 36.715um 46.185um 36.715um 46.185um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbn w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbn 7290 9184 8482 10004
+box values 42.615um 46.185um 42.615um 46.185um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbp w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbp 8470 9184 9662 10004
+box values 49.635um 46.505um 49.635um 46.505um
+magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt mfol w 1 l 0.6 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mfol 9862 9236 10438 9952
+box values 0.265um 56.480um 0.265um 56.480um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcp w 4 l 0.5 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcp 0 11243 1124 12481
+box values 5.825um 57.480um 5.825um 57.480um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt m2p w 2 l 0.35 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance m2p 1112 11443 1574 12281
+box values 8.075um 56.480um 8.075um 56.480um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbpd w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbpd 1562 11243 2754 12481
+box values 13.975um 56.480um 13.975um 56.480um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbsr w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbsr 2742 11243 3934 12481
+box values 20.335um 57.525um 20.335um 57.525um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2s w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance m2s 4014 11452 5206 12272
+box values 26.235um 56.525um 26.235um 56.525um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapcn w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcapcn 5194 11252 12392 12472
+box values 0.265um 65.720um 0.265um 65.720um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mload w 4 l 4 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mload 0 13091 2050 14329
+box values 10.455um 65.720um 10.455um 65.720um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcapcp w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcapcp 2038 13091 9236 14329
+box values 46.385um 65.720um 46.385um 65.720um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk2 w 4 l 0.5 nf 16 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk2 9224 13091 12086 14329
+box values 0.265um 73.680um 0.265um 73.680um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_0 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance msink_0 0 14683 11940 15503
+box values 0.265um 79.550um 0.265um 79.550um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_1 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance msink_1 0 15857 11940 16677
+box values 0.265um 85.665um 0.265um 85.665um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfp 0 17080 592 17602
+box values 4.495um 85.665um 4.495um 85.665um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcn w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfcn 846 17080 1438 17602
+box values 8.725um 85.665um 8.725um 85.665um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfcp 1692 17080 2284 17602
+box values 12.955um 85.665um 12.955um 85.665um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk3 w 0.42 l 10 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk3 2538 17080 4930 17602
+box values 24.855um 85.665um 24.855um 85.665um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkd w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkd 4918 17080 6910 17602
+box values 35.215um 85.420um 35.215um 85.420um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msr w 1 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance msr 6990 17031 8982 17651
+box values 45.575um 85.665um 45.575um 85.665um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkc w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkc 9062 17080 11054 17602
+box values 0.265um 94.130um 0.265um 94.130um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mk1 w 0.42 l 20 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk1 0 18773 4392 19277
+box values 22.165um 94.130um 22.165um 94.130um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mk4 w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk4 4380 18773 6372 19277
+box values 32.065um 94.130um 32.065um 94.130um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkt w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkt 6360 18773 8352 19277
+box values 41.965um 94.130um 41.965um 94.130um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkb w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkb 8340 18773 10332 19277
+box values 51.865um 94.130um 51.865um 94.130um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mka w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mka 10320 18773 12312 19277
+box values 0.265um 97.140um 0.265um 97.140um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rdeg w 0.35 l 22 nx 1 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
+load csa
+select cell rdeg; rotate 90; select clear
+expect_instance rdeg 0 19375 5564 19777
 
 # WIRING AND CAPACITORS
-box values 0.705um 2.795um 0.965um 3.155um; paint m1
-box values 1.995um 2.795um 2.255um 3.155um; paint m1
-box values 1.000um 2.300um 1.960um 2.530um; paint m1
-box values 1.000um 3.360um 1.960um 3.590um; paint m1
-box values 1.300um 2.285um 1.660um 2.545um; paint m1
-box values 0.135um 3.805um 0.395um 4.165um; paint m1
-box values 4.935um 2.795um 5.195um 3.155um; paint m1
-box values 6.225um 2.795um 6.485um 3.155um; paint m1
-box values 5.230um 2.300um 6.190um 2.530um; paint m1
-box values 5.230um 3.360um 6.190um 3.590um; paint m1
-box values 5.530um 2.285um 5.890um 2.545um; paint m1
-box values 4.365um 3.805um 4.625um 4.165um; paint m1
-box values 9.165um 2.795um 9.425um 3.155um; paint m1
-box values 10.455um 2.795um 10.715um 3.155um; paint m1
-box values 9.460um 2.300um 10.420um 2.530um; paint m1
-box values 9.460um 3.360um 10.420um 3.590um; paint m1
-box values 9.760um 2.285um 10.120um 2.545um; paint m1
-box values 8.595um 3.805um 8.855um 4.165um; paint m1
-box values 13.395um 2.795um 13.655um 3.155um; paint m1
-box values 23.685um 2.795um 23.945um 3.155um; paint m1
-box values 13.690um 2.300um 23.650um 2.530um; paint m1
-box values 13.690um 3.360um 23.650um 3.590um; paint m1
-box values 18.490um 2.285um 18.850um 2.545um; paint m1
-box values 12.825um 3.805um 13.085um 4.165um; paint m1
-box values 25.295um 2.795um 25.555um 3.155um; paint m1
-box values 33.585um 2.795um 33.845um 3.155um; paint m1
-box values 25.590um 2.300um 33.550um 2.530um; paint m1
-box values 25.590um 3.360um 33.550um 3.590um; paint m1
-box values 29.390um 2.285um 29.750um 2.545um; paint m1
-box values 24.725um 3.805um 24.985um 4.165um; paint m1
-box values 35.195um 2.795um 35.455um 3.155um; paint m1
-box values 43.485um 2.795um 43.745um 3.155um; paint m1
-box values 35.490um 2.300um 43.450um 2.530um; paint m1
-box values 35.490um 3.360um 43.450um 3.590um; paint m1
-box values 39.290um 2.285um 39.650um 2.545um; paint m1
-box values 44.055um 3.805um 44.315um 4.165um; paint m1
-box values 0.705um 14.350um 0.965um 14.710um; paint m1
-box values 1.495um 14.350um 1.755um 14.710um; paint m1
-box values 2.285um 14.350um 2.545um 14.710um; paint m1
-box values 3.075um 14.350um 3.335um 14.710um; paint m1
-box values 3.865um 14.350um 4.125um 14.710um; paint m1
-box values 4.655um 14.350um 4.915um 14.710um; paint m1
-box values 5.445um 14.350um 5.705um 14.710um; paint m1
-box values 6.235um 14.350um 6.495um 14.710um; paint m1
-box values 7.025um 14.350um 7.285um 14.710um; paint m1
-box values 7.815um 14.350um 8.075um 14.710um; paint m1
-box values 8.605um 14.350um 8.865um 14.710um; paint m1
-box values 9.395um 14.350um 9.655um 14.710um; paint m1
-box values 10.185um 14.350um 10.445um 14.710um; paint m1
-box values 10.975um 14.350um 11.235um 14.710um; paint m1
-box values 11.765um 14.350um 12.025um 14.710um; paint m1
-box values 12.555um 14.350um 12.815um 14.710um; paint m1
-box values 13.345um 14.350um 13.605um 14.710um; paint m1
-box values 1.000um 10.275um 13.310um 10.505um; paint m1
-box values 1.000um 14.915um 13.310um 15.145um; paint m1
-box values 7.370um 10.260um 7.730um 10.520um; paint m1
-box values 0.135um 15.360um 0.395um 15.720um; paint m1
-box values 27.015um 14.350um 27.275um 14.710um; paint m1
-box values 27.805um 14.350um 28.065um 14.710um; paint m1
-box values 28.595um 14.350um 28.855um 14.710um; paint m1
-box values 29.385um 14.350um 29.645um 14.710um; paint m1
-box values 30.175um 14.350um 30.435um 14.710um; paint m1
-box values 30.965um 14.350um 31.225um 14.710um; paint m1
-box values 31.755um 14.350um 32.015um 14.710um; paint m1
-box values 32.545um 14.350um 32.805um 14.710um; paint m1
-box values 33.335um 14.350um 33.595um 14.710um; paint m1
-box values 34.125um 14.350um 34.385um 14.710um; paint m1
-box values 34.915um 14.350um 35.175um 14.710um; paint m1
-box values 35.705um 14.350um 35.965um 14.710um; paint m1
-box values 36.495um 14.350um 36.755um 14.710um; paint m1
-box values 37.285um 14.350um 37.545um 14.710um; paint m1
-box values 38.075um 14.350um 38.335um 14.710um; paint m1
-box values 38.865um 14.350um 39.125um 14.710um; paint m1
-box values 39.655um 14.350um 39.915um 14.710um; paint m1
-box values 40.445um 14.350um 40.705um 14.710um; paint m1
-box values 41.235um 14.350um 41.495um 14.710um; paint m1
-box values 42.025um 14.350um 42.285um 14.710um; paint m1
-box values 42.815um 14.350um 43.075um 14.710um; paint m1
-box values 27.310um 10.275um 42.780um 10.505um; paint m1
-box values 27.310um 14.915um 42.780um 15.145um; paint m1
-box values 35.260um 10.260um 35.620um 10.520um; paint m1
-box values 26.445um 15.360um 26.705um 15.720um; paint m1
-box values 0.705um 21.565um 0.965um 21.925um; paint m1
-box values 4.995um 21.565um 5.255um 21.925um; paint m1
-box values 1.000um 25.770um 4.960um 26.000um; paint m1
-box values 1.000um 21.130um 4.960um 21.360um; paint m1
-box values 2.800um 25.755um 3.160um 26.015um; paint m1
-box values 0.135um 20.555um 0.395um 20.915um; paint m1
-box values 6.605um 21.565um 6.865um 21.925um; paint m1
-box values 10.895um 21.565um 11.155um 21.925um; paint m1
-box values 15.185um 21.565um 15.445um 21.925um; paint m1
-box values 19.475um 21.565um 19.735um 21.925um; paint m1
-box values 23.765um 21.565um 24.025um 21.925um; paint m1
-box values 28.055um 21.565um 28.315um 21.925um; paint m1
-box values 32.345um 21.565um 32.605um 21.925um; paint m1
-box values 36.635um 21.565um 36.895um 21.925um; paint m1
-box values 40.925um 21.565um 41.185um 21.925um; paint m1
-box values 6.900um 25.770um 40.890um 26.000um; paint m1
-box values 6.900um 21.130um 40.890um 21.360um; paint m1
-box values 25.860um 25.755um 26.220um 26.015um; paint m1
-box values 6.035um 20.555um 6.295um 20.915um; paint m1
-box values 43.755um 22.565um 44.015um 22.925um; paint m1
-box values 44.545um 22.565um 44.805um 22.925um; paint m1
-box values 44.050um 24.725um 44.510um 24.955um; paint m1
-box values 44.050um 22.175um 44.510um 22.405um; paint m1
-box values 44.100um 24.710um 44.460um 24.970um; paint m1
-box values 43.085um 21.420um 43.345um 21.780um; paint m1
-box values 0.705um 34.435um 0.965um 34.795um; paint m1
-box values 1.495um 34.435um 1.755um 34.795um; paint m1
-box values 2.285um 34.435um 2.545um 34.795um; paint m1
-box values 3.075um 34.435um 3.335um 34.795um; paint m1
-box values 3.865um 34.435um 4.125um 34.795um; paint m1
-box values 4.655um 34.435um 4.915um 34.795um; paint m1
-box values 1.000um 30.360um 4.620um 30.590um; paint m1
-box values 1.000um 35.000um 4.620um 35.230um; paint m1
-box values 2.630um 30.345um 2.990um 30.605um; paint m1
-box values 0.135um 35.445um 0.395um 35.805um; paint m1
-box values 6.265um 34.435um 6.525um 34.795um; paint m1
-box values 10.555um 34.435um 10.815um 34.795um; paint m1
-box values 14.845um 34.435um 15.105um 34.795um; paint m1
-box values 6.560um 30.360um 14.810um 30.590um; paint m1
-box values 6.560um 35.000um 14.810um 35.230um; paint m1
-box values 12.650um 30.345um 13.010um 30.605um; paint m1
-box values 5.695um 35.445um 5.955um 35.805um; paint m1
-box values 16.455um 34.435um 16.715um 34.795um; paint m1
-box values 20.745um 34.435um 21.005um 34.795um; paint m1
-box values 16.750um 30.360um 20.710um 30.590um; paint m1
-box values 16.750um 35.000um 20.710um 35.230um; paint m1
-box values 18.550um 30.345um 18.910um 30.605um; paint m1
-box values 15.885um 35.445um 16.145um 35.805um; paint m1
-box values 22.815um 34.435um 23.075um 34.795um; paint m1
-box values 23.405um 34.435um 23.665um 34.795um; paint m1
-box values 23.995um 34.435um 24.255um 34.795um; paint m1
-box values 24.585um 34.435um 24.845um 34.795um; paint m1
-box values 25.175um 34.435um 25.435um 34.795um; paint m1
-box values 25.765um 34.435um 26.025um 34.795um; paint m1
-box values 26.355um 34.435um 26.615um 34.795um; paint m1
-box values 23.095um 30.405um 26.335um 30.635um; paint m1
-box values 23.095um 34.955um 26.335um 35.185um; paint m1
-box values 24.830um 30.390um 25.190um 30.650um; paint m1
-box values 22.245um 35.400um 22.505um 35.760um; paint m1
-box values 27.965um 33.435um 28.225um 33.795um; paint m1
-box values 32.255um 33.435um 32.515um 33.795um; paint m1
-box values 36.545um 33.435um 36.805um 33.795um; paint m1
-box values 28.260um 31.405um 36.510um 31.635um; paint m1
-box values 28.260um 33.955um 36.510um 34.185um; paint m1
-box values 34.350um 31.390um 34.710um 31.650um; paint m1
-box values 27.395um 34.400um 27.655um 34.760um; paint m1
-box values 38.155um 33.435um 38.415um 33.795um; paint m1
-box values 42.445um 33.435um 42.705um 33.795um; paint m1
-box values 38.450um 31.405um 42.410um 31.635um; paint m1
-box values 38.450um 33.955um 42.410um 34.185um; paint m1
-box values 40.250um 31.390um 40.610um 31.650um; paint m1
-box values 37.585um 34.400um 37.845um 34.760um; paint m1
-box values 0.705um 42.380um 0.965um 42.740um; paint m1
-box values 8.995um 42.380um 9.255um 42.740um; paint m1
-box values 1.000um 44.540um 8.960um 44.770um; paint m1
-box values 1.000um 41.990um 8.960um 42.220um; paint m1
-box values 4.800um 44.525um 5.160um 44.785um; paint m1
-box values 0.135um 41.415um 0.395um 41.775um; paint m1
-box values 10.605um 41.380um 10.865um 41.740um; paint m1
-box values 14.895um 41.380um 15.155um 41.740um; paint m1
-box values 19.185um 41.380um 19.445um 41.740um; paint m1
-box values 23.475um 41.380um 23.735um 41.740um; paint m1
-box values 27.765um 41.380um 28.025um 41.740um; paint m1
-box values 32.055um 41.380um 32.315um 41.740um; paint m1
-box values 36.345um 41.380um 36.605um 41.740um; paint m1
-box values 40.635um 41.380um 40.895um 41.740um; paint m1
-box values 44.925um 41.380um 45.185um 41.740um; paint m1
-box values 10.900um 45.540um 44.890um 45.770um; paint m1
-box values 10.900um 40.990um 44.890um 41.220um; paint m1
-box values 29.860um 45.525um 30.220um 45.785um; paint m1
-box values 10.035um 40.415um 10.295um 40.775um; paint m1
-box values 0.705um 50.060um 0.965um 50.420um; paint m1
-box values 8.995um 50.060um 9.255um 50.420um; paint m1
-box values 17.285um 50.060um 17.545um 50.420um; paint m1
-box values 25.575um 50.060um 25.835um 50.420um; paint m1
-box values 33.865um 50.060um 34.125um 50.420um; paint m1
-box values 42.155um 50.060um 42.415um 50.420um; paint m1
-box values 1.000um 48.030um 42.120um 48.260um; paint m1
-box values 1.000um 50.580um 42.120um 50.810um; paint m1
-box values 21.380um 48.015um 21.740um 48.275um; paint m1
-box values 0.135um 51.025um 0.395um 51.385um; paint m1
-box values 0.705um 54.860um 0.965um 55.220um; paint m1
-box values 8.995um 54.860um 9.255um 55.220um; paint m1
-box values 17.285um 54.860um 17.545um 55.220um; paint m1
-box values 25.575um 54.860um 25.835um 55.220um; paint m1
-box values 33.865um 54.860um 34.125um 55.220um; paint m1
-box values 42.155um 54.860um 42.415um 55.220um; paint m1
-box values 1.000um 57.020um 42.120um 57.250um; paint m1
-box values 1.000um 54.470um 42.120um 54.700um; paint m1
-box values 21.380um 57.005um 21.740um 57.265um; paint m1
-box values 0.135um 53.895um 0.395um 54.255um; paint m1
-box values 0.705um 61.540um 0.965um 61.900um; paint m1
-box values 8.995um 61.540um 9.255um 61.900um; paint m1
-box values 17.285um 61.540um 17.545um 61.900um; paint m1
-box values 25.575um 61.540um 25.835um 61.900um; paint m1
-box values 33.865um 61.540um 34.125um 61.900um; paint m1
-box values 42.155um 61.540um 42.415um 61.900um; paint m1
-box values 1.000um 59.510um 42.120um 59.740um; paint m1
-box values 1.000um 62.060um 42.120um 62.290um; paint m1
-box values 21.380um 59.495um 21.740um 59.755um; paint m1
-box values 0.135um 62.505um 0.395um 62.865um; paint m1
-box values 0.705um 66.340um 0.965um 66.700um; paint m1
-box values 8.995um 66.340um 9.255um 66.700um; paint m1
-box values 17.285um 66.340um 17.545um 66.700um; paint m1
-box values 25.575um 66.340um 25.835um 66.700um; paint m1
-box values 33.865um 66.340um 34.125um 66.700um; paint m1
-box values 42.155um 66.340um 42.415um 66.700um; paint m1
-box values 1.000um 68.500um 42.120um 68.730um; paint m1
-box values 1.000um 65.950um 42.120um 66.180um; paint m1
-box values 21.380um 68.485um 21.740um 68.745um; paint m1
-box values 0.135um 65.375um 0.395um 65.735um; paint m1
-box values 0.705um 71.440um 0.965um 71.800um; paint m1
-box values 8.995um 71.440um 9.255um 71.800um; paint m1
-box values 1.000um 70.990um 8.960um 71.220um; paint m1
-box values 1.000um 71.960um 8.960um 72.190um; paint m1
-box values 4.800um 70.975um 5.160um 71.235um; paint m1
-box values 0.135um 72.405um 0.395um 72.765um; paint m1
-box values 12.505um 71.460um 12.865um 71.720um; paint m1
-box values 30.500um 71.460um 30.860um 71.720um; paint m1
-box values 10.035um 72.150um 10.295um 72.510um; paint m1
-box values 32.365um 71.440um 32.625um 71.800um; paint m1
-box values 40.655um 71.440um 40.915um 71.800um; paint m1
-box values 32.660um 70.990um 40.620um 71.220um; paint m1
-box values 32.660um 71.960um 40.620um 72.190um; paint m1
-box values 36.460um 70.975um 36.820um 71.235um; paint m1
-box values 41.225um 72.405um 41.485um 72.765um; paint m1
-box values 0.705um 80.530um 0.965um 80.890um; paint m1
-box values 1.995um 80.530um 2.255um 80.890um; paint m1
-box values 1.000um 81.155um 1.960um 81.385um; paint m1
-box values 1.000um 80.095um 1.960um 80.325um; paint m1
-box values 1.300um 81.140um 1.660um 81.400um; paint m1
-box values 0.135um 79.520um 0.395um 79.880um; paint m1
-box values 4.065um 79.740um 4.325um 80.100um; paint m1
-box values 12.355um 79.740um 12.615um 80.100um; paint m1
-box values 20.645um 79.740um 20.905um 80.100um; paint m1
-box values 28.935um 79.740um 29.195um 80.100um; paint m1
-box values 37.225um 79.740um 37.485um 80.100um; paint m1
-box values 4.360um 81.900um 37.190um 82.130um; paint m1
-box values 4.360um 79.350um 37.190um 79.580um; paint m1
-box values 24.740um 81.885um 25.100um 82.145um; paint m1
-box values 3.495um 78.775um 3.755um 79.135um; paint m1
-box values 0.705um 88.520um 0.965um 88.880um; paint m1
-box values 8.995um 88.520um 9.255um 88.880um; paint m1
-box values 17.285um 88.520um 17.545um 88.880um; paint m1
-box values 25.575um 88.520um 25.835um 88.880um; paint m1
-box values 33.865um 88.520um 34.125um 88.880um; paint m1
-box values 1.000um 86.490um 33.830um 86.720um; paint m1
-box values 1.000um 89.040um 33.830um 89.270um; paint m1
-box values 21.380um 86.475um 21.740um 86.735um; paint m1
-box values 0.135um 89.485um 0.395um 89.845um; paint m1
-box values 35.475um 88.520um 35.735um 88.880um; paint m1
-box values 39.765um 88.520um 40.025um 88.880um; paint m1
-box values 35.770um 86.490um 39.730um 86.720um; paint m1
-box values 35.770um 89.040um 39.730um 89.270um; paint m1
-box values 37.570um 86.475um 37.930um 86.735um; paint m1
-box values 34.905um 89.485um 35.165um 89.845um; paint m1
-box values 0.705um 94.720um 0.965um 95.080um; paint m1
-box values 20.995um 94.720um 21.255um 95.080um; paint m1
-box values 1.000um 95.300um 20.960um 95.530um; paint m1
-box values 1.000um 94.330um 20.960um 94.560um; paint m1
-box values 10.800um 95.285um 11.160um 95.545um; paint m1
-box values 0.135um 93.755um 0.395um 94.115um; paint m1
-box values 22.605um 94.720um 22.865um 95.080um; paint m1
-box values 30.895um 94.720um 31.155um 95.080um; paint m1
-box values 22.900um 95.300um 30.860um 95.530um; paint m1
-box values 22.900um 94.330um 30.860um 94.560um; paint m1
-box values 26.700um 95.285um 27.060um 95.545um; paint m1
-box values 22.035um 93.755um 22.295um 94.115um; paint m1
-box values 32.505um 94.720um 32.765um 95.080um; paint m1
-box values 40.795um 94.720um 41.055um 95.080um; paint m1
-box values 32.800um 95.300um 40.760um 95.530um; paint m1
-box values 32.800um 94.330um 40.760um 94.560um; paint m1
-box values 36.600um 95.285um 36.960um 95.545um; paint m1
-box values 31.935um 93.755um 32.195um 94.115um; paint m1
-box values 41.155um 107.710um 43.260um 108.790um; paint m1
-box values 0.860um 106.880um 2.965um 107.960um; paint m1
-box values 41.155um 106.050um 43.260um 107.130um; paint m1
-box values 0.860um 105.220um 2.965um 106.300um; paint m1
-box values 41.155um 104.390um 43.260um 105.470um; paint m1
-box values 0.860um 103.560um 2.965um 104.640um; paint m1
-box values 41.155um 102.730um 43.260um 103.810um; paint m1
-box values 0.860um 101.900um 2.965um 102.980um; paint m1
-box values 41.155um 101.070um 43.260um 102.150um; paint m1
-box values 0.860um 100.240um 2.965um 101.320um; paint m1
-box values 41.155um 99.410um 43.260um 100.490um; paint m1
-box values 2.605um 108.535um 2.965um 108.795um; paint m1
-box values 0.860um 99.405um 1.220um 99.665um; paint m1
-box values 0.135um 98.615um 0.395um 98.975um; paint m1
-box values 0.695um 2.795um 0.975um 3.155um; paint m2
-box values 1.985um 2.795um 2.265um 3.155um; paint m2
-box values 1.340um 2.235um 1.620um 2.595um; paint m2
-box values 0.125um 3.805um 0.405um 4.165um; paint m2
-box values 4.925um 2.795um 5.205um 3.155um; paint m2
-box values 6.215um 2.795um 6.495um 3.155um; paint m2
-box values 5.570um 2.235um 5.850um 2.595um; paint m2
-box values 4.355um 3.805um 4.635um 4.165um; paint m2
-box values 9.155um 2.795um 9.435um 3.155um; paint m2
-box values 10.445um 2.795um 10.725um 3.155um; paint m2
-box values 9.800um 2.235um 10.080um 2.595um; paint m2
-box values 8.585um 3.805um 8.865um 4.165um; paint m2
-box values 13.385um 2.795um 13.665um 3.155um; paint m2
-box values 23.675um 2.795um 23.955um 3.155um; paint m2
-box values 18.530um 2.235um 18.810um 2.595um; paint m2
-box values 12.815um 3.805um 13.095um 4.165um; paint m2
-box values 25.285um 2.795um 25.565um 3.155um; paint m2
-box values 33.575um 2.795um 33.855um 3.155um; paint m2
-box values 29.430um 2.235um 29.710um 2.595um; paint m2
-box values 24.715um 3.805um 24.995um 4.165um; paint m2
-box values 35.185um 2.795um 35.465um 3.155um; paint m2
-box values 43.475um 2.795um 43.755um 3.155um; paint m2
-box values 39.330um 2.235um 39.610um 2.595um; paint m2
-box values 44.045um 3.805um 44.325um 4.165um; paint m2
-box values 0.695um 14.350um 0.975um 14.710um; paint m2
-box values 1.485um 14.350um 1.765um 14.710um; paint m2
-box values 2.275um 14.350um 2.555um 14.710um; paint m2
-box values 3.065um 14.350um 3.345um 14.710um; paint m2
-box values 3.855um 14.350um 4.135um 14.710um; paint m2
-box values 4.645um 14.350um 4.925um 14.710um; paint m2
-box values 5.435um 14.350um 5.715um 14.710um; paint m2
-box values 6.225um 14.350um 6.505um 14.710um; paint m2
-box values 7.015um 14.350um 7.295um 14.710um; paint m2
-box values 7.805um 14.350um 8.085um 14.710um; paint m2
-box values 8.595um 14.350um 8.875um 14.710um; paint m2
-box values 9.385um 14.350um 9.665um 14.710um; paint m2
-box values 10.175um 14.350um 10.455um 14.710um; paint m2
-box values 10.965um 14.350um 11.245um 14.710um; paint m2
-box values 11.755um 14.350um 12.035um 14.710um; paint m2
-box values 12.545um 14.350um 12.825um 14.710um; paint m2
-box values 13.335um 14.350um 13.615um 14.710um; paint m2
-box values 7.410um 10.210um 7.690um 10.570um; paint m2
-box values 0.125um 15.360um 0.405um 15.720um; paint m2
-box values 15.890um 8.840um 16.170um 9.220um; paint m2
-box values 21.030um 8.890um 21.310um 9.270um; paint m2
-box values 27.005um 14.350um 27.285um 14.710um; paint m2
-box values 27.795um 14.350um 28.075um 14.710um; paint m2
-box values 28.585um 14.350um 28.865um 14.710um; paint m2
-box values 29.375um 14.350um 29.655um 14.710um; paint m2
-box values 30.165um 14.350um 30.445um 14.710um; paint m2
-box values 30.955um 14.350um 31.235um 14.710um; paint m2
-box values 31.745um 14.350um 32.025um 14.710um; paint m2
-box values 32.535um 14.350um 32.815um 14.710um; paint m2
-box values 33.325um 14.350um 33.605um 14.710um; paint m2
-box values 34.115um 14.350um 34.395um 14.710um; paint m2
-box values 34.905um 14.350um 35.185um 14.710um; paint m2
-box values 35.695um 14.350um 35.975um 14.710um; paint m2
-box values 36.485um 14.350um 36.765um 14.710um; paint m2
-box values 37.275um 14.350um 37.555um 14.710um; paint m2
-box values 38.065um 14.350um 38.345um 14.710um; paint m2
-box values 38.855um 14.350um 39.135um 14.710um; paint m2
-box values 39.645um 14.350um 39.925um 14.710um; paint m2
-box values 40.435um 14.350um 40.715um 14.710um; paint m2
-box values 41.225um 14.350um 41.505um 14.710um; paint m2
-box values 42.015um 14.350um 42.295um 14.710um; paint m2
-box values 42.805um 14.350um 43.085um 14.710um; paint m2
-box values 35.300um 10.210um 35.580um 10.570um; paint m2
-box values 26.435um 15.360um 26.715um 15.720um; paint m2
-box values 0.695um 21.565um 0.975um 21.925um; paint m2
-box values 4.985um 21.565um 5.265um 21.925um; paint m2
-box values 2.840um 25.705um 3.120um 26.065um; paint m2
-box values 0.125um 20.555um 0.405um 20.915um; paint m2
-box values 6.595um 21.565um 6.875um 21.925um; paint m2
-box values 10.885um 21.565um 11.165um 21.925um; paint m2
-box values 15.175um 21.565um 15.455um 21.925um; paint m2
-box values 19.465um 21.565um 19.745um 21.925um; paint m2
-box values 23.755um 21.565um 24.035um 21.925um; paint m2
-box values 28.045um 21.565um 28.325um 21.925um; paint m2
-box values 32.335um 21.565um 32.615um 21.925um; paint m2
-box values 36.625um 21.565um 36.905um 21.925um; paint m2
-box values 40.915um 21.565um 41.195um 21.925um; paint m2
-box values 25.900um 25.705um 26.180um 26.065um; paint m2
-box values 6.025um 20.555um 6.305um 20.915um; paint m2
-box values 43.745um 22.565um 44.025um 22.925um; paint m2
-box values 44.535um 22.565um 44.815um 22.925um; paint m2
-box values 44.140um 24.660um 44.420um 25.020um; paint m2
-box values 43.075um 21.420um 43.355um 21.780um; paint m2
-box values 0.695um 34.435um 0.975um 34.795um; paint m2
-box values 1.485um 34.435um 1.765um 34.795um; paint m2
-box values 2.275um 34.435um 2.555um 34.795um; paint m2
-box values 3.065um 34.435um 3.345um 34.795um; paint m2
-box values 3.855um 34.435um 4.135um 34.795um; paint m2
-box values 4.645um 34.435um 4.925um 34.795um; paint m2
-box values 2.670um 30.295um 2.950um 30.655um; paint m2
-box values 0.125um 35.445um 0.405um 35.805um; paint m2
-box values 6.255um 34.435um 6.535um 34.795um; paint m2
-box values 10.545um 34.435um 10.825um 34.795um; paint m2
-box values 14.835um 34.435um 15.115um 34.795um; paint m2
-box values 12.690um 30.295um 12.970um 30.655um; paint m2
-box values 5.685um 35.445um 5.965um 35.805um; paint m2
-box values 16.445um 34.435um 16.725um 34.795um; paint m2
-box values 20.735um 34.435um 21.015um 34.795um; paint m2
-box values 18.590um 30.295um 18.870um 30.655um; paint m2
-box values 15.875um 35.445um 16.155um 35.805um; paint m2
-box values 22.805um 34.435um 23.085um 34.795um; paint m2
-box values 23.395um 34.435um 23.675um 34.795um; paint m2
-box values 23.985um 34.435um 24.265um 34.795um; paint m2
-box values 24.575um 34.435um 24.855um 34.795um; paint m2
-box values 25.165um 34.435um 25.445um 34.795um; paint m2
-box values 25.755um 34.435um 26.035um 34.795um; paint m2
-box values 26.345um 34.435um 26.625um 34.795um; paint m2
-box values 24.870um 30.340um 25.150um 30.700um; paint m2
-box values 22.235um 35.400um 22.515um 35.760um; paint m2
-box values 27.955um 33.435um 28.235um 33.795um; paint m2
-box values 32.245um 33.435um 32.525um 33.795um; paint m2
-box values 36.535um 33.435um 36.815um 33.795um; paint m2
-box values 34.390um 31.340um 34.670um 31.700um; paint m2
-box values 27.385um 34.400um 27.665um 34.760um; paint m2
-box values 38.145um 33.435um 38.425um 33.795um; paint m2
-box values 42.435um 33.435um 42.715um 33.795um; paint m2
-box values 40.290um 31.340um 40.570um 31.700um; paint m2
-box values 37.575um 34.400um 37.855um 34.760um; paint m2
-box values 0.695um 42.380um 0.975um 42.740um; paint m2
-box values 8.985um 42.380um 9.265um 42.740um; paint m2
-box values 4.840um 44.475um 5.120um 44.835um; paint m2
-box values 0.125um 41.415um 0.405um 41.775um; paint m2
-box values 10.595um 41.380um 10.875um 41.740um; paint m2
-box values 14.885um 41.380um 15.165um 41.740um; paint m2
-box values 19.175um 41.380um 19.455um 41.740um; paint m2
-box values 23.465um 41.380um 23.745um 41.740um; paint m2
-box values 27.755um 41.380um 28.035um 41.740um; paint m2
-box values 32.045um 41.380um 32.325um 41.740um; paint m2
-box values 36.335um 41.380um 36.615um 41.740um; paint m2
-box values 40.625um 41.380um 40.905um 41.740um; paint m2
-box values 44.915um 41.380um 45.195um 41.740um; paint m2
-box values 29.900um 45.475um 30.180um 45.835um; paint m2
-box values 10.025um 40.415um 10.305um 40.775um; paint m2
-box values 0.695um 50.060um 0.975um 50.420um; paint m2
-box values 8.985um 50.060um 9.265um 50.420um; paint m2
-box values 17.275um 50.060um 17.555um 50.420um; paint m2
-box values 25.565um 50.060um 25.845um 50.420um; paint m2
-box values 33.855um 50.060um 34.135um 50.420um; paint m2
-box values 42.145um 50.060um 42.425um 50.420um; paint m2
-box values 21.420um 47.965um 21.700um 48.325um; paint m2
-box values 0.125um 51.025um 0.405um 51.385um; paint m2
-box values 0.695um 54.860um 0.975um 55.220um; paint m2
-box values 8.985um 54.860um 9.265um 55.220um; paint m2
-box values 17.275um 54.860um 17.555um 55.220um; paint m2
-box values 25.565um 54.860um 25.845um 55.220um; paint m2
-box values 33.855um 54.860um 34.135um 55.220um; paint m2
-box values 42.145um 54.860um 42.425um 55.220um; paint m2
-box values 21.420um 56.955um 21.700um 57.315um; paint m2
-box values 0.125um 53.895um 0.405um 54.255um; paint m2
-box values 0.695um 61.540um 0.975um 61.900um; paint m2
-box values 8.985um 61.540um 9.265um 61.900um; paint m2
-box values 17.275um 61.540um 17.555um 61.900um; paint m2
-box values 25.565um 61.540um 25.845um 61.900um; paint m2
-box values 33.855um 61.540um 34.135um 61.900um; paint m2
-box values 42.145um 61.540um 42.425um 61.900um; paint m2
-box values 21.420um 59.445um 21.700um 59.805um; paint m2
-box values 0.125um 62.505um 0.405um 62.865um; paint m2
-box values 0.695um 66.340um 0.975um 66.700um; paint m2
-box values 8.985um 66.340um 9.265um 66.700um; paint m2
-box values 17.275um 66.340um 17.555um 66.700um; paint m2
-box values 25.565um 66.340um 25.845um 66.700um; paint m2
-box values 33.855um 66.340um 34.135um 66.700um; paint m2
-box values 42.145um 66.340um 42.425um 66.700um; paint m2
-box values 21.420um 68.435um 21.700um 68.795um; paint m2
-box values 0.125um 65.375um 0.405um 65.735um; paint m2
-box values 0.695um 71.440um 0.975um 71.800um; paint m2
-box values 8.985um 71.440um 9.265um 71.800um; paint m2
-box values 4.840um 70.925um 5.120um 71.285um; paint m2
-box values 0.125um 72.405um 0.405um 72.765um; paint m2
-box values 12.505um 71.450um 12.865um 71.730um; paint m2
-box values 30.500um 71.450um 30.860um 71.730um; paint m2
-box values 10.025um 72.150um 10.305um 72.510um; paint m2
-box values 32.355um 71.440um 32.635um 71.800um; paint m2
-box values 40.645um 71.440um 40.925um 71.800um; paint m2
-box values 36.500um 70.925um 36.780um 71.285um; paint m2
-box values 41.215um 72.405um 41.495um 72.765um; paint m2
-box values 0.695um 80.530um 0.975um 80.890um; paint m2
-box values 1.985um 80.530um 2.265um 80.890um; paint m2
-box values 1.340um 81.090um 1.620um 81.450um; paint m2
-box values 0.125um 79.520um 0.405um 79.880um; paint m2
-box values 4.055um 79.740um 4.335um 80.100um; paint m2
-box values 12.345um 79.740um 12.625um 80.100um; paint m2
-box values 20.635um 79.740um 20.915um 80.100um; paint m2
-box values 28.925um 79.740um 29.205um 80.100um; paint m2
-box values 37.215um 79.740um 37.495um 80.100um; paint m2
-box values 24.780um 81.835um 25.060um 82.195um; paint m2
-box values 3.485um 78.775um 3.765um 79.135um; paint m2
-box values 39.770um 79.735um 40.050um 80.115um; paint m2
-box values 42.045um 79.785um 42.325um 80.165um; paint m2
-box values 0.695um 88.520um 0.975um 88.880um; paint m2
-box values 8.985um 88.520um 9.265um 88.880um; paint m2
-box values 17.275um 88.520um 17.555um 88.880um; paint m2
-box values 25.565um 88.520um 25.845um 88.880um; paint m2
-box values 33.855um 88.520um 34.135um 88.880um; paint m2
-box values 21.420um 86.425um 21.700um 86.785um; paint m2
-box values 0.125um 89.485um 0.405um 89.845um; paint m2
-box values 35.465um 88.520um 35.745um 88.880um; paint m2
-box values 39.755um 88.520um 40.035um 88.880um; paint m2
-box values 37.610um 86.425um 37.890um 86.785um; paint m2
-box values 34.895um 89.485um 35.175um 89.845um; paint m2
-box values 42.310um 86.875um 42.590um 87.255um; paint m2
-box values 44.585um 86.925um 44.865um 87.305um; paint m2
-box values 0.695um 94.720um 0.975um 95.080um; paint m2
-box values 20.985um 94.720um 21.265um 95.080um; paint m2
-box values 10.840um 95.235um 11.120um 95.595um; paint m2
-box values 0.125um 93.755um 0.405um 94.115um; paint m2
-box values 22.595um 94.720um 22.875um 95.080um; paint m2
-box values 30.885um 94.720um 31.165um 95.080um; paint m2
-box values 26.740um 95.235um 27.020um 95.595um; paint m2
-box values 22.025um 93.755um 22.305um 94.115um; paint m2
-box values 32.495um 94.720um 32.775um 95.080um; paint m2
-box values 40.785um 94.720um 41.065um 95.080um; paint m2
-box values 36.640um 95.235um 36.920um 95.595um; paint m2
-box values 31.925um 93.755um 32.205um 94.115um; paint m2
-box values 2.605um 108.525um 2.965um 108.805um; paint m2
-box values 0.860um 99.395um 1.220um 99.675um; paint m2
-box values 0.125um 98.615um 0.405um 98.975um; paint m2
-box values 1.340um 0.280um 1.620um 2.595um; paint m2
-box values 9.800um 0.280um 10.080um 2.595um; paint m2
-box values 5.570um 0.980um 5.850um 2.595um; paint m2
-box values 18.530um 0.980um 18.810um 2.595um; paint m2
-box values 29.430um 0.280um 29.710um 2.595um; paint m2
-box values 39.330um 0.280um 39.610um 2.595um; paint m2
-box values 0.695um 2.795um 0.975um 5.610um; paint m2
-box values 9.155um 2.795um 9.435um 5.610um; paint m2
-box values 0.125um 3.805um 0.405um 4.910um; paint m2
-box values 1.985um 2.795um 2.265um 4.910um; paint m2
-box values 4.925um 2.795um 5.205um 6.310um; paint m2
-box values 4.355um 3.805um 4.635um 4.910um; paint m2
-box values 6.215um 2.795um 6.495um 4.910um; paint m2
-box values 8.585um 3.805um 8.865um 7.010um; paint m2
-box values 10.445um 2.795um 10.725um 7.010um; paint m2
-box values 13.385um 2.795um 13.665um 6.310um; paint m2
-box values 12.815um 3.805um 13.095um 5.610um; paint m2
-box values 21.030um 5.230um 21.310um 9.270um; paint m2
-box values 23.675um 2.795um 23.955um 5.610um; paint m2
-box values 24.715um 3.805um 24.995um 5.610um; paint m2
-box values 33.575um 2.795um 33.855um 5.610um; paint m2
-box values 43.475um 2.795um 43.755um 5.610um; paint m2
-box values 44.045um 3.805um 44.325um 5.610um; paint m2
-box values 15.890um 6.630um 16.170um 9.220um; paint m2
-box values 25.285um 2.795um 25.565um 7.010um; paint m2
-box values 35.185um 2.795um 35.465um 7.010um; paint m2
-box values 35.300um 6.630um 35.580um 10.570um; paint m2
-box values 35.185um 6.630um 35.580um 7.010um; paint m2
-box values 7.410um 5.930um 7.690um 10.570um; paint m2
-box values 0.695um 14.350um 0.975um 18.090um; paint m2
-box values 2.275um 14.350um 2.555um 18.090um; paint m2
-box values 3.855um 14.350um 4.135um 18.090um; paint m2
-box values 5.435um 14.350um 5.715um 18.090um; paint m2
-box values 7.015um 14.350um 7.295um 18.090um; paint m2
-box values 8.595um 14.350um 8.875um 18.090um; paint m2
-box values 10.175um 14.350um 10.455um 18.090um; paint m2
-box values 11.755um 14.350um 12.035um 18.090um; paint m2
-box values 13.335um 14.350um 13.615um 18.090um; paint m2
-box values 0.125um 15.360um 0.405um 19.490um; paint m2
-box values 0.125um 19.110um 0.405um 20.915um; paint m2
-box values 1.485um 14.350um 1.765um 19.490um; paint m2
-box values 3.065um 14.350um 3.345um 19.490um; paint m2
-box values 4.645um 14.350um 4.925um 19.490um; paint m2
-box values 4.985um 19.110um 5.265um 21.925um; paint m2
-box values 4.645um 19.110um 5.265um 19.490um; paint m2
-box values 6.025um 19.110um 6.305um 20.915um; paint m2
-box values 6.225um 14.350um 6.505um 19.490um; paint m2
-box values 6.595um 19.110um 6.875um 21.925um; paint m2
-box values 6.025um 19.110um 6.875um 19.490um; paint m2
-box values 7.805um 14.350um 8.085um 19.490um; paint m2
-box values 9.385um 14.350um 9.665um 19.490um; paint m2
-box values 10.885um 19.110um 11.165um 21.925um; paint m2
-box values 10.965um 14.350um 11.245um 19.490um; paint m2
-box values 10.885um 19.110um 11.245um 19.490um; paint m2
-box values 12.545um 14.350um 12.825um 19.490um; paint m2
-box values 15.175um 19.110um 15.455um 21.925um; paint m2
-box values 19.465um 19.110um 19.745um 21.925um; paint m2
-box values 23.755um 19.110um 24.035um 21.925um; paint m2
-box values 26.435um 15.360um 26.715um 19.490um; paint m2
-box values 27.795um 14.350um 28.075um 19.490um; paint m2
-box values 28.045um 19.110um 28.325um 21.925um; paint m2
-box values 27.795um 19.110um 28.325um 19.490um; paint m2
-box values 29.375um 14.350um 29.655um 19.490um; paint m2
-box values 30.955um 14.350um 31.235um 19.490um; paint m2
-box values 32.335um 19.110um 32.615um 21.925um; paint m2
-box values 32.535um 14.350um 32.815um 19.490um; paint m2
-box values 32.335um 19.110um 32.815um 19.490um; paint m2
-box values 34.115um 14.350um 34.395um 19.490um; paint m2
-box values 35.695um 14.350um 35.975um 19.490um; paint m2
-box values 36.625um 19.110um 36.905um 21.925um; paint m2
-box values 37.275um 14.350um 37.555um 19.490um; paint m2
-box values 38.855um 14.350um 39.135um 19.490um; paint m2
-box values 40.435um 14.350um 40.715um 19.490um; paint m2
-box values 40.915um 19.110um 41.195um 21.925um; paint m2
-box values 42.015um 14.350um 42.295um 19.490um; paint m2
-box values 43.745um 19.110um 44.025um 22.925um; paint m2
-box values 27.005um 14.350um 27.285um 18.090um; paint m2
-box values 28.585um 14.350um 28.865um 18.090um; paint m2
-box values 30.165um 14.350um 30.445um 18.090um; paint m2
-box values 31.745um 14.350um 32.025um 18.090um; paint m2
-box values 33.325um 14.350um 33.605um 18.090um; paint m2
-box values 34.905um 14.350um 35.185um 18.090um; paint m2
-box values 36.485um 14.350um 36.765um 18.090um; paint m2
-box values 38.065um 14.350um 38.345um 18.090um; paint m2
-box values 39.645um 14.350um 39.925um 18.090um; paint m2
-box values 41.225um 14.350um 41.505um 18.090um; paint m2
-box values 42.805um 14.350um 43.085um 18.090um; paint m2
-box values 0.695um 18.410um 0.975um 21.925um; paint m2
-box values 44.535um 18.410um 44.815um 22.925um; paint m2
-box values 43.075um 19.810um 43.355um 21.780um; paint m2
-box values 2.840um 25.705um 3.120um 28.020um; paint m2
-box values 18.590um 27.640um 18.870um 30.655um; paint m2
-box values 2.670um 29.040um 2.950um 30.655um; paint m2
-box values 25.900um 25.705um 26.180um 29.420um; paint m2
-box values 44.140um 24.660um 44.420um 28.720um; paint m2
-box values 12.690um 26.940um 12.970um 30.655um; paint m2
-box values 24.870um 26.940um 25.150um 30.700um; paint m2
-box values 34.390um 26.940um 34.670um 31.700um; paint m2
-box values 40.290um 26.940um 40.570um 31.700um; paint m2
-box values 0.695um 34.435um 0.975um 37.250um; paint m2
-box values 2.275um 34.435um 2.555um 37.250um; paint m2
-box values 3.855um 34.435um 4.135um 37.250um; paint m2
-box values 22.805um 34.435um 23.085um 37.250um; paint m2
-box values 23.985um 34.435um 24.265um 37.250um; paint m2
-box values 25.165um 34.435um 25.445um 37.250um; paint m2
-box values 26.345um 34.435um 26.625um 37.250um; paint m2
-box values 1.485um 34.435um 1.765um 37.950um; paint m2
-box values 3.065um 34.435um 3.345um 37.950um; paint m2
-box values 4.645um 34.435um 4.925um 37.950um; paint m2
-box values 6.255um 34.435um 6.535um 37.950um; paint m2
-box values 14.835um 34.435um 15.115um 37.950um; paint m2
-box values 0.125um 35.445um 0.405um 36.550um; paint m2
-box values 5.685um 35.445um 5.965um 36.550um; paint m2
-box values 10.545um 34.435um 10.825um 36.550um; paint m2
-box values 15.875um 35.445um 16.155um 36.550um; paint m2
-box values 20.735um 34.435um 21.015um 36.550um; paint m2
-box values 0.695um 39.670um 0.975um 42.740um; paint m2
-box values 16.445um 34.435um 16.725um 40.050um; paint m2
-box values 23.395um 34.435um 23.675um 36.550um; paint m2
-box values 24.575um 34.435um 24.855um 36.550um; paint m2
-box values 25.755um 34.435um 26.035um 36.550um; paint m2
-box values 0.125um 38.970um 0.405um 41.775um; paint m2
-box values 10.025um 38.970um 10.305um 40.775um; paint m2
-box values 10.595um 38.970um 10.875um 41.740um; paint m2
-box values 14.885um 38.970um 15.165um 41.740um; paint m2
-box values 19.175um 38.970um 19.455um 41.740um; paint m2
-box values 22.235um 35.400um 22.515um 39.350um; paint m2
-box values 23.465um 38.970um 23.745um 41.740um; paint m2
-box values 27.385um 34.400um 27.665um 39.350um; paint m2
-box values 27.755um 38.970um 28.035um 41.740um; paint m2
-box values 27.385um 38.970um 28.035um 39.350um; paint m2
-box values 32.045um 38.970um 32.325um 41.740um; paint m2
-box values 32.245um 33.435um 32.525um 39.350um; paint m2
-box values 32.045um 38.970um 32.525um 39.350um; paint m2
-box values 36.335um 38.970um 36.615um 41.740um; paint m2
-box values 37.575um 34.400um 37.855um 39.350um; paint m2
-box values 40.625um 38.970um 40.905um 41.740um; paint m2
-box values 42.435um 33.435um 42.715um 39.350um; paint m2
-box values 44.915um 38.970um 45.195um 41.740um; paint m2
-box values 27.955um 33.435um 28.235um 36.550um; paint m2
-box values 36.535um 33.435um 36.815um 36.550um; paint m2
-box values 38.145um 33.435um 38.425um 36.550um; paint m2
-box values 8.985um 38.270um 9.265um 42.740um; paint m2
-box values 4.840um 44.475um 5.120um 47.090um; paint m2
-box values 29.900um 45.475um 30.180um 47.090um; paint m2
-box values 21.420um 46.710um 21.700um 48.325um; paint m2
-box values 0.695um 50.060um 0.975um 52.830um; paint m2
-box values 0.695um 52.450um 0.975um 55.220um; paint m2
-box values 17.275um 50.060um 17.555um 52.830um; paint m2
-box values 17.275um 52.450um 17.555um 55.220um; paint m2
-box values 33.855um 50.060um 34.135um 52.830um; paint m2
-box values 33.855um 52.450um 34.135um 55.220um; paint m2
-box values 8.985um 50.060um 9.265um 53.530um; paint m2
-box values 8.985um 53.150um 9.265um 55.220um; paint m2
-box values 25.565um 50.060um 25.845um 53.530um; paint m2
-box values 25.565um 53.150um 25.845um 55.220um; paint m2
-box values 42.145um 50.060um 42.425um 53.530um; paint m2
-box values 42.145um 53.150um 42.425um 55.220um; paint m2
-box values 0.125um 51.025um 0.405um 52.130um; paint m2
-box values 0.125um 51.750um 0.405um 54.255um; paint m2
-box values 21.420um 56.955um 21.700um 58.570um; paint m2
-box values 21.420um 58.190um 21.700um 59.805um; paint m2
-box values 0.695um 61.540um 0.975um 64.310um; paint m2
-box values 0.695um 63.930um 0.975um 66.700um; paint m2
-box values 17.275um 61.540um 17.555um 64.310um; paint m2
-box values 17.275um 63.930um 17.555um 66.700um; paint m2
-box values 33.855um 61.540um 34.135um 64.310um; paint m2
-box values 33.855um 63.930um 34.135um 66.700um; paint m2
-box values 8.985um 61.540um 9.265um 65.010um; paint m2
-box values 8.985um 64.630um 9.265um 66.700um; paint m2
-box values 25.565um 61.540um 25.845um 65.010um; paint m2
-box values 25.565um 64.630um 25.845um 66.700um; paint m2
-box values 42.145um 61.540um 42.425um 65.010um; paint m2
-box values 42.145um 64.630um 42.425um 66.700um; paint m2
-box values 0.125um 62.505um 0.405um 63.610um; paint m2
-box values 0.125um 63.230um 0.405um 65.735um; paint m2
-box values 21.420um 68.435um 21.700um 70.050um; paint m2
-box values 4.840um 69.670um 5.120um 71.285um; paint m2
-box values 36.500um 69.670um 36.780um 71.285um; paint m2
-box values 0.695um 71.440um 0.975um 75.610um; paint m2
-box values 8.985um 71.440um 9.265um 77.010um; paint m2
-box values 40.645um 71.440um 40.925um 77.010um; paint m2
-box values 0.125um 72.405um 0.405um 73.510um; paint m2
-box values 10.025um 72.150um 10.305um 73.510um; paint m2
-box values 30.540um 71.410um 30.820um 73.510um; paint m2
-box values 41.215um 72.405um 41.495um 73.510um; paint m2
-box values 32.355um 71.440um 32.635um 74.210um; paint m2
-box values 42.045um 73.830um 42.325um 80.165um; paint m2
-box values 3.485um 74.530um 3.765um 79.135um; paint m2
-box values 12.345um 77.330um 12.625um 80.100um; paint m2
-box values 12.545um 71.410um 12.825um 77.710um; paint m2
-box values 12.345um 77.330um 12.825um 77.710um; paint m2
-box values 28.925um 77.330um 29.205um 80.100um; paint m2
-box values 0.695um 76.630um 0.975um 80.890um; paint m2
-box values 0.125um 78.030um 0.405um 79.880um; paint m2
-box values 1.985um 78.030um 2.265um 80.890um; paint m2
-box values 4.055um 75.930um 4.335um 80.100um; paint m2
-box values 20.635um 75.930um 20.915um 80.100um; paint m2
-box values 37.215um 75.930um 37.495um 80.100um; paint m2
-box values 39.770um 75.230um 40.050um 80.115um; paint m2
-box values 1.340um 81.090um 1.620um 83.450um; paint m2
-box values 21.420um 83.070um 21.700um 86.785um; paint m2
-box values 24.780um 81.835um 25.060um 83.450um; paint m2
-box values 37.610um 85.170um 37.890um 86.785um; paint m2
-box values 42.310um 85.170um 42.590um 87.255um; paint m2
-box values 44.585um 83.770um 44.865um 87.305um; paint m2
-box values 0.695um 88.520um 0.975um 91.290um; paint m2
-box values 17.275um 88.520um 17.555um 91.290um; paint m2
-box values 33.855um 88.520um 34.135um 91.290um; paint m2
-box values 8.985um 88.520um 9.265um 92.690um; paint m2
-box values 25.565um 88.520um 25.845um 92.690um; paint m2
-box values 0.125um 89.485um 0.405um 90.590um; paint m2
-box values 0.125um 90.210um 0.405um 94.115um; paint m2
-box values 20.985um 90.210um 21.265um 95.080um; paint m2
-box values 22.025um 90.210um 22.305um 94.115um; paint m2
-box values 30.885um 90.210um 31.165um 95.080um; paint m2
-box values 31.925um 90.210um 32.205um 94.115um; paint m2
-box values 34.895um 89.485um 35.175um 90.590um; paint m2
-box values 39.755um 88.520um 40.035um 90.590um; paint m2
-box values 40.785um 90.210um 41.065um 95.080um; paint m2
-box values 35.465um 88.520um 35.745um 91.990um; paint m2
-box values 0.695um 92.310um 0.975um 95.080um; paint m2
-box values 22.595um 93.010um 22.875um 95.080um; paint m2
-box values 32.495um 92.310um 32.775um 95.080um; paint m2
-box values 10.840um 95.235um 11.120um 97.550um; paint m2
-box values 26.740um 95.235um 27.020um 98.250um; paint m2
-box values 36.640um 95.235um 36.920um 98.250um; paint m2
-box values 2.645um 97.170um 2.925um 108.845um; paint m2
-box values 0.125um 96.470um 0.405um 98.975um; paint m2
-box values 0.900um 96.470um 1.180um 99.715um; paint m2
-box values 34.745um 2.795um 35.025um 6.990um; paint m2
-box values 35.740um 2.795um 36.020um 6.990um; paint m2
-box values 34.745um 6.650um 35.025um 10.570um; paint m2
-box values 35.740um 6.650um 36.020um 10.570um; paint m2
-box values 31.915um 71.440um 32.195um 74.190um; paint m2
-box values 32.795um 71.440um 33.075um 74.190um; paint m2
-box values 41.605um 73.850um 41.885um 80.165um; paint m2
-box values 42.485um 73.850um 42.765um 80.165um; paint m2
-box values 44.145um 83.790um 44.425um 87.305um; paint m2
-box values 45.025um 83.790um 45.305um 87.305um; paint m2
-box values 17.530um 8.890um 24.810um 16.530um; paint m3
-box values 15.820um 8.840um 16.240um 9.860um; paint m3
-box values 15.865um 8.865um 16.195um 9.195um; paint m3
-box values 21.005um 8.915um 21.335um 9.245um; paint m3
-box values 41.410um 79.785um 42.960um 81.695um; paint m3
-box values 39.700um 79.735um 40.120um 80.755um; paint m3
-box values 39.745um 79.760um 40.075um 80.090um; paint m3
-box values 42.020um 79.810um 42.350um 80.140um; paint m3
-box values 43.950um 86.925um 45.500um 88.835um; paint m3
-box values 42.240um 86.875um 42.660um 87.895um; paint m3
-box values 42.285um 86.900um 42.615um 87.230um; paint m3
-box values 44.560um 86.950um 44.890um 87.280um; paint m3
-box values 1.290um 0.300um 10.130um 0.640um; paint m3
-box values 4.655um 1.000um 6.035um 1.340um; paint m3
-box values 7.360um 1.000um 18.860um 1.340um; paint m3
-box values 14.980um 0.300um 39.660um 0.640um; paint m3
-box values 0.645um 5.250um 9.485um 5.590um; paint m3
-box values 0.075um 4.550um 2.315um 4.890um; paint m3
-box values 4.330um 5.950um 5.710um 6.290um; paint m3
-box values 4.305um 4.550um 26.920um 4.890um; paint m3
-box values 8.535um 6.650um 10.775um 6.990um; paint m3
-box values 13.335um 5.950um 25.640um 6.290um; paint m3
-box values 12.765um 5.250um 44.375um 5.590um; paint m3
-box values 14.980um 6.650um 25.615um 6.990um; paint m3
-box values 34.495um 5.950um 36.270um 6.290um; paint m3
-box values 34.690um 6.650um 36.070um 6.990um; paint m3
-box values 34.495um 7.350um 36.270um 7.690um; paint m3
-box values 6.860um 5.950um 8.240um 6.290um; paint m3
-box values 0.645um 17.730um 13.665um 18.070um; paint m3
-box values 0.075um 19.130um 44.075um 19.470um; paint m3
-box values 25.900um 17.730um 43.135um 18.070um; paint m3
-box values 0.645um 18.430um 3.170um 18.770um; paint m3
-box values 36.530um 18.430um 44.865um 18.770um; paint m3
-box values 35.890um 19.830um 43.405um 20.170um; paint m3
-box values 2.790um 27.660um 18.920um 28.000um; paint m3
-box values 2.620um 29.060um 26.230um 29.400um; paint m3
-box values 4.150um 28.360um 44.470um 28.700um; paint m3
-box values 1.935um 26.960um 13.020um 27.300um; paint m3
-box values 24.820um 26.960um 26.920um 27.300um; paint m3
-box values 34.340um 26.960um 40.620um 27.300um; paint m3
-box values 0.645um 36.890um 26.675um 37.230um; paint m3
-box values 1.435um 37.590um 15.165um 37.930um; paint m3
-box values 0.075um 36.190um 21.065um 36.530um; paint m3
-box values 0.645um 39.690um 16.775um 40.030um; paint m3
-box values 23.345um 36.190um 26.280um 36.530um; paint m3
-box values 0.075um 38.990um 45.245um 39.330um; paint m3
-box values 27.905um 36.190um 36.910um 36.530um; paint m3
-box values 37.330um 36.190um 38.710um 36.530um; paint m3
-box values 2.150um 38.290um 9.315um 38.630um; paint m3
-box values 4.290um 46.730um 5.670um 47.070um; paint m3
-box values 26.540um 46.730um 30.230um 47.070um; paint m3
-box values 20.870um 46.730um 22.250um 47.070um; paint m3
-box values 0.645um 52.470um 34.185um 52.810um; paint m3
-box values 8.935um 53.170um 42.475um 53.510um; paint m3
-box values 0.075um 51.770um 36.270um 52.110um; paint m3
-box values 20.870um 58.210um 22.250um 58.550um; paint m3
-box values 0.645um 63.950um 34.185um 64.290um; paint m3
-box values 8.935um 64.650um 42.475um 64.990um; paint m3
-box values 0.075um 63.250um 36.270um 63.590um; paint m3
-box values 20.870um 69.690um 22.250um 70.030um; paint m3
-box values 3.970um 69.690um 5.350um 70.030um; paint m3
-box values 35.950um 69.690um 37.330um 70.030um; paint m3
-box values 0.645um 75.250um 15.360um 75.590um; paint m3
-box values 8.935um 76.650um 40.975um 76.990um; paint m3
-box values 0.075um 73.150um 43.015um 73.490um; paint m3
-box values 32.305um 73.850um 42.375um 74.190um; paint m3
-box values 3.435um 74.550um 43.015um 74.890um; paint m3
-box values 12.295um 77.350um 29.255um 77.690um; paint m3
-box values 0.645um 76.650um 5.170um 76.990um; paint m3
-box values 0.075um 78.050um 21.750um 78.390um; paint m3
-box values 4.005um 75.950um 37.545um 76.290um; paint m3
-box values 39.220um 75.250um 40.600um 75.590um; paint m3
-box values 1.290um 83.090um 5.170um 83.430um; paint m3
-box values 21.370um 83.090um 25.110um 83.430um; paint m3
-box values 37.060um 85.190um 38.440um 85.530um; paint m3
-box values 41.760um 85.190um 43.140um 85.530um; paint m3
-box values 34.610um 83.090um 45.555um 83.430um; paint m3
-box values 35.250um 83.790um 44.915um 84.130um; paint m3
-box values 34.610um 84.490um 45.555um 84.830um; paint m3
-box values 0.645um 90.930um 34.185um 91.270um; paint m3
-box values 8.935um 92.330um 25.895um 92.670um; paint m3
-box values 0.075um 90.230um 41.115um 90.570um; paint m3
-box values 2.790um 91.630um 35.795um 91.970um; paint m3
-box values 0.645um 92.330um 7.740um 92.670um; paint m3
-box values 22.545um 93.030um 25.640um 93.370um; paint m3
-box values 31.945um 92.330um 33.325um 92.670um; paint m3
-box values 10.790um 97.190um 37.940um 97.530um; paint m3
-box values 25.260um 97.890um 36.970um 98.230um; paint m3
-box values 1.870um 97.190um 3.250um 97.530um; paint m3
-box values 0.075um 96.490um 36.270um 96.830um; paint m3
-box values 17.670um 9.390um 24.670um 16.390um; paint mimcap
-box values 41.550um 80.285um 42.820um 81.555um; paint mimcap
-box values 44.090um 87.425um 45.360um 88.695um; paint mimcap
-box values 17.670um 9.390um 24.670um 16.390um; paint m4
-box values 15.810um 9.440um 17.670um 9.860um; paint m4
-box values 41.550um 80.285um 42.820um 81.555um; paint m4
-box values 39.690um 80.335um 41.550um 80.755um; paint m4
-box values 44.090um 87.425um 45.360um 88.695um; paint m4
-box values 42.230um 87.475um 44.090um 87.895um; paint m4
-box values 35.910um 5.950um 36.250um 96.830um; paint m4
-box values 35.270um 6.650um 35.610um 84.130um; paint m4
-box values 34.630um 5.950um 34.970um 84.830um; paint m4
-box values 7.380um 1.000um 7.720um 92.670um; paint m4
-box values 25.280um 5.950um 25.620um 98.230um; paint m4
-box values 2.810um 0.300um 3.150um 91.970um; paint m4
-box values 4.810um 1.000um 5.150um 83.430um; paint m4
-box values 25.920um 17.730um 26.260um 91.270um; paint m4
-box values 37.580um 26.960um 37.920um 97.530um; paint m4
-box values 15.000um 0.300um 15.340um 75.590um; paint m4
-box values 2.170um 38.290um 2.510um 97.530um; paint m4
-box values 4.170um 28.360um 4.510um 70.030um; paint m4
-box values 12.315um 53.170um 12.655um 92.670um; paint m4
-box values 21.390um 46.730um 21.730um 83.430um; paint m4
-box values 26.560um 4.550um 26.900um 47.070um; paint m4
-box values 12.785um 5.250um 13.125um 36.530um; paint m4
-box values 32.465um 76.650um 32.805um 92.670um; paint m4
-box values 36.550um 18.430um 36.890um 36.530um; paint m4
-box values 1.955um 4.550um 2.295um 27.300um; paint m4
-box values 8.555um 6.650um 8.895um 29.400um; paint m4
-box values 0.705um 2.845um 0.965um 3.105um; paint via1
-box values 1.995um 2.845um 2.255um 3.105um; paint via1
-box values 1.350um 2.285um 1.610um 2.545um; paint via1
-box values 0.135um 3.855um 0.395um 4.115um; paint via1
-box values 4.935um 2.845um 5.195um 3.105um; paint via1
-box values 6.225um 2.845um 6.485um 3.105um; paint via1
-box values 5.580um 2.285um 5.840um 2.545um; paint via1
-box values 4.365um 3.855um 4.625um 4.115um; paint via1
-box values 9.165um 2.845um 9.425um 3.105um; paint via1
-box values 10.455um 2.845um 10.715um 3.105um; paint via1
-box values 9.810um 2.285um 10.070um 2.545um; paint via1
-box values 8.595um 3.855um 8.855um 4.115um; paint via1
-box values 13.395um 2.845um 13.655um 3.105um; paint via1
-box values 23.685um 2.845um 23.945um 3.105um; paint via1
-box values 18.540um 2.285um 18.800um 2.545um; paint via1
-box values 12.825um 3.855um 13.085um 4.115um; paint via1
-box values 25.295um 2.845um 25.555um 3.105um; paint via1
-box values 33.585um 2.845um 33.845um 3.105um; paint via1
-box values 29.440um 2.285um 29.700um 2.545um; paint via1
-box values 24.725um 3.855um 24.985um 4.115um; paint via1
-box values 35.195um 2.845um 35.455um 3.105um; paint via1
-box values 43.485um 2.845um 43.745um 3.105um; paint via1
-box values 39.340um 2.285um 39.600um 2.545um; paint via1
-box values 44.055um 3.855um 44.315um 4.115um; paint via1
-box values 0.705um 14.400um 0.965um 14.660um; paint via1
-box values 1.495um 14.400um 1.755um 14.660um; paint via1
-box values 2.285um 14.400um 2.545um 14.660um; paint via1
-box values 3.075um 14.400um 3.335um 14.660um; paint via1
-box values 3.865um 14.400um 4.125um 14.660um; paint via1
-box values 4.655um 14.400um 4.915um 14.660um; paint via1
-box values 5.445um 14.400um 5.705um 14.660um; paint via1
-box values 6.235um 14.400um 6.495um 14.660um; paint via1
-box values 7.025um 14.400um 7.285um 14.660um; paint via1
-box values 7.815um 14.400um 8.075um 14.660um; paint via1
-box values 8.605um 14.400um 8.865um 14.660um; paint via1
-box values 9.395um 14.400um 9.655um 14.660um; paint via1
-box values 10.185um 14.400um 10.445um 14.660um; paint via1
-box values 10.975um 14.400um 11.235um 14.660um; paint via1
-box values 11.765um 14.400um 12.025um 14.660um; paint via1
-box values 12.555um 14.400um 12.815um 14.660um; paint via1
-box values 13.345um 14.400um 13.605um 14.660um; paint via1
-box values 7.420um 10.260um 7.680um 10.520um; paint via1
-box values 0.135um 15.410um 0.395um 15.670um; paint via1
-box values 27.015um 14.400um 27.275um 14.660um; paint via1
-box values 27.805um 14.400um 28.065um 14.660um; paint via1
-box values 28.595um 14.400um 28.855um 14.660um; paint via1
-box values 29.385um 14.400um 29.645um 14.660um; paint via1
-box values 30.175um 14.400um 30.435um 14.660um; paint via1
-box values 30.965um 14.400um 31.225um 14.660um; paint via1
-box values 31.755um 14.400um 32.015um 14.660um; paint via1
-box values 32.545um 14.400um 32.805um 14.660um; paint via1
-box values 33.335um 14.400um 33.595um 14.660um; paint via1
-box values 34.125um 14.400um 34.385um 14.660um; paint via1
-box values 34.915um 14.400um 35.175um 14.660um; paint via1
-box values 35.705um 14.400um 35.965um 14.660um; paint via1
-box values 36.495um 14.400um 36.755um 14.660um; paint via1
-box values 37.285um 14.400um 37.545um 14.660um; paint via1
-box values 38.075um 14.400um 38.335um 14.660um; paint via1
-box values 38.865um 14.400um 39.125um 14.660um; paint via1
-box values 39.655um 14.400um 39.915um 14.660um; paint via1
-box values 40.445um 14.400um 40.705um 14.660um; paint via1
-box values 41.235um 14.400um 41.495um 14.660um; paint via1
-box values 42.025um 14.400um 42.285um 14.660um; paint via1
-box values 42.815um 14.400um 43.075um 14.660um; paint via1
-box values 35.310um 10.260um 35.570um 10.520um; paint via1
-box values 26.445um 15.410um 26.705um 15.670um; paint via1
-box values 0.705um 21.615um 0.965um 21.875um; paint via1
-box values 4.995um 21.615um 5.255um 21.875um; paint via1
-box values 2.850um 25.755um 3.110um 26.015um; paint via1
-box values 0.135um 20.605um 0.395um 20.865um; paint via1
-box values 6.605um 21.615um 6.865um 21.875um; paint via1
-box values 10.895um 21.615um 11.155um 21.875um; paint via1
-box values 15.185um 21.615um 15.445um 21.875um; paint via1
-box values 19.475um 21.615um 19.735um 21.875um; paint via1
-box values 23.765um 21.615um 24.025um 21.875um; paint via1
-box values 28.055um 21.615um 28.315um 21.875um; paint via1
-box values 32.345um 21.615um 32.605um 21.875um; paint via1
-box values 36.635um 21.615um 36.895um 21.875um; paint via1
-box values 40.925um 21.615um 41.185um 21.875um; paint via1
-box values 25.910um 25.755um 26.170um 26.015um; paint via1
-box values 6.035um 20.605um 6.295um 20.865um; paint via1
-box values 43.755um 22.615um 44.015um 22.875um; paint via1
-box values 44.545um 22.615um 44.805um 22.875um; paint via1
-box values 44.150um 24.710um 44.410um 24.970um; paint via1
-box values 43.085um 21.470um 43.345um 21.730um; paint via1
-box values 0.705um 34.485um 0.965um 34.745um; paint via1
-box values 1.495um 34.485um 1.755um 34.745um; paint via1
-box values 2.285um 34.485um 2.545um 34.745um; paint via1
-box values 3.075um 34.485um 3.335um 34.745um; paint via1
-box values 3.865um 34.485um 4.125um 34.745um; paint via1
-box values 4.655um 34.485um 4.915um 34.745um; paint via1
-box values 2.680um 30.345um 2.940um 30.605um; paint via1
-box values 0.135um 35.495um 0.395um 35.755um; paint via1
-box values 6.265um 34.485um 6.525um 34.745um; paint via1
-box values 10.555um 34.485um 10.815um 34.745um; paint via1
-box values 14.845um 34.485um 15.105um 34.745um; paint via1
-box values 12.700um 30.345um 12.960um 30.605um; paint via1
-box values 5.695um 35.495um 5.955um 35.755um; paint via1
-box values 16.455um 34.485um 16.715um 34.745um; paint via1
-box values 20.745um 34.485um 21.005um 34.745um; paint via1
-box values 18.600um 30.345um 18.860um 30.605um; paint via1
-box values 15.885um 35.495um 16.145um 35.755um; paint via1
-box values 22.815um 34.485um 23.075um 34.745um; paint via1
-box values 23.405um 34.485um 23.665um 34.745um; paint via1
-box values 23.995um 34.485um 24.255um 34.745um; paint via1
-box values 24.585um 34.485um 24.845um 34.745um; paint via1
-box values 25.175um 34.485um 25.435um 34.745um; paint via1
-box values 25.765um 34.485um 26.025um 34.745um; paint via1
-box values 26.355um 34.485um 26.615um 34.745um; paint via1
-box values 24.880um 30.390um 25.140um 30.650um; paint via1
-box values 22.245um 35.450um 22.505um 35.710um; paint via1
-box values 27.965um 33.485um 28.225um 33.745um; paint via1
-box values 32.255um 33.485um 32.515um 33.745um; paint via1
-box values 36.545um 33.485um 36.805um 33.745um; paint via1
-box values 34.400um 31.390um 34.660um 31.650um; paint via1
-box values 27.395um 34.450um 27.655um 34.710um; paint via1
-box values 38.155um 33.485um 38.415um 33.745um; paint via1
-box values 42.445um 33.485um 42.705um 33.745um; paint via1
-box values 40.300um 31.390um 40.560um 31.650um; paint via1
-box values 37.585um 34.450um 37.845um 34.710um; paint via1
-box values 0.705um 42.430um 0.965um 42.690um; paint via1
-box values 8.995um 42.430um 9.255um 42.690um; paint via1
-box values 4.850um 44.525um 5.110um 44.785um; paint via1
-box values 0.135um 41.465um 0.395um 41.725um; paint via1
-box values 10.605um 41.430um 10.865um 41.690um; paint via1
-box values 14.895um 41.430um 15.155um 41.690um; paint via1
-box values 19.185um 41.430um 19.445um 41.690um; paint via1
-box values 23.475um 41.430um 23.735um 41.690um; paint via1
-box values 27.765um 41.430um 28.025um 41.690um; paint via1
-box values 32.055um 41.430um 32.315um 41.690um; paint via1
-box values 36.345um 41.430um 36.605um 41.690um; paint via1
-box values 40.635um 41.430um 40.895um 41.690um; paint via1
-box values 44.925um 41.430um 45.185um 41.690um; paint via1
-box values 29.910um 45.525um 30.170um 45.785um; paint via1
-box values 10.035um 40.465um 10.295um 40.725um; paint via1
-box values 0.705um 50.110um 0.965um 50.370um; paint via1
-box values 8.995um 50.110um 9.255um 50.370um; paint via1
-box values 17.285um 50.110um 17.545um 50.370um; paint via1
-box values 25.575um 50.110um 25.835um 50.370um; paint via1
-box values 33.865um 50.110um 34.125um 50.370um; paint via1
-box values 42.155um 50.110um 42.415um 50.370um; paint via1
-box values 21.430um 48.015um 21.690um 48.275um; paint via1
-box values 0.135um 51.075um 0.395um 51.335um; paint via1
-box values 0.705um 54.910um 0.965um 55.170um; paint via1
-box values 8.995um 54.910um 9.255um 55.170um; paint via1
-box values 17.285um 54.910um 17.545um 55.170um; paint via1
-box values 25.575um 54.910um 25.835um 55.170um; paint via1
-box values 33.865um 54.910um 34.125um 55.170um; paint via1
-box values 42.155um 54.910um 42.415um 55.170um; paint via1
-box values 21.430um 57.005um 21.690um 57.265um; paint via1
-box values 0.135um 53.945um 0.395um 54.205um; paint via1
-box values 0.705um 61.590um 0.965um 61.850um; paint via1
-box values 8.995um 61.590um 9.255um 61.850um; paint via1
-box values 17.285um 61.590um 17.545um 61.850um; paint via1
-box values 25.575um 61.590um 25.835um 61.850um; paint via1
-box values 33.865um 61.590um 34.125um 61.850um; paint via1
-box values 42.155um 61.590um 42.415um 61.850um; paint via1
-box values 21.430um 59.495um 21.690um 59.755um; paint via1
-box values 0.135um 62.555um 0.395um 62.815um; paint via1
-box values 0.705um 66.390um 0.965um 66.650um; paint via1
-box values 8.995um 66.390um 9.255um 66.650um; paint via1
-box values 17.285um 66.390um 17.545um 66.650um; paint via1
-box values 25.575um 66.390um 25.835um 66.650um; paint via1
-box values 33.865um 66.390um 34.125um 66.650um; paint via1
-box values 42.155um 66.390um 42.415um 66.650um; paint via1
-box values 21.430um 68.485um 21.690um 68.745um; paint via1
-box values 0.135um 65.425um 0.395um 65.685um; paint via1
-box values 0.705um 71.490um 0.965um 71.750um; paint via1
-box values 8.995um 71.490um 9.255um 71.750um; paint via1
-box values 4.850um 70.975um 5.110um 71.235um; paint via1
-box values 0.135um 72.455um 0.395um 72.715um; paint via1
-box values 12.555um 71.460um 12.815um 71.720um; paint via1
-box values 30.550um 71.460um 30.810um 71.720um; paint via1
-box values 10.035um 72.200um 10.295um 72.460um; paint via1
-box values 32.365um 71.490um 32.625um 71.750um; paint via1
-box values 40.655um 71.490um 40.915um 71.750um; paint via1
-box values 36.510um 70.975um 36.770um 71.235um; paint via1
-box values 41.225um 72.455um 41.485um 72.715um; paint via1
-box values 0.705um 80.580um 0.965um 80.840um; paint via1
-box values 1.995um 80.580um 2.255um 80.840um; paint via1
-box values 1.350um 81.140um 1.610um 81.400um; paint via1
-box values 0.135um 79.570um 0.395um 79.830um; paint via1
-box values 4.065um 79.790um 4.325um 80.050um; paint via1
-box values 12.355um 79.790um 12.615um 80.050um; paint via1
-box values 20.645um 79.790um 20.905um 80.050um; paint via1
-box values 28.935um 79.790um 29.195um 80.050um; paint via1
-box values 37.225um 79.790um 37.485um 80.050um; paint via1
-box values 24.790um 81.885um 25.050um 82.145um; paint via1
-box values 3.495um 78.825um 3.755um 79.085um; paint via1
-box values 0.705um 88.570um 0.965um 88.830um; paint via1
-box values 8.995um 88.570um 9.255um 88.830um; paint via1
-box values 17.285um 88.570um 17.545um 88.830um; paint via1
-box values 25.575um 88.570um 25.835um 88.830um; paint via1
-box values 33.865um 88.570um 34.125um 88.830um; paint via1
-box values 21.430um 86.475um 21.690um 86.735um; paint via1
-box values 0.135um 89.535um 0.395um 89.795um; paint via1
-box values 35.475um 88.570um 35.735um 88.830um; paint via1
-box values 39.765um 88.570um 40.025um 88.830um; paint via1
-box values 37.620um 86.475um 37.880um 86.735um; paint via1
-box values 34.905um 89.535um 35.165um 89.795um; paint via1
-box values 0.705um 94.770um 0.965um 95.030um; paint via1
-box values 20.995um 94.770um 21.255um 95.030um; paint via1
-box values 10.850um 95.285um 11.110um 95.545um; paint via1
-box values 0.135um 93.805um 0.395um 94.065um; paint via1
-box values 22.605um 94.770um 22.865um 95.030um; paint via1
-box values 30.895um 94.770um 31.155um 95.030um; paint via1
-box values 26.750um 95.285um 27.010um 95.545um; paint via1
-box values 22.035um 93.805um 22.295um 94.065um; paint via1
-box values 32.505um 94.770um 32.765um 95.030um; paint via1
-box values 40.795um 94.770um 41.055um 95.030um; paint via1
-box values 36.650um 95.285um 36.910um 95.545um; paint via1
-box values 31.935um 93.805um 32.195um 94.065um; paint via1
-box values 2.655um 108.535um 2.915um 108.795um; paint via1
-box values 0.910um 99.405um 1.170um 99.665um; paint via1
-box values 0.135um 98.665um 0.395um 98.925um; paint via1
-box values 15.890um 8.890um 16.170um 9.170um; paint via2
-box values 21.030um 8.940um 21.310um 9.220um; paint via2
-box values 39.770um 79.785um 40.050um 80.065um; paint via2
-box values 42.045um 79.835um 42.325um 80.115um; paint via2
-box values 42.310um 86.925um 42.590um 87.205um; paint via2
-box values 44.585um 86.975um 44.865um 87.255um; paint via2
-box values 1.340um 0.330um 1.620um 0.610um; paint via2
-box values 9.800um 0.330um 10.080um 0.610um; paint via2
-box values 5.570um 1.030um 5.850um 1.310um; paint via2
-box values 18.530um 1.030um 18.810um 1.310um; paint via2
-box values 29.430um 0.330um 29.710um 0.610um; paint via2
-box values 39.330um 0.330um 39.610um 0.610um; paint via2
-box values 0.695um 5.280um 0.975um 5.560um; paint via2
-box values 9.155um 5.280um 9.435um 5.560um; paint via2
-box values 0.125um 4.580um 0.405um 4.860um; paint via2
-box values 1.985um 4.580um 2.265um 4.860um; paint via2
-box values 4.925um 5.980um 5.205um 6.260um; paint via2
-box values 4.355um 4.580um 4.635um 4.860um; paint via2
-box values 6.215um 4.580um 6.495um 4.860um; paint via2
-box values 8.585um 6.680um 8.865um 6.960um; paint via2
-box values 10.445um 6.680um 10.725um 6.960um; paint via2
-box values 13.385um 5.980um 13.665um 6.260um; paint via2
-box values 12.815um 5.280um 13.095um 5.560um; paint via2
-box values 21.030um 5.280um 21.310um 5.560um; paint via2
-box values 23.675um 5.280um 23.955um 5.560um; paint via2
-box values 24.715um 5.280um 24.995um 5.560um; paint via2
-box values 33.575um 5.280um 33.855um 5.560um; paint via2
-box values 43.475um 5.280um 43.755um 5.560um; paint via2
-box values 44.045um 5.280um 44.325um 5.560um; paint via2
-box values 15.890um 6.680um 16.170um 6.960um; paint via2
-box values 25.285um 6.680um 25.565um 6.960um; paint via2
-box values 35.185um 6.680um 35.465um 6.960um; paint via2
-box values 7.410um 5.980um 7.690um 6.260um; paint via2
-box values 0.695um 17.760um 0.975um 18.040um; paint via2
-box values 2.275um 17.760um 2.555um 18.040um; paint via2
-box values 3.855um 17.760um 4.135um 18.040um; paint via2
-box values 5.435um 17.760um 5.715um 18.040um; paint via2
-box values 7.015um 17.760um 7.295um 18.040um; paint via2
-box values 8.595um 17.760um 8.875um 18.040um; paint via2
-box values 10.175um 17.760um 10.455um 18.040um; paint via2
-box values 11.755um 17.760um 12.035um 18.040um; paint via2
-box values 13.335um 17.760um 13.615um 18.040um; paint via2
-box values 0.125um 19.160um 0.405um 19.440um; paint via2
-box values 1.485um 19.160um 1.765um 19.440um; paint via2
-box values 3.065um 19.160um 3.345um 19.440um; paint via2
-box values 4.645um 19.160um 4.925um 19.440um; paint via2
-box values 6.025um 19.160um 6.305um 19.440um; paint via2
-box values 7.805um 19.160um 8.085um 19.440um; paint via2
-box values 9.385um 19.160um 9.665um 19.440um; paint via2
-box values 10.885um 19.160um 11.165um 19.440um; paint via2
-box values 12.545um 19.160um 12.825um 19.440um; paint via2
-box values 15.175um 19.160um 15.455um 19.440um; paint via2
-box values 19.465um 19.160um 19.745um 19.440um; paint via2
-box values 23.755um 19.160um 24.035um 19.440um; paint via2
-box values 26.435um 19.160um 26.715um 19.440um; paint via2
-box values 27.795um 19.160um 28.075um 19.440um; paint via2
-box values 29.375um 19.160um 29.655um 19.440um; paint via2
-box values 30.955um 19.160um 31.235um 19.440um; paint via2
-box values 32.335um 19.160um 32.615um 19.440um; paint via2
-box values 34.115um 19.160um 34.395um 19.440um; paint via2
-box values 35.695um 19.160um 35.975um 19.440um; paint via2
-box values 36.625um 19.160um 36.905um 19.440um; paint via2
-box values 37.275um 19.160um 37.555um 19.440um; paint via2
-box values 38.855um 19.160um 39.135um 19.440um; paint via2
-box values 40.435um 19.160um 40.715um 19.440um; paint via2
-box values 40.915um 19.160um 41.195um 19.440um; paint via2
-box values 42.015um 19.160um 42.295um 19.440um; paint via2
-box values 43.745um 19.160um 44.025um 19.440um; paint via2
-box values 27.005um 17.760um 27.285um 18.040um; paint via2
-box values 28.585um 17.760um 28.865um 18.040um; paint via2
-box values 30.165um 17.760um 30.445um 18.040um; paint via2
-box values 31.745um 17.760um 32.025um 18.040um; paint via2
-box values 33.325um 17.760um 33.605um 18.040um; paint via2
-box values 34.905um 17.760um 35.185um 18.040um; paint via2
-box values 36.485um 17.760um 36.765um 18.040um; paint via2
-box values 38.065um 17.760um 38.345um 18.040um; paint via2
-box values 39.645um 17.760um 39.925um 18.040um; paint via2
-box values 41.225um 17.760um 41.505um 18.040um; paint via2
-box values 42.805um 17.760um 43.085um 18.040um; paint via2
-box values 0.695um 18.460um 0.975um 18.740um; paint via2
-box values 44.535um 18.460um 44.815um 18.740um; paint via2
-box values 43.075um 19.860um 43.355um 20.140um; paint via2
-box values 2.840um 27.690um 3.120um 27.970um; paint via2
-box values 18.590um 27.690um 18.870um 27.970um; paint via2
-box values 2.670um 29.090um 2.950um 29.370um; paint via2
-box values 25.900um 29.090um 26.180um 29.370um; paint via2
-box values 44.140um 28.390um 44.420um 28.670um; paint via2
-box values 12.690um 26.990um 12.970um 27.270um; paint via2
-box values 24.870um 26.990um 25.150um 27.270um; paint via2
-box values 34.390um 26.990um 34.670um 27.270um; paint via2
-box values 40.290um 26.990um 40.570um 27.270um; paint via2
-box values 0.695um 36.920um 0.975um 37.200um; paint via2
-box values 2.275um 36.920um 2.555um 37.200um; paint via2
-box values 3.855um 36.920um 4.135um 37.200um; paint via2
-box values 22.805um 36.920um 23.085um 37.200um; paint via2
-box values 23.985um 36.920um 24.265um 37.200um; paint via2
-box values 25.165um 36.920um 25.445um 37.200um; paint via2
-box values 26.345um 36.920um 26.625um 37.200um; paint via2
-box values 1.485um 37.620um 1.765um 37.900um; paint via2
-box values 3.065um 37.620um 3.345um 37.900um; paint via2
-box values 4.645um 37.620um 4.925um 37.900um; paint via2
-box values 6.255um 37.620um 6.535um 37.900um; paint via2
-box values 14.835um 37.620um 15.115um 37.900um; paint via2
-box values 0.125um 36.220um 0.405um 36.500um; paint via2
-box values 5.685um 36.220um 5.965um 36.500um; paint via2
-box values 10.545um 36.220um 10.825um 36.500um; paint via2
-box values 15.875um 36.220um 16.155um 36.500um; paint via2
-box values 20.735um 36.220um 21.015um 36.500um; paint via2
-box values 0.695um 39.720um 0.975um 40.000um; paint via2
-box values 16.445um 39.720um 16.725um 40.000um; paint via2
-box values 23.395um 36.220um 23.675um 36.500um; paint via2
-box values 24.575um 36.220um 24.855um 36.500um; paint via2
-box values 25.755um 36.220um 26.035um 36.500um; paint via2
-box values 0.125um 39.020um 0.405um 39.300um; paint via2
-box values 10.025um 39.020um 10.305um 39.300um; paint via2
-box values 10.595um 39.020um 10.875um 39.300um; paint via2
-box values 14.885um 39.020um 15.165um 39.300um; paint via2
-box values 19.175um 39.020um 19.455um 39.300um; paint via2
-box values 22.235um 39.020um 22.515um 39.300um; paint via2
-box values 23.465um 39.020um 23.745um 39.300um; paint via2
-box values 27.385um 39.020um 27.665um 39.300um; paint via2
-box values 32.045um 39.020um 32.325um 39.300um; paint via2
-box values 36.335um 39.020um 36.615um 39.300um; paint via2
-box values 37.575um 39.020um 37.855um 39.300um; paint via2
-box values 40.625um 39.020um 40.905um 39.300um; paint via2
-box values 42.435um 39.020um 42.715um 39.300um; paint via2
-box values 44.915um 39.020um 45.195um 39.300um; paint via2
-box values 27.955um 36.220um 28.235um 36.500um; paint via2
-box values 36.535um 36.220um 36.815um 36.500um; paint via2
-box values 38.145um 36.220um 38.425um 36.500um; paint via2
-box values 8.985um 38.320um 9.265um 38.600um; paint via2
-box values 4.840um 46.760um 5.120um 47.040um; paint via2
-box values 29.900um 46.760um 30.180um 47.040um; paint via2
-box values 21.420um 46.760um 21.700um 47.040um; paint via2
-box values 0.695um 52.500um 0.975um 52.780um; paint via2
-box values 17.275um 52.500um 17.555um 52.780um; paint via2
-box values 33.855um 52.500um 34.135um 52.780um; paint via2
-box values 8.985um 53.200um 9.265um 53.480um; paint via2
-box values 25.565um 53.200um 25.845um 53.480um; paint via2
-box values 42.145um 53.200um 42.425um 53.480um; paint via2
-box values 0.125um 51.800um 0.405um 52.080um; paint via2
-box values 21.420um 58.240um 21.700um 58.520um; paint via2
-box values 0.695um 63.980um 0.975um 64.260um; paint via2
-box values 17.275um 63.980um 17.555um 64.260um; paint via2
-box values 33.855um 63.980um 34.135um 64.260um; paint via2
-box values 8.985um 64.680um 9.265um 64.960um; paint via2
-box values 25.565um 64.680um 25.845um 64.960um; paint via2
-box values 42.145um 64.680um 42.425um 64.960um; paint via2
-box values 0.125um 63.280um 0.405um 63.560um; paint via2
-box values 21.420um 69.720um 21.700um 70.000um; paint via2
-box values 4.840um 69.720um 5.120um 70.000um; paint via2
-box values 36.500um 69.720um 36.780um 70.000um; paint via2
-box values 0.695um 75.280um 0.975um 75.560um; paint via2
-box values 8.985um 76.680um 9.265um 76.960um; paint via2
-box values 40.645um 76.680um 40.925um 76.960um; paint via2
-box values 0.125um 73.180um 0.405um 73.460um; paint via2
-box values 10.025um 73.180um 10.305um 73.460um; paint via2
-box values 30.540um 73.180um 30.820um 73.460um; paint via2
-box values 41.215um 73.180um 41.495um 73.460um; paint via2
-box values 32.355um 73.880um 32.635um 74.160um; paint via2
-box values 42.045um 73.880um 42.325um 74.160um; paint via2
-box values 3.485um 74.580um 3.765um 74.860um; paint via2
-box values 12.345um 77.380um 12.625um 77.660um; paint via2
-box values 28.925um 77.380um 29.205um 77.660um; paint via2
-box values 0.695um 76.680um 0.975um 76.960um; paint via2
-box values 0.125um 78.080um 0.405um 78.360um; paint via2
-box values 1.985um 78.080um 2.265um 78.360um; paint via2
-box values 4.055um 75.980um 4.335um 76.260um; paint via2
-box values 20.635um 75.980um 20.915um 76.260um; paint via2
-box values 37.215um 75.980um 37.495um 76.260um; paint via2
-box values 39.770um 75.280um 40.050um 75.560um; paint via2
-box values 1.340um 83.120um 1.620um 83.400um; paint via2
-box values 21.420um 83.120um 21.700um 83.400um; paint via2
-box values 24.780um 83.120um 25.060um 83.400um; paint via2
-box values 37.610um 85.220um 37.890um 85.500um; paint via2
-box values 42.310um 85.220um 42.590um 85.500um; paint via2
-box values 44.585um 83.820um 44.865um 84.100um; paint via2
-box values 0.695um 90.960um 0.975um 91.240um; paint via2
-box values 17.275um 90.960um 17.555um 91.240um; paint via2
-box values 33.855um 90.960um 34.135um 91.240um; paint via2
-box values 8.985um 92.360um 9.265um 92.640um; paint via2
-box values 25.565um 92.360um 25.845um 92.640um; paint via2
-box values 0.125um 90.260um 0.405um 90.540um; paint via2
-box values 20.985um 90.260um 21.265um 90.540um; paint via2
-box values 22.025um 90.260um 22.305um 90.540um; paint via2
-box values 30.885um 90.260um 31.165um 90.540um; paint via2
-box values 31.925um 90.260um 32.205um 90.540um; paint via2
-box values 34.895um 90.260um 35.175um 90.540um; paint via2
-box values 39.755um 90.260um 40.035um 90.540um; paint via2
-box values 40.785um 90.260um 41.065um 90.540um; paint via2
-box values 35.465um 91.660um 35.745um 91.940um; paint via2
-box values 0.695um 92.360um 0.975um 92.640um; paint via2
-box values 22.595um 93.060um 22.875um 93.340um; paint via2
-box values 32.495um 92.360um 32.775um 92.640um; paint via2
-box values 10.840um 97.220um 11.120um 97.500um; paint via2
-box values 26.740um 97.920um 27.020um 98.200um; paint via2
-box values 36.640um 97.920um 36.920um 98.200um; paint via2
-box values 2.645um 97.220um 2.925um 97.500um; paint via2
-box values 0.125um 96.520um 0.405um 96.800um; paint via2
-box values 0.900um 96.520um 1.180um 96.800um; paint via2
-box values 34.745um 5.980um 35.025um 6.260um; paint via2
-box values 35.740um 5.980um 36.020um 6.260um; paint via2
-box values 34.745um 7.380um 35.025um 7.660um; paint via2
-box values 35.740um 7.380um 36.020um 7.660um; paint via2
-box values 31.915um 73.180um 32.195um 73.460um; paint via2
-box values 32.795um 73.180um 33.075um 73.460um; paint via2
-box values 41.605um 74.580um 41.885um 74.860um; paint via2
-box values 42.485um 74.580um 42.765um 74.860um; paint via2
-box values 44.145um 84.520um 44.425um 84.800um; paint via2
-box values 45.025um 84.520um 45.305um 84.800um; paint via2
-box values 15.870um 9.490um 16.190um 9.810um; paint via3
-box values 39.750um 80.385um 40.070um 80.705um; paint via3
-box values 42.290um 87.525um 42.610um 87.845um; paint via3
-box values 35.920um 5.960um 36.240um 6.280um; paint via3
-box values 35.920um 7.360um 36.240um 7.680um; paint via3
-box values 35.920um 19.840um 36.240um 20.160um; paint via3
-box values 35.920um 39.000um 36.240um 39.320um; paint via3
-box values 35.920um 51.780um 36.240um 52.100um; paint via3
-box values 35.920um 63.260um 36.240um 63.580um; paint via3
-box values 35.920um 73.160um 36.240um 73.480um; paint via3
-box values 35.920um 74.560um 36.240um 74.880um; paint via3
-box values 35.920um 83.100um 36.240um 83.420um; paint via3
-box values 35.920um 84.500um 36.240um 84.820um; paint via3
-box values 35.920um 90.240um 36.240um 90.560um; paint via3
-box values 35.920um 96.500um 36.240um 96.820um; paint via3
-box values 35.280um 6.660um 35.600um 6.980um; paint via3
-box values 35.280um 73.860um 35.600um 74.180um; paint via3
-box values 35.280um 83.800um 35.600um 84.120um; paint via3
-box values 34.640um 5.960um 34.960um 6.280um; paint via3
-box values 34.640um 7.360um 34.960um 7.680um; paint via3
-box values 34.640um 39.000um 34.960um 39.320um; paint via3
-box values 34.640um 51.780um 34.960um 52.100um; paint via3
-box values 34.640um 63.260um 34.960um 63.580um; paint via3
-box values 34.640um 73.160um 34.960um 73.480um; paint via3
-box values 34.640um 74.560um 34.960um 74.880um; paint via3
-box values 34.640um 83.100um 34.960um 83.420um; paint via3
-box values 34.640um 84.500um 34.960um 84.820um; paint via3
-box values 7.390um 1.010um 7.710um 1.330um; paint via3
-box values 7.390um 5.960um 7.710um 6.280um; paint via3
-box values 7.390um 17.740um 7.710um 18.060um; paint via3
-box values 7.390um 92.340um 7.710um 92.660um; paint via3
-box values 25.290um 5.960um 25.610um 6.280um; paint via3
-box values 25.290um 93.040um 25.610um 93.360um; paint via3
-box values 25.290um 97.900um 25.610um 98.220um; paint via3
-box values 2.820um 0.310um 3.140um 0.630um; paint via3
-box values 2.820um 5.260um 3.140um 5.580um; paint via3
-box values 2.820um 18.440um 3.140um 18.760um; paint via3
-box values 2.820um 27.670um 3.140um 27.990um; paint via3
-box values 2.820um 91.640um 3.140um 91.960um; paint via3
-box values 4.820um 1.010um 5.140um 1.330um; paint via3
-box values 4.820um 5.960um 5.140um 6.280um; paint via3
-box values 4.820um 39.700um 5.140um 40.020um; paint via3
-box values 4.820um 46.740um 5.140um 47.060um; paint via3
-box values 4.820um 76.660um 5.140um 76.980um; paint via3
-box values 4.820um 83.100um 5.140um 83.420um; paint via3
-box values 25.930um 17.740um 26.250um 18.060um; paint via3
-box values 25.930um 36.200um 26.250um 36.520um; paint via3
-box values 25.930um 52.480um 26.250um 52.800um; paint via3
-box values 25.930um 63.960um 26.250um 64.280um; paint via3
-box values 25.930um 75.960um 26.250um 76.280um; paint via3
-box values 25.930um 90.940um 26.250um 91.260um; paint via3
-box values 37.590um 26.970um 37.910um 27.290um; paint via3
-box values 37.590um 36.200um 37.910um 36.520um; paint via3
-box values 37.590um 85.200um 37.910um 85.520um; paint via3
-box values 37.590um 97.200um 37.910um 97.520um; paint via3
-box values 15.010um 0.310um 15.330um 0.630um; paint via3
-box values 15.010um 6.660um 15.330um 6.980um; paint via3
-box values 15.010um 75.260um 15.330um 75.580um; paint via3
-box values 2.180um 38.300um 2.500um 38.620um; paint via3
-box values 2.180um 97.200um 2.500um 97.520um; paint via3
-box values 4.180um 28.370um 4.500um 28.690um; paint via3
-box values 4.180um 36.900um 4.500um 37.220um; paint via3
-box values 4.180um 69.700um 4.500um 70.020um; paint via3
-box values 12.325um 53.180um 12.645um 53.500um; paint via3
-box values 12.325um 64.660um 12.645um 64.980um; paint via3
-box values 12.325um 77.360um 12.645um 77.680um; paint via3
-box values 12.325um 92.340um 12.645um 92.660um; paint via3
-box values 21.400um 46.740um 21.720um 47.060um; paint via3
-box values 21.400um 58.220um 21.720um 58.540um; paint via3
-box values 21.400um 69.700um 21.720um 70.020um; paint via3
-box values 21.400um 78.060um 21.720um 78.380um; paint via3
-box values 21.400um 83.100um 21.720um 83.420um; paint via3
-box values 26.570um 4.560um 26.890um 4.880um; paint via3
-box values 26.570um 26.970um 26.890um 27.290um; paint via3
-box values 26.570um 46.740um 26.890um 47.060um; paint via3
-box values 12.795um 5.260um 13.115um 5.580um; paint via3
-box values 12.795um 19.140um 13.115um 19.460um; paint via3
-box values 12.795um 36.200um 13.115um 36.520um; paint via3
-box values 32.475um 76.660um 32.795um 76.980um; paint via3
-box values 32.475um 92.340um 32.795um 92.660um; paint via3
-box values 36.560um 18.440um 36.880um 18.760um; paint via3
-box values 36.560um 36.200um 36.880um 36.520um; paint via3
-box values 1.965um 4.560um 2.285um 4.880um; paint via3
-box values 1.965um 26.970um 2.285um 27.290um; paint via3
-box values 8.565um 6.660um 8.885um 6.980um; paint via3
-box values 8.565um 29.070um 8.885um 29.390um; paint via3
-box values 17.750um 9.470um 24.590um 16.310um; paint mimcc
-box values 41.630um 80.365um 42.740um 81.475um; paint mimcc
-box values 44.170um 87.505um 45.280um 88.615um; paint mimcc
+box values 0.705um 6.775um 0.965um 7.135um; paint m1
+box values 1.345um 6.775um 1.605um 7.135um; paint m1
+box values 1.985um 6.775um 2.245um 7.135um; paint m1
+box values 1.000um 4.700um 1.950um 4.930um; paint m1
+box values 1.000um 7.340um 1.950um 7.570um; paint m1
+box values 1.615um 4.685um 1.975um 4.945um; paint m1
+box values 0.135um 7.785um 0.395um 8.145um; paint m1
+box values 58.905um 1.445um 61.010um 2.525um; paint m1
+box values 4.210um 2.275um 6.315um 3.355um; paint m1
+box values 58.905um 3.105um 61.010um 4.185um; paint m1
+box values 4.210um 3.935um 6.315um 5.015um; paint m1
+box values 58.905um 4.765um 61.010um 5.845um; paint m1
+box values 4.210um 5.595um 6.315um 6.675um; paint m1
+box values 58.905um 6.425um 61.010um 7.505um; paint m1
+box values 4.210um 7.255um 6.315um 8.335um; paint m1
+box values 58.905um 8.085um 61.010um 9.165um; paint m1
+box values 4.210um 8.915um 6.315um 9.995um; paint m1
+box values 58.905um 9.745um 61.010um 10.825um; paint m1
+box values 5.955um 1.440um 6.315um 1.700um; paint m1
+box values 4.210um 10.570um 4.570um 10.830um; paint m1
+box values 3.485um 11.260um 3.745um 11.620um; paint m1
+box values 0.705um 26.840um 0.965um 27.200um; paint m1
+box values 1.295um 26.840um 1.555um 27.200um; paint m1
+box values 1.885um 26.840um 2.145um 27.200um; paint m1
+box values 2.475um 26.840um 2.735um 27.200um; paint m1
+box values 3.065um 26.840um 3.325um 27.200um; paint m1
+box values 3.655um 26.840um 3.915um 27.200um; paint m1
+box values 4.245um 26.840um 4.505um 27.200um; paint m1
+box values 0.985um 31.000um 4.225um 31.230um; paint m1
+box values 0.985um 26.450um 4.225um 26.680um; paint m1
+box values 2.720um 30.985um 3.080um 31.245um; paint m1
+box values 0.135um 25.875um 0.395um 26.235um; paint m1
+box values 45.415um 26.840um 45.675um 27.200um; paint m1
+box values 46.205um 26.840um 46.465um 27.200um; paint m1
+box values 46.995um 26.840um 47.255um 27.200um; paint m1
+box values 47.785um 26.840um 48.045um 27.200um; paint m1
+box values 48.575um 26.840um 48.835um 27.200um; paint m1
+box values 49.365um 26.840um 49.625um 27.200um; paint m1
+box values 50.155um 26.840um 50.415um 27.200um; paint m1
+box values 50.945um 26.840um 51.205um 27.200um; paint m1
+box values 51.735um 26.840um 51.995um 27.200um; paint m1
+box values 52.525um 26.840um 52.785um 27.200um; paint m1
+box values 53.315um 26.840um 53.575um 27.200um; paint m1
+box values 54.105um 26.840um 54.365um 27.200um; paint m1
+box values 54.895um 26.840um 55.155um 27.200um; paint m1
+box values 55.685um 26.840um 55.945um 27.200um; paint m1
+box values 56.475um 26.840um 56.735um 27.200um; paint m1
+box values 57.265um 26.840um 57.525um 27.200um; paint m1
+box values 58.055um 26.840um 58.315um 27.200um; paint m1
+box values 58.845um 26.840um 59.105um 27.200um; paint m1
+box values 59.635um 26.840um 59.895um 27.200um; paint m1
+box values 60.425um 26.840um 60.685um 27.200um; paint m1
+box values 61.215um 26.840um 61.475um 27.200um; paint m1
+box values 45.710um 31.045um 61.180um 31.275um; paint m1
+box values 45.710um 26.405um 61.180um 26.635um; paint m1
+box values 53.660um 31.030um 54.020um 31.290um; paint m1
+box values 44.845um 25.830um 45.105um 26.190um; paint m1
+box values 0.705um 47.820um 0.965um 48.180um; paint m1
+box values 1.995um 47.820um 2.255um 48.180um; paint m1
+box values 1.000um 47.325um 1.960um 47.555um; paint m1
+box values 1.000um 48.385um 1.960um 48.615um; paint m1
+box values 1.300um 47.310um 1.660um 47.570um; paint m1
+box values 0.135um 48.830um 0.395um 49.190um; paint m1
+box values 4.935um 47.820um 5.195um 48.180um; paint m1
+box values 6.225um 47.820um 6.485um 48.180um; paint m1
+box values 5.230um 47.325um 6.190um 47.555um; paint m1
+box values 5.230um 48.385um 6.190um 48.615um; paint m1
+box values 5.530um 47.310um 5.890um 47.570um; paint m1
+box values 4.365um 48.830um 4.625um 49.190um; paint m1
+box values 8.295um 48.610um 8.555um 48.970um; paint m1
+box values 9.585um 48.610um 9.845um 48.970um; paint m1
+box values 10.875um 48.610um 11.135um 48.970um; paint m1
+box values 8.590um 46.580um 10.840um 46.810um; paint m1
+box values 8.590um 49.130um 10.840um 49.360um; paint m1
+box values 10.180um 46.565um 10.540um 46.825um; paint m1
+box values 7.725um 49.575um 7.985um 49.935um; paint m1
+box values 12.485um 49.610um 12.745um 49.970um; paint m1
+box values 16.775um 49.610um 17.035um 49.970um; paint m1
+box values 21.065um 49.610um 21.325um 49.970um; paint m1
+box values 25.355um 49.610um 25.615um 49.970um; paint m1
+box values 29.645um 49.610um 29.905um 49.970um; paint m1
+box values 12.780um 45.580um 29.610um 45.810um; paint m1
+box values 12.780um 50.130um 29.610um 50.360um; paint m1
+box values 23.160um 45.565um 23.520um 45.825um; paint m1
+box values 11.915um 50.575um 12.175um 50.935um; paint m1
+box values 31.255um 48.610um 31.515um 48.970um; paint m1
+box values 35.545um 48.610um 35.805um 48.970um; paint m1
+box values 31.550um 46.580um 35.510um 46.810um; paint m1
+box values 31.550um 49.130um 35.510um 49.360um; paint m1
+box values 33.350um 46.565um 33.710um 46.825um; paint m1
+box values 30.685um 49.575um 30.945um 49.935um; paint m1
+box values 37.155um 48.610um 37.415um 48.970um; paint m1
+box values 41.445um 48.610um 41.705um 48.970um; paint m1
+box values 37.450um 46.580um 41.410um 46.810um; paint m1
+box values 37.450um 49.130um 41.410um 49.360um; paint m1
+box values 39.250um 46.565um 39.610um 46.825um; paint m1
+box values 36.585um 49.575um 36.845um 49.935um; paint m1
+box values 43.055um 48.610um 43.315um 48.970um; paint m1
+box values 47.345um 48.610um 47.605um 48.970um; paint m1
+box values 43.350um 46.580um 47.310um 46.810um; paint m1
+box values 43.350um 49.130um 47.310um 49.360um; paint m1
+box values 45.150um 46.565um 45.510um 46.825um; paint m1
+box values 42.485um 49.575um 42.745um 49.935um; paint m1
+box values 50.175um 48.110um 50.435um 48.470um; paint m1
+box values 51.065um 48.110um 51.325um 48.470um; paint m1
+box values 50.470um 47.080um 51.030um 47.310um; paint m1
+box values 50.470um 48.630um 51.030um 48.860um; paint m1
+box values 50.570um 47.065um 50.930um 47.325um; paint m1
+box values 49.505um 49.255um 49.765um 49.615um; paint m1
+box values 0.705um 60.950um 0.965um 61.310um; paint m1
+box values 1.495um 60.950um 1.755um 61.310um; paint m1
+box values 2.285um 60.950um 2.545um 61.310um; paint m1
+box values 3.075um 60.950um 3.335um 61.310um; paint m1
+box values 3.865um 60.950um 4.125um 61.310um; paint m1
+box values 4.655um 60.950um 4.915um 61.310um; paint m1
+box values 1.000um 56.875um 4.620um 57.105um; paint m1
+box values 1.000um 61.515um 4.620um 61.745um; paint m1
+box values 2.630um 56.860um 2.990um 57.120um; paint m1
+box values 0.135um 61.960um 0.395um 62.320um; paint m1
+box values 6.265um 59.950um 6.525um 60.310um; paint m1
+box values 6.905um 59.950um 7.165um 60.310um; paint m1
+box values 6.515um 57.875um 6.915um 58.105um; paint m1
+box values 6.515um 60.515um 6.915um 60.745um; paint m1
+box values 6.535um 57.860um 6.895um 58.120um; paint m1
+box values 5.695um 60.960um 5.955um 61.320um; paint m1
+box values 8.515um 60.950um 8.775um 61.310um; paint m1
+box values 12.805um 60.950um 13.065um 61.310um; paint m1
+box values 8.810um 56.875um 12.770um 57.105um; paint m1
+box values 8.810um 61.515um 12.770um 61.745um; paint m1
+box values 10.610um 56.860um 10.970um 57.120um; paint m1
+box values 7.945um 61.960um 8.205um 62.320um; paint m1
+box values 14.415um 60.950um 14.675um 61.310um; paint m1
+box values 18.705um 60.950um 18.965um 61.310um; paint m1
+box values 14.710um 56.875um 18.670um 57.105um; paint m1
+box values 14.710um 61.515um 18.670um 61.745um; paint m1
+box values 16.510um 56.860um 16.870um 57.120um; paint m1
+box values 13.845um 61.960um 14.105um 62.320um; paint m1
+box values 20.775um 59.950um 21.035um 60.310um; paint m1
+box values 25.065um 59.950um 25.325um 60.310um; paint m1
+box values 21.070um 57.920um 25.030um 58.150um; paint m1
+box values 21.070um 60.470um 25.030um 60.700um; paint m1
+box values 22.870um 57.905um 23.230um 58.165um; paint m1
+box values 20.205um 60.915um 20.465um 61.275um; paint m1
+box values 26.675um 60.950um 26.935um 61.310um; paint m1
+box values 30.965um 60.950um 31.225um 61.310um; paint m1
+box values 35.255um 60.950um 35.515um 61.310um; paint m1
+box values 39.545um 60.950um 39.805um 61.310um; paint m1
+box values 43.835um 60.950um 44.095um 61.310um; paint m1
+box values 48.125um 60.950um 48.385um 61.310um; paint m1
+box values 52.415um 60.950um 52.675um 61.310um; paint m1
+box values 56.705um 60.950um 56.965um 61.310um; paint m1
+box values 60.995um 60.950um 61.255um 61.310um; paint m1
+box values 26.970um 56.920um 60.960um 57.150um; paint m1
+box values 26.970um 61.470um 60.960um 61.700um; paint m1
+box values 45.930um 56.905um 46.290um 57.165um; paint m1
+box values 26.105um 61.915um 26.365um 62.275um; paint m1
+box values 0.705um 66.550um 0.965um 66.910um; paint m1
+box values 4.995um 66.550um 5.255um 66.910um; paint m1
+box values 9.285um 66.550um 9.545um 66.910um; paint m1
+box values 1.000um 70.755um 9.250um 70.985um; paint m1
+box values 1.000um 66.115um 9.250um 66.345um; paint m1
+box values 7.090um 70.740um 7.450um 71.000um; paint m1
+box values 0.135um 65.540um 0.395um 65.900um; paint m1
+box values 10.895um 66.550um 11.155um 66.910um; paint m1
+box values 15.185um 66.550um 15.445um 66.910um; paint m1
+box values 19.475um 66.550um 19.735um 66.910um; paint m1
+box values 23.765um 66.550um 24.025um 66.910um; paint m1
+box values 28.055um 66.550um 28.315um 66.910um; paint m1
+box values 32.345um 66.550um 32.605um 66.910um; paint m1
+box values 36.635um 66.550um 36.895um 66.910um; paint m1
+box values 40.925um 66.550um 41.185um 66.910um; paint m1
+box values 45.215um 66.550um 45.475um 66.910um; paint m1
+box values 11.190um 70.755um 45.180um 70.985um; paint m1
+box values 11.190um 66.115um 45.180um 66.345um; paint m1
+box values 30.150um 70.740um 30.510um 71.000um; paint m1
+box values 10.325um 65.540um 10.585um 65.900um; paint m1
+box values 46.825um 66.550um 47.085um 66.910um; paint m1
+box values 47.615um 66.550um 47.875um 66.910um; paint m1
+box values 48.405um 66.550um 48.665um 66.910um; paint m1
+box values 49.195um 66.550um 49.455um 66.910um; paint m1
+box values 49.985um 66.550um 50.245um 66.910um; paint m1
+box values 50.775um 66.550um 51.035um 66.910um; paint m1
+box values 51.565um 66.550um 51.825um 66.910um; paint m1
+box values 52.355um 66.550um 52.615um 66.910um; paint m1
+box values 53.145um 66.550um 53.405um 66.910um; paint m1
+box values 53.935um 66.550um 54.195um 66.910um; paint m1
+box values 54.725um 66.550um 54.985um 66.910um; paint m1
+box values 55.515um 66.550um 55.775um 66.910um; paint m1
+box values 56.305um 66.550um 56.565um 66.910um; paint m1
+box values 57.095um 66.550um 57.355um 66.910um; paint m1
+box values 57.885um 66.550um 58.145um 66.910um; paint m1
+box values 58.675um 66.550um 58.935um 66.910um; paint m1
+box values 59.465um 66.550um 59.725um 66.910um; paint m1
+box values 47.120um 70.755um 59.430um 70.985um; paint m1
+box values 47.120um 66.115um 59.430um 66.345um; paint m1
+box values 53.490um 70.740um 53.850um 71.000um; paint m1
+box values 46.255um 65.540um 46.515um 65.900um; paint m1
+box values 0.705um 76.105um 0.965um 76.465um; paint m1
+box values 8.995um 76.105um 9.255um 76.465um; paint m1
+box values 17.285um 76.105um 17.545um 76.465um; paint m1
+box values 25.575um 76.105um 25.835um 76.465um; paint m1
+box values 33.865um 76.105um 34.125um 76.465um; paint m1
+box values 42.155um 76.105um 42.415um 76.465um; paint m1
+box values 50.445um 76.105um 50.705um 76.465um; paint m1
+box values 58.735um 76.105um 58.995um 76.465um; paint m1
+box values 1.000um 74.075um 58.700um 74.305um; paint m1
+box values 1.000um 76.625um 58.700um 76.855um; paint m1
+box values 29.670um 74.060um 30.030um 74.320um; paint m1
+box values 0.135um 77.070um 0.395um 77.430um; paint m1
+box values 0.705um 80.335um 0.965um 80.695um; paint m1
+box values 8.995um 80.335um 9.255um 80.695um; paint m1
+box values 17.285um 80.335um 17.545um 80.695um; paint m1
+box values 25.575um 80.335um 25.835um 80.695um; paint m1
+box values 33.865um 80.335um 34.125um 80.695um; paint m1
+box values 42.155um 80.335um 42.415um 80.695um; paint m1
+box values 50.445um 80.335um 50.705um 80.695um; paint m1
+box values 58.735um 80.335um 58.995um 80.695um; paint m1
+box values 1.000um 82.495um 58.700um 82.725um; paint m1
+box values 1.000um 79.945um 58.700um 80.175um; paint m1
+box values 29.670um 82.480um 30.030um 82.740um; paint m1
+box values 0.135um 79.370um 0.395um 79.730um; paint m1
+box values 0.705um 86.555um 0.965um 86.915um; paint m1
+box values 1.995um 86.555um 2.255um 86.915um; paint m1
+box values 1.000um 86.060um 1.960um 86.290um; paint m1
+box values 1.000um 87.120um 1.960um 87.350um; paint m1
+box values 1.300um 86.045um 1.660um 86.305um; paint m1
+box values 0.135um 87.565um 0.395um 87.925um; paint m1
+box values 4.935um 86.555um 5.195um 86.915um; paint m1
+box values 6.225um 86.555um 6.485um 86.915um; paint m1
+box values 5.230um 86.060um 6.190um 86.290um; paint m1
+box values 5.230um 87.120um 6.190um 87.350um; paint m1
+box values 5.530um 86.045um 5.890um 86.305um; paint m1
+box values 4.365um 87.565um 4.625um 87.925um; paint m1
+box values 9.165um 86.555um 9.425um 86.915um; paint m1
+box values 10.455um 86.555um 10.715um 86.915um; paint m1
+box values 9.460um 86.060um 10.420um 86.290um; paint m1
+box values 9.460um 87.120um 10.420um 87.350um; paint m1
+box values 9.760um 86.045um 10.120um 86.305um; paint m1
+box values 8.595um 87.565um 8.855um 87.925um; paint m1
+box values 13.395um 86.555um 13.655um 86.915um; paint m1
+box values 23.685um 86.555um 23.945um 86.915um; paint m1
+box values 13.690um 86.060um 23.650um 86.290um; paint m1
+box values 13.690um 87.120um 23.650um 87.350um; paint m1
+box values 18.490um 86.045um 18.850um 86.305um; paint m1
+box values 12.825um 87.565um 13.085um 87.925um; paint m1
+box values 25.295um 86.555um 25.555um 86.915um; paint m1
+box values 33.585um 86.555um 33.845um 86.915um; paint m1
+box values 25.590um 86.060um 33.550um 86.290um; paint m1
+box values 25.590um 87.120um 33.550um 87.350um; paint m1
+box values 29.390um 86.045um 29.750um 86.305um; paint m1
+box values 24.725um 87.565um 24.985um 87.925um; paint m1
+box values 35.655um 86.845um 35.915um 87.205um; paint m1
+box values 43.945um 86.845um 44.205um 87.205um; paint m1
+box values 35.950um 85.815um 43.910um 86.045um; paint m1
+box values 35.950um 87.365um 43.910um 87.595um; paint m1
+box values 39.750um 85.800um 40.110um 86.060um; paint m1
+box values 35.085um 87.810um 35.345um 88.170um; paint m1
+box values 46.015um 86.555um 46.275um 86.915um; paint m1
+box values 54.305um 86.555um 54.565um 86.915um; paint m1
+box values 46.310um 86.060um 54.270um 86.290um; paint m1
+box values 46.310um 87.120um 54.270um 87.350um; paint m1
+box values 50.110um 86.045um 50.470um 86.305um; paint m1
+box values 54.875um 87.565um 55.135um 87.925um; paint m1
+box values 0.705um 94.915um 0.965um 95.275um; paint m1
+box values 20.995um 94.915um 21.255um 95.275um; paint m1
+box values 1.000um 95.495um 20.960um 95.725um; paint m1
+box values 1.000um 94.525um 20.960um 94.755um; paint m1
+box values 10.800um 95.480um 11.160um 95.740um; paint m1
+box values 0.135um 93.950um 0.395um 94.310um; paint m1
+box values 22.605um 94.915um 22.865um 95.275um; paint m1
+box values 30.895um 94.915um 31.155um 95.275um; paint m1
+box values 22.900um 95.495um 30.860um 95.725um; paint m1
+box values 22.900um 94.525um 30.860um 94.755um; paint m1
+box values 26.700um 95.480um 27.060um 95.740um; paint m1
+box values 22.035um 93.950um 22.295um 94.310um; paint m1
+box values 32.505um 94.915um 32.765um 95.275um; paint m1
+box values 40.795um 94.915um 41.055um 95.275um; paint m1
+box values 32.800um 95.495um 40.760um 95.725um; paint m1
+box values 32.800um 94.525um 40.760um 94.755um; paint m1
+box values 36.600um 95.480um 36.960um 95.740um; paint m1
+box values 31.935um 93.950um 32.195um 94.310um; paint m1
+box values 42.405um 94.915um 42.665um 95.275um; paint m1
+box values 50.695um 94.915um 50.955um 95.275um; paint m1
+box values 42.700um 95.495um 50.660um 95.725um; paint m1
+box values 42.700um 94.525um 50.660um 94.755um; paint m1
+box values 46.500um 95.480um 46.860um 95.740um; paint m1
+box values 41.835um 93.950um 42.095um 94.310um; paint m1
+box values 52.305um 94.915um 52.565um 95.275um; paint m1
+box values 60.595um 94.915um 60.855um 95.275um; paint m1
+box values 52.600um 95.495um 60.560um 95.725um; paint m1
+box values 52.600um 94.525um 60.560um 94.755um; paint m1
+box values 56.400um 95.480um 56.760um 95.740um; paint m1
+box values 61.165um 93.950um 61.425um 94.310um; paint m1
+box values 2.605um 97.750um 2.965um 98.010um; paint m1
+box values 26.600um 97.750um 26.960um 98.010um; paint m1
+box values 0.135um 98.440um 0.395um 98.800um; paint m1
+box values 0.695um 6.775um 0.975um 7.135um; paint m2
+box values 1.335um 6.775um 1.615um 7.135um; paint m2
+box values 1.975um 6.775um 2.255um 7.135um; paint m2
+box values 1.655um 4.635um 1.935um 4.995um; paint m2
+box values 0.125um 7.785um 0.405um 8.145um; paint m2
+box values 5.955um 1.430um 6.315um 1.710um; paint m2
+box values 4.210um 10.560um 4.570um 10.840um; paint m2
+box values 3.475um 11.260um 3.755um 11.620um; paint m2
+box values 0.695um 26.840um 0.975um 27.200um; paint m2
+box values 1.285um 26.840um 1.565um 27.200um; paint m2
+box values 1.875um 26.840um 2.155um 27.200um; paint m2
+box values 2.465um 26.840um 2.745um 27.200um; paint m2
+box values 3.055um 26.840um 3.335um 27.200um; paint m2
+box values 3.645um 26.840um 3.925um 27.200um; paint m2
+box values 4.235um 26.840um 4.515um 27.200um; paint m2
+box values 2.760um 30.935um 3.040um 31.295um; paint m2
+box values 0.125um 25.875um 0.405um 26.235um; paint m2
+box values 6.790um 24.970um 7.070um 25.350um; paint m2
+box values 11.930um 25.020um 12.210um 25.400um; paint m2
+box values 17.290um 16.470um 17.570um 16.850um; paint m2
+box values 30.930um 16.520um 31.210um 16.900um; paint m2
+box values 45.405um 26.840um 45.685um 27.200um; paint m2
+box values 46.195um 26.840um 46.475um 27.200um; paint m2
+box values 46.985um 26.840um 47.265um 27.200um; paint m2
+box values 47.775um 26.840um 48.055um 27.200um; paint m2
+box values 48.565um 26.840um 48.845um 27.200um; paint m2
+box values 49.355um 26.840um 49.635um 27.200um; paint m2
+box values 50.145um 26.840um 50.425um 27.200um; paint m2
+box values 50.935um 26.840um 51.215um 27.200um; paint m2
+box values 51.725um 26.840um 52.005um 27.200um; paint m2
+box values 52.515um 26.840um 52.795um 27.200um; paint m2
+box values 53.305um 26.840um 53.585um 27.200um; paint m2
+box values 54.095um 26.840um 54.375um 27.200um; paint m2
+box values 54.885um 26.840um 55.165um 27.200um; paint m2
+box values 55.675um 26.840um 55.955um 27.200um; paint m2
+box values 56.465um 26.840um 56.745um 27.200um; paint m2
+box values 57.255um 26.840um 57.535um 27.200um; paint m2
+box values 58.045um 26.840um 58.325um 27.200um; paint m2
+box values 58.835um 26.840um 59.115um 27.200um; paint m2
+box values 59.625um 26.840um 59.905um 27.200um; paint m2
+box values 60.415um 26.840um 60.695um 27.200um; paint m2
+box values 61.205um 26.840um 61.485um 27.200um; paint m2
+box values 53.700um 30.980um 53.980um 31.340um; paint m2
+box values 44.835um 25.830um 45.115um 26.190um; paint m2
+box values 0.695um 47.820um 0.975um 48.180um; paint m2
+box values 1.985um 47.820um 2.265um 48.180um; paint m2
+box values 1.340um 47.260um 1.620um 47.620um; paint m2
+box values 0.125um 48.830um 0.405um 49.190um; paint m2
+box values 4.925um 47.820um 5.205um 48.180um; paint m2
+box values 6.215um 47.820um 6.495um 48.180um; paint m2
+box values 5.570um 47.260um 5.850um 47.620um; paint m2
+box values 4.355um 48.830um 4.635um 49.190um; paint m2
+box values 8.285um 48.610um 8.565um 48.970um; paint m2
+box values 9.575um 48.610um 9.855um 48.970um; paint m2
+box values 10.865um 48.610um 11.145um 48.970um; paint m2
+box values 10.220um 46.515um 10.500um 46.875um; paint m2
+box values 7.715um 49.575um 7.995um 49.935um; paint m2
+box values 12.475um 49.610um 12.755um 49.970um; paint m2
+box values 16.765um 49.610um 17.045um 49.970um; paint m2
+box values 21.055um 49.610um 21.335um 49.970um; paint m2
+box values 25.345um 49.610um 25.625um 49.970um; paint m2
+box values 29.635um 49.610um 29.915um 49.970um; paint m2
+box values 23.200um 45.515um 23.480um 45.875um; paint m2
+box values 11.905um 50.575um 12.185um 50.935um; paint m2
+box values 31.245um 48.610um 31.525um 48.970um; paint m2
+box values 35.535um 48.610um 35.815um 48.970um; paint m2
+box values 33.390um 46.515um 33.670um 46.875um; paint m2
+box values 30.675um 49.575um 30.955um 49.935um; paint m2
+box values 37.145um 48.610um 37.425um 48.970um; paint m2
+box values 41.435um 48.610um 41.715um 48.970um; paint m2
+box values 39.290um 46.515um 39.570um 46.875um; paint m2
+box values 36.575um 49.575um 36.855um 49.935um; paint m2
+box values 43.045um 48.610um 43.325um 48.970um; paint m2
+box values 47.335um 48.610um 47.615um 48.970um; paint m2
+box values 45.190um 46.515um 45.470um 46.875um; paint m2
+box values 42.475um 49.575um 42.755um 49.935um; paint m2
+box values 50.165um 48.110um 50.445um 48.470um; paint m2
+box values 51.055um 48.110um 51.335um 48.470um; paint m2
+box values 50.610um 47.015um 50.890um 47.375um; paint m2
+box values 49.495um 49.255um 49.775um 49.615um; paint m2
+box values 53.770um 46.965um 54.050um 47.345um; paint m2
+box values 56.045um 47.015um 56.325um 47.395um; paint m2
+box values 58.540um 46.965um 58.820um 47.345um; paint m2
+box values 60.815um 47.015um 61.095um 47.395um; paint m2
+box values 0.695um 60.950um 0.975um 61.310um; paint m2
+box values 1.485um 60.950um 1.765um 61.310um; paint m2
+box values 2.275um 60.950um 2.555um 61.310um; paint m2
+box values 3.065um 60.950um 3.345um 61.310um; paint m2
+box values 3.855um 60.950um 4.135um 61.310um; paint m2
+box values 4.645um 60.950um 4.925um 61.310um; paint m2
+box values 2.670um 56.810um 2.950um 57.170um; paint m2
+box values 0.125um 61.960um 0.405um 62.320um; paint m2
+box values 6.255um 59.950um 6.535um 60.310um; paint m2
+box values 6.895um 59.950um 7.175um 60.310um; paint m2
+box values 6.575um 57.810um 6.855um 58.170um; paint m2
+box values 5.685um 60.960um 5.965um 61.320um; paint m2
+box values 8.505um 60.950um 8.785um 61.310um; paint m2
+box values 12.795um 60.950um 13.075um 61.310um; paint m2
+box values 10.650um 56.810um 10.930um 57.170um; paint m2
+box values 7.935um 61.960um 8.215um 62.320um; paint m2
+box values 14.405um 60.950um 14.685um 61.310um; paint m2
+box values 18.695um 60.950um 18.975um 61.310um; paint m2
+box values 16.550um 56.810um 16.830um 57.170um; paint m2
+box values 13.835um 61.960um 14.115um 62.320um; paint m2
+box values 20.765um 59.950um 21.045um 60.310um; paint m2
+box values 25.055um 59.950um 25.335um 60.310um; paint m2
+box values 22.910um 57.855um 23.190um 58.215um; paint m2
+box values 20.195um 60.915um 20.475um 61.275um; paint m2
+box values 26.665um 60.950um 26.945um 61.310um; paint m2
+box values 30.955um 60.950um 31.235um 61.310um; paint m2
+box values 35.245um 60.950um 35.525um 61.310um; paint m2
+box values 39.535um 60.950um 39.815um 61.310um; paint m2
+box values 43.825um 60.950um 44.105um 61.310um; paint m2
+box values 48.115um 60.950um 48.395um 61.310um; paint m2
+box values 52.405um 60.950um 52.685um 61.310um; paint m2
+box values 56.695um 60.950um 56.975um 61.310um; paint m2
+box values 60.985um 60.950um 61.265um 61.310um; paint m2
+box values 45.970um 56.855um 46.250um 57.215um; paint m2
+box values 26.095um 61.915um 26.375um 62.275um; paint m2
+box values 0.695um 66.550um 0.975um 66.910um; paint m2
+box values 4.985um 66.550um 5.265um 66.910um; paint m2
+box values 9.275um 66.550um 9.555um 66.910um; paint m2
+box values 7.130um 70.690um 7.410um 71.050um; paint m2
+box values 0.125um 65.540um 0.405um 65.900um; paint m2
+box values 10.885um 66.550um 11.165um 66.910um; paint m2
+box values 15.175um 66.550um 15.455um 66.910um; paint m2
+box values 19.465um 66.550um 19.745um 66.910um; paint m2
+box values 23.755um 66.550um 24.035um 66.910um; paint m2
+box values 28.045um 66.550um 28.325um 66.910um; paint m2
+box values 32.335um 66.550um 32.615um 66.910um; paint m2
+box values 36.625um 66.550um 36.905um 66.910um; paint m2
+box values 40.915um 66.550um 41.195um 66.910um; paint m2
+box values 45.205um 66.550um 45.485um 66.910um; paint m2
+box values 30.190um 70.690um 30.470um 71.050um; paint m2
+box values 10.315um 65.540um 10.595um 65.900um; paint m2
+box values 46.815um 66.550um 47.095um 66.910um; paint m2
+box values 47.605um 66.550um 47.885um 66.910um; paint m2
+box values 48.395um 66.550um 48.675um 66.910um; paint m2
+box values 49.185um 66.550um 49.465um 66.910um; paint m2
+box values 49.975um 66.550um 50.255um 66.910um; paint m2
+box values 50.765um 66.550um 51.045um 66.910um; paint m2
+box values 51.555um 66.550um 51.835um 66.910um; paint m2
+box values 52.345um 66.550um 52.625um 66.910um; paint m2
+box values 53.135um 66.550um 53.415um 66.910um; paint m2
+box values 53.925um 66.550um 54.205um 66.910um; paint m2
+box values 54.715um 66.550um 54.995um 66.910um; paint m2
+box values 55.505um 66.550um 55.785um 66.910um; paint m2
+box values 56.295um 66.550um 56.575um 66.910um; paint m2
+box values 57.085um 66.550um 57.365um 66.910um; paint m2
+box values 57.875um 66.550um 58.155um 66.910um; paint m2
+box values 58.665um 66.550um 58.945um 66.910um; paint m2
+box values 59.455um 66.550um 59.735um 66.910um; paint m2
+box values 53.530um 70.690um 53.810um 71.050um; paint m2
+box values 46.245um 65.540um 46.525um 65.900um; paint m2
+box values 0.695um 76.105um 0.975um 76.465um; paint m2
+box values 8.985um 76.105um 9.265um 76.465um; paint m2
+box values 17.275um 76.105um 17.555um 76.465um; paint m2
+box values 25.565um 76.105um 25.845um 76.465um; paint m2
+box values 33.855um 76.105um 34.135um 76.465um; paint m2
+box values 42.145um 76.105um 42.425um 76.465um; paint m2
+box values 50.435um 76.105um 50.715um 76.465um; paint m2
+box values 58.725um 76.105um 59.005um 76.465um; paint m2
+box values 29.710um 74.010um 29.990um 74.370um; paint m2
+box values 0.125um 77.070um 0.405um 77.430um; paint m2
+box values 0.695um 80.335um 0.975um 80.695um; paint m2
+box values 8.985um 80.335um 9.265um 80.695um; paint m2
+box values 17.275um 80.335um 17.555um 80.695um; paint m2
+box values 25.565um 80.335um 25.845um 80.695um; paint m2
+box values 33.855um 80.335um 34.135um 80.695um; paint m2
+box values 42.145um 80.335um 42.425um 80.695um; paint m2
+box values 50.435um 80.335um 50.715um 80.695um; paint m2
+box values 58.725um 80.335um 59.005um 80.695um; paint m2
+box values 29.710um 82.430um 29.990um 82.790um; paint m2
+box values 0.125um 79.370um 0.405um 79.730um; paint m2
+box values 0.695um 86.555um 0.975um 86.915um; paint m2
+box values 1.985um 86.555um 2.265um 86.915um; paint m2
+box values 1.340um 85.995um 1.620um 86.355um; paint m2
+box values 0.125um 87.565um 0.405um 87.925um; paint m2
+box values 4.925um 86.555um 5.205um 86.915um; paint m2
+box values 6.215um 86.555um 6.495um 86.915um; paint m2
+box values 5.570um 85.995um 5.850um 86.355um; paint m2
+box values 4.355um 87.565um 4.635um 87.925um; paint m2
+box values 9.155um 86.555um 9.435um 86.915um; paint m2
+box values 10.445um 86.555um 10.725um 86.915um; paint m2
+box values 9.800um 85.995um 10.080um 86.355um; paint m2
+box values 8.585um 87.565um 8.865um 87.925um; paint m2
+box values 13.385um 86.555um 13.665um 86.915um; paint m2
+box values 23.675um 86.555um 23.955um 86.915um; paint m2
+box values 18.530um 85.995um 18.810um 86.355um; paint m2
+box values 12.815um 87.565um 13.095um 87.925um; paint m2
+box values 25.285um 86.555um 25.565um 86.915um; paint m2
+box values 33.575um 86.555um 33.855um 86.915um; paint m2
+box values 29.430um 85.995um 29.710um 86.355um; paint m2
+box values 24.715um 87.565um 24.995um 87.925um; paint m2
+box values 35.645um 86.845um 35.925um 87.205um; paint m2
+box values 43.935um 86.845um 44.215um 87.205um; paint m2
+box values 39.790um 85.750um 40.070um 86.110um; paint m2
+box values 35.075um 87.810um 35.355um 88.170um; paint m2
+box values 46.005um 86.555um 46.285um 86.915um; paint m2
+box values 54.295um 86.555um 54.575um 86.915um; paint m2
+box values 50.150um 85.995um 50.430um 86.355um; paint m2
+box values 54.865um 87.565um 55.145um 87.925um; paint m2
+box values 0.695um 94.915um 0.975um 95.275um; paint m2
+box values 20.985um 94.915um 21.265um 95.275um; paint m2
+box values 10.840um 95.430um 11.120um 95.790um; paint m2
+box values 0.125um 93.950um 0.405um 94.310um; paint m2
+box values 22.595um 94.915um 22.875um 95.275um; paint m2
+box values 30.885um 94.915um 31.165um 95.275um; paint m2
+box values 26.740um 95.430um 27.020um 95.790um; paint m2
+box values 22.025um 93.950um 22.305um 94.310um; paint m2
+box values 32.495um 94.915um 32.775um 95.275um; paint m2
+box values 40.785um 94.915um 41.065um 95.275um; paint m2
+box values 36.640um 95.430um 36.920um 95.790um; paint m2
+box values 31.925um 93.950um 32.205um 94.310um; paint m2
+box values 42.395um 94.915um 42.675um 95.275um; paint m2
+box values 50.685um 94.915um 50.965um 95.275um; paint m2
+box values 46.540um 95.430um 46.820um 95.790um; paint m2
+box values 41.825um 93.950um 42.105um 94.310um; paint m2
+box values 52.295um 94.915um 52.575um 95.275um; paint m2
+box values 60.585um 94.915um 60.865um 95.275um; paint m2
+box values 56.440um 95.430um 56.720um 95.790um; paint m2
+box values 61.155um 93.950um 61.435um 94.310um; paint m2
+box values 2.605um 97.740um 2.965um 98.020um; paint m2
+box values 26.600um 97.740um 26.960um 98.020um; paint m2
+box values 0.125um 98.440um 0.405um 98.800um; paint m2
+box values 1.655um 0.130um 1.935um 4.995um; paint m2
+box values 0.695um 6.775um 0.975um 12.780um; paint m2
+box values 1.975um 6.775um 2.255um 12.780um; paint m2
+box values 0.125um 7.785um 0.405um 12.140um; paint m2
+box values 1.335um 6.775um 1.615um 12.140um; paint m2
+box values 11.930um 11.760um 12.210um 25.400um; paint m2
+box values 44.835um 11.760um 45.115um 26.190um; paint m2
+box values 46.195um 11.760um 46.475um 27.200um; paint m2
+box values 47.775um 11.760um 48.055um 27.200um; paint m2
+box values 49.355um 11.760um 49.635um 27.200um; paint m2
+box values 50.935um 11.760um 51.215um 27.200um; paint m2
+box values 52.515um 11.760um 52.795um 27.200um; paint m2
+box values 54.095um 11.760um 54.375um 27.200um; paint m2
+box values 55.675um 11.760um 55.955um 27.200um; paint m2
+box values 57.255um 11.760um 57.535um 27.200um; paint m2
+box values 58.835um 11.760um 59.115um 27.200um; paint m2
+box values 60.415um 11.760um 60.695um 27.200um; paint m2
+box values 5.995um 1.390um 6.275um 12.780um; paint m2
+box values 0.125um 13.680um 0.405um 26.235um; paint m2
+box values 3.475um 11.260um 3.755um 14.060um; paint m2
+box values 4.250um 10.520um 4.530um 14.060um; paint m2
+box values 30.930um 13.680um 31.210um 16.900um; paint m2
+box values 0.695um 14.320um 0.975um 27.200um; paint m2
+box values 1.875um 14.320um 2.155um 27.200um; paint m2
+box values 3.055um 14.320um 3.335um 27.200um; paint m2
+box values 4.235um 14.320um 4.515um 27.200um; paint m2
+box values 17.290um 14.320um 17.570um 16.850um; paint m2
+box values 1.285um 14.960um 1.565um 27.200um; paint m2
+box values 2.465um 14.960um 2.745um 27.200um; paint m2
+box values 3.645um 14.960um 3.925um 27.200um; paint m2
+box values 45.405um 14.960um 45.685um 27.200um; paint m2
+box values 46.985um 14.960um 47.265um 27.200um; paint m2
+box values 48.565um 14.960um 48.845um 27.200um; paint m2
+box values 50.145um 14.960um 50.425um 27.200um; paint m2
+box values 51.725um 14.960um 52.005um 27.200um; paint m2
+box values 53.305um 14.960um 53.585um 27.200um; paint m2
+box values 54.885um 14.960um 55.165um 27.200um; paint m2
+box values 56.465um 14.960um 56.745um 27.200um; paint m2
+box values 58.045um 14.960um 58.325um 27.200um; paint m2
+box values 59.625um 14.960um 59.905um 27.200um; paint m2
+box values 61.205um 14.960um 61.485um 27.200um; paint m2
+box values 6.790um 13.040um 7.070um 25.350um; paint m2
+box values 2.760um 30.935um 3.040um 43.360um; paint m2
+box values 53.700um 30.980um 53.980um 43.360um; paint m2
+box values 56.045um 42.980um 56.325um 47.395um; paint m2
+box values 60.815um 42.980um 61.095um 47.395um; paint m2
+box values 1.340um 42.340um 1.620um 47.620um; paint m2
+box values 39.290um 42.340um 39.570um 46.875um; paint m2
+box values 45.190um 42.340um 45.470um 46.875um; paint m2
+box values 5.570um 44.260um 5.850um 47.620um; paint m2
+box values 10.220um 43.620um 10.500um 46.875um; paint m2
+box values 23.200um 42.980um 23.480um 45.875um; paint m2
+box values 33.390um 42.980um 33.670um 46.875um; paint m2
+box values 50.610um 42.340um 50.890um 47.375um; paint m2
+box values 53.770um 44.260um 54.050um 47.345um; paint m2
+box values 58.540um 44.260um 58.820um 47.345um; paint m2
+box values 0.695um 47.820um 0.975um 52.320um; paint m2
+box values 37.145um 48.610um 37.425um 52.320um; paint m2
+box values 0.125um 48.830um 0.405um 51.680um; paint m2
+box values 1.985um 47.820um 2.265um 51.680um; paint m2
+box values 22.910um 51.300um 23.190um 58.215um; paint m2
+box values 4.925um 47.820um 5.205um 54.880um; paint m2
+box values 4.355um 48.830um 4.635um 53.600um; paint m2
+box values 6.215um 47.820um 6.495um 53.600um; paint m2
+box values 6.575um 55.140um 6.855um 58.170um; paint m2
+box values 8.285um 48.610um 8.565um 55.520um; paint m2
+box values 10.865um 48.610um 11.145um 55.520um; paint m2
+box values 7.715um 49.575um 7.995um 54.880um; paint m2
+box values 9.575um 48.610um 9.855um 54.880um; paint m2
+box values 11.905um 50.575um 12.185um 54.880um; paint m2
+box values 12.475um 49.610um 12.755um 54.880um; paint m2
+box values 16.765um 49.610um 17.045um 54.880um; paint m2
+box values 21.055um 49.610um 21.335um 54.880um; paint m2
+box values 25.345um 49.610um 25.625um 54.880um; paint m2
+box values 29.635um 49.610um 29.915um 54.880um; paint m2
+box values 30.675um 49.575um 30.955um 54.880um; paint m2
+box values 35.535um 48.610um 35.815um 54.880um; paint m2
+box values 36.575um 49.575um 36.855um 54.880um; paint m2
+box values 41.435um 48.610um 41.715um 54.880um; paint m2
+box values 42.475um 49.575um 42.755um 54.880um; paint m2
+box values 47.335um 48.610um 47.615um 54.880um; paint m2
+box values 49.495um 49.255um 49.775um 54.880um; paint m2
+box values 31.245um 48.610um 31.525um 51.680um; paint m2
+box values 51.055um 48.110um 51.335um 51.680um; paint m2
+box values 10.650um 55.780um 10.930um 57.170um; paint m2
+box values 16.550um 55.780um 16.830um 57.170um; paint m2
+box values 43.045um 48.610um 43.325um 56.160um; paint m2
+box values 50.165um 48.110um 50.445um 52.320um; paint m2
+box values 2.670um 52.580um 2.950um 57.170um; paint m2
+box values 45.970um 53.860um 46.250um 57.215um; paint m2
+box values 0.695um 60.950um 0.975um 62.840um; paint m2
+box values 2.275um 60.950um 2.555um 62.840um; paint m2
+box values 3.855um 60.950um 4.135um 62.840um; paint m2
+box values 0.695um 64.380um 0.975um 66.910um; paint m2
+box values 1.485um 60.950um 1.765um 64.760um; paint m2
+box values 3.065um 60.950um 3.345um 64.760um; paint m2
+box values 4.645um 60.950um 4.925um 64.760um; paint m2
+box values 9.275um 64.380um 9.555um 66.910um; paint m2
+box values 0.125um 61.960um 0.405um 65.400um; paint m2
+box values 0.125um 65.020um 0.405um 65.900um; paint m2
+box values 4.985um 65.020um 5.265um 66.910um; paint m2
+box values 5.685um 60.960um 5.965um 65.400um; paint m2
+box values 6.895um 59.950um 7.175um 65.400um; paint m2
+box values 7.935um 61.960um 8.215um 65.400um; paint m2
+box values 10.315um 65.020um 10.595um 65.900um; paint m2
+box values 10.885um 65.020um 11.165um 66.910um; paint m2
+box values 12.795um 60.950um 13.075um 65.400um; paint m2
+box values 13.835um 61.960um 14.115um 65.400um; paint m2
+box values 15.175um 65.020um 15.455um 66.910um; paint m2
+box values 18.695um 60.950um 18.975um 65.400um; paint m2
+box values 19.465um 65.020um 19.745um 66.910um; paint m2
+box values 23.755um 65.020um 24.035um 66.910um; paint m2
+box values 28.045um 65.020um 28.325um 66.910um; paint m2
+box values 32.335um 65.020um 32.615um 66.910um; paint m2
+box values 36.625um 65.020um 36.905um 66.910um; paint m2
+box values 40.915um 65.020um 41.195um 66.910um; paint m2
+box values 45.205um 65.020um 45.485um 66.910um; paint m2
+box values 46.245um 65.020um 46.525um 65.900um; paint m2
+box values 47.605um 65.020um 47.885um 66.910um; paint m2
+box values 49.185um 65.020um 49.465um 66.910um; paint m2
+box values 50.765um 65.020um 51.045um 66.910um; paint m2
+box values 52.345um 65.020um 52.625um 66.910um; paint m2
+box values 53.925um 65.020um 54.205um 66.910um; paint m2
+box values 55.505um 65.020um 55.785um 66.910um; paint m2
+box values 57.085um 65.020um 57.365um 66.910um; paint m2
+box values 58.665um 65.020um 58.945um 66.910um; paint m2
+box values 6.255um 59.950um 6.535um 63.480um; paint m2
+box values 20.765um 59.950um 21.045um 63.480um; paint m2
+box values 8.505um 60.950um 8.785um 64.120um; paint m2
+box values 14.405um 60.950um 14.685um 62.840um; paint m2
+box values 20.195um 60.915um 20.475um 62.840um; paint m2
+box values 25.055um 59.950um 25.335um 62.840um; paint m2
+box values 26.095um 61.915um 26.375um 62.840um; paint m2
+box values 26.665um 60.950um 26.945um 62.840um; paint m2
+box values 30.955um 60.950um 31.235um 62.840um; paint m2
+box values 35.245um 60.950um 35.525um 62.840um; paint m2
+box values 39.535um 60.950um 39.815um 62.840um; paint m2
+box values 43.825um 60.950um 44.105um 62.840um; paint m2
+box values 48.115um 60.950um 48.395um 62.840um; paint m2
+box values 52.405um 60.950um 52.685um 62.840um; paint m2
+box values 56.695um 60.950um 56.975um 62.840um; paint m2
+box values 60.985um 60.950um 61.265um 62.840um; paint m2
+box values 46.815um 63.740um 47.095um 66.910um; paint m2
+box values 48.395um 63.740um 48.675um 66.910um; paint m2
+box values 49.975um 63.740um 50.255um 66.910um; paint m2
+box values 51.555um 63.740um 51.835um 66.910um; paint m2
+box values 53.135um 63.740um 53.415um 66.910um; paint m2
+box values 54.715um 63.740um 54.995um 66.910um; paint m2
+box values 56.295um 63.740um 56.575um 66.910um; paint m2
+box values 57.875um 63.740um 58.155um 66.910um; paint m2
+box values 59.455um 63.740um 59.735um 66.910um; paint m2
+box values 7.130um 70.690um 7.410um 72.080um; paint m2
+box values 30.190um 70.690um 30.470um 72.080um; paint m2
+box values 53.530um 70.690um 53.810um 72.720um; paint m2
+box values 29.710um 72.980um 29.990um 74.370um; paint m2
+box values 0.695um 76.105um 0.975um 78.590um; paint m2
+box values 0.695um 78.210um 0.975um 80.695um; paint m2
+box values 17.275um 76.105um 17.555um 78.590um; paint m2
+box values 17.275um 78.210um 17.555um 80.695um; paint m2
+box values 33.855um 76.105um 34.135um 78.590um; paint m2
+box values 33.855um 78.210um 34.135um 80.695um; paint m2
+box values 50.435um 76.105um 50.715um 78.590um; paint m2
+box values 50.435um 78.210um 50.715um 80.695um; paint m2
+box values 8.985um 76.105um 9.265um 79.230um; paint m2
+box values 8.985um 78.850um 9.265um 80.695um; paint m2
+box values 25.565um 76.105um 25.845um 79.230um; paint m2
+box values 25.565um 78.850um 25.845um 80.695um; paint m2
+box values 42.145um 76.105um 42.425um 79.230um; paint m2
+box values 42.145um 78.850um 42.425um 80.695um; paint m2
+box values 58.725um 76.105um 59.005um 79.230um; paint m2
+box values 58.725um 78.850um 59.005um 80.695um; paint m2
+box values 0.125um 77.070um 0.405um 77.950um; paint m2
+box values 0.125um 77.570um 0.405um 79.730um; paint m2
+box values 29.710um 82.430um 29.990um 83.820um; paint m2
+box values 1.340um 83.440um 1.620um 86.355um; paint m2
+box values 9.800um 83.440um 10.080um 86.355um; paint m2
+box values 5.570um 84.080um 5.850um 86.355um; paint m2
+box values 39.790um 84.080um 40.070um 86.110um; paint m2
+box values 18.530um 83.440um 18.810um 86.355um; paint m2
+box values 29.430um 84.720um 29.710um 86.355um; paint m2
+box values 50.150um 84.720um 50.430um 86.355um; paint m2
+box values 0.695um 86.555um 0.975um 89.330um; paint m2
+box values 9.155um 86.555um 9.435um 89.330um; paint m2
+box values 0.125um 87.565um 0.405um 88.690um; paint m2
+box values 1.985um 86.555um 2.265um 88.690um; paint m2
+box values 4.925um 86.555um 5.205um 89.970um; paint m2
+box values 35.645um 86.845um 35.925um 89.970um; paint m2
+box values 4.355um 87.565um 4.635um 88.690um; paint m2
+box values 6.215um 86.555um 6.495um 88.690um; paint m2
+box values 8.585um 87.565um 8.865um 88.690um; paint m2
+box values 10.445um 86.555um 10.725um 88.690um; paint m2
+box values 13.385um 86.555um 13.665um 89.330um; paint m2
+box values 22.595um 88.950um 22.875um 95.275um; paint m2
+box values 12.815um 87.565um 13.095um 88.690um; paint m2
+box values 23.675um 86.555um 23.955um 88.690um; paint m2
+box values 24.715um 87.565um 24.995um 88.690um; paint m2
+box values 33.575um 86.555um 33.855um 88.690um; paint m2
+box values 54.295um 86.555um 54.575um 88.690um; paint m2
+box values 54.865um 87.565um 55.145um 88.690um; paint m2
+box values 25.285um 86.555um 25.565um 91.250um; paint m2
+box values 42.395um 90.870um 42.675um 95.275um; paint m2
+box values 43.935um 86.845um 44.215um 90.610um; paint m2
+box values 35.075um 87.810um 35.355um 91.890um; paint m2
+box values 46.005um 86.555um 46.285um 92.530um; paint m2
+box values 52.295um 92.150um 52.575um 95.275um; paint m2
+box values 0.125um 92.790um 0.405um 94.310um; paint m2
+box values 20.985um 92.790um 21.265um 95.275um; paint m2
+box values 22.025um 92.790um 22.305um 94.310um; paint m2
+box values 30.885um 92.790um 31.165um 95.275um; paint m2
+box values 31.925um 92.790um 32.205um 94.310um; paint m2
+box values 40.785um 92.790um 41.065um 95.275um; paint m2
+box values 41.825um 92.790um 42.105um 94.310um; paint m2
+box values 61.155um 92.790um 61.435um 94.310um; paint m2
+box values 0.695um 93.430um 0.975um 95.275um; paint m2
+box values 32.495um 88.950um 32.775um 95.275um; paint m2
+box values 50.685um 88.950um 50.965um 95.275um; paint m2
+box values 60.585um 88.950um 60.865um 95.275um; paint m2
+box values 10.840um 95.430um 11.120um 96.820um; paint m2
+box values 26.740um 95.430um 27.020um 96.820um; paint m2
+box values 36.640um 95.430um 36.920um 96.820um; paint m2
+box values 46.540um 95.430um 46.820um 96.820um; paint m2
+box values 56.440um 95.430um 56.720um 96.820um; paint m2
+box values 2.645um 97.700um 2.925um 99.960um; paint m2
+box values 0.125um 98.440um 0.405um 99.320um; paint m2
+box values 26.640um 97.700um 26.920um 99.320um; paint m2
+box values 53.260um 30.980um 53.540um 43.340um; paint m2
+box values 54.140um 30.980um 54.420um 43.340um; paint m2
+box values 55.605um 43.000um 55.885um 47.395um; paint m2
+box values 56.485um 43.000um 56.765um 47.395um; paint m2
+box values 60.375um 43.000um 60.655um 47.395um; paint m2
+box values 61.255um 43.000um 61.535um 47.395um; paint m2
+box values 45.565um 86.555um 45.845um 92.510um; paint m2
+box values 46.445um 86.555um 46.725um 92.510um; paint m2
+box values 51.855um 92.170um 52.135um 95.275um; paint m2
+box values 52.735um 92.170um 53.015um 95.275um; paint m2
+box values 8.430um 25.020um 15.710um 32.660um; paint m3
+box values 6.720um 24.970um 7.140um 25.990um; paint m3
+box values 6.765um 24.995um 7.095um 25.325um; paint m3
+box values 11.905um 25.045um 12.235um 25.375um; paint m3
+box values 18.930um 16.520um 43.210um 41.160um; paint m3
+box values 17.220um 16.470um 17.640um 17.490um; paint m3
+box values 17.265um 16.495um 17.595um 16.825um; paint m3
+box values 30.905um 16.545um 31.235um 16.875um; paint m3
+box values 55.410um 47.015um 56.960um 48.925um; paint m3
+box values 53.700um 46.965um 54.120um 47.985um; paint m3
+box values 53.745um 46.990um 54.075um 47.320um; paint m3
+box values 56.020um 47.040um 56.350um 47.370um; paint m3
+box values 60.180um 47.015um 61.730um 48.925um; paint m3
+box values 58.470um 46.965um 58.890um 47.985um; paint m3
+box values 58.515um 46.990um 58.845um 47.320um; paint m3
+box values 60.790um 47.040um 61.120um 47.370um; paint m3
+box values 1.240um 0.150um 2.620um 0.490um; paint m3
+box values 0.645um 12.420um 2.305um 12.760um; paint m3
+box values 0.075um 11.780um 60.745um 12.120um; paint m3
+box values 5.410um 12.420um 6.790um 12.760um; paint m3
+box values 0.075um 13.700um 53.240um 14.040um; paint m3
+box values 0.645um 14.340um 17.620um 14.680um; paint m3
+box values 1.235um 14.980um 61.535um 15.320um; paint m3
+box values 6.740um 13.060um 16.760um 13.400um; paint m3
+box values 2.710um 43.000um 4.685um 43.340um; paint m3
+box values 51.580um 42.360um 61.785um 42.700um; paint m3
+box values 52.220um 43.000um 61.145um 43.340um; paint m3
+box values 51.580um 43.640um 61.785um 43.980um; paint m3
+box values 1.290um 42.360um 45.520um 42.700um; paint m3
+box values 4.880um 44.280um 6.260um 44.620um; paint m3
+box values 3.665um 43.640um 10.550um 43.980um; paint m3
+box values 22.860um 43.000um 33.720um 43.340um; paint m3
+box values 46.490um 42.360um 50.940um 42.700um; paint m3
+box values 53.220um 44.280um 54.600um 44.620um; paint m3
+box values 57.990um 44.280um 59.370um 44.620um; paint m3
+box values 0.645um 51.960um 37.475um 52.300um; paint m3
+box values 0.075um 51.320um 23.240um 51.660um; paint m3
+box values 4.560um 54.520um 5.940um 54.860um; paint m3
+box values 4.305um 53.240um 30.040um 53.580um; paint m3
+box values 1.875um 55.160um 11.195um 55.500um; paint m3
+box values 7.665um 54.520um 53.240um 54.860um; paint m3
+box values 31.195um 51.320um 51.385um 51.660um; paint m3
+box values 8.455um 55.800um 43.375um 56.140um; paint m3
+box values 49.615um 51.960um 50.995um 52.300um; paint m3
+box values 2.620um 52.600um 9.475um 52.940um; paint m3
+box values 4.305um 53.880um 46.300um 54.220um; paint m3
+box values 0.645um 62.480um 4.185um 62.820um; paint m3
+box values 0.645um 64.400um 9.605um 64.740um; paint m3
+box values 0.075um 65.040um 58.995um 65.380um; paint m3
+box values 6.205um 63.120um 46.870um 63.460um; paint m3
+box values 7.955um 63.760um 9.335um 64.100um; paint m3
+box values 5.240um 62.480um 14.735um 62.820um; paint m3
+box values 20.145um 62.480um 61.315um 62.820um; paint m3
+box values 18.480um 63.760um 59.785um 64.100um; paint m3
+box values 1.935um 71.720um 7.460um 72.060um; paint m3
+box values 9.095um 71.720um 30.520um 72.060um; paint m3
+box values 18.480um 72.360um 53.860um 72.700um; paint m3
+box values 29.160um 73.000um 30.540um 73.340um; paint m3
+box values 0.645um 78.230um 50.765um 78.570um; paint m3
+box values 2.595um 78.870um 59.055um 79.210um; paint m3
+box values 0.075um 77.590um 53.240um 77.930um; paint m3
+box values 29.160um 83.460um 30.540um 83.800um; paint m3
+box values 1.290um 83.460um 10.130um 83.800um; paint m3
+box values 5.240um 84.100um 40.120um 84.440um; paint m3
+box values 17.980um 83.460um 19.360um 83.800um; paint m3
+box values 16.380um 84.740um 50.480um 85.080um; paint m3
+box values 0.645um 88.970um 9.485um 89.310um; paint m3
+box values 0.075um 88.330um 2.315um 88.670um; paint m3
+box values 4.875um 89.610um 35.975um 89.950um; paint m3
+box values 4.305um 88.330um 6.545um 88.670um; paint m3
+box values 8.535um 88.330um 10.775um 88.670um; paint m3
+box values 13.335um 88.970um 22.925um 89.310um; paint m3
+box values 12.765um 88.330um 55.195um 88.670um; paint m3
+box values 16.380um 90.890um 42.725um 91.230um; paint m3
+box values 5.880um 90.250um 44.265um 90.590um; paint m3
+box values 35.025um 91.530um 53.265um 91.870um; paint m3
+box values 45.955um 92.170um 52.625um 92.510um; paint m3
+box values 0.075um 92.810um 61.485um 93.150um; paint m3
+box values 0.645um 93.450um 18.860um 93.790um; paint m3
+box values 32.445um 88.970um 60.915um 89.310um; paint m3
+box values 10.290um 96.460um 11.670um 96.800um; paint m3
+box values 22.545um 96.460um 36.970um 96.800um; paint m3
+box values 45.990um 96.460um 47.370um 96.800um; paint m3
+box values 55.890um 96.460um 57.270um 96.800um; paint m3
+box values 2.095um 99.600um 3.475um 99.940um; paint m3
+box values 0.075um 98.960um 53.240um 99.300um; paint m3
+box values 8.570um 25.520um 15.570um 32.520um; paint mimcap
+box values 19.070um 17.020um 43.070um 41.020um; paint mimcap
+box values 55.550um 47.515um 56.820um 48.785um; paint mimcap
+box values 60.320um 47.515um 61.590um 48.785um; paint mimcap
+box values 8.570um 25.520um 15.570um 32.520um; paint m4
+box values 6.710um 25.570um 8.570um 25.990um; paint m4
+box values 19.070um 17.020um 43.070um 41.020um; paint m4
+box values 17.210um 17.070um 19.070um 17.490um; paint m4
+box values 55.550um 47.515um 56.820um 48.785um; paint m4
+box values 53.690um 47.565um 55.550um 47.985um; paint m4
+box values 60.320um 47.515um 61.590um 48.785um; paint m4
+box values 58.460um 47.565um 60.320um 47.985um; paint m4
+box values 52.880um 13.700um 53.220um 99.300um; paint m4
+box values 52.240um 43.000um 52.580um 92.510um; paint m4
+box values 51.600um 42.360um 51.940um 93.150um; paint m4
+box values 46.510um 42.360um 46.850um 96.800um; paint m4
+box values 10.810um 42.360um 11.150um 96.800um; paint m4
+box values 16.400um 13.060um 16.740um 91.230um; paint m4
+box values 5.900um 12.420um 6.240um 90.590um; paint m4
+box values 50.135um 11.780um 50.475um 88.670um; paint m4
+box values 5.260um 44.280um 5.600um 89.950um; paint m4
+box values 4.325um 43.000um 4.665um 88.670um; paint m4
+box values 1.255um 14.980um 1.595um 78.570um; paint m4
+box values 8.475um 55.800um 8.815um 89.310um; paint m4
+box values 9.115um 52.600um 9.455um 88.670um; paint m4
+box values 18.500um 63.760um 18.840um 93.790um; paint m4
+box values 2.615um 78.870um 2.955um 99.940um; paint m4
+box values 29.680um 53.240um 30.020um 83.800um; paint m4
+box values 1.895um 0.150um 2.235um 55.500um; paint m4
+box values 1.955um 71.720um 2.295um 88.670um; paint m4
+box values 3.685um 14.340um 4.025um 62.820um; paint m4
+box values 22.565um 88.970um 22.905um 96.800um; paint m4
+box values 22.880um 43.000um 23.220um 51.660um; paint m4
+box values 0.705um 6.825um 0.965um 7.085um; paint via1
+box values 1.345um 6.825um 1.605um 7.085um; paint via1
+box values 1.985um 6.825um 2.245um 7.085um; paint via1
+box values 1.665um 4.685um 1.925um 4.945um; paint via1
+box values 0.135um 7.835um 0.395um 8.095um; paint via1
+box values 6.005um 1.440um 6.265um 1.700um; paint via1
+box values 4.260um 10.570um 4.520um 10.830um; paint via1
+box values 3.485um 11.310um 3.745um 11.570um; paint via1
+box values 0.705um 26.890um 0.965um 27.150um; paint via1
+box values 1.295um 26.890um 1.555um 27.150um; paint via1
+box values 1.885um 26.890um 2.145um 27.150um; paint via1
+box values 2.475um 26.890um 2.735um 27.150um; paint via1
+box values 3.065um 26.890um 3.325um 27.150um; paint via1
+box values 3.655um 26.890um 3.915um 27.150um; paint via1
+box values 4.245um 26.890um 4.505um 27.150um; paint via1
+box values 2.770um 30.985um 3.030um 31.245um; paint via1
+box values 0.135um 25.925um 0.395um 26.185um; paint via1
+box values 45.415um 26.890um 45.675um 27.150um; paint via1
+box values 46.205um 26.890um 46.465um 27.150um; paint via1
+box values 46.995um 26.890um 47.255um 27.150um; paint via1
+box values 47.785um 26.890um 48.045um 27.150um; paint via1
+box values 48.575um 26.890um 48.835um 27.150um; paint via1
+box values 49.365um 26.890um 49.625um 27.150um; paint via1
+box values 50.155um 26.890um 50.415um 27.150um; paint via1
+box values 50.945um 26.890um 51.205um 27.150um; paint via1
+box values 51.735um 26.890um 51.995um 27.150um; paint via1
+box values 52.525um 26.890um 52.785um 27.150um; paint via1
+box values 53.315um 26.890um 53.575um 27.150um; paint via1
+box values 54.105um 26.890um 54.365um 27.150um; paint via1
+box values 54.895um 26.890um 55.155um 27.150um; paint via1
+box values 55.685um 26.890um 55.945um 27.150um; paint via1
+box values 56.475um 26.890um 56.735um 27.150um; paint via1
+box values 57.265um 26.890um 57.525um 27.150um; paint via1
+box values 58.055um 26.890um 58.315um 27.150um; paint via1
+box values 58.845um 26.890um 59.105um 27.150um; paint via1
+box values 59.635um 26.890um 59.895um 27.150um; paint via1
+box values 60.425um 26.890um 60.685um 27.150um; paint via1
+box values 61.215um 26.890um 61.475um 27.150um; paint via1
+box values 53.710um 31.030um 53.970um 31.290um; paint via1
+box values 44.845um 25.880um 45.105um 26.140um; paint via1
+box values 0.705um 47.870um 0.965um 48.130um; paint via1
+box values 1.995um 47.870um 2.255um 48.130um; paint via1
+box values 1.350um 47.310um 1.610um 47.570um; paint via1
+box values 0.135um 48.880um 0.395um 49.140um; paint via1
+box values 4.935um 47.870um 5.195um 48.130um; paint via1
+box values 6.225um 47.870um 6.485um 48.130um; paint via1
+box values 5.580um 47.310um 5.840um 47.570um; paint via1
+box values 4.365um 48.880um 4.625um 49.140um; paint via1
+box values 8.295um 48.660um 8.555um 48.920um; paint via1
+box values 9.585um 48.660um 9.845um 48.920um; paint via1
+box values 10.875um 48.660um 11.135um 48.920um; paint via1
+box values 10.230um 46.565um 10.490um 46.825um; paint via1
+box values 7.725um 49.625um 7.985um 49.885um; paint via1
+box values 12.485um 49.660um 12.745um 49.920um; paint via1
+box values 16.775um 49.660um 17.035um 49.920um; paint via1
+box values 21.065um 49.660um 21.325um 49.920um; paint via1
+box values 25.355um 49.660um 25.615um 49.920um; paint via1
+box values 29.645um 49.660um 29.905um 49.920um; paint via1
+box values 23.210um 45.565um 23.470um 45.825um; paint via1
+box values 11.915um 50.625um 12.175um 50.885um; paint via1
+box values 31.255um 48.660um 31.515um 48.920um; paint via1
+box values 35.545um 48.660um 35.805um 48.920um; paint via1
+box values 33.400um 46.565um 33.660um 46.825um; paint via1
+box values 30.685um 49.625um 30.945um 49.885um; paint via1
+box values 37.155um 48.660um 37.415um 48.920um; paint via1
+box values 41.445um 48.660um 41.705um 48.920um; paint via1
+box values 39.300um 46.565um 39.560um 46.825um; paint via1
+box values 36.585um 49.625um 36.845um 49.885um; paint via1
+box values 43.055um 48.660um 43.315um 48.920um; paint via1
+box values 47.345um 48.660um 47.605um 48.920um; paint via1
+box values 45.200um 46.565um 45.460um 46.825um; paint via1
+box values 42.485um 49.625um 42.745um 49.885um; paint via1
+box values 50.175um 48.160um 50.435um 48.420um; paint via1
+box values 51.065um 48.160um 51.325um 48.420um; paint via1
+box values 50.620um 47.065um 50.880um 47.325um; paint via1
+box values 49.505um 49.305um 49.765um 49.565um; paint via1
+box values 0.705um 61.000um 0.965um 61.260um; paint via1
+box values 1.495um 61.000um 1.755um 61.260um; paint via1
+box values 2.285um 61.000um 2.545um 61.260um; paint via1
+box values 3.075um 61.000um 3.335um 61.260um; paint via1
+box values 3.865um 61.000um 4.125um 61.260um; paint via1
+box values 4.655um 61.000um 4.915um 61.260um; paint via1
+box values 2.680um 56.860um 2.940um 57.120um; paint via1
+box values 0.135um 62.010um 0.395um 62.270um; paint via1
+box values 6.265um 60.000um 6.525um 60.260um; paint via1
+box values 6.905um 60.000um 7.165um 60.260um; paint via1
+box values 6.585um 57.860um 6.845um 58.120um; paint via1
+box values 5.695um 61.010um 5.955um 61.270um; paint via1
+box values 8.515um 61.000um 8.775um 61.260um; paint via1
+box values 12.805um 61.000um 13.065um 61.260um; paint via1
+box values 10.660um 56.860um 10.920um 57.120um; paint via1
+box values 7.945um 62.010um 8.205um 62.270um; paint via1
+box values 14.415um 61.000um 14.675um 61.260um; paint via1
+box values 18.705um 61.000um 18.965um 61.260um; paint via1
+box values 16.560um 56.860um 16.820um 57.120um; paint via1
+box values 13.845um 62.010um 14.105um 62.270um; paint via1
+box values 20.775um 60.000um 21.035um 60.260um; paint via1
+box values 25.065um 60.000um 25.325um 60.260um; paint via1
+box values 22.920um 57.905um 23.180um 58.165um; paint via1
+box values 20.205um 60.965um 20.465um 61.225um; paint via1
+box values 26.675um 61.000um 26.935um 61.260um; paint via1
+box values 30.965um 61.000um 31.225um 61.260um; paint via1
+box values 35.255um 61.000um 35.515um 61.260um; paint via1
+box values 39.545um 61.000um 39.805um 61.260um; paint via1
+box values 43.835um 61.000um 44.095um 61.260um; paint via1
+box values 48.125um 61.000um 48.385um 61.260um; paint via1
+box values 52.415um 61.000um 52.675um 61.260um; paint via1
+box values 56.705um 61.000um 56.965um 61.260um; paint via1
+box values 60.995um 61.000um 61.255um 61.260um; paint via1
+box values 45.980um 56.905um 46.240um 57.165um; paint via1
+box values 26.105um 61.965um 26.365um 62.225um; paint via1
+box values 0.705um 66.600um 0.965um 66.860um; paint via1
+box values 4.995um 66.600um 5.255um 66.860um; paint via1
+box values 9.285um 66.600um 9.545um 66.860um; paint via1
+box values 7.140um 70.740um 7.400um 71.000um; paint via1
+box values 0.135um 65.590um 0.395um 65.850um; paint via1
+box values 10.895um 66.600um 11.155um 66.860um; paint via1
+box values 15.185um 66.600um 15.445um 66.860um; paint via1
+box values 19.475um 66.600um 19.735um 66.860um; paint via1
+box values 23.765um 66.600um 24.025um 66.860um; paint via1
+box values 28.055um 66.600um 28.315um 66.860um; paint via1
+box values 32.345um 66.600um 32.605um 66.860um; paint via1
+box values 36.635um 66.600um 36.895um 66.860um; paint via1
+box values 40.925um 66.600um 41.185um 66.860um; paint via1
+box values 45.215um 66.600um 45.475um 66.860um; paint via1
+box values 30.200um 70.740um 30.460um 71.000um; paint via1
+box values 10.325um 65.590um 10.585um 65.850um; paint via1
+box values 46.825um 66.600um 47.085um 66.860um; paint via1
+box values 47.615um 66.600um 47.875um 66.860um; paint via1
+box values 48.405um 66.600um 48.665um 66.860um; paint via1
+box values 49.195um 66.600um 49.455um 66.860um; paint via1
+box values 49.985um 66.600um 50.245um 66.860um; paint via1
+box values 50.775um 66.600um 51.035um 66.860um; paint via1
+box values 51.565um 66.600um 51.825um 66.860um; paint via1
+box values 52.355um 66.600um 52.615um 66.860um; paint via1
+box values 53.145um 66.600um 53.405um 66.860um; paint via1
+box values 53.935um 66.600um 54.195um 66.860um; paint via1
+box values 54.725um 66.600um 54.985um 66.860um; paint via1
+box values 55.515um 66.600um 55.775um 66.860um; paint via1
+box values 56.305um 66.600um 56.565um 66.860um; paint via1
+box values 57.095um 66.600um 57.355um 66.860um; paint via1
+box values 57.885um 66.600um 58.145um 66.860um; paint via1
+box values 58.675um 66.600um 58.935um 66.860um; paint via1
+box values 59.465um 66.600um 59.725um 66.860um; paint via1
+box values 53.540um 70.740um 53.800um 71.000um; paint via1
+box values 46.255um 65.590um 46.515um 65.850um; paint via1
+box values 0.705um 76.155um 0.965um 76.415um; paint via1
+box values 8.995um 76.155um 9.255um 76.415um; paint via1
+box values 17.285um 76.155um 17.545um 76.415um; paint via1
+box values 25.575um 76.155um 25.835um 76.415um; paint via1
+box values 33.865um 76.155um 34.125um 76.415um; paint via1
+box values 42.155um 76.155um 42.415um 76.415um; paint via1
+box values 50.445um 76.155um 50.705um 76.415um; paint via1
+box values 58.735um 76.155um 58.995um 76.415um; paint via1
+box values 29.720um 74.060um 29.980um 74.320um; paint via1
+box values 0.135um 77.120um 0.395um 77.380um; paint via1
+box values 0.705um 80.385um 0.965um 80.645um; paint via1
+box values 8.995um 80.385um 9.255um 80.645um; paint via1
+box values 17.285um 80.385um 17.545um 80.645um; paint via1
+box values 25.575um 80.385um 25.835um 80.645um; paint via1
+box values 33.865um 80.385um 34.125um 80.645um; paint via1
+box values 42.155um 80.385um 42.415um 80.645um; paint via1
+box values 50.445um 80.385um 50.705um 80.645um; paint via1
+box values 58.735um 80.385um 58.995um 80.645um; paint via1
+box values 29.720um 82.480um 29.980um 82.740um; paint via1
+box values 0.135um 79.420um 0.395um 79.680um; paint via1
+box values 0.705um 86.605um 0.965um 86.865um; paint via1
+box values 1.995um 86.605um 2.255um 86.865um; paint via1
+box values 1.350um 86.045um 1.610um 86.305um; paint via1
+box values 0.135um 87.615um 0.395um 87.875um; paint via1
+box values 4.935um 86.605um 5.195um 86.865um; paint via1
+box values 6.225um 86.605um 6.485um 86.865um; paint via1
+box values 5.580um 86.045um 5.840um 86.305um; paint via1
+box values 4.365um 87.615um 4.625um 87.875um; paint via1
+box values 9.165um 86.605um 9.425um 86.865um; paint via1
+box values 10.455um 86.605um 10.715um 86.865um; paint via1
+box values 9.810um 86.045um 10.070um 86.305um; paint via1
+box values 8.595um 87.615um 8.855um 87.875um; paint via1
+box values 13.395um 86.605um 13.655um 86.865um; paint via1
+box values 23.685um 86.605um 23.945um 86.865um; paint via1
+box values 18.540um 86.045um 18.800um 86.305um; paint via1
+box values 12.825um 87.615um 13.085um 87.875um; paint via1
+box values 25.295um 86.605um 25.555um 86.865um; paint via1
+box values 33.585um 86.605um 33.845um 86.865um; paint via1
+box values 29.440um 86.045um 29.700um 86.305um; paint via1
+box values 24.725um 87.615um 24.985um 87.875um; paint via1
+box values 35.655um 86.895um 35.915um 87.155um; paint via1
+box values 43.945um 86.895um 44.205um 87.155um; paint via1
+box values 39.800um 85.800um 40.060um 86.060um; paint via1
+box values 35.085um 87.860um 35.345um 88.120um; paint via1
+box values 46.015um 86.605um 46.275um 86.865um; paint via1
+box values 54.305um 86.605um 54.565um 86.865um; paint via1
+box values 50.160um 86.045um 50.420um 86.305um; paint via1
+box values 54.875um 87.615um 55.135um 87.875um; paint via1
+box values 0.705um 94.965um 0.965um 95.225um; paint via1
+box values 20.995um 94.965um 21.255um 95.225um; paint via1
+box values 10.850um 95.480um 11.110um 95.740um; paint via1
+box values 0.135um 94.000um 0.395um 94.260um; paint via1
+box values 22.605um 94.965um 22.865um 95.225um; paint via1
+box values 30.895um 94.965um 31.155um 95.225um; paint via1
+box values 26.750um 95.480um 27.010um 95.740um; paint via1
+box values 22.035um 94.000um 22.295um 94.260um; paint via1
+box values 32.505um 94.965um 32.765um 95.225um; paint via1
+box values 40.795um 94.965um 41.055um 95.225um; paint via1
+box values 36.650um 95.480um 36.910um 95.740um; paint via1
+box values 31.935um 94.000um 32.195um 94.260um; paint via1
+box values 42.405um 94.965um 42.665um 95.225um; paint via1
+box values 50.695um 94.965um 50.955um 95.225um; paint via1
+box values 46.550um 95.480um 46.810um 95.740um; paint via1
+box values 41.835um 94.000um 42.095um 94.260um; paint via1
+box values 52.305um 94.965um 52.565um 95.225um; paint via1
+box values 60.595um 94.965um 60.855um 95.225um; paint via1
+box values 56.450um 95.480um 56.710um 95.740um; paint via1
+box values 61.165um 94.000um 61.425um 94.260um; paint via1
+box values 2.655um 97.750um 2.915um 98.010um; paint via1
+box values 26.650um 97.750um 26.910um 98.010um; paint via1
+box values 0.135um 98.490um 0.395um 98.750um; paint via1
+box values 6.790um 25.020um 7.070um 25.300um; paint via2
+box values 11.930um 25.070um 12.210um 25.350um; paint via2
+box values 17.290um 16.520um 17.570um 16.800um; paint via2
+box values 30.930um 16.570um 31.210um 16.850um; paint via2
+box values 53.770um 47.015um 54.050um 47.295um; paint via2
+box values 56.045um 47.065um 56.325um 47.345um; paint via2
+box values 58.540um 47.015um 58.820um 47.295um; paint via2
+box values 60.815um 47.065um 61.095um 47.345um; paint via2
+box values 1.655um 0.180um 1.935um 0.460um; paint via2
+box values 0.695um 12.450um 0.975um 12.730um; paint via2
+box values 1.975um 12.450um 2.255um 12.730um; paint via2
+box values 0.125um 11.810um 0.405um 12.090um; paint via2
+box values 1.335um 11.810um 1.615um 12.090um; paint via2
+box values 11.930um 11.810um 12.210um 12.090um; paint via2
+box values 44.835um 11.810um 45.115um 12.090um; paint via2
+box values 46.195um 11.810um 46.475um 12.090um; paint via2
+box values 47.775um 11.810um 48.055um 12.090um; paint via2
+box values 49.355um 11.810um 49.635um 12.090um; paint via2
+box values 50.935um 11.810um 51.215um 12.090um; paint via2
+box values 52.515um 11.810um 52.795um 12.090um; paint via2
+box values 54.095um 11.810um 54.375um 12.090um; paint via2
+box values 55.675um 11.810um 55.955um 12.090um; paint via2
+box values 57.255um 11.810um 57.535um 12.090um; paint via2
+box values 58.835um 11.810um 59.115um 12.090um; paint via2
+box values 60.415um 11.810um 60.695um 12.090um; paint via2
+box values 5.995um 12.450um 6.275um 12.730um; paint via2
+box values 0.125um 13.730um 0.405um 14.010um; paint via2
+box values 3.475um 13.730um 3.755um 14.010um; paint via2
+box values 4.250um 13.730um 4.530um 14.010um; paint via2
+box values 30.930um 13.730um 31.210um 14.010um; paint via2
+box values 0.695um 14.370um 0.975um 14.650um; paint via2
+box values 1.875um 14.370um 2.155um 14.650um; paint via2
+box values 3.055um 14.370um 3.335um 14.650um; paint via2
+box values 4.235um 14.370um 4.515um 14.650um; paint via2
+box values 17.290um 14.370um 17.570um 14.650um; paint via2
+box values 1.285um 15.010um 1.565um 15.290um; paint via2
+box values 2.465um 15.010um 2.745um 15.290um; paint via2
+box values 3.645um 15.010um 3.925um 15.290um; paint via2
+box values 45.405um 15.010um 45.685um 15.290um; paint via2
+box values 46.985um 15.010um 47.265um 15.290um; paint via2
+box values 48.565um 15.010um 48.845um 15.290um; paint via2
+box values 50.145um 15.010um 50.425um 15.290um; paint via2
+box values 51.725um 15.010um 52.005um 15.290um; paint via2
+box values 53.305um 15.010um 53.585um 15.290um; paint via2
+box values 54.885um 15.010um 55.165um 15.290um; paint via2
+box values 56.465um 15.010um 56.745um 15.290um; paint via2
+box values 58.045um 15.010um 58.325um 15.290um; paint via2
+box values 59.625um 15.010um 59.905um 15.290um; paint via2
+box values 61.205um 15.010um 61.485um 15.290um; paint via2
+box values 6.790um 13.090um 7.070um 13.370um; paint via2
+box values 2.760um 43.030um 3.040um 43.310um; paint via2
+box values 53.700um 43.030um 53.980um 43.310um; paint via2
+box values 56.045um 43.030um 56.325um 43.310um; paint via2
+box values 60.815um 43.030um 61.095um 43.310um; paint via2
+box values 1.340um 42.390um 1.620um 42.670um; paint via2
+box values 39.290um 42.390um 39.570um 42.670um; paint via2
+box values 45.190um 42.390um 45.470um 42.670um; paint via2
+box values 5.570um 44.310um 5.850um 44.590um; paint via2
+box values 10.220um 43.670um 10.500um 43.950um; paint via2
+box values 23.200um 43.030um 23.480um 43.310um; paint via2
+box values 33.390um 43.030um 33.670um 43.310um; paint via2
+box values 50.610um 42.390um 50.890um 42.670um; paint via2
+box values 53.770um 44.310um 54.050um 44.590um; paint via2
+box values 58.540um 44.310um 58.820um 44.590um; paint via2
+box values 0.695um 51.990um 0.975um 52.270um; paint via2
+box values 37.145um 51.990um 37.425um 52.270um; paint via2
+box values 0.125um 51.350um 0.405um 51.630um; paint via2
+box values 1.985um 51.350um 2.265um 51.630um; paint via2
+box values 22.910um 51.350um 23.190um 51.630um; paint via2
+box values 4.925um 54.550um 5.205um 54.830um; paint via2
+box values 4.355um 53.270um 4.635um 53.550um; paint via2
+box values 6.215um 53.270um 6.495um 53.550um; paint via2
+box values 6.575um 55.190um 6.855um 55.470um; paint via2
+box values 8.285um 55.190um 8.565um 55.470um; paint via2
+box values 10.865um 55.190um 11.145um 55.470um; paint via2
+box values 7.715um 54.550um 7.995um 54.830um; paint via2
+box values 9.575um 54.550um 9.855um 54.830um; paint via2
+box values 11.905um 54.550um 12.185um 54.830um; paint via2
+box values 12.475um 54.550um 12.755um 54.830um; paint via2
+box values 16.765um 54.550um 17.045um 54.830um; paint via2
+box values 21.055um 54.550um 21.335um 54.830um; paint via2
+box values 25.345um 54.550um 25.625um 54.830um; paint via2
+box values 29.635um 54.550um 29.915um 54.830um; paint via2
+box values 30.675um 54.550um 30.955um 54.830um; paint via2
+box values 35.535um 54.550um 35.815um 54.830um; paint via2
+box values 36.575um 54.550um 36.855um 54.830um; paint via2
+box values 41.435um 54.550um 41.715um 54.830um; paint via2
+box values 42.475um 54.550um 42.755um 54.830um; paint via2
+box values 47.335um 54.550um 47.615um 54.830um; paint via2
+box values 49.495um 54.550um 49.775um 54.830um; paint via2
+box values 31.245um 51.350um 31.525um 51.630um; paint via2
+box values 51.055um 51.350um 51.335um 51.630um; paint via2
+box values 10.650um 55.830um 10.930um 56.110um; paint via2
+box values 16.550um 55.830um 16.830um 56.110um; paint via2
+box values 43.045um 55.830um 43.325um 56.110um; paint via2
+box values 50.165um 51.990um 50.445um 52.270um; paint via2
+box values 2.670um 52.630um 2.950um 52.910um; paint via2
+box values 45.970um 53.910um 46.250um 54.190um; paint via2
+box values 0.695um 62.510um 0.975um 62.790um; paint via2
+box values 2.275um 62.510um 2.555um 62.790um; paint via2
+box values 3.855um 62.510um 4.135um 62.790um; paint via2
+box values 0.695um 64.430um 0.975um 64.710um; paint via2
+box values 1.485um 64.430um 1.765um 64.710um; paint via2
+box values 3.065um 64.430um 3.345um 64.710um; paint via2
+box values 4.645um 64.430um 4.925um 64.710um; paint via2
+box values 9.275um 64.430um 9.555um 64.710um; paint via2
+box values 0.125um 65.070um 0.405um 65.350um; paint via2
+box values 4.985um 65.070um 5.265um 65.350um; paint via2
+box values 5.685um 65.070um 5.965um 65.350um; paint via2
+box values 6.895um 65.070um 7.175um 65.350um; paint via2
+box values 7.935um 65.070um 8.215um 65.350um; paint via2
+box values 10.315um 65.070um 10.595um 65.350um; paint via2
+box values 10.885um 65.070um 11.165um 65.350um; paint via2
+box values 12.795um 65.070um 13.075um 65.350um; paint via2
+box values 13.835um 65.070um 14.115um 65.350um; paint via2
+box values 15.175um 65.070um 15.455um 65.350um; paint via2
+box values 18.695um 65.070um 18.975um 65.350um; paint via2
+box values 19.465um 65.070um 19.745um 65.350um; paint via2
+box values 23.755um 65.070um 24.035um 65.350um; paint via2
+box values 28.045um 65.070um 28.325um 65.350um; paint via2
+box values 32.335um 65.070um 32.615um 65.350um; paint via2
+box values 36.625um 65.070um 36.905um 65.350um; paint via2
+box values 40.915um 65.070um 41.195um 65.350um; paint via2
+box values 45.205um 65.070um 45.485um 65.350um; paint via2
+box values 46.245um 65.070um 46.525um 65.350um; paint via2
+box values 47.605um 65.070um 47.885um 65.350um; paint via2
+box values 49.185um 65.070um 49.465um 65.350um; paint via2
+box values 50.765um 65.070um 51.045um 65.350um; paint via2
+box values 52.345um 65.070um 52.625um 65.350um; paint via2
+box values 53.925um 65.070um 54.205um 65.350um; paint via2
+box values 55.505um 65.070um 55.785um 65.350um; paint via2
+box values 57.085um 65.070um 57.365um 65.350um; paint via2
+box values 58.665um 65.070um 58.945um 65.350um; paint via2
+box values 6.255um 63.150um 6.535um 63.430um; paint via2
+box values 20.765um 63.150um 21.045um 63.430um; paint via2
+box values 8.505um 63.790um 8.785um 64.070um; paint via2
+box values 14.405um 62.510um 14.685um 62.790um; paint via2
+box values 20.195um 62.510um 20.475um 62.790um; paint via2
+box values 25.055um 62.510um 25.335um 62.790um; paint via2
+box values 26.095um 62.510um 26.375um 62.790um; paint via2
+box values 26.665um 62.510um 26.945um 62.790um; paint via2
+box values 30.955um 62.510um 31.235um 62.790um; paint via2
+box values 35.245um 62.510um 35.525um 62.790um; paint via2
+box values 39.535um 62.510um 39.815um 62.790um; paint via2
+box values 43.825um 62.510um 44.105um 62.790um; paint via2
+box values 48.115um 62.510um 48.395um 62.790um; paint via2
+box values 52.405um 62.510um 52.685um 62.790um; paint via2
+box values 56.695um 62.510um 56.975um 62.790um; paint via2
+box values 60.985um 62.510um 61.265um 62.790um; paint via2
+box values 46.815um 63.790um 47.095um 64.070um; paint via2
+box values 48.395um 63.790um 48.675um 64.070um; paint via2
+box values 49.975um 63.790um 50.255um 64.070um; paint via2
+box values 51.555um 63.790um 51.835um 64.070um; paint via2
+box values 53.135um 63.790um 53.415um 64.070um; paint via2
+box values 54.715um 63.790um 54.995um 64.070um; paint via2
+box values 56.295um 63.790um 56.575um 64.070um; paint via2
+box values 57.875um 63.790um 58.155um 64.070um; paint via2
+box values 59.455um 63.790um 59.735um 64.070um; paint via2
+box values 7.130um 71.750um 7.410um 72.030um; paint via2
+box values 30.190um 71.750um 30.470um 72.030um; paint via2
+box values 53.530um 72.390um 53.810um 72.670um; paint via2
+box values 29.710um 73.030um 29.990um 73.310um; paint via2
+box values 0.695um 78.260um 0.975um 78.540um; paint via2
+box values 17.275um 78.260um 17.555um 78.540um; paint via2
+box values 33.855um 78.260um 34.135um 78.540um; paint via2
+box values 50.435um 78.260um 50.715um 78.540um; paint via2
+box values 8.985um 78.900um 9.265um 79.180um; paint via2
+box values 25.565um 78.900um 25.845um 79.180um; paint via2
+box values 42.145um 78.900um 42.425um 79.180um; paint via2
+box values 58.725um 78.900um 59.005um 79.180um; paint via2
+box values 0.125um 77.620um 0.405um 77.900um; paint via2
+box values 29.710um 83.490um 29.990um 83.770um; paint via2
+box values 1.340um 83.490um 1.620um 83.770um; paint via2
+box values 9.800um 83.490um 10.080um 83.770um; paint via2
+box values 5.570um 84.130um 5.850um 84.410um; paint via2
+box values 39.790um 84.130um 40.070um 84.410um; paint via2
+box values 18.530um 83.490um 18.810um 83.770um; paint via2
+box values 29.430um 84.770um 29.710um 85.050um; paint via2
+box values 50.150um 84.770um 50.430um 85.050um; paint via2
+box values 0.695um 89.000um 0.975um 89.280um; paint via2
+box values 9.155um 89.000um 9.435um 89.280um; paint via2
+box values 0.125um 88.360um 0.405um 88.640um; paint via2
+box values 1.985um 88.360um 2.265um 88.640um; paint via2
+box values 4.925um 89.640um 5.205um 89.920um; paint via2
+box values 35.645um 89.640um 35.925um 89.920um; paint via2
+box values 4.355um 88.360um 4.635um 88.640um; paint via2
+box values 6.215um 88.360um 6.495um 88.640um; paint via2
+box values 8.585um 88.360um 8.865um 88.640um; paint via2
+box values 10.445um 88.360um 10.725um 88.640um; paint via2
+box values 13.385um 89.000um 13.665um 89.280um; paint via2
+box values 22.595um 89.000um 22.875um 89.280um; paint via2
+box values 12.815um 88.360um 13.095um 88.640um; paint via2
+box values 23.675um 88.360um 23.955um 88.640um; paint via2
+box values 24.715um 88.360um 24.995um 88.640um; paint via2
+box values 33.575um 88.360um 33.855um 88.640um; paint via2
+box values 54.295um 88.360um 54.575um 88.640um; paint via2
+box values 54.865um 88.360um 55.145um 88.640um; paint via2
+box values 25.285um 90.920um 25.565um 91.200um; paint via2
+box values 42.395um 90.920um 42.675um 91.200um; paint via2
+box values 43.935um 90.280um 44.215um 90.560um; paint via2
+box values 35.075um 91.560um 35.355um 91.840um; paint via2
+box values 46.005um 92.200um 46.285um 92.480um; paint via2
+box values 52.295um 92.200um 52.575um 92.480um; paint via2
+box values 0.125um 92.840um 0.405um 93.120um; paint via2
+box values 20.985um 92.840um 21.265um 93.120um; paint via2
+box values 22.025um 92.840um 22.305um 93.120um; paint via2
+box values 30.885um 92.840um 31.165um 93.120um; paint via2
+box values 31.925um 92.840um 32.205um 93.120um; paint via2
+box values 40.785um 92.840um 41.065um 93.120um; paint via2
+box values 41.825um 92.840um 42.105um 93.120um; paint via2
+box values 61.155um 92.840um 61.435um 93.120um; paint via2
+box values 0.695um 93.480um 0.975um 93.760um; paint via2
+box values 32.495um 89.000um 32.775um 89.280um; paint via2
+box values 50.685um 89.000um 50.965um 89.280um; paint via2
+box values 60.585um 89.000um 60.865um 89.280um; paint via2
+box values 10.840um 96.490um 11.120um 96.770um; paint via2
+box values 26.740um 96.490um 27.020um 96.770um; paint via2
+box values 36.640um 96.490um 36.920um 96.770um; paint via2
+box values 46.540um 96.490um 46.820um 96.770um; paint via2
+box values 56.440um 96.490um 56.720um 96.770um; paint via2
+box values 2.645um 99.630um 2.925um 99.910um; paint via2
+box values 0.125um 98.990um 0.405um 99.270um; paint via2
+box values 26.640um 98.990um 26.920um 99.270um; paint via2
+box values 53.260um 42.390um 53.540um 42.670um; paint via2
+box values 54.140um 42.390um 54.420um 42.670um; paint via2
+box values 55.605um 43.670um 55.885um 43.950um; paint via2
+box values 56.485um 43.670um 56.765um 43.950um; paint via2
+box values 60.375um 43.670um 60.655um 43.950um; paint via2
+box values 61.255um 43.670um 61.535um 43.950um; paint via2
+box values 45.565um 91.560um 45.845um 91.840um; paint via2
+box values 46.445um 91.560um 46.725um 91.840um; paint via2
+box values 51.855um 92.840um 52.135um 93.120um; paint via2
+box values 52.735um 92.840um 53.015um 93.120um; paint via2
+box values 6.770um 25.620um 7.090um 25.940um; paint via3
+box values 17.270um 17.120um 17.590um 17.440um; paint via3
+box values 53.750um 47.615um 54.070um 47.935um; paint via3
+box values 58.520um 47.615um 58.840um 47.935um; paint via3
+box values 52.890um 13.710um 53.210um 14.030um; paint via3
+box values 52.890um 42.370um 53.210um 42.690um; paint via3
+box values 52.890um 43.650um 53.210um 43.970um; paint via3
+box values 52.890um 54.530um 53.210um 54.850um; paint via3
+box values 52.890um 62.490um 53.210um 62.810um; paint via3
+box values 52.890um 77.600um 53.210um 77.920um; paint via3
+box values 52.890um 91.540um 53.210um 91.860um; paint via3
+box values 52.890um 92.820um 53.210um 93.140um; paint via3
+box values 52.890um 98.970um 53.210um 99.290um; paint via3
+box values 52.250um 43.010um 52.570um 43.330um; paint via3
+box values 52.250um 92.180um 52.570um 92.500um; paint via3
+box values 51.610um 42.370um 51.930um 42.690um; paint via3
+box values 51.610um 43.650um 51.930um 43.970um; paint via3
+box values 51.610um 54.530um 51.930um 54.850um; paint via3
+box values 51.610um 62.490um 51.930um 62.810um; paint via3
+box values 51.610um 77.600um 51.930um 77.920um; paint via3
+box values 51.610um 91.540um 51.930um 91.860um; paint via3
+box values 51.610um 92.820um 51.930um 93.140um; paint via3
+box values 46.520um 42.370um 46.840um 42.690um; paint via3
+box values 46.520um 63.130um 46.840um 63.450um; paint via3
+box values 46.520um 96.470um 46.840um 96.790um; paint via3
+box values 10.820um 42.370um 11.140um 42.690um; paint via3
+box values 10.820um 51.970um 11.140um 52.290um; paint via3
+box values 10.820um 96.470um 11.140um 96.790um; paint via3
+box values 16.410um 13.070um 16.730um 13.390um; paint via3
+box values 16.410um 84.750um 16.730um 85.070um; paint via3
+box values 16.410um 90.900um 16.730um 91.220um; paint via3
+box values 5.910um 12.430um 6.230um 12.750um; paint via3
+box values 5.910um 90.260um 6.230um 90.580um; paint via3
+box values 50.145um 11.790um 50.465um 12.110um; paint via3
+box values 50.145um 51.970um 50.465um 52.290um; paint via3
+box values 50.145um 65.050um 50.465um 65.370um; paint via3
+box values 50.145um 88.340um 50.465um 88.660um; paint via3
+box values 5.270um 44.290um 5.590um 44.610um; paint via3
+box values 5.270um 54.530um 5.590um 54.850um; paint via3
+box values 5.270um 62.490um 5.590um 62.810um; paint via3
+box values 5.270um 84.110um 5.590um 84.430um; paint via3
+box values 5.270um 89.620um 5.590um 89.940um; paint via3
+box values 4.335um 43.010um 4.655um 43.330um; paint via3
+box values 4.335um 53.890um 4.655um 54.210um; paint via3
+box values 4.335um 88.340um 4.655um 88.660um; paint via3
+box values 1.265um 14.990um 1.585um 15.310um; paint via3
+box values 1.265um 78.240um 1.585um 78.560um; paint via3
+box values 8.485um 55.810um 8.805um 56.130um; paint via3
+box values 8.485um 63.770um 8.805um 64.090um; paint via3
+box values 8.485um 83.470um 8.805um 83.790um; paint via3
+box values 8.485um 88.980um 8.805um 89.300um; paint via3
+box values 9.125um 52.610um 9.445um 52.930um; paint via3
+box values 9.125um 71.730um 9.445um 72.050um; paint via3
+box values 9.125um 88.340um 9.445um 88.660um; paint via3
+box values 18.510um 63.770um 18.830um 64.090um; paint via3
+box values 18.510um 72.370um 18.830um 72.690um; paint via3
+box values 18.510um 83.470um 18.830um 83.790um; paint via3
+box values 18.510um 93.460um 18.830um 93.780um; paint via3
+box values 2.625um 78.880um 2.945um 79.200um; paint via3
+box values 2.625um 99.610um 2.945um 99.930um; paint via3
+box values 29.690um 53.250um 30.010um 53.570um; paint via3
+box values 29.690um 73.010um 30.010um 73.330um; paint via3
+box values 29.690um 83.470um 30.010um 83.790um; paint via3
+box values 1.905um 0.160um 2.225um 0.480um; paint via3
+box values 1.905um 12.430um 2.225um 12.750um; paint via3
+box values 1.905um 55.170um 2.225um 55.490um; paint via3
+box values 1.965um 71.730um 2.285um 72.050um; paint via3
+box values 1.965um 88.340um 2.285um 88.660um; paint via3
+box values 3.695um 14.350um 4.015um 14.670um; paint via3
+box values 3.695um 43.650um 4.015um 43.970um; paint via3
+box values 3.695um 62.490um 4.015um 62.810um; paint via3
+box values 22.575um 88.980um 22.895um 89.300um; paint via3
+box values 22.575um 96.470um 22.895um 96.790um; paint via3
+box values 22.890um 43.010um 23.210um 43.330um; paint via3
+box values 22.890um 51.330um 23.210um 51.650um; paint via3
+box values 8.650um 25.600um 15.490um 32.440um; paint mimcc
+box values 19.150um 17.100um 42.990um 40.940um; paint mimcc
+box values 55.630um 47.595um 56.740um 48.705um; paint mimcc
+box values 60.400um 47.595um 61.510um 48.705um; paint mimcc
 
 # NET NAMES AND PORTS
-box values 37.190um 73.870um 37.490um 74.170um; label in c m3; port make
-box values 39.760um 75.270um 40.060um 75.570um; label test c m3; port make
-box values 24.160um 28.380um 24.460um 28.680um; label amp c m3; port make
-box values 42.300um 85.210um 42.600um 85.510um; label fb c m3; port make
-box values 32.260um 36.210um 32.560um 36.510um; label out c m3; port make
-box values 36.490um 69.710um 36.790um 70.010um; label vref c m3; port make
-box values 24.215um 97.210um 24.515um 97.510um; label ibias c m3; port make
-box values 21.925um 19.150um 22.225um 19.450um; label vdd c m3; port make
-box values 22.510um 39.010um 22.810um 39.310um; label vss c m3; port make
-box values 17.265um 52.490um 17.565um 52.790um; label fold c m3
-box values 7.005um 17.750um 7.305um 18.050um; label kb1 c m3
-box values 27.170um 0.320um 27.470um 0.620um; label kd c m3
-box values 24.805um 76.670um 25.105um 76.970um; label ks c m3
-box values 8.150um 37.610um 8.450um 37.910um; label ld c m3
-box values 5.580um 38.310um 5.880um 38.610um; label rdg c m3
-box values 25.555um 53.190um 25.855um 53.490um; label sdeg c m3
-box values 19.340um 5.970um 19.640um 6.270um; label vbk c m3
-box values 19.140um 91.650um 19.440um 91.950um; label vbp c m3
-box values 7.330um 26.980um 7.630um 27.280um; label vbpf c m3
-box values 8.560um 39.710um 8.860um 40.010um; label vbr c m3
-box values 10.760um 78.070um 11.060um 78.370um; label vbs c m3
-box values 15.460um 4.570um 15.760um 4.870um; label vcnf c m3
-box values 14.275um 29.080um 14.575um 29.380um; label vcpf c m3
+box values 56.530um 43.020um 56.830um 43.320um; label in c m3; port make
+box values 58.530um 44.300um 58.830um 44.600um; label test c m3; port make
+box values 26.390um 63.140um 26.690um 63.440um; label amp c m3; port make
+box values 53.760um 44.300um 54.060um 44.600um; label fb c m3; port make
+box values 41.140um 51.340um 41.440um 51.640um; label out c m3; port make
+box values 56.430um 96.480um 56.730um 96.780um; label vref c m3; port make
+box values 23.255um 42.380um 23.555um 42.680um; label ibias c m3; port make
+box values 30.260um 11.800um 30.560um 12.100um; label vdd c m3; port make
+box values 30.630um 92.830um 30.930um 93.130um; label vss c m3; port make
+box values 31.235um 15.000um 31.535um 15.300um; label fold c m3
+box values 38.980um 63.780um 39.280um 64.080um; label kb1 c m3
+box values 33.280um 84.760um 33.580um 85.060um; label kd c m3
+box values 46.530um 88.990um 46.830um 89.290um; label ks c m3
+box values 4.975um 64.420um 5.275um 64.720um; label ld c m3
+box values 6.385um 55.180um 6.685um 55.480um; label m2d c m3
+box values 24.920um 90.270um 25.220um 90.570um; label rdg c m3
+box values 30.675um 78.890um 30.975um 79.190um; label sdeg c m3
+box values 29.610um 96.480um 29.910um 96.780um; label vbk c m3
+box values 11.510um 51.340um 11.810um 51.640um; label vbnf c m3
+box values 25.765um 55.820um 26.065um 56.120um; label vbp c m3
+box values 4.550um 71.740um 4.850um 72.040um; label vbpf c m3
+box values 22.530um 84.120um 22.830um 84.420um; label vbr c m3
+box values 17.020um 53.260um 17.320um 53.560um; label vbs c m3
+box values 25.150um 53.900um 25.450um 54.200um; label vcnf c m3
+box values 19.660um 71.740um 19.960um 72.040um; label vcpf c m3
+box values 8.980um 14.360um 9.280um 14.660um; label x c m3
 
 select top cell
 file mkdir build/gds

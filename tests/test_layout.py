@@ -13,12 +13,13 @@ RECORD = ROOT / "cells" / "csa.json"
 sys.path.insert(0, str(ROOT / "src"))
 
 from also_sized.layout import LayoutError, best, render  # noqa: E402
-from also_sized.layout.devices import element  # noqa: E402
-from also_sized.layout.floorplan import INPUT, SHIELD, TRACK_PITCH  # noqa: E402
+from also_sized.layout.devices import element, resistors  # noqa: E402
+from also_sized.layout.floorplan import (  # noqa: E402
+    INPUT, SHIELD, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, WELL_SPACING, chains)
 from also_sized.layout.geometry import Rect  # noqa: E402
 
-TERMINALS = ("d", "g", "s", "b", "top", "bottom")
-SPACING = {"m2": 140, "m3": 300}  # met2.2, met3.2
+TERMINALS = ("d", "g", "s", "b", "top", "bottom", "r0", "r1")
+SPACING = {"m2": 140, "m3": 300, "m4": 300}  # met2.2, met3.2, met4.2
 
 
 def record():
@@ -50,23 +51,78 @@ def test_tcl_names_no_absolute_path(tcl):
     assert "gds write build/gds/csa.gds" in tcl
 
 
-def test_every_net_is_labelled_and_every_port_made(tcl):
+def test_every_net_is_labelled_on_metal_and_every_port_made(tcl):
     sizing = record()
-    nets = {device[key] for device in sizing["devices"] for key in TERMINALS if key in device}
-    labelled = set(re.findall(r"label (\S+) c m2", tcl))
-    made = set(re.findall(r"label (\S+) c m2; port make", tcl))
+    joints = {device["r1"] for group in chains(sizing["devices"]) for device in group[:-1]}
+    nets = {device[key] for device in sizing["devices"] for key in TERMINALS if key in device} - joints
+    labelled = set(re.findall(r"label (\S+) c m\d", tcl))
+    made = set(re.findall(r"label (\S+) c m\d; port make", tcl))
     assert labelled == nets
     assert made == set(sizing["ports"])
 
 
-def test_every_transistor_is_one_gencell_with_its_fingers(tcl):
+def test_every_finger_is_drawn_once(tcl):
     for device in record()["devices"]:
-        if device["type"].startswith("cap"):
-            assert not re.search(rf"gencell \S+ {device['name']} ", tcl)
+        if not device["type"].endswith(("fet_01v8", "fet_01v8_lvt", "fet_03v3_nvt")):
             continue
-        line = re.search(rf"gencell sky130::sky130_fd_pr__{device['type']} {device['name']} (.*)", tcl)[1]
-        assert f"w {device['w']:g} l {device['l']:g} nf {device.get('fingers', 1)} " in line
-        assert " m 1 " in line
+        lines = re.findall(rf"gencell sky130::sky130_fd_pr__{device['type']} {device['name']}(?:_\d+)? (.*)", tcl)
+        assert lines, device["name"]
+        fingers = 0
+        for line in lines:
+            assert line.startswith(f"w {device['w']:g} l {device['l']:g} nf ")
+            assert " m 1 " in line
+            fingers += int(re.match(r"w \S+ l \S+ nf (\d+) ", line)[1])
+        assert fingers == device.get("fingers", 1)
+
+
+def test_input_device_keeps_one_guard_ring(tcl):
+    device = next(device for device in record()["devices"] if device.get("g") == INPUT)
+    assert len(re.findall(rf"gencell \S+ {device['name']}(_\d+)? ", tcl)) == 1
+    assert re.search(rf"gencell \S+ {device['name']} .* guard 1 glc 1 grc 1 gtc 1 gbc 1 ", tcl)
+
+
+def test_capacitors_are_not_gencells(tcl):
+    for device in record()["devices"]:
+        if device["type"] == "cap_mim_m3_1":
+            assert not re.search(rf"gencell \S+ {device['name']} ", tcl)
+
+
+def test_replica_resistor_is_one_turned_block(layout, tcl):
+    sizing = record()
+    group = max(chains(sizing["devices"]), key=len)
+    assert len(group) == 12
+    name = f"{group[0]['name']}_{group[-1]['name']}"
+    line = re.search(rf"gencell sky130::sky130_fd_pr__res_high_po_0p35 {name} (.*)", tcl)[1]
+    assert line.startswith(f"w 0.35 l {group[0]['l']:g} nx 12 ")
+    assert f"select cell {name}; rotate 90; select clear" in tcl
+    assert not any(item.name in {device["name"] for device in group} for item in layout.elements)
+
+
+def test_single_resistor_is_its_own_gencell(tcl):
+    device = next(device for device in record()["devices"] if device["name"] == "rdeg")
+    assert re.search(rf"gencell sky130::sky130_fd_pr__res_high_po_0p35 rdeg w 0.35 l {device['l']:g} nx 1 ", tcl)
+
+
+def test_separate_wells_keep_their_spacing(layout, tcl):
+    separate = [device["name"] for device in record()["devices"]
+                if device["type"].startswith("pfet") and device["b"] != "vdd"]
+    assert separate
+    for name in separate:
+        assert re.search(rf"gencell sky130::sky130_fd_pr__pfet_01v8\S* {name} ", tcl)
+    wells = [item for item in layout.elements if item.well == "p"]
+    for item in wells:
+        if item.name not in separate:
+            continue
+        for other in wells:
+            if other is not item and other.body != item.body:
+                assert item.placed_outline.spacing(other.placed_outline) >= WELL_SPACING, (item.name, other.name)
+
+
+def test_mirrored_transistors_take_their_ring_vias_on_top(layout, tcl):
+    for item in layout.elements:
+        if item.type.startswith(("nfet", "pfet")):
+            line = re.search(rf"gencell \S+ {item.name} (.*)", tcl)[1]
+            assert ("viagb 0 viagt 100" if item.flipped else "viagb 100 viagt 0") in line
 
 
 def test_capacitors_are_drawn_at_their_size(layout):
@@ -79,11 +135,14 @@ def test_capacitors_are_drawn_at_their_size(layout):
 
 
 def test_outline_matches_the_kit(tmp_path):
-    # outlines Magic reported for these two gencells, in nm
+    # outlines Magic reported for these gencells, in nm
     pfet = {"name": "p", "type": "pfet_01v8_lvt", "d": "a", "g": "b", "s": "c", "b": "c", "w": 4, "l": 0.5, "fingers": 4}
     nfet = {"name": "n", "type": "nfet_01v8_lvt", "d": "a", "g": "b", "s": "c", "b": "c", "w": 0.42, "l": 8, "fingers": 1}
+    chain = [{"name": f"r{index}", "type": "res_high_po_0p35", "r0": f"n{index}", "r1": f"n{index + 1}", "b": "vss",
+              "l": 38.3} for index in range(12)]
     assert element(pfet).outline == Rect(-2415, -3095, 2415, 3095)
     assert element(nfet).outline == Rect(-4980, -1260, 4980, 1260)
+    assert resistors(chain).outline == Rect(-22060, -5570, 22060, 5570)
 
 
 def test_routing_metals_keep_nets_apart(layout):
@@ -97,15 +156,21 @@ def test_routing_metals_keep_nets_apart(layout):
                     assert shape.rect.spacing(other.rect) >= spacing, (shape, other)
 
 
-def test_input_tracks_run_between_ground_tracks(layout):
-    tracks = [shape for shape in layout.shapes if shape.layer == "m3" and shape.rect.height == 340]
-    inputs = [track.rect for track in tracks if track.net == INPUT]
-    grounds = [track.rect for track in tracks if track.net == SHIELD]
-    assert inputs
-    for rect in inputs:
-        for offset in (-TRACK_PITCH, TRACK_PITCH):
-            assert any(ground.y1 == rect.y1 + offset and ground.x1 <= rect.x1 and ground.x2 >= rect.x2 - TRACK_PITCH
-                       for ground in grounds)
+def test_input_runs_between_ground_wires(layout):
+    for layer, size, pitch, along in (("m3", TRACK, TRACK_PITCH, "x"), ("m4", TRUNK, TRUNK_PITCH, "y")):
+        wires = [shape for shape in layout.shapes if shape.layer == layer
+                 and (shape.rect.height if along == "x" else shape.rect.width) == size]
+        inputs = [wire.rect for wire in wires if wire.net == INPUT]
+        grounds = [wire.rect for wire in wires if wire.net == SHIELD]
+        assert inputs
+        for rect in inputs:
+            for offset in (-pitch, pitch):
+                if along == "x":
+                    assert any(ground.y1 == rect.y1 + offset and ground.x1 <= rect.x1 and ground.x2 >= rect.x2
+                               for ground in grounds), rect
+                else:
+                    assert any(ground.x1 == rect.x1 + offset and ground.y1 <= rect.y1 and ground.y2 >= rect.y2
+                               for ground in grounds), rect
     assert not layout.unguarded
 
 
@@ -130,6 +195,9 @@ def test_unknown_device_type_is_refused():
     ("{ not json", "error: "),
     (json.dumps({"cell": "csa", "ports": ["a"], "devices": [
         {"name": "r1", "type": "res_high_po", "top": "a", "bottom": "b", "w": 1, "l": 1}]}), "unknown device type"),
+    (json.dumps({"cell": "csa", "ports": ["a"], "devices": [
+        {"name": "r1", "type": "res_xhigh_po_0p35", "r0": "a", "r1": "b", "b": "vss", "l": 4}]}),
+     "no layout for device type 'res_xhigh_po_0p35'"),
     (json.dumps({"cell": "csa", "ports": ["a"]}), "no 'devices'"),
 ])
 def test_bad_record_fails_in_one_line(tmp_path, text, message):
@@ -149,6 +217,11 @@ def test_missing_record_fails_in_one_line(tmp_path):
 def test_small_capacitor_is_refused():
     with pytest.raises(LayoutError, match="capm.1"):
         element({"name": "c1", "type": "cap_mim_m3_1", "top": "a", "bottom": "b", "w": 0.9, "l": 2})
+
+
+def test_resistor_off_grid_is_refused():
+    with pytest.raises(LayoutError, match="multiple of 0.01 um"):
+        element({"name": "r1", "type": "res_high_po_0p35", "r0": "a", "r1": "b", "b": "vss", "l": 2.005})
 
 
 def test_second_substrate_net_is_refused():

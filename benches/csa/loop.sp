@@ -37,9 +37,9 @@ meas ac near_top_hz when loop_db=$&near_top cross=1 from=1k
 meas ac near_top_deg find loop_deg at=$&near_top_hz
 meas ac crossover_deg find loop_deg at=$&crossover_hz
 
-* Unwrap so that the plateau phase is within half a turn of zero.
-let turns = nint(near_top_deg/360)
-let pm_deg = 180 + crossover_deg - 360*turns
+* Distance of T from -1 at the crossover, with the phase wrapped into (-180, 180].
+let wrapped = crossover_deg - 360*nint(crossover_deg/360)
+let pm_deg = 180 - abs(wrapped)
 echo "pm_deg = $&pm_deg"
 .endc
 

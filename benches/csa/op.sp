@@ -40,15 +40,23 @@ foreach shift 0 -0.325 0.325
   op
   let sink = (v(xdut.fold) - v(xdut.sdeg))*1e3
   let degen = v(xdut.sdeg)*1e3
-  let ncas = (v(amp) - v(xdut.fold))*1e3
-  let pcas = (v(xdut.ld) - v(amp))*1e3
+  let ncas = (v(xdut.x) - v(xdut.fold))*1e3
+  let pcas = (v(xdut.ld) - v(xdut.x))*1e3
   let load = (v(vdd) - v(xdut.ld))*1e3
+  let stage2_sink = v(amp)*1e3
+  let stage2_source = (v(vdd) - v(amp))*1e3
+  let follower = (v(vdd) - v(out))*1e3
+  let follower_sink = v(out)*1e3
   let amp_point = v(amp)
   echo "sink_vds_{$point}_mv = $&sink"
   echo "degen_{$point}_mv = $&degen"
   echo "ncas_vds_{$point}_mv = $&ncas"
   echo "pcas_vsd_{$point}_mv = $&pcas"
   echo "load_vsd_{$point}_mv = $&load"
+  echo "stage2_sink_vds_{$point}_mv = $&stage2_sink"
+  echo "stage2_source_vsd_{$point}_mv = $&stage2_source"
+  echo "follower_vds_{$point}_mv = $&follower"
+  echo "follower_sink_vds_{$point}_mv = $&follower_sink"
   if $shift ne 0
     echo "amp_{$point}_v = $&amp_point"
   end

@@ -37,15 +37,17 @@ STUB = 280  # metal2 drop from a terminal to its channel track
 STUB_OVERHANG = 50
 
 # HIGH-R POLY RULES
-# These restate sky130::sky130_fd_pr__res_high_po_0p35_draw and res_draw, measured from the guard ring centre line.
+# These restate sky130::sky130_fd_pr__res_high_po_0p35_draw and res_draw. Lengths along a body are
+# measured from the guard ring centre line.
 RES_WIDTH = 350
 RES_PITCH = 830  # width plus res_spacing
 RES_LMIN = 500
-RES_L_DELTA = -80  # the kit draws l less this at each end
+RES_L_DELTA = -80  # l_delta, added to the drawn body at each end
 RES_END = 2160  # res_to_endcont plus the poly past the end contact centre
 RES_RING_SPACE = 480  # res_diff_spacing and end_spacing
 RES_CONTACT = 740  # ring centre line to the first body centre, and to each end contact centre
-RES_HEAD = (595, 2700)  # metal1 over an end contact, from the ring centre line
+RES_HEAD = (595, 2700)  # metal1 over an end contact
+RES_HEAD_WIDTH = 250
 RES_TERMINAL = (775, 2520)  # outer and inner via1 on a head
 
 # MIM RULES
@@ -208,10 +210,10 @@ def resistors(chain):
     for device in chain:
         if "w" in device and nm(device["w"]) != RES_WIDTH:
             raise LayoutError(f"{device['name']}: {kind} is drawn only at w {RES_WIDTH / 1000} um")
-        if length < RES_LMIN:
-            raise LayoutError(f"{device['name']}: l {device['l']} is below the kit's minimum of {RES_LMIN / 1000} um")
-        if length % 10:
-            raise LayoutError(f"{device['name']}: l must be a multiple of 0.01 um")
+    if length < RES_LMIN:
+        raise LayoutError(f"{first['name']}: l {first['l']} is below the kit's minimum of {RES_LMIN / 1000} um")
+    if length % 10:
+        raise LayoutError(f"{first['name']}: l must be a multiple of 0.01 um")
 
     ring_x = length + 2 * RES_L_DELTA + 2 * RES_END + 2 * RES_RING_SPACE + CONTACT
     ring_y = (count - 1) * RES_PITCH + RES_WIDTH + 2 * RES_RING_SPACE + CONTACT
@@ -227,9 +229,10 @@ def resistors(chain):
         return half_y - RES_CONTACT - index * RES_PITCH
 
     def head(index, side):
-        x1, x2 = (-half_x + RES_HEAD[0], -half_x + RES_HEAD[1]) if side < 0 else (half_x - RES_HEAD[1], half_x - RES_HEAD[0])
+        lo, hi = RES_HEAD
+        x1, x2 = (-half_x + lo, -half_x + hi) if side < 0 else (half_x - hi, half_x - lo)
         y = centre(index)
-        return Rect(x1, y - RES_WIDTH // 2 + 50, x2, y + RES_WIDTH // 2 - 50)
+        return Rect(x1, y - RES_HEAD_WIDTH // 2, x2, y + RES_HEAD_WIDTH // 2)
 
     for index in range(count - 1):
         side = 1 if index % 2 == 0 else -1

@@ -6,22 +6,27 @@ from .geometry import Label, LayoutError, Rect, Shape, snap
 INPUT = "in"
 SHIELD = "vss"
 
-# CHANNELS AND TRUNKS
-TRACK = 340  # metal3, so that a via2 needs no pad
-TRACK_PITCH = 700
-TRACK_MARGIN = 120  # puts a track's metal3 exactly met3.2 from an outline, which capacitor metal3 may reach
-TRUNK = 340  # metal4, wide enough for a via3 without a pad
-TRUNK_PITCH = 640
-VIA3 = 320
-OVERHANG = VIA2 // 2 + 50  # metal past a via2 centre at a wire's end
-DROP_CLEARANCE = STUB + 140  # centre to centre, metal2 drops of two nets that meet in y
-GUARD_OFFSET = STUB + 160  # centre to centre, drop to guard drop
+# RULES
 M2_SPACING = 140
 M3_SPACING = 300
-SHORTEST_TRACK = 1000  # a lone pin still gets room for its label
-LABEL = 300
+M4_SPACING = 300
 WELL_SPACING = 1270  # nwell.2a, between wells on different nets
 CAP_CLEARANCE = 1500
+
+# CHANNELS AND TRUNKS
+TRACK = 340  # metal3, so that a via2 needs no pad
+TRACK_PITCH = TRACK + M3_SPACING
+TRACK_MARGIN = M3_SPACING - (TRACK_PITCH - TRACK) // 2  # beside capacitors, whose metal3 may reach the outline
+TRUNK = 340  # metal4, so that a via3 needs no pad
+TRUNK_PITCH = TRUNK + M4_SPACING
+VIA3 = 320
+OVERHANG = VIA2 // 2 + 50  # metal past a via2 centre at a wire's end
+DROP_CLEARANCE = STUB + M2_SPACING  # centre to centre, drops of two nets that meet in y
+GUARD_OFFSET = STUB + 160  # centre to centre, drop to guard drop
+PAD_INSET = 85  # a ring's body via reaches this far inside the outline in metal2
+SHORTEST_TRACK = 1000  # a lone pin still gets room for its label
+CHANNEL_GUESS = 2000  # a typical channel, to size the rows beside the tall capacitors
+LABEL = 300
 
 
 def gap(left, right):
@@ -68,7 +73,7 @@ class Pin:
 class Track:
     net: str
     pins: list = field(default_factory=list)
-    reach: set = field(default_factory=set)  # columns of its net that the track must cross
+    reach: set = field(default_factory=set)  # trunks of its net that the track must cross
     level: int = 0
     y: int = 0
     lo: int = 0
@@ -81,10 +86,6 @@ class Node:
     tracks: list
     below: set = field(default_factory=set)
     level: int = 0
-
-    @property
-    def nets(self):
-        return {track.net for track in self.tracks}
 
 
 @dataclass
@@ -99,7 +100,7 @@ class Channel:
 
 
 @dataclass
-class Column:
+class Trunk:
     net: str
     x: int
     first: int  # channel range
@@ -127,16 +128,26 @@ def row_order(row):
     return sorted(row, key=lambda item: (INPUT in item.nets(), ranks[item.well], item.body or "", item.index))
 
 
-def pack(items, width):
-    rows = []
+def pack(items, width, narrow=0, count=0):
+    """First fit by height, with up to count rows of the narrow width that go beside the tall capacitors."""
+    beside, rest = [], []
     for item in sorted(items, key=lambda item: (-item.outline.height, -item.outline.width, item.index)):
-        for row in rows:
-            if row_width(row_order(row + [item])) <= width:
+        for row, limit in [(row, narrow) for row in beside] + [(row, width) for row in rest]:
+            if row_width(row_order(row + [item])) <= limit:
                 row.append(item)
                 break
         else:
-            rows.append([item])
-    return [row_order(row) for row in rows]
+            if len(beside) < count and item.outline.width <= narrow:
+                beside.append([item])
+            else:
+                rest.append([item])
+    return [row_order(row) for row in beside], [row_order(row) for row in rest]
+
+
+def tall_caps(items):
+    """Capacitors taller than every other element. They stand side by side at the lower right."""
+    heights = [item.outline.height for item in items if item.well != "cap"]
+    return [item for item in items if item.well == "cap" and heights and item.outline.height > max(heights)]
 
 
 def chains(devices):
@@ -159,10 +170,12 @@ def chains(devices):
         if device["name"] in followed:
             continue
         group = [device]
-        while group[-1]["name"] in following and len(group) <= len(members):
+        while group[-1]["name"] in following:
             group.append(following[group[-1]["name"]])
         groups.append(group)
-    return groups
+    # a closed ring has no first member, so each of its resistors stands alone
+    grouped = {device["name"] for group in groups for device in group}
+    return groups + [[device] for device in members if device["name"] not in grouped]
 
 
 def pieces(device, width):
@@ -202,6 +215,10 @@ def elements(record, width=None):
         for item in made:
             item.index = index
             items.append(item)
+    names = [item.name for item in items]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise LayoutError(f"two instances would be named {', '.join(repeated)}")
     return items
 
 
@@ -225,21 +242,34 @@ def channel_cost(rows, flips):
     return total
 
 
-def arrange(items, width):
-    """Rows from bottom to top, in the order and orientation that need fewest tracks.
+def arrange(items, width, tall):
+    """Rows from bottom to top, in the order and orientation that need fewest tracks, and how many lie beside tall.
 
     A mirrored row sends its gates down and its drains, sources and bodies up, so that facing rows can share tracks.
     Capacitors are never mirrored.
     """
-    rows = pack(items, width)
+    beside, rows = pack(items, width)
+    if tall:
+        narrow = width - sum(item.outline.width + CAP_CLEARANCE for item in tall)
+        height = max(item.outline.height for item in tall)
+        for count in range(1, len(items) + 1):
+            beside, rows = pack(items, width, narrow, count)
+            if len(beside) < count or sum(max(item.outline.height for item in row) + CHANNEL_GUESS
+                                          for row in beside) >= height:
+                break
+        beside = beside or [[]]
+    fixed = len(beside)
+    rows = beside + rows
     flips = [index % 2 == 1 for index in range(len(rows))]
     cost = channel_cost(rows, flips)
     improved = True
     while improved:
         improved = False
+        # rows beside the tall capacitors stay at the bottom
+        groups = [range(0, fixed), range(fixed, len(rows))]
         moves = [("flip", index, None) for index in range(len(rows))]
-        moves += [("swap", a, b) for a in range(len(rows)) for b in range(a + 1, len(rows))]
-        moves += [("move", a, b) for a in range(len(rows)) for b in range(len(rows)) if a != b]
+        moves += [("swap", a, b) for group in groups for a in group for b in group if a < b]
+        moves += [("move", a, b) for group in groups for a in group for b in group if a != b]
         for kind, a, b in moves:
             trial_rows, trial_flips = list(rows), list(flips)
             if kind == "flip":
@@ -253,18 +283,25 @@ def arrange(items, width):
             trial = channel_cost(trial_rows, trial_flips)
             if trial < cost:
                 rows, flips, cost, improved = trial_rows, trial_flips, trial, True
-    return [[item.mirrored() if flipped and item.well != "cap" else item for item in row]
+    rows = [[item.mirrored() if flipped and item.well != "cap" else item for item in row]
             for row, flipped in zip(rows, flips)]
+    return rows, fixed if tall else 0
 
 
-def place_columns(rows):
+def place_in_rows(rows, tall, beside):
     for row in rows:
         x = 0
-        for position, item in enumerate(row):
+        placed = [item for item in row if item not in tall]
+        for position, item in enumerate(placed):
             if position:
-                x += gap(row[position - 1], item)
+                x += gap(placed[position - 1], item)
             item.origin = (x - item.outline.x1, 0)
             x += item.outline.width
+    x = max((item.placed_outline.x2 for row in rows[:beside] for item in row if item not in tall), default=0)
+    for item in tall:
+        x += CAP_CLEARANCE
+        item.origin = (x - item.outline.x1, 0)
+        x += item.outline.width
 
 
 def collect_pins(rows):
@@ -279,6 +316,18 @@ def collect_pins(rows):
 
 def near(a, b):
     return abs(a - b) < DROP_CLEARANCE
+
+
+def guarded_spans(pins):
+    """For each input pin, the run of input pins too close for a guard drop between them."""
+    inputs = sorted((pin for pin in pins if pin.net == INPUT), key=lambda pin: pin.x)
+    runs = []
+    for pin in inputs:
+        if runs and pin.x - runs[-1][-1].x < 2 * GUARD_OFFSET:
+            runs[-1].append(pin)
+        else:
+            runs.append([pin])
+    return {id(pin): (run[0].x, run[-1].x) for run in runs for pin in run}
 
 
 def plan_nodes(pins, split):
@@ -313,11 +362,12 @@ def plan_nodes(pins, split):
 
     # GUARD ROOM
     # A guard drop runs from the input pin's row to the input track, like a drop of the shield block.
+    spans = guarded_spans(pins)
     for pin in pins:
         if pin.net != INPUT:
             continue
-        for side in (-1, 1):
-            x = pin.x + side * GUARD_OFFSET
+        for side, edge in zip((-1, 1), spans[id(pin)]):
+            x = edge + side * GUARD_OFFSET
             for other in falling if pin.rising else rising:
                 if key(other) != INPUT and near(other.x, x):
                     if pin.rising:
@@ -326,11 +376,12 @@ def plan_nodes(pins, split):
                         nodes[INPUT].below.add(key(other))
 
     if split:
+        lower = {name for name in nodes if name != INPUT and name[1]}
         for name, node in nodes.items():
-            if name != INPUT and not name[1]:
-                node.below |= {other for other in nodes if other == INPUT or other[1]}
-            elif name == INPUT:
-                node.below |= {other for other in nodes if other != INPUT and other[1]}
+            if name == INPUT:
+                node.below |= lower
+            elif name not in lower:
+                node.below |= lower | ({INPUT} & nodes.keys())
     return nodes
 
 
@@ -351,13 +402,13 @@ def acyclic(nodes):
 
 
 def choose_x(spans):
-    """The x that adds least metal3 to reach a column from every span."""
+    """The x that adds least metal3 to reach a trunk from every span."""
     candidates = sorted({edge for span in spans for edge in span})
     return min(candidates, key=lambda x: (sum(max(lo - x, 0, x - hi) for lo, hi in spans), x))
 
 
 def free_x(wanted, blocked, low, high, offsets=(0,)):
-    """The x nearest to wanted that leaves a column at every offset from it out of the blocked open intervals.
+    """The x nearest to wanted that leaves a trunk at every offset from it out of the blocked open intervals.
 
     blocked gives the intervals for each offset. Inside [low, high] where that can be.
     """
@@ -370,8 +421,8 @@ def free_x(wanted, blocked, low, high, offsets=(0,)):
     return min(inside or options, key=lambda x: (abs(x - wanted), x))
 
 
-def plan_columns(channels, rows, right):
-    """A metal4 column for each net with more than one track, clear of other columns and of the capacitors."""
+def plan_trunks(channels, rows, right, tall, beside):
+    """A metal4 trunk for each net with more than one track, clear of other trunks and of the capacitors."""
     extents, spans, counts = {}, {}, {}
     for index, channel in enumerate(channels):
         for track in channel.tracks:
@@ -383,62 +434,62 @@ def plan_columns(channels, rows, right):
                 spans.setdefault(track.net, []).append((min(xs), max(xs)))
     needed = sorted((net for net, count in counts.items() if count > 1),
                     key=lambda net: (net not in (INPUT, SHIELD), extents[net][0] - extents[net][1], net))
-    columns = []
+    trunks = []
 
     def blocked(first, last):
         # The capacitor's metal4 plate is wider than 3 um, so met4.5b wants 0.4 um.
-        intervals = [(item.placed_outline.x1 - TRUNK_PITCH, item.placed_outline.x2 + TRUNK_PITCH)
-                     for row in rows[first:last] for item in row if item.well == "cap"]
-        return intervals + [(column.x - TRUNK_PITCH, column.x + TRUNK_PITCH) for column in columns
-                            if column.first <= last and first <= column.last]
+        caps = [item for row in rows[first:last] for item in row if item.well == "cap"]
+        if first < beside and last > 0:
+            caps += tall
+        intervals = [(item.placed_outline.x1 - TRUNK_PITCH, item.placed_outline.x2 + TRUNK_PITCH) for item in caps]
+        return intervals + [(trunk.x - TRUNK_PITCH, trunk.x + TRUNK_PITCH) for trunk in trunks
+                            if trunk.first <= last and first <= trunk.last]
 
     for net in needed:
         first, last = extents[net]
-        if net == SHIELD and INPUT in extents:
+        if net == SHIELD and INPUT in needed:
             continue
-        wanted = choose_x(spans[net])
+        wanted = choose_x(spans.get(net) or [(right, right)])
         if net != INPUT:
             x = free_x(wanted, [blocked(first, last)], TRUNK // 2, right - TRUNK // 2)
-            columns.append(Column(net, x, first, last))
+            trunks.append(Trunk(net, x, first, last))
             continue
-        # The ground column that serves every channel goes right of the input, a second one left of it.
+        # The ground trunk that serves every channel goes right of the input, a second one left of it.
         ground_first, ground_last = extents[SHIELD]
         ground_first, ground_last = min(first, ground_first), max(last, ground_last)
         offsets = (-TRUNK_PITCH, 0, TRUNK_PITCH)
         x = free_x(wanted, [blocked(first, last), blocked(first, last), blocked(ground_first, ground_last)],
                    TRUNK // 2, right - TRUNK // 2, offsets)
-        columns += [Column(SHIELD, x + TRUNK_PITCH, ground_first, ground_last), Column(INPUT, x, first, last),
-                    Column(SHIELD, x - TRUNK_PITCH, first, last)]
-    return columns
+        trunks += [Trunk(SHIELD, x + TRUNK_PITCH, ground_first, ground_last), Trunk(INPUT, x, first, last),
+                    Trunk(SHIELD, x - TRUNK_PITCH, first, last)]
+    return trunks
 
 
-def spread(channel, index, columns):
-    """Horizontal extent of every track: its pins and the columns it must reach."""
+def spread(channel, index, trunks):
+    """Horizontal extent of every track: its pins and the trunks it must reach."""
     def serving(net):
-        return [column for column in columns if column.net == net and column.first <= index <= column.last]
+        return [trunk.x for trunk in trunks if trunk.net == net and trunk.first <= index <= trunk.last]
+
+    def extent(track, extra=()):
+        xs = [pin.x for pin in track.pins] + sorted(track.reach) + list(extra)
+        lo, hi = min(xs), max(xs)
+        if hi - lo < SHORTEST_TRACK:
+            middle = snap((lo + hi) / 2)
+            lo, hi = middle - SHORTEST_TRACK // 2, middle + SHORTEST_TRACK // 2
+        return lo, hi
 
     for node in channel.nodes.values():
         for track in node.tracks:
-            own = serving(track.net)
-            track.reach = {own[0].x} if own else set()
-        if len(node.tracks) == 3:
-            guard = serving(INPUT)
-            middle = node.tracks[1]
-            middle.reach = {guard[0].x} if guard else set()
-            for track in (node.tracks[0], node.tracks[2]):
-                track.reach |= {column.x for column in serving(SHIELD)}
-        for track in node.tracks:
-            xs = [pin.x for pin in track.pins] + sorted(track.reach)
-            track.lo, track.hi = (min(xs), max(xs)) if xs else (None, None)
-        if len(node.tracks) == 3:
-            middle = node.tracks[1]
-            for track in (node.tracks[0], node.tracks[2]):
-                xs = [x for x in (track.lo, track.hi, middle.lo - TRUNK_PITCH, middle.hi + TRUNK_PITCH) if x is not None]
-                track.lo, track.hi = min(xs), max(xs)
-        for track in node.tracks:
-            if track.hi - track.lo < SHORTEST_TRACK:
-                middle = snap((track.lo + track.hi) / 2)
-                track.lo, track.hi = middle - SHORTEST_TRACK // 2, middle + SHORTEST_TRACK // 2
+            track.reach = set(serving(track.net)[:1])
+        if len(node.tracks) == 1:
+            node.tracks[0].lo, node.tracks[0].hi = extent(node.tracks[0])
+            continue
+        # the shields reach past both ends of the input track and cross every ground trunk here
+        lower, middle, upper = node.tracks
+        middle.lo, middle.hi = extent(middle)
+        for shield in (lower, upper):
+            shield.reach = set(serving(SHIELD))
+            shield.lo, shield.hi = extent(shield, (middle.lo - TRUNK_PITCH, middle.hi + TRUNK_PITCH))
 
 
 def assign_levels(channel):
@@ -455,6 +506,8 @@ def assign_levels(channel):
     waiting = dict(channel.nodes)
     while waiting:
         ready = [name for name, node in waiting.items() if not node.below & waiting.keys()]
+        if not ready:
+            raise LayoutError(f"tracks of {', '.join(sorted(map(str, waiting)))} must each lie below another")
         ready.sort(key=lambda name: (span(waiting[name]), str(name)))
         for name in ready:
             node = waiting.pop(name)
@@ -470,10 +523,24 @@ def assign_levels(channel):
     channel.levels = max((node.level + len(node.tracks) for node in channel.nodes.values()), default=0)
 
 
+def margin(row):
+    """Room between a row's outlines and the nearest track slot, which may be negative.
+
+    Beside capacitors the track's metal3 keeps met3.2 from the outline. Elsewhere only metal2 matters, and the
+    via2 at the track keeps met2.2 from the body via pads that reach inside the outline.
+    """
+    if any(item.well == "cap" for item in row):
+        return TRACK_MARGIN
+    return OVERHANG + M2_SPACING - PAD_INSET - TRACK_PITCH // 2
+
+
 def build(record, width):
-    rows = arrange(elements(record, width), width)
+    items = elements(record, width)
+    tall = tall_caps(items)
+    rows, beside = arrange([item for item in items if item not in tall], width, tall)
+    rows[0] += tall
     items = [item for row in rows for item in row]
-    place_columns(rows)
+    place_in_rows(rows, tall, beside)
     right = max(item.placed_outline.x2 for item in items)
 
     # CHANNEL PLANS
@@ -482,27 +549,37 @@ def build(record, width):
         channel.nodes = plan_nodes(channel.pins, split=False)
         if not acyclic(channel.nodes):
             channel.nodes = plan_nodes(channel.pins, split=True)
-    columns = plan_columns(channels, rows, right)
+    trunks = plan_trunks(channels, rows, right, tall, beside)
     for index, channel in enumerate(channels):
-        spread(channel, index, columns)
+        spread(channel, index, trunks)
         assign_levels(channel)
 
     # ROWS AND CHANNELS IN Y
     y = 0
+    top = 0  # of the tall capacitors
     for index, channel in enumerate(channels):
-        height = 2 * TRACK_MARGIN + TRACK_PITCH * channel.levels if channel.levels else 0
-        if 0 < index < len(rows):
-            height = max(height, clearance(rows[index - 1], rows[index]))
-        first = y + (height - TRACK_PITCH * channel.levels) // 2 + TRACK_PITCH // 2
+        if tall and index == beside:
+            y = max(y, top)
+        below = margin([item for item in rows[index - 1] if item not in tall]) if index else 0
+        above = margin(rows[index]) if index < len(rows) else 0
+        tracks = below + above + TRACK_PITCH * channel.levels if channel.levels else 0
+        height = max(tracks, clearance(rows[index - 1], rows[index]) if 0 < index < len(rows) else 0)
+        if tall and index == beside:
+            height = max(height, CAP_CLEARANCE)
+        first = y + below + (height - tracks) // 2 + TRACK_PITCH // 2
         for track in channel.tracks:
             track.y = first + track.level * TRACK_PITCH
         y += height
         if index < len(rows):
-            row = rows[index]
-            row_height = max(item.outline.height for item in row)
+            row = [item for item in rows[index] if item not in tall]
+            row_height = max((item.outline.height for item in row), default=0)
             middle = y + row_height // 2
             for item in row:
                 item.origin = (item.origin[0], snap(middle - (item.outline.y1 + item.outline.y2) / 2))
+            if index == 0:
+                for item in tall:
+                    item.origin = (item.origin[0], y - item.outline.y1)
+                    top = max(top, item.placed_outline.y2)
             y += row_height
 
     # WIRES
@@ -512,12 +589,12 @@ def build(record, width):
             shapes.append(Shape("m3", Rect(track.lo - OVERHANG, track.y - TRACK // 2, track.hi + OVERHANG,
                                            track.y + TRACK // 2), track.net))
             shapes += drops(track)
-    for column in columns:
-        ys = [track.y for channel in channels[column.first:column.last + 1] for track in channel.tracks
-              if track.net == column.net and track.lo <= column.x <= track.hi]
-        shapes.append(Shape("m4", Rect(column.x - TRUNK // 2, min(ys) - TRUNK // 2, column.x + TRUNK // 2,
-                                       max(ys) + TRUNK // 2), column.net))
-        shapes += [Shape("via3", Rect.centred(column.x, y, VIA3, VIA3), column.net) for y in ys]
+    for trunk in trunks:
+        ys = [track.y for channel in channels[trunk.first:trunk.last + 1] for track in channel.tracks
+              if track.net == trunk.net and track.lo <= trunk.x <= track.hi]
+        shapes.append(Shape("m4", Rect(trunk.x - TRUNK // 2, min(ys) - TRUNK // 2, trunk.x + TRUNK // 2,
+                                       max(ys) + TRUNK // 2), trunk.net))
+        shapes += [Shape("via3", Rect.centred(trunk.x, y, VIA3, VIA3), trunk.net) for y in ys]
 
     # GUARD DROPS
     unguarded = []
@@ -526,11 +603,10 @@ def build(record, width):
             if len(node.tracks) != 3:
                 continue
             lower, middle, upper = node.tracks
+            spans = guarded_spans(middle.pins)
             for pin in middle.pins:
-                # input pins that share a via2 are guarded as one
-                group = [other.x for other in middle.pins if near(other.x, pin.x)]
                 shield = lower if pin.rising else upper
-                if guards(shapes, (min(group), max(group)), pin.y, shield.y, middle.y, pin.rising) < 2:
+                if guards(shapes, spans[id(pin)], pin.y, shield.y, middle.y, pin.rising) < 2:
                     unguarded.append((pin.x, pin.y))
 
     # NET NAMES
@@ -596,8 +672,8 @@ def guards(shapes, span, start_y, shield_y, input_y, rising):
 
 
 def best(record, widths=None):
-    """The row width that gives the smallest bounding box."""
+    """The row width that gives the smallest bounding box, tried from the widest element to twice a square's side."""
     widest = max(item.outline.width for item in elements(record, 0))
-    total = sum(item.outline.width for item in elements(record))
-    layouts = [build(record, width) for width in widths or range(widest, total + 1, 2000)]
+    side = sum(item.outline.width * item.outline.height for item in elements(record)) ** 0.5
+    layouts = [build(record, width) for width in widths or range(widest, max(widest, round(2 * side)) + 1, 1000)]
     return min(layouts, key=lambda layout: (layout.box.width * layout.box.height, layout.box.width))

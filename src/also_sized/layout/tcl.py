@@ -1,8 +1,9 @@
 from .devices import KIT_PREFIX, RES_KINDS
 from .geometry import GRID
 
-MOS_OPTIONS = ("guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 "
-               "viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1")
+MOS_OPTIONS = ("guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb {bottom} viagt {top} viagl 0 "
+               "viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 "
+               "doverlap 1")
 RES_OPTIONS = "m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0"
 PAINT_ORDER = ("m1", "m2", "m3", "mimcap", "m4", "via1", "via2", "via3", "mimcc")
 
@@ -45,9 +46,11 @@ def render(layout, source, gds):
         corner = (x - ring_x // 2, y - ring_y // 2)
         lines.append(f"box values {um(corner[0])} {um(corner[1])} {um(corner[0])} {um(corner[1])}")
         size = " ".join(f"{key} {value:g}" for key, value in item.gencell.items())
-        options = RES_OPTIONS if item.type in RES_KINDS else MOS_OPTIONS
-        if item.flipped and item.type not in RES_KINDS:
-            options = options.replace("viagb 100 viagt 0", "viagb 0 viagt 100")
+        if item.type in RES_KINDS:
+            options = RES_OPTIONS
+        else:
+            # the body via sits on whichever side of the ring faces the drains
+            options = MOS_OPTIONS.format(bottom=0 if item.flipped else 100, top=100 if item.flipped else 0)
         lines.append(f"magic::gencell sky130::{KIT_PREFIX}{item.type} {item.name} {size} {options}")
         lines.append(f"load {layout.cell}")
         if item.turned:

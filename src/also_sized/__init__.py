@@ -1,0 +1,1 @@
+"""gm/ID sizing of a microwatt charge front end on SKY130."""

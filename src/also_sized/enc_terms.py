@@ -1,0 +1,108 @@
+"""ENC of the csa by term, from ngspice's per-device noise contributions on the noise bench."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+TERMS = [
+    ("input", ("min",)),
+    ("fold sink", ("msink", "rdeg")),
+    ("fold cascode", ("mcn",)),
+    ("load", ("mload", "mcp")),
+    ("reset", ("mk",)),
+    ("bias and filters", ("mb", "msr", "rsr", "mrf", "mcap")),
+    ("follower", ("mfol", "mfsink")),
+    ("second stage", ("m2",)),
+]
+TRANSISTOR = re.compile(r"^onoise_total\.m\.xdut\.x(\w+?)_\d+\.m[^.\s]+\s*=\s*(\S+)$")
+RESISTOR = re.compile(r"^onoise_total_r\.xdut\.x(\w+?)\.x0\.(?:rbody|rhead)\s*=\s*(\S+)$")
+TOTAL = re.compile(r"^onoise_total\s*=\s*(\S+)\s*$")
+GAIN = re.compile(r"^volts_per_electron\s+(\S+)\s*$")
+
+
+class TermError(RuntimeError):
+    pass
+
+
+def term_of(device):
+    for term, prefixes in TERMS:
+        if device.startswith(prefixes):
+            return term
+    return "other"
+
+
+def group(noise_lines, gain_text):
+    """Sum squared rms contributions per term and refer them to the input in electrons."""
+    match = GAIN.match(gain_text.strip())
+    if not match:
+        raise TermError("no peak per electron in the gain file")
+    volts_per_electron = abs(float(match.group(1)))
+    if not volts_per_electron > 0:
+        raise TermError("peak per electron is zero")
+    total = None
+    squares = {}
+    for line in noise_lines:
+        line = line.strip()
+        whole = TOTAL.match(line)
+        if whole:
+            total = float(whole.group(1))
+            continue
+        # device totals only, because the .id and .1overf parts are already inside them
+        part = TRANSISTOR.match(line) or RESISTOR.match(line)
+        if part:
+            term = term_of(part.group(1))
+            squares[term] = squares.get(term, 0.0) + float(part.group(2)) ** 2
+    if total is None or not squares:
+        raise TermError("no noise summary in the ngspice output")
+    terms = {term: value ** 0.5 / volts_per_electron for term, value in squares.items()}
+    return terms, total / volts_per_electron
+
+
+def deck(root, corner, temp):
+    text = (root / "benches/csa/noise.sp").read_text()
+    text = text.replace("noise v(shaped) iq dec 50 10 1g",
+                        "noise v(shaped) iq dec 50 10 1g 1\nsetplot noise2\nprint all > summary.txt\nsetplot noise1")
+    text = text.replace("{vdd}", "1.2")
+    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise TermError(f"kit library not found: {library}")
+    head, body = text.split("\n", 1)
+    return (f"{head}\n.lib {library} {corner}\n.include {root / 'cells/csa.spice'}\n"
+            f".option gmin=1e-15\n.temp {temp}\n{body}")
+
+
+def run(root, corner, temp):
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / "deck.sp").write_text(deck(root, corner, temp))
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        summary, gain = folder / "summary.txt", folder / "enc_gain.txt"
+        if result.returncode != 0 or not summary.exists() or not gain.exists():
+            raise TermError(f"ngspice failed on the noise deck: {result.stdout[-400:]}")
+        return group(summary.read_text().splitlines(), gain.read_text())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="also_sized.enc_terms")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=27)
+    args = parser.parse_args(argv)
+    try:
+        terms, total = run(Path.cwd(), args.corner, args.temp)
+    except (TermError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"| term | ENC (e- rms) |\n|---|---|")
+    for term, _ in TERMS + [("other", ())]:
+        if term in terms:
+            print(f"| {term} | {terms[term]:.1f} |")
+    print(f"| total | {total:.1f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
