@@ -14,1586 +14,1721 @@ proc expect_instance {name x1 y1 x2 y2} {
 }
 
 # TRANSISTORS AND RESISTORS
-box values 0.265um 4.305um 0.265um 4.305um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt m2d w 2 l 0.35 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+box values 0.265um 4.960um 0.265um 4.960um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt m2d w 2 l 0.35 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance m2d 0 808 590 1646
-box values 3.615um 0.830um 3.615um 0.830um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rsr0_rsr11 w 0.35 l 52.7 nx 12 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
-load csa
-select cell rsr0_rsr11; rotate 90; select clear
-expect_instance rsr0_rsr11 670 113 12374 2341
-box values 0.265um 26.055um 0.265um 26.055um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcn w 4 l 0.3 nf 6 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcn 0 5158 1042 6378
-box values 44.975um 26.010um 44.975um 26.010um
+expect_instance m2d 0 939 590 1777
+box values 15.215um 3.960um 15.215um 3.960um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt min w 4 l 0.5 nf 20 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance min 8942 5149 12436 6387
-box values 0.265um 46.930um 0.265um 46.930um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance min 2990 739 6484 1977
+box values 0.265um 13.770um 0.265um 13.770um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk2 w 4 l 0.5 nf 40 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrfb 0 9333 592 9855
-box values 4.495um 46.930um 4.495um 46.930um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrf w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mk2 0 2701 6654 3939
+box values 0.265um 23.010um 0.265um 23.010um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcp w 4 l 0.5 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrf 846 9333 1438 9855
-box values 7.855um 46.185um 7.855um 46.185um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2n w 2 l 1 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mcp 0 4549 1124 5787
+box values 5.825um 24.010um 5.825um 24.010um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt m2p w 2 l 0.35 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance m2n 1518 9184 2368 10004
-box values 12.045um 45.185um 12.045um 45.185um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapbn w 4 l 4 nf 4 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance m2p 1112 4749 1574 5587
+box values 8.535um 23.055um 8.535um 23.055um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcn w 4 l 0.3 nf 6 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mcapbn 2356 8984 6122 10204
-box values 30.815um 46.185um 30.815um 46.185um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mfsink w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mcn 1654 4558 2696 5778
+box values 13.685um 23.055um 13.685um 23.055um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapbn w 4 l 4 nf 4 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mfsink 6110 9184 7302 10004
-box values 36.715um 46.185um 36.715um 46.185um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbn w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbn 7290 9184 8482 10004
-box values 42.615um 46.185um 42.615um 46.185um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbp w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbp 8470 9184 9662 10004
-box values 49.635um 46.505um 49.635um 46.505um
-magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt mfol w 1 l 0.6 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mfol 9862 9236 10438 9952
-box values 0.265um 56.480um 0.265um 56.480um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcp w 4 l 0.5 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcp 0 11243 1124 12481
-box values 5.825um 57.480um 5.825um 57.480um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt m2p w 2 l 0.35 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance m2p 1112 11443 1574 12281
-box values 8.075um 56.480um 8.075um 56.480um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbpd w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbpd 1562 11243 2754 12481
-box values 13.975um 56.480um 13.975um 56.480um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbsr w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbsr 2742 11243 3934 12481
-box values 20.335um 57.525um 20.335um 57.525um
+expect_instance mcapbn 2684 4558 6450 5778
+box values 0.265um 32.610um 0.265um 32.610um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2s w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance m2s 4014 11452 5206 12272
-box values 26.235um 56.525um 26.235um 56.525um
+expect_instance m2s 0 6469 1192 7289
+box values 6.165um 32.610um 6.165um 32.610um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mfsink w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mfsink 1180 6469 2372 7289
+box values 12.065um 32.610um 12.065um 32.610um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbn w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbn 2360 6469 3552 7289
+box values 17.965um 32.610um 17.965um 32.610um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbp w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbp 3540 6469 4732 7289
+box values 23.865um 31.610um 23.865um 31.610um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapcn w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mcapcn 5194 11252 12392 12472
-box values 0.265um 65.720um 0.265um 65.720um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mload w 4 l 4 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mload 0 13091 2050 14329
-box values 10.455um 65.720um 10.455um 65.720um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcapcp w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcapcp 2038 13091 9236 14329
-box values 46.385um 65.720um 46.385um 65.720um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk2 w 4 l 0.5 nf 16 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk2 9224 13091 12086 14329
-box values 0.265um 73.680um 0.265um 73.680um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_0 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_0 0 14683 11940 15503
-box values 0.265um 79.550um 0.265um 79.550um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_1 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_1 0 15857 11940 16677
-box values 0.265um 85.665um 0.265um 85.665um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrfp 0 17080 592 17602
-box values 4.495um 85.665um 4.495um 85.665um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcn w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrfcn 846 17080 1438 17602
-box values 8.725um 85.665um 8.725um 85.665um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrfcp 1692 17080 2284 17602
-box values 12.955um 85.665um 12.955um 85.665um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk3 w 0.42 l 10 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk3 2538 17080 4930 17602
-box values 24.855um 85.665um 24.855um 85.665um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkd w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkd 4918 17080 6910 17602
-box values 35.215um 85.420um 35.215um 85.420um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msr w 1 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msr 6990 17031 8982 17651
-box values 45.575um 85.665um 45.575um 85.665um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkc w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkc 9062 17080 11054 17602
-box values 0.265um 94.130um 0.265um 94.130um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mk1 w 0.42 l 20 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk1 0 18773 4392 19277
-box values 22.165um 94.130um 22.165um 94.130um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mk4 w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk4 4380 18773 6372 19277
-box values 32.065um 94.130um 32.065um 94.130um
+expect_instance mcapcn 4720 6269 11918 7489
+box values 0.265um 41.400um 0.265um 41.400um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkt w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mkt 6360 18773 8352 19277
-box values 41.965um 94.130um 41.965um 94.130um
+expect_instance mkt 0 8227 1992 8731
+box values 10.165um 41.400um 10.165um 41.400um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkb w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mkb 8340 18773 10332 19277
-box values 51.865um 94.130um 51.865um 94.130um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mka w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mka 10320 18773 12312 19277
-box values 0.265um 97.140um 0.265um 97.140um
+expect_instance mkb 1980 8227 3972 8731
+box values 20.065um 41.655um 20.065um 41.655um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rdeg w 0.35 l 22 nx 1 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
 load csa
 select cell rdeg; rotate 90; select clear
-expect_instance rdeg 0 19375 5564 19777
+expect_instance rdeg 3960 8278 9524 8680
+box values 47.825um 41.400um 47.825um 41.400um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mka w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mka 9512 8227 11504 8731
+box values 0.265um 44.410um 0.265um 44.410um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_1 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance msink_1 0 8829 11940 9649
+box values 0.265um 50.280um 0.265um 50.280um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_0 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance msink_0 0 10003 11940 10823
+box values 0.265um 54.870um 0.265um 54.870um
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rsr0_rsr11 w 0.35 l 52.7 nx 12 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
+load csa
+select cell rsr0_rsr11; rotate 90; select clear
+expect_instance rsr0_rsr11 0 10921 11704 13149
+box values 0.265um 71.950um 0.265um 71.950um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk3 w 0.42 l 10 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk3 0 14337 2392 14859
+box values 12.165um 71.950um 12.165um 71.950um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkd w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkd 2380 14337 4372 14859
+box values 22.525um 71.205um 22.525um 71.205um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2n w 2 l 1 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance m2n 4452 14188 5302 15008
+box values 26.715um 71.705um 26.715um 71.705um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msr w 1 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance msr 5290 14288 7282 14908
+box values 37.735um 71.525um 37.735um 71.525um
+magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt mfol w 1 l 0.6 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mfol 7482 14240 8058 14956
+box values 41.555um 71.950um 41.555um 71.950um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkc w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkc 8258 14337 10250 14859
+box values 0.265um 80.500um 0.265um 80.500um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfb 0 16047 592 16569
+box values 4.495um 80.500um 4.495um 80.500um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfp 846 16047 1438 16569
+box values 8.725um 80.500um 8.725um 80.500um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrf w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrf 1692 16047 2284 16569
+box values 12.955um 80.500um 12.955um 80.500um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcn w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfcn 2538 16047 3130 16569
+box values 17.185um 80.500um 17.185um 80.500um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfcp 3384 16047 3976 16569
+box values 20.545um 80.545um 20.545um 80.545um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mk1 w 0.42 l 20 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk1 4056 16056 8448 16560
+box values 42.445um 80.545um 42.445um 80.545um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mk4 w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk4 8436 16056 10428 16560
+box values 0.265um 86.800um 0.265um 86.800um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mload w 4 l 4 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mload 0 17307 2050 18545
+box values 10.455um 86.800um 10.455um 86.800um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbpd w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbpd 2038 17307 3230 18545
+box values 16.355um 86.800um 16.355um 86.800um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbsr w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbsr 3218 17307 4410 18545
+box values 22.255um 86.800um 22.255um 86.800um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcapcp w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcapcp 4398 17307 11596 18545
 
 # WIRING AND CAPACITORS
-box values 0.705um 6.775um 0.965um 7.135um; paint m1
-box values 1.345um 6.775um 1.605um 7.135um; paint m1
-box values 1.985um 6.775um 2.245um 7.135um; paint m1
-box values 1.000um 4.700um 1.950um 4.930um; paint m1
-box values 1.000um 7.340um 1.950um 7.570um; paint m1
-box values 1.615um 4.685um 1.975um 4.945um; paint m1
-box values 0.135um 7.785um 0.395um 8.145um; paint m1
-box values 58.905um 1.445um 61.010um 2.525um; paint m1
-box values 4.210um 2.275um 6.315um 3.355um; paint m1
-box values 58.905um 3.105um 61.010um 4.185um; paint m1
-box values 4.210um 3.935um 6.315um 5.015um; paint m1
-box values 58.905um 4.765um 61.010um 5.845um; paint m1
-box values 4.210um 5.595um 6.315um 6.675um; paint m1
-box values 58.905um 6.425um 61.010um 7.505um; paint m1
-box values 4.210um 7.255um 6.315um 8.335um; paint m1
-box values 58.905um 8.085um 61.010um 9.165um; paint m1
-box values 4.210um 8.915um 6.315um 9.995um; paint m1
-box values 58.905um 9.745um 61.010um 10.825um; paint m1
-box values 5.955um 1.440um 6.315um 1.700um; paint m1
-box values 4.210um 10.570um 4.570um 10.830um; paint m1
-box values 3.485um 11.260um 3.745um 11.620um; paint m1
-box values 0.705um 26.840um 0.965um 27.200um; paint m1
-box values 1.295um 26.840um 1.555um 27.200um; paint m1
-box values 1.885um 26.840um 2.145um 27.200um; paint m1
-box values 2.475um 26.840um 2.735um 27.200um; paint m1
-box values 3.065um 26.840um 3.325um 27.200um; paint m1
-box values 3.655um 26.840um 3.915um 27.200um; paint m1
-box values 4.245um 26.840um 4.505um 27.200um; paint m1
-box values 0.985um 31.000um 4.225um 31.230um; paint m1
-box values 0.985um 26.450um 4.225um 26.680um; paint m1
-box values 2.720um 30.985um 3.080um 31.245um; paint m1
-box values 0.135um 25.875um 0.395um 26.235um; paint m1
-box values 45.415um 26.840um 45.675um 27.200um; paint m1
-box values 46.205um 26.840um 46.465um 27.200um; paint m1
-box values 46.995um 26.840um 47.255um 27.200um; paint m1
-box values 47.785um 26.840um 48.045um 27.200um; paint m1
-box values 48.575um 26.840um 48.835um 27.200um; paint m1
-box values 49.365um 26.840um 49.625um 27.200um; paint m1
-box values 50.155um 26.840um 50.415um 27.200um; paint m1
-box values 50.945um 26.840um 51.205um 27.200um; paint m1
-box values 51.735um 26.840um 51.995um 27.200um; paint m1
-box values 52.525um 26.840um 52.785um 27.200um; paint m1
-box values 53.315um 26.840um 53.575um 27.200um; paint m1
-box values 54.105um 26.840um 54.365um 27.200um; paint m1
-box values 54.895um 26.840um 55.155um 27.200um; paint m1
-box values 55.685um 26.840um 55.945um 27.200um; paint m1
-box values 56.475um 26.840um 56.735um 27.200um; paint m1
-box values 57.265um 26.840um 57.525um 27.200um; paint m1
-box values 58.055um 26.840um 58.315um 27.200um; paint m1
-box values 58.845um 26.840um 59.105um 27.200um; paint m1
-box values 59.635um 26.840um 59.895um 27.200um; paint m1
-box values 60.425um 26.840um 60.685um 27.200um; paint m1
-box values 61.215um 26.840um 61.475um 27.200um; paint m1
-box values 45.710um 31.045um 61.180um 31.275um; paint m1
-box values 45.710um 26.405um 61.180um 26.635um; paint m1
-box values 53.660um 31.030um 54.020um 31.290um; paint m1
-box values 44.845um 25.830um 45.105um 26.190um; paint m1
-box values 0.705um 47.820um 0.965um 48.180um; paint m1
-box values 1.995um 47.820um 2.255um 48.180um; paint m1
-box values 1.000um 47.325um 1.960um 47.555um; paint m1
-box values 1.000um 48.385um 1.960um 48.615um; paint m1
-box values 1.300um 47.310um 1.660um 47.570um; paint m1
-box values 0.135um 48.830um 0.395um 49.190um; paint m1
-box values 4.935um 47.820um 5.195um 48.180um; paint m1
-box values 6.225um 47.820um 6.485um 48.180um; paint m1
-box values 5.230um 47.325um 6.190um 47.555um; paint m1
-box values 5.230um 48.385um 6.190um 48.615um; paint m1
-box values 5.530um 47.310um 5.890um 47.570um; paint m1
-box values 4.365um 48.830um 4.625um 49.190um; paint m1
-box values 8.295um 48.610um 8.555um 48.970um; paint m1
-box values 9.585um 48.610um 9.845um 48.970um; paint m1
-box values 10.875um 48.610um 11.135um 48.970um; paint m1
-box values 8.590um 46.580um 10.840um 46.810um; paint m1
-box values 8.590um 49.130um 10.840um 49.360um; paint m1
-box values 10.180um 46.565um 10.540um 46.825um; paint m1
-box values 7.725um 49.575um 7.985um 49.935um; paint m1
-box values 12.485um 49.610um 12.745um 49.970um; paint m1
-box values 16.775um 49.610um 17.035um 49.970um; paint m1
-box values 21.065um 49.610um 21.325um 49.970um; paint m1
-box values 25.355um 49.610um 25.615um 49.970um; paint m1
-box values 29.645um 49.610um 29.905um 49.970um; paint m1
-box values 12.780um 45.580um 29.610um 45.810um; paint m1
-box values 12.780um 50.130um 29.610um 50.360um; paint m1
-box values 23.160um 45.565um 23.520um 45.825um; paint m1
-box values 11.915um 50.575um 12.175um 50.935um; paint m1
-box values 31.255um 48.610um 31.515um 48.970um; paint m1
-box values 35.545um 48.610um 35.805um 48.970um; paint m1
-box values 31.550um 46.580um 35.510um 46.810um; paint m1
-box values 31.550um 49.130um 35.510um 49.360um; paint m1
-box values 33.350um 46.565um 33.710um 46.825um; paint m1
-box values 30.685um 49.575um 30.945um 49.935um; paint m1
-box values 37.155um 48.610um 37.415um 48.970um; paint m1
-box values 41.445um 48.610um 41.705um 48.970um; paint m1
-box values 37.450um 46.580um 41.410um 46.810um; paint m1
-box values 37.450um 49.130um 41.410um 49.360um; paint m1
-box values 39.250um 46.565um 39.610um 46.825um; paint m1
-box values 36.585um 49.575um 36.845um 49.935um; paint m1
-box values 43.055um 48.610um 43.315um 48.970um; paint m1
-box values 47.345um 48.610um 47.605um 48.970um; paint m1
-box values 43.350um 46.580um 47.310um 46.810um; paint m1
-box values 43.350um 49.130um 47.310um 49.360um; paint m1
-box values 45.150um 46.565um 45.510um 46.825um; paint m1
-box values 42.485um 49.575um 42.745um 49.935um; paint m1
-box values 50.175um 48.110um 50.435um 48.470um; paint m1
-box values 51.065um 48.110um 51.325um 48.470um; paint m1
-box values 50.470um 47.080um 51.030um 47.310um; paint m1
-box values 50.470um 48.630um 51.030um 48.860um; paint m1
-box values 50.570um 47.065um 50.930um 47.325um; paint m1
-box values 49.505um 49.255um 49.765um 49.615um; paint m1
-box values 0.705um 60.950um 0.965um 61.310um; paint m1
-box values 1.495um 60.950um 1.755um 61.310um; paint m1
-box values 2.285um 60.950um 2.545um 61.310um; paint m1
-box values 3.075um 60.950um 3.335um 61.310um; paint m1
-box values 3.865um 60.950um 4.125um 61.310um; paint m1
-box values 4.655um 60.950um 4.915um 61.310um; paint m1
-box values 1.000um 56.875um 4.620um 57.105um; paint m1
-box values 1.000um 61.515um 4.620um 61.745um; paint m1
-box values 2.630um 56.860um 2.990um 57.120um; paint m1
-box values 0.135um 61.960um 0.395um 62.320um; paint m1
-box values 6.265um 59.950um 6.525um 60.310um; paint m1
-box values 6.905um 59.950um 7.165um 60.310um; paint m1
-box values 6.515um 57.875um 6.915um 58.105um; paint m1
-box values 6.515um 60.515um 6.915um 60.745um; paint m1
-box values 6.535um 57.860um 6.895um 58.120um; paint m1
-box values 5.695um 60.960um 5.955um 61.320um; paint m1
-box values 8.515um 60.950um 8.775um 61.310um; paint m1
-box values 12.805um 60.950um 13.065um 61.310um; paint m1
-box values 8.810um 56.875um 12.770um 57.105um; paint m1
-box values 8.810um 61.515um 12.770um 61.745um; paint m1
-box values 10.610um 56.860um 10.970um 57.120um; paint m1
-box values 7.945um 61.960um 8.205um 62.320um; paint m1
-box values 14.415um 60.950um 14.675um 61.310um; paint m1
-box values 18.705um 60.950um 18.965um 61.310um; paint m1
-box values 14.710um 56.875um 18.670um 57.105um; paint m1
-box values 14.710um 61.515um 18.670um 61.745um; paint m1
-box values 16.510um 56.860um 16.870um 57.120um; paint m1
-box values 13.845um 61.960um 14.105um 62.320um; paint m1
-box values 20.775um 59.950um 21.035um 60.310um; paint m1
-box values 25.065um 59.950um 25.325um 60.310um; paint m1
-box values 21.070um 57.920um 25.030um 58.150um; paint m1
-box values 21.070um 60.470um 25.030um 60.700um; paint m1
-box values 22.870um 57.905um 23.230um 58.165um; paint m1
-box values 20.205um 60.915um 20.465um 61.275um; paint m1
-box values 26.675um 60.950um 26.935um 61.310um; paint m1
-box values 30.965um 60.950um 31.225um 61.310um; paint m1
-box values 35.255um 60.950um 35.515um 61.310um; paint m1
-box values 39.545um 60.950um 39.805um 61.310um; paint m1
-box values 43.835um 60.950um 44.095um 61.310um; paint m1
-box values 48.125um 60.950um 48.385um 61.310um; paint m1
-box values 52.415um 60.950um 52.675um 61.310um; paint m1
-box values 56.705um 60.950um 56.965um 61.310um; paint m1
-box values 60.995um 60.950um 61.255um 61.310um; paint m1
-box values 26.970um 56.920um 60.960um 57.150um; paint m1
-box values 26.970um 61.470um 60.960um 61.700um; paint m1
-box values 45.930um 56.905um 46.290um 57.165um; paint m1
-box values 26.105um 61.915um 26.365um 62.275um; paint m1
-box values 0.705um 66.550um 0.965um 66.910um; paint m1
-box values 4.995um 66.550um 5.255um 66.910um; paint m1
-box values 9.285um 66.550um 9.545um 66.910um; paint m1
-box values 1.000um 70.755um 9.250um 70.985um; paint m1
-box values 1.000um 66.115um 9.250um 66.345um; paint m1
-box values 7.090um 70.740um 7.450um 71.000um; paint m1
-box values 0.135um 65.540um 0.395um 65.900um; paint m1
-box values 10.895um 66.550um 11.155um 66.910um; paint m1
-box values 15.185um 66.550um 15.445um 66.910um; paint m1
-box values 19.475um 66.550um 19.735um 66.910um; paint m1
-box values 23.765um 66.550um 24.025um 66.910um; paint m1
-box values 28.055um 66.550um 28.315um 66.910um; paint m1
-box values 32.345um 66.550um 32.605um 66.910um; paint m1
-box values 36.635um 66.550um 36.895um 66.910um; paint m1
-box values 40.925um 66.550um 41.185um 66.910um; paint m1
-box values 45.215um 66.550um 45.475um 66.910um; paint m1
-box values 11.190um 70.755um 45.180um 70.985um; paint m1
-box values 11.190um 66.115um 45.180um 66.345um; paint m1
-box values 30.150um 70.740um 30.510um 71.000um; paint m1
-box values 10.325um 65.540um 10.585um 65.900um; paint m1
-box values 46.825um 66.550um 47.085um 66.910um; paint m1
-box values 47.615um 66.550um 47.875um 66.910um; paint m1
-box values 48.405um 66.550um 48.665um 66.910um; paint m1
-box values 49.195um 66.550um 49.455um 66.910um; paint m1
-box values 49.985um 66.550um 50.245um 66.910um; paint m1
-box values 50.775um 66.550um 51.035um 66.910um; paint m1
-box values 51.565um 66.550um 51.825um 66.910um; paint m1
-box values 52.355um 66.550um 52.615um 66.910um; paint m1
-box values 53.145um 66.550um 53.405um 66.910um; paint m1
-box values 53.935um 66.550um 54.195um 66.910um; paint m1
-box values 54.725um 66.550um 54.985um 66.910um; paint m1
-box values 55.515um 66.550um 55.775um 66.910um; paint m1
-box values 56.305um 66.550um 56.565um 66.910um; paint m1
-box values 57.095um 66.550um 57.355um 66.910um; paint m1
-box values 57.885um 66.550um 58.145um 66.910um; paint m1
-box values 58.675um 66.550um 58.935um 66.910um; paint m1
-box values 59.465um 66.550um 59.725um 66.910um; paint m1
-box values 47.120um 70.755um 59.430um 70.985um; paint m1
-box values 47.120um 66.115um 59.430um 66.345um; paint m1
-box values 53.490um 70.740um 53.850um 71.000um; paint m1
-box values 46.255um 65.540um 46.515um 65.900um; paint m1
-box values 0.705um 76.105um 0.965um 76.465um; paint m1
-box values 8.995um 76.105um 9.255um 76.465um; paint m1
-box values 17.285um 76.105um 17.545um 76.465um; paint m1
-box values 25.575um 76.105um 25.835um 76.465um; paint m1
-box values 33.865um 76.105um 34.125um 76.465um; paint m1
-box values 42.155um 76.105um 42.415um 76.465um; paint m1
-box values 50.445um 76.105um 50.705um 76.465um; paint m1
-box values 58.735um 76.105um 58.995um 76.465um; paint m1
-box values 1.000um 74.075um 58.700um 74.305um; paint m1
-box values 1.000um 76.625um 58.700um 76.855um; paint m1
-box values 29.670um 74.060um 30.030um 74.320um; paint m1
-box values 0.135um 77.070um 0.395um 77.430um; paint m1
-box values 0.705um 80.335um 0.965um 80.695um; paint m1
-box values 8.995um 80.335um 9.255um 80.695um; paint m1
-box values 17.285um 80.335um 17.545um 80.695um; paint m1
-box values 25.575um 80.335um 25.835um 80.695um; paint m1
-box values 33.865um 80.335um 34.125um 80.695um; paint m1
-box values 42.155um 80.335um 42.415um 80.695um; paint m1
-box values 50.445um 80.335um 50.705um 80.695um; paint m1
-box values 58.735um 80.335um 58.995um 80.695um; paint m1
-box values 1.000um 82.495um 58.700um 82.725um; paint m1
-box values 1.000um 79.945um 58.700um 80.175um; paint m1
-box values 29.670um 82.480um 30.030um 82.740um; paint m1
-box values 0.135um 79.370um 0.395um 79.730um; paint m1
-box values 0.705um 86.555um 0.965um 86.915um; paint m1
-box values 1.995um 86.555um 2.255um 86.915um; paint m1
-box values 1.000um 86.060um 1.960um 86.290um; paint m1
-box values 1.000um 87.120um 1.960um 87.350um; paint m1
-box values 1.300um 86.045um 1.660um 86.305um; paint m1
-box values 0.135um 87.565um 0.395um 87.925um; paint m1
-box values 4.935um 86.555um 5.195um 86.915um; paint m1
-box values 6.225um 86.555um 6.485um 86.915um; paint m1
-box values 5.230um 86.060um 6.190um 86.290um; paint m1
-box values 5.230um 87.120um 6.190um 87.350um; paint m1
-box values 5.530um 86.045um 5.890um 86.305um; paint m1
-box values 4.365um 87.565um 4.625um 87.925um; paint m1
-box values 9.165um 86.555um 9.425um 86.915um; paint m1
-box values 10.455um 86.555um 10.715um 86.915um; paint m1
-box values 9.460um 86.060um 10.420um 86.290um; paint m1
-box values 9.460um 87.120um 10.420um 87.350um; paint m1
-box values 9.760um 86.045um 10.120um 86.305um; paint m1
-box values 8.595um 87.565um 8.855um 87.925um; paint m1
-box values 13.395um 86.555um 13.655um 86.915um; paint m1
-box values 23.685um 86.555um 23.945um 86.915um; paint m1
-box values 13.690um 86.060um 23.650um 86.290um; paint m1
-box values 13.690um 87.120um 23.650um 87.350um; paint m1
-box values 18.490um 86.045um 18.850um 86.305um; paint m1
-box values 12.825um 87.565um 13.085um 87.925um; paint m1
-box values 25.295um 86.555um 25.555um 86.915um; paint m1
-box values 33.585um 86.555um 33.845um 86.915um; paint m1
-box values 25.590um 86.060um 33.550um 86.290um; paint m1
-box values 25.590um 87.120um 33.550um 87.350um; paint m1
-box values 29.390um 86.045um 29.750um 86.305um; paint m1
-box values 24.725um 87.565um 24.985um 87.925um; paint m1
-box values 35.655um 86.845um 35.915um 87.205um; paint m1
-box values 43.945um 86.845um 44.205um 87.205um; paint m1
-box values 35.950um 85.815um 43.910um 86.045um; paint m1
-box values 35.950um 87.365um 43.910um 87.595um; paint m1
-box values 39.750um 85.800um 40.110um 86.060um; paint m1
-box values 35.085um 87.810um 35.345um 88.170um; paint m1
-box values 46.015um 86.555um 46.275um 86.915um; paint m1
-box values 54.305um 86.555um 54.565um 86.915um; paint m1
-box values 46.310um 86.060um 54.270um 86.290um; paint m1
-box values 46.310um 87.120um 54.270um 87.350um; paint m1
-box values 50.110um 86.045um 50.470um 86.305um; paint m1
-box values 54.875um 87.565um 55.135um 87.925um; paint m1
-box values 0.705um 94.915um 0.965um 95.275um; paint m1
-box values 20.995um 94.915um 21.255um 95.275um; paint m1
-box values 1.000um 95.495um 20.960um 95.725um; paint m1
-box values 1.000um 94.525um 20.960um 94.755um; paint m1
-box values 10.800um 95.480um 11.160um 95.740um; paint m1
-box values 0.135um 93.950um 0.395um 94.310um; paint m1
-box values 22.605um 94.915um 22.865um 95.275um; paint m1
-box values 30.895um 94.915um 31.155um 95.275um; paint m1
-box values 22.900um 95.495um 30.860um 95.725um; paint m1
-box values 22.900um 94.525um 30.860um 94.755um; paint m1
-box values 26.700um 95.480um 27.060um 95.740um; paint m1
-box values 22.035um 93.950um 22.295um 94.310um; paint m1
-box values 32.505um 94.915um 32.765um 95.275um; paint m1
-box values 40.795um 94.915um 41.055um 95.275um; paint m1
-box values 32.800um 95.495um 40.760um 95.725um; paint m1
-box values 32.800um 94.525um 40.760um 94.755um; paint m1
-box values 36.600um 95.480um 36.960um 95.740um; paint m1
-box values 31.935um 93.950um 32.195um 94.310um; paint m1
-box values 42.405um 94.915um 42.665um 95.275um; paint m1
-box values 50.695um 94.915um 50.955um 95.275um; paint m1
-box values 42.700um 95.495um 50.660um 95.725um; paint m1
-box values 42.700um 94.525um 50.660um 94.755um; paint m1
-box values 46.500um 95.480um 46.860um 95.740um; paint m1
-box values 41.835um 93.950um 42.095um 94.310um; paint m1
-box values 52.305um 94.915um 52.565um 95.275um; paint m1
-box values 60.595um 94.915um 60.855um 95.275um; paint m1
-box values 52.600um 95.495um 60.560um 95.725um; paint m1
-box values 52.600um 94.525um 60.560um 94.755um; paint m1
-box values 56.400um 95.480um 56.760um 95.740um; paint m1
-box values 61.165um 93.950um 61.425um 94.310um; paint m1
-box values 2.605um 97.750um 2.965um 98.010um; paint m1
-box values 26.600um 97.750um 26.960um 98.010um; paint m1
-box values 0.135um 98.440um 0.395um 98.800um; paint m1
-box values 0.695um 6.775um 0.975um 7.135um; paint m2
-box values 1.335um 6.775um 1.615um 7.135um; paint m2
-box values 1.975um 6.775um 2.255um 7.135um; paint m2
-box values 1.655um 4.635um 1.935um 4.995um; paint m2
-box values 0.125um 7.785um 0.405um 8.145um; paint m2
-box values 5.955um 1.430um 6.315um 1.710um; paint m2
-box values 4.210um 10.560um 4.570um 10.840um; paint m2
-box values 3.475um 11.260um 3.755um 11.620um; paint m2
-box values 0.695um 26.840um 0.975um 27.200um; paint m2
-box values 1.285um 26.840um 1.565um 27.200um; paint m2
-box values 1.875um 26.840um 2.155um 27.200um; paint m2
-box values 2.465um 26.840um 2.745um 27.200um; paint m2
-box values 3.055um 26.840um 3.335um 27.200um; paint m2
-box values 3.645um 26.840um 3.925um 27.200um; paint m2
-box values 4.235um 26.840um 4.515um 27.200um; paint m2
-box values 2.760um 30.935um 3.040um 31.295um; paint m2
-box values 0.125um 25.875um 0.405um 26.235um; paint m2
-box values 6.790um 24.970um 7.070um 25.350um; paint m2
-box values 11.930um 25.020um 12.210um 25.400um; paint m2
-box values 17.290um 16.470um 17.570um 16.850um; paint m2
-box values 30.930um 16.520um 31.210um 16.900um; paint m2
-box values 45.405um 26.840um 45.685um 27.200um; paint m2
-box values 46.195um 26.840um 46.475um 27.200um; paint m2
-box values 46.985um 26.840um 47.265um 27.200um; paint m2
-box values 47.775um 26.840um 48.055um 27.200um; paint m2
-box values 48.565um 26.840um 48.845um 27.200um; paint m2
-box values 49.355um 26.840um 49.635um 27.200um; paint m2
-box values 50.145um 26.840um 50.425um 27.200um; paint m2
-box values 50.935um 26.840um 51.215um 27.200um; paint m2
-box values 51.725um 26.840um 52.005um 27.200um; paint m2
-box values 52.515um 26.840um 52.795um 27.200um; paint m2
-box values 53.305um 26.840um 53.585um 27.200um; paint m2
-box values 54.095um 26.840um 54.375um 27.200um; paint m2
-box values 54.885um 26.840um 55.165um 27.200um; paint m2
-box values 55.675um 26.840um 55.955um 27.200um; paint m2
-box values 56.465um 26.840um 56.745um 27.200um; paint m2
-box values 57.255um 26.840um 57.535um 27.200um; paint m2
-box values 58.045um 26.840um 58.325um 27.200um; paint m2
-box values 58.835um 26.840um 59.115um 27.200um; paint m2
-box values 59.625um 26.840um 59.905um 27.200um; paint m2
-box values 60.415um 26.840um 60.695um 27.200um; paint m2
-box values 61.205um 26.840um 61.485um 27.200um; paint m2
-box values 53.700um 30.980um 53.980um 31.340um; paint m2
-box values 44.835um 25.830um 45.115um 26.190um; paint m2
-box values 0.695um 47.820um 0.975um 48.180um; paint m2
-box values 1.985um 47.820um 2.265um 48.180um; paint m2
-box values 1.340um 47.260um 1.620um 47.620um; paint m2
-box values 0.125um 48.830um 0.405um 49.190um; paint m2
-box values 4.925um 47.820um 5.205um 48.180um; paint m2
-box values 6.215um 47.820um 6.495um 48.180um; paint m2
-box values 5.570um 47.260um 5.850um 47.620um; paint m2
-box values 4.355um 48.830um 4.635um 49.190um; paint m2
-box values 8.285um 48.610um 8.565um 48.970um; paint m2
-box values 9.575um 48.610um 9.855um 48.970um; paint m2
-box values 10.865um 48.610um 11.145um 48.970um; paint m2
-box values 10.220um 46.515um 10.500um 46.875um; paint m2
-box values 7.715um 49.575um 7.995um 49.935um; paint m2
-box values 12.475um 49.610um 12.755um 49.970um; paint m2
-box values 16.765um 49.610um 17.045um 49.970um; paint m2
-box values 21.055um 49.610um 21.335um 49.970um; paint m2
-box values 25.345um 49.610um 25.625um 49.970um; paint m2
-box values 29.635um 49.610um 29.915um 49.970um; paint m2
-box values 23.200um 45.515um 23.480um 45.875um; paint m2
-box values 11.905um 50.575um 12.185um 50.935um; paint m2
-box values 31.245um 48.610um 31.525um 48.970um; paint m2
-box values 35.535um 48.610um 35.815um 48.970um; paint m2
-box values 33.390um 46.515um 33.670um 46.875um; paint m2
-box values 30.675um 49.575um 30.955um 49.935um; paint m2
-box values 37.145um 48.610um 37.425um 48.970um; paint m2
-box values 41.435um 48.610um 41.715um 48.970um; paint m2
-box values 39.290um 46.515um 39.570um 46.875um; paint m2
-box values 36.575um 49.575um 36.855um 49.935um; paint m2
-box values 43.045um 48.610um 43.325um 48.970um; paint m2
-box values 47.335um 48.610um 47.615um 48.970um; paint m2
-box values 45.190um 46.515um 45.470um 46.875um; paint m2
-box values 42.475um 49.575um 42.755um 49.935um; paint m2
-box values 50.165um 48.110um 50.445um 48.470um; paint m2
-box values 51.055um 48.110um 51.335um 48.470um; paint m2
-box values 50.610um 47.015um 50.890um 47.375um; paint m2
-box values 49.495um 49.255um 49.775um 49.615um; paint m2
-box values 53.770um 46.965um 54.050um 47.345um; paint m2
-box values 56.045um 47.015um 56.325um 47.395um; paint m2
-box values 58.540um 46.965um 58.820um 47.345um; paint m2
-box values 60.815um 47.015um 61.095um 47.395um; paint m2
-box values 0.695um 60.950um 0.975um 61.310um; paint m2
-box values 1.485um 60.950um 1.765um 61.310um; paint m2
-box values 2.275um 60.950um 2.555um 61.310um; paint m2
-box values 3.065um 60.950um 3.345um 61.310um; paint m2
-box values 3.855um 60.950um 4.135um 61.310um; paint m2
-box values 4.645um 60.950um 4.925um 61.310um; paint m2
-box values 2.670um 56.810um 2.950um 57.170um; paint m2
-box values 0.125um 61.960um 0.405um 62.320um; paint m2
-box values 6.255um 59.950um 6.535um 60.310um; paint m2
-box values 6.895um 59.950um 7.175um 60.310um; paint m2
-box values 6.575um 57.810um 6.855um 58.170um; paint m2
-box values 5.685um 60.960um 5.965um 61.320um; paint m2
-box values 8.505um 60.950um 8.785um 61.310um; paint m2
-box values 12.795um 60.950um 13.075um 61.310um; paint m2
-box values 10.650um 56.810um 10.930um 57.170um; paint m2
-box values 7.935um 61.960um 8.215um 62.320um; paint m2
-box values 14.405um 60.950um 14.685um 61.310um; paint m2
-box values 18.695um 60.950um 18.975um 61.310um; paint m2
-box values 16.550um 56.810um 16.830um 57.170um; paint m2
-box values 13.835um 61.960um 14.115um 62.320um; paint m2
-box values 20.765um 59.950um 21.045um 60.310um; paint m2
-box values 25.055um 59.950um 25.335um 60.310um; paint m2
-box values 22.910um 57.855um 23.190um 58.215um; paint m2
-box values 20.195um 60.915um 20.475um 61.275um; paint m2
-box values 26.665um 60.950um 26.945um 61.310um; paint m2
-box values 30.955um 60.950um 31.235um 61.310um; paint m2
-box values 35.245um 60.950um 35.525um 61.310um; paint m2
-box values 39.535um 60.950um 39.815um 61.310um; paint m2
-box values 43.825um 60.950um 44.105um 61.310um; paint m2
-box values 48.115um 60.950um 48.395um 61.310um; paint m2
-box values 52.405um 60.950um 52.685um 61.310um; paint m2
-box values 56.695um 60.950um 56.975um 61.310um; paint m2
-box values 60.985um 60.950um 61.265um 61.310um; paint m2
-box values 45.970um 56.855um 46.250um 57.215um; paint m2
-box values 26.095um 61.915um 26.375um 62.275um; paint m2
-box values 0.695um 66.550um 0.975um 66.910um; paint m2
-box values 4.985um 66.550um 5.265um 66.910um; paint m2
-box values 9.275um 66.550um 9.555um 66.910um; paint m2
-box values 7.130um 70.690um 7.410um 71.050um; paint m2
-box values 0.125um 65.540um 0.405um 65.900um; paint m2
-box values 10.885um 66.550um 11.165um 66.910um; paint m2
-box values 15.175um 66.550um 15.455um 66.910um; paint m2
-box values 19.465um 66.550um 19.745um 66.910um; paint m2
-box values 23.755um 66.550um 24.035um 66.910um; paint m2
-box values 28.045um 66.550um 28.325um 66.910um; paint m2
-box values 32.335um 66.550um 32.615um 66.910um; paint m2
-box values 36.625um 66.550um 36.905um 66.910um; paint m2
-box values 40.915um 66.550um 41.195um 66.910um; paint m2
-box values 45.205um 66.550um 45.485um 66.910um; paint m2
-box values 30.190um 70.690um 30.470um 71.050um; paint m2
-box values 10.315um 65.540um 10.595um 65.900um; paint m2
-box values 46.815um 66.550um 47.095um 66.910um; paint m2
-box values 47.605um 66.550um 47.885um 66.910um; paint m2
-box values 48.395um 66.550um 48.675um 66.910um; paint m2
-box values 49.185um 66.550um 49.465um 66.910um; paint m2
-box values 49.975um 66.550um 50.255um 66.910um; paint m2
-box values 50.765um 66.550um 51.045um 66.910um; paint m2
-box values 51.555um 66.550um 51.835um 66.910um; paint m2
-box values 52.345um 66.550um 52.625um 66.910um; paint m2
-box values 53.135um 66.550um 53.415um 66.910um; paint m2
-box values 53.925um 66.550um 54.205um 66.910um; paint m2
-box values 54.715um 66.550um 54.995um 66.910um; paint m2
-box values 55.505um 66.550um 55.785um 66.910um; paint m2
-box values 56.295um 66.550um 56.575um 66.910um; paint m2
-box values 57.085um 66.550um 57.365um 66.910um; paint m2
-box values 57.875um 66.550um 58.155um 66.910um; paint m2
-box values 58.665um 66.550um 58.945um 66.910um; paint m2
-box values 59.455um 66.550um 59.735um 66.910um; paint m2
-box values 53.530um 70.690um 53.810um 71.050um; paint m2
-box values 46.245um 65.540um 46.525um 65.900um; paint m2
-box values 0.695um 76.105um 0.975um 76.465um; paint m2
-box values 8.985um 76.105um 9.265um 76.465um; paint m2
-box values 17.275um 76.105um 17.555um 76.465um; paint m2
-box values 25.565um 76.105um 25.845um 76.465um; paint m2
-box values 33.855um 76.105um 34.135um 76.465um; paint m2
-box values 42.145um 76.105um 42.425um 76.465um; paint m2
-box values 50.435um 76.105um 50.715um 76.465um; paint m2
-box values 58.725um 76.105um 59.005um 76.465um; paint m2
-box values 29.710um 74.010um 29.990um 74.370um; paint m2
-box values 0.125um 77.070um 0.405um 77.430um; paint m2
-box values 0.695um 80.335um 0.975um 80.695um; paint m2
-box values 8.985um 80.335um 9.265um 80.695um; paint m2
-box values 17.275um 80.335um 17.555um 80.695um; paint m2
-box values 25.565um 80.335um 25.845um 80.695um; paint m2
-box values 33.855um 80.335um 34.135um 80.695um; paint m2
-box values 42.145um 80.335um 42.425um 80.695um; paint m2
-box values 50.435um 80.335um 50.715um 80.695um; paint m2
-box values 58.725um 80.335um 59.005um 80.695um; paint m2
-box values 29.710um 82.430um 29.990um 82.790um; paint m2
-box values 0.125um 79.370um 0.405um 79.730um; paint m2
-box values 0.695um 86.555um 0.975um 86.915um; paint m2
-box values 1.985um 86.555um 2.265um 86.915um; paint m2
-box values 1.340um 85.995um 1.620um 86.355um; paint m2
-box values 0.125um 87.565um 0.405um 87.925um; paint m2
-box values 4.925um 86.555um 5.205um 86.915um; paint m2
-box values 6.215um 86.555um 6.495um 86.915um; paint m2
-box values 5.570um 85.995um 5.850um 86.355um; paint m2
-box values 4.355um 87.565um 4.635um 87.925um; paint m2
-box values 9.155um 86.555um 9.435um 86.915um; paint m2
-box values 10.445um 86.555um 10.725um 86.915um; paint m2
-box values 9.800um 85.995um 10.080um 86.355um; paint m2
-box values 8.585um 87.565um 8.865um 87.925um; paint m2
-box values 13.385um 86.555um 13.665um 86.915um; paint m2
-box values 23.675um 86.555um 23.955um 86.915um; paint m2
-box values 18.530um 85.995um 18.810um 86.355um; paint m2
-box values 12.815um 87.565um 13.095um 87.925um; paint m2
-box values 25.285um 86.555um 25.565um 86.915um; paint m2
-box values 33.575um 86.555um 33.855um 86.915um; paint m2
-box values 29.430um 85.995um 29.710um 86.355um; paint m2
-box values 24.715um 87.565um 24.995um 87.925um; paint m2
-box values 35.645um 86.845um 35.925um 87.205um; paint m2
-box values 43.935um 86.845um 44.215um 87.205um; paint m2
-box values 39.790um 85.750um 40.070um 86.110um; paint m2
-box values 35.075um 87.810um 35.355um 88.170um; paint m2
-box values 46.005um 86.555um 46.285um 86.915um; paint m2
-box values 54.295um 86.555um 54.575um 86.915um; paint m2
-box values 50.150um 85.995um 50.430um 86.355um; paint m2
-box values 54.865um 87.565um 55.145um 87.925um; paint m2
-box values 0.695um 94.915um 0.975um 95.275um; paint m2
-box values 20.985um 94.915um 21.265um 95.275um; paint m2
-box values 10.840um 95.430um 11.120um 95.790um; paint m2
-box values 0.125um 93.950um 0.405um 94.310um; paint m2
-box values 22.595um 94.915um 22.875um 95.275um; paint m2
-box values 30.885um 94.915um 31.165um 95.275um; paint m2
-box values 26.740um 95.430um 27.020um 95.790um; paint m2
-box values 22.025um 93.950um 22.305um 94.310um; paint m2
-box values 32.495um 94.915um 32.775um 95.275um; paint m2
-box values 40.785um 94.915um 41.065um 95.275um; paint m2
-box values 36.640um 95.430um 36.920um 95.790um; paint m2
-box values 31.925um 93.950um 32.205um 94.310um; paint m2
-box values 42.395um 94.915um 42.675um 95.275um; paint m2
-box values 50.685um 94.915um 50.965um 95.275um; paint m2
-box values 46.540um 95.430um 46.820um 95.790um; paint m2
-box values 41.825um 93.950um 42.105um 94.310um; paint m2
-box values 52.295um 94.915um 52.575um 95.275um; paint m2
-box values 60.585um 94.915um 60.865um 95.275um; paint m2
-box values 56.440um 95.430um 56.720um 95.790um; paint m2
-box values 61.155um 93.950um 61.435um 94.310um; paint m2
-box values 2.605um 97.740um 2.965um 98.020um; paint m2
-box values 26.600um 97.740um 26.960um 98.020um; paint m2
-box values 0.125um 98.440um 0.405um 98.800um; paint m2
-box values 1.655um 0.130um 1.935um 4.995um; paint m2
-box values 0.695um 6.775um 0.975um 12.780um; paint m2
-box values 1.975um 6.775um 2.255um 12.780um; paint m2
-box values 0.125um 7.785um 0.405um 12.140um; paint m2
-box values 1.335um 6.775um 1.615um 12.140um; paint m2
-box values 11.930um 11.760um 12.210um 25.400um; paint m2
-box values 44.835um 11.760um 45.115um 26.190um; paint m2
-box values 46.195um 11.760um 46.475um 27.200um; paint m2
-box values 47.775um 11.760um 48.055um 27.200um; paint m2
-box values 49.355um 11.760um 49.635um 27.200um; paint m2
-box values 50.935um 11.760um 51.215um 27.200um; paint m2
-box values 52.515um 11.760um 52.795um 27.200um; paint m2
-box values 54.095um 11.760um 54.375um 27.200um; paint m2
-box values 55.675um 11.760um 55.955um 27.200um; paint m2
-box values 57.255um 11.760um 57.535um 27.200um; paint m2
-box values 58.835um 11.760um 59.115um 27.200um; paint m2
-box values 60.415um 11.760um 60.695um 27.200um; paint m2
-box values 5.995um 1.390um 6.275um 12.780um; paint m2
-box values 0.125um 13.680um 0.405um 26.235um; paint m2
-box values 3.475um 11.260um 3.755um 14.060um; paint m2
-box values 4.250um 10.520um 4.530um 14.060um; paint m2
-box values 30.930um 13.680um 31.210um 16.900um; paint m2
-box values 0.695um 14.320um 0.975um 27.200um; paint m2
-box values 1.875um 14.320um 2.155um 27.200um; paint m2
-box values 3.055um 14.320um 3.335um 27.200um; paint m2
-box values 4.235um 14.320um 4.515um 27.200um; paint m2
-box values 17.290um 14.320um 17.570um 16.850um; paint m2
-box values 1.285um 14.960um 1.565um 27.200um; paint m2
-box values 2.465um 14.960um 2.745um 27.200um; paint m2
-box values 3.645um 14.960um 3.925um 27.200um; paint m2
-box values 45.405um 14.960um 45.685um 27.200um; paint m2
-box values 46.985um 14.960um 47.265um 27.200um; paint m2
-box values 48.565um 14.960um 48.845um 27.200um; paint m2
-box values 50.145um 14.960um 50.425um 27.200um; paint m2
-box values 51.725um 14.960um 52.005um 27.200um; paint m2
-box values 53.305um 14.960um 53.585um 27.200um; paint m2
-box values 54.885um 14.960um 55.165um 27.200um; paint m2
-box values 56.465um 14.960um 56.745um 27.200um; paint m2
-box values 58.045um 14.960um 58.325um 27.200um; paint m2
-box values 59.625um 14.960um 59.905um 27.200um; paint m2
-box values 61.205um 14.960um 61.485um 27.200um; paint m2
-box values 6.790um 13.040um 7.070um 25.350um; paint m2
-box values 2.760um 30.935um 3.040um 43.360um; paint m2
-box values 53.700um 30.980um 53.980um 43.360um; paint m2
-box values 56.045um 42.980um 56.325um 47.395um; paint m2
-box values 60.815um 42.980um 61.095um 47.395um; paint m2
-box values 1.340um 42.340um 1.620um 47.620um; paint m2
-box values 39.290um 42.340um 39.570um 46.875um; paint m2
-box values 45.190um 42.340um 45.470um 46.875um; paint m2
-box values 5.570um 44.260um 5.850um 47.620um; paint m2
-box values 10.220um 43.620um 10.500um 46.875um; paint m2
-box values 23.200um 42.980um 23.480um 45.875um; paint m2
-box values 33.390um 42.980um 33.670um 46.875um; paint m2
-box values 50.610um 42.340um 50.890um 47.375um; paint m2
-box values 53.770um 44.260um 54.050um 47.345um; paint m2
-box values 58.540um 44.260um 58.820um 47.345um; paint m2
-box values 0.695um 47.820um 0.975um 52.320um; paint m2
-box values 37.145um 48.610um 37.425um 52.320um; paint m2
-box values 0.125um 48.830um 0.405um 51.680um; paint m2
-box values 1.985um 47.820um 2.265um 51.680um; paint m2
-box values 22.910um 51.300um 23.190um 58.215um; paint m2
-box values 4.925um 47.820um 5.205um 54.880um; paint m2
-box values 4.355um 48.830um 4.635um 53.600um; paint m2
-box values 6.215um 47.820um 6.495um 53.600um; paint m2
-box values 6.575um 55.140um 6.855um 58.170um; paint m2
-box values 8.285um 48.610um 8.565um 55.520um; paint m2
-box values 10.865um 48.610um 11.145um 55.520um; paint m2
-box values 7.715um 49.575um 7.995um 54.880um; paint m2
-box values 9.575um 48.610um 9.855um 54.880um; paint m2
-box values 11.905um 50.575um 12.185um 54.880um; paint m2
-box values 12.475um 49.610um 12.755um 54.880um; paint m2
-box values 16.765um 49.610um 17.045um 54.880um; paint m2
-box values 21.055um 49.610um 21.335um 54.880um; paint m2
-box values 25.345um 49.610um 25.625um 54.880um; paint m2
-box values 29.635um 49.610um 29.915um 54.880um; paint m2
-box values 30.675um 49.575um 30.955um 54.880um; paint m2
-box values 35.535um 48.610um 35.815um 54.880um; paint m2
-box values 36.575um 49.575um 36.855um 54.880um; paint m2
-box values 41.435um 48.610um 41.715um 54.880um; paint m2
-box values 42.475um 49.575um 42.755um 54.880um; paint m2
-box values 47.335um 48.610um 47.615um 54.880um; paint m2
-box values 49.495um 49.255um 49.775um 54.880um; paint m2
-box values 31.245um 48.610um 31.525um 51.680um; paint m2
-box values 51.055um 48.110um 51.335um 51.680um; paint m2
-box values 10.650um 55.780um 10.930um 57.170um; paint m2
-box values 16.550um 55.780um 16.830um 57.170um; paint m2
-box values 43.045um 48.610um 43.325um 56.160um; paint m2
-box values 50.165um 48.110um 50.445um 52.320um; paint m2
-box values 2.670um 52.580um 2.950um 57.170um; paint m2
-box values 45.970um 53.860um 46.250um 57.215um; paint m2
-box values 0.695um 60.950um 0.975um 62.840um; paint m2
-box values 2.275um 60.950um 2.555um 62.840um; paint m2
-box values 3.855um 60.950um 4.135um 62.840um; paint m2
-box values 0.695um 64.380um 0.975um 66.910um; paint m2
-box values 1.485um 60.950um 1.765um 64.760um; paint m2
-box values 3.065um 60.950um 3.345um 64.760um; paint m2
-box values 4.645um 60.950um 4.925um 64.760um; paint m2
-box values 9.275um 64.380um 9.555um 66.910um; paint m2
-box values 0.125um 61.960um 0.405um 65.400um; paint m2
-box values 0.125um 65.020um 0.405um 65.900um; paint m2
-box values 4.985um 65.020um 5.265um 66.910um; paint m2
-box values 5.685um 60.960um 5.965um 65.400um; paint m2
-box values 6.895um 59.950um 7.175um 65.400um; paint m2
-box values 7.935um 61.960um 8.215um 65.400um; paint m2
-box values 10.315um 65.020um 10.595um 65.900um; paint m2
-box values 10.885um 65.020um 11.165um 66.910um; paint m2
-box values 12.795um 60.950um 13.075um 65.400um; paint m2
-box values 13.835um 61.960um 14.115um 65.400um; paint m2
-box values 15.175um 65.020um 15.455um 66.910um; paint m2
-box values 18.695um 60.950um 18.975um 65.400um; paint m2
-box values 19.465um 65.020um 19.745um 66.910um; paint m2
-box values 23.755um 65.020um 24.035um 66.910um; paint m2
-box values 28.045um 65.020um 28.325um 66.910um; paint m2
-box values 32.335um 65.020um 32.615um 66.910um; paint m2
-box values 36.625um 65.020um 36.905um 66.910um; paint m2
-box values 40.915um 65.020um 41.195um 66.910um; paint m2
-box values 45.205um 65.020um 45.485um 66.910um; paint m2
-box values 46.245um 65.020um 46.525um 65.900um; paint m2
-box values 47.605um 65.020um 47.885um 66.910um; paint m2
-box values 49.185um 65.020um 49.465um 66.910um; paint m2
-box values 50.765um 65.020um 51.045um 66.910um; paint m2
-box values 52.345um 65.020um 52.625um 66.910um; paint m2
-box values 53.925um 65.020um 54.205um 66.910um; paint m2
-box values 55.505um 65.020um 55.785um 66.910um; paint m2
-box values 57.085um 65.020um 57.365um 66.910um; paint m2
-box values 58.665um 65.020um 58.945um 66.910um; paint m2
-box values 6.255um 59.950um 6.535um 63.480um; paint m2
-box values 20.765um 59.950um 21.045um 63.480um; paint m2
-box values 8.505um 60.950um 8.785um 64.120um; paint m2
-box values 14.405um 60.950um 14.685um 62.840um; paint m2
-box values 20.195um 60.915um 20.475um 62.840um; paint m2
-box values 25.055um 59.950um 25.335um 62.840um; paint m2
-box values 26.095um 61.915um 26.375um 62.840um; paint m2
-box values 26.665um 60.950um 26.945um 62.840um; paint m2
-box values 30.955um 60.950um 31.235um 62.840um; paint m2
-box values 35.245um 60.950um 35.525um 62.840um; paint m2
-box values 39.535um 60.950um 39.815um 62.840um; paint m2
-box values 43.825um 60.950um 44.105um 62.840um; paint m2
-box values 48.115um 60.950um 48.395um 62.840um; paint m2
-box values 52.405um 60.950um 52.685um 62.840um; paint m2
-box values 56.695um 60.950um 56.975um 62.840um; paint m2
-box values 60.985um 60.950um 61.265um 62.840um; paint m2
-box values 46.815um 63.740um 47.095um 66.910um; paint m2
-box values 48.395um 63.740um 48.675um 66.910um; paint m2
-box values 49.975um 63.740um 50.255um 66.910um; paint m2
-box values 51.555um 63.740um 51.835um 66.910um; paint m2
-box values 53.135um 63.740um 53.415um 66.910um; paint m2
-box values 54.715um 63.740um 54.995um 66.910um; paint m2
-box values 56.295um 63.740um 56.575um 66.910um; paint m2
-box values 57.875um 63.740um 58.155um 66.910um; paint m2
-box values 59.455um 63.740um 59.735um 66.910um; paint m2
-box values 7.130um 70.690um 7.410um 72.080um; paint m2
-box values 30.190um 70.690um 30.470um 72.080um; paint m2
-box values 53.530um 70.690um 53.810um 72.720um; paint m2
-box values 29.710um 72.980um 29.990um 74.370um; paint m2
-box values 0.695um 76.105um 0.975um 78.590um; paint m2
-box values 0.695um 78.210um 0.975um 80.695um; paint m2
-box values 17.275um 76.105um 17.555um 78.590um; paint m2
-box values 17.275um 78.210um 17.555um 80.695um; paint m2
-box values 33.855um 76.105um 34.135um 78.590um; paint m2
-box values 33.855um 78.210um 34.135um 80.695um; paint m2
-box values 50.435um 76.105um 50.715um 78.590um; paint m2
-box values 50.435um 78.210um 50.715um 80.695um; paint m2
-box values 8.985um 76.105um 9.265um 79.230um; paint m2
-box values 8.985um 78.850um 9.265um 80.695um; paint m2
-box values 25.565um 76.105um 25.845um 79.230um; paint m2
-box values 25.565um 78.850um 25.845um 80.695um; paint m2
-box values 42.145um 76.105um 42.425um 79.230um; paint m2
-box values 42.145um 78.850um 42.425um 80.695um; paint m2
-box values 58.725um 76.105um 59.005um 79.230um; paint m2
-box values 58.725um 78.850um 59.005um 80.695um; paint m2
-box values 0.125um 77.070um 0.405um 77.950um; paint m2
-box values 0.125um 77.570um 0.405um 79.730um; paint m2
-box values 29.710um 82.430um 29.990um 83.820um; paint m2
-box values 1.340um 83.440um 1.620um 86.355um; paint m2
-box values 9.800um 83.440um 10.080um 86.355um; paint m2
-box values 5.570um 84.080um 5.850um 86.355um; paint m2
-box values 39.790um 84.080um 40.070um 86.110um; paint m2
-box values 18.530um 83.440um 18.810um 86.355um; paint m2
-box values 29.430um 84.720um 29.710um 86.355um; paint m2
-box values 50.150um 84.720um 50.430um 86.355um; paint m2
-box values 0.695um 86.555um 0.975um 89.330um; paint m2
-box values 9.155um 86.555um 9.435um 89.330um; paint m2
-box values 0.125um 87.565um 0.405um 88.690um; paint m2
-box values 1.985um 86.555um 2.265um 88.690um; paint m2
-box values 4.925um 86.555um 5.205um 89.970um; paint m2
-box values 35.645um 86.845um 35.925um 89.970um; paint m2
-box values 4.355um 87.565um 4.635um 88.690um; paint m2
-box values 6.215um 86.555um 6.495um 88.690um; paint m2
-box values 8.585um 87.565um 8.865um 88.690um; paint m2
-box values 10.445um 86.555um 10.725um 88.690um; paint m2
-box values 13.385um 86.555um 13.665um 89.330um; paint m2
-box values 22.595um 88.950um 22.875um 95.275um; paint m2
-box values 12.815um 87.565um 13.095um 88.690um; paint m2
-box values 23.675um 86.555um 23.955um 88.690um; paint m2
-box values 24.715um 87.565um 24.995um 88.690um; paint m2
-box values 33.575um 86.555um 33.855um 88.690um; paint m2
-box values 54.295um 86.555um 54.575um 88.690um; paint m2
-box values 54.865um 87.565um 55.145um 88.690um; paint m2
-box values 25.285um 86.555um 25.565um 91.250um; paint m2
-box values 42.395um 90.870um 42.675um 95.275um; paint m2
-box values 43.935um 86.845um 44.215um 90.610um; paint m2
-box values 35.075um 87.810um 35.355um 91.890um; paint m2
-box values 46.005um 86.555um 46.285um 92.530um; paint m2
-box values 52.295um 92.150um 52.575um 95.275um; paint m2
-box values 0.125um 92.790um 0.405um 94.310um; paint m2
-box values 20.985um 92.790um 21.265um 95.275um; paint m2
-box values 22.025um 92.790um 22.305um 94.310um; paint m2
-box values 30.885um 92.790um 31.165um 95.275um; paint m2
-box values 31.925um 92.790um 32.205um 94.310um; paint m2
-box values 40.785um 92.790um 41.065um 95.275um; paint m2
-box values 41.825um 92.790um 42.105um 94.310um; paint m2
-box values 61.155um 92.790um 61.435um 94.310um; paint m2
-box values 0.695um 93.430um 0.975um 95.275um; paint m2
-box values 32.495um 88.950um 32.775um 95.275um; paint m2
-box values 50.685um 88.950um 50.965um 95.275um; paint m2
-box values 60.585um 88.950um 60.865um 95.275um; paint m2
-box values 10.840um 95.430um 11.120um 96.820um; paint m2
-box values 26.740um 95.430um 27.020um 96.820um; paint m2
-box values 36.640um 95.430um 36.920um 96.820um; paint m2
-box values 46.540um 95.430um 46.820um 96.820um; paint m2
-box values 56.440um 95.430um 56.720um 96.820um; paint m2
-box values 2.645um 97.700um 2.925um 99.960um; paint m2
-box values 0.125um 98.440um 0.405um 99.320um; paint m2
-box values 26.640um 97.700um 26.920um 99.320um; paint m2
-box values 53.260um 30.980um 53.540um 43.340um; paint m2
-box values 54.140um 30.980um 54.420um 43.340um; paint m2
-box values 55.605um 43.000um 55.885um 47.395um; paint m2
-box values 56.485um 43.000um 56.765um 47.395um; paint m2
-box values 60.375um 43.000um 60.655um 47.395um; paint m2
-box values 61.255um 43.000um 61.535um 47.395um; paint m2
-box values 45.565um 86.555um 45.845um 92.510um; paint m2
-box values 46.445um 86.555um 46.725um 92.510um; paint m2
-box values 51.855um 92.170um 52.135um 95.275um; paint m2
-box values 52.735um 92.170um 53.015um 95.275um; paint m2
-box values 8.430um 25.020um 15.710um 32.660um; paint m3
-box values 6.720um 24.970um 7.140um 25.990um; paint m3
-box values 6.765um 24.995um 7.095um 25.325um; paint m3
-box values 11.905um 25.045um 12.235um 25.375um; paint m3
-box values 18.930um 16.520um 43.210um 41.160um; paint m3
-box values 17.220um 16.470um 17.640um 17.490um; paint m3
-box values 17.265um 16.495um 17.595um 16.825um; paint m3
-box values 30.905um 16.545um 31.235um 16.875um; paint m3
-box values 55.410um 47.015um 56.960um 48.925um; paint m3
-box values 53.700um 46.965um 54.120um 47.985um; paint m3
-box values 53.745um 46.990um 54.075um 47.320um; paint m3
-box values 56.020um 47.040um 56.350um 47.370um; paint m3
-box values 60.180um 47.015um 61.730um 48.925um; paint m3
-box values 58.470um 46.965um 58.890um 47.985um; paint m3
-box values 58.515um 46.990um 58.845um 47.320um; paint m3
-box values 60.790um 47.040um 61.120um 47.370um; paint m3
-box values 1.240um 0.150um 2.620um 0.490um; paint m3
-box values 0.645um 12.420um 2.305um 12.760um; paint m3
-box values 0.075um 11.780um 60.745um 12.120um; paint m3
-box values 5.410um 12.420um 6.790um 12.760um; paint m3
-box values 0.075um 13.700um 53.240um 14.040um; paint m3
-box values 0.645um 14.340um 17.620um 14.680um; paint m3
-box values 1.235um 14.980um 61.535um 15.320um; paint m3
-box values 6.740um 13.060um 16.760um 13.400um; paint m3
-box values 2.710um 43.000um 4.685um 43.340um; paint m3
-box values 51.580um 42.360um 61.785um 42.700um; paint m3
-box values 52.220um 43.000um 61.145um 43.340um; paint m3
-box values 51.580um 43.640um 61.785um 43.980um; paint m3
-box values 1.290um 42.360um 45.520um 42.700um; paint m3
-box values 4.880um 44.280um 6.260um 44.620um; paint m3
-box values 3.665um 43.640um 10.550um 43.980um; paint m3
-box values 22.860um 43.000um 33.720um 43.340um; paint m3
-box values 46.490um 42.360um 50.940um 42.700um; paint m3
-box values 53.220um 44.280um 54.600um 44.620um; paint m3
-box values 57.990um 44.280um 59.370um 44.620um; paint m3
-box values 0.645um 51.960um 37.475um 52.300um; paint m3
-box values 0.075um 51.320um 23.240um 51.660um; paint m3
-box values 4.560um 54.520um 5.940um 54.860um; paint m3
-box values 4.305um 53.240um 30.040um 53.580um; paint m3
-box values 1.875um 55.160um 11.195um 55.500um; paint m3
-box values 7.665um 54.520um 53.240um 54.860um; paint m3
-box values 31.195um 51.320um 51.385um 51.660um; paint m3
-box values 8.455um 55.800um 43.375um 56.140um; paint m3
-box values 49.615um 51.960um 50.995um 52.300um; paint m3
-box values 2.620um 52.600um 9.475um 52.940um; paint m3
-box values 4.305um 53.880um 46.300um 54.220um; paint m3
-box values 0.645um 62.480um 4.185um 62.820um; paint m3
-box values 0.645um 64.400um 9.605um 64.740um; paint m3
-box values 0.075um 65.040um 58.995um 65.380um; paint m3
-box values 6.205um 63.120um 46.870um 63.460um; paint m3
-box values 7.955um 63.760um 9.335um 64.100um; paint m3
-box values 5.240um 62.480um 14.735um 62.820um; paint m3
-box values 20.145um 62.480um 61.315um 62.820um; paint m3
-box values 18.480um 63.760um 59.785um 64.100um; paint m3
-box values 1.935um 71.720um 7.460um 72.060um; paint m3
-box values 9.095um 71.720um 30.520um 72.060um; paint m3
-box values 18.480um 72.360um 53.860um 72.700um; paint m3
-box values 29.160um 73.000um 30.540um 73.340um; paint m3
-box values 0.645um 78.230um 50.765um 78.570um; paint m3
-box values 2.595um 78.870um 59.055um 79.210um; paint m3
-box values 0.075um 77.590um 53.240um 77.930um; paint m3
-box values 29.160um 83.460um 30.540um 83.800um; paint m3
-box values 1.290um 83.460um 10.130um 83.800um; paint m3
-box values 5.240um 84.100um 40.120um 84.440um; paint m3
-box values 17.980um 83.460um 19.360um 83.800um; paint m3
-box values 16.380um 84.740um 50.480um 85.080um; paint m3
-box values 0.645um 88.970um 9.485um 89.310um; paint m3
-box values 0.075um 88.330um 2.315um 88.670um; paint m3
-box values 4.875um 89.610um 35.975um 89.950um; paint m3
-box values 4.305um 88.330um 6.545um 88.670um; paint m3
-box values 8.535um 88.330um 10.775um 88.670um; paint m3
-box values 13.335um 88.970um 22.925um 89.310um; paint m3
-box values 12.765um 88.330um 55.195um 88.670um; paint m3
-box values 16.380um 90.890um 42.725um 91.230um; paint m3
-box values 5.880um 90.250um 44.265um 90.590um; paint m3
-box values 35.025um 91.530um 53.265um 91.870um; paint m3
-box values 45.955um 92.170um 52.625um 92.510um; paint m3
-box values 0.075um 92.810um 61.485um 93.150um; paint m3
-box values 0.645um 93.450um 18.860um 93.790um; paint m3
-box values 32.445um 88.970um 60.915um 89.310um; paint m3
-box values 10.290um 96.460um 11.670um 96.800um; paint m3
-box values 22.545um 96.460um 36.970um 96.800um; paint m3
-box values 45.990um 96.460um 47.370um 96.800um; paint m3
-box values 55.890um 96.460um 57.270um 96.800um; paint m3
-box values 2.095um 99.600um 3.475um 99.940um; paint m3
-box values 0.075um 98.960um 53.240um 99.300um; paint m3
-box values 8.570um 25.520um 15.570um 32.520um; paint mimcap
-box values 19.070um 17.020um 43.070um 41.020um; paint mimcap
-box values 55.550um 47.515um 56.820um 48.785um; paint mimcap
-box values 60.320um 47.515um 61.590um 48.785um; paint mimcap
-box values 8.570um 25.520um 15.570um 32.520um; paint m4
-box values 6.710um 25.570um 8.570um 25.990um; paint m4
-box values 19.070um 17.020um 43.070um 41.020um; paint m4
-box values 17.210um 17.070um 19.070um 17.490um; paint m4
-box values 55.550um 47.515um 56.820um 48.785um; paint m4
-box values 53.690um 47.565um 55.550um 47.985um; paint m4
-box values 60.320um 47.515um 61.590um 48.785um; paint m4
-box values 58.460um 47.565um 60.320um 47.985um; paint m4
-box values 52.880um 13.700um 53.220um 99.300um; paint m4
-box values 52.240um 43.000um 52.580um 92.510um; paint m4
-box values 51.600um 42.360um 51.940um 93.150um; paint m4
-box values 46.510um 42.360um 46.850um 96.800um; paint m4
-box values 10.810um 42.360um 11.150um 96.800um; paint m4
-box values 16.400um 13.060um 16.740um 91.230um; paint m4
-box values 5.900um 12.420um 6.240um 90.590um; paint m4
-box values 50.135um 11.780um 50.475um 88.670um; paint m4
-box values 5.260um 44.280um 5.600um 89.950um; paint m4
-box values 4.325um 43.000um 4.665um 88.670um; paint m4
-box values 1.255um 14.980um 1.595um 78.570um; paint m4
-box values 8.475um 55.800um 8.815um 89.310um; paint m4
-box values 9.115um 52.600um 9.455um 88.670um; paint m4
-box values 18.500um 63.760um 18.840um 93.790um; paint m4
-box values 2.615um 78.870um 2.955um 99.940um; paint m4
-box values 29.680um 53.240um 30.020um 83.800um; paint m4
-box values 1.895um 0.150um 2.235um 55.500um; paint m4
-box values 1.955um 71.720um 2.295um 88.670um; paint m4
-box values 3.685um 14.340um 4.025um 62.820um; paint m4
-box values 22.565um 88.970um 22.905um 96.800um; paint m4
-box values 22.880um 43.000um 23.220um 51.660um; paint m4
-box values 0.705um 6.825um 0.965um 7.085um; paint via1
-box values 1.345um 6.825um 1.605um 7.085um; paint via1
-box values 1.985um 6.825um 2.245um 7.085um; paint via1
-box values 1.665um 4.685um 1.925um 4.945um; paint via1
-box values 0.135um 7.835um 0.395um 8.095um; paint via1
-box values 6.005um 1.440um 6.265um 1.700um; paint via1
-box values 4.260um 10.570um 4.520um 10.830um; paint via1
-box values 3.485um 11.310um 3.745um 11.570um; paint via1
-box values 0.705um 26.890um 0.965um 27.150um; paint via1
-box values 1.295um 26.890um 1.555um 27.150um; paint via1
-box values 1.885um 26.890um 2.145um 27.150um; paint via1
-box values 2.475um 26.890um 2.735um 27.150um; paint via1
-box values 3.065um 26.890um 3.325um 27.150um; paint via1
-box values 3.655um 26.890um 3.915um 27.150um; paint via1
-box values 4.245um 26.890um 4.505um 27.150um; paint via1
-box values 2.770um 30.985um 3.030um 31.245um; paint via1
-box values 0.135um 25.925um 0.395um 26.185um; paint via1
-box values 45.415um 26.890um 45.675um 27.150um; paint via1
-box values 46.205um 26.890um 46.465um 27.150um; paint via1
-box values 46.995um 26.890um 47.255um 27.150um; paint via1
-box values 47.785um 26.890um 48.045um 27.150um; paint via1
-box values 48.575um 26.890um 48.835um 27.150um; paint via1
-box values 49.365um 26.890um 49.625um 27.150um; paint via1
-box values 50.155um 26.890um 50.415um 27.150um; paint via1
-box values 50.945um 26.890um 51.205um 27.150um; paint via1
-box values 51.735um 26.890um 51.995um 27.150um; paint via1
-box values 52.525um 26.890um 52.785um 27.150um; paint via1
-box values 53.315um 26.890um 53.575um 27.150um; paint via1
-box values 54.105um 26.890um 54.365um 27.150um; paint via1
-box values 54.895um 26.890um 55.155um 27.150um; paint via1
-box values 55.685um 26.890um 55.945um 27.150um; paint via1
-box values 56.475um 26.890um 56.735um 27.150um; paint via1
-box values 57.265um 26.890um 57.525um 27.150um; paint via1
-box values 58.055um 26.890um 58.315um 27.150um; paint via1
-box values 58.845um 26.890um 59.105um 27.150um; paint via1
-box values 59.635um 26.890um 59.895um 27.150um; paint via1
-box values 60.425um 26.890um 60.685um 27.150um; paint via1
-box values 61.215um 26.890um 61.475um 27.150um; paint via1
-box values 53.710um 31.030um 53.970um 31.290um; paint via1
-box values 44.845um 25.880um 45.105um 26.140um; paint via1
-box values 0.705um 47.870um 0.965um 48.130um; paint via1
-box values 1.995um 47.870um 2.255um 48.130um; paint via1
-box values 1.350um 47.310um 1.610um 47.570um; paint via1
-box values 0.135um 48.880um 0.395um 49.140um; paint via1
-box values 4.935um 47.870um 5.195um 48.130um; paint via1
-box values 6.225um 47.870um 6.485um 48.130um; paint via1
-box values 5.580um 47.310um 5.840um 47.570um; paint via1
-box values 4.365um 48.880um 4.625um 49.140um; paint via1
-box values 8.295um 48.660um 8.555um 48.920um; paint via1
-box values 9.585um 48.660um 9.845um 48.920um; paint via1
-box values 10.875um 48.660um 11.135um 48.920um; paint via1
-box values 10.230um 46.565um 10.490um 46.825um; paint via1
-box values 7.725um 49.625um 7.985um 49.885um; paint via1
-box values 12.485um 49.660um 12.745um 49.920um; paint via1
-box values 16.775um 49.660um 17.035um 49.920um; paint via1
-box values 21.065um 49.660um 21.325um 49.920um; paint via1
-box values 25.355um 49.660um 25.615um 49.920um; paint via1
-box values 29.645um 49.660um 29.905um 49.920um; paint via1
-box values 23.210um 45.565um 23.470um 45.825um; paint via1
-box values 11.915um 50.625um 12.175um 50.885um; paint via1
-box values 31.255um 48.660um 31.515um 48.920um; paint via1
-box values 35.545um 48.660um 35.805um 48.920um; paint via1
-box values 33.400um 46.565um 33.660um 46.825um; paint via1
-box values 30.685um 49.625um 30.945um 49.885um; paint via1
-box values 37.155um 48.660um 37.415um 48.920um; paint via1
-box values 41.445um 48.660um 41.705um 48.920um; paint via1
-box values 39.300um 46.565um 39.560um 46.825um; paint via1
-box values 36.585um 49.625um 36.845um 49.885um; paint via1
-box values 43.055um 48.660um 43.315um 48.920um; paint via1
-box values 47.345um 48.660um 47.605um 48.920um; paint via1
-box values 45.200um 46.565um 45.460um 46.825um; paint via1
-box values 42.485um 49.625um 42.745um 49.885um; paint via1
-box values 50.175um 48.160um 50.435um 48.420um; paint via1
-box values 51.065um 48.160um 51.325um 48.420um; paint via1
-box values 50.620um 47.065um 50.880um 47.325um; paint via1
-box values 49.505um 49.305um 49.765um 49.565um; paint via1
-box values 0.705um 61.000um 0.965um 61.260um; paint via1
-box values 1.495um 61.000um 1.755um 61.260um; paint via1
-box values 2.285um 61.000um 2.545um 61.260um; paint via1
-box values 3.075um 61.000um 3.335um 61.260um; paint via1
-box values 3.865um 61.000um 4.125um 61.260um; paint via1
-box values 4.655um 61.000um 4.915um 61.260um; paint via1
-box values 2.680um 56.860um 2.940um 57.120um; paint via1
-box values 0.135um 62.010um 0.395um 62.270um; paint via1
-box values 6.265um 60.000um 6.525um 60.260um; paint via1
-box values 6.905um 60.000um 7.165um 60.260um; paint via1
-box values 6.585um 57.860um 6.845um 58.120um; paint via1
-box values 5.695um 61.010um 5.955um 61.270um; paint via1
-box values 8.515um 61.000um 8.775um 61.260um; paint via1
-box values 12.805um 61.000um 13.065um 61.260um; paint via1
-box values 10.660um 56.860um 10.920um 57.120um; paint via1
-box values 7.945um 62.010um 8.205um 62.270um; paint via1
-box values 14.415um 61.000um 14.675um 61.260um; paint via1
-box values 18.705um 61.000um 18.965um 61.260um; paint via1
-box values 16.560um 56.860um 16.820um 57.120um; paint via1
-box values 13.845um 62.010um 14.105um 62.270um; paint via1
-box values 20.775um 60.000um 21.035um 60.260um; paint via1
-box values 25.065um 60.000um 25.325um 60.260um; paint via1
-box values 22.920um 57.905um 23.180um 58.165um; paint via1
-box values 20.205um 60.965um 20.465um 61.225um; paint via1
-box values 26.675um 61.000um 26.935um 61.260um; paint via1
-box values 30.965um 61.000um 31.225um 61.260um; paint via1
-box values 35.255um 61.000um 35.515um 61.260um; paint via1
-box values 39.545um 61.000um 39.805um 61.260um; paint via1
-box values 43.835um 61.000um 44.095um 61.260um; paint via1
-box values 48.125um 61.000um 48.385um 61.260um; paint via1
-box values 52.415um 61.000um 52.675um 61.260um; paint via1
-box values 56.705um 61.000um 56.965um 61.260um; paint via1
-box values 60.995um 61.000um 61.255um 61.260um; paint via1
-box values 45.980um 56.905um 46.240um 57.165um; paint via1
-box values 26.105um 61.965um 26.365um 62.225um; paint via1
-box values 0.705um 66.600um 0.965um 66.860um; paint via1
-box values 4.995um 66.600um 5.255um 66.860um; paint via1
-box values 9.285um 66.600um 9.545um 66.860um; paint via1
-box values 7.140um 70.740um 7.400um 71.000um; paint via1
-box values 0.135um 65.590um 0.395um 65.850um; paint via1
-box values 10.895um 66.600um 11.155um 66.860um; paint via1
-box values 15.185um 66.600um 15.445um 66.860um; paint via1
-box values 19.475um 66.600um 19.735um 66.860um; paint via1
-box values 23.765um 66.600um 24.025um 66.860um; paint via1
-box values 28.055um 66.600um 28.315um 66.860um; paint via1
-box values 32.345um 66.600um 32.605um 66.860um; paint via1
-box values 36.635um 66.600um 36.895um 66.860um; paint via1
-box values 40.925um 66.600um 41.185um 66.860um; paint via1
-box values 45.215um 66.600um 45.475um 66.860um; paint via1
-box values 30.200um 70.740um 30.460um 71.000um; paint via1
-box values 10.325um 65.590um 10.585um 65.850um; paint via1
-box values 46.825um 66.600um 47.085um 66.860um; paint via1
-box values 47.615um 66.600um 47.875um 66.860um; paint via1
-box values 48.405um 66.600um 48.665um 66.860um; paint via1
-box values 49.195um 66.600um 49.455um 66.860um; paint via1
-box values 49.985um 66.600um 50.245um 66.860um; paint via1
-box values 50.775um 66.600um 51.035um 66.860um; paint via1
-box values 51.565um 66.600um 51.825um 66.860um; paint via1
-box values 52.355um 66.600um 52.615um 66.860um; paint via1
-box values 53.145um 66.600um 53.405um 66.860um; paint via1
-box values 53.935um 66.600um 54.195um 66.860um; paint via1
-box values 54.725um 66.600um 54.985um 66.860um; paint via1
-box values 55.515um 66.600um 55.775um 66.860um; paint via1
-box values 56.305um 66.600um 56.565um 66.860um; paint via1
-box values 57.095um 66.600um 57.355um 66.860um; paint via1
-box values 57.885um 66.600um 58.145um 66.860um; paint via1
-box values 58.675um 66.600um 58.935um 66.860um; paint via1
-box values 59.465um 66.600um 59.725um 66.860um; paint via1
-box values 53.540um 70.740um 53.800um 71.000um; paint via1
-box values 46.255um 65.590um 46.515um 65.850um; paint via1
-box values 0.705um 76.155um 0.965um 76.415um; paint via1
-box values 8.995um 76.155um 9.255um 76.415um; paint via1
-box values 17.285um 76.155um 17.545um 76.415um; paint via1
-box values 25.575um 76.155um 25.835um 76.415um; paint via1
-box values 33.865um 76.155um 34.125um 76.415um; paint via1
-box values 42.155um 76.155um 42.415um 76.415um; paint via1
-box values 50.445um 76.155um 50.705um 76.415um; paint via1
-box values 58.735um 76.155um 58.995um 76.415um; paint via1
-box values 29.720um 74.060um 29.980um 74.320um; paint via1
-box values 0.135um 77.120um 0.395um 77.380um; paint via1
-box values 0.705um 80.385um 0.965um 80.645um; paint via1
-box values 8.995um 80.385um 9.255um 80.645um; paint via1
-box values 17.285um 80.385um 17.545um 80.645um; paint via1
-box values 25.575um 80.385um 25.835um 80.645um; paint via1
-box values 33.865um 80.385um 34.125um 80.645um; paint via1
-box values 42.155um 80.385um 42.415um 80.645um; paint via1
-box values 50.445um 80.385um 50.705um 80.645um; paint via1
-box values 58.735um 80.385um 58.995um 80.645um; paint via1
-box values 29.720um 82.480um 29.980um 82.740um; paint via1
-box values 0.135um 79.420um 0.395um 79.680um; paint via1
-box values 0.705um 86.605um 0.965um 86.865um; paint via1
-box values 1.995um 86.605um 2.255um 86.865um; paint via1
-box values 1.350um 86.045um 1.610um 86.305um; paint via1
-box values 0.135um 87.615um 0.395um 87.875um; paint via1
-box values 4.935um 86.605um 5.195um 86.865um; paint via1
-box values 6.225um 86.605um 6.485um 86.865um; paint via1
-box values 5.580um 86.045um 5.840um 86.305um; paint via1
-box values 4.365um 87.615um 4.625um 87.875um; paint via1
-box values 9.165um 86.605um 9.425um 86.865um; paint via1
-box values 10.455um 86.605um 10.715um 86.865um; paint via1
-box values 9.810um 86.045um 10.070um 86.305um; paint via1
-box values 8.595um 87.615um 8.855um 87.875um; paint via1
-box values 13.395um 86.605um 13.655um 86.865um; paint via1
-box values 23.685um 86.605um 23.945um 86.865um; paint via1
-box values 18.540um 86.045um 18.800um 86.305um; paint via1
-box values 12.825um 87.615um 13.085um 87.875um; paint via1
-box values 25.295um 86.605um 25.555um 86.865um; paint via1
-box values 33.585um 86.605um 33.845um 86.865um; paint via1
-box values 29.440um 86.045um 29.700um 86.305um; paint via1
-box values 24.725um 87.615um 24.985um 87.875um; paint via1
-box values 35.655um 86.895um 35.915um 87.155um; paint via1
-box values 43.945um 86.895um 44.205um 87.155um; paint via1
-box values 39.800um 85.800um 40.060um 86.060um; paint via1
-box values 35.085um 87.860um 35.345um 88.120um; paint via1
-box values 46.015um 86.605um 46.275um 86.865um; paint via1
-box values 54.305um 86.605um 54.565um 86.865um; paint via1
-box values 50.160um 86.045um 50.420um 86.305um; paint via1
-box values 54.875um 87.615um 55.135um 87.875um; paint via1
-box values 0.705um 94.965um 0.965um 95.225um; paint via1
-box values 20.995um 94.965um 21.255um 95.225um; paint via1
-box values 10.850um 95.480um 11.110um 95.740um; paint via1
-box values 0.135um 94.000um 0.395um 94.260um; paint via1
-box values 22.605um 94.965um 22.865um 95.225um; paint via1
-box values 30.895um 94.965um 31.155um 95.225um; paint via1
-box values 26.750um 95.480um 27.010um 95.740um; paint via1
-box values 22.035um 94.000um 22.295um 94.260um; paint via1
-box values 32.505um 94.965um 32.765um 95.225um; paint via1
-box values 40.795um 94.965um 41.055um 95.225um; paint via1
-box values 36.650um 95.480um 36.910um 95.740um; paint via1
-box values 31.935um 94.000um 32.195um 94.260um; paint via1
-box values 42.405um 94.965um 42.665um 95.225um; paint via1
-box values 50.695um 94.965um 50.955um 95.225um; paint via1
-box values 46.550um 95.480um 46.810um 95.740um; paint via1
-box values 41.835um 94.000um 42.095um 94.260um; paint via1
-box values 52.305um 94.965um 52.565um 95.225um; paint via1
-box values 60.595um 94.965um 60.855um 95.225um; paint via1
-box values 56.450um 95.480um 56.710um 95.740um; paint via1
-box values 61.165um 94.000um 61.425um 94.260um; paint via1
-box values 2.655um 97.750um 2.915um 98.010um; paint via1
-box values 26.650um 97.750um 26.910um 98.010um; paint via1
-box values 0.135um 98.490um 0.395um 98.750um; paint via1
-box values 6.790um 25.020um 7.070um 25.300um; paint via2
-box values 11.930um 25.070um 12.210um 25.350um; paint via2
-box values 17.290um 16.520um 17.570um 16.800um; paint via2
-box values 30.930um 16.570um 31.210um 16.850um; paint via2
-box values 53.770um 47.015um 54.050um 47.295um; paint via2
-box values 56.045um 47.065um 56.325um 47.345um; paint via2
-box values 58.540um 47.015um 58.820um 47.295um; paint via2
-box values 60.815um 47.065um 61.095um 47.345um; paint via2
-box values 1.655um 0.180um 1.935um 0.460um; paint via2
-box values 0.695um 12.450um 0.975um 12.730um; paint via2
-box values 1.975um 12.450um 2.255um 12.730um; paint via2
-box values 0.125um 11.810um 0.405um 12.090um; paint via2
-box values 1.335um 11.810um 1.615um 12.090um; paint via2
-box values 11.930um 11.810um 12.210um 12.090um; paint via2
-box values 44.835um 11.810um 45.115um 12.090um; paint via2
-box values 46.195um 11.810um 46.475um 12.090um; paint via2
-box values 47.775um 11.810um 48.055um 12.090um; paint via2
-box values 49.355um 11.810um 49.635um 12.090um; paint via2
-box values 50.935um 11.810um 51.215um 12.090um; paint via2
-box values 52.515um 11.810um 52.795um 12.090um; paint via2
-box values 54.095um 11.810um 54.375um 12.090um; paint via2
-box values 55.675um 11.810um 55.955um 12.090um; paint via2
-box values 57.255um 11.810um 57.535um 12.090um; paint via2
-box values 58.835um 11.810um 59.115um 12.090um; paint via2
-box values 60.415um 11.810um 60.695um 12.090um; paint via2
-box values 5.995um 12.450um 6.275um 12.730um; paint via2
-box values 0.125um 13.730um 0.405um 14.010um; paint via2
-box values 3.475um 13.730um 3.755um 14.010um; paint via2
-box values 4.250um 13.730um 4.530um 14.010um; paint via2
-box values 30.930um 13.730um 31.210um 14.010um; paint via2
-box values 0.695um 14.370um 0.975um 14.650um; paint via2
-box values 1.875um 14.370um 2.155um 14.650um; paint via2
-box values 3.055um 14.370um 3.335um 14.650um; paint via2
-box values 4.235um 14.370um 4.515um 14.650um; paint via2
-box values 17.290um 14.370um 17.570um 14.650um; paint via2
-box values 1.285um 15.010um 1.565um 15.290um; paint via2
-box values 2.465um 15.010um 2.745um 15.290um; paint via2
-box values 3.645um 15.010um 3.925um 15.290um; paint via2
-box values 45.405um 15.010um 45.685um 15.290um; paint via2
-box values 46.985um 15.010um 47.265um 15.290um; paint via2
-box values 48.565um 15.010um 48.845um 15.290um; paint via2
-box values 50.145um 15.010um 50.425um 15.290um; paint via2
-box values 51.725um 15.010um 52.005um 15.290um; paint via2
-box values 53.305um 15.010um 53.585um 15.290um; paint via2
-box values 54.885um 15.010um 55.165um 15.290um; paint via2
-box values 56.465um 15.010um 56.745um 15.290um; paint via2
-box values 58.045um 15.010um 58.325um 15.290um; paint via2
-box values 59.625um 15.010um 59.905um 15.290um; paint via2
-box values 61.205um 15.010um 61.485um 15.290um; paint via2
-box values 6.790um 13.090um 7.070um 13.370um; paint via2
-box values 2.760um 43.030um 3.040um 43.310um; paint via2
-box values 53.700um 43.030um 53.980um 43.310um; paint via2
-box values 56.045um 43.030um 56.325um 43.310um; paint via2
-box values 60.815um 43.030um 61.095um 43.310um; paint via2
-box values 1.340um 42.390um 1.620um 42.670um; paint via2
-box values 39.290um 42.390um 39.570um 42.670um; paint via2
-box values 45.190um 42.390um 45.470um 42.670um; paint via2
-box values 5.570um 44.310um 5.850um 44.590um; paint via2
-box values 10.220um 43.670um 10.500um 43.950um; paint via2
-box values 23.200um 43.030um 23.480um 43.310um; paint via2
-box values 33.390um 43.030um 33.670um 43.310um; paint via2
-box values 50.610um 42.390um 50.890um 42.670um; paint via2
-box values 53.770um 44.310um 54.050um 44.590um; paint via2
-box values 58.540um 44.310um 58.820um 44.590um; paint via2
-box values 0.695um 51.990um 0.975um 52.270um; paint via2
-box values 37.145um 51.990um 37.425um 52.270um; paint via2
-box values 0.125um 51.350um 0.405um 51.630um; paint via2
-box values 1.985um 51.350um 2.265um 51.630um; paint via2
-box values 22.910um 51.350um 23.190um 51.630um; paint via2
-box values 4.925um 54.550um 5.205um 54.830um; paint via2
-box values 4.355um 53.270um 4.635um 53.550um; paint via2
-box values 6.215um 53.270um 6.495um 53.550um; paint via2
-box values 6.575um 55.190um 6.855um 55.470um; paint via2
-box values 8.285um 55.190um 8.565um 55.470um; paint via2
-box values 10.865um 55.190um 11.145um 55.470um; paint via2
-box values 7.715um 54.550um 7.995um 54.830um; paint via2
-box values 9.575um 54.550um 9.855um 54.830um; paint via2
-box values 11.905um 54.550um 12.185um 54.830um; paint via2
-box values 12.475um 54.550um 12.755um 54.830um; paint via2
-box values 16.765um 54.550um 17.045um 54.830um; paint via2
-box values 21.055um 54.550um 21.335um 54.830um; paint via2
-box values 25.345um 54.550um 25.625um 54.830um; paint via2
-box values 29.635um 54.550um 29.915um 54.830um; paint via2
-box values 30.675um 54.550um 30.955um 54.830um; paint via2
-box values 35.535um 54.550um 35.815um 54.830um; paint via2
-box values 36.575um 54.550um 36.855um 54.830um; paint via2
-box values 41.435um 54.550um 41.715um 54.830um; paint via2
-box values 42.475um 54.550um 42.755um 54.830um; paint via2
-box values 47.335um 54.550um 47.615um 54.830um; paint via2
-box values 49.495um 54.550um 49.775um 54.830um; paint via2
-box values 31.245um 51.350um 31.525um 51.630um; paint via2
-box values 51.055um 51.350um 51.335um 51.630um; paint via2
-box values 10.650um 55.830um 10.930um 56.110um; paint via2
-box values 16.550um 55.830um 16.830um 56.110um; paint via2
-box values 43.045um 55.830um 43.325um 56.110um; paint via2
-box values 50.165um 51.990um 50.445um 52.270um; paint via2
-box values 2.670um 52.630um 2.950um 52.910um; paint via2
-box values 45.970um 53.910um 46.250um 54.190um; paint via2
-box values 0.695um 62.510um 0.975um 62.790um; paint via2
-box values 2.275um 62.510um 2.555um 62.790um; paint via2
-box values 3.855um 62.510um 4.135um 62.790um; paint via2
-box values 0.695um 64.430um 0.975um 64.710um; paint via2
-box values 1.485um 64.430um 1.765um 64.710um; paint via2
-box values 3.065um 64.430um 3.345um 64.710um; paint via2
-box values 4.645um 64.430um 4.925um 64.710um; paint via2
-box values 9.275um 64.430um 9.555um 64.710um; paint via2
-box values 0.125um 65.070um 0.405um 65.350um; paint via2
-box values 4.985um 65.070um 5.265um 65.350um; paint via2
-box values 5.685um 65.070um 5.965um 65.350um; paint via2
-box values 6.895um 65.070um 7.175um 65.350um; paint via2
-box values 7.935um 65.070um 8.215um 65.350um; paint via2
-box values 10.315um 65.070um 10.595um 65.350um; paint via2
-box values 10.885um 65.070um 11.165um 65.350um; paint via2
-box values 12.795um 65.070um 13.075um 65.350um; paint via2
-box values 13.835um 65.070um 14.115um 65.350um; paint via2
-box values 15.175um 65.070um 15.455um 65.350um; paint via2
-box values 18.695um 65.070um 18.975um 65.350um; paint via2
-box values 19.465um 65.070um 19.745um 65.350um; paint via2
-box values 23.755um 65.070um 24.035um 65.350um; paint via2
-box values 28.045um 65.070um 28.325um 65.350um; paint via2
-box values 32.335um 65.070um 32.615um 65.350um; paint via2
-box values 36.625um 65.070um 36.905um 65.350um; paint via2
-box values 40.915um 65.070um 41.195um 65.350um; paint via2
-box values 45.205um 65.070um 45.485um 65.350um; paint via2
-box values 46.245um 65.070um 46.525um 65.350um; paint via2
-box values 47.605um 65.070um 47.885um 65.350um; paint via2
-box values 49.185um 65.070um 49.465um 65.350um; paint via2
-box values 50.765um 65.070um 51.045um 65.350um; paint via2
-box values 52.345um 65.070um 52.625um 65.350um; paint via2
-box values 53.925um 65.070um 54.205um 65.350um; paint via2
-box values 55.505um 65.070um 55.785um 65.350um; paint via2
-box values 57.085um 65.070um 57.365um 65.350um; paint via2
-box values 58.665um 65.070um 58.945um 65.350um; paint via2
-box values 6.255um 63.150um 6.535um 63.430um; paint via2
-box values 20.765um 63.150um 21.045um 63.430um; paint via2
-box values 8.505um 63.790um 8.785um 64.070um; paint via2
-box values 14.405um 62.510um 14.685um 62.790um; paint via2
-box values 20.195um 62.510um 20.475um 62.790um; paint via2
-box values 25.055um 62.510um 25.335um 62.790um; paint via2
-box values 26.095um 62.510um 26.375um 62.790um; paint via2
-box values 26.665um 62.510um 26.945um 62.790um; paint via2
-box values 30.955um 62.510um 31.235um 62.790um; paint via2
-box values 35.245um 62.510um 35.525um 62.790um; paint via2
-box values 39.535um 62.510um 39.815um 62.790um; paint via2
-box values 43.825um 62.510um 44.105um 62.790um; paint via2
-box values 48.115um 62.510um 48.395um 62.790um; paint via2
-box values 52.405um 62.510um 52.685um 62.790um; paint via2
-box values 56.695um 62.510um 56.975um 62.790um; paint via2
-box values 60.985um 62.510um 61.265um 62.790um; paint via2
-box values 46.815um 63.790um 47.095um 64.070um; paint via2
-box values 48.395um 63.790um 48.675um 64.070um; paint via2
-box values 49.975um 63.790um 50.255um 64.070um; paint via2
-box values 51.555um 63.790um 51.835um 64.070um; paint via2
-box values 53.135um 63.790um 53.415um 64.070um; paint via2
-box values 54.715um 63.790um 54.995um 64.070um; paint via2
-box values 56.295um 63.790um 56.575um 64.070um; paint via2
-box values 57.875um 63.790um 58.155um 64.070um; paint via2
-box values 59.455um 63.790um 59.735um 64.070um; paint via2
-box values 7.130um 71.750um 7.410um 72.030um; paint via2
-box values 30.190um 71.750um 30.470um 72.030um; paint via2
-box values 53.530um 72.390um 53.810um 72.670um; paint via2
-box values 29.710um 73.030um 29.990um 73.310um; paint via2
-box values 0.695um 78.260um 0.975um 78.540um; paint via2
-box values 17.275um 78.260um 17.555um 78.540um; paint via2
-box values 33.855um 78.260um 34.135um 78.540um; paint via2
-box values 50.435um 78.260um 50.715um 78.540um; paint via2
-box values 8.985um 78.900um 9.265um 79.180um; paint via2
-box values 25.565um 78.900um 25.845um 79.180um; paint via2
-box values 42.145um 78.900um 42.425um 79.180um; paint via2
-box values 58.725um 78.900um 59.005um 79.180um; paint via2
-box values 0.125um 77.620um 0.405um 77.900um; paint via2
-box values 29.710um 83.490um 29.990um 83.770um; paint via2
-box values 1.340um 83.490um 1.620um 83.770um; paint via2
-box values 9.800um 83.490um 10.080um 83.770um; paint via2
-box values 5.570um 84.130um 5.850um 84.410um; paint via2
-box values 39.790um 84.130um 40.070um 84.410um; paint via2
-box values 18.530um 83.490um 18.810um 83.770um; paint via2
-box values 29.430um 84.770um 29.710um 85.050um; paint via2
-box values 50.150um 84.770um 50.430um 85.050um; paint via2
-box values 0.695um 89.000um 0.975um 89.280um; paint via2
-box values 9.155um 89.000um 9.435um 89.280um; paint via2
-box values 0.125um 88.360um 0.405um 88.640um; paint via2
-box values 1.985um 88.360um 2.265um 88.640um; paint via2
-box values 4.925um 89.640um 5.205um 89.920um; paint via2
-box values 35.645um 89.640um 35.925um 89.920um; paint via2
-box values 4.355um 88.360um 4.635um 88.640um; paint via2
-box values 6.215um 88.360um 6.495um 88.640um; paint via2
-box values 8.585um 88.360um 8.865um 88.640um; paint via2
-box values 10.445um 88.360um 10.725um 88.640um; paint via2
-box values 13.385um 89.000um 13.665um 89.280um; paint via2
-box values 22.595um 89.000um 22.875um 89.280um; paint via2
-box values 12.815um 88.360um 13.095um 88.640um; paint via2
-box values 23.675um 88.360um 23.955um 88.640um; paint via2
-box values 24.715um 88.360um 24.995um 88.640um; paint via2
-box values 33.575um 88.360um 33.855um 88.640um; paint via2
-box values 54.295um 88.360um 54.575um 88.640um; paint via2
-box values 54.865um 88.360um 55.145um 88.640um; paint via2
-box values 25.285um 90.920um 25.565um 91.200um; paint via2
-box values 42.395um 90.920um 42.675um 91.200um; paint via2
-box values 43.935um 90.280um 44.215um 90.560um; paint via2
-box values 35.075um 91.560um 35.355um 91.840um; paint via2
-box values 46.005um 92.200um 46.285um 92.480um; paint via2
-box values 52.295um 92.200um 52.575um 92.480um; paint via2
-box values 0.125um 92.840um 0.405um 93.120um; paint via2
-box values 20.985um 92.840um 21.265um 93.120um; paint via2
-box values 22.025um 92.840um 22.305um 93.120um; paint via2
-box values 30.885um 92.840um 31.165um 93.120um; paint via2
-box values 31.925um 92.840um 32.205um 93.120um; paint via2
-box values 40.785um 92.840um 41.065um 93.120um; paint via2
-box values 41.825um 92.840um 42.105um 93.120um; paint via2
-box values 61.155um 92.840um 61.435um 93.120um; paint via2
-box values 0.695um 93.480um 0.975um 93.760um; paint via2
-box values 32.495um 89.000um 32.775um 89.280um; paint via2
-box values 50.685um 89.000um 50.965um 89.280um; paint via2
-box values 60.585um 89.000um 60.865um 89.280um; paint via2
-box values 10.840um 96.490um 11.120um 96.770um; paint via2
-box values 26.740um 96.490um 27.020um 96.770um; paint via2
-box values 36.640um 96.490um 36.920um 96.770um; paint via2
-box values 46.540um 96.490um 46.820um 96.770um; paint via2
-box values 56.440um 96.490um 56.720um 96.770um; paint via2
-box values 2.645um 99.630um 2.925um 99.910um; paint via2
-box values 0.125um 98.990um 0.405um 99.270um; paint via2
-box values 26.640um 98.990um 26.920um 99.270um; paint via2
-box values 53.260um 42.390um 53.540um 42.670um; paint via2
-box values 54.140um 42.390um 54.420um 42.670um; paint via2
-box values 55.605um 43.670um 55.885um 43.950um; paint via2
-box values 56.485um 43.670um 56.765um 43.950um; paint via2
-box values 60.375um 43.670um 60.655um 43.950um; paint via2
-box values 61.255um 43.670um 61.535um 43.950um; paint via2
-box values 45.565um 91.560um 45.845um 91.840um; paint via2
-box values 46.445um 91.560um 46.725um 91.840um; paint via2
-box values 51.855um 92.840um 52.135um 93.120um; paint via2
-box values 52.735um 92.840um 53.015um 93.120um; paint via2
-box values 6.770um 25.620um 7.090um 25.940um; paint via3
-box values 17.270um 17.120um 17.590um 17.440um; paint via3
-box values 53.750um 47.615um 54.070um 47.935um; paint via3
-box values 58.520um 47.615um 58.840um 47.935um; paint via3
-box values 52.890um 13.710um 53.210um 14.030um; paint via3
-box values 52.890um 42.370um 53.210um 42.690um; paint via3
-box values 52.890um 43.650um 53.210um 43.970um; paint via3
-box values 52.890um 54.530um 53.210um 54.850um; paint via3
-box values 52.890um 62.490um 53.210um 62.810um; paint via3
-box values 52.890um 77.600um 53.210um 77.920um; paint via3
-box values 52.890um 91.540um 53.210um 91.860um; paint via3
-box values 52.890um 92.820um 53.210um 93.140um; paint via3
-box values 52.890um 98.970um 53.210um 99.290um; paint via3
-box values 52.250um 43.010um 52.570um 43.330um; paint via3
-box values 52.250um 92.180um 52.570um 92.500um; paint via3
-box values 51.610um 42.370um 51.930um 42.690um; paint via3
-box values 51.610um 43.650um 51.930um 43.970um; paint via3
-box values 51.610um 54.530um 51.930um 54.850um; paint via3
-box values 51.610um 62.490um 51.930um 62.810um; paint via3
-box values 51.610um 77.600um 51.930um 77.920um; paint via3
-box values 51.610um 91.540um 51.930um 91.860um; paint via3
-box values 51.610um 92.820um 51.930um 93.140um; paint via3
-box values 46.520um 42.370um 46.840um 42.690um; paint via3
-box values 46.520um 63.130um 46.840um 63.450um; paint via3
-box values 46.520um 96.470um 46.840um 96.790um; paint via3
-box values 10.820um 42.370um 11.140um 42.690um; paint via3
-box values 10.820um 51.970um 11.140um 52.290um; paint via3
-box values 10.820um 96.470um 11.140um 96.790um; paint via3
-box values 16.410um 13.070um 16.730um 13.390um; paint via3
-box values 16.410um 84.750um 16.730um 85.070um; paint via3
-box values 16.410um 90.900um 16.730um 91.220um; paint via3
-box values 5.910um 12.430um 6.230um 12.750um; paint via3
-box values 5.910um 90.260um 6.230um 90.580um; paint via3
-box values 50.145um 11.790um 50.465um 12.110um; paint via3
-box values 50.145um 51.970um 50.465um 52.290um; paint via3
-box values 50.145um 65.050um 50.465um 65.370um; paint via3
-box values 50.145um 88.340um 50.465um 88.660um; paint via3
-box values 5.270um 44.290um 5.590um 44.610um; paint via3
-box values 5.270um 54.530um 5.590um 54.850um; paint via3
-box values 5.270um 62.490um 5.590um 62.810um; paint via3
-box values 5.270um 84.110um 5.590um 84.430um; paint via3
-box values 5.270um 89.620um 5.590um 89.940um; paint via3
-box values 4.335um 43.010um 4.655um 43.330um; paint via3
-box values 4.335um 53.890um 4.655um 54.210um; paint via3
-box values 4.335um 88.340um 4.655um 88.660um; paint via3
-box values 1.265um 14.990um 1.585um 15.310um; paint via3
-box values 1.265um 78.240um 1.585um 78.560um; paint via3
-box values 8.485um 55.810um 8.805um 56.130um; paint via3
-box values 8.485um 63.770um 8.805um 64.090um; paint via3
-box values 8.485um 83.470um 8.805um 83.790um; paint via3
-box values 8.485um 88.980um 8.805um 89.300um; paint via3
-box values 9.125um 52.610um 9.445um 52.930um; paint via3
-box values 9.125um 71.730um 9.445um 72.050um; paint via3
-box values 9.125um 88.340um 9.445um 88.660um; paint via3
-box values 18.510um 63.770um 18.830um 64.090um; paint via3
-box values 18.510um 72.370um 18.830um 72.690um; paint via3
-box values 18.510um 83.470um 18.830um 83.790um; paint via3
-box values 18.510um 93.460um 18.830um 93.780um; paint via3
-box values 2.625um 78.880um 2.945um 79.200um; paint via3
-box values 2.625um 99.610um 2.945um 99.930um; paint via3
-box values 29.690um 53.250um 30.010um 53.570um; paint via3
-box values 29.690um 73.010um 30.010um 73.330um; paint via3
-box values 29.690um 83.470um 30.010um 83.790um; paint via3
-box values 1.905um 0.160um 2.225um 0.480um; paint via3
-box values 1.905um 12.430um 2.225um 12.750um; paint via3
-box values 1.905um 55.170um 2.225um 55.490um; paint via3
-box values 1.965um 71.730um 2.285um 72.050um; paint via3
-box values 1.965um 88.340um 2.285um 88.660um; paint via3
-box values 3.695um 14.350um 4.015um 14.670um; paint via3
-box values 3.695um 43.650um 4.015um 43.970um; paint via3
-box values 3.695um 62.490um 4.015um 62.810um; paint via3
-box values 22.575um 88.980um 22.895um 89.300um; paint via3
-box values 22.575um 96.470um 22.895um 96.790um; paint via3
-box values 22.890um 43.010um 23.210um 43.330um; paint via3
-box values 22.890um 51.330um 23.210um 51.650um; paint via3
-box values 8.650um 25.600um 15.490um 32.440um; paint mimcc
-box values 19.150um 17.100um 42.990um 40.940um; paint mimcc
-box values 55.630um 47.595um 56.740um 48.705um; paint mimcc
-box values 60.400um 47.595um 61.510um 48.705um; paint mimcc
+box values 0.705um 5.790um 0.965um 6.150um; paint m1
+box values 1.345um 5.790um 1.605um 6.150um; paint m1
+box values 1.985um 5.790um 2.245um 6.150um; paint m1
+box values 1.000um 7.995um 1.950um 8.225um; paint m1
+box values 1.000um 5.355um 1.950um 5.585um; paint m1
+box values 1.615um 7.980um 1.975um 8.240um; paint m1
+box values 0.135um 4.780um 0.395um 5.140um; paint m1
+box values 15.655um 4.790um 15.915um 5.150um; paint m1
+box values 16.445um 4.790um 16.705um 5.150um; paint m1
+box values 17.235um 4.790um 17.495um 5.150um; paint m1
+box values 18.025um 4.790um 18.285um 5.150um; paint m1
+box values 18.815um 4.790um 19.075um 5.150um; paint m1
+box values 19.605um 4.790um 19.865um 5.150um; paint m1
+box values 20.395um 4.790um 20.655um 5.150um; paint m1
+box values 21.185um 4.790um 21.445um 5.150um; paint m1
+box values 21.975um 4.790um 22.235um 5.150um; paint m1
+box values 22.765um 4.790um 23.025um 5.150um; paint m1
+box values 23.555um 4.790um 23.815um 5.150um; paint m1
+box values 24.345um 4.790um 24.605um 5.150um; paint m1
+box values 25.135um 4.790um 25.395um 5.150um; paint m1
+box values 25.925um 4.790um 26.185um 5.150um; paint m1
+box values 26.715um 4.790um 26.975um 5.150um; paint m1
+box values 27.505um 4.790um 27.765um 5.150um; paint m1
+box values 28.295um 4.790um 28.555um 5.150um; paint m1
+box values 29.085um 4.790um 29.345um 5.150um; paint m1
+box values 29.875um 4.790um 30.135um 5.150um; paint m1
+box values 30.665um 4.790um 30.925um 5.150um; paint m1
+box values 31.455um 4.790um 31.715um 5.150um; paint m1
+box values 15.950um 8.995um 31.420um 9.225um; paint m1
+box values 15.950um 4.355um 31.420um 4.585um; paint m1
+box values 23.900um 8.980um 24.260um 9.240um; paint m1
+box values 15.085um 3.780um 15.345um 4.140um; paint m1
+box values 0.705um 18.240um 0.965um 18.600um; paint m1
+box values 1.495um 18.240um 1.755um 18.600um; paint m1
+box values 2.285um 18.240um 2.545um 18.600um; paint m1
+box values 3.075um 18.240um 3.335um 18.600um; paint m1
+box values 3.865um 18.240um 4.125um 18.600um; paint m1
+box values 4.655um 18.240um 4.915um 18.600um; paint m1
+box values 5.445um 18.240um 5.705um 18.600um; paint m1
+box values 6.235um 18.240um 6.495um 18.600um; paint m1
+box values 7.025um 18.240um 7.285um 18.600um; paint m1
+box values 7.815um 18.240um 8.075um 18.600um; paint m1
+box values 8.605um 18.240um 8.865um 18.600um; paint m1
+box values 9.395um 18.240um 9.655um 18.600um; paint m1
+box values 10.185um 18.240um 10.445um 18.600um; paint m1
+box values 10.975um 18.240um 11.235um 18.600um; paint m1
+box values 11.765um 18.240um 12.025um 18.600um; paint m1
+box values 12.555um 18.240um 12.815um 18.600um; paint m1
+box values 13.345um 18.240um 13.605um 18.600um; paint m1
+box values 14.135um 18.240um 14.395um 18.600um; paint m1
+box values 14.925um 18.240um 15.185um 18.600um; paint m1
+box values 15.715um 18.240um 15.975um 18.600um; paint m1
+box values 16.505um 18.240um 16.765um 18.600um; paint m1
+box values 17.295um 18.240um 17.555um 18.600um; paint m1
+box values 18.085um 18.240um 18.345um 18.600um; paint m1
+box values 18.875um 18.240um 19.135um 18.600um; paint m1
+box values 19.665um 18.240um 19.925um 18.600um; paint m1
+box values 20.455um 18.240um 20.715um 18.600um; paint m1
+box values 21.245um 18.240um 21.505um 18.600um; paint m1
+box values 22.035um 18.240um 22.295um 18.600um; paint m1
+box values 22.825um 18.240um 23.085um 18.600um; paint m1
+box values 23.615um 18.240um 23.875um 18.600um; paint m1
+box values 24.405um 18.240um 24.665um 18.600um; paint m1
+box values 25.195um 18.240um 25.455um 18.600um; paint m1
+box values 25.985um 18.240um 26.245um 18.600um; paint m1
+box values 26.775um 18.240um 27.035um 18.600um; paint m1
+box values 27.565um 18.240um 27.825um 18.600um; paint m1
+box values 28.355um 18.240um 28.615um 18.600um; paint m1
+box values 29.145um 18.240um 29.405um 18.600um; paint m1
+box values 29.935um 18.240um 30.195um 18.600um; paint m1
+box values 30.725um 18.240um 30.985um 18.600um; paint m1
+box values 31.515um 18.240um 31.775um 18.600um; paint m1
+box values 32.305um 18.240um 32.565um 18.600um; paint m1
+box values 1.000um 14.165um 32.270um 14.395um; paint m1
+box values 1.000um 18.805um 32.270um 19.035um; paint m1
+box values 16.850um 14.150um 17.210um 14.410um; paint m1
+box values 0.135um 19.250um 0.395um 19.610um; paint m1
+box values 0.705um 23.840um 0.965um 24.200um; paint m1
+box values 1.495um 23.840um 1.755um 24.200um; paint m1
+box values 2.285um 23.840um 2.545um 24.200um; paint m1
+box values 3.075um 23.840um 3.335um 24.200um; paint m1
+box values 3.865um 23.840um 4.125um 24.200um; paint m1
+box values 4.655um 23.840um 4.915um 24.200um; paint m1
+box values 1.000um 28.045um 4.620um 28.275um; paint m1
+box values 1.000um 23.405um 4.620um 23.635um; paint m1
+box values 2.630um 28.030um 2.990um 28.290um; paint m1
+box values 0.135um 22.830um 0.395um 23.190um; paint m1
+box values 6.265um 24.840um 6.525um 25.200um; paint m1
+box values 6.905um 24.840um 7.165um 25.200um; paint m1
+box values 6.515um 27.045um 6.915um 27.275um; paint m1
+box values 6.515um 24.405um 6.915um 24.635um; paint m1
+box values 6.535um 27.030um 6.895um 27.290um; paint m1
+box values 5.695um 23.830um 5.955um 24.190um; paint m1
+box values 8.975um 23.840um 9.235um 24.200um; paint m1
+box values 9.565um 23.840um 9.825um 24.200um; paint m1
+box values 10.155um 23.840um 10.415um 24.200um; paint m1
+box values 10.745um 23.840um 11.005um 24.200um; paint m1
+box values 11.335um 23.840um 11.595um 24.200um; paint m1
+box values 11.925um 23.840um 12.185um 24.200um; paint m1
+box values 12.515um 23.840um 12.775um 24.200um; paint m1
+box values 9.255um 28.000um 12.495um 28.230um; paint m1
+box values 9.255um 23.450um 12.495um 23.680um; paint m1
+box values 10.990um 27.985um 11.350um 28.245um; paint m1
+box values 8.405um 22.875um 8.665um 23.235um; paint m1
+box values 14.125um 23.840um 14.385um 24.200um; paint m1
+box values 18.415um 23.840um 18.675um 24.200um; paint m1
+box values 22.705um 23.840um 22.965um 24.200um; paint m1
+box values 26.995um 23.840um 27.255um 24.200um; paint m1
+box values 31.285um 23.840um 31.545um 24.200um; paint m1
+box values 14.420um 28.000um 31.250um 28.230um; paint m1
+box values 14.420um 23.450um 31.250um 23.680um; paint m1
+box values 24.800um 27.985um 25.160um 28.245um; paint m1
+box values 13.555um 22.875um 13.815um 23.235um; paint m1
+box values 0.705um 35.035um 0.965um 35.395um; paint m1
+box values 4.995um 35.035um 5.255um 35.395um; paint m1
+box values 1.000um 33.005um 4.960um 33.235um; paint m1
+box values 1.000um 35.555um 4.960um 35.785um; paint m1
+box values 2.800um 32.990um 3.160um 33.250um; paint m1
+box values 0.135um 36.000um 0.395um 36.360um; paint m1
+box values 6.605um 35.035um 6.865um 35.395um; paint m1
+box values 10.895um 35.035um 11.155um 35.395um; paint m1
+box values 6.900um 33.005um 10.860um 33.235um; paint m1
+box values 6.900um 35.555um 10.860um 35.785um; paint m1
+box values 8.700um 32.990um 9.060um 33.250um; paint m1
+box values 6.035um 36.000um 6.295um 36.360um; paint m1
+box values 12.505um 35.035um 12.765um 35.395um; paint m1
+box values 16.795um 35.035um 17.055um 35.395um; paint m1
+box values 12.800um 33.005um 16.760um 33.235um; paint m1
+box values 12.800um 35.555um 16.760um 35.785um; paint m1
+box values 14.600um 32.990um 14.960um 33.250um; paint m1
+box values 11.935um 36.000um 12.195um 36.360um; paint m1
+box values 18.405um 35.035um 18.665um 35.395um; paint m1
+box values 22.695um 35.035um 22.955um 35.395um; paint m1
+box values 18.700um 33.005um 22.660um 33.235um; paint m1
+box values 18.700um 35.555um 22.660um 35.785um; paint m1
+box values 20.500um 32.990um 20.860um 33.250um; paint m1
+box values 17.835um 36.000um 18.095um 36.360um; paint m1
+box values 24.305um 36.035um 24.565um 36.395um; paint m1
+box values 28.595um 36.035um 28.855um 36.395um; paint m1
+box values 32.885um 36.035um 33.145um 36.395um; paint m1
+box values 37.175um 36.035um 37.435um 36.395um; paint m1
+box values 41.465um 36.035um 41.725um 36.395um; paint m1
+box values 45.755um 36.035um 46.015um 36.395um; paint m1
+box values 50.045um 36.035um 50.305um 36.395um; paint m1
+box values 54.335um 36.035um 54.595um 36.395um; paint m1
+box values 58.625um 36.035um 58.885um 36.395um; paint m1
+box values 24.600um 32.005um 58.590um 32.235um; paint m1
+box values 24.600um 36.555um 58.590um 36.785um; paint m1
+box values 43.560um 31.990um 43.920um 32.250um; paint m1
+box values 23.735um 37.000um 23.995um 37.360um; paint m1
+box values 0.705um 42.185um 0.965um 42.545um; paint m1
+box values 8.995um 42.185um 9.255um 42.545um; paint m1
+box values 1.000um 42.765um 8.960um 42.995um; paint m1
+box values 1.000um 41.795um 8.960um 42.025um; paint m1
+box values 4.800um 42.750um 5.160um 43.010um; paint m1
+box values 0.135um 41.220um 0.395um 41.580um; paint m1
+box values 10.605um 42.185um 10.865um 42.545um; paint m1
+box values 18.895um 42.185um 19.155um 42.545um; paint m1
+box values 10.900um 42.765um 18.860um 42.995um; paint m1
+box values 10.900um 41.795um 18.860um 42.025um; paint m1
+box values 14.700um 42.750um 15.060um 43.010um; paint m1
+box values 10.035um 41.220um 10.295um 41.580um; paint m1
+box values 22.405um 42.265um 22.765um 42.525um; paint m1
+box values 46.400um 42.265um 46.760um 42.525um; paint m1
+box values 19.935um 41.475um 20.195um 41.835um; paint m1
+box values 48.265um 42.185um 48.525um 42.545um; paint m1
+box values 56.555um 42.185um 56.815um 42.545um; paint m1
+box values 48.560um 42.765um 56.520um 42.995um; paint m1
+box values 48.560um 41.795um 56.520um 42.025um; paint m1
+box values 52.360um 42.750um 52.720um 43.010um; paint m1
+box values 57.125um 41.220um 57.385um 41.580um; paint m1
+box values 0.705um 46.835um 0.965um 47.195um; paint m1
+box values 8.995um 46.835um 9.255um 47.195um; paint m1
+box values 17.285um 46.835um 17.545um 47.195um; paint m1
+box values 25.575um 46.835um 25.835um 47.195um; paint m1
+box values 33.865um 46.835um 34.125um 47.195um; paint m1
+box values 42.155um 46.835um 42.415um 47.195um; paint m1
+box values 50.445um 46.835um 50.705um 47.195um; paint m1
+box values 58.735um 46.835um 58.995um 47.195um; paint m1
+box values 1.000um 44.805um 58.700um 45.035um; paint m1
+box values 1.000um 47.355um 58.700um 47.585um; paint m1
+box values 29.670um 44.790um 30.030um 45.050um; paint m1
+box values 0.135um 47.800um 0.395um 48.160um; paint m1
+box values 0.705um 51.065um 0.965um 51.425um; paint m1
+box values 8.995um 51.065um 9.255um 51.425um; paint m1
+box values 17.285um 51.065um 17.545um 51.425um; paint m1
+box values 25.575um 51.065um 25.835um 51.425um; paint m1
+box values 33.865um 51.065um 34.125um 51.425um; paint m1
+box values 42.155um 51.065um 42.415um 51.425um; paint m1
+box values 50.445um 51.065um 50.705um 51.425um; paint m1
+box values 58.735um 51.065um 58.995um 51.425um; paint m1
+box values 1.000um 53.225um 58.700um 53.455um; paint m1
+box values 1.000um 50.675um 58.700um 50.905um; paint m1
+box values 29.670um 53.210um 30.030um 53.470um; paint m1
+box values 0.135um 50.100um 0.395um 50.460um; paint m1
+box values 55.555um 55.485um 57.660um 56.565um; paint m1
+box values 0.860um 56.315um 2.965um 57.395um; paint m1
+box values 55.555um 57.145um 57.660um 58.225um; paint m1
+box values 0.860um 57.975um 2.965um 59.055um; paint m1
+box values 55.555um 58.805um 57.660um 59.885um; paint m1
+box values 0.860um 59.635um 2.965um 60.715um; paint m1
+box values 55.555um 60.465um 57.660um 61.545um; paint m1
+box values 0.860um 61.295um 2.965um 62.375um; paint m1
+box values 55.555um 62.125um 57.660um 63.205um; paint m1
+box values 0.860um 62.955um 2.965um 64.035um; paint m1
+box values 55.555um 63.785um 57.660um 64.865um; paint m1
+box values 2.605um 55.480um 2.965um 55.740um; paint m1
+box values 0.860um 64.610um 1.220um 64.870um; paint m1
+box values 0.135um 65.300um 0.395um 65.660um; paint m1
+box values 0.705um 72.780um 0.965um 73.140um; paint m1
+box values 10.995um 72.780um 11.255um 73.140um; paint m1
+box values 1.000um 73.405um 10.960um 73.635um; paint m1
+box values 1.000um 72.345um 10.960um 72.575um; paint m1
+box values 5.800um 73.390um 6.160um 73.650um; paint m1
+box values 0.135um 71.770um 0.395um 72.130um; paint m1
+box values 12.605um 72.780um 12.865um 73.140um; paint m1
+box values 20.895um 72.780um 21.155um 73.140um; paint m1
+box values 12.900um 73.405um 20.860um 73.635um; paint m1
+box values 12.900um 72.345um 20.860um 72.575um; paint m1
+box values 16.700um 73.390um 17.060um 73.650um; paint m1
+box values 12.035um 71.770um 12.295um 72.130um; paint m1
+box values 22.965um 71.990um 23.225um 72.350um; paint m1
+box values 24.255um 71.990um 24.515um 72.350um; paint m1
+box values 25.545um 71.990um 25.805um 72.350um; paint m1
+box values 23.260um 74.150um 25.510um 74.380um; paint m1
+box values 23.260um 71.600um 25.510um 71.830um; paint m1
+box values 24.850um 74.135um 25.210um 74.395um; paint m1
+box values 22.395um 71.025um 22.655um 71.385um; paint m1
+box values 27.155um 72.490um 27.415um 72.850um; paint m1
+box values 35.445um 72.490um 35.705um 72.850um; paint m1
+box values 27.450um 73.650um 35.410um 73.880um; paint m1
+box values 27.450um 72.100um 35.410um 72.330um; paint m1
+box values 31.250um 73.635um 31.610um 73.895um; paint m1
+box values 26.585um 71.525um 26.845um 71.885um; paint m1
+box values 38.275um 72.490um 38.535um 72.850um; paint m1
+box values 39.165um 72.490um 39.425um 72.850um; paint m1
+box values 38.570um 73.650um 39.130um 73.880um; paint m1
+box values 38.570um 72.100um 39.130um 72.330um; paint m1
+box values 38.670um 73.635um 39.030um 73.895um; paint m1
+box values 37.605um 71.345um 37.865um 71.705um; paint m1
+box values 41.995um 72.780um 42.255um 73.140um; paint m1
+box values 50.285um 72.780um 50.545um 73.140um; paint m1
+box values 42.290um 73.405um 50.250um 73.635um; paint m1
+box values 42.290um 72.345um 50.250um 72.575um; paint m1
+box values 46.090um 73.390um 46.450um 73.650um; paint m1
+box values 50.855um 71.770um 51.115um 72.130um; paint m1
+box values 0.705um 81.330um 0.965um 81.690um; paint m1
+box values 1.995um 81.330um 2.255um 81.690um; paint m1
+box values 1.000um 81.955um 1.960um 82.185um; paint m1
+box values 1.000um 80.895um 1.960um 81.125um; paint m1
+box values 1.300um 81.940um 1.660um 82.200um; paint m1
+box values 0.135um 80.320um 0.395um 80.680um; paint m1
+box values 4.935um 81.330um 5.195um 81.690um; paint m1
+box values 6.225um 81.330um 6.485um 81.690um; paint m1
+box values 5.230um 81.955um 6.190um 82.185um; paint m1
+box values 5.230um 80.895um 6.190um 81.125um; paint m1
+box values 5.530um 81.940um 5.890um 82.200um; paint m1
+box values 4.365um 80.320um 4.625um 80.680um; paint m1
+box values 9.165um 81.330um 9.425um 81.690um; paint m1
+box values 10.455um 81.330um 10.715um 81.690um; paint m1
+box values 9.460um 81.955um 10.420um 82.185um; paint m1
+box values 9.460um 80.895um 10.420um 81.125um; paint m1
+box values 9.760um 81.940um 10.120um 82.200um; paint m1
+box values 8.595um 80.320um 8.855um 80.680um; paint m1
+box values 13.395um 81.330um 13.655um 81.690um; paint m1
+box values 14.685um 81.330um 14.945um 81.690um; paint m1
+box values 13.690um 81.955um 14.650um 82.185um; paint m1
+box values 13.690um 80.895um 14.650um 81.125um; paint m1
+box values 13.990um 81.940um 14.350um 82.200um; paint m1
+box values 12.825um 80.320um 13.085um 80.680um; paint m1
+box values 17.625um 81.330um 17.885um 81.690um; paint m1
+box values 18.915um 81.330um 19.175um 81.690um; paint m1
+box values 17.920um 81.955um 18.880um 82.185um; paint m1
+box values 17.920um 80.895um 18.880um 81.125um; paint m1
+box values 18.220um 81.940um 18.580um 82.200um; paint m1
+box values 17.055um 80.320um 17.315um 80.680um; paint m1
+box values 20.985um 81.330um 21.245um 81.690um; paint m1
+box values 41.275um 81.330um 41.535um 81.690um; paint m1
+box values 21.280um 81.910um 41.240um 82.140um; paint m1
+box values 21.280um 80.940um 41.240um 81.170um; paint m1
+box values 31.080um 81.895um 31.440um 82.155um; paint m1
+box values 20.415um 80.365um 20.675um 80.725um; paint m1
+box values 42.885um 81.330um 43.145um 81.690um; paint m1
+box values 51.175um 81.330um 51.435um 81.690um; paint m1
+box values 43.180um 81.910um 51.140um 82.140um; paint m1
+box values 43.180um 80.940um 51.140um 81.170um; paint m1
+box values 46.980um 81.895um 47.340um 82.155um; paint m1
+box values 42.315um 80.365um 42.575um 80.725um; paint m1
+box values 0.705um 87.630um 0.965um 87.990um; paint m1
+box values 4.995um 87.630um 5.255um 87.990um; paint m1
+box values 9.285um 87.630um 9.545um 87.990um; paint m1
+box values 1.000um 91.835um 9.250um 92.065um; paint m1
+box values 1.000um 87.195um 9.250um 87.425um; paint m1
+box values 7.090um 91.820um 7.450um 92.080um; paint m1
+box values 0.135um 86.620um 0.395um 86.980um; paint m1
+box values 10.895um 87.630um 11.155um 87.990um; paint m1
+box values 15.185um 87.630um 15.445um 87.990um; paint m1
+box values 11.190um 91.835um 15.150um 92.065um; paint m1
+box values 11.190um 87.195um 15.150um 87.425um; paint m1
+box values 12.990um 91.820um 13.350um 92.080um; paint m1
+box values 10.325um 86.620um 10.585um 86.980um; paint m1
+box values 16.795um 87.630um 17.055um 87.990um; paint m1
+box values 21.085um 87.630um 21.345um 87.990um; paint m1
+box values 17.090um 91.835um 21.050um 92.065um; paint m1
+box values 17.090um 87.195um 21.050um 87.425um; paint m1
+box values 18.890um 91.820um 19.250um 92.080um; paint m1
+box values 16.225um 86.620um 16.485um 86.980um; paint m1
+box values 22.695um 87.630um 22.955um 87.990um; paint m1
+box values 26.985um 87.630um 27.245um 87.990um; paint m1
+box values 31.275um 87.630um 31.535um 87.990um; paint m1
+box values 35.565um 87.630um 35.825um 87.990um; paint m1
+box values 39.855um 87.630um 40.115um 87.990um; paint m1
+box values 44.145um 87.630um 44.405um 87.990um; paint m1
+box values 48.435um 87.630um 48.695um 87.990um; paint m1
+box values 52.725um 87.630um 52.985um 87.990um; paint m1
+box values 57.015um 87.630um 57.275um 87.990um; paint m1
+box values 22.990um 91.835um 56.980um 92.065um; paint m1
+box values 22.990um 87.195um 56.980um 87.425um; paint m1
+box values 41.950um 91.820um 42.310um 92.080um; paint m1
+box values 22.125um 86.620um 22.385um 86.980um; paint m1
+box values 0.695um 5.790um 0.975um 6.150um; paint m2
+box values 1.335um 5.790um 1.615um 6.150um; paint m2
+box values 1.975um 5.790um 2.255um 6.150um; paint m2
+box values 1.655um 7.930um 1.935um 8.290um; paint m2
+box values 0.125um 4.780um 0.405um 5.140um; paint m2
+box values 4.530um 2.920um 4.810um 3.300um; paint m2
+box values 9.670um 2.970um 9.950um 3.350um; paint m2
+box values 15.645um 4.790um 15.925um 5.150um; paint m2
+box values 16.435um 4.790um 16.715um 5.150um; paint m2
+box values 17.225um 4.790um 17.505um 5.150um; paint m2
+box values 18.015um 4.790um 18.295um 5.150um; paint m2
+box values 18.805um 4.790um 19.085um 5.150um; paint m2
+box values 19.595um 4.790um 19.875um 5.150um; paint m2
+box values 20.385um 4.790um 20.665um 5.150um; paint m2
+box values 21.175um 4.790um 21.455um 5.150um; paint m2
+box values 21.965um 4.790um 22.245um 5.150um; paint m2
+box values 22.755um 4.790um 23.035um 5.150um; paint m2
+box values 23.545um 4.790um 23.825um 5.150um; paint m2
+box values 24.335um 4.790um 24.615um 5.150um; paint m2
+box values 25.125um 4.790um 25.405um 5.150um; paint m2
+box values 25.915um 4.790um 26.195um 5.150um; paint m2
+box values 26.705um 4.790um 26.985um 5.150um; paint m2
+box values 27.495um 4.790um 27.775um 5.150um; paint m2
+box values 28.285um 4.790um 28.565um 5.150um; paint m2
+box values 29.075um 4.790um 29.355um 5.150um; paint m2
+box values 29.865um 4.790um 30.145um 5.150um; paint m2
+box values 30.655um 4.790um 30.935um 5.150um; paint m2
+box values 31.445um 4.790um 31.725um 5.150um; paint m2
+box values 23.940um 8.930um 24.220um 9.290um; paint m2
+box values 15.075um 3.780um 15.355um 4.140um; paint m2
+box values 34.850um 2.920um 35.130um 3.300um; paint m2
+box values 48.490um 2.970um 48.770um 3.350um; paint m2
+box values 0.695um 18.240um 0.975um 18.600um; paint m2
+box values 1.485um 18.240um 1.765um 18.600um; paint m2
+box values 2.275um 18.240um 2.555um 18.600um; paint m2
+box values 3.065um 18.240um 3.345um 18.600um; paint m2
+box values 3.855um 18.240um 4.135um 18.600um; paint m2
+box values 4.645um 18.240um 4.925um 18.600um; paint m2
+box values 5.435um 18.240um 5.715um 18.600um; paint m2
+box values 6.225um 18.240um 6.505um 18.600um; paint m2
+box values 7.015um 18.240um 7.295um 18.600um; paint m2
+box values 7.805um 18.240um 8.085um 18.600um; paint m2
+box values 8.595um 18.240um 8.875um 18.600um; paint m2
+box values 9.385um 18.240um 9.665um 18.600um; paint m2
+box values 10.175um 18.240um 10.455um 18.600um; paint m2
+box values 10.965um 18.240um 11.245um 18.600um; paint m2
+box values 11.755um 18.240um 12.035um 18.600um; paint m2
+box values 12.545um 18.240um 12.825um 18.600um; paint m2
+box values 13.335um 18.240um 13.615um 18.600um; paint m2
+box values 14.125um 18.240um 14.405um 18.600um; paint m2
+box values 14.915um 18.240um 15.195um 18.600um; paint m2
+box values 15.705um 18.240um 15.985um 18.600um; paint m2
+box values 16.495um 18.240um 16.775um 18.600um; paint m2
+box values 17.285um 18.240um 17.565um 18.600um; paint m2
+box values 18.075um 18.240um 18.355um 18.600um; paint m2
+box values 18.865um 18.240um 19.145um 18.600um; paint m2
+box values 19.655um 18.240um 19.935um 18.600um; paint m2
+box values 20.445um 18.240um 20.725um 18.600um; paint m2
+box values 21.235um 18.240um 21.515um 18.600um; paint m2
+box values 22.025um 18.240um 22.305um 18.600um; paint m2
+box values 22.815um 18.240um 23.095um 18.600um; paint m2
+box values 23.605um 18.240um 23.885um 18.600um; paint m2
+box values 24.395um 18.240um 24.675um 18.600um; paint m2
+box values 25.185um 18.240um 25.465um 18.600um; paint m2
+box values 25.975um 18.240um 26.255um 18.600um; paint m2
+box values 26.765um 18.240um 27.045um 18.600um; paint m2
+box values 27.555um 18.240um 27.835um 18.600um; paint m2
+box values 28.345um 18.240um 28.625um 18.600um; paint m2
+box values 29.135um 18.240um 29.415um 18.600um; paint m2
+box values 29.925um 18.240um 30.205um 18.600um; paint m2
+box values 30.715um 18.240um 30.995um 18.600um; paint m2
+box values 31.505um 18.240um 31.785um 18.600um; paint m2
+box values 32.295um 18.240um 32.575um 18.600um; paint m2
+box values 16.890um 14.100um 17.170um 14.460um; paint m2
+box values 0.125um 19.250um 0.405um 19.610um; paint m2
+box values 0.695um 23.840um 0.975um 24.200um; paint m2
+box values 1.485um 23.840um 1.765um 24.200um; paint m2
+box values 2.275um 23.840um 2.555um 24.200um; paint m2
+box values 3.065um 23.840um 3.345um 24.200um; paint m2
+box values 3.855um 23.840um 4.135um 24.200um; paint m2
+box values 4.645um 23.840um 4.925um 24.200um; paint m2
+box values 2.670um 27.980um 2.950um 28.340um; paint m2
+box values 0.125um 22.830um 0.405um 23.190um; paint m2
+box values 6.255um 24.840um 6.535um 25.200um; paint m2
+box values 6.895um 24.840um 7.175um 25.200um; paint m2
+box values 6.575um 26.980um 6.855um 27.340um; paint m2
+box values 5.685um 23.830um 5.965um 24.190um; paint m2
+box values 8.965um 23.840um 9.245um 24.200um; paint m2
+box values 9.555um 23.840um 9.835um 24.200um; paint m2
+box values 10.145um 23.840um 10.425um 24.200um; paint m2
+box values 10.735um 23.840um 11.015um 24.200um; paint m2
+box values 11.325um 23.840um 11.605um 24.200um; paint m2
+box values 11.915um 23.840um 12.195um 24.200um; paint m2
+box values 12.505um 23.840um 12.785um 24.200um; paint m2
+box values 11.030um 27.935um 11.310um 28.295um; paint m2
+box values 8.395um 22.875um 8.675um 23.235um; paint m2
+box values 14.115um 23.840um 14.395um 24.200um; paint m2
+box values 18.405um 23.840um 18.685um 24.200um; paint m2
+box values 22.695um 23.840um 22.975um 24.200um; paint m2
+box values 26.985um 23.840um 27.265um 24.200um; paint m2
+box values 31.275um 23.840um 31.555um 24.200um; paint m2
+box values 24.840um 27.935um 25.120um 28.295um; paint m2
+box values 13.545um 22.875um 13.825um 23.235um; paint m2
+box values 0.695um 35.035um 0.975um 35.395um; paint m2
+box values 4.985um 35.035um 5.265um 35.395um; paint m2
+box values 2.840um 32.940um 3.120um 33.300um; paint m2
+box values 0.125um 36.000um 0.405um 36.360um; paint m2
+box values 6.595um 35.035um 6.875um 35.395um; paint m2
+box values 10.885um 35.035um 11.165um 35.395um; paint m2
+box values 8.740um 32.940um 9.020um 33.300um; paint m2
+box values 6.025um 36.000um 6.305um 36.360um; paint m2
+box values 12.495um 35.035um 12.775um 35.395um; paint m2
+box values 16.785um 35.035um 17.065um 35.395um; paint m2
+box values 14.640um 32.940um 14.920um 33.300um; paint m2
+box values 11.925um 36.000um 12.205um 36.360um; paint m2
+box values 18.395um 35.035um 18.675um 35.395um; paint m2
+box values 22.685um 35.035um 22.965um 35.395um; paint m2
+box values 20.540um 32.940um 20.820um 33.300um; paint m2
+box values 17.825um 36.000um 18.105um 36.360um; paint m2
+box values 24.295um 36.035um 24.575um 36.395um; paint m2
+box values 28.585um 36.035um 28.865um 36.395um; paint m2
+box values 32.875um 36.035um 33.155um 36.395um; paint m2
+box values 37.165um 36.035um 37.445um 36.395um; paint m2
+box values 41.455um 36.035um 41.735um 36.395um; paint m2
+box values 45.745um 36.035um 46.025um 36.395um; paint m2
+box values 50.035um 36.035um 50.315um 36.395um; paint m2
+box values 54.325um 36.035um 54.605um 36.395um; paint m2
+box values 58.615um 36.035um 58.895um 36.395um; paint m2
+box values 43.600um 31.940um 43.880um 32.300um; paint m2
+box values 23.725um 37.000um 24.005um 37.360um; paint m2
+box values 0.695um 42.185um 0.975um 42.545um; paint m2
+box values 8.985um 42.185um 9.265um 42.545um; paint m2
+box values 4.840um 42.700um 5.120um 43.060um; paint m2
+box values 0.125um 41.220um 0.405um 41.580um; paint m2
+box values 10.595um 42.185um 10.875um 42.545um; paint m2
+box values 18.885um 42.185um 19.165um 42.545um; paint m2
+box values 14.740um 42.700um 15.020um 43.060um; paint m2
+box values 10.025um 41.220um 10.305um 41.580um; paint m2
+box values 22.405um 42.255um 22.765um 42.535um; paint m2
+box values 46.400um 42.255um 46.760um 42.535um; paint m2
+box values 19.925um 41.475um 20.205um 41.835um; paint m2
+box values 48.255um 42.185um 48.535um 42.545um; paint m2
+box values 56.545um 42.185um 56.825um 42.545um; paint m2
+box values 52.400um 42.700um 52.680um 43.060um; paint m2
+box values 57.115um 41.220um 57.395um 41.580um; paint m2
+box values 0.695um 46.835um 0.975um 47.195um; paint m2
+box values 8.985um 46.835um 9.265um 47.195um; paint m2
+box values 17.275um 46.835um 17.555um 47.195um; paint m2
+box values 25.565um 46.835um 25.845um 47.195um; paint m2
+box values 33.855um 46.835um 34.135um 47.195um; paint m2
+box values 42.145um 46.835um 42.425um 47.195um; paint m2
+box values 50.435um 46.835um 50.715um 47.195um; paint m2
+box values 58.725um 46.835um 59.005um 47.195um; paint m2
+box values 29.710um 44.740um 29.990um 45.100um; paint m2
+box values 0.125um 47.800um 0.405um 48.160um; paint m2
+box values 0.695um 51.065um 0.975um 51.425um; paint m2
+box values 8.985um 51.065um 9.265um 51.425um; paint m2
+box values 17.275um 51.065um 17.555um 51.425um; paint m2
+box values 25.565um 51.065um 25.845um 51.425um; paint m2
+box values 33.855um 51.065um 34.135um 51.425um; paint m2
+box values 42.145um 51.065um 42.425um 51.425um; paint m2
+box values 50.435um 51.065um 50.715um 51.425um; paint m2
+box values 58.725um 51.065um 59.005um 51.425um; paint m2
+box values 29.710um 53.160um 29.990um 53.520um; paint m2
+box values 0.125um 50.100um 0.405um 50.460um; paint m2
+box values 2.605um 55.470um 2.965um 55.750um; paint m2
+box values 0.860um 64.600um 1.220um 64.880um; paint m2
+box values 0.125um 65.300um 0.405um 65.660um; paint m2
+box values 0.695um 72.780um 0.975um 73.140um; paint m2
+box values 10.985um 72.780um 11.265um 73.140um; paint m2
+box values 5.840um 73.340um 6.120um 73.700um; paint m2
+box values 0.125um 71.770um 0.405um 72.130um; paint m2
+box values 12.595um 72.780um 12.875um 73.140um; paint m2
+box values 20.885um 72.780um 21.165um 73.140um; paint m2
+box values 16.740um 73.340um 17.020um 73.700um; paint m2
+box values 12.025um 71.770um 12.305um 72.130um; paint m2
+box values 22.955um 71.990um 23.235um 72.350um; paint m2
+box values 24.245um 71.990um 24.525um 72.350um; paint m2
+box values 25.535um 71.990um 25.815um 72.350um; paint m2
+box values 24.890um 74.085um 25.170um 74.445um; paint m2
+box values 22.385um 71.025um 22.665um 71.385um; paint m2
+box values 27.145um 72.490um 27.425um 72.850um; paint m2
+box values 35.435um 72.490um 35.715um 72.850um; paint m2
+box values 31.290um 73.585um 31.570um 73.945um; paint m2
+box values 26.575um 71.525um 26.855um 71.885um; paint m2
+box values 38.265um 72.490um 38.545um 72.850um; paint m2
+box values 39.155um 72.490um 39.435um 72.850um; paint m2
+box values 38.710um 73.585um 38.990um 73.945um; paint m2
+box values 37.595um 71.345um 37.875um 71.705um; paint m2
+box values 41.985um 72.780um 42.265um 73.140um; paint m2
+box values 50.275um 72.780um 50.555um 73.140um; paint m2
+box values 46.130um 73.340um 46.410um 73.700um; paint m2
+box values 50.845um 71.770um 51.125um 72.130um; paint m2
+box values 52.830um 71.985um 53.110um 72.365um; paint m2
+box values 55.105um 72.035um 55.385um 72.415um; paint m2
+box values 57.600um 71.985um 57.880um 72.365um; paint m2
+box values 59.875um 72.035um 60.155um 72.415um; paint m2
+box values 0.695um 81.330um 0.975um 81.690um; paint m2
+box values 1.985um 81.330um 2.265um 81.690um; paint m2
+box values 1.340um 81.890um 1.620um 82.250um; paint m2
+box values 0.125um 80.320um 0.405um 80.680um; paint m2
+box values 4.925um 81.330um 5.205um 81.690um; paint m2
+box values 6.215um 81.330um 6.495um 81.690um; paint m2
+box values 5.570um 81.890um 5.850um 82.250um; paint m2
+box values 4.355um 80.320um 4.635um 80.680um; paint m2
+box values 9.155um 81.330um 9.435um 81.690um; paint m2
+box values 10.445um 81.330um 10.725um 81.690um; paint m2
+box values 9.800um 81.890um 10.080um 82.250um; paint m2
+box values 8.585um 80.320um 8.865um 80.680um; paint m2
+box values 13.385um 81.330um 13.665um 81.690um; paint m2
+box values 14.675um 81.330um 14.955um 81.690um; paint m2
+box values 14.030um 81.890um 14.310um 82.250um; paint m2
+box values 12.815um 80.320um 13.095um 80.680um; paint m2
+box values 17.615um 81.330um 17.895um 81.690um; paint m2
+box values 18.905um 81.330um 19.185um 81.690um; paint m2
+box values 18.260um 81.890um 18.540um 82.250um; paint m2
+box values 17.045um 80.320um 17.325um 80.680um; paint m2
+box values 20.975um 81.330um 21.255um 81.690um; paint m2
+box values 41.265um 81.330um 41.545um 81.690um; paint m2
+box values 31.120um 81.845um 31.400um 82.205um; paint m2
+box values 20.405um 80.365um 20.685um 80.725um; paint m2
+box values 42.875um 81.330um 43.155um 81.690um; paint m2
+box values 51.165um 81.330um 51.445um 81.690um; paint m2
+box values 47.020um 81.845um 47.300um 82.205um; paint m2
+box values 42.305um 80.365um 42.585um 80.725um; paint m2
+box values 0.695um 87.630um 0.975um 87.990um; paint m2
+box values 4.985um 87.630um 5.265um 87.990um; paint m2
+box values 9.275um 87.630um 9.555um 87.990um; paint m2
+box values 7.130um 91.770um 7.410um 92.130um; paint m2
+box values 0.125um 86.620um 0.405um 86.980um; paint m2
+box values 10.885um 87.630um 11.165um 87.990um; paint m2
+box values 15.175um 87.630um 15.455um 87.990um; paint m2
+box values 13.030um 91.770um 13.310um 92.130um; paint m2
+box values 10.315um 86.620um 10.595um 86.980um; paint m2
+box values 16.785um 87.630um 17.065um 87.990um; paint m2
+box values 21.075um 87.630um 21.355um 87.990um; paint m2
+box values 18.930um 91.770um 19.210um 92.130um; paint m2
+box values 16.215um 86.620um 16.495um 86.980um; paint m2
+box values 22.685um 87.630um 22.965um 87.990um; paint m2
+box values 26.975um 87.630um 27.255um 87.990um; paint m2
+box values 31.265um 87.630um 31.545um 87.990um; paint m2
+box values 35.555um 87.630um 35.835um 87.990um; paint m2
+box values 39.845um 87.630um 40.125um 87.990um; paint m2
+box values 44.135um 87.630um 44.415um 87.990um; paint m2
+box values 48.425um 87.630um 48.705um 87.990um; paint m2
+box values 52.715um 87.630um 52.995um 87.990um; paint m2
+box values 57.005um 87.630um 57.285um 87.990um; paint m2
+box values 41.990um 91.770um 42.270um 92.130um; paint m2
+box values 22.115um 86.620um 22.395um 86.980um; paint m2
+box values 0.695um 0.770um 0.975um 6.150um; paint m2
+box values 1.975um 0.770um 2.255um 6.150um; paint m2
+box values 0.125um 0.130um 0.405um 5.140um; paint m2
+box values 1.335um 0.130um 1.615um 6.150um; paint m2
+box values 9.670um 0.130um 9.950um 3.350um; paint m2
+box values 15.075um 0.130um 15.355um 4.140um; paint m2
+box values 16.435um 0.130um 16.715um 5.150um; paint m2
+box values 18.015um 0.130um 18.295um 5.150um; paint m2
+box values 19.595um 0.130um 19.875um 5.150um; paint m2
+box values 21.175um 0.130um 21.455um 5.150um; paint m2
+box values 22.755um 0.130um 23.035um 5.150um; paint m2
+box values 24.335um 0.130um 24.615um 5.150um; paint m2
+box values 25.915um 0.130um 26.195um 5.150um; paint m2
+box values 27.495um 0.130um 27.775um 5.150um; paint m2
+box values 29.075um 0.130um 29.355um 5.150um; paint m2
+box values 30.655um 0.130um 30.935um 5.150um; paint m2
+box values 4.530um 0.770um 4.810um 3.300um; paint m2
+box values 15.645um 1.410um 15.925um 5.150um; paint m2
+box values 17.225um 1.410um 17.505um 5.150um; paint m2
+box values 18.805um 1.410um 19.085um 5.150um; paint m2
+box values 20.385um 1.410um 20.665um 5.150um; paint m2
+box values 21.965um 1.410um 22.245um 5.150um; paint m2
+box values 23.545um 1.410um 23.825um 5.150um; paint m2
+box values 25.125um 1.410um 25.405um 5.150um; paint m2
+box values 26.705um 1.410um 26.985um 5.150um; paint m2
+box values 28.285um 1.410um 28.565um 5.150um; paint m2
+box values 29.865um 1.410um 30.145um 5.150um; paint m2
+box values 31.445um 1.410um 31.725um 5.150um; paint m2
+box values 34.850um 0.770um 35.130um 3.300um; paint m2
+box values 48.490um 0.130um 48.770um 3.350um; paint m2
+box values 1.655um 7.930um 1.935um 12.170um; paint m2
+box values 23.940um 8.930um 24.220um 12.810um; paint m2
+box values 16.890um 11.790um 17.170um 14.460um; paint m2
+box values 0.695um 18.240um 0.975um 20.130um; paint m2
+box values 2.275um 18.240um 2.555um 20.130um; paint m2
+box values 3.855um 18.240um 4.135um 20.130um; paint m2
+box values 5.435um 18.240um 5.715um 20.130um; paint m2
+box values 7.015um 18.240um 7.295um 20.130um; paint m2
+box values 8.595um 18.240um 8.875um 20.130um; paint m2
+box values 10.175um 18.240um 10.455um 20.130um; paint m2
+box values 11.755um 18.240um 12.035um 20.130um; paint m2
+box values 13.335um 18.240um 13.615um 20.130um; paint m2
+box values 14.915um 18.240um 15.195um 20.130um; paint m2
+box values 16.495um 18.240um 16.775um 20.130um; paint m2
+box values 18.075um 18.240um 18.355um 20.130um; paint m2
+box values 19.655um 18.240um 19.935um 20.130um; paint m2
+box values 21.235um 18.240um 21.515um 20.130um; paint m2
+box values 22.815um 18.240um 23.095um 20.130um; paint m2
+box values 24.395um 18.240um 24.675um 20.130um; paint m2
+box values 25.975um 18.240um 26.255um 20.130um; paint m2
+box values 27.555um 18.240um 27.835um 20.130um; paint m2
+box values 29.135um 18.240um 29.415um 20.130um; paint m2
+box values 30.715um 18.240um 30.995um 20.130um; paint m2
+box values 32.295um 18.240um 32.575um 20.130um; paint m2
+box values 0.125um 19.250um 0.405um 20.770um; paint m2
+box values 0.125um 20.390um 0.405um 23.190um; paint m2
+box values 1.485um 18.240um 1.765um 20.770um; paint m2
+box values 3.065um 18.240um 3.345um 20.770um; paint m2
+box values 4.645um 18.240um 4.925um 20.770um; paint m2
+box values 5.685um 20.390um 5.965um 24.190um; paint m2
+box values 6.225um 18.240um 6.505um 20.770um; paint m2
+box values 6.895um 20.390um 7.175um 25.200um; paint m2
+box values 7.805um 18.240um 8.085um 20.770um; paint m2
+box values 9.385um 18.240um 9.665um 20.770um; paint m2
+box values 10.965um 18.240um 11.245um 20.770um; paint m2
+box values 12.545um 18.240um 12.825um 20.770um; paint m2
+box values 14.125um 18.240um 14.405um 20.770um; paint m2
+box values 15.705um 18.240um 15.985um 20.770um; paint m2
+box values 17.285um 18.240um 17.565um 20.770um; paint m2
+box values 18.865um 18.240um 19.145um 20.770um; paint m2
+box values 20.445um 18.240um 20.725um 20.770um; paint m2
+box values 22.025um 18.240um 22.305um 20.770um; paint m2
+box values 23.605um 18.240um 23.885um 20.770um; paint m2
+box values 25.185um 18.240um 25.465um 20.770um; paint m2
+box values 26.765um 18.240um 27.045um 20.770um; paint m2
+box values 28.345um 18.240um 28.625um 20.770um; paint m2
+box values 29.925um 18.240um 30.205um 20.770um; paint m2
+box values 31.505um 18.240um 31.785um 20.770um; paint m2
+box values 0.695um 21.030um 0.975um 24.200um; paint m2
+box values 2.275um 21.030um 2.555um 24.200um; paint m2
+box values 3.855um 21.030um 4.135um 24.200um; paint m2
+box values 8.965um 21.030um 9.245um 24.200um; paint m2
+box values 10.145um 21.030um 10.425um 24.200um; paint m2
+box values 11.325um 21.030um 11.605um 24.200um; paint m2
+box values 12.505um 21.030um 12.785um 24.200um; paint m2
+box values 1.485um 21.670um 1.765um 24.200um; paint m2
+box values 3.065um 21.670um 3.345um 24.200um; paint m2
+box values 4.645um 21.670um 4.925um 24.200um; paint m2
+box values 6.255um 21.670um 6.535um 25.200um; paint m2
+box values 9.555um 22.310um 9.835um 24.200um; paint m2
+box values 10.735um 22.310um 11.015um 24.200um; paint m2
+box values 11.915um 22.310um 12.195um 24.200um; paint m2
+box values 8.395um 21.670um 8.675um 23.235um; paint m2
+box values 13.545um 21.670um 13.825um 23.235um; paint m2
+box values 14.115um 21.670um 14.395um 24.200um; paint m2
+box values 18.405um 21.670um 18.685um 24.200um; paint m2
+box values 22.695um 21.670um 22.975um 24.200um; paint m2
+box values 26.985um 21.670um 27.265um 24.200um; paint m2
+box values 31.275um 21.670um 31.555um 24.200um; paint m2
+box values 2.670um 27.980um 2.950um 30.010um; paint m2
+box values 6.575um 26.980um 6.855um 29.370um; paint m2
+box values 11.030um 27.935um 11.310um 29.370um; paint m2
+box values 43.600um 28.990um 43.880um 32.300um; paint m2
+box values 2.840um 30.910um 3.120um 33.300um; paint m2
+box values 8.740um 30.910um 9.020um 33.300um; paint m2
+box values 24.840um 27.935um 25.120um 31.290um; paint m2
+box values 14.640um 30.270um 14.920um 33.300um; paint m2
+box values 20.540um 30.270um 20.820um 33.300um; paint m2
+box values 0.695um 35.035um 0.975um 39.800um; paint m2
+box values 0.125um 36.000um 0.405um 37.880um; paint m2
+box values 4.985um 35.035um 5.265um 37.880um; paint m2
+box values 6.025um 36.000um 6.305um 37.880um; paint m2
+box values 10.885um 35.035um 11.165um 37.880um; paint m2
+box values 11.925um 36.000um 12.205um 37.880um; paint m2
+box values 16.785um 35.035um 17.065um 37.880um; paint m2
+box values 17.825um 36.000um 18.105um 37.880um; paint m2
+box values 22.685um 35.035um 22.965um 37.880um; paint m2
+box values 23.725um 37.000um 24.005um 37.880um; paint m2
+box values 24.295um 36.035um 24.575um 37.880um; paint m2
+box values 28.585um 36.035um 28.865um 37.880um; paint m2
+box values 32.875um 36.035um 33.155um 37.880um; paint m2
+box values 37.165um 36.035um 37.445um 37.880um; paint m2
+box values 41.455um 36.035um 41.735um 37.880um; paint m2
+box values 45.745um 36.035um 46.025um 37.880um; paint m2
+box values 50.035um 36.035um 50.315um 37.880um; paint m2
+box values 54.325um 36.035um 54.605um 37.880um; paint m2
+box values 58.615um 36.035um 58.895um 37.880um; paint m2
+box values 48.255um 38.140um 48.535um 42.545um; paint m2
+box values 0.125um 38.780um 0.405um 41.580um; paint m2
+box values 8.985um 38.780um 9.265um 42.545um; paint m2
+box values 10.025um 38.780um 10.305um 41.580um; paint m2
+box values 19.925um 38.780um 20.205um 41.835um; paint m2
+box values 46.440um 38.780um 46.720um 42.575um; paint m2
+box values 57.115um 38.780um 57.395um 41.580um; paint m2
+box values 6.595um 35.035um 6.875um 40.440um; paint m2
+box values 12.495um 35.035um 12.775um 39.800um; paint m2
+box values 18.395um 35.035um 18.675um 39.800um; paint m2
+box values 0.695um 40.700um 0.975um 42.545um; paint m2
+box values 18.885um 40.700um 19.165um 42.545um; paint m2
+box values 56.545um 40.700um 56.825um 42.545um; paint m2
+box values 10.595um 40.060um 10.875um 42.545um; paint m2
+box values 22.445um 39.420um 22.725um 42.575um; paint m2
+box values 4.840um 42.700um 5.120um 44.090um; paint m2
+box values 14.740um 42.700um 15.020um 44.090um; paint m2
+box values 52.400um 42.700um 52.680um 44.090um; paint m2
+box values 29.710um 43.710um 29.990um 45.100um; paint m2
+box values 0.695um 46.835um 0.975um 49.320um; paint m2
+box values 0.695um 48.940um 0.975um 51.425um; paint m2
+box values 17.275um 46.835um 17.555um 49.320um; paint m2
+box values 17.275um 48.940um 17.555um 51.425um; paint m2
+box values 33.855um 46.835um 34.135um 49.320um; paint m2
+box values 33.855um 48.940um 34.135um 51.425um; paint m2
+box values 50.435um 46.835um 50.715um 49.320um; paint m2
+box values 50.435um 48.940um 50.715um 51.425um; paint m2
+box values 8.985um 46.835um 9.265um 49.960um; paint m2
+box values 8.985um 49.580um 9.265um 51.425um; paint m2
+box values 25.565um 46.835um 25.845um 49.960um; paint m2
+box values 25.565um 49.580um 25.845um 51.425um; paint m2
+box values 42.145um 46.835um 42.425um 49.960um; paint m2
+box values 42.145um 49.580um 42.425um 51.425um; paint m2
+box values 58.725um 46.835um 59.005um 49.960um; paint m2
+box values 58.725um 49.580um 59.005um 51.425um; paint m2
+box values 0.125um 47.800um 0.405um 48.680um; paint m2
+box values 0.125um 48.300um 0.405um 50.460um; paint m2
+box values 29.710um 53.160um 29.990um 54.550um; paint m2
+box values 2.645um 55.430um 2.925um 68.740um; paint m2
+box values 35.435um 68.360um 35.715um 72.850um; paint m2
+box values 0.125um 65.300um 0.405um 66.180um; paint m2
+box values 0.900um 64.560um 1.180um 66.180um; paint m2
+box values 41.985um 66.440um 42.265um 73.140um; paint m2
+box values 55.105um 66.440um 55.385um 72.415um; paint m2
+box values 59.875um 66.440um 60.155um 72.415um; paint m2
+box values 22.385um 67.080um 22.665um 71.385um; paint m2
+box values 24.245um 67.080um 24.525um 72.350um; paint m2
+box values 26.575um 67.080um 26.855um 71.885um; paint m2
+box values 37.595um 67.080um 37.875um 71.705um; paint m2
+box values 0.695um 69.000um 0.975um 73.140um; paint m2
+box values 0.125um 70.280um 0.405um 72.130um; paint m2
+box values 10.985um 70.280um 11.265um 73.140um; paint m2
+box values 12.025um 70.280um 12.305um 72.130um; paint m2
+box values 20.885um 70.280um 21.165um 73.140um; paint m2
+box values 38.265um 70.280um 38.545um 72.850um; paint m2
+box values 50.275um 70.280um 50.555um 73.140um; paint m2
+box values 50.845um 70.280um 51.125um 72.130um; paint m2
+box values 12.595um 69.640um 12.875um 73.140um; paint m2
+box values 22.955um 67.720um 23.235um 72.350um; paint m2
+box values 25.535um 67.720um 25.815um 72.350um; paint m2
+box values 27.145um 69.640um 27.425um 72.850um; paint m2
+box values 39.155um 69.000um 39.435um 72.850um; paint m2
+box values 52.830um 67.720um 53.110um 72.365um; paint m2
+box values 57.600um 67.720um 57.880um 72.365um; paint m2
+box values 5.840um 73.340um 6.120um 77.620um; paint m2
+box values 20.975um 77.240um 21.255um 81.690um; paint m2
+box values 16.740um 73.340um 17.020um 76.340um; paint m2
+box values 46.130um 73.340um 46.410um 76.340um; paint m2
+box values 24.890um 74.085um 25.170um 77.620um; paint m2
+box values 9.155um 79.160um 9.435um 81.690um; paint m2
+box values 13.385um 79.160um 13.665um 81.690um; paint m2
+box values 31.290um 73.585um 31.570um 79.540um; paint m2
+box values 38.710um 73.585um 38.990um 78.260um; paint m2
+box values 0.695um 75.960um 0.975um 81.690um; paint m2
+box values 0.125um 75.320um 0.405um 80.680um; paint m2
+box values 1.985um 75.320um 2.265um 81.690um; paint m2
+box values 4.925um 76.600um 5.205um 81.690um; paint m2
+box values 17.615um 76.600um 17.895um 81.690um; paint m2
+box values 4.355um 78.520um 4.635um 80.680um; paint m2
+box values 6.215um 78.520um 6.495um 81.690um; paint m2
+box values 8.585um 78.520um 8.865um 80.680um; paint m2
+box values 10.445um 78.520um 10.725um 81.690um; paint m2
+box values 12.815um 79.800um 13.095um 80.680um; paint m2
+box values 14.675um 79.800um 14.955um 81.690um; paint m2
+box values 17.045um 79.800um 17.325um 80.680um; paint m2
+box values 18.905um 79.800um 19.185um 81.690um; paint m2
+box values 20.405um 76.600um 20.685um 80.725um; paint m2
+box values 41.265um 76.600um 41.545um 81.690um; paint m2
+box values 42.305um 76.600um 42.585um 80.725um; paint m2
+box values 51.165um 76.600um 51.445um 81.690um; paint m2
+box values 42.875um 75.320um 43.155um 81.690um; paint m2
+box values 1.340um 81.890um 1.620um 83.920um; paint m2
+box values 31.120um 81.845um 31.400um 83.920um; paint m2
+box values 5.570um 81.890um 5.850um 85.200um; paint m2
+box values 10.885um 84.820um 11.165um 87.990um; paint m2
+box values 18.260um 81.890um 18.540um 85.200um; paint m2
+box values 9.800um 81.890um 10.080um 85.840um; paint m2
+box values 14.030um 81.890um 14.310um 85.840um; paint m2
+box values 16.785um 85.460um 17.065um 87.990um; paint m2
+box values 47.020um 81.845um 47.300um 84.560um; paint m2
+box values 0.695um 82.900um 0.975um 87.990um; paint m2
+box values 9.275um 82.900um 9.555um 87.990um; paint m2
+box values 0.125um 86.100um 0.405um 86.980um; paint m2
+box values 4.985um 86.100um 5.265um 87.990um; paint m2
+box values 10.315um 86.100um 10.595um 86.980um; paint m2
+box values 15.175um 86.100um 15.455um 87.990um; paint m2
+box values 16.215um 86.100um 16.495um 86.980um; paint m2
+box values 21.075um 86.100um 21.355um 87.990um; paint m2
+box values 22.115um 86.100um 22.395um 86.980um; paint m2
+box values 22.685um 86.100um 22.965um 87.990um; paint m2
+box values 26.975um 86.100um 27.255um 87.990um; paint m2
+box values 31.265um 86.100um 31.545um 87.990um; paint m2
+box values 35.555um 86.100um 35.835um 87.990um; paint m2
+box values 39.845um 86.100um 40.125um 87.990um; paint m2
+box values 44.135um 86.100um 44.415um 87.990um; paint m2
+box values 48.425um 86.100um 48.705um 87.990um; paint m2
+box values 52.715um 86.100um 52.995um 87.990um; paint m2
+box values 57.005um 86.100um 57.285um 87.990um; paint m2
+box values 7.130um 91.770um 7.410um 93.160um; paint m2
+box values 13.030um 91.770um 13.310um 93.160um; paint m2
+box values 18.930um 91.770um 19.210um 93.160um; paint m2
+box values 41.990um 91.770um 42.270um 93.800um; paint m2
+box values 23.500um 8.930um 23.780um 12.790um; paint m2
+box values 24.380um 8.930um 24.660um 12.790um; paint m2
+box values 47.815um 38.160um 48.095um 42.545um; paint m2
+box values 48.695um 38.160um 48.975um 42.545um; paint m2
+box values 41.545um 66.460um 41.825um 73.140um; paint m2
+box values 42.425um 66.460um 42.705um 73.140um; paint m2
+box values 54.665um 66.460um 54.945um 72.415um; paint m2
+box values 55.545um 66.460um 55.825um 72.415um; paint m2
+box values 59.435um 66.460um 59.715um 72.415um; paint m2
+box values 60.315um 66.460um 60.595um 72.415um; paint m2
+box values 6.170um 2.970um 13.450um 10.610um; paint m3
+box values 4.460um 2.920um 4.880um 3.940um; paint m3
+box values 4.505um 2.945um 4.835um 3.275um; paint m3
+box values 9.645um 2.995um 9.975um 3.325um; paint m3
+box values 36.490um 2.970um 60.770um 27.610um; paint m3
+box values 34.780um 2.920um 35.200um 3.940um; paint m3
+box values 34.825um 2.945um 35.155um 3.275um; paint m3
+box values 48.465um 2.995um 48.795um 3.325um; paint m3
+box values 54.470um 72.035um 56.020um 73.945um; paint m3
+box values 52.760um 71.985um 53.180um 73.005um; paint m3
+box values 52.805um 72.010um 53.135um 72.340um; paint m3
+box values 55.080um 72.060um 55.410um 72.390um; paint m3
+box values 59.240um 72.035um 60.790um 73.945um; paint m3
+box values 57.530um 71.985um 57.950um 73.005um; paint m3
+box values 57.575um 72.010um 57.905um 72.340um; paint m3
+box values 59.850um 72.060um 60.180um 72.390um; paint m3
+box values 0.645um 0.790um 2.455um 1.130um; paint m3
+box values 0.075um 0.150um 30.985um 0.490um; paint m3
+box values 4.480um 0.790um 14.280um 1.130um; paint m3
+box values 14.540um 1.430um 31.775um 1.770um; paint m3
+box values 24.840um 0.790um 35.180um 1.130um; paint m3
+box values 33.940um 0.150um 48.820um 0.490um; paint m3
+box values 1.340um 11.810um 2.720um 12.150um; paint m3
+box values 23.250um 11.810um 34.320um 12.150um; paint m3
+box values 23.890um 12.450um 33.680um 12.790um; paint m3
+box values 23.250um 13.090um 34.320um 13.430um; paint m3
+box values 16.340um 11.810um 17.720um 12.150um; paint m3
+box values 0.645um 19.770um 32.625um 20.110um; paint m3
+box values 0.075um 20.410um 31.835um 20.750um; paint m3
+box values 0.645um 21.050um 25.220um 21.390um; paint m3
+box values 1.435um 21.690um 4.975um 22.030um; paint m3
+box values 5.705um 21.690um 7.085um 22.030um; paint m3
+box values 9.505um 22.330um 14.920um 22.670um; paint m3
+box values 8.345um 21.690um 34.320um 22.030um; paint m3
+box values 2.620um 29.650um 17.860um 29.990um; paint m3
+box values 2.075um 29.010um 6.905um 29.350um; paint m3
+box values 10.980um 29.010um 43.930um 29.350um; paint m3
+box values 2.715um 30.930um 25.170um 31.270um; paint m3
+box values 12.445um 30.290um 20.870um 30.630um; paint m3
+box values 0.645um 39.440um 6.585um 39.780um; paint m3
+box values 0.075um 37.520um 58.945um 37.860um; paint m3
+box values 33.300um 38.160um 48.585um 38.500um; paint m3
+box values 0.075um 38.800um 57.445um 39.140um; paint m3
+box values 6.195um 40.080um 7.575um 40.420um; paint m3
+box values 11.945um 39.440um 13.325um 39.780um; paint m3
+box values 17.730um 39.440um 19.110um 39.780um; paint m3
+box values 0.645um 40.720um 56.875um 41.060um; paint m3
+box values 10.545um 40.080um 14.280um 40.420um; paint m3
+box values 21.895um 39.440um 23.275um 39.780um; paint m3
+box values 4.290um 43.730um 5.670um 44.070um; paint m3
+box values 6.205um 43.730um 15.070um 44.070um; paint m3
+box values 51.850um 43.730um 53.230um 44.070um; paint m3
+box values 29.160um 43.730um 30.540um 44.070um; paint m3
+box values 0.645um 48.960um 50.765um 49.300um; paint m3
+box values 8.935um 49.600um 59.055um 49.940um; paint m3
+box values 0.075um 48.320um 34.320um 48.660um; paint m3
+box values 29.160um 54.190um 30.540um 54.530um; paint m3
+box values 2.595um 68.380um 35.765um 68.720um; paint m3
+box values 0.075um 65.820um 60.845um 66.160um; paint m3
+box values 33.300um 66.460um 60.205um 66.800um; paint m3
+box values 22.335um 67.100um 60.845um 67.440um; paint m3
+box values 0.645um 69.020um 5.170um 69.360um; paint m3
+box values 0.075um 70.300um 51.175um 70.640um; paint m3
+box values 12.545um 69.660um 14.280um 70.000um; paint m3
+box values 2.075um 67.740um 25.865um 68.080um; paint m3
+box values 16.200um 69.660um 27.475um 70.000um; paint m3
+box values 6.845um 69.020um 39.485um 69.360um; paint m3
+box values 52.280um 67.740um 53.660um 68.080um; paint m3
+box values 57.050um 67.740um 58.430um 68.080um; paint m3
+box values 5.790um 77.260um 21.305um 77.600um; paint m3
+box values 13.900um 75.980um 46.460um 76.320um; paint m3
+box values 24.340um 77.260um 25.720um 77.600um; paint m3
+box values 9.105um 79.180um 31.620um 79.520um; paint m3
+box values 6.205um 77.900um 39.040um 78.240um; paint m3
+box values 0.645um 75.980um 12.825um 76.320um; paint m3
+box values 0.075um 75.340um 3.095um 75.680um; paint m3
+box values 4.875um 76.620um 18.500um 76.960um; paint m3
+box values 4.305um 78.540um 6.545um 78.880um; paint m3
+box values 8.535um 78.540um 30.040um 78.880um; paint m3
+box values 12.765um 79.820um 15.005um 80.160um; paint m3
+box values 16.995um 79.820um 19.235um 80.160um; paint m3
+box values 20.355um 76.620um 51.495um 76.960um; paint m3
+box values 4.790um 75.340um 43.205um 75.680um; paint m3
+box values 1.290um 83.560um 31.450um 83.900um; paint m3
+box values 5.520um 84.840um 18.590um 85.180um; paint m3
+box values 9.750um 85.480um 17.115um 85.820um; paint m3
+box values 4.790um 84.200um 47.350um 84.540um; paint m3
+box values 0.645um 82.920um 9.605um 83.260um; paint m3
+box values 0.075um 86.120um 57.335um 86.460um; paint m3
+box values 5.565um 92.800um 7.460um 93.140um; paint m3
+box values 12.980um 92.800um 19.260um 93.140um; paint m3
+box values 17.480um 93.440um 42.320um 93.780um; paint m3
+box values 6.310um 3.470um 13.310um 10.470um; paint mimcap
+box values 36.630um 3.470um 60.630um 27.470um; paint mimcap
+box values 54.610um 72.535um 55.880um 73.805um; paint mimcap
+box values 59.380um 72.535um 60.650um 73.805um; paint mimcap
+box values 6.310um 3.470um 13.310um 10.470um; paint m4
+box values 4.450um 3.520um 6.310um 3.940um; paint m4
+box values 36.630um 3.470um 60.630um 27.470um; paint m4
+box values 34.770um 3.520um 36.630um 3.940um; paint m4
+box values 54.610um 72.535um 55.880um 73.805um; paint m4
+box values 52.750um 72.585um 54.610um 73.005um; paint m4
+box values 59.380um 72.535um 60.650um 73.805um; paint m4
+box values 57.520um 72.585um 59.380um 73.005um; paint m4
+box values 33.960um 0.150um 34.300um 76.960um; paint m4
+box values 33.320um 12.450um 33.660um 66.800um; paint m4
+box values 32.680um 11.810um 33.020um 67.440um; paint m4
+box values 0.095um 0.150um 0.435um 86.460um; paint m4
+box values 13.920um 0.790um 14.260um 76.320um; paint m4
+box values 24.860um 0.790um 25.200um 77.600um; paint m4
+box values 16.860um 11.810um 17.200um 77.600um; paint m4
+box values 1.455um 21.690um 1.795um 83.260um; paint m4
+box values 2.095um 0.790um 2.435um 68.080um; paint m4
+box values 17.500um 29.650um 17.840um 93.780um; paint m4
+box values 6.225um 21.690um 6.565um 78.240um; paint m4
+box values 12.465um 30.290um 12.805um 83.900um; paint m4
+box values 18.140um 39.440um 18.480um 93.140um; paint m4
+box values 14.560um 1.430um 14.900um 49.300um; paint m4
+box values 2.735um 30.930um 3.075um 75.680um; paint m4
+box values 13.105um 29.010um 13.445um 80.160um; paint m4
+box values 4.810um 43.730um 5.150um 84.540um; paint m4
+box values 6.865um 40.080um 7.205um 69.360um; paint m4
+box values 29.680um 43.730um 30.020um 78.880um; paint m4
+box values 22.415um 39.440um 22.755um 49.940um; paint m4
+box values 5.585um 78.540um 5.925um 93.140um; paint m4
+box values 16.220um 69.660um 16.560um 85.820um; paint m4
+box values 0.705um 5.840um 0.965um 6.100um; paint via1
+box values 1.345um 5.840um 1.605um 6.100um; paint via1
+box values 1.985um 5.840um 2.245um 6.100um; paint via1
+box values 1.665um 7.980um 1.925um 8.240um; paint via1
+box values 0.135um 4.830um 0.395um 5.090um; paint via1
+box values 15.655um 4.840um 15.915um 5.100um; paint via1
+box values 16.445um 4.840um 16.705um 5.100um; paint via1
+box values 17.235um 4.840um 17.495um 5.100um; paint via1
+box values 18.025um 4.840um 18.285um 5.100um; paint via1
+box values 18.815um 4.840um 19.075um 5.100um; paint via1
+box values 19.605um 4.840um 19.865um 5.100um; paint via1
+box values 20.395um 4.840um 20.655um 5.100um; paint via1
+box values 21.185um 4.840um 21.445um 5.100um; paint via1
+box values 21.975um 4.840um 22.235um 5.100um; paint via1
+box values 22.765um 4.840um 23.025um 5.100um; paint via1
+box values 23.555um 4.840um 23.815um 5.100um; paint via1
+box values 24.345um 4.840um 24.605um 5.100um; paint via1
+box values 25.135um 4.840um 25.395um 5.100um; paint via1
+box values 25.925um 4.840um 26.185um 5.100um; paint via1
+box values 26.715um 4.840um 26.975um 5.100um; paint via1
+box values 27.505um 4.840um 27.765um 5.100um; paint via1
+box values 28.295um 4.840um 28.555um 5.100um; paint via1
+box values 29.085um 4.840um 29.345um 5.100um; paint via1
+box values 29.875um 4.840um 30.135um 5.100um; paint via1
+box values 30.665um 4.840um 30.925um 5.100um; paint via1
+box values 31.455um 4.840um 31.715um 5.100um; paint via1
+box values 23.950um 8.980um 24.210um 9.240um; paint via1
+box values 15.085um 3.830um 15.345um 4.090um; paint via1
+box values 0.705um 18.290um 0.965um 18.550um; paint via1
+box values 1.495um 18.290um 1.755um 18.550um; paint via1
+box values 2.285um 18.290um 2.545um 18.550um; paint via1
+box values 3.075um 18.290um 3.335um 18.550um; paint via1
+box values 3.865um 18.290um 4.125um 18.550um; paint via1
+box values 4.655um 18.290um 4.915um 18.550um; paint via1
+box values 5.445um 18.290um 5.705um 18.550um; paint via1
+box values 6.235um 18.290um 6.495um 18.550um; paint via1
+box values 7.025um 18.290um 7.285um 18.550um; paint via1
+box values 7.815um 18.290um 8.075um 18.550um; paint via1
+box values 8.605um 18.290um 8.865um 18.550um; paint via1
+box values 9.395um 18.290um 9.655um 18.550um; paint via1
+box values 10.185um 18.290um 10.445um 18.550um; paint via1
+box values 10.975um 18.290um 11.235um 18.550um; paint via1
+box values 11.765um 18.290um 12.025um 18.550um; paint via1
+box values 12.555um 18.290um 12.815um 18.550um; paint via1
+box values 13.345um 18.290um 13.605um 18.550um; paint via1
+box values 14.135um 18.290um 14.395um 18.550um; paint via1
+box values 14.925um 18.290um 15.185um 18.550um; paint via1
+box values 15.715um 18.290um 15.975um 18.550um; paint via1
+box values 16.505um 18.290um 16.765um 18.550um; paint via1
+box values 17.295um 18.290um 17.555um 18.550um; paint via1
+box values 18.085um 18.290um 18.345um 18.550um; paint via1
+box values 18.875um 18.290um 19.135um 18.550um; paint via1
+box values 19.665um 18.290um 19.925um 18.550um; paint via1
+box values 20.455um 18.290um 20.715um 18.550um; paint via1
+box values 21.245um 18.290um 21.505um 18.550um; paint via1
+box values 22.035um 18.290um 22.295um 18.550um; paint via1
+box values 22.825um 18.290um 23.085um 18.550um; paint via1
+box values 23.615um 18.290um 23.875um 18.550um; paint via1
+box values 24.405um 18.290um 24.665um 18.550um; paint via1
+box values 25.195um 18.290um 25.455um 18.550um; paint via1
+box values 25.985um 18.290um 26.245um 18.550um; paint via1
+box values 26.775um 18.290um 27.035um 18.550um; paint via1
+box values 27.565um 18.290um 27.825um 18.550um; paint via1
+box values 28.355um 18.290um 28.615um 18.550um; paint via1
+box values 29.145um 18.290um 29.405um 18.550um; paint via1
+box values 29.935um 18.290um 30.195um 18.550um; paint via1
+box values 30.725um 18.290um 30.985um 18.550um; paint via1
+box values 31.515um 18.290um 31.775um 18.550um; paint via1
+box values 32.305um 18.290um 32.565um 18.550um; paint via1
+box values 16.900um 14.150um 17.160um 14.410um; paint via1
+box values 0.135um 19.300um 0.395um 19.560um; paint via1
+box values 0.705um 23.890um 0.965um 24.150um; paint via1
+box values 1.495um 23.890um 1.755um 24.150um; paint via1
+box values 2.285um 23.890um 2.545um 24.150um; paint via1
+box values 3.075um 23.890um 3.335um 24.150um; paint via1
+box values 3.865um 23.890um 4.125um 24.150um; paint via1
+box values 4.655um 23.890um 4.915um 24.150um; paint via1
+box values 2.680um 28.030um 2.940um 28.290um; paint via1
+box values 0.135um 22.880um 0.395um 23.140um; paint via1
+box values 6.265um 24.890um 6.525um 25.150um; paint via1
+box values 6.905um 24.890um 7.165um 25.150um; paint via1
+box values 6.585um 27.030um 6.845um 27.290um; paint via1
+box values 5.695um 23.880um 5.955um 24.140um; paint via1
+box values 8.975um 23.890um 9.235um 24.150um; paint via1
+box values 9.565um 23.890um 9.825um 24.150um; paint via1
+box values 10.155um 23.890um 10.415um 24.150um; paint via1
+box values 10.745um 23.890um 11.005um 24.150um; paint via1
+box values 11.335um 23.890um 11.595um 24.150um; paint via1
+box values 11.925um 23.890um 12.185um 24.150um; paint via1
+box values 12.515um 23.890um 12.775um 24.150um; paint via1
+box values 11.040um 27.985um 11.300um 28.245um; paint via1
+box values 8.405um 22.925um 8.665um 23.185um; paint via1
+box values 14.125um 23.890um 14.385um 24.150um; paint via1
+box values 18.415um 23.890um 18.675um 24.150um; paint via1
+box values 22.705um 23.890um 22.965um 24.150um; paint via1
+box values 26.995um 23.890um 27.255um 24.150um; paint via1
+box values 31.285um 23.890um 31.545um 24.150um; paint via1
+box values 24.850um 27.985um 25.110um 28.245um; paint via1
+box values 13.555um 22.925um 13.815um 23.185um; paint via1
+box values 0.705um 35.085um 0.965um 35.345um; paint via1
+box values 4.995um 35.085um 5.255um 35.345um; paint via1
+box values 2.850um 32.990um 3.110um 33.250um; paint via1
+box values 0.135um 36.050um 0.395um 36.310um; paint via1
+box values 6.605um 35.085um 6.865um 35.345um; paint via1
+box values 10.895um 35.085um 11.155um 35.345um; paint via1
+box values 8.750um 32.990um 9.010um 33.250um; paint via1
+box values 6.035um 36.050um 6.295um 36.310um; paint via1
+box values 12.505um 35.085um 12.765um 35.345um; paint via1
+box values 16.795um 35.085um 17.055um 35.345um; paint via1
+box values 14.650um 32.990um 14.910um 33.250um; paint via1
+box values 11.935um 36.050um 12.195um 36.310um; paint via1
+box values 18.405um 35.085um 18.665um 35.345um; paint via1
+box values 22.695um 35.085um 22.955um 35.345um; paint via1
+box values 20.550um 32.990um 20.810um 33.250um; paint via1
+box values 17.835um 36.050um 18.095um 36.310um; paint via1
+box values 24.305um 36.085um 24.565um 36.345um; paint via1
+box values 28.595um 36.085um 28.855um 36.345um; paint via1
+box values 32.885um 36.085um 33.145um 36.345um; paint via1
+box values 37.175um 36.085um 37.435um 36.345um; paint via1
+box values 41.465um 36.085um 41.725um 36.345um; paint via1
+box values 45.755um 36.085um 46.015um 36.345um; paint via1
+box values 50.045um 36.085um 50.305um 36.345um; paint via1
+box values 54.335um 36.085um 54.595um 36.345um; paint via1
+box values 58.625um 36.085um 58.885um 36.345um; paint via1
+box values 43.610um 31.990um 43.870um 32.250um; paint via1
+box values 23.735um 37.050um 23.995um 37.310um; paint via1
+box values 0.705um 42.235um 0.965um 42.495um; paint via1
+box values 8.995um 42.235um 9.255um 42.495um; paint via1
+box values 4.850um 42.750um 5.110um 43.010um; paint via1
+box values 0.135um 41.270um 0.395um 41.530um; paint via1
+box values 10.605um 42.235um 10.865um 42.495um; paint via1
+box values 18.895um 42.235um 19.155um 42.495um; paint via1
+box values 14.750um 42.750um 15.010um 43.010um; paint via1
+box values 10.035um 41.270um 10.295um 41.530um; paint via1
+box values 22.455um 42.265um 22.715um 42.525um; paint via1
+box values 46.450um 42.265um 46.710um 42.525um; paint via1
+box values 19.935um 41.525um 20.195um 41.785um; paint via1
+box values 48.265um 42.235um 48.525um 42.495um; paint via1
+box values 56.555um 42.235um 56.815um 42.495um; paint via1
+box values 52.410um 42.750um 52.670um 43.010um; paint via1
+box values 57.125um 41.270um 57.385um 41.530um; paint via1
+box values 0.705um 46.885um 0.965um 47.145um; paint via1
+box values 8.995um 46.885um 9.255um 47.145um; paint via1
+box values 17.285um 46.885um 17.545um 47.145um; paint via1
+box values 25.575um 46.885um 25.835um 47.145um; paint via1
+box values 33.865um 46.885um 34.125um 47.145um; paint via1
+box values 42.155um 46.885um 42.415um 47.145um; paint via1
+box values 50.445um 46.885um 50.705um 47.145um; paint via1
+box values 58.735um 46.885um 58.995um 47.145um; paint via1
+box values 29.720um 44.790um 29.980um 45.050um; paint via1
+box values 0.135um 47.850um 0.395um 48.110um; paint via1
+box values 0.705um 51.115um 0.965um 51.375um; paint via1
+box values 8.995um 51.115um 9.255um 51.375um; paint via1
+box values 17.285um 51.115um 17.545um 51.375um; paint via1
+box values 25.575um 51.115um 25.835um 51.375um; paint via1
+box values 33.865um 51.115um 34.125um 51.375um; paint via1
+box values 42.155um 51.115um 42.415um 51.375um; paint via1
+box values 50.445um 51.115um 50.705um 51.375um; paint via1
+box values 58.735um 51.115um 58.995um 51.375um; paint via1
+box values 29.720um 53.210um 29.980um 53.470um; paint via1
+box values 0.135um 50.150um 0.395um 50.410um; paint via1
+box values 2.655um 55.480um 2.915um 55.740um; paint via1
+box values 0.910um 64.610um 1.170um 64.870um; paint via1
+box values 0.135um 65.350um 0.395um 65.610um; paint via1
+box values 0.705um 72.830um 0.965um 73.090um; paint via1
+box values 10.995um 72.830um 11.255um 73.090um; paint via1
+box values 5.850um 73.390um 6.110um 73.650um; paint via1
+box values 0.135um 71.820um 0.395um 72.080um; paint via1
+box values 12.605um 72.830um 12.865um 73.090um; paint via1
+box values 20.895um 72.830um 21.155um 73.090um; paint via1
+box values 16.750um 73.390um 17.010um 73.650um; paint via1
+box values 12.035um 71.820um 12.295um 72.080um; paint via1
+box values 22.965um 72.040um 23.225um 72.300um; paint via1
+box values 24.255um 72.040um 24.515um 72.300um; paint via1
+box values 25.545um 72.040um 25.805um 72.300um; paint via1
+box values 24.900um 74.135um 25.160um 74.395um; paint via1
+box values 22.395um 71.075um 22.655um 71.335um; paint via1
+box values 27.155um 72.540um 27.415um 72.800um; paint via1
+box values 35.445um 72.540um 35.705um 72.800um; paint via1
+box values 31.300um 73.635um 31.560um 73.895um; paint via1
+box values 26.585um 71.575um 26.845um 71.835um; paint via1
+box values 38.275um 72.540um 38.535um 72.800um; paint via1
+box values 39.165um 72.540um 39.425um 72.800um; paint via1
+box values 38.720um 73.635um 38.980um 73.895um; paint via1
+box values 37.605um 71.395um 37.865um 71.655um; paint via1
+box values 41.995um 72.830um 42.255um 73.090um; paint via1
+box values 50.285um 72.830um 50.545um 73.090um; paint via1
+box values 46.140um 73.390um 46.400um 73.650um; paint via1
+box values 50.855um 71.820um 51.115um 72.080um; paint via1
+box values 0.705um 81.380um 0.965um 81.640um; paint via1
+box values 1.995um 81.380um 2.255um 81.640um; paint via1
+box values 1.350um 81.940um 1.610um 82.200um; paint via1
+box values 0.135um 80.370um 0.395um 80.630um; paint via1
+box values 4.935um 81.380um 5.195um 81.640um; paint via1
+box values 6.225um 81.380um 6.485um 81.640um; paint via1
+box values 5.580um 81.940um 5.840um 82.200um; paint via1
+box values 4.365um 80.370um 4.625um 80.630um; paint via1
+box values 9.165um 81.380um 9.425um 81.640um; paint via1
+box values 10.455um 81.380um 10.715um 81.640um; paint via1
+box values 9.810um 81.940um 10.070um 82.200um; paint via1
+box values 8.595um 80.370um 8.855um 80.630um; paint via1
+box values 13.395um 81.380um 13.655um 81.640um; paint via1
+box values 14.685um 81.380um 14.945um 81.640um; paint via1
+box values 14.040um 81.940um 14.300um 82.200um; paint via1
+box values 12.825um 80.370um 13.085um 80.630um; paint via1
+box values 17.625um 81.380um 17.885um 81.640um; paint via1
+box values 18.915um 81.380um 19.175um 81.640um; paint via1
+box values 18.270um 81.940um 18.530um 82.200um; paint via1
+box values 17.055um 80.370um 17.315um 80.630um; paint via1
+box values 20.985um 81.380um 21.245um 81.640um; paint via1
+box values 41.275um 81.380um 41.535um 81.640um; paint via1
+box values 31.130um 81.895um 31.390um 82.155um; paint via1
+box values 20.415um 80.415um 20.675um 80.675um; paint via1
+box values 42.885um 81.380um 43.145um 81.640um; paint via1
+box values 51.175um 81.380um 51.435um 81.640um; paint via1
+box values 47.030um 81.895um 47.290um 82.155um; paint via1
+box values 42.315um 80.415um 42.575um 80.675um; paint via1
+box values 0.705um 87.680um 0.965um 87.940um; paint via1
+box values 4.995um 87.680um 5.255um 87.940um; paint via1
+box values 9.285um 87.680um 9.545um 87.940um; paint via1
+box values 7.140um 91.820um 7.400um 92.080um; paint via1
+box values 0.135um 86.670um 0.395um 86.930um; paint via1
+box values 10.895um 87.680um 11.155um 87.940um; paint via1
+box values 15.185um 87.680um 15.445um 87.940um; paint via1
+box values 13.040um 91.820um 13.300um 92.080um; paint via1
+box values 10.325um 86.670um 10.585um 86.930um; paint via1
+box values 16.795um 87.680um 17.055um 87.940um; paint via1
+box values 21.085um 87.680um 21.345um 87.940um; paint via1
+box values 18.940um 91.820um 19.200um 92.080um; paint via1
+box values 16.225um 86.670um 16.485um 86.930um; paint via1
+box values 22.695um 87.680um 22.955um 87.940um; paint via1
+box values 26.985um 87.680um 27.245um 87.940um; paint via1
+box values 31.275um 87.680um 31.535um 87.940um; paint via1
+box values 35.565um 87.680um 35.825um 87.940um; paint via1
+box values 39.855um 87.680um 40.115um 87.940um; paint via1
+box values 44.145um 87.680um 44.405um 87.940um; paint via1
+box values 48.435um 87.680um 48.695um 87.940um; paint via1
+box values 52.725um 87.680um 52.985um 87.940um; paint via1
+box values 57.015um 87.680um 57.275um 87.940um; paint via1
+box values 42.000um 91.820um 42.260um 92.080um; paint via1
+box values 22.125um 86.670um 22.385um 86.930um; paint via1
+box values 4.530um 2.970um 4.810um 3.250um; paint via2
+box values 9.670um 3.020um 9.950um 3.300um; paint via2
+box values 34.850um 2.970um 35.130um 3.250um; paint via2
+box values 48.490um 3.020um 48.770um 3.300um; paint via2
+box values 52.830um 72.035um 53.110um 72.315um; paint via2
+box values 55.105um 72.085um 55.385um 72.365um; paint via2
+box values 57.600um 72.035um 57.880um 72.315um; paint via2
+box values 59.875um 72.085um 60.155um 72.365um; paint via2
+box values 0.695um 0.820um 0.975um 1.100um; paint via2
+box values 1.975um 0.820um 2.255um 1.100um; paint via2
+box values 0.125um 0.180um 0.405um 0.460um; paint via2
+box values 1.335um 0.180um 1.615um 0.460um; paint via2
+box values 9.670um 0.180um 9.950um 0.460um; paint via2
+box values 15.075um 0.180um 15.355um 0.460um; paint via2
+box values 16.435um 0.180um 16.715um 0.460um; paint via2
+box values 18.015um 0.180um 18.295um 0.460um; paint via2
+box values 19.595um 0.180um 19.875um 0.460um; paint via2
+box values 21.175um 0.180um 21.455um 0.460um; paint via2
+box values 22.755um 0.180um 23.035um 0.460um; paint via2
+box values 24.335um 0.180um 24.615um 0.460um; paint via2
+box values 25.915um 0.180um 26.195um 0.460um; paint via2
+box values 27.495um 0.180um 27.775um 0.460um; paint via2
+box values 29.075um 0.180um 29.355um 0.460um; paint via2
+box values 30.655um 0.180um 30.935um 0.460um; paint via2
+box values 4.530um 0.820um 4.810um 1.100um; paint via2
+box values 15.645um 1.460um 15.925um 1.740um; paint via2
+box values 17.225um 1.460um 17.505um 1.740um; paint via2
+box values 18.805um 1.460um 19.085um 1.740um; paint via2
+box values 20.385um 1.460um 20.665um 1.740um; paint via2
+box values 21.965um 1.460um 22.245um 1.740um; paint via2
+box values 23.545um 1.460um 23.825um 1.740um; paint via2
+box values 25.125um 1.460um 25.405um 1.740um; paint via2
+box values 26.705um 1.460um 26.985um 1.740um; paint via2
+box values 28.285um 1.460um 28.565um 1.740um; paint via2
+box values 29.865um 1.460um 30.145um 1.740um; paint via2
+box values 31.445um 1.460um 31.725um 1.740um; paint via2
+box values 34.850um 0.820um 35.130um 1.100um; paint via2
+box values 48.490um 0.180um 48.770um 0.460um; paint via2
+box values 1.655um 11.840um 1.935um 12.120um; paint via2
+box values 23.940um 12.480um 24.220um 12.760um; paint via2
+box values 16.890um 11.840um 17.170um 12.120um; paint via2
+box values 0.695um 19.800um 0.975um 20.080um; paint via2
+box values 2.275um 19.800um 2.555um 20.080um; paint via2
+box values 3.855um 19.800um 4.135um 20.080um; paint via2
+box values 5.435um 19.800um 5.715um 20.080um; paint via2
+box values 7.015um 19.800um 7.295um 20.080um; paint via2
+box values 8.595um 19.800um 8.875um 20.080um; paint via2
+box values 10.175um 19.800um 10.455um 20.080um; paint via2
+box values 11.755um 19.800um 12.035um 20.080um; paint via2
+box values 13.335um 19.800um 13.615um 20.080um; paint via2
+box values 14.915um 19.800um 15.195um 20.080um; paint via2
+box values 16.495um 19.800um 16.775um 20.080um; paint via2
+box values 18.075um 19.800um 18.355um 20.080um; paint via2
+box values 19.655um 19.800um 19.935um 20.080um; paint via2
+box values 21.235um 19.800um 21.515um 20.080um; paint via2
+box values 22.815um 19.800um 23.095um 20.080um; paint via2
+box values 24.395um 19.800um 24.675um 20.080um; paint via2
+box values 25.975um 19.800um 26.255um 20.080um; paint via2
+box values 27.555um 19.800um 27.835um 20.080um; paint via2
+box values 29.135um 19.800um 29.415um 20.080um; paint via2
+box values 30.715um 19.800um 30.995um 20.080um; paint via2
+box values 32.295um 19.800um 32.575um 20.080um; paint via2
+box values 0.125um 20.440um 0.405um 20.720um; paint via2
+box values 1.485um 20.440um 1.765um 20.720um; paint via2
+box values 3.065um 20.440um 3.345um 20.720um; paint via2
+box values 4.645um 20.440um 4.925um 20.720um; paint via2
+box values 5.685um 20.440um 5.965um 20.720um; paint via2
+box values 6.225um 20.440um 6.505um 20.720um; paint via2
+box values 6.895um 20.440um 7.175um 20.720um; paint via2
+box values 7.805um 20.440um 8.085um 20.720um; paint via2
+box values 9.385um 20.440um 9.665um 20.720um; paint via2
+box values 10.965um 20.440um 11.245um 20.720um; paint via2
+box values 12.545um 20.440um 12.825um 20.720um; paint via2
+box values 14.125um 20.440um 14.405um 20.720um; paint via2
+box values 15.705um 20.440um 15.985um 20.720um; paint via2
+box values 17.285um 20.440um 17.565um 20.720um; paint via2
+box values 18.865um 20.440um 19.145um 20.720um; paint via2
+box values 20.445um 20.440um 20.725um 20.720um; paint via2
+box values 22.025um 20.440um 22.305um 20.720um; paint via2
+box values 23.605um 20.440um 23.885um 20.720um; paint via2
+box values 25.185um 20.440um 25.465um 20.720um; paint via2
+box values 26.765um 20.440um 27.045um 20.720um; paint via2
+box values 28.345um 20.440um 28.625um 20.720um; paint via2
+box values 29.925um 20.440um 30.205um 20.720um; paint via2
+box values 31.505um 20.440um 31.785um 20.720um; paint via2
+box values 0.695um 21.080um 0.975um 21.360um; paint via2
+box values 2.275um 21.080um 2.555um 21.360um; paint via2
+box values 3.855um 21.080um 4.135um 21.360um; paint via2
+box values 8.965um 21.080um 9.245um 21.360um; paint via2
+box values 10.145um 21.080um 10.425um 21.360um; paint via2
+box values 11.325um 21.080um 11.605um 21.360um; paint via2
+box values 12.505um 21.080um 12.785um 21.360um; paint via2
+box values 1.485um 21.720um 1.765um 22.000um; paint via2
+box values 3.065um 21.720um 3.345um 22.000um; paint via2
+box values 4.645um 21.720um 4.925um 22.000um; paint via2
+box values 6.255um 21.720um 6.535um 22.000um; paint via2
+box values 9.555um 22.360um 9.835um 22.640um; paint via2
+box values 10.735um 22.360um 11.015um 22.640um; paint via2
+box values 11.915um 22.360um 12.195um 22.640um; paint via2
+box values 8.395um 21.720um 8.675um 22.000um; paint via2
+box values 13.545um 21.720um 13.825um 22.000um; paint via2
+box values 14.115um 21.720um 14.395um 22.000um; paint via2
+box values 18.405um 21.720um 18.685um 22.000um; paint via2
+box values 22.695um 21.720um 22.975um 22.000um; paint via2
+box values 26.985um 21.720um 27.265um 22.000um; paint via2
+box values 31.275um 21.720um 31.555um 22.000um; paint via2
+box values 2.670um 29.680um 2.950um 29.960um; paint via2
+box values 6.575um 29.040um 6.855um 29.320um; paint via2
+box values 11.030um 29.040um 11.310um 29.320um; paint via2
+box values 43.600um 29.040um 43.880um 29.320um; paint via2
+box values 2.840um 30.960um 3.120um 31.240um; paint via2
+box values 8.740um 30.960um 9.020um 31.240um; paint via2
+box values 24.840um 30.960um 25.120um 31.240um; paint via2
+box values 14.640um 30.320um 14.920um 30.600um; paint via2
+box values 20.540um 30.320um 20.820um 30.600um; paint via2
+box values 0.695um 39.470um 0.975um 39.750um; paint via2
+box values 0.125um 37.550um 0.405um 37.830um; paint via2
+box values 4.985um 37.550um 5.265um 37.830um; paint via2
+box values 6.025um 37.550um 6.305um 37.830um; paint via2
+box values 10.885um 37.550um 11.165um 37.830um; paint via2
+box values 11.925um 37.550um 12.205um 37.830um; paint via2
+box values 16.785um 37.550um 17.065um 37.830um; paint via2
+box values 17.825um 37.550um 18.105um 37.830um; paint via2
+box values 22.685um 37.550um 22.965um 37.830um; paint via2
+box values 23.725um 37.550um 24.005um 37.830um; paint via2
+box values 24.295um 37.550um 24.575um 37.830um; paint via2
+box values 28.585um 37.550um 28.865um 37.830um; paint via2
+box values 32.875um 37.550um 33.155um 37.830um; paint via2
+box values 37.165um 37.550um 37.445um 37.830um; paint via2
+box values 41.455um 37.550um 41.735um 37.830um; paint via2
+box values 45.745um 37.550um 46.025um 37.830um; paint via2
+box values 50.035um 37.550um 50.315um 37.830um; paint via2
+box values 54.325um 37.550um 54.605um 37.830um; paint via2
+box values 58.615um 37.550um 58.895um 37.830um; paint via2
+box values 48.255um 38.190um 48.535um 38.470um; paint via2
+box values 0.125um 38.830um 0.405um 39.110um; paint via2
+box values 8.985um 38.830um 9.265um 39.110um; paint via2
+box values 10.025um 38.830um 10.305um 39.110um; paint via2
+box values 19.925um 38.830um 20.205um 39.110um; paint via2
+box values 46.440um 38.830um 46.720um 39.110um; paint via2
+box values 57.115um 38.830um 57.395um 39.110um; paint via2
+box values 6.595um 40.110um 6.875um 40.390um; paint via2
+box values 12.495um 39.470um 12.775um 39.750um; paint via2
+box values 18.395um 39.470um 18.675um 39.750um; paint via2
+box values 0.695um 40.750um 0.975um 41.030um; paint via2
+box values 18.885um 40.750um 19.165um 41.030um; paint via2
+box values 56.545um 40.750um 56.825um 41.030um; paint via2
+box values 10.595um 40.110um 10.875um 40.390um; paint via2
+box values 22.445um 39.470um 22.725um 39.750um; paint via2
+box values 4.840um 43.760um 5.120um 44.040um; paint via2
+box values 14.740um 43.760um 15.020um 44.040um; paint via2
+box values 52.400um 43.760um 52.680um 44.040um; paint via2
+box values 29.710um 43.760um 29.990um 44.040um; paint via2
+box values 0.695um 48.990um 0.975um 49.270um; paint via2
+box values 17.275um 48.990um 17.555um 49.270um; paint via2
+box values 33.855um 48.990um 34.135um 49.270um; paint via2
+box values 50.435um 48.990um 50.715um 49.270um; paint via2
+box values 8.985um 49.630um 9.265um 49.910um; paint via2
+box values 25.565um 49.630um 25.845um 49.910um; paint via2
+box values 42.145um 49.630um 42.425um 49.910um; paint via2
+box values 58.725um 49.630um 59.005um 49.910um; paint via2
+box values 0.125um 48.350um 0.405um 48.630um; paint via2
+box values 29.710um 54.220um 29.990um 54.500um; paint via2
+box values 2.645um 68.410um 2.925um 68.690um; paint via2
+box values 35.435um 68.410um 35.715um 68.690um; paint via2
+box values 0.125um 65.850um 0.405um 66.130um; paint via2
+box values 0.900um 65.850um 1.180um 66.130um; paint via2
+box values 41.985um 66.490um 42.265um 66.770um; paint via2
+box values 55.105um 66.490um 55.385um 66.770um; paint via2
+box values 59.875um 66.490um 60.155um 66.770um; paint via2
+box values 22.385um 67.130um 22.665um 67.410um; paint via2
+box values 24.245um 67.130um 24.525um 67.410um; paint via2
+box values 26.575um 67.130um 26.855um 67.410um; paint via2
+box values 37.595um 67.130um 37.875um 67.410um; paint via2
+box values 0.695um 69.050um 0.975um 69.330um; paint via2
+box values 0.125um 70.330um 0.405um 70.610um; paint via2
+box values 10.985um 70.330um 11.265um 70.610um; paint via2
+box values 12.025um 70.330um 12.305um 70.610um; paint via2
+box values 20.885um 70.330um 21.165um 70.610um; paint via2
+box values 38.265um 70.330um 38.545um 70.610um; paint via2
+box values 50.275um 70.330um 50.555um 70.610um; paint via2
+box values 50.845um 70.330um 51.125um 70.610um; paint via2
+box values 12.595um 69.690um 12.875um 69.970um; paint via2
+box values 22.955um 67.770um 23.235um 68.050um; paint via2
+box values 25.535um 67.770um 25.815um 68.050um; paint via2
+box values 27.145um 69.690um 27.425um 69.970um; paint via2
+box values 39.155um 69.050um 39.435um 69.330um; paint via2
+box values 52.830um 67.770um 53.110um 68.050um; paint via2
+box values 57.600um 67.770um 57.880um 68.050um; paint via2
+box values 5.840um 77.290um 6.120um 77.570um; paint via2
+box values 20.975um 77.290um 21.255um 77.570um; paint via2
+box values 16.740um 76.010um 17.020um 76.290um; paint via2
+box values 46.130um 76.010um 46.410um 76.290um; paint via2
+box values 24.890um 77.290um 25.170um 77.570um; paint via2
+box values 9.155um 79.210um 9.435um 79.490um; paint via2
+box values 13.385um 79.210um 13.665um 79.490um; paint via2
+box values 31.290um 79.210um 31.570um 79.490um; paint via2
+box values 38.710um 77.930um 38.990um 78.210um; paint via2
+box values 0.695um 76.010um 0.975um 76.290um; paint via2
+box values 0.125um 75.370um 0.405um 75.650um; paint via2
+box values 1.985um 75.370um 2.265um 75.650um; paint via2
+box values 4.925um 76.650um 5.205um 76.930um; paint via2
+box values 17.615um 76.650um 17.895um 76.930um; paint via2
+box values 4.355um 78.570um 4.635um 78.850um; paint via2
+box values 6.215um 78.570um 6.495um 78.850um; paint via2
+box values 8.585um 78.570um 8.865um 78.850um; paint via2
+box values 10.445um 78.570um 10.725um 78.850um; paint via2
+box values 12.815um 79.850um 13.095um 80.130um; paint via2
+box values 14.675um 79.850um 14.955um 80.130um; paint via2
+box values 17.045um 79.850um 17.325um 80.130um; paint via2
+box values 18.905um 79.850um 19.185um 80.130um; paint via2
+box values 20.405um 76.650um 20.685um 76.930um; paint via2
+box values 41.265um 76.650um 41.545um 76.930um; paint via2
+box values 42.305um 76.650um 42.585um 76.930um; paint via2
+box values 51.165um 76.650um 51.445um 76.930um; paint via2
+box values 42.875um 75.370um 43.155um 75.650um; paint via2
+box values 1.340um 83.590um 1.620um 83.870um; paint via2
+box values 31.120um 83.590um 31.400um 83.870um; paint via2
+box values 5.570um 84.870um 5.850um 85.150um; paint via2
+box values 10.885um 84.870um 11.165um 85.150um; paint via2
+box values 18.260um 84.870um 18.540um 85.150um; paint via2
+box values 9.800um 85.510um 10.080um 85.790um; paint via2
+box values 14.030um 85.510um 14.310um 85.790um; paint via2
+box values 16.785um 85.510um 17.065um 85.790um; paint via2
+box values 47.020um 84.230um 47.300um 84.510um; paint via2
+box values 0.695um 82.950um 0.975um 83.230um; paint via2
+box values 9.275um 82.950um 9.555um 83.230um; paint via2
+box values 0.125um 86.150um 0.405um 86.430um; paint via2
+box values 4.985um 86.150um 5.265um 86.430um; paint via2
+box values 10.315um 86.150um 10.595um 86.430um; paint via2
+box values 15.175um 86.150um 15.455um 86.430um; paint via2
+box values 16.215um 86.150um 16.495um 86.430um; paint via2
+box values 21.075um 86.150um 21.355um 86.430um; paint via2
+box values 22.115um 86.150um 22.395um 86.430um; paint via2
+box values 22.685um 86.150um 22.965um 86.430um; paint via2
+box values 26.975um 86.150um 27.255um 86.430um; paint via2
+box values 31.265um 86.150um 31.545um 86.430um; paint via2
+box values 35.555um 86.150um 35.835um 86.430um; paint via2
+box values 39.845um 86.150um 40.125um 86.430um; paint via2
+box values 44.135um 86.150um 44.415um 86.430um; paint via2
+box values 48.425um 86.150um 48.705um 86.430um; paint via2
+box values 52.715um 86.150um 52.995um 86.430um; paint via2
+box values 57.005um 86.150um 57.285um 86.430um; paint via2
+box values 7.130um 92.830um 7.410um 93.110um; paint via2
+box values 13.030um 92.830um 13.310um 93.110um; paint via2
+box values 18.930um 92.830um 19.210um 93.110um; paint via2
+box values 41.990um 93.470um 42.270um 93.750um; paint via2
+box values 23.500um 11.840um 23.780um 12.120um; paint via2
+box values 24.380um 11.840um 24.660um 12.120um; paint via2
+box values 47.815um 38.830um 48.095um 39.110um; paint via2
+box values 48.695um 38.830um 48.975um 39.110um; paint via2
+box values 41.545um 67.130um 41.825um 67.410um; paint via2
+box values 42.425um 67.130um 42.705um 67.410um; paint via2
+box values 54.665um 67.130um 54.945um 67.410um; paint via2
+box values 55.545um 67.130um 55.825um 67.410um; paint via2
+box values 59.435um 67.130um 59.715um 67.410um; paint via2
+box values 60.315um 67.130um 60.595um 67.410um; paint via2
+box values 4.510um 3.570um 4.830um 3.890um; paint via3
+box values 34.830um 3.570um 35.150um 3.890um; paint via3
+box values 52.810um 72.635um 53.130um 72.955um; paint via3
+box values 57.580um 72.635um 57.900um 72.955um; paint via3
+box values 33.970um 0.160um 34.290um 0.480um; paint via3
+box values 33.970um 11.820um 34.290um 12.140um; paint via3
+box values 33.970um 13.100um 34.290um 13.420um; paint via3
+box values 33.970um 21.700um 34.290um 22.020um; paint via3
+box values 33.970um 37.530um 34.290um 37.850um; paint via3
+box values 33.970um 38.810um 34.290um 39.130um; paint via3
+box values 33.970um 48.330um 34.290um 48.650um; paint via3
+box values 33.970um 65.830um 34.290um 66.150um; paint via3
+box values 33.970um 67.110um 34.290um 67.430um; paint via3
+box values 33.970um 76.630um 34.290um 76.950um; paint via3
+box values 33.330um 12.460um 33.650um 12.780um; paint via3
+box values 33.330um 38.170um 33.650um 38.490um; paint via3
+box values 33.330um 66.470um 33.650um 66.790um; paint via3
+box values 32.690um 11.820um 33.010um 12.140um; paint via3
+box values 32.690um 13.100um 33.010um 13.420um; paint via3
+box values 32.690um 21.700um 33.010um 22.020um; paint via3
+box values 32.690um 37.530um 33.010um 37.850um; paint via3
+box values 32.690um 38.810um 33.010um 39.130um; paint via3
+box values 32.690um 48.330um 33.010um 48.650um; paint via3
+box values 32.690um 65.830um 33.010um 66.150um; paint via3
+box values 32.690um 67.110um 33.010um 67.430um; paint via3
+box values 0.105um 0.160um 0.425um 0.480um; paint via3
+box values 0.105um 20.420um 0.425um 20.740um; paint via3
+box values 0.105um 70.310um 0.425um 70.630um; paint via3
+box values 0.105um 86.130um 0.425um 86.450um; paint via3
+box values 13.930um 0.800um 14.250um 1.120um; paint via3
+box values 13.930um 40.090um 14.250um 40.410um; paint via3
+box values 13.930um 69.670um 14.250um 69.990um; paint via3
+box values 13.930um 75.990um 14.250um 76.310um; paint via3
+box values 24.870um 0.800um 25.190um 1.120um; paint via3
+box values 24.870um 21.060um 25.190um 21.380um; paint via3
+box values 24.870um 77.270um 25.190um 77.590um; paint via3
+box values 16.870um 11.820um 17.190um 12.140um; paint via3
+box values 16.870um 19.780um 17.190um 20.100um; paint via3
+box values 16.870um 77.270um 17.190um 77.590um; paint via3
+box values 1.465um 21.700um 1.785um 22.020um; paint via3
+box values 1.465um 82.930um 1.785um 83.250um; paint via3
+box values 2.105um 0.800um 2.425um 1.120um; paint via3
+box values 2.105um 11.820um 2.425um 12.140um; paint via3
+box values 2.105um 29.020um 2.425um 29.340um; paint via3
+box values 2.105um 67.750um 2.425um 68.070um; paint via3
+box values 17.510um 29.660um 17.830um 29.980um; paint via3
+box values 17.510um 79.830um 17.830um 80.150um; paint via3
+box values 17.510um 93.450um 17.830um 93.770um; paint via3
+box values 6.235um 21.700um 6.555um 22.020um; paint via3
+box values 6.235um 39.450um 6.555um 39.770um; paint via3
+box values 6.235um 43.740um 6.555um 44.060um; paint via3
+box values 6.235um 77.910um 6.555um 78.230um; paint via3
+box values 12.475um 30.300um 12.795um 30.620um; paint via3
+box values 12.475um 39.450um 12.795um 39.770um; paint via3
+box values 12.475um 75.990um 12.795um 76.310um; paint via3
+box values 12.475um 83.570um 12.795um 83.890um; paint via3
+box values 18.150um 39.450um 18.470um 39.770um; paint via3
+box values 18.150um 76.630um 18.470um 76.950um; paint via3
+box values 18.150um 84.850um 18.470um 85.170um; paint via3
+box values 18.150um 92.810um 18.470um 93.130um; paint via3
+box values 14.570um 1.440um 14.890um 1.760um; paint via3
+box values 14.570um 22.340um 14.890um 22.660um; paint via3
+box values 14.570um 48.970um 14.890um 49.290um; paint via3
+box values 2.745um 30.940um 3.065um 31.260um; paint via3
+box values 2.745um 75.350um 3.065um 75.670um; paint via3
+box values 13.115um 29.020um 13.435um 29.340um; paint via3
+box values 13.115um 79.830um 13.435um 80.150um; paint via3
+box values 4.820um 43.740um 5.140um 44.060um; paint via3
+box values 4.820um 69.030um 5.140um 69.350um; paint via3
+box values 4.820um 75.350um 5.140um 75.670um; paint via3
+box values 4.820um 84.210um 5.140um 84.530um; paint via3
+box values 6.875um 40.090um 7.195um 40.410um; paint via3
+box values 6.875um 69.030um 7.195um 69.350um; paint via3
+box values 29.690um 43.740um 30.010um 44.060um; paint via3
+box values 29.690um 54.200um 30.010um 54.520um; paint via3
+box values 29.690um 78.550um 30.010um 78.870um; paint via3
+box values 22.425um 39.450um 22.745um 39.770um; paint via3
+box values 22.425um 49.610um 22.745um 49.930um; paint via3
+box values 5.595um 78.550um 5.915um 78.870um; paint via3
+box values 5.595um 92.810um 5.915um 93.130um; paint via3
+box values 16.230um 69.670um 16.550um 69.990um; paint via3
+box values 16.230um 79.190um 16.550um 79.510um; paint via3
+box values 16.230um 85.490um 16.550um 85.810um; paint via3
+box values 6.390um 3.550um 13.230um 10.390um; paint mimcc
+box values 36.710um 3.550um 60.550um 27.390um; paint mimcc
+box values 54.690um 72.615um 55.800um 73.725um; paint mimcc
+box values 59.460um 72.615um 60.570um 73.725um; paint mimcc
 
 # NET NAMES AND PORTS
-box values 56.530um 43.020um 56.830um 43.320um; label in c m3; port make
-box values 58.530um 44.300um 58.830um 44.600um; label test c m3; port make
-box values 26.390um 63.140um 26.690um 63.440um; label amp c m3; port make
-box values 53.760um 44.300um 54.060um 44.600um; label fb c m3; port make
-box values 41.140um 51.340um 41.440um 51.640um; label out c m3; port make
-box values 56.430um 96.480um 56.730um 96.780um; label vref c m3; port make
-box values 23.255um 42.380um 23.555um 42.680um; label ibias c m3; port make
-box values 30.260um 11.800um 30.560um 12.100um; label vdd c m3; port make
-box values 30.630um 92.830um 30.930um 93.130um; label vss c m3; port make
-box values 31.235um 15.000um 31.535um 15.300um; label fold c m3
-box values 38.980um 63.780um 39.280um 64.080um; label kb1 c m3
-box values 33.280um 84.760um 33.580um 85.060um; label kd c m3
-box values 46.530um 88.990um 46.830um 89.290um; label ks c m3
-box values 4.975um 64.420um 5.275um 64.720um; label ld c m3
-box values 6.385um 55.180um 6.685um 55.480um; label m2d c m3
-box values 24.920um 90.270um 25.220um 90.570um; label rdg c m3
-box values 30.675um 78.890um 30.975um 79.190um; label sdeg c m3
-box values 29.610um 96.480um 29.910um 96.780um; label vbk c m3
-box values 11.510um 51.340um 11.810um 51.640um; label vbnf c m3
-box values 25.765um 55.820um 26.065um 56.120um; label vbp c m3
-box values 4.550um 71.740um 4.850um 72.040um; label vbpf c m3
-box values 22.530um 84.120um 22.830um 84.420um; label vbr c m3
-box values 17.020um 53.260um 17.320um 53.560um; label vbs c m3
-box values 25.150um 53.900um 25.450um 54.200um; label vcnf c m3
-box values 19.660um 71.740um 19.960um 72.040um; label vcpf c m3
-box values 8.980um 14.360um 9.280um 14.660um; label x c m3
+box values 46.600um 66.480um 46.900um 66.780um; label in c m3; port make
+box values 57.590um 67.760um 57.890um 68.060um; label test c m3; port make
+box values 22.470um 77.920um 22.770um 78.220um; label amp c m3; port make
+box values 52.820um 67.760um 53.120um 68.060um; label fb c m3; port make
+box values 23.015um 69.040um 23.315um 69.340um; label out c m3; port make
+box values 52.390um 43.750um 52.690um 44.050um; label vref c m3; port make
+box values 16.220um 83.580um 16.520um 83.880um; label ibias c m3; port make
+box values 28.555um 86.140um 28.855um 86.440um; label vdd c m3; port make
+box values 30.310um 65.840um 30.610um 66.140um; label vss c m3; port make
+box values 25.555um 48.980um 25.855um 49.280um; label fold c m3
+box values 16.485um 19.790um 16.785um 20.090um; label kb1 c m3
+box values 30.030um 76.000um 30.330um 76.300um; label kd c m3
+box values 28.610um 40.740um 28.910um 41.040um; label ks c m3
+box values 4.975um 82.940um 5.275um 83.240um; label ld c m3
+box values 13.820um 67.760um 14.120um 68.060um; label m2d c m3
+box values 19.030um 68.400um 19.330um 68.700um; label rdg c m3
+box values 33.845um 49.620um 34.145um 49.920um; label sdeg c m3
+box values 25.920um 84.220um 26.220um 84.520um; label vbk c m3
+box values 13.790um 30.950um 14.090um 31.250um; label vbnf c m3
+box values 11.540um 76.640um 11.840um 76.940um; label vbp c m3
+box values 5.275um 78.560um 5.575um 78.860um; label vbpf c m3
+box values 20.210um 79.200um 20.510um 79.500um; label vbr c m3
+box values 19.140um 78.560um 19.440um 78.860um; label vbs c m3
+box values 27.305um 29.030um 27.605um 29.330um; label vcnf c m3
+box values 29.750um 93.460um 30.050um 93.760um; label vcpf c m3
+box values 12.780um 21.070um 13.080um 21.370um; label x c m3
 
 select top cell
 file mkdir build/gds
