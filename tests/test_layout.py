@@ -174,6 +174,13 @@ def test_input_runs_between_ground_wires(layout):
     assert not layout.unguarded
 
 
+def test_outlines_overlap_only_where_rings_merge(layout):
+    outlines = [item.placed_outline.grown(-30) for item in layout.elements]
+    for index, rect in enumerate(outlines):
+        for other in outlines[index + 1:]:
+            assert min(rect.x2, other.x2) <= max(rect.x1, other.x1) or min(rect.y2, other.y2) <= max(rect.y1, other.y1)
+
+
 def test_area_is_within_the_limit(layout):
     assert layout.box.width * layout.box.height / 1e6 < 10000
 

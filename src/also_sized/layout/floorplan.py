@@ -297,9 +297,9 @@ def place_in_rows(rows, tall, beside):
                 x += gap(placed[position - 1], item)
             item.origin = (x - item.outline.x1, 0)
             x += item.outline.width
-    x = max((item.placed_outline.x2 for row in rows[:beside] for item in row if item not in tall), default=0)
+    x = max((item.placed_outline.x2 for row in rows[:beside] for item in row if item not in tall), default=None)
     for item in tall:
-        x += CAP_CLEARANCE
+        x = 0 if x is None else x + CAP_CLEARANCE
         item.origin = (x - item.outline.x1, 0)
         x += item.outline.width
 
