@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 0.6
 vtest test 0 0.6
-ib vdd ibias 0.25u
+ib vdd ibias 0.22u
 cdet in 0 500f
 vloop amp fb 0
 cl out 0 100f
