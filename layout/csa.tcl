@@ -14,1727 +14,2031 @@ proc expect_instance {name x1 y1 x2 y2} {
 }
 
 # TRANSISTORS AND RESISTORS
-box values 0.265um 1.695um 0.265um 1.695um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk2 w 4 l 0.5 nf 40 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk2 0 286 6654 1524
-box values 0.265um 12.830um 0.265um 12.830um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcn w 4 l 0.3 nf 6 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcn 0 2513 1042 3733
-box values 17.475um 12.785um 17.475um 12.785um
+box values 10.765um 4.600um 10.765um 4.600um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt min w 4 l 0.5 nf 20 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance min 3442 2504 6936 3742
-box values 0.265um 26.765um 0.265um 26.765um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance min 2100 867 5594 2105
+box values 0.265um 15.275um 0.265um 15.275um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2n w 2 l 1 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrfb 0 5300 592 5822
-box values 3.625um 26.020um 3.625um 26.020um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2n w 2 l 1 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance m2n 0 3002 850 3822
+box values 4.455um 15.275um 4.455um 15.275um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbn w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance m2n 672 5151 1522 5971
-box values 7.815um 26.020um 7.815um 26.020um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mfsink w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mbn 838 3002 2030 3822
+box values 10.355um 15.275um 10.355um 15.275um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbp w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mfsink 1510 5151 2702 5971
-box values 13.715um 26.020um 13.715um 26.020um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbn w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mbp 2018 3002 3210 3822
+box values 17.375um 15.595um 17.375um 15.595um
+magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt mfol w 1 l 0.6 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mbn 2690 5151 3882 5971
-box values 19.615um 26.020um 19.615um 26.020um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mbp w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mfol 3410 3054 3986 3770
+box values 0.265um 24.815um 0.265um 24.815um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrfb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mbp 3870 5151 5062 5971
-box values 0.265um 33.640um 0.265um 33.640um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk3 w 0.42 l 10 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mrfb 0 4910 592 5432
+box values 4.495um 24.815um 4.495um 24.815um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrf w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mk3 0 6675 2392 7197
-box values 12.165um 33.640um 12.165um 33.640um
+expect_instance mrf 846 4910 1438 5432
+box values 8.725um 24.815um 8.725um 24.815um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk3 w 0.42 l 10 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk3 1692 4910 4084 5432
+box values 21.085um 24.570um 21.085um 24.570um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msr w 1 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance msr 4164 4861 6156 5481
+box values 0.265um 30.080um 0.265um 30.080um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrrb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrrb 0 5963 592 6485
+box values 4.495um 30.080um 4.495um 30.080um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrrp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrrp 846 5963 1438 6485
+box values 7.395um 30.080um 7.395um 30.080um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrrcp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrrcp 1426 5963 2018 6485
+box values 11.625um 30.080um 11.625um 30.080um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrr w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrr 2272 5963 2864 6485
+box values 14.525um 30.080um 14.525um 30.080um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrrcn w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrrcn 2852 5963 3444 6485
+box values 17.885um 30.125um 17.885um 30.125um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrs w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrs 3524 5972 5516 6476
+box values 0.265um 35.100um 0.265um 35.100um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrfp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfp 0 6967 592 7489
+box values 4.495um 35.100um 4.495um 35.100um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrfcn w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfcn 846 6967 1438 7489
+box values 8.725um 35.100um 8.725um 35.100um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkd w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mkd 2380 6675 4372 7197
-box values 22.525um 33.395um 22.525um 33.395um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msr w 1 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mkd 1692 6967 3684 7489
+box values 18.625um 35.100um 18.625um 35.100um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkc w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance msr 4452 6626 6444 7246
-box values 0.265um 43.660um 0.265um 43.660um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt m2d w 2 l 0.35 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mkc 3672 6967 5664 7489
+box values 0.265um 41.400um 0.265um 41.400um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrsb w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance m2d 0 8679 590 9517
-box values 3.155um 43.660um 3.155um 43.660um
+expect_instance mrsb 0 8227 1992 8731
+box values 10.165um 41.400um 10.165um 41.400um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mk4 w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk4 1980 8227 3972 8731
+box values 20.065um 41.400um 20.065um 41.400um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkt w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkt 3960 8227 5952 8731
+box values 29.965um 41.400um 29.965um 41.400um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkb w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkb 5940 8227 7932 8731
+box values 39.865um 41.400um 39.865um 41.400um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mka w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mka 7920 8227 9912 8731
+box values 0.265um 48.610um 0.265um 48.610um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt m2p w 2 l 0.35 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance m2p 578 8679 1040 9517
-box values 5.865um 40.185um 5.865um 40.185um
+expect_instance m2p 0 9669 462 10507
+box values 2.515um 47.610um 2.515um 47.610um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mload w 4 l 4 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mload 450 9469 2500 10707
+box values 12.705um 47.610um 12.705um 47.610um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbpd w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbpd 2488 9469 3680 10707
+box values 18.605um 47.610um 18.605um 47.610um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbsr w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mbsr 3668 9469 4860 10707
+box values 24.505um 47.610um 24.505um 47.610um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcapcp w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcapcp 4848 9469 12046 10707
+box values 0.265um 55.570um 0.265um 55.570um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcp w 4 l 0.5 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcp 0 11061 1124 12299
+box values 5.825um 55.570um 5.825um 55.570um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk2 w 4 l 0.5 nf 40 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk2 1112 11061 7766 12299
+box values 39.495um 55.615um 39.495um 55.615um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapbn w 4 l 4 nf 4 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcapbn 7846 11070 11612 12290
+box values 0.265um 67.195um 0.265um 67.195um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrfcp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrfcp 0 13386 592 13908
+box values 4.495um 66.405um 4.495um 66.405um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt m2d w 2 l 0.35 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance m2d 846 13228 1436 14066
+box values 7.845um 65.450um 7.845um 65.450um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcn w 4 l 0.3 nf 6 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcn 1516 13037 2558 14257
+box values 12.995um 66.450um 12.995um 66.450um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2s w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance m2s 2546 13237 3738 14057
+box values 18.895um 66.450um 18.895um 66.450um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mfsink w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mfsink 3726 13237 4918 14057
+box values 24.795um 65.450um 24.795um 65.450um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapcn w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mcapcn 4906 13037 12104 14257
+box values 0.265um 73.320um 0.265um 73.320um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_0 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance msink_0 0 14611 11940 15431
+box values 0.265um 79.190um 0.265um 79.190um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_1 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance msink_1 0 15785 11940 16605
+box values 0.265um 83.780um 0.265um 83.780um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rsr0_rsr11 w 0.35 l 52.7 nx 12 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
 load csa
 select cell rsr0_rsr11; rotate 90; select clear
-expect_instance rsr0_rsr11 1120 7984 12824 10212
-box values 0.265um 54.340um 0.265um 54.340um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrf w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance rsr0_rsr11 0 16703 11704 18931
+box values 0.265um 96.690um 0.265um 96.690um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrsp w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrf 0 10815 592 11337
-box values 3.625um 53.595um 3.625um 53.595um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt m2s w 2 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mrsp 0 19285 1992 19789
+box values 10.165um 96.690um 10.165um 96.690um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrscn w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance m2s 672 10666 1864 11486
-box values 9.525um 52.595um 9.525um 52.595um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapbn w 4 l 4 nf 4 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mrscn 1980 19285 3972 19789
+box values 20.065um 96.690um 20.065um 96.690um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrscp w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mcapbn 1852 10466 5618 11686
-box values 28.295um 52.595um 28.295um 52.595um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapcn w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mrscp 3960 19285 5952 19789
+box values 29.965um 96.690um 29.965um 96.690um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mk1 w 0.42 l 20 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mcapcn 5606 10466 12804 11686
-box values 0.265um 60.465um 0.265um 60.465um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_0 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_0 0 12040 11940 12860
-box values 61.025um 60.785um 61.025um 60.785um
-magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt mfol w 1 l 0.6 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mfol 12140 12092 12716 12808
-box values 0.265um 68.360um 0.265um 68.360um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrfp 0 13619 592 14141
-box values 3.625um 67.615um 3.625um 67.615um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt msink_1 w 2 l 8 nf 7 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance msink_1 672 13470 12612 14290
-box values 0.265um 73.485um 0.265um 73.485um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcp w 4 l 0.5 nf 5 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcp 0 14644 1124 15882
-box values 5.825um 73.485um 5.825um 73.485um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mload w 4 l 4 nf 2 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mload 1112 14644 3162 15882
-box values 16.015um 73.485um 16.015um 73.485um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbpd w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbpd 3150 14644 4342 15882
-box values 21.915um 73.485um 21.915um 73.485um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mbsr w 4 l 4 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mbsr 4330 14644 5522 15882
-box values 27.815um 73.485um 27.815um 73.485um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcapcp w 4 l 4 nf 8 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mcapcp 5510 14644 12708 15882
-box values 0.265um 82.725um 0.265um 82.725um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcn w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrfcn 0 16492 592 17014
-box values 4.495um 82.725um 4.495um 82.725um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mrfcp w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrfcp 846 16492 1438 17014
-box values 7.855um 82.770um 7.855um 82.770um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mk1 w 0.42 l 20 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk1 1518 16501 5910 17005
-box values 29.755um 82.770um 29.755um 82.770um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mk4 w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mk4 5898 16501 7890 17005
-box values 39.655um 82.770um 39.655um 82.770um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkt w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkt 7878 16501 9870 17005
-box values 50.015um 82.725um 50.015um 82.725um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkc w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkc 9950 16492 11942 17014
-box values 0.265um 89.665um 0.265um 89.665um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkb w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkb 0 17880 1992 18384
-box values 10.165um 89.920um 10.165um 89.920um
+expect_instance mk1 5940 19285 10332 19789
+box values 0.265um 100.340um 0.265um 100.340um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rdeg w 0.35 l 22 nx 1 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
 load csa
 select cell rdeg; rotate 90; select clear
-expect_instance rdeg 1980 17931 7544 18333
-box values 37.925um 89.665um 37.925um 89.665um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mka w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mka 7532 17880 9524 18384
+expect_instance rdeg 0 20015 5564 20417
 
 # WIRING AND CAPACITORS
-box values 0.705um 6.165um 0.965um 6.525um; paint m1
-box values 1.495um 6.165um 1.755um 6.525um; paint m1
-box values 2.285um 6.165um 2.545um 6.525um; paint m1
-box values 3.075um 6.165um 3.335um 6.525um; paint m1
-box values 3.865um 6.165um 4.125um 6.525um; paint m1
-box values 4.655um 6.165um 4.915um 6.525um; paint m1
-box values 5.445um 6.165um 5.705um 6.525um; paint m1
-box values 6.235um 6.165um 6.495um 6.525um; paint m1
-box values 7.025um 6.165um 7.285um 6.525um; paint m1
-box values 7.815um 6.165um 8.075um 6.525um; paint m1
-box values 8.605um 6.165um 8.865um 6.525um; paint m1
-box values 9.395um 6.165um 9.655um 6.525um; paint m1
-box values 10.185um 6.165um 10.445um 6.525um; paint m1
-box values 10.975um 6.165um 11.235um 6.525um; paint m1
-box values 11.765um 6.165um 12.025um 6.525um; paint m1
-box values 12.555um 6.165um 12.815um 6.525um; paint m1
-box values 13.345um 6.165um 13.605um 6.525um; paint m1
-box values 14.135um 6.165um 14.395um 6.525um; paint m1
-box values 14.925um 6.165um 15.185um 6.525um; paint m1
-box values 15.715um 6.165um 15.975um 6.525um; paint m1
-box values 16.505um 6.165um 16.765um 6.525um; paint m1
-box values 17.295um 6.165um 17.555um 6.525um; paint m1
-box values 18.085um 6.165um 18.345um 6.525um; paint m1
-box values 18.875um 6.165um 19.135um 6.525um; paint m1
-box values 19.665um 6.165um 19.925um 6.525um; paint m1
-box values 20.455um 6.165um 20.715um 6.525um; paint m1
-box values 21.245um 6.165um 21.505um 6.525um; paint m1
-box values 22.035um 6.165um 22.295um 6.525um; paint m1
-box values 22.825um 6.165um 23.085um 6.525um; paint m1
-box values 23.615um 6.165um 23.875um 6.525um; paint m1
-box values 24.405um 6.165um 24.665um 6.525um; paint m1
-box values 25.195um 6.165um 25.455um 6.525um; paint m1
-box values 25.985um 6.165um 26.245um 6.525um; paint m1
-box values 26.775um 6.165um 27.035um 6.525um; paint m1
-box values 27.565um 6.165um 27.825um 6.525um; paint m1
-box values 28.355um 6.165um 28.615um 6.525um; paint m1
-box values 29.145um 6.165um 29.405um 6.525um; paint m1
-box values 29.935um 6.165um 30.195um 6.525um; paint m1
-box values 30.725um 6.165um 30.985um 6.525um; paint m1
-box values 31.515um 6.165um 31.775um 6.525um; paint m1
-box values 32.305um 6.165um 32.565um 6.525um; paint m1
-box values 1.000um 2.090um 32.270um 2.320um; paint m1
-box values 1.000um 6.730um 32.270um 6.960um; paint m1
-box values 16.850um 2.075um 17.210um 2.335um; paint m1
-box values 0.135um 7.175um 0.395um 7.535um; paint m1
-box values 0.705um 13.615um 0.965um 13.975um; paint m1
-box values 1.295um 13.615um 1.555um 13.975um; paint m1
-box values 1.885um 13.615um 2.145um 13.975um; paint m1
-box values 2.475um 13.615um 2.735um 13.975um; paint m1
-box values 3.065um 13.615um 3.325um 13.975um; paint m1
-box values 3.655um 13.615um 3.915um 13.975um; paint m1
-box values 4.245um 13.615um 4.505um 13.975um; paint m1
-box values 0.985um 17.775um 4.225um 18.005um; paint m1
-box values 0.985um 13.225um 4.225um 13.455um; paint m1
-box values 2.720um 17.760um 3.080um 18.020um; paint m1
-box values 0.135um 12.650um 0.395um 13.010um; paint m1
-box values 17.915um 13.615um 18.175um 13.975um; paint m1
-box values 18.705um 13.615um 18.965um 13.975um; paint m1
-box values 19.495um 13.615um 19.755um 13.975um; paint m1
-box values 20.285um 13.615um 20.545um 13.975um; paint m1
-box values 21.075um 13.615um 21.335um 13.975um; paint m1
-box values 21.865um 13.615um 22.125um 13.975um; paint m1
-box values 22.655um 13.615um 22.915um 13.975um; paint m1
-box values 23.445um 13.615um 23.705um 13.975um; paint m1
-box values 24.235um 13.615um 24.495um 13.975um; paint m1
-box values 25.025um 13.615um 25.285um 13.975um; paint m1
-box values 25.815um 13.615um 26.075um 13.975um; paint m1
-box values 26.605um 13.615um 26.865um 13.975um; paint m1
-box values 27.395um 13.615um 27.655um 13.975um; paint m1
-box values 28.185um 13.615um 28.445um 13.975um; paint m1
-box values 28.975um 13.615um 29.235um 13.975um; paint m1
-box values 29.765um 13.615um 30.025um 13.975um; paint m1
-box values 30.555um 13.615um 30.815um 13.975um; paint m1
-box values 31.345um 13.615um 31.605um 13.975um; paint m1
-box values 32.135um 13.615um 32.395um 13.975um; paint m1
-box values 32.925um 13.615um 33.185um 13.975um; paint m1
-box values 33.715um 13.615um 33.975um 13.975um; paint m1
-box values 18.210um 17.820um 33.680um 18.050um; paint m1
-box values 18.210um 13.180um 33.680um 13.410um; paint m1
-box values 26.160um 17.805um 26.520um 18.065um; paint m1
-box values 17.345um 12.605um 17.605um 12.965um; paint m1
-box values 0.705um 27.595um 0.965um 27.955um; paint m1
-box values 1.995um 27.595um 2.255um 27.955um; paint m1
-box values 1.000um 28.220um 1.960um 28.450um; paint m1
-box values 1.000um 27.160um 1.960um 27.390um; paint m1
-box values 1.300um 28.205um 1.660um 28.465um; paint m1
-box values 0.135um 26.585um 0.395um 26.945um; paint m1
-box values 4.065um 26.805um 4.325um 27.165um; paint m1
-box values 5.355um 26.805um 5.615um 27.165um; paint m1
-box values 6.645um 26.805um 6.905um 27.165um; paint m1
-box values 4.360um 28.965um 6.610um 29.195um; paint m1
-box values 4.360um 26.415um 6.610um 26.645um; paint m1
-box values 5.950um 28.950um 6.310um 29.210um; paint m1
-box values 3.495um 25.840um 3.755um 26.200um; paint m1
-box values 8.255um 26.805um 8.515um 27.165um; paint m1
-box values 12.545um 26.805um 12.805um 27.165um; paint m1
-box values 8.550um 28.965um 12.510um 29.195um; paint m1
-box values 8.550um 26.415um 12.510um 26.645um; paint m1
-box values 10.350um 28.950um 10.710um 29.210um; paint m1
-box values 7.685um 25.840um 7.945um 26.200um; paint m1
-box values 14.155um 26.805um 14.415um 27.165um; paint m1
-box values 18.445um 26.805um 18.705um 27.165um; paint m1
-box values 14.450um 28.965um 18.410um 29.195um; paint m1
-box values 14.450um 26.415um 18.410um 26.645um; paint m1
-box values 16.250um 28.950um 16.610um 29.210um; paint m1
-box values 13.585um 25.840um 13.845um 26.200um; paint m1
-box values 20.055um 26.805um 20.315um 27.165um; paint m1
-box values 24.345um 26.805um 24.605um 27.165um; paint m1
-box values 20.350um 28.965um 24.310um 29.195um; paint m1
-box values 20.350um 26.415um 24.310um 26.645um; paint m1
-box values 22.150um 28.950um 22.510um 29.210um; paint m1
-box values 19.485um 25.840um 19.745um 26.200um; paint m1
-box values 0.705um 34.530um 0.965um 34.890um; paint m1
-box values 10.995um 34.530um 11.255um 34.890um; paint m1
-box values 1.000um 34.035um 10.960um 34.265um; paint m1
-box values 1.000um 35.095um 10.960um 35.325um; paint m1
-box values 5.800um 34.020um 6.160um 34.280um; paint m1
-box values 0.135um 35.540um 0.395um 35.900um; paint m1
-box values 12.605um 34.530um 12.865um 34.890um; paint m1
-box values 20.895um 34.530um 21.155um 34.890um; paint m1
-box values 12.900um 34.035um 20.860um 34.265um; paint m1
-box values 12.900um 35.095um 20.860um 35.325um; paint m1
-box values 16.700um 34.020um 17.060um 34.280um; paint m1
-box values 12.035um 35.540um 12.295um 35.900um; paint m1
-box values 22.965um 34.820um 23.225um 35.180um; paint m1
-box values 31.255um 34.820um 31.515um 35.180um; paint m1
-box values 23.260um 33.790um 31.220um 34.020um; paint m1
-box values 23.260um 35.340um 31.220um 35.570um; paint m1
-box values 27.060um 33.775um 27.420um 34.035um; paint m1
-box values 22.395um 35.785um 22.655um 36.145um; paint m1
-box values 0.705um 44.490um 0.965um 44.850um; paint m1
-box values 1.345um 44.490um 1.605um 44.850um; paint m1
-box values 1.985um 44.490um 2.245um 44.850um; paint m1
-box values 1.000um 46.695um 1.950um 46.925um; paint m1
-box values 1.000um 44.055um 1.950um 44.285um; paint m1
-box values 1.615um 46.680um 1.975um 46.940um; paint m1
-box values 0.135um 43.480um 0.395um 43.840um; paint m1
-box values 3.595um 44.490um 3.855um 44.850um; paint m1
-box values 4.235um 44.490um 4.495um 44.850um; paint m1
-box values 3.845um 46.695um 4.245um 46.925um; paint m1
-box values 3.845um 44.055um 4.245um 44.285um; paint m1
-box values 3.865um 46.680um 4.225um 46.940um; paint m1
-box values 3.025um 43.480um 3.285um 43.840um; paint m1
-box values 61.155um 49.100um 63.260um 50.180um; paint m1
-box values 6.460um 48.270um 8.565um 49.350um; paint m1
-box values 61.155um 47.440um 63.260um 48.520um; paint m1
-box values 6.460um 46.610um 8.565um 47.690um; paint m1
-box values 61.155um 45.780um 63.260um 46.860um; paint m1
-box values 6.460um 44.950um 8.565um 46.030um; paint m1
-box values 61.155um 44.120um 63.260um 45.200um; paint m1
-box values 6.460um 43.290um 8.565um 44.370um; paint m1
-box values 61.155um 42.460um 63.260um 43.540um; paint m1
-box values 6.460um 41.630um 8.565um 42.710um; paint m1
-box values 61.155um 40.800um 63.260um 41.880um; paint m1
-box values 8.205um 49.925um 8.565um 50.185um; paint m1
-box values 6.460um 40.795um 6.820um 41.055um; paint m1
-box values 5.735um 40.005um 5.995um 40.365um; paint m1
-box values 0.705um 55.230um 0.965um 55.590um; paint m1
-box values 1.995um 55.230um 2.255um 55.590um; paint m1
-box values 1.000um 54.735um 1.960um 54.965um; paint m1
-box values 1.000um 55.795um 1.960um 56.025um; paint m1
-box values 1.300um 54.720um 1.660um 54.980um; paint m1
-box values 0.135um 56.240um 0.395um 56.600um; paint m1
-box values 4.065um 56.020um 4.325um 56.380um; paint m1
-box values 8.355um 56.020um 8.615um 56.380um; paint m1
-box values 4.360um 53.990um 8.320um 54.220um; paint m1
-box values 4.360um 56.540um 8.320um 56.770um; paint m1
-box values 6.160um 53.975um 6.520um 54.235um; paint m1
-box values 3.495um 56.985um 3.755um 57.345um; paint m1
-box values 9.965um 57.020um 10.225um 57.380um; paint m1
-box values 14.255um 57.020um 14.515um 57.380um; paint m1
-box values 18.545um 57.020um 18.805um 57.380um; paint m1
-box values 22.835um 57.020um 23.095um 57.380um; paint m1
-box values 27.125um 57.020um 27.385um 57.380um; paint m1
-box values 10.260um 52.990um 27.090um 53.220um; paint m1
-box values 10.260um 57.540um 27.090um 57.770um; paint m1
-box values 20.640um 52.975um 21.000um 53.235um; paint m1
-box values 9.395um 57.985um 9.655um 58.345um; paint m1
-box values 28.735um 57.020um 28.995um 57.380um; paint m1
-box values 33.025um 57.020um 33.285um 57.380um; paint m1
-box values 37.315um 57.020um 37.575um 57.380um; paint m1
-box values 41.605um 57.020um 41.865um 57.380um; paint m1
-box values 45.895um 57.020um 46.155um 57.380um; paint m1
-box values 50.185um 57.020um 50.445um 57.380um; paint m1
-box values 54.475um 57.020um 54.735um 57.380um; paint m1
-box values 58.765um 57.020um 59.025um 57.380um; paint m1
-box values 63.055um 57.020um 63.315um 57.380um; paint m1
-box values 29.030um 52.990um 63.020um 53.220um; paint m1
-box values 29.030um 57.540um 63.020um 57.770um; paint m1
-box values 47.990um 52.975um 48.350um 53.235um; paint m1
-box values 28.165um 57.985um 28.425um 58.345um; paint m1
-box values 0.705um 62.890um 0.965um 63.250um; paint m1
-box values 8.995um 62.890um 9.255um 63.250um; paint m1
-box values 17.285um 62.890um 17.545um 63.250um; paint m1
-box values 25.575um 62.890um 25.835um 63.250um; paint m1
-box values 33.865um 62.890um 34.125um 63.250um; paint m1
-box values 42.155um 62.890um 42.415um 63.250um; paint m1
-box values 50.445um 62.890um 50.705um 63.250um; paint m1
-box values 58.735um 62.890um 58.995um 63.250um; paint m1
-box values 1.000um 60.860um 58.700um 61.090um; paint m1
-box values 1.000um 63.410um 58.700um 63.640um; paint m1
-box values 29.670um 60.845um 30.030um 61.105um; paint m1
-box values 0.135um 63.855um 0.395um 64.215um; paint m1
-box values 61.565um 62.390um 61.825um 62.750um; paint m1
-box values 62.455um 62.390um 62.715um 62.750um; paint m1
-box values 61.860um 61.360um 62.420um 61.590um; paint m1
-box values 61.860um 62.910um 62.420um 63.140um; paint m1
-box values 61.960um 61.345um 62.320um 61.605um; paint m1
-box values 60.895um 63.535um 61.155um 63.895um; paint m1
-box values 0.705um 69.190um 0.965um 69.550um; paint m1
-box values 1.995um 69.190um 2.255um 69.550um; paint m1
-box values 1.000um 69.815um 1.960um 70.045um; paint m1
-box values 1.000um 68.755um 1.960um 68.985um; paint m1
-box values 1.300um 69.800um 1.660um 70.060um; paint m1
-box values 0.135um 68.180um 0.395um 68.540um; paint m1
-box values 4.065um 68.400um 4.325um 68.760um; paint m1
-box values 12.355um 68.400um 12.615um 68.760um; paint m1
-box values 20.645um 68.400um 20.905um 68.760um; paint m1
-box values 28.935um 68.400um 29.195um 68.760um; paint m1
-box values 37.225um 68.400um 37.485um 68.760um; paint m1
-box values 45.515um 68.400um 45.775um 68.760um; paint m1
-box values 53.805um 68.400um 54.065um 68.760um; paint m1
-box values 62.095um 68.400um 62.355um 68.760um; paint m1
-box values 4.360um 70.560um 62.060um 70.790um; paint m1
-box values 4.360um 68.010um 62.060um 68.240um; paint m1
-box values 33.030um 70.545um 33.390um 70.805um; paint m1
-box values 3.495um 67.435um 3.755um 67.795um; paint m1
-box values 0.705um 77.955um 0.965um 78.315um; paint m1
-box values 1.495um 77.955um 1.755um 78.315um; paint m1
-box values 2.285um 77.955um 2.545um 78.315um; paint m1
-box values 3.075um 77.955um 3.335um 78.315um; paint m1
-box values 3.865um 77.955um 4.125um 78.315um; paint m1
-box values 4.655um 77.955um 4.915um 78.315um; paint m1
-box values 1.000um 73.880um 4.620um 74.110um; paint m1
-box values 1.000um 78.520um 4.620um 78.750um; paint m1
-box values 2.630um 73.865um 2.990um 74.125um; paint m1
-box values 0.135um 78.965um 0.395um 79.325um; paint m1
-box values 6.265um 77.955um 6.525um 78.315um; paint m1
-box values 10.555um 77.955um 10.815um 78.315um; paint m1
-box values 14.845um 77.955um 15.105um 78.315um; paint m1
-box values 6.560um 73.880um 14.810um 74.110um; paint m1
-box values 6.560um 78.520um 14.810um 78.750um; paint m1
-box values 12.650um 73.865um 13.010um 74.125um; paint m1
-box values 5.695um 78.965um 5.955um 79.325um; paint m1
-box values 16.455um 77.955um 16.715um 78.315um; paint m1
-box values 20.745um 77.955um 21.005um 78.315um; paint m1
-box values 16.750um 73.880um 20.710um 74.110um; paint m1
-box values 16.750um 78.520um 20.710um 78.750um; paint m1
-box values 18.550um 73.865um 18.910um 74.125um; paint m1
-box values 15.885um 78.965um 16.145um 79.325um; paint m1
-box values 22.355um 77.955um 22.615um 78.315um; paint m1
-box values 26.645um 77.955um 26.905um 78.315um; paint m1
-box values 22.650um 73.880um 26.610um 74.110um; paint m1
-box values 22.650um 78.520um 26.610um 78.750um; paint m1
-box values 24.450um 73.865um 24.810um 74.125um; paint m1
-box values 21.785um 78.965um 22.045um 79.325um; paint m1
-box values 28.255um 77.955um 28.515um 78.315um; paint m1
-box values 32.545um 77.955um 32.805um 78.315um; paint m1
-box values 36.835um 77.955um 37.095um 78.315um; paint m1
-box values 41.125um 77.955um 41.385um 78.315um; paint m1
-box values 45.415um 77.955um 45.675um 78.315um; paint m1
-box values 49.705um 77.955um 49.965um 78.315um; paint m1
-box values 53.995um 77.955um 54.255um 78.315um; paint m1
-box values 58.285um 77.955um 58.545um 78.315um; paint m1
-box values 62.575um 77.955um 62.835um 78.315um; paint m1
-box values 28.550um 73.880um 62.540um 74.110um; paint m1
-box values 28.550um 78.520um 62.540um 78.750um; paint m1
-box values 47.510um 73.865um 47.870um 74.125um; paint m1
-box values 27.685um 78.965um 27.945um 79.325um; paint m1
-box values 0.705um 83.615um 0.965um 83.975um; paint m1
-box values 1.995um 83.615um 2.255um 83.975um; paint m1
-box values 1.000um 83.120um 1.960um 83.350um; paint m1
-box values 1.000um 84.180um 1.960um 84.410um; paint m1
-box values 1.300um 83.105um 1.660um 83.365um; paint m1
-box values 0.135um 84.625um 0.395um 84.985um; paint m1
-box values 4.935um 83.615um 5.195um 83.975um; paint m1
-box values 6.225um 83.615um 6.485um 83.975um; paint m1
-box values 5.230um 83.120um 6.190um 83.350um; paint m1
-box values 5.230um 84.180um 6.190um 84.410um; paint m1
-box values 5.530um 83.105um 5.890um 83.365um; paint m1
-box values 4.365um 84.625um 4.625um 84.985um; paint m1
-box values 8.295um 83.615um 8.555um 83.975um; paint m1
-box values 28.585um 83.615um 28.845um 83.975um; paint m1
-box values 8.590um 83.165um 28.550um 83.395um; paint m1
-box values 8.590um 84.135um 28.550um 84.365um; paint m1
-box values 18.390um 83.150um 18.750um 83.410um; paint m1
-box values 7.725um 84.580um 7.985um 84.940um; paint m1
-box values 30.195um 83.615um 30.455um 83.975um; paint m1
-box values 38.485um 83.615um 38.745um 83.975um; paint m1
-box values 30.490um 83.165um 38.450um 83.395um; paint m1
-box values 30.490um 84.135um 38.450um 84.365um; paint m1
-box values 34.290um 83.150um 34.650um 83.410um; paint m1
-box values 29.625um 84.580um 29.885um 84.940um; paint m1
-box values 40.095um 83.615um 40.355um 83.975um; paint m1
-box values 48.385um 83.615um 48.645um 83.975um; paint m1
-box values 40.390um 83.165um 48.350um 83.395um; paint m1
-box values 40.390um 84.135um 48.350um 84.365um; paint m1
-box values 44.190um 83.150um 44.550um 83.410um; paint m1
-box values 39.525um 84.580um 39.785um 84.940um; paint m1
-box values 50.455um 83.615um 50.715um 83.975um; paint m1
-box values 58.745um 83.615um 59.005um 83.975um; paint m1
-box values 50.750um 83.120um 58.710um 83.350um; paint m1
-box values 50.750um 84.180um 58.710um 84.410um; paint m1
-box values 54.550um 83.105um 54.910um 83.365um; paint m1
-box values 59.315um 84.625um 59.575um 84.985um; paint m1
-box values 0.705um 90.450um 0.965um 90.810um; paint m1
-box values 8.995um 90.450um 9.255um 90.810um; paint m1
-box values 1.000um 91.030um 8.960um 91.260um; paint m1
-box values 1.000um 90.060um 8.960um 90.290um; paint m1
-box values 4.800um 91.015um 5.160um 91.275um; paint m1
-box values 0.135um 89.485um 0.395um 89.845um; paint m1
-box values 12.505um 90.530um 12.865um 90.790um; paint m1
-box values 36.500um 90.530um 36.860um 90.790um; paint m1
-box values 10.035um 89.740um 10.295um 90.100um; paint m1
-box values 38.365um 90.450um 38.625um 90.810um; paint m1
-box values 46.655um 90.450um 46.915um 90.810um; paint m1
-box values 38.660um 91.030um 46.620um 91.260um; paint m1
-box values 38.660um 90.060um 46.620um 90.290um; paint m1
-box values 42.460um 91.015um 42.820um 91.275um; paint m1
-box values 47.225um 89.485um 47.485um 89.845um; paint m1
-box values 0.695um 6.165um 0.975um 6.525um; paint m2
-box values 1.485um 6.165um 1.765um 6.525um; paint m2
-box values 2.275um 6.165um 2.555um 6.525um; paint m2
-box values 3.065um 6.165um 3.345um 6.525um; paint m2
-box values 3.855um 6.165um 4.135um 6.525um; paint m2
-box values 4.645um 6.165um 4.925um 6.525um; paint m2
-box values 5.435um 6.165um 5.715um 6.525um; paint m2
-box values 6.225um 6.165um 6.505um 6.525um; paint m2
-box values 7.015um 6.165um 7.295um 6.525um; paint m2
-box values 7.805um 6.165um 8.085um 6.525um; paint m2
-box values 8.595um 6.165um 8.875um 6.525um; paint m2
-box values 9.385um 6.165um 9.665um 6.525um; paint m2
-box values 10.175um 6.165um 10.455um 6.525um; paint m2
-box values 10.965um 6.165um 11.245um 6.525um; paint m2
-box values 11.755um 6.165um 12.035um 6.525um; paint m2
-box values 12.545um 6.165um 12.825um 6.525um; paint m2
-box values 13.335um 6.165um 13.615um 6.525um; paint m2
-box values 14.125um 6.165um 14.405um 6.525um; paint m2
-box values 14.915um 6.165um 15.195um 6.525um; paint m2
-box values 15.705um 6.165um 15.985um 6.525um; paint m2
-box values 16.495um 6.165um 16.775um 6.525um; paint m2
-box values 17.285um 6.165um 17.565um 6.525um; paint m2
-box values 18.075um 6.165um 18.355um 6.525um; paint m2
-box values 18.865um 6.165um 19.145um 6.525um; paint m2
-box values 19.655um 6.165um 19.935um 6.525um; paint m2
-box values 20.445um 6.165um 20.725um 6.525um; paint m2
-box values 21.235um 6.165um 21.515um 6.525um; paint m2
-box values 22.025um 6.165um 22.305um 6.525um; paint m2
-box values 22.815um 6.165um 23.095um 6.525um; paint m2
-box values 23.605um 6.165um 23.885um 6.525um; paint m2
-box values 24.395um 6.165um 24.675um 6.525um; paint m2
-box values 25.185um 6.165um 25.465um 6.525um; paint m2
-box values 25.975um 6.165um 26.255um 6.525um; paint m2
-box values 26.765um 6.165um 27.045um 6.525um; paint m2
-box values 27.555um 6.165um 27.835um 6.525um; paint m2
-box values 28.345um 6.165um 28.625um 6.525um; paint m2
-box values 29.135um 6.165um 29.415um 6.525um; paint m2
-box values 29.925um 6.165um 30.205um 6.525um; paint m2
-box values 30.715um 6.165um 30.995um 6.525um; paint m2
-box values 31.505um 6.165um 31.785um 6.525um; paint m2
-box values 32.295um 6.165um 32.575um 6.525um; paint m2
-box values 16.890um 2.025um 17.170um 2.385um; paint m2
-box values 0.125um 7.175um 0.405um 7.535um; paint m2
-box values 36.430um 2.280um 36.710um 2.660um; paint m2
-box values 51.070um 2.330um 51.350um 2.710um; paint m2
-box values 0.695um 13.615um 0.975um 13.975um; paint m2
-box values 1.285um 13.615um 1.565um 13.975um; paint m2
-box values 1.875um 13.615um 2.155um 13.975um; paint m2
-box values 2.465um 13.615um 2.745um 13.975um; paint m2
-box values 3.055um 13.615um 3.335um 13.975um; paint m2
-box values 3.645um 13.615um 3.925um 13.975um; paint m2
-box values 4.235um 13.615um 4.515um 13.975um; paint m2
-box values 2.760um 17.710um 3.040um 18.070um; paint m2
-box values 0.125um 12.650um 0.405um 13.010um; paint m2
-box values 6.790um 11.745um 7.070um 12.125um; paint m2
-box values 11.930um 11.795um 12.210um 12.175um; paint m2
-box values 17.905um 13.615um 18.185um 13.975um; paint m2
-box values 18.695um 13.615um 18.975um 13.975um; paint m2
-box values 19.485um 13.615um 19.765um 13.975um; paint m2
-box values 20.275um 13.615um 20.555um 13.975um; paint m2
-box values 21.065um 13.615um 21.345um 13.975um; paint m2
-box values 21.855um 13.615um 22.135um 13.975um; paint m2
-box values 22.645um 13.615um 22.925um 13.975um; paint m2
-box values 23.435um 13.615um 23.715um 13.975um; paint m2
-box values 24.225um 13.615um 24.505um 13.975um; paint m2
-box values 25.015um 13.615um 25.295um 13.975um; paint m2
-box values 25.805um 13.615um 26.085um 13.975um; paint m2
-box values 26.595um 13.615um 26.875um 13.975um; paint m2
-box values 27.385um 13.615um 27.665um 13.975um; paint m2
-box values 28.175um 13.615um 28.455um 13.975um; paint m2
-box values 28.965um 13.615um 29.245um 13.975um; paint m2
-box values 29.755um 13.615um 30.035um 13.975um; paint m2
-box values 30.545um 13.615um 30.825um 13.975um; paint m2
-box values 31.335um 13.615um 31.615um 13.975um; paint m2
-box values 32.125um 13.615um 32.405um 13.975um; paint m2
-box values 32.915um 13.615um 33.195um 13.975um; paint m2
-box values 33.705um 13.615um 33.985um 13.975um; paint m2
-box values 26.200um 17.755um 26.480um 18.115um; paint m2
-box values 17.335um 12.605um 17.615um 12.965um; paint m2
-box values 0.695um 27.595um 0.975um 27.955um; paint m2
-box values 1.985um 27.595um 2.265um 27.955um; paint m2
-box values 1.340um 28.155um 1.620um 28.515um; paint m2
-box values 0.125um 26.585um 0.405um 26.945um; paint m2
-box values 4.055um 26.805um 4.335um 27.165um; paint m2
-box values 5.345um 26.805um 5.625um 27.165um; paint m2
-box values 6.635um 26.805um 6.915um 27.165um; paint m2
-box values 5.990um 28.900um 6.270um 29.260um; paint m2
-box values 3.485um 25.840um 3.765um 26.200um; paint m2
-box values 8.245um 26.805um 8.525um 27.165um; paint m2
-box values 12.535um 26.805um 12.815um 27.165um; paint m2
-box values 10.390um 28.900um 10.670um 29.260um; paint m2
-box values 7.675um 25.840um 7.955um 26.200um; paint m2
-box values 14.145um 26.805um 14.425um 27.165um; paint m2
-box values 18.435um 26.805um 18.715um 27.165um; paint m2
-box values 16.290um 28.900um 16.570um 29.260um; paint m2
-box values 13.575um 25.840um 13.855um 26.200um; paint m2
-box values 20.045um 26.805um 20.325um 27.165um; paint m2
-box values 24.335um 26.805um 24.615um 27.165um; paint m2
-box values 22.190um 28.900um 22.470um 29.260um; paint m2
-box values 19.475um 25.840um 19.755um 26.200um; paint m2
-box values 26.890um 26.800um 27.170um 27.180um; paint m2
-box values 29.165um 26.850um 29.445um 27.230um; paint m2
-box values 31.660um 26.800um 31.940um 27.180um; paint m2
-box values 33.935um 26.850um 34.215um 27.230um; paint m2
-box values 0.695um 34.530um 0.975um 34.890um; paint m2
-box values 10.985um 34.530um 11.265um 34.890um; paint m2
-box values 5.840um 33.970um 6.120um 34.330um; paint m2
-box values 0.125um 35.540um 0.405um 35.900um; paint m2
-box values 12.595um 34.530um 12.875um 34.890um; paint m2
-box values 20.885um 34.530um 21.165um 34.890um; paint m2
-box values 16.740um 33.970um 17.020um 34.330um; paint m2
-box values 12.025um 35.540um 12.305um 35.900um; paint m2
-box values 22.955um 34.820um 23.235um 35.180um; paint m2
-box values 31.245um 34.820um 31.525um 35.180um; paint m2
-box values 27.100um 33.725um 27.380um 34.085um; paint m2
-box values 22.385um 35.785um 22.665um 36.145um; paint m2
-box values 0.695um 44.490um 0.975um 44.850um; paint m2
-box values 1.335um 44.490um 1.615um 44.850um; paint m2
-box values 1.975um 44.490um 2.255um 44.850um; paint m2
-box values 1.655um 46.630um 1.935um 46.990um; paint m2
-box values 0.125um 43.480um 0.405um 43.840um; paint m2
-box values 3.585um 44.490um 3.865um 44.850um; paint m2
-box values 4.225um 44.490um 4.505um 44.850um; paint m2
-box values 3.905um 46.630um 4.185um 46.990um; paint m2
-box values 3.015um 43.480um 3.295um 43.840um; paint m2
-box values 8.205um 49.915um 8.565um 50.195um; paint m2
-box values 6.460um 40.785um 6.820um 41.065um; paint m2
-box values 5.725um 40.005um 6.005um 40.365um; paint m2
-box values 0.695um 55.230um 0.975um 55.590um; paint m2
-box values 1.985um 55.230um 2.265um 55.590um; paint m2
-box values 1.340um 54.670um 1.620um 55.030um; paint m2
-box values 0.125um 56.240um 0.405um 56.600um; paint m2
-box values 4.055um 56.020um 4.335um 56.380um; paint m2
-box values 8.345um 56.020um 8.625um 56.380um; paint m2
-box values 6.200um 53.925um 6.480um 54.285um; paint m2
-box values 3.485um 56.985um 3.765um 57.345um; paint m2
-box values 9.955um 57.020um 10.235um 57.380um; paint m2
-box values 14.245um 57.020um 14.525um 57.380um; paint m2
-box values 18.535um 57.020um 18.815um 57.380um; paint m2
-box values 22.825um 57.020um 23.105um 57.380um; paint m2
-box values 27.115um 57.020um 27.395um 57.380um; paint m2
-box values 20.680um 52.925um 20.960um 53.285um; paint m2
-box values 9.385um 57.985um 9.665um 58.345um; paint m2
-box values 28.725um 57.020um 29.005um 57.380um; paint m2
-box values 33.015um 57.020um 33.295um 57.380um; paint m2
-box values 37.305um 57.020um 37.585um 57.380um; paint m2
-box values 41.595um 57.020um 41.875um 57.380um; paint m2
-box values 45.885um 57.020um 46.165um 57.380um; paint m2
-box values 50.175um 57.020um 50.455um 57.380um; paint m2
-box values 54.465um 57.020um 54.745um 57.380um; paint m2
-box values 58.755um 57.020um 59.035um 57.380um; paint m2
-box values 63.045um 57.020um 63.325um 57.380um; paint m2
-box values 48.030um 52.925um 48.310um 53.285um; paint m2
-box values 28.155um 57.985um 28.435um 58.345um; paint m2
-box values 0.695um 62.890um 0.975um 63.250um; paint m2
-box values 8.985um 62.890um 9.265um 63.250um; paint m2
-box values 17.275um 62.890um 17.555um 63.250um; paint m2
-box values 25.565um 62.890um 25.845um 63.250um; paint m2
-box values 33.855um 62.890um 34.135um 63.250um; paint m2
-box values 42.145um 62.890um 42.425um 63.250um; paint m2
-box values 50.435um 62.890um 50.715um 63.250um; paint m2
-box values 58.725um 62.890um 59.005um 63.250um; paint m2
-box values 29.710um 60.795um 29.990um 61.155um; paint m2
-box values 0.125um 63.855um 0.405um 64.215um; paint m2
-box values 61.555um 62.390um 61.835um 62.750um; paint m2
-box values 62.445um 62.390um 62.725um 62.750um; paint m2
-box values 62.000um 61.295um 62.280um 61.655um; paint m2
-box values 60.885um 63.535um 61.165um 63.895um; paint m2
-box values 0.695um 69.190um 0.975um 69.550um; paint m2
-box values 1.985um 69.190um 2.265um 69.550um; paint m2
-box values 1.340um 69.750um 1.620um 70.110um; paint m2
-box values 0.125um 68.180um 0.405um 68.540um; paint m2
-box values 4.055um 68.400um 4.335um 68.760um; paint m2
-box values 12.345um 68.400um 12.625um 68.760um; paint m2
-box values 20.635um 68.400um 20.915um 68.760um; paint m2
-box values 28.925um 68.400um 29.205um 68.760um; paint m2
-box values 37.215um 68.400um 37.495um 68.760um; paint m2
-box values 45.505um 68.400um 45.785um 68.760um; paint m2
-box values 53.795um 68.400um 54.075um 68.760um; paint m2
-box values 62.085um 68.400um 62.365um 68.760um; paint m2
-box values 33.070um 70.495um 33.350um 70.855um; paint m2
-box values 3.485um 67.435um 3.765um 67.795um; paint m2
-box values 0.695um 77.955um 0.975um 78.315um; paint m2
-box values 1.485um 77.955um 1.765um 78.315um; paint m2
-box values 2.275um 77.955um 2.555um 78.315um; paint m2
-box values 3.065um 77.955um 3.345um 78.315um; paint m2
-box values 3.855um 77.955um 4.135um 78.315um; paint m2
-box values 4.645um 77.955um 4.925um 78.315um; paint m2
-box values 2.670um 73.815um 2.950um 74.175um; paint m2
-box values 0.125um 78.965um 0.405um 79.325um; paint m2
-box values 6.255um 77.955um 6.535um 78.315um; paint m2
-box values 10.545um 77.955um 10.825um 78.315um; paint m2
-box values 14.835um 77.955um 15.115um 78.315um; paint m2
-box values 12.690um 73.815um 12.970um 74.175um; paint m2
-box values 5.685um 78.965um 5.965um 79.325um; paint m2
-box values 16.445um 77.955um 16.725um 78.315um; paint m2
-box values 20.735um 77.955um 21.015um 78.315um; paint m2
-box values 18.590um 73.815um 18.870um 74.175um; paint m2
-box values 15.875um 78.965um 16.155um 79.325um; paint m2
-box values 22.345um 77.955um 22.625um 78.315um; paint m2
-box values 26.635um 77.955um 26.915um 78.315um; paint m2
-box values 24.490um 73.815um 24.770um 74.175um; paint m2
-box values 21.775um 78.965um 22.055um 79.325um; paint m2
-box values 28.245um 77.955um 28.525um 78.315um; paint m2
-box values 32.535um 77.955um 32.815um 78.315um; paint m2
-box values 36.825um 77.955um 37.105um 78.315um; paint m2
-box values 41.115um 77.955um 41.395um 78.315um; paint m2
-box values 45.405um 77.955um 45.685um 78.315um; paint m2
-box values 49.695um 77.955um 49.975um 78.315um; paint m2
-box values 53.985um 77.955um 54.265um 78.315um; paint m2
-box values 58.275um 77.955um 58.555um 78.315um; paint m2
-box values 62.565um 77.955um 62.845um 78.315um; paint m2
-box values 47.550um 73.815um 47.830um 74.175um; paint m2
-box values 27.675um 78.965um 27.955um 79.325um; paint m2
-box values 0.695um 83.615um 0.975um 83.975um; paint m2
-box values 1.985um 83.615um 2.265um 83.975um; paint m2
-box values 1.340um 83.055um 1.620um 83.415um; paint m2
-box values 0.125um 84.625um 0.405um 84.985um; paint m2
-box values 4.925um 83.615um 5.205um 83.975um; paint m2
-box values 6.215um 83.615um 6.495um 83.975um; paint m2
-box values 5.570um 83.055um 5.850um 83.415um; paint m2
-box values 4.355um 84.625um 4.635um 84.985um; paint m2
-box values 8.285um 83.615um 8.565um 83.975um; paint m2
-box values 28.575um 83.615um 28.855um 83.975um; paint m2
-box values 18.430um 83.100um 18.710um 83.460um; paint m2
-box values 7.715um 84.580um 7.995um 84.940um; paint m2
-box values 30.185um 83.615um 30.465um 83.975um; paint m2
-box values 38.475um 83.615um 38.755um 83.975um; paint m2
-box values 34.330um 83.100um 34.610um 83.460um; paint m2
-box values 29.615um 84.580um 29.895um 84.940um; paint m2
-box values 40.085um 83.615um 40.365um 83.975um; paint m2
-box values 48.375um 83.615um 48.655um 83.975um; paint m2
-box values 44.230um 83.100um 44.510um 83.460um; paint m2
-box values 39.515um 84.580um 39.795um 84.940um; paint m2
-box values 50.445um 83.615um 50.725um 83.975um; paint m2
-box values 58.735um 83.615um 59.015um 83.975um; paint m2
-box values 54.590um 83.055um 54.870um 83.415um; paint m2
-box values 59.305um 84.625um 59.585um 84.985um; paint m2
-box values 0.695um 90.450um 0.975um 90.810um; paint m2
-box values 8.985um 90.450um 9.265um 90.810um; paint m2
-box values 4.840um 90.965um 5.120um 91.325um; paint m2
-box values 0.125um 89.485um 0.405um 89.845um; paint m2
-box values 12.505um 90.520um 12.865um 90.800um; paint m2
-box values 36.500um 90.520um 36.860um 90.800um; paint m2
-box values 10.025um 89.740um 10.305um 90.100um; paint m2
-box values 38.355um 90.450um 38.635um 90.810um; paint m2
-box values 46.645um 90.450um 46.925um 90.810um; paint m2
-box values 42.500um 90.965um 42.780um 91.325um; paint m2
-box values 47.215um 89.485um 47.495um 89.845um; paint m2
-box values 16.890um 0.770um 17.170um 2.385um; paint m2
-box values 36.430um 0.130um 36.710um 2.660um; paint m2
-box values 51.070um 0.770um 51.350um 2.710um; paint m2
-box values 0.695um 6.165um 0.975um 8.055um; paint m2
-box values 2.275um 6.165um 2.555um 8.055um; paint m2
-box values 3.855um 6.165um 4.135um 8.055um; paint m2
-box values 5.435um 6.165um 5.715um 8.055um; paint m2
-box values 7.015um 6.165um 7.295um 8.055um; paint m2
-box values 8.595um 6.165um 8.875um 8.055um; paint m2
-box values 10.175um 6.165um 10.455um 8.055um; paint m2
-box values 11.755um 6.165um 12.035um 8.055um; paint m2
-box values 13.335um 6.165um 13.615um 8.055um; paint m2
-box values 14.915um 6.165um 15.195um 8.055um; paint m2
-box values 16.495um 6.165um 16.775um 8.055um; paint m2
-box values 18.075um 6.165um 18.355um 8.055um; paint m2
-box values 19.655um 6.165um 19.935um 8.055um; paint m2
-box values 21.235um 6.165um 21.515um 8.055um; paint m2
-box values 22.815um 6.165um 23.095um 8.055um; paint m2
-box values 24.395um 6.165um 24.675um 8.055um; paint m2
-box values 25.975um 6.165um 26.255um 8.055um; paint m2
-box values 27.555um 6.165um 27.835um 8.055um; paint m2
-box values 29.135um 6.165um 29.415um 8.055um; paint m2
-box values 30.715um 6.165um 30.995um 8.055um; paint m2
-box values 32.295um 6.165um 32.575um 8.055um; paint m2
-box values 0.125um 7.175um 0.405um 8.695um; paint m2
-box values 1.485um 6.165um 1.765um 8.695um; paint m2
-box values 3.065um 6.165um 3.345um 8.695um; paint m2
-box values 4.645um 6.165um 4.925um 8.695um; paint m2
-box values 6.225um 6.165um 6.505um 8.695um; paint m2
-box values 7.805um 6.165um 8.085um 8.695um; paint m2
-box values 9.385um 6.165um 9.665um 8.695um; paint m2
-box values 10.965um 6.165um 11.245um 8.695um; paint m2
-box values 11.930um 8.315um 12.210um 12.175um; paint m2
-box values 12.545um 6.165um 12.825um 8.695um; paint m2
-box values 14.125um 6.165um 14.405um 8.695um; paint m2
-box values 15.705um 6.165um 15.985um 8.695um; paint m2
-box values 17.285um 6.165um 17.565um 8.695um; paint m2
-box values 17.335um 8.315um 17.615um 12.965um; paint m2
-box values 17.285um 8.315um 17.615um 8.695um; paint m2
-box values 18.695um 8.315um 18.975um 13.975um; paint m2
-box values 18.865um 6.165um 19.145um 8.695um; paint m2
-box values 18.695um 8.315um 19.145um 8.695um; paint m2
-box values 20.275um 8.315um 20.555um 13.975um; paint m2
-box values 20.445um 6.165um 20.725um 8.695um; paint m2
-box values 20.275um 8.315um 20.725um 8.695um; paint m2
-box values 21.855um 8.315um 22.135um 13.975um; paint m2
-box values 22.025um 6.165um 22.305um 8.695um; paint m2
-box values 21.855um 8.315um 22.305um 8.695um; paint m2
-box values 23.435um 8.315um 23.715um 13.975um; paint m2
-box values 23.605um 6.165um 23.885um 8.695um; paint m2
-box values 23.435um 8.315um 23.885um 8.695um; paint m2
-box values 25.015um 8.315um 25.295um 13.975um; paint m2
-box values 25.185um 6.165um 25.465um 8.695um; paint m2
-box values 25.015um 8.315um 25.465um 8.695um; paint m2
-box values 26.595um 8.315um 26.875um 13.975um; paint m2
-box values 26.765um 6.165um 27.045um 8.695um; paint m2
-box values 26.595um 8.315um 27.045um 8.695um; paint m2
-box values 28.175um 8.315um 28.455um 13.975um; paint m2
-box values 28.345um 6.165um 28.625um 8.695um; paint m2
-box values 28.175um 8.315um 28.625um 8.695um; paint m2
-box values 29.755um 8.315um 30.035um 13.975um; paint m2
-box values 29.925um 6.165um 30.205um 8.695um; paint m2
-box values 29.755um 8.315um 30.205um 8.695um; paint m2
-box values 31.335um 8.315um 31.615um 13.975um; paint m2
-box values 31.505um 6.165um 31.785um 8.695um; paint m2
-box values 31.335um 8.315um 31.785um 8.695um; paint m2
-box values 32.915um 8.315um 33.195um 13.975um; paint m2
-box values 0.695um 8.955um 0.975um 13.975um; paint m2
-box values 1.875um 8.955um 2.155um 13.975um; paint m2
-box values 3.055um 8.955um 3.335um 13.975um; paint m2
-box values 4.235um 8.955um 4.515um 13.975um; paint m2
-box values 1.285um 10.235um 1.565um 13.975um; paint m2
-box values 2.465um 10.235um 2.745um 13.975um; paint m2
-box values 3.645um 10.235um 3.925um 13.975um; paint m2
-box values 17.905um 10.235um 18.185um 13.975um; paint m2
-box values 19.485um 10.235um 19.765um 13.975um; paint m2
-box values 21.065um 10.235um 21.345um 13.975um; paint m2
-box values 22.645um 10.235um 22.925um 13.975um; paint m2
-box values 24.225um 10.235um 24.505um 13.975um; paint m2
-box values 25.805um 10.235um 26.085um 13.975um; paint m2
-box values 27.385um 10.235um 27.665um 13.975um; paint m2
-box values 28.965um 10.235um 29.245um 13.975um; paint m2
-box values 30.545um 10.235um 30.825um 13.975um; paint m2
-box values 32.125um 10.235um 32.405um 13.975um; paint m2
-box values 33.705um 10.235um 33.985um 13.975um; paint m2
-box values 0.125um 9.595um 0.405um 13.010um; paint m2
-box values 6.790um 8.955um 7.070um 12.125um; paint m2
-box values 2.760um 17.710um 3.040um 22.915um; paint m2
-box values 26.200um 17.755um 26.480um 24.195um; paint m2
-box values 29.165um 23.815um 29.445um 27.230um; paint m2
-box values 33.935um 23.815um 34.215um 27.230um; paint m2
-box values 3.485um 24.455um 3.765um 26.200um; paint m2
-box values 5.345um 24.455um 5.625um 27.165um; paint m2
-box values 7.675um 24.455um 7.955um 26.200um; paint m2
-box values 12.535um 24.455um 12.815um 27.165um; paint m2
-box values 13.575um 24.455um 13.855um 26.200um; paint m2
-box values 18.435um 24.455um 18.715um 27.165um; paint m2
-box values 19.475um 24.455um 19.755um 26.200um; paint m2
-box values 24.335um 24.455um 24.615um 27.165um; paint m2
-box values 0.695um 21.255um 0.975um 27.955um; paint m2
-box values 14.145um 21.255um 14.425um 27.165um; paint m2
-box values 0.125um 20.615um 0.405um 26.945um; paint m2
-box values 1.985um 20.615um 2.265um 27.955um; paint m2
-box values 4.055um 21.895um 4.335um 27.165um; paint m2
-box values 6.635um 21.895um 6.915um 27.165um; paint m2
-box values 8.245um 20.615um 8.525um 27.165um; paint m2
-box values 20.045um 22.535um 20.325um 27.165um; paint m2
-box values 26.890um 25.095um 27.170um 27.180um; paint m2
-box values 31.660um 20.615um 31.940um 27.180um; paint m2
-box values 1.340um 28.155um 1.620um 30.515um; paint m2
-box values 16.290um 28.900um 16.570um 30.515um; paint m2
-box values 22.190um 28.900um 22.470um 30.515um; paint m2
-box values 5.990um 28.900um 6.270um 31.795um; paint m2
-box values 10.390um 28.900um 10.670um 32.435um; paint m2
-box values 5.840um 32.695um 6.120um 34.330um; paint m2
-box values 16.740um 31.415um 17.020um 34.330um; paint m2
-box values 27.100um 30.775um 27.380um 34.085um; paint m2
-box values 0.695um 34.530um 0.975um 37.305um; paint m2
-box values 0.125um 35.540um 0.405um 36.665um; paint m2
-box values 0.125um 36.285um 0.405um 43.840um; paint m2
-box values 1.335um 36.285um 1.615um 44.850um; paint m2
-box values 3.015um 36.285um 3.295um 43.840um; paint m2
-box values 4.225um 36.285um 4.505um 44.850um; paint m2
-box values 10.985um 34.530um 11.265um 36.665um; paint m2
-box values 12.025um 35.540um 12.305um 36.665um; paint m2
-box values 20.885um 34.530um 21.165um 36.665um; paint m2
-box values 12.595um 34.530um 12.875um 39.865um; paint m2
-box values 22.955um 34.820um 23.235um 37.945um; paint m2
-box values 8.245um 38.845um 8.525um 50.235um; paint m2
-box values 31.245um 34.820um 31.525um 39.225um; paint m2
-box values 5.725um 38.205um 6.005um 40.365um; paint m2
-box values 6.500um 38.205um 6.780um 41.105um; paint m2
-box values 22.385um 35.785um 22.665um 38.585um; paint m2
-box values 0.695um 38.205um 0.975um 44.850um; paint m2
-box values 1.975um 38.205um 2.255um 44.850um; paint m2
-box values 3.585um 38.205um 3.865um 44.850um; paint m2
-box values 1.655um 46.630um 1.935um 51.565um; paint m2
-box values 3.905um 46.630um 4.185um 51.565um; paint m2
-box values 1.340um 51.825um 1.620um 55.030um; paint m2
-box values 6.200um 51.185um 6.480um 54.285um; paint m2
-box values 20.680um 51.185um 20.960um 53.285um; paint m2
-box values 48.030um 51.825um 48.310um 53.285um; paint m2
-box values 0.695um 55.230um 0.975um 59.505um; paint m2
-box values 0.125um 56.240um 0.405um 58.865um; paint m2
-box values 1.985um 55.230um 2.265um 58.865um; paint m2
-box values 29.710um 58.485um 29.990um 61.155um; paint m2
-box values 4.055um 56.020um 4.335um 60.145um; paint m2
-box values 62.000um 59.765um 62.280um 61.655um; paint m2
-box values 3.485um 56.985um 3.765um 59.505um; paint m2
-box values 8.345um 56.020um 8.625um 59.505um; paint m2
-box values 9.385um 57.985um 9.665um 59.505um; paint m2
-box values 9.955um 57.020um 10.235um 59.505um; paint m2
-box values 14.245um 57.020um 14.525um 59.505um; paint m2
-box values 18.535um 57.020um 18.815um 59.505um; paint m2
-box values 22.825um 57.020um 23.105um 59.505um; paint m2
-box values 27.115um 57.020um 27.395um 59.505um; paint m2
-box values 28.155um 57.985um 28.435um 59.505um; paint m2
-box values 28.725um 57.020um 29.005um 59.505um; paint m2
-box values 33.015um 57.020um 33.295um 59.505um; paint m2
-box values 37.305um 57.020um 37.585um 59.505um; paint m2
-box values 41.595um 57.020um 41.875um 59.505um; paint m2
-box values 45.885um 57.020um 46.165um 59.505um; paint m2
-box values 50.175um 57.020um 50.455um 59.505um; paint m2
-box values 54.465um 57.020um 54.745um 59.505um; paint m2
-box values 58.755um 57.020um 59.035um 59.505um; paint m2
-box values 63.045um 57.020um 63.325um 59.505um; paint m2
-box values 0.695um 62.890um 0.975um 65.375um; paint m2
-box values 4.055um 64.995um 4.335um 68.760um; paint m2
-box values 17.275um 62.890um 17.555um 65.375um; paint m2
-box values 20.635um 64.995um 20.915um 68.760um; paint m2
-box values 33.855um 62.890um 34.135um 65.375um; paint m2
-box values 37.215um 64.995um 37.495um 68.760um; paint m2
-box values 50.435um 62.890um 50.715um 65.375um; paint m2
-box values 53.795um 64.995um 54.075um 68.760um; paint m2
-box values 8.985um 62.890um 9.265um 67.295um; paint m2
-box values 12.345um 66.915um 12.625um 68.760um; paint m2
-box values 25.565um 62.890um 25.845um 67.295um; paint m2
-box values 28.925um 66.915um 29.205um 68.760um; paint m2
-box values 42.145um 62.890um 42.425um 67.295um; paint m2
-box values 45.505um 66.915um 45.785um 68.760um; paint m2
-box values 58.725um 62.890um 59.005um 67.295um; paint m2
-box values 62.085um 66.915um 62.365um 68.760um; paint m2
-box values 0.125um 63.855um 0.405um 64.735um; paint m2
-box values 3.485um 64.355um 3.765um 67.795um; paint m2
-box values 60.885um 63.535um 61.165um 64.735um; paint m2
-box values 61.555um 62.390um 61.835um 66.655um; paint m2
-box values 62.445um 62.390um 62.725um 66.015um; paint m2
-box values 0.695um 66.275um 0.975um 69.550um; paint m2
-box values 0.125um 65.635um 0.405um 68.540um; paint m2
-box values 1.985um 65.635um 2.265um 69.550um; paint m2
-box values 1.340um 69.750um 1.620um 71.885um; paint m2
-box values 18.590um 71.505um 18.870um 74.175um; paint m2
-box values 24.490um 71.505um 24.770um 74.175um; paint m2
-box values 33.070um 70.495um 33.350um 71.885um; paint m2
-box values 2.670um 72.785um 2.950um 74.175um; paint m2
-box values 47.550um 72.785um 47.830um 74.175um; paint m2
-box values 12.690um 72.145um 12.970um 74.175um; paint m2
-box values 0.695um 77.955um 0.975um 80.485um; paint m2
-box values 2.275um 77.955um 2.555um 80.485um; paint m2
-box values 3.855um 77.955um 4.135um 80.485um; paint m2
-box values 1.485um 77.955um 1.765um 81.125um; paint m2
-box values 3.065um 77.955um 3.345um 81.125um; paint m2
-box values 4.645um 77.955um 4.925um 81.125um; paint m2
-box values 6.255um 77.955um 6.535um 81.125um; paint m2
-box values 14.835um 77.955um 15.115um 81.125um; paint m2
-box values 0.125um 78.965um 0.405um 79.845um; paint m2
-box values 5.685um 78.965um 5.965um 79.845um; paint m2
-box values 10.545um 77.955um 10.825um 79.845um; paint m2
-box values 15.875um 78.965um 16.155um 79.845um; paint m2
-box values 20.735um 77.955um 21.015um 79.845um; paint m2
-box values 21.775um 78.965um 22.055um 79.845um; paint m2
-box values 26.635um 77.955um 26.915um 79.845um; paint m2
-box values 27.675um 78.965um 27.955um 79.845um; paint m2
-box values 28.245um 77.955um 28.525um 79.845um; paint m2
-box values 32.535um 77.955um 32.815um 79.845um; paint m2
-box values 36.825um 77.955um 37.105um 79.845um; paint m2
-box values 41.115um 77.955um 41.395um 79.845um; paint m2
-box values 45.405um 77.955um 45.685um 79.845um; paint m2
-box values 49.695um 77.955um 49.975um 79.845um; paint m2
-box values 53.985um 77.955um 54.265um 79.845um; paint m2
-box values 58.275um 77.955um 58.555um 79.845um; paint m2
-box values 62.565um 77.955um 62.845um 79.845um; paint m2
-box values 5.570um 82.025um 5.850um 83.415um; paint m2
-box values 16.445um 77.955um 16.725um 82.405um; paint m2
-box values 1.340um 81.385um 1.620um 83.415um; paint m2
-box values 22.345um 77.955um 22.625um 81.765um; paint m2
-box values 18.430um 80.105um 18.710um 83.460um; paint m2
-box values 34.330um 80.105um 34.610um 83.460um; paint m2
-box values 44.230um 80.105um 44.510um 83.460um; paint m2
-box values 54.590um 80.745um 54.870um 83.415um; paint m2
-box values 0.695um 83.615um 0.975um 86.145um; paint m2
-box values 0.125um 84.625um 0.405um 85.505um; paint m2
-box values 1.985um 83.615um 2.265um 85.505um; paint m2
-box values 4.925um 83.615um 5.205um 86.145um; paint m2
-box values 4.355um 84.625um 4.635um 85.505um; paint m2
-box values 6.215um 83.615um 6.495um 85.505um; paint m2
-box values 8.285um 83.615um 8.565um 86.785um; paint m2
-box values 7.715um 84.580um 7.995um 87.425um; paint m2
-box values 28.575um 83.615um 28.855um 87.425um; paint m2
-box values 29.615um 84.580um 29.895um 87.425um; paint m2
-box values 38.475um 83.615um 38.755um 87.425um; paint m2
-box values 39.515um 84.580um 39.795um 87.425um; paint m2
-box values 48.375um 83.615um 48.655um 87.425um; paint m2
-box values 38.355um 87.685um 38.635um 90.810um; paint m2
-box values 50.445um 83.615um 50.725um 88.065um; paint m2
-box values 0.125um 88.325um 0.405um 89.845um; paint m2
-box values 10.025um 88.325um 10.305um 90.100um; paint m2
-box values 36.540um 88.325um 36.820um 90.840um; paint m2
-box values 47.215um 88.325um 47.495um 89.845um; paint m2
-box values 30.185um 83.615um 30.465um 86.145um; paint m2
-box values 8.985um 85.125um 9.265um 90.810um; paint m2
-box values 40.085um 83.615um 40.365um 85.505um; paint m2
-box values 46.645um 85.125um 46.925um 90.810um; paint m2
-box values 58.735um 83.615um 59.015um 86.785um; paint m2
-box values 59.305um 84.625um 59.585um 86.785um; paint m2
-box values 0.695um 88.965um 0.975um 90.810um; paint m2
-box values 12.545um 85.765um 12.825um 90.840um; paint m2
-box values 4.840um 90.965um 5.120um 92.355um; paint m2
-box values 42.500um 90.965um 42.780um 92.355um; paint m2
-box values 25.760um 17.755um 26.040um 24.175um; paint m2
-box values 26.640um 17.755um 26.920um 24.175um; paint m2
-box values 28.725um 23.835um 29.005um 27.230um; paint m2
-box values 29.605um 23.835um 29.885um 27.230um; paint m2
-box values 33.495um 23.835um 33.775um 27.230um; paint m2
-box values 34.375um 23.835um 34.655um 27.230um; paint m2
-box values 50.005um 83.615um 50.285um 88.045um; paint m2
-box values 50.885um 83.615um 51.165um 88.045um; paint m2
-box values 37.915um 87.705um 38.195um 90.810um; paint m2
-box values 38.795um 87.705um 39.075um 90.810um; paint m2
-box values 38.070um 2.330um 64.350um 28.970um; paint m3
-box values 36.360um 2.280um 36.780um 3.300um; paint m3
-box values 36.405um 2.305um 36.735um 2.635um; paint m3
-box values 51.045um 2.355um 51.375um 2.685um; paint m3
-box values 8.430um 11.795um 15.710um 19.435um; paint m3
-box values 6.720um 11.745um 7.140um 12.765um; paint m3
-box values 6.765um 11.770um 7.095um 12.100um; paint m3
-box values 11.905um 11.820um 12.235um 12.150um; paint m3
-box values 28.530um 26.850um 30.080um 28.760um; paint m3
-box values 26.820um 26.800um 27.240um 27.820um; paint m3
-box values 26.865um 26.825um 27.195um 27.155um; paint m3
-box values 29.140um 26.875um 29.470um 27.205um; paint m3
-box values 33.300um 26.850um 34.850um 28.760um; paint m3
-box values 31.590um 26.800um 32.010um 27.820um; paint m3
-box values 31.635um 26.825um 31.965um 27.155um; paint m3
-box values 33.910um 26.875um 34.240um 27.205um; paint m3
-box values 5.880um 0.790um 17.220um 1.130um; paint m3
-box values 4.185um 0.150um 36.760um 0.490um; paint m3
-box values 25.980um 0.790um 51.400um 1.130um; paint m3
-box values 0.645um 7.695um 32.625um 8.035um; paint m3
-box values 0.075um 8.335um 33.245um 8.675um; paint m3
-box values 0.645um 8.975um 4.565um 9.315um; paint m3
-box values 0.650um 10.255um 34.035um 10.595um; paint m3
-box values 0.075um 9.615um 26.360um 9.955um; paint m3
-box values 6.740um 8.975um 16.540um 9.315um; paint m3
-box values 2.210um 22.555um 3.590um 22.895um; paint m3
-box values 24.700um 23.195um 34.905um 23.535um; paint m3
-box values 25.340um 23.835um 34.265um 24.175um; paint m3
-box values 3.435um 24.475um 34.905um 24.815um; paint m3
-box values 0.645um 21.275um 14.475um 21.615um; paint m3
-box values 0.075um 20.635um 6.900um 20.975um; paint m3
-box values 1.930um 21.915um 6.965um 22.255um; paint m3
-box values 7.695um 20.635um 9.075um 20.975um; paint m3
-box values 4.875um 22.555um 20.375um 22.895um; paint m3
-box values 26.340um 25.115um 27.720um 25.455um; paint m3
-box values 31.110um 20.635um 32.490um 20.975um; paint m3
-box values 1.290um 30.155um 22.520um 30.495um; paint m3
-box values 4.185um 31.435um 6.320um 31.775um; paint m3
-box values 6.520um 32.075um 10.720um 32.415um; paint m3
-box values 5.335um 32.715um 6.715um 33.055um; paint m3
-box values 15.925um 31.435um 17.305um 31.775um; paint m3
-box values 1.290um 30.795um 27.430um 31.135um; paint m3
-box values 0.645um 36.945um 30.490um 37.285um; paint m3
-box values 0.075um 36.305um 31.130um 36.645um; paint m3
-box values 12.545um 39.505um 16.540um 39.845um; paint m3
-box values 1.290um 37.585um 23.285um 37.925um; paint m3
-box values 8.195um 38.865um 31.575um 39.205um; paint m3
-box values 5.675um 38.225um 26.360um 38.565um; paint m3
-box values 0.645um 38.225um 2.310um 38.565um; paint m3
-box values 3.040um 38.225um 4.420um 38.565um; paint m3
-box values 1.605um 51.205um 4.235um 51.545um; paint m3
-box values 0.790um 51.845um 2.170um 52.185um; paint m3
-box values 6.150um 51.205um 21.010um 51.545um; paint m3
-box values 2.710um 51.845um 48.360um 52.185um; paint m3
-box values 0.470um 59.145um 1.850um 59.485um; paint m3
-box values 0.075um 58.505um 30.040um 58.845um; paint m3
-box values 3.545um 59.785um 62.330um 60.125um; paint m3
-box values 3.435um 59.145um 63.375um 59.485um; paint m3
-box values 0.645um 65.015um 54.125um 65.355um; paint m3
-box values 8.935um 66.935um 62.415um 67.275um; paint m3
-box values 0.075um 64.375um 61.215um 64.715um; paint m3
-box values 30.750um 66.295um 61.885um 66.635um; paint m3
-box values 8.195um 65.655um 62.775um 65.995um; paint m3
-box values 0.645um 66.295um 5.255um 66.635um; paint m3
-box values 0.075um 65.655um 2.315um 65.995um; paint m3
-box values 1.290um 71.525um 24.820um 71.865um; paint m3
-box values 29.470um 71.525um 33.400um 71.865um; paint m3
-box values 2.620um 72.805um 47.880um 73.145um; paint m3
-box values 1.935um 72.165um 13.020um 72.505um; paint m3
-box values 0.645um 80.125um 4.565um 80.465um; paint m3
-box values 1.435um 80.765um 15.165um 81.105um; paint m3
-box values 0.075um 79.485um 62.895um 79.825um; paint m3
-box values 4.875um 82.045um 16.775um 82.385um; paint m3
-box values 1.290um 81.405um 22.675um 81.745um; paint m3
-box values 14.095um 80.125um 18.760um 80.465um; paint m3
-box values 30.110um 80.125um 44.560um 80.465um; paint m3
-box values 16.160um 80.765um 54.920um 81.105um; paint m3
-box values 0.470um 85.785um 1.850um 86.125um; paint m3
-box values 0.075um 85.145um 3.090um 85.485um; paint m3
-box values 4.375um 85.785um 5.755um 86.125um; paint m3
-box values 4.305um 85.145um 6.900um 85.485um; paint m3
-box values 5.880um 86.425um 8.615um 86.765um; paint m3
-box values 7.665um 87.065um 51.415um 87.405um; paint m3
-box values 25.340um 87.705um 50.775um 88.045um; paint m3
-box values 0.075um 88.345um 51.415um 88.685um; paint m3
-box values 29.620um 85.785um 31.000um 86.125um; paint m3
-box values 8.935um 85.145um 46.975um 85.485um; paint m3
-box values 30.750um 86.425um 59.635um 86.765um; paint m3
-box values 0.645um 88.985um 16.540um 89.325um; paint m3
-box values 11.995um 85.785um 13.375um 86.125um; paint m3
-box values 3.545um 91.995um 5.170um 92.335um; paint m3
-box values 41.950um 91.995um 43.330um 92.335um; paint m3
-box values 38.210um 2.830um 64.210um 28.830um; paint mimcap
-box values 8.570um 12.295um 15.570um 19.295um; paint mimcap
-box values 28.670um 27.350um 29.940um 28.620um; paint mimcap
-box values 33.440um 27.350um 34.710um 28.620um; paint mimcap
-box values 38.210um 2.830um 64.210um 28.830um; paint m4
-box values 36.350um 2.880um 38.210um 3.300um; paint m4
-box values 8.570um 12.295um 15.570um 19.295um; paint m4
-box values 6.710um 12.345um 8.570um 12.765um; paint m4
-box values 28.670um 27.350um 29.940um 28.620um; paint m4
-box values 26.810um 27.400um 28.670um 27.820um; paint m4
-box values 33.440um 27.350um 34.710um 28.620um; paint m4
-box values 31.580um 27.400um 33.440um 27.820um; paint m4
-box values 26.000um 0.790um 26.340um 88.685um; paint m4
-box values 25.360um 23.835um 25.700um 88.045um; paint m4
-box values 24.720um 23.195um 25.060um 88.685um; paint m4
-box values 5.900um 0.790um 6.240um 86.765um; paint m4
-box values 16.180um 8.975um 16.520um 89.325um; paint m4
-box values 30.770um 8.335um 31.110um 86.765um; paint m4
-box values 4.205um 0.150um 4.545um 80.465um; paint m4
-box values 4.895um 22.555um 5.235um 86.125um; paint m4
-box values 2.730um 22.555um 3.070um 85.485um; paint m4
-box values 3.565um 38.225um 3.905um 92.335um; paint m4
-box values 14.115um 21.275um 14.455um 80.465um; paint m4
-box values 1.310um 30.795um 1.650um 86.125um; paint m4
-box values 0.670um 10.255um 1.010um 65.355um; paint m4
-box values 30.130um 36.945um 30.470um 86.125um; paint m4
-box values 8.215um 20.635um 8.555um 65.995um; paint m4
-box values 1.950um 21.915um 2.290um 51.545um; paint m4
-box values 12.515um 66.935um 12.855um 86.125um; paint m4
-box values 6.540um 20.635um 6.880um 51.545um; paint m4
-box values 29.490um 58.505um 29.830um 71.865um; paint m4
-box values 6.540um 72.805um 6.880um 85.485um; paint m4
-box values 1.955um 65.655um 2.295um 72.505um; paint m4
-box values 0.705um 6.215um 0.965um 6.475um; paint via1
-box values 1.495um 6.215um 1.755um 6.475um; paint via1
-box values 2.285um 6.215um 2.545um 6.475um; paint via1
-box values 3.075um 6.215um 3.335um 6.475um; paint via1
-box values 3.865um 6.215um 4.125um 6.475um; paint via1
-box values 4.655um 6.215um 4.915um 6.475um; paint via1
-box values 5.445um 6.215um 5.705um 6.475um; paint via1
-box values 6.235um 6.215um 6.495um 6.475um; paint via1
-box values 7.025um 6.215um 7.285um 6.475um; paint via1
-box values 7.815um 6.215um 8.075um 6.475um; paint via1
-box values 8.605um 6.215um 8.865um 6.475um; paint via1
-box values 9.395um 6.215um 9.655um 6.475um; paint via1
-box values 10.185um 6.215um 10.445um 6.475um; paint via1
-box values 10.975um 6.215um 11.235um 6.475um; paint via1
-box values 11.765um 6.215um 12.025um 6.475um; paint via1
-box values 12.555um 6.215um 12.815um 6.475um; paint via1
-box values 13.345um 6.215um 13.605um 6.475um; paint via1
-box values 14.135um 6.215um 14.395um 6.475um; paint via1
-box values 14.925um 6.215um 15.185um 6.475um; paint via1
-box values 15.715um 6.215um 15.975um 6.475um; paint via1
-box values 16.505um 6.215um 16.765um 6.475um; paint via1
-box values 17.295um 6.215um 17.555um 6.475um; paint via1
-box values 18.085um 6.215um 18.345um 6.475um; paint via1
-box values 18.875um 6.215um 19.135um 6.475um; paint via1
-box values 19.665um 6.215um 19.925um 6.475um; paint via1
-box values 20.455um 6.215um 20.715um 6.475um; paint via1
-box values 21.245um 6.215um 21.505um 6.475um; paint via1
-box values 22.035um 6.215um 22.295um 6.475um; paint via1
-box values 22.825um 6.215um 23.085um 6.475um; paint via1
-box values 23.615um 6.215um 23.875um 6.475um; paint via1
-box values 24.405um 6.215um 24.665um 6.475um; paint via1
-box values 25.195um 6.215um 25.455um 6.475um; paint via1
-box values 25.985um 6.215um 26.245um 6.475um; paint via1
-box values 26.775um 6.215um 27.035um 6.475um; paint via1
-box values 27.565um 6.215um 27.825um 6.475um; paint via1
-box values 28.355um 6.215um 28.615um 6.475um; paint via1
-box values 29.145um 6.215um 29.405um 6.475um; paint via1
-box values 29.935um 6.215um 30.195um 6.475um; paint via1
-box values 30.725um 6.215um 30.985um 6.475um; paint via1
-box values 31.515um 6.215um 31.775um 6.475um; paint via1
-box values 32.305um 6.215um 32.565um 6.475um; paint via1
-box values 16.900um 2.075um 17.160um 2.335um; paint via1
-box values 0.135um 7.225um 0.395um 7.485um; paint via1
-box values 0.705um 13.665um 0.965um 13.925um; paint via1
-box values 1.295um 13.665um 1.555um 13.925um; paint via1
-box values 1.885um 13.665um 2.145um 13.925um; paint via1
-box values 2.475um 13.665um 2.735um 13.925um; paint via1
-box values 3.065um 13.665um 3.325um 13.925um; paint via1
-box values 3.655um 13.665um 3.915um 13.925um; paint via1
-box values 4.245um 13.665um 4.505um 13.925um; paint via1
-box values 2.770um 17.760um 3.030um 18.020um; paint via1
-box values 0.135um 12.700um 0.395um 12.960um; paint via1
-box values 17.915um 13.665um 18.175um 13.925um; paint via1
-box values 18.705um 13.665um 18.965um 13.925um; paint via1
-box values 19.495um 13.665um 19.755um 13.925um; paint via1
-box values 20.285um 13.665um 20.545um 13.925um; paint via1
-box values 21.075um 13.665um 21.335um 13.925um; paint via1
-box values 21.865um 13.665um 22.125um 13.925um; paint via1
-box values 22.655um 13.665um 22.915um 13.925um; paint via1
-box values 23.445um 13.665um 23.705um 13.925um; paint via1
-box values 24.235um 13.665um 24.495um 13.925um; paint via1
-box values 25.025um 13.665um 25.285um 13.925um; paint via1
-box values 25.815um 13.665um 26.075um 13.925um; paint via1
-box values 26.605um 13.665um 26.865um 13.925um; paint via1
-box values 27.395um 13.665um 27.655um 13.925um; paint via1
-box values 28.185um 13.665um 28.445um 13.925um; paint via1
-box values 28.975um 13.665um 29.235um 13.925um; paint via1
-box values 29.765um 13.665um 30.025um 13.925um; paint via1
-box values 30.555um 13.665um 30.815um 13.925um; paint via1
-box values 31.345um 13.665um 31.605um 13.925um; paint via1
-box values 32.135um 13.665um 32.395um 13.925um; paint via1
-box values 32.925um 13.665um 33.185um 13.925um; paint via1
-box values 33.715um 13.665um 33.975um 13.925um; paint via1
-box values 26.210um 17.805um 26.470um 18.065um; paint via1
-box values 17.345um 12.655um 17.605um 12.915um; paint via1
-box values 0.705um 27.645um 0.965um 27.905um; paint via1
-box values 1.995um 27.645um 2.255um 27.905um; paint via1
-box values 1.350um 28.205um 1.610um 28.465um; paint via1
-box values 0.135um 26.635um 0.395um 26.895um; paint via1
-box values 4.065um 26.855um 4.325um 27.115um; paint via1
-box values 5.355um 26.855um 5.615um 27.115um; paint via1
-box values 6.645um 26.855um 6.905um 27.115um; paint via1
-box values 6.000um 28.950um 6.260um 29.210um; paint via1
-box values 3.495um 25.890um 3.755um 26.150um; paint via1
-box values 8.255um 26.855um 8.515um 27.115um; paint via1
-box values 12.545um 26.855um 12.805um 27.115um; paint via1
-box values 10.400um 28.950um 10.660um 29.210um; paint via1
-box values 7.685um 25.890um 7.945um 26.150um; paint via1
-box values 14.155um 26.855um 14.415um 27.115um; paint via1
-box values 18.445um 26.855um 18.705um 27.115um; paint via1
-box values 16.300um 28.950um 16.560um 29.210um; paint via1
-box values 13.585um 25.890um 13.845um 26.150um; paint via1
-box values 20.055um 26.855um 20.315um 27.115um; paint via1
-box values 24.345um 26.855um 24.605um 27.115um; paint via1
-box values 22.200um 28.950um 22.460um 29.210um; paint via1
-box values 19.485um 25.890um 19.745um 26.150um; paint via1
-box values 0.705um 34.580um 0.965um 34.840um; paint via1
-box values 10.995um 34.580um 11.255um 34.840um; paint via1
-box values 5.850um 34.020um 6.110um 34.280um; paint via1
-box values 0.135um 35.590um 0.395um 35.850um; paint via1
-box values 12.605um 34.580um 12.865um 34.840um; paint via1
-box values 20.895um 34.580um 21.155um 34.840um; paint via1
-box values 16.750um 34.020um 17.010um 34.280um; paint via1
-box values 12.035um 35.590um 12.295um 35.850um; paint via1
-box values 22.965um 34.870um 23.225um 35.130um; paint via1
-box values 31.255um 34.870um 31.515um 35.130um; paint via1
-box values 27.110um 33.775um 27.370um 34.035um; paint via1
-box values 22.395um 35.835um 22.655um 36.095um; paint via1
-box values 0.705um 44.540um 0.965um 44.800um; paint via1
-box values 1.345um 44.540um 1.605um 44.800um; paint via1
-box values 1.985um 44.540um 2.245um 44.800um; paint via1
-box values 1.665um 46.680um 1.925um 46.940um; paint via1
-box values 0.135um 43.530um 0.395um 43.790um; paint via1
-box values 3.595um 44.540um 3.855um 44.800um; paint via1
-box values 4.235um 44.540um 4.495um 44.800um; paint via1
-box values 3.915um 46.680um 4.175um 46.940um; paint via1
-box values 3.025um 43.530um 3.285um 43.790um; paint via1
-box values 8.255um 49.925um 8.515um 50.185um; paint via1
-box values 6.510um 40.795um 6.770um 41.055um; paint via1
-box values 5.735um 40.055um 5.995um 40.315um; paint via1
-box values 0.705um 55.280um 0.965um 55.540um; paint via1
-box values 1.995um 55.280um 2.255um 55.540um; paint via1
-box values 1.350um 54.720um 1.610um 54.980um; paint via1
-box values 0.135um 56.290um 0.395um 56.550um; paint via1
-box values 4.065um 56.070um 4.325um 56.330um; paint via1
-box values 8.355um 56.070um 8.615um 56.330um; paint via1
-box values 6.210um 53.975um 6.470um 54.235um; paint via1
-box values 3.495um 57.035um 3.755um 57.295um; paint via1
-box values 9.965um 57.070um 10.225um 57.330um; paint via1
-box values 14.255um 57.070um 14.515um 57.330um; paint via1
-box values 18.545um 57.070um 18.805um 57.330um; paint via1
-box values 22.835um 57.070um 23.095um 57.330um; paint via1
-box values 27.125um 57.070um 27.385um 57.330um; paint via1
-box values 20.690um 52.975um 20.950um 53.235um; paint via1
-box values 9.395um 58.035um 9.655um 58.295um; paint via1
-box values 28.735um 57.070um 28.995um 57.330um; paint via1
-box values 33.025um 57.070um 33.285um 57.330um; paint via1
-box values 37.315um 57.070um 37.575um 57.330um; paint via1
-box values 41.605um 57.070um 41.865um 57.330um; paint via1
-box values 45.895um 57.070um 46.155um 57.330um; paint via1
-box values 50.185um 57.070um 50.445um 57.330um; paint via1
-box values 54.475um 57.070um 54.735um 57.330um; paint via1
-box values 58.765um 57.070um 59.025um 57.330um; paint via1
-box values 63.055um 57.070um 63.315um 57.330um; paint via1
-box values 48.040um 52.975um 48.300um 53.235um; paint via1
-box values 28.165um 58.035um 28.425um 58.295um; paint via1
-box values 0.705um 62.940um 0.965um 63.200um; paint via1
-box values 8.995um 62.940um 9.255um 63.200um; paint via1
-box values 17.285um 62.940um 17.545um 63.200um; paint via1
-box values 25.575um 62.940um 25.835um 63.200um; paint via1
-box values 33.865um 62.940um 34.125um 63.200um; paint via1
-box values 42.155um 62.940um 42.415um 63.200um; paint via1
-box values 50.445um 62.940um 50.705um 63.200um; paint via1
-box values 58.735um 62.940um 58.995um 63.200um; paint via1
-box values 29.720um 60.845um 29.980um 61.105um; paint via1
-box values 0.135um 63.905um 0.395um 64.165um; paint via1
-box values 61.565um 62.440um 61.825um 62.700um; paint via1
-box values 62.455um 62.440um 62.715um 62.700um; paint via1
-box values 62.010um 61.345um 62.270um 61.605um; paint via1
-box values 60.895um 63.585um 61.155um 63.845um; paint via1
-box values 0.705um 69.240um 0.965um 69.500um; paint via1
-box values 1.995um 69.240um 2.255um 69.500um; paint via1
-box values 1.350um 69.800um 1.610um 70.060um; paint via1
-box values 0.135um 68.230um 0.395um 68.490um; paint via1
-box values 4.065um 68.450um 4.325um 68.710um; paint via1
-box values 12.355um 68.450um 12.615um 68.710um; paint via1
-box values 20.645um 68.450um 20.905um 68.710um; paint via1
-box values 28.935um 68.450um 29.195um 68.710um; paint via1
-box values 37.225um 68.450um 37.485um 68.710um; paint via1
-box values 45.515um 68.450um 45.775um 68.710um; paint via1
-box values 53.805um 68.450um 54.065um 68.710um; paint via1
-box values 62.095um 68.450um 62.355um 68.710um; paint via1
-box values 33.080um 70.545um 33.340um 70.805um; paint via1
-box values 3.495um 67.485um 3.755um 67.745um; paint via1
-box values 0.705um 78.005um 0.965um 78.265um; paint via1
-box values 1.495um 78.005um 1.755um 78.265um; paint via1
-box values 2.285um 78.005um 2.545um 78.265um; paint via1
-box values 3.075um 78.005um 3.335um 78.265um; paint via1
-box values 3.865um 78.005um 4.125um 78.265um; paint via1
-box values 4.655um 78.005um 4.915um 78.265um; paint via1
-box values 2.680um 73.865um 2.940um 74.125um; paint via1
-box values 0.135um 79.015um 0.395um 79.275um; paint via1
-box values 6.265um 78.005um 6.525um 78.265um; paint via1
-box values 10.555um 78.005um 10.815um 78.265um; paint via1
-box values 14.845um 78.005um 15.105um 78.265um; paint via1
-box values 12.700um 73.865um 12.960um 74.125um; paint via1
-box values 5.695um 79.015um 5.955um 79.275um; paint via1
-box values 16.455um 78.005um 16.715um 78.265um; paint via1
-box values 20.745um 78.005um 21.005um 78.265um; paint via1
-box values 18.600um 73.865um 18.860um 74.125um; paint via1
-box values 15.885um 79.015um 16.145um 79.275um; paint via1
-box values 22.355um 78.005um 22.615um 78.265um; paint via1
-box values 26.645um 78.005um 26.905um 78.265um; paint via1
-box values 24.500um 73.865um 24.760um 74.125um; paint via1
-box values 21.785um 79.015um 22.045um 79.275um; paint via1
-box values 28.255um 78.005um 28.515um 78.265um; paint via1
-box values 32.545um 78.005um 32.805um 78.265um; paint via1
-box values 36.835um 78.005um 37.095um 78.265um; paint via1
-box values 41.125um 78.005um 41.385um 78.265um; paint via1
-box values 45.415um 78.005um 45.675um 78.265um; paint via1
-box values 49.705um 78.005um 49.965um 78.265um; paint via1
-box values 53.995um 78.005um 54.255um 78.265um; paint via1
-box values 58.285um 78.005um 58.545um 78.265um; paint via1
-box values 62.575um 78.005um 62.835um 78.265um; paint via1
-box values 47.560um 73.865um 47.820um 74.125um; paint via1
-box values 27.685um 79.015um 27.945um 79.275um; paint via1
-box values 0.705um 83.665um 0.965um 83.925um; paint via1
-box values 1.995um 83.665um 2.255um 83.925um; paint via1
-box values 1.350um 83.105um 1.610um 83.365um; paint via1
-box values 0.135um 84.675um 0.395um 84.935um; paint via1
-box values 4.935um 83.665um 5.195um 83.925um; paint via1
-box values 6.225um 83.665um 6.485um 83.925um; paint via1
-box values 5.580um 83.105um 5.840um 83.365um; paint via1
-box values 4.365um 84.675um 4.625um 84.935um; paint via1
-box values 8.295um 83.665um 8.555um 83.925um; paint via1
-box values 28.585um 83.665um 28.845um 83.925um; paint via1
-box values 18.440um 83.150um 18.700um 83.410um; paint via1
-box values 7.725um 84.630um 7.985um 84.890um; paint via1
-box values 30.195um 83.665um 30.455um 83.925um; paint via1
-box values 38.485um 83.665um 38.745um 83.925um; paint via1
-box values 34.340um 83.150um 34.600um 83.410um; paint via1
-box values 29.625um 84.630um 29.885um 84.890um; paint via1
-box values 40.095um 83.665um 40.355um 83.925um; paint via1
-box values 48.385um 83.665um 48.645um 83.925um; paint via1
-box values 44.240um 83.150um 44.500um 83.410um; paint via1
-box values 39.525um 84.630um 39.785um 84.890um; paint via1
-box values 50.455um 83.665um 50.715um 83.925um; paint via1
-box values 58.745um 83.665um 59.005um 83.925um; paint via1
-box values 54.600um 83.105um 54.860um 83.365um; paint via1
-box values 59.315um 84.675um 59.575um 84.935um; paint via1
-box values 0.705um 90.500um 0.965um 90.760um; paint via1
-box values 8.995um 90.500um 9.255um 90.760um; paint via1
-box values 4.850um 91.015um 5.110um 91.275um; paint via1
-box values 0.135um 89.535um 0.395um 89.795um; paint via1
-box values 12.555um 90.530um 12.815um 90.790um; paint via1
-box values 36.550um 90.530um 36.810um 90.790um; paint via1
-box values 10.035um 89.790um 10.295um 90.050um; paint via1
-box values 38.365um 90.500um 38.625um 90.760um; paint via1
-box values 46.655um 90.500um 46.915um 90.760um; paint via1
-box values 42.510um 91.015um 42.770um 91.275um; paint via1
-box values 47.225um 89.535um 47.485um 89.795um; paint via1
-box values 36.430um 2.330um 36.710um 2.610um; paint via2
-box values 51.070um 2.380um 51.350um 2.660um; paint via2
-box values 6.790um 11.795um 7.070um 12.075um; paint via2
-box values 11.930um 11.845um 12.210um 12.125um; paint via2
-box values 26.890um 26.850um 27.170um 27.130um; paint via2
-box values 29.165um 26.900um 29.445um 27.180um; paint via2
-box values 31.660um 26.850um 31.940um 27.130um; paint via2
-box values 33.935um 26.900um 34.215um 27.180um; paint via2
-box values 16.890um 0.820um 17.170um 1.100um; paint via2
-box values 36.430um 0.180um 36.710um 0.460um; paint via2
-box values 51.070um 0.820um 51.350um 1.100um; paint via2
-box values 0.695um 7.725um 0.975um 8.005um; paint via2
-box values 2.275um 7.725um 2.555um 8.005um; paint via2
-box values 3.855um 7.725um 4.135um 8.005um; paint via2
-box values 5.435um 7.725um 5.715um 8.005um; paint via2
-box values 7.015um 7.725um 7.295um 8.005um; paint via2
-box values 8.595um 7.725um 8.875um 8.005um; paint via2
-box values 10.175um 7.725um 10.455um 8.005um; paint via2
-box values 11.755um 7.725um 12.035um 8.005um; paint via2
-box values 13.335um 7.725um 13.615um 8.005um; paint via2
-box values 14.915um 7.725um 15.195um 8.005um; paint via2
-box values 16.495um 7.725um 16.775um 8.005um; paint via2
-box values 18.075um 7.725um 18.355um 8.005um; paint via2
-box values 19.655um 7.725um 19.935um 8.005um; paint via2
-box values 21.235um 7.725um 21.515um 8.005um; paint via2
-box values 22.815um 7.725um 23.095um 8.005um; paint via2
-box values 24.395um 7.725um 24.675um 8.005um; paint via2
-box values 25.975um 7.725um 26.255um 8.005um; paint via2
-box values 27.555um 7.725um 27.835um 8.005um; paint via2
-box values 29.135um 7.725um 29.415um 8.005um; paint via2
-box values 30.715um 7.725um 30.995um 8.005um; paint via2
-box values 32.295um 7.725um 32.575um 8.005um; paint via2
-box values 0.125um 8.365um 0.405um 8.645um; paint via2
-box values 1.485um 8.365um 1.765um 8.645um; paint via2
-box values 3.065um 8.365um 3.345um 8.645um; paint via2
-box values 4.645um 8.365um 4.925um 8.645um; paint via2
-box values 6.225um 8.365um 6.505um 8.645um; paint via2
-box values 7.805um 8.365um 8.085um 8.645um; paint via2
-box values 9.385um 8.365um 9.665um 8.645um; paint via2
-box values 10.965um 8.365um 11.245um 8.645um; paint via2
-box values 11.930um 8.365um 12.210um 8.645um; paint via2
-box values 12.545um 8.365um 12.825um 8.645um; paint via2
-box values 14.125um 8.365um 14.405um 8.645um; paint via2
-box values 15.705um 8.365um 15.985um 8.645um; paint via2
-box values 17.285um 8.365um 17.565um 8.645um; paint via2
-box values 18.695um 8.365um 18.975um 8.645um; paint via2
-box values 20.275um 8.365um 20.555um 8.645um; paint via2
-box values 21.855um 8.365um 22.135um 8.645um; paint via2
-box values 23.435um 8.365um 23.715um 8.645um; paint via2
-box values 25.015um 8.365um 25.295um 8.645um; paint via2
-box values 26.595um 8.365um 26.875um 8.645um; paint via2
-box values 28.175um 8.365um 28.455um 8.645um; paint via2
-box values 29.755um 8.365um 30.035um 8.645um; paint via2
-box values 31.335um 8.365um 31.615um 8.645um; paint via2
-box values 32.915um 8.365um 33.195um 8.645um; paint via2
-box values 0.695um 9.005um 0.975um 9.285um; paint via2
-box values 1.875um 9.005um 2.155um 9.285um; paint via2
-box values 3.055um 9.005um 3.335um 9.285um; paint via2
-box values 4.235um 9.005um 4.515um 9.285um; paint via2
-box values 1.285um 10.285um 1.565um 10.565um; paint via2
-box values 2.465um 10.285um 2.745um 10.565um; paint via2
-box values 3.645um 10.285um 3.925um 10.565um; paint via2
-box values 17.905um 10.285um 18.185um 10.565um; paint via2
-box values 19.485um 10.285um 19.765um 10.565um; paint via2
-box values 21.065um 10.285um 21.345um 10.565um; paint via2
-box values 22.645um 10.285um 22.925um 10.565um; paint via2
-box values 24.225um 10.285um 24.505um 10.565um; paint via2
-box values 25.805um 10.285um 26.085um 10.565um; paint via2
-box values 27.385um 10.285um 27.665um 10.565um; paint via2
-box values 28.965um 10.285um 29.245um 10.565um; paint via2
-box values 30.545um 10.285um 30.825um 10.565um; paint via2
-box values 32.125um 10.285um 32.405um 10.565um; paint via2
-box values 33.705um 10.285um 33.985um 10.565um; paint via2
-box values 0.125um 9.645um 0.405um 9.925um; paint via2
-box values 6.790um 9.005um 7.070um 9.285um; paint via2
-box values 2.760um 22.585um 3.040um 22.865um; paint via2
-box values 26.200um 23.865um 26.480um 24.145um; paint via2
-box values 29.165um 23.865um 29.445um 24.145um; paint via2
-box values 33.935um 23.865um 34.215um 24.145um; paint via2
-box values 3.485um 24.505um 3.765um 24.785um; paint via2
-box values 5.345um 24.505um 5.625um 24.785um; paint via2
-box values 7.675um 24.505um 7.955um 24.785um; paint via2
-box values 12.535um 24.505um 12.815um 24.785um; paint via2
-box values 13.575um 24.505um 13.855um 24.785um; paint via2
-box values 18.435um 24.505um 18.715um 24.785um; paint via2
-box values 19.475um 24.505um 19.755um 24.785um; paint via2
-box values 24.335um 24.505um 24.615um 24.785um; paint via2
-box values 0.695um 21.305um 0.975um 21.585um; paint via2
-box values 14.145um 21.305um 14.425um 21.585um; paint via2
-box values 0.125um 20.665um 0.405um 20.945um; paint via2
-box values 1.985um 20.665um 2.265um 20.945um; paint via2
-box values 4.055um 21.945um 4.335um 22.225um; paint via2
-box values 6.635um 21.945um 6.915um 22.225um; paint via2
-box values 8.245um 20.665um 8.525um 20.945um; paint via2
-box values 20.045um 22.585um 20.325um 22.865um; paint via2
-box values 26.890um 25.145um 27.170um 25.425um; paint via2
-box values 31.660um 20.665um 31.940um 20.945um; paint via2
-box values 1.340um 30.185um 1.620um 30.465um; paint via2
-box values 16.290um 30.185um 16.570um 30.465um; paint via2
-box values 22.190um 30.185um 22.470um 30.465um; paint via2
-box values 5.990um 31.465um 6.270um 31.745um; paint via2
-box values 10.390um 32.105um 10.670um 32.385um; paint via2
-box values 5.840um 32.745um 6.120um 33.025um; paint via2
-box values 16.740um 31.465um 17.020um 31.745um; paint via2
-box values 27.100um 30.825um 27.380um 31.105um; paint via2
-box values 0.695um 36.975um 0.975um 37.255um; paint via2
-box values 0.125um 36.335um 0.405um 36.615um; paint via2
-box values 1.335um 36.335um 1.615um 36.615um; paint via2
-box values 3.015um 36.335um 3.295um 36.615um; paint via2
-box values 4.225um 36.335um 4.505um 36.615um; paint via2
-box values 10.985um 36.335um 11.265um 36.615um; paint via2
-box values 12.025um 36.335um 12.305um 36.615um; paint via2
-box values 20.885um 36.335um 21.165um 36.615um; paint via2
-box values 12.595um 39.535um 12.875um 39.815um; paint via2
-box values 22.955um 37.615um 23.235um 37.895um; paint via2
-box values 8.245um 38.895um 8.525um 39.175um; paint via2
-box values 31.245um 38.895um 31.525um 39.175um; paint via2
-box values 5.725um 38.255um 6.005um 38.535um; paint via2
-box values 6.500um 38.255um 6.780um 38.535um; paint via2
-box values 22.385um 38.255um 22.665um 38.535um; paint via2
-box values 0.695um 38.255um 0.975um 38.535um; paint via2
-box values 1.975um 38.255um 2.255um 38.535um; paint via2
-box values 3.585um 38.255um 3.865um 38.535um; paint via2
-box values 1.655um 51.235um 1.935um 51.515um; paint via2
-box values 3.905um 51.235um 4.185um 51.515um; paint via2
-box values 1.340um 51.875um 1.620um 52.155um; paint via2
-box values 6.200um 51.235um 6.480um 51.515um; paint via2
-box values 20.680um 51.235um 20.960um 51.515um; paint via2
-box values 48.030um 51.875um 48.310um 52.155um; paint via2
-box values 0.695um 59.175um 0.975um 59.455um; paint via2
-box values 0.125um 58.535um 0.405um 58.815um; paint via2
-box values 1.985um 58.535um 2.265um 58.815um; paint via2
-box values 29.710um 58.535um 29.990um 58.815um; paint via2
-box values 4.055um 59.815um 4.335um 60.095um; paint via2
-box values 62.000um 59.815um 62.280um 60.095um; paint via2
-box values 3.485um 59.175um 3.765um 59.455um; paint via2
-box values 8.345um 59.175um 8.625um 59.455um; paint via2
-box values 9.385um 59.175um 9.665um 59.455um; paint via2
-box values 9.955um 59.175um 10.235um 59.455um; paint via2
-box values 14.245um 59.175um 14.525um 59.455um; paint via2
-box values 18.535um 59.175um 18.815um 59.455um; paint via2
-box values 22.825um 59.175um 23.105um 59.455um; paint via2
-box values 27.115um 59.175um 27.395um 59.455um; paint via2
-box values 28.155um 59.175um 28.435um 59.455um; paint via2
-box values 28.725um 59.175um 29.005um 59.455um; paint via2
-box values 33.015um 59.175um 33.295um 59.455um; paint via2
-box values 37.305um 59.175um 37.585um 59.455um; paint via2
-box values 41.595um 59.175um 41.875um 59.455um; paint via2
-box values 45.885um 59.175um 46.165um 59.455um; paint via2
-box values 50.175um 59.175um 50.455um 59.455um; paint via2
-box values 54.465um 59.175um 54.745um 59.455um; paint via2
-box values 58.755um 59.175um 59.035um 59.455um; paint via2
-box values 63.045um 59.175um 63.325um 59.455um; paint via2
-box values 0.695um 65.045um 0.975um 65.325um; paint via2
-box values 4.055um 65.045um 4.335um 65.325um; paint via2
-box values 17.275um 65.045um 17.555um 65.325um; paint via2
-box values 20.635um 65.045um 20.915um 65.325um; paint via2
-box values 33.855um 65.045um 34.135um 65.325um; paint via2
-box values 37.215um 65.045um 37.495um 65.325um; paint via2
-box values 50.435um 65.045um 50.715um 65.325um; paint via2
-box values 53.795um 65.045um 54.075um 65.325um; paint via2
-box values 8.985um 66.965um 9.265um 67.245um; paint via2
-box values 12.345um 66.965um 12.625um 67.245um; paint via2
-box values 25.565um 66.965um 25.845um 67.245um; paint via2
-box values 28.925um 66.965um 29.205um 67.245um; paint via2
-box values 42.145um 66.965um 42.425um 67.245um; paint via2
-box values 45.505um 66.965um 45.785um 67.245um; paint via2
-box values 58.725um 66.965um 59.005um 67.245um; paint via2
-box values 62.085um 66.965um 62.365um 67.245um; paint via2
-box values 0.125um 64.405um 0.405um 64.685um; paint via2
-box values 3.485um 64.405um 3.765um 64.685um; paint via2
-box values 60.885um 64.405um 61.165um 64.685um; paint via2
-box values 61.555um 66.325um 61.835um 66.605um; paint via2
-box values 62.445um 65.685um 62.725um 65.965um; paint via2
-box values 0.695um 66.325um 0.975um 66.605um; paint via2
-box values 0.125um 65.685um 0.405um 65.965um; paint via2
-box values 1.985um 65.685um 2.265um 65.965um; paint via2
-box values 1.340um 71.555um 1.620um 71.835um; paint via2
-box values 18.590um 71.555um 18.870um 71.835um; paint via2
-box values 24.490um 71.555um 24.770um 71.835um; paint via2
-box values 33.070um 71.555um 33.350um 71.835um; paint via2
-box values 2.670um 72.835um 2.950um 73.115um; paint via2
-box values 47.550um 72.835um 47.830um 73.115um; paint via2
-box values 12.690um 72.195um 12.970um 72.475um; paint via2
-box values 0.695um 80.155um 0.975um 80.435um; paint via2
-box values 2.275um 80.155um 2.555um 80.435um; paint via2
-box values 3.855um 80.155um 4.135um 80.435um; paint via2
-box values 1.485um 80.795um 1.765um 81.075um; paint via2
-box values 3.065um 80.795um 3.345um 81.075um; paint via2
-box values 4.645um 80.795um 4.925um 81.075um; paint via2
-box values 6.255um 80.795um 6.535um 81.075um; paint via2
-box values 14.835um 80.795um 15.115um 81.075um; paint via2
-box values 0.125um 79.515um 0.405um 79.795um; paint via2
-box values 5.685um 79.515um 5.965um 79.795um; paint via2
-box values 10.545um 79.515um 10.825um 79.795um; paint via2
-box values 15.875um 79.515um 16.155um 79.795um; paint via2
-box values 20.735um 79.515um 21.015um 79.795um; paint via2
-box values 21.775um 79.515um 22.055um 79.795um; paint via2
-box values 26.635um 79.515um 26.915um 79.795um; paint via2
-box values 27.675um 79.515um 27.955um 79.795um; paint via2
-box values 28.245um 79.515um 28.525um 79.795um; paint via2
-box values 32.535um 79.515um 32.815um 79.795um; paint via2
-box values 36.825um 79.515um 37.105um 79.795um; paint via2
-box values 41.115um 79.515um 41.395um 79.795um; paint via2
-box values 45.405um 79.515um 45.685um 79.795um; paint via2
-box values 49.695um 79.515um 49.975um 79.795um; paint via2
-box values 53.985um 79.515um 54.265um 79.795um; paint via2
-box values 58.275um 79.515um 58.555um 79.795um; paint via2
-box values 62.565um 79.515um 62.845um 79.795um; paint via2
-box values 5.570um 82.075um 5.850um 82.355um; paint via2
-box values 16.445um 82.075um 16.725um 82.355um; paint via2
-box values 1.340um 81.435um 1.620um 81.715um; paint via2
-box values 22.345um 81.435um 22.625um 81.715um; paint via2
-box values 18.430um 80.155um 18.710um 80.435um; paint via2
-box values 34.330um 80.155um 34.610um 80.435um; paint via2
-box values 44.230um 80.155um 44.510um 80.435um; paint via2
-box values 54.590um 80.795um 54.870um 81.075um; paint via2
-box values 0.695um 85.815um 0.975um 86.095um; paint via2
-box values 0.125um 85.175um 0.405um 85.455um; paint via2
-box values 1.985um 85.175um 2.265um 85.455um; paint via2
-box values 4.925um 85.815um 5.205um 86.095um; paint via2
-box values 4.355um 85.175um 4.635um 85.455um; paint via2
-box values 6.215um 85.175um 6.495um 85.455um; paint via2
-box values 8.285um 86.455um 8.565um 86.735um; paint via2
-box values 7.715um 87.095um 7.995um 87.375um; paint via2
-box values 28.575um 87.095um 28.855um 87.375um; paint via2
-box values 29.615um 87.095um 29.895um 87.375um; paint via2
-box values 38.475um 87.095um 38.755um 87.375um; paint via2
-box values 39.515um 87.095um 39.795um 87.375um; paint via2
-box values 48.375um 87.095um 48.655um 87.375um; paint via2
-box values 38.355um 87.735um 38.635um 88.015um; paint via2
-box values 50.445um 87.735um 50.725um 88.015um; paint via2
-box values 0.125um 88.375um 0.405um 88.655um; paint via2
-box values 10.025um 88.375um 10.305um 88.655um; paint via2
-box values 36.540um 88.375um 36.820um 88.655um; paint via2
-box values 47.215um 88.375um 47.495um 88.655um; paint via2
-box values 30.185um 85.815um 30.465um 86.095um; paint via2
-box values 8.985um 85.175um 9.265um 85.455um; paint via2
-box values 40.085um 85.175um 40.365um 85.455um; paint via2
-box values 46.645um 85.175um 46.925um 85.455um; paint via2
-box values 58.735um 86.455um 59.015um 86.735um; paint via2
-box values 59.305um 86.455um 59.585um 86.735um; paint via2
-box values 0.695um 89.015um 0.975um 89.295um; paint via2
-box values 12.545um 85.815um 12.825um 86.095um; paint via2
-box values 4.840um 92.025um 5.120um 92.305um; paint via2
-box values 42.500um 92.025um 42.780um 92.305um; paint via2
-box values 25.760um 23.225um 26.040um 23.505um; paint via2
-box values 26.640um 23.225um 26.920um 23.505um; paint via2
-box values 28.725um 24.505um 29.005um 24.785um; paint via2
-box values 29.605um 24.505um 29.885um 24.785um; paint via2
-box values 33.495um 24.505um 33.775um 24.785um; paint via2
-box values 34.375um 24.505um 34.655um 24.785um; paint via2
-box values 50.005um 87.095um 50.285um 87.375um; paint via2
-box values 50.885um 87.095um 51.165um 87.375um; paint via2
-box values 37.915um 88.375um 38.195um 88.655um; paint via2
-box values 38.795um 88.375um 39.075um 88.655um; paint via2
-box values 36.410um 2.930um 36.730um 3.250um; paint via3
-box values 6.770um 12.395um 7.090um 12.715um; paint via3
-box values 26.870um 27.450um 27.190um 27.770um; paint via3
-box values 31.640um 27.450um 31.960um 27.770um; paint via3
-box values 26.010um 0.800um 26.330um 1.120um; paint via3
-box values 26.010um 9.625um 26.330um 9.945um; paint via3
-box values 26.010um 23.205um 26.330um 23.525um; paint via3
-box values 26.010um 24.485um 26.330um 24.805um; paint via3
-box values 26.010um 38.235um 26.330um 38.555um; paint via3
-box values 26.010um 59.155um 26.330um 59.475um; paint via3
-box values 26.010um 64.385um 26.330um 64.705um; paint via3
-box values 26.010um 87.075um 26.330um 87.395um; paint via3
-box values 26.010um 88.355um 26.330um 88.675um; paint via3
-box values 25.370um 23.845um 25.690um 24.165um; paint via3
-box values 25.370um 87.715um 25.690um 88.035um; paint via3
-box values 24.730um 23.205um 25.050um 23.525um; paint via3
-box values 24.730um 24.485um 25.050um 24.805um; paint via3
-box values 24.730um 38.235um 25.050um 38.555um; paint via3
-box values 24.730um 59.155um 25.050um 59.475um; paint via3
-box values 24.730um 64.385um 25.050um 64.705um; paint via3
-box values 24.730um 87.075um 25.050um 87.395um; paint via3
-box values 24.730um 88.355um 25.050um 88.675um; paint via3
-box values 5.910um 0.800um 6.230um 1.120um; paint via3
-box values 5.910um 7.705um 6.230um 8.025um; paint via3
-box values 5.910um 32.725um 6.230um 33.045um; paint via3
-box values 5.910um 86.435um 6.230um 86.755um; paint via3
-box values 16.190um 8.985um 16.510um 9.305um; paint via3
-box values 16.190um 31.445um 16.510um 31.765um; paint via3
-box values 16.190um 39.515um 16.510um 39.835um; paint via3
-box values 16.190um 80.775um 16.510um 81.095um; paint via3
-box values 16.190um 88.995um 16.510um 89.315um; paint via3
-box values 30.780um 8.345um 31.100um 8.665um; paint via3
-box values 30.780um 36.315um 31.100um 36.635um; paint via3
-box values 30.780um 66.305um 31.100um 66.625um; paint via3
-box values 30.780um 79.495um 31.100um 79.815um; paint via3
-box values 30.780um 86.435um 31.100um 86.755um; paint via3
-box values 4.215um 0.160um 4.535um 0.480um; paint via3
-box values 4.215um 8.985um 4.535um 9.305um; paint via3
-box values 4.215um 31.445um 4.535um 31.765um; paint via3
-box values 4.215um 80.135um 4.535um 80.455um; paint via3
-box values 4.905um 22.565um 5.225um 22.885um; paint via3
-box values 4.905um 66.305um 5.225um 66.625um; paint via3
-box values 4.905um 71.535um 5.225um 71.855um; paint via3
-box values 4.905um 82.055um 5.225um 82.375um; paint via3
-box values 4.905um 85.795um 5.225um 86.115um; paint via3
-box values 2.740um 22.565um 3.060um 22.885um; paint via3
-box values 2.740um 51.855um 3.060um 52.175um; paint via3
-box values 2.740um 85.155um 3.060um 85.475um; paint via3
-box values 3.575um 38.235um 3.895um 38.555um; paint via3
-box values 3.575um 59.795um 3.895um 60.115um; paint via3
-box values 3.575um 92.005um 3.895um 92.325um; paint via3
-box values 14.125um 21.285um 14.445um 21.605um; paint via3
-box values 14.125um 30.165um 14.445um 30.485um; paint via3
-box values 14.125um 80.135um 14.445um 80.455um; paint via3
-box values 1.320um 30.805um 1.640um 31.125um; paint via3
-box values 1.320um 37.595um 1.640um 37.915um; paint via3
-box values 1.320um 51.855um 1.640um 52.175um; paint via3
-box values 1.320um 59.155um 1.640um 59.475um; paint via3
-box values 1.320um 81.415um 1.640um 81.735um; paint via3
-box values 1.320um 85.795um 1.640um 86.115um; paint via3
-box values 0.680um 10.265um 1.000um 10.585um; paint via3
-box values 0.680um 65.025um 1.000um 65.345um; paint via3
-box values 30.140um 36.955um 30.460um 37.275um; paint via3
-box values 30.140um 80.135um 30.460um 80.455um; paint via3
-box values 30.140um 85.795um 30.460um 86.115um; paint via3
-box values 8.225um 20.645um 8.545um 20.965um; paint via3
-box values 8.225um 65.665um 8.545um 65.985um; paint via3
-box values 1.960um 21.925um 2.280um 22.245um; paint via3
-box values 1.960um 38.235um 2.280um 38.555um; paint via3
-box values 1.960um 51.215um 2.280um 51.535um; paint via3
-box values 12.525um 66.945um 12.845um 67.265um; paint via3
-box values 12.525um 85.795um 12.845um 86.115um; paint via3
-box values 6.550um 20.645um 6.870um 20.965um; paint via3
-box values 6.550um 32.085um 6.870um 32.405um; paint via3
-box values 6.550um 51.215um 6.870um 51.535um; paint via3
-box values 29.500um 58.515um 29.820um 58.835um; paint via3
-box values 29.500um 71.535um 29.820um 71.855um; paint via3
-box values 6.550um 72.815um 6.870um 73.135um; paint via3
-box values 6.550um 85.155um 6.870um 85.475um; paint via3
-box values 1.965um 65.665um 2.285um 65.985um; paint via3
-box values 1.965um 72.175um 2.285um 72.495um; paint via3
-box values 38.290um 2.910um 64.130um 28.750um; paint mimcc
-box values 8.650um 12.375um 15.490um 19.215um; paint mimcc
-box values 28.750um 27.430um 29.860um 28.540um; paint mimcc
-box values 33.520um 27.430um 34.630um 28.540um; paint mimcc
+box values 11.205um 5.430um 11.465um 5.790um; paint m1
+box values 11.995um 5.430um 12.255um 5.790um; paint m1
+box values 12.785um 5.430um 13.045um 5.790um; paint m1
+box values 13.575um 5.430um 13.835um 5.790um; paint m1
+box values 14.365um 5.430um 14.625um 5.790um; paint m1
+box values 15.155um 5.430um 15.415um 5.790um; paint m1
+box values 15.945um 5.430um 16.205um 5.790um; paint m1
+box values 16.735um 5.430um 16.995um 5.790um; paint m1
+box values 17.525um 5.430um 17.785um 5.790um; paint m1
+box values 18.315um 5.430um 18.575um 5.790um; paint m1
+box values 19.105um 5.430um 19.365um 5.790um; paint m1
+box values 19.895um 5.430um 20.155um 5.790um; paint m1
+box values 20.685um 5.430um 20.945um 5.790um; paint m1
+box values 21.475um 5.430um 21.735um 5.790um; paint m1
+box values 22.265um 5.430um 22.525um 5.790um; paint m1
+box values 23.055um 5.430um 23.315um 5.790um; paint m1
+box values 23.845um 5.430um 24.105um 5.790um; paint m1
+box values 24.635um 5.430um 24.895um 5.790um; paint m1
+box values 25.425um 5.430um 25.685um 5.790um; paint m1
+box values 26.215um 5.430um 26.475um 5.790um; paint m1
+box values 27.005um 5.430um 27.265um 5.790um; paint m1
+box values 11.500um 9.635um 26.970um 9.865um; paint m1
+box values 11.500um 4.995um 26.970um 5.225um; paint m1
+box values 19.450um 9.620um 19.810um 9.880um; paint m1
+box values 10.635um 4.420um 10.895um 4.780um; paint m1
+box values 0.705um 17.700um 0.965um 18.060um; paint m1
+box values 1.995um 17.700um 2.255um 18.060um; paint m1
+box values 3.285um 17.700um 3.545um 18.060um; paint m1
+box values 1.000um 15.670um 3.250um 15.900um; paint m1
+box values 1.000um 18.220um 3.250um 18.450um; paint m1
+box values 2.590um 15.655um 2.950um 15.915um; paint m1
+box values 0.135um 18.665um 0.395um 19.025um; paint m1
+box values 4.895um 17.700um 5.155um 18.060um; paint m1
+box values 9.185um 17.700um 9.445um 18.060um; paint m1
+box values 5.190um 15.670um 9.150um 15.900um; paint m1
+box values 5.190um 18.220um 9.150um 18.450um; paint m1
+box values 6.990um 15.655um 7.350um 15.915um; paint m1
+box values 4.325um 18.665um 4.585um 19.025um; paint m1
+box values 10.795um 17.700um 11.055um 18.060um; paint m1
+box values 15.085um 17.700um 15.345um 18.060um; paint m1
+box values 11.090um 15.670um 15.050um 15.900um; paint m1
+box values 11.090um 18.220um 15.050um 18.450um; paint m1
+box values 12.890um 15.655um 13.250um 15.915um; paint m1
+box values 10.225um 18.665um 10.485um 19.025um; paint m1
+box values 17.915um 17.200um 18.175um 17.560um; paint m1
+box values 18.805um 17.200um 19.065um 17.560um; paint m1
+box values 18.210um 16.170um 18.770um 16.400um; paint m1
+box values 18.210um 17.720um 18.770um 17.950um; paint m1
+box values 18.310um 16.155um 18.670um 16.415um; paint m1
+box values 17.245um 18.345um 17.505um 18.705um; paint m1
+box values 0.705um 25.645um 0.965um 26.005um; paint m1
+box values 1.995um 25.645um 2.255um 26.005um; paint m1
+box values 1.000um 26.270um 1.960um 26.500um; paint m1
+box values 1.000um 25.210um 1.960um 25.440um; paint m1
+box values 1.300um 26.255um 1.660um 26.515um; paint m1
+box values 0.135um 24.635um 0.395um 24.995um; paint m1
+box values 4.935um 25.645um 5.195um 26.005um; paint m1
+box values 6.225um 25.645um 6.485um 26.005um; paint m1
+box values 5.230um 26.270um 6.190um 26.500um; paint m1
+box values 5.230um 25.210um 6.190um 25.440um; paint m1
+box values 5.530um 26.255um 5.890um 26.515um; paint m1
+box values 4.365um 24.635um 4.625um 24.995um; paint m1
+box values 9.165um 25.645um 9.425um 26.005um; paint m1
+box values 19.455um 25.645um 19.715um 26.005um; paint m1
+box values 9.460um 26.270um 19.420um 26.500um; paint m1
+box values 9.460um 25.210um 19.420um 25.440um; paint m1
+box values 14.260um 26.255um 14.620um 26.515um; paint m1
+box values 8.595um 24.635um 8.855um 24.995um; paint m1
+box values 21.525um 25.355um 21.785um 25.715um; paint m1
+box values 29.815um 25.355um 30.075um 25.715um; paint m1
+box values 21.820um 26.515um 29.780um 26.745um; paint m1
+box values 21.820um 24.965um 29.780um 25.195um; paint m1
+box values 25.620um 26.500um 25.980um 26.760um; paint m1
+box values 20.955um 24.390um 21.215um 24.750um; paint m1
+box values 0.705um 30.910um 0.965um 31.270um; paint m1
+box values 1.995um 30.910um 2.255um 31.270um; paint m1
+box values 1.000um 31.535um 1.960um 31.765um; paint m1
+box values 1.000um 30.475um 1.960um 30.705um; paint m1
+box values 1.300um 31.520um 1.660um 31.780um; paint m1
+box values 0.135um 29.900um 0.395um 30.260um; paint m1
+box values 4.935um 30.910um 5.195um 31.270um; paint m1
+box values 6.225um 30.910um 6.485um 31.270um; paint m1
+box values 5.230um 31.535um 6.190um 31.765um; paint m1
+box values 5.230um 30.475um 6.190um 30.705um; paint m1
+box values 5.530um 31.520um 5.890um 31.780um; paint m1
+box values 4.365um 29.900um 4.625um 30.260um; paint m1
+box values 7.835um 30.910um 8.095um 31.270um; paint m1
+box values 9.125um 30.910um 9.385um 31.270um; paint m1
+box values 8.130um 31.535um 9.090um 31.765um; paint m1
+box values 8.130um 30.475um 9.090um 30.705um; paint m1
+box values 8.430um 31.520um 8.790um 31.780um; paint m1
+box values 7.265um 29.900um 7.525um 30.260um; paint m1
+box values 12.065um 30.910um 12.325um 31.270um; paint m1
+box values 13.355um 30.910um 13.615um 31.270um; paint m1
+box values 12.360um 31.535um 13.320um 31.765um; paint m1
+box values 12.360um 30.475um 13.320um 30.705um; paint m1
+box values 12.660um 31.520um 13.020um 31.780um; paint m1
+box values 11.495um 29.900um 11.755um 30.260um; paint m1
+box values 14.965um 30.910um 15.225um 31.270um; paint m1
+box values 16.255um 30.910um 16.515um 31.270um; paint m1
+box values 15.260um 31.535um 16.220um 31.765um; paint m1
+box values 15.260um 30.475um 16.220um 30.705um; paint m1
+box values 15.560um 31.520um 15.920um 31.780um; paint m1
+box values 14.395um 29.900um 14.655um 30.260um; paint m1
+box values 18.325um 30.910um 18.585um 31.270um; paint m1
+box values 26.615um 30.910um 26.875um 31.270um; paint m1
+box values 18.620um 31.490um 26.580um 31.720um; paint m1
+box values 18.620um 30.520um 26.580um 30.750um; paint m1
+box values 22.420um 31.475um 22.780um 31.735um; paint m1
+box values 17.755um 29.945um 18.015um 30.305um; paint m1
+box values 0.705um 35.990um 0.965um 36.350um; paint m1
+box values 1.995um 35.990um 2.255um 36.350um; paint m1
+box values 1.000um 35.495um 1.960um 35.725um; paint m1
+box values 1.000um 36.555um 1.960um 36.785um; paint m1
+box values 1.300um 35.480um 1.660um 35.740um; paint m1
+box values 0.135um 37.000um 0.395um 37.360um; paint m1
+box values 4.935um 35.990um 5.195um 36.350um; paint m1
+box values 6.225um 35.990um 6.485um 36.350um; paint m1
+box values 5.230um 35.495um 6.190um 35.725um; paint m1
+box values 5.230um 36.555um 6.190um 36.785um; paint m1
+box values 5.530um 35.480um 5.890um 35.740um; paint m1
+box values 4.365um 37.000um 4.625um 37.360um; paint m1
+box values 9.165um 35.990um 9.425um 36.350um; paint m1
+box values 17.455um 35.990um 17.715um 36.350um; paint m1
+box values 9.460um 35.495um 17.420um 35.725um; paint m1
+box values 9.460um 36.555um 17.420um 36.785um; paint m1
+box values 13.260um 35.480um 13.620um 35.740um; paint m1
+box values 8.595um 37.000um 8.855um 37.360um; paint m1
+box values 19.065um 35.990um 19.325um 36.350um; paint m1
+box values 27.355um 35.990um 27.615um 36.350um; paint m1
+box values 19.360um 35.495um 27.320um 35.725um; paint m1
+box values 19.360um 36.555um 27.320um 36.785um; paint m1
+box values 23.160um 35.480um 23.520um 35.740um; paint m1
+box values 27.925um 37.000um 28.185um 37.360um; paint m1
+box values 0.705um 42.185um 0.965um 42.545um; paint m1
+box values 8.995um 42.185um 9.255um 42.545um; paint m1
+box values 1.000um 42.765um 8.960um 42.995um; paint m1
+box values 1.000um 41.795um 8.960um 42.025um; paint m1
+box values 4.800um 42.750um 5.160um 43.010um; paint m1
+box values 0.135um 41.220um 0.395um 41.580um; paint m1
+box values 10.605um 42.185um 10.865um 42.545um; paint m1
+box values 18.895um 42.185um 19.155um 42.545um; paint m1
+box values 10.900um 42.765um 18.860um 42.995um; paint m1
+box values 10.900um 41.795um 18.860um 42.025um; paint m1
+box values 14.700um 42.750um 15.060um 43.010um; paint m1
+box values 10.035um 41.220um 10.295um 41.580um; paint m1
+box values 20.505um 42.185um 20.765um 42.545um; paint m1
+box values 28.795um 42.185um 29.055um 42.545um; paint m1
+box values 20.800um 42.765um 28.760um 42.995um; paint m1
+box values 20.800um 41.795um 28.760um 42.025um; paint m1
+box values 24.600um 42.750um 24.960um 43.010um; paint m1
+box values 19.935um 41.220um 20.195um 41.580um; paint m1
+box values 30.405um 42.185um 30.665um 42.545um; paint m1
+box values 38.695um 42.185um 38.955um 42.545um; paint m1
+box values 30.700um 42.765um 38.660um 42.995um; paint m1
+box values 30.700um 41.795um 38.660um 42.025um; paint m1
+box values 34.500um 42.750um 34.860um 43.010um; paint m1
+box values 29.835um 41.220um 30.095um 41.580um; paint m1
+box values 40.305um 42.185um 40.565um 42.545um; paint m1
+box values 48.595um 42.185um 48.855um 42.545um; paint m1
+box values 40.600um 42.765um 48.560um 42.995um; paint m1
+box values 40.600um 41.795um 48.560um 42.025um; paint m1
+box values 44.400um 42.750um 44.760um 43.010um; paint m1
+box values 49.165um 41.220um 49.425um 41.580um; paint m1
+box values 0.705um 49.440um 0.965um 49.800um; paint m1
+box values 1.345um 49.440um 1.605um 49.800um; paint m1
+box values 0.955um 51.645um 1.355um 51.875um; paint m1
+box values 0.955um 49.005um 1.355um 49.235um; paint m1
+box values 0.975um 51.630um 1.335um 51.890um; paint m1
+box values 0.135um 48.430um 0.395um 48.790um; paint m1
+box values 2.955um 48.440um 3.215um 48.800um; paint m1
+box values 7.245um 48.440um 7.505um 48.800um; paint m1
+box values 11.535um 48.440um 11.795um 48.800um; paint m1
+box values 3.250um 52.645um 11.500um 52.875um; paint m1
+box values 3.250um 48.005um 11.500um 48.235um; paint m1
+box values 9.340um 52.630um 9.700um 52.890um; paint m1
+box values 2.385um 47.430um 2.645um 47.790um; paint m1
+box values 13.145um 48.440um 13.405um 48.800um; paint m1
+box values 17.435um 48.440um 17.695um 48.800um; paint m1
+box values 13.440um 52.645um 17.400um 52.875um; paint m1
+box values 13.440um 48.005um 17.400um 48.235um; paint m1
+box values 15.240um 52.630um 15.600um 52.890um; paint m1
+box values 12.575um 47.430um 12.835um 47.790um; paint m1
+box values 19.045um 48.440um 19.305um 48.800um; paint m1
+box values 23.335um 48.440um 23.595um 48.800um; paint m1
+box values 19.340um 52.645um 23.300um 52.875um; paint m1
+box values 19.340um 48.005um 23.300um 48.235um; paint m1
+box values 21.140um 52.630um 21.500um 52.890um; paint m1
+box values 18.475um 47.430um 18.735um 47.790um; paint m1
+box values 24.945um 48.440um 25.205um 48.800um; paint m1
+box values 29.235um 48.440um 29.495um 48.800um; paint m1
+box values 33.525um 48.440um 33.785um 48.800um; paint m1
+box values 37.815um 48.440um 38.075um 48.800um; paint m1
+box values 42.105um 48.440um 42.365um 48.800um; paint m1
+box values 46.395um 48.440um 46.655um 48.800um; paint m1
+box values 50.685um 48.440um 50.945um 48.800um; paint m1
+box values 54.975um 48.440um 55.235um 48.800um; paint m1
+box values 59.265um 48.440um 59.525um 48.800um; paint m1
+box values 25.240um 52.645um 59.230um 52.875um; paint m1
+box values 25.240um 48.005um 59.230um 48.235um; paint m1
+box values 44.200um 52.630um 44.560um 52.890um; paint m1
+box values 24.375um 47.430um 24.635um 47.790um; paint m1
+box values 0.705um 60.040um 0.965um 60.400um; paint m1
+box values 1.495um 60.040um 1.755um 60.400um; paint m1
+box values 2.285um 60.040um 2.545um 60.400um; paint m1
+box values 3.075um 60.040um 3.335um 60.400um; paint m1
+box values 3.865um 60.040um 4.125um 60.400um; paint m1
+box values 4.655um 60.040um 4.915um 60.400um; paint m1
+box values 1.000um 55.965um 4.620um 56.195um; paint m1
+box values 1.000um 60.605um 4.620um 60.835um; paint m1
+box values 2.630um 55.950um 2.990um 56.210um; paint m1
+box values 0.135um 61.050um 0.395um 61.410um; paint m1
+box values 6.265um 60.040um 6.525um 60.400um; paint m1
+box values 7.055um 60.040um 7.315um 60.400um; paint m1
+box values 7.845um 60.040um 8.105um 60.400um; paint m1
+box values 8.635um 60.040um 8.895um 60.400um; paint m1
+box values 9.425um 60.040um 9.685um 60.400um; paint m1
+box values 10.215um 60.040um 10.475um 60.400um; paint m1
+box values 11.005um 60.040um 11.265um 60.400um; paint m1
+box values 11.795um 60.040um 12.055um 60.400um; paint m1
+box values 12.585um 60.040um 12.845um 60.400um; paint m1
+box values 13.375um 60.040um 13.635um 60.400um; paint m1
+box values 14.165um 60.040um 14.425um 60.400um; paint m1
+box values 14.955um 60.040um 15.215um 60.400um; paint m1
+box values 15.745um 60.040um 16.005um 60.400um; paint m1
+box values 16.535um 60.040um 16.795um 60.400um; paint m1
+box values 17.325um 60.040um 17.585um 60.400um; paint m1
+box values 18.115um 60.040um 18.375um 60.400um; paint m1
+box values 18.905um 60.040um 19.165um 60.400um; paint m1
+box values 19.695um 60.040um 19.955um 60.400um; paint m1
+box values 20.485um 60.040um 20.745um 60.400um; paint m1
+box values 21.275um 60.040um 21.535um 60.400um; paint m1
+box values 22.065um 60.040um 22.325um 60.400um; paint m1
+box values 22.855um 60.040um 23.115um 60.400um; paint m1
+box values 23.645um 60.040um 23.905um 60.400um; paint m1
+box values 24.435um 60.040um 24.695um 60.400um; paint m1
+box values 25.225um 60.040um 25.485um 60.400um; paint m1
+box values 26.015um 60.040um 26.275um 60.400um; paint m1
+box values 26.805um 60.040um 27.065um 60.400um; paint m1
+box values 27.595um 60.040um 27.855um 60.400um; paint m1
+box values 28.385um 60.040um 28.645um 60.400um; paint m1
+box values 29.175um 60.040um 29.435um 60.400um; paint m1
+box values 29.965um 60.040um 30.225um 60.400um; paint m1
+box values 30.755um 60.040um 31.015um 60.400um; paint m1
+box values 31.545um 60.040um 31.805um 60.400um; paint m1
+box values 32.335um 60.040um 32.595um 60.400um; paint m1
+box values 33.125um 60.040um 33.385um 60.400um; paint m1
+box values 33.915um 60.040um 34.175um 60.400um; paint m1
+box values 34.705um 60.040um 34.965um 60.400um; paint m1
+box values 35.495um 60.040um 35.755um 60.400um; paint m1
+box values 36.285um 60.040um 36.545um 60.400um; paint m1
+box values 37.075um 60.040um 37.335um 60.400um; paint m1
+box values 37.865um 60.040um 38.125um 60.400um; paint m1
+box values 6.560um 55.965um 37.830um 56.195um; paint m1
+box values 6.560um 60.605um 37.830um 60.835um; paint m1
+box values 22.410um 55.950um 22.770um 56.210um; paint m1
+box values 5.695um 61.050um 5.955um 61.410um; paint m1
+box values 39.935um 60.040um 40.195um 60.400um; paint m1
+box values 44.225um 60.040um 44.485um 60.400um; paint m1
+box values 48.515um 60.040um 48.775um 60.400um; paint m1
+box values 52.805um 60.040um 53.065um 60.400um; paint m1
+box values 57.095um 60.040um 57.355um 60.400um; paint m1
+box values 40.230um 56.010um 57.060um 56.240um; paint m1
+box values 40.230um 60.560um 57.060um 60.790um; paint m1
+box values 50.610um 55.995um 50.970um 56.255um; paint m1
+box values 39.365um 61.005um 39.625um 61.365um; paint m1
+box values 0.705um 68.025um 0.965um 68.385um; paint m1
+box values 1.995um 68.025um 2.255um 68.385um; paint m1
+box values 1.000um 68.650um 1.960um 68.880um; paint m1
+box values 1.000um 67.590um 1.960um 67.820um; paint m1
+box values 1.300um 68.635um 1.660um 68.895um; paint m1
+box values 0.135um 67.015um 0.395um 67.375um; paint m1
+box values 4.935um 67.235um 5.195um 67.595um; paint m1
+box values 5.575um 67.235um 5.835um 67.595um; paint m1
+box values 6.215um 67.235um 6.475um 67.595um; paint m1
+box values 5.230um 69.440um 6.180um 69.670um; paint m1
+box values 5.230um 66.800um 6.180um 67.030um; paint m1
+box values 5.845um 69.425um 6.205um 69.685um; paint m1
+box values 4.365um 66.225um 4.625um 66.585um; paint m1
+box values 8.285um 66.235um 8.545um 66.595um; paint m1
+box values 8.875um 66.235um 9.135um 66.595um; paint m1
+box values 9.465um 66.235um 9.725um 66.595um; paint m1
+box values 10.055um 66.235um 10.315um 66.595um; paint m1
+box values 10.645um 66.235um 10.905um 66.595um; paint m1
+box values 11.235um 66.235um 11.495um 66.595um; paint m1
+box values 11.825um 66.235um 12.085um 66.595um; paint m1
+box values 8.565um 70.395um 11.805um 70.625um; paint m1
+box values 8.565um 65.845um 11.805um 66.075um; paint m1
+box values 10.300um 70.380um 10.660um 70.640um; paint m1
+box values 7.715um 65.270um 7.975um 65.630um; paint m1
+box values 13.435um 67.235um 13.695um 67.595um; paint m1
+box values 17.725um 67.235um 17.985um 67.595um; paint m1
+box values 13.730um 69.395um 17.690um 69.625um; paint m1
+box values 13.730um 66.845um 17.690um 67.075um; paint m1
+box values 15.530um 69.380um 15.890um 69.640um; paint m1
+box values 12.865um 66.270um 13.125um 66.630um; paint m1
+box values 19.335um 67.235um 19.595um 67.595um; paint m1
+box values 23.625um 67.235um 23.885um 67.595um; paint m1
+box values 19.630um 69.395um 23.590um 69.625um; paint m1
+box values 19.630um 66.845um 23.590um 67.075um; paint m1
+box values 21.430um 69.380um 21.790um 69.640um; paint m1
+box values 18.765um 66.270um 19.025um 66.630um; paint m1
+box values 25.235um 66.235um 25.495um 66.595um; paint m1
+box values 29.525um 66.235um 29.785um 66.595um; paint m1
+box values 33.815um 66.235um 34.075um 66.595um; paint m1
+box values 38.105um 66.235um 38.365um 66.595um; paint m1
+box values 42.395um 66.235um 42.655um 66.595um; paint m1
+box values 46.685um 66.235um 46.945um 66.595um; paint m1
+box values 50.975um 66.235um 51.235um 66.595um; paint m1
+box values 55.265um 66.235um 55.525um 66.595um; paint m1
+box values 59.555um 66.235um 59.815um 66.595um; paint m1
+box values 25.530um 70.395um 59.520um 70.625um; paint m1
+box values 25.530um 65.845um 59.520um 66.075um; paint m1
+box values 44.490um 70.380um 44.850um 70.640um; paint m1
+box values 24.665um 65.270um 24.925um 65.630um; paint m1
+box values 0.705um 75.745um 0.965um 76.105um; paint m1
+box values 8.995um 75.745um 9.255um 76.105um; paint m1
+box values 17.285um 75.745um 17.545um 76.105um; paint m1
+box values 25.575um 75.745um 25.835um 76.105um; paint m1
+box values 33.865um 75.745um 34.125um 76.105um; paint m1
+box values 42.155um 75.745um 42.415um 76.105um; paint m1
+box values 50.445um 75.745um 50.705um 76.105um; paint m1
+box values 58.735um 75.745um 58.995um 76.105um; paint m1
+box values 1.000um 73.715um 58.700um 73.945um; paint m1
+box values 1.000um 76.265um 58.700um 76.495um; paint m1
+box values 29.670um 73.700um 30.030um 73.960um; paint m1
+box values 0.135um 76.710um 0.395um 77.070um; paint m1
+box values 0.705um 79.975um 0.965um 80.335um; paint m1
+box values 8.995um 79.975um 9.255um 80.335um; paint m1
+box values 17.285um 79.975um 17.545um 80.335um; paint m1
+box values 25.575um 79.975um 25.835um 80.335um; paint m1
+box values 33.865um 79.975um 34.125um 80.335um; paint m1
+box values 42.155um 79.975um 42.415um 80.335um; paint m1
+box values 50.445um 79.975um 50.705um 80.335um; paint m1
+box values 58.735um 79.975um 58.995um 80.335um; paint m1
+box values 1.000um 82.135um 58.700um 82.365um; paint m1
+box values 1.000um 79.585um 58.700um 79.815um; paint m1
+box values 29.670um 82.120um 30.030um 82.380um; paint m1
+box values 0.135um 79.010um 0.395um 79.370um; paint m1
+box values 55.555um 84.395um 57.660um 85.475um; paint m1
+box values 0.860um 85.225um 2.965um 86.305um; paint m1
+box values 55.555um 86.055um 57.660um 87.135um; paint m1
+box values 0.860um 86.885um 2.965um 87.965um; paint m1
+box values 55.555um 87.715um 57.660um 88.795um; paint m1
+box values 0.860um 88.545um 2.965um 89.625um; paint m1
+box values 55.555um 89.375um 57.660um 90.455um; paint m1
+box values 0.860um 90.205um 2.965um 91.285um; paint m1
+box values 55.555um 91.035um 57.660um 92.115um; paint m1
+box values 0.860um 91.865um 2.965um 92.945um; paint m1
+box values 55.555um 92.695um 57.660um 93.775um; paint m1
+box values 2.605um 84.390um 2.965um 84.650um; paint m1
+box values 0.860um 93.520um 1.220um 93.780um; paint m1
+box values 0.135um 94.210um 0.395um 94.570um; paint m1
+box values 0.705um 97.475um 0.965um 97.835um; paint m1
+box values 8.995um 97.475um 9.255um 97.835um; paint m1
+box values 1.000um 98.055um 8.960um 98.285um; paint m1
+box values 1.000um 97.085um 8.960um 97.315um; paint m1
+box values 4.800um 98.040um 5.160um 98.300um; paint m1
+box values 0.135um 96.510um 0.395um 96.870um; paint m1
+box values 10.605um 97.475um 10.865um 97.835um; paint m1
+box values 18.895um 97.475um 19.155um 97.835um; paint m1
+box values 10.900um 98.055um 18.860um 98.285um; paint m1
+box values 10.900um 97.085um 18.860um 97.315um; paint m1
+box values 14.700um 98.040um 15.060um 98.300um; paint m1
+box values 10.035um 96.510um 10.295um 96.870um; paint m1
+box values 20.505um 97.475um 20.765um 97.835um; paint m1
+box values 28.795um 97.475um 29.055um 97.835um; paint m1
+box values 20.800um 98.055um 28.760um 98.285um; paint m1
+box values 20.800um 97.085um 28.760um 97.315um; paint m1
+box values 24.600um 98.040um 24.960um 98.300um; paint m1
+box values 19.935um 96.510um 20.195um 96.870um; paint m1
+box values 30.405um 97.475um 30.665um 97.835um; paint m1
+box values 50.695um 97.475um 50.955um 97.835um; paint m1
+box values 30.700um 98.055um 50.660um 98.285um; paint m1
+box values 30.700um 97.085um 50.660um 97.315um; paint m1
+box values 40.500um 98.040um 40.860um 98.300um; paint m1
+box values 29.835um 96.510um 30.095um 96.870um; paint m1
+box values 2.605um 100.950um 2.965um 101.210um; paint m1
+box values 26.600um 100.950um 26.960um 101.210um; paint m1
+box values 0.135um 101.640um 0.395um 102.000um; paint m1
+box values 0.080um 3.560um 0.360um 3.940um; paint m2
+box values 5.220um 3.610um 5.500um 3.990um; paint m2
+box values 11.195um 5.430um 11.475um 5.790um; paint m2
+box values 11.985um 5.430um 12.265um 5.790um; paint m2
+box values 12.775um 5.430um 13.055um 5.790um; paint m2
+box values 13.565um 5.430um 13.845um 5.790um; paint m2
+box values 14.355um 5.430um 14.635um 5.790um; paint m2
+box values 15.145um 5.430um 15.425um 5.790um; paint m2
+box values 15.935um 5.430um 16.215um 5.790um; paint m2
+box values 16.725um 5.430um 17.005um 5.790um; paint m2
+box values 17.515um 5.430um 17.795um 5.790um; paint m2
+box values 18.305um 5.430um 18.585um 5.790um; paint m2
+box values 19.095um 5.430um 19.375um 5.790um; paint m2
+box values 19.885um 5.430um 20.165um 5.790um; paint m2
+box values 20.675um 5.430um 20.955um 5.790um; paint m2
+box values 21.465um 5.430um 21.745um 5.790um; paint m2
+box values 22.255um 5.430um 22.535um 5.790um; paint m2
+box values 23.045um 5.430um 23.325um 5.790um; paint m2
+box values 23.835um 5.430um 24.115um 5.790um; paint m2
+box values 24.625um 5.430um 24.905um 5.790um; paint m2
+box values 25.415um 5.430um 25.695um 5.790um; paint m2
+box values 26.205um 5.430um 26.485um 5.790um; paint m2
+box values 26.995um 5.430um 27.275um 5.790um; paint m2
+box values 19.490um 9.570um 19.770um 9.930um; paint m2
+box values 10.625um 4.420um 10.905um 4.780um; paint m2
+box values 32.360um 3.560um 32.640um 3.940um; paint m2
+box values 47.000um 3.610um 47.280um 3.990um; paint m2
+box values 0.695um 17.700um 0.975um 18.060um; paint m2
+box values 1.985um 17.700um 2.265um 18.060um; paint m2
+box values 3.275um 17.700um 3.555um 18.060um; paint m2
+box values 2.630um 15.605um 2.910um 15.965um; paint m2
+box values 0.125um 18.665um 0.405um 19.025um; paint m2
+box values 4.885um 17.700um 5.165um 18.060um; paint m2
+box values 9.175um 17.700um 9.455um 18.060um; paint m2
+box values 7.030um 15.605um 7.310um 15.965um; paint m2
+box values 4.315um 18.665um 4.595um 19.025um; paint m2
+box values 10.785um 17.700um 11.065um 18.060um; paint m2
+box values 15.075um 17.700um 15.355um 18.060um; paint m2
+box values 12.930um 15.605um 13.210um 15.965um; paint m2
+box values 10.215um 18.665um 10.495um 19.025um; paint m2
+box values 17.905um 17.200um 18.185um 17.560um; paint m2
+box values 18.795um 17.200um 19.075um 17.560um; paint m2
+box values 18.350um 16.105um 18.630um 16.465um; paint m2
+box values 17.235um 18.345um 17.515um 18.705um; paint m2
+box values 21.510um 16.055um 21.790um 16.435um; paint m2
+box values 23.785um 16.105um 24.065um 16.485um; paint m2
+box values 26.280um 16.055um 26.560um 16.435um; paint m2
+box values 28.555um 16.105um 28.835um 16.485um; paint m2
+box values 0.695um 25.645um 0.975um 26.005um; paint m2
+box values 1.985um 25.645um 2.265um 26.005um; paint m2
+box values 1.340um 26.205um 1.620um 26.565um; paint m2
+box values 0.125um 24.635um 0.405um 24.995um; paint m2
+box values 4.925um 25.645um 5.205um 26.005um; paint m2
+box values 6.215um 25.645um 6.495um 26.005um; paint m2
+box values 5.570um 26.205um 5.850um 26.565um; paint m2
+box values 4.355um 24.635um 4.635um 24.995um; paint m2
+box values 9.155um 25.645um 9.435um 26.005um; paint m2
+box values 19.445um 25.645um 19.725um 26.005um; paint m2
+box values 14.300um 26.205um 14.580um 26.565um; paint m2
+box values 8.585um 24.635um 8.865um 24.995um; paint m2
+box values 21.515um 25.355um 21.795um 25.715um; paint m2
+box values 29.805um 25.355um 30.085um 25.715um; paint m2
+box values 25.660um 26.450um 25.940um 26.810um; paint m2
+box values 20.945um 24.390um 21.225um 24.750um; paint m2
+box values 0.695um 30.910um 0.975um 31.270um; paint m2
+box values 1.985um 30.910um 2.265um 31.270um; paint m2
+box values 1.340um 31.470um 1.620um 31.830um; paint m2
+box values 0.125um 29.900um 0.405um 30.260um; paint m2
+box values 4.925um 30.910um 5.205um 31.270um; paint m2
+box values 6.215um 30.910um 6.495um 31.270um; paint m2
+box values 5.570um 31.470um 5.850um 31.830um; paint m2
+box values 4.355um 29.900um 4.635um 30.260um; paint m2
+box values 7.825um 30.910um 8.105um 31.270um; paint m2
+box values 9.115um 30.910um 9.395um 31.270um; paint m2
+box values 8.470um 31.470um 8.750um 31.830um; paint m2
+box values 7.255um 29.900um 7.535um 30.260um; paint m2
+box values 12.055um 30.910um 12.335um 31.270um; paint m2
+box values 13.345um 30.910um 13.625um 31.270um; paint m2
+box values 12.700um 31.470um 12.980um 31.830um; paint m2
+box values 11.485um 29.900um 11.765um 30.260um; paint m2
+box values 14.955um 30.910um 15.235um 31.270um; paint m2
+box values 16.245um 30.910um 16.525um 31.270um; paint m2
+box values 15.600um 31.470um 15.880um 31.830um; paint m2
+box values 14.385um 29.900um 14.665um 30.260um; paint m2
+box values 18.315um 30.910um 18.595um 31.270um; paint m2
+box values 26.605um 30.910um 26.885um 31.270um; paint m2
+box values 22.460um 31.425um 22.740um 31.785um; paint m2
+box values 17.745um 29.945um 18.025um 30.305um; paint m2
+box values 0.695um 35.990um 0.975um 36.350um; paint m2
+box values 1.985um 35.990um 2.265um 36.350um; paint m2
+box values 1.340um 35.430um 1.620um 35.790um; paint m2
+box values 0.125um 37.000um 0.405um 37.360um; paint m2
+box values 4.925um 35.990um 5.205um 36.350um; paint m2
+box values 6.215um 35.990um 6.495um 36.350um; paint m2
+box values 5.570um 35.430um 5.850um 35.790um; paint m2
+box values 4.355um 37.000um 4.635um 37.360um; paint m2
+box values 9.155um 35.990um 9.435um 36.350um; paint m2
+box values 17.445um 35.990um 17.725um 36.350um; paint m2
+box values 13.300um 35.430um 13.580um 35.790um; paint m2
+box values 8.585um 37.000um 8.865um 37.360um; paint m2
+box values 19.055um 35.990um 19.335um 36.350um; paint m2
+box values 27.345um 35.990um 27.625um 36.350um; paint m2
+box values 23.200um 35.430um 23.480um 35.790um; paint m2
+box values 27.915um 37.000um 28.195um 37.360um; paint m2
+box values 0.695um 42.185um 0.975um 42.545um; paint m2
+box values 8.985um 42.185um 9.265um 42.545um; paint m2
+box values 4.840um 42.700um 5.120um 43.060um; paint m2
+box values 0.125um 41.220um 0.405um 41.580um; paint m2
+box values 10.595um 42.185um 10.875um 42.545um; paint m2
+box values 18.885um 42.185um 19.165um 42.545um; paint m2
+box values 14.740um 42.700um 15.020um 43.060um; paint m2
+box values 10.025um 41.220um 10.305um 41.580um; paint m2
+box values 20.495um 42.185um 20.775um 42.545um; paint m2
+box values 28.785um 42.185um 29.065um 42.545um; paint m2
+box values 24.640um 42.700um 24.920um 43.060um; paint m2
+box values 19.925um 41.220um 20.205um 41.580um; paint m2
+box values 30.395um 42.185um 30.675um 42.545um; paint m2
+box values 38.685um 42.185um 38.965um 42.545um; paint m2
+box values 34.540um 42.700um 34.820um 43.060um; paint m2
+box values 29.825um 41.220um 30.105um 41.580um; paint m2
+box values 40.295um 42.185um 40.575um 42.545um; paint m2
+box values 48.585um 42.185um 48.865um 42.545um; paint m2
+box values 44.440um 42.700um 44.720um 43.060um; paint m2
+box values 49.155um 41.220um 49.435um 41.580um; paint m2
+box values 0.695um 49.440um 0.975um 49.800um; paint m2
+box values 1.335um 49.440um 1.615um 49.800um; paint m2
+box values 1.015um 51.580um 1.295um 51.940um; paint m2
+box values 0.125um 48.430um 0.405um 48.790um; paint m2
+box values 2.945um 48.440um 3.225um 48.800um; paint m2
+box values 7.235um 48.440um 7.515um 48.800um; paint m2
+box values 11.525um 48.440um 11.805um 48.800um; paint m2
+box values 9.380um 52.580um 9.660um 52.940um; paint m2
+box values 2.375um 47.430um 2.655um 47.790um; paint m2
+box values 13.135um 48.440um 13.415um 48.800um; paint m2
+box values 17.425um 48.440um 17.705um 48.800um; paint m2
+box values 15.280um 52.580um 15.560um 52.940um; paint m2
+box values 12.565um 47.430um 12.845um 47.790um; paint m2
+box values 19.035um 48.440um 19.315um 48.800um; paint m2
+box values 23.325um 48.440um 23.605um 48.800um; paint m2
+box values 21.180um 52.580um 21.460um 52.940um; paint m2
+box values 18.465um 47.430um 18.745um 47.790um; paint m2
+box values 24.935um 48.440um 25.215um 48.800um; paint m2
+box values 29.225um 48.440um 29.505um 48.800um; paint m2
+box values 33.515um 48.440um 33.795um 48.800um; paint m2
+box values 37.805um 48.440um 38.085um 48.800um; paint m2
+box values 42.095um 48.440um 42.375um 48.800um; paint m2
+box values 46.385um 48.440um 46.665um 48.800um; paint m2
+box values 50.675um 48.440um 50.955um 48.800um; paint m2
+box values 54.965um 48.440um 55.245um 48.800um; paint m2
+box values 59.255um 48.440um 59.535um 48.800um; paint m2
+box values 44.240um 52.580um 44.520um 52.940um; paint m2
+box values 24.365um 47.430um 24.645um 47.790um; paint m2
+box values 0.695um 60.040um 0.975um 60.400um; paint m2
+box values 1.485um 60.040um 1.765um 60.400um; paint m2
+box values 2.275um 60.040um 2.555um 60.400um; paint m2
+box values 3.065um 60.040um 3.345um 60.400um; paint m2
+box values 3.855um 60.040um 4.135um 60.400um; paint m2
+box values 4.645um 60.040um 4.925um 60.400um; paint m2
+box values 2.670um 55.900um 2.950um 56.260um; paint m2
+box values 0.125um 61.050um 0.405um 61.410um; paint m2
+box values 6.255um 60.040um 6.535um 60.400um; paint m2
+box values 7.045um 60.040um 7.325um 60.400um; paint m2
+box values 7.835um 60.040um 8.115um 60.400um; paint m2
+box values 8.625um 60.040um 8.905um 60.400um; paint m2
+box values 9.415um 60.040um 9.695um 60.400um; paint m2
+box values 10.205um 60.040um 10.485um 60.400um; paint m2
+box values 10.995um 60.040um 11.275um 60.400um; paint m2
+box values 11.785um 60.040um 12.065um 60.400um; paint m2
+box values 12.575um 60.040um 12.855um 60.400um; paint m2
+box values 13.365um 60.040um 13.645um 60.400um; paint m2
+box values 14.155um 60.040um 14.435um 60.400um; paint m2
+box values 14.945um 60.040um 15.225um 60.400um; paint m2
+box values 15.735um 60.040um 16.015um 60.400um; paint m2
+box values 16.525um 60.040um 16.805um 60.400um; paint m2
+box values 17.315um 60.040um 17.595um 60.400um; paint m2
+box values 18.105um 60.040um 18.385um 60.400um; paint m2
+box values 18.895um 60.040um 19.175um 60.400um; paint m2
+box values 19.685um 60.040um 19.965um 60.400um; paint m2
+box values 20.475um 60.040um 20.755um 60.400um; paint m2
+box values 21.265um 60.040um 21.545um 60.400um; paint m2
+box values 22.055um 60.040um 22.335um 60.400um; paint m2
+box values 22.845um 60.040um 23.125um 60.400um; paint m2
+box values 23.635um 60.040um 23.915um 60.400um; paint m2
+box values 24.425um 60.040um 24.705um 60.400um; paint m2
+box values 25.215um 60.040um 25.495um 60.400um; paint m2
+box values 26.005um 60.040um 26.285um 60.400um; paint m2
+box values 26.795um 60.040um 27.075um 60.400um; paint m2
+box values 27.585um 60.040um 27.865um 60.400um; paint m2
+box values 28.375um 60.040um 28.655um 60.400um; paint m2
+box values 29.165um 60.040um 29.445um 60.400um; paint m2
+box values 29.955um 60.040um 30.235um 60.400um; paint m2
+box values 30.745um 60.040um 31.025um 60.400um; paint m2
+box values 31.535um 60.040um 31.815um 60.400um; paint m2
+box values 32.325um 60.040um 32.605um 60.400um; paint m2
+box values 33.115um 60.040um 33.395um 60.400um; paint m2
+box values 33.905um 60.040um 34.185um 60.400um; paint m2
+box values 34.695um 60.040um 34.975um 60.400um; paint m2
+box values 35.485um 60.040um 35.765um 60.400um; paint m2
+box values 36.275um 60.040um 36.555um 60.400um; paint m2
+box values 37.065um 60.040um 37.345um 60.400um; paint m2
+box values 37.855um 60.040um 38.135um 60.400um; paint m2
+box values 22.450um 55.900um 22.730um 56.260um; paint m2
+box values 5.685um 61.050um 5.965um 61.410um; paint m2
+box values 39.925um 60.040um 40.205um 60.400um; paint m2
+box values 44.215um 60.040um 44.495um 60.400um; paint m2
+box values 48.505um 60.040um 48.785um 60.400um; paint m2
+box values 52.795um 60.040um 53.075um 60.400um; paint m2
+box values 57.085um 60.040um 57.365um 60.400um; paint m2
+box values 50.650um 55.945um 50.930um 56.305um; paint m2
+box values 39.355um 61.005um 39.635um 61.365um; paint m2
+box values 0.695um 68.025um 0.975um 68.385um; paint m2
+box values 1.985um 68.025um 2.265um 68.385um; paint m2
+box values 1.340um 68.585um 1.620um 68.945um; paint m2
+box values 0.125um 67.015um 0.405um 67.375um; paint m2
+box values 4.925um 67.235um 5.205um 67.595um; paint m2
+box values 5.565um 67.235um 5.845um 67.595um; paint m2
+box values 6.205um 67.235um 6.485um 67.595um; paint m2
+box values 5.885um 69.375um 6.165um 69.735um; paint m2
+box values 4.355um 66.225um 4.635um 66.585um; paint m2
+box values 8.275um 66.235um 8.555um 66.595um; paint m2
+box values 8.865um 66.235um 9.145um 66.595um; paint m2
+box values 9.455um 66.235um 9.735um 66.595um; paint m2
+box values 10.045um 66.235um 10.325um 66.595um; paint m2
+box values 10.635um 66.235um 10.915um 66.595um; paint m2
+box values 11.225um 66.235um 11.505um 66.595um; paint m2
+box values 11.815um 66.235um 12.095um 66.595um; paint m2
+box values 10.340um 70.330um 10.620um 70.690um; paint m2
+box values 7.705um 65.270um 7.985um 65.630um; paint m2
+box values 13.425um 67.235um 13.705um 67.595um; paint m2
+box values 17.715um 67.235um 17.995um 67.595um; paint m2
+box values 15.570um 69.330um 15.850um 69.690um; paint m2
+box values 12.855um 66.270um 13.135um 66.630um; paint m2
+box values 19.325um 67.235um 19.605um 67.595um; paint m2
+box values 23.615um 67.235um 23.895um 67.595um; paint m2
+box values 21.470um 69.330um 21.750um 69.690um; paint m2
+box values 18.755um 66.270um 19.035um 66.630um; paint m2
+box values 25.225um 66.235um 25.505um 66.595um; paint m2
+box values 29.515um 66.235um 29.795um 66.595um; paint m2
+box values 33.805um 66.235um 34.085um 66.595um; paint m2
+box values 38.095um 66.235um 38.375um 66.595um; paint m2
+box values 42.385um 66.235um 42.665um 66.595um; paint m2
+box values 46.675um 66.235um 46.955um 66.595um; paint m2
+box values 50.965um 66.235um 51.245um 66.595um; paint m2
+box values 55.255um 66.235um 55.535um 66.595um; paint m2
+box values 59.545um 66.235um 59.825um 66.595um; paint m2
+box values 44.530um 70.330um 44.810um 70.690um; paint m2
+box values 24.655um 65.270um 24.935um 65.630um; paint m2
+box values 0.695um 75.745um 0.975um 76.105um; paint m2
+box values 8.985um 75.745um 9.265um 76.105um; paint m2
+box values 17.275um 75.745um 17.555um 76.105um; paint m2
+box values 25.565um 75.745um 25.845um 76.105um; paint m2
+box values 33.855um 75.745um 34.135um 76.105um; paint m2
+box values 42.145um 75.745um 42.425um 76.105um; paint m2
+box values 50.435um 75.745um 50.715um 76.105um; paint m2
+box values 58.725um 75.745um 59.005um 76.105um; paint m2
+box values 29.710um 73.650um 29.990um 74.010um; paint m2
+box values 0.125um 76.710um 0.405um 77.070um; paint m2
+box values 0.695um 79.975um 0.975um 80.335um; paint m2
+box values 8.985um 79.975um 9.265um 80.335um; paint m2
+box values 17.275um 79.975um 17.555um 80.335um; paint m2
+box values 25.565um 79.975um 25.845um 80.335um; paint m2
+box values 33.855um 79.975um 34.135um 80.335um; paint m2
+box values 42.145um 79.975um 42.425um 80.335um; paint m2
+box values 50.435um 79.975um 50.715um 80.335um; paint m2
+box values 58.725um 79.975um 59.005um 80.335um; paint m2
+box values 29.710um 82.070um 29.990um 82.430um; paint m2
+box values 0.125um 79.010um 0.405um 79.370um; paint m2
+box values 2.605um 84.380um 2.965um 84.660um; paint m2
+box values 0.860um 93.510um 1.220um 93.790um; paint m2
+box values 0.125um 94.210um 0.405um 94.570um; paint m2
+box values 0.695um 97.475um 0.975um 97.835um; paint m2
+box values 8.985um 97.475um 9.265um 97.835um; paint m2
+box values 4.840um 97.990um 5.120um 98.350um; paint m2
+box values 0.125um 96.510um 0.405um 96.870um; paint m2
+box values 10.595um 97.475um 10.875um 97.835um; paint m2
+box values 18.885um 97.475um 19.165um 97.835um; paint m2
+box values 14.740um 97.990um 15.020um 98.350um; paint m2
+box values 10.025um 96.510um 10.305um 96.870um; paint m2
+box values 20.495um 97.475um 20.775um 97.835um; paint m2
+box values 28.785um 97.475um 29.065um 97.835um; paint m2
+box values 24.640um 97.990um 24.920um 98.350um; paint m2
+box values 19.925um 96.510um 20.205um 96.870um; paint m2
+box values 30.395um 97.475um 30.675um 97.835um; paint m2
+box values 50.685um 97.475um 50.965um 97.835um; paint m2
+box values 40.540um 97.990um 40.820um 98.350um; paint m2
+box values 29.825um 96.510um 30.105um 96.870um; paint m2
+box values 2.605um 100.940um 2.965um 101.220um; paint m2
+box values 26.600um 100.940um 26.960um 101.220um; paint m2
+box values 0.125um 101.640um 0.405um 102.000um; paint m2
+box values 0.080um 0.130um 0.360um 3.940um; paint m2
+box values 5.220um 0.770um 5.500um 3.990um; paint m2
+box values 10.625um 0.770um 10.905um 4.780um; paint m2
+box values 11.985um 0.770um 12.265um 5.790um; paint m2
+box values 13.565um 0.770um 13.845um 5.790um; paint m2
+box values 15.145um 0.770um 15.425um 5.790um; paint m2
+box values 16.725um 0.770um 17.005um 5.790um; paint m2
+box values 18.305um 0.770um 18.585um 5.790um; paint m2
+box values 19.885um 0.770um 20.165um 5.790um; paint m2
+box values 21.465um 0.770um 21.745um 5.790um; paint m2
+box values 23.045um 0.770um 23.325um 5.790um; paint m2
+box values 24.625um 0.770um 24.905um 5.790um; paint m2
+box values 26.205um 0.770um 26.485um 5.790um; paint m2
+box values 11.195um 1.410um 11.475um 5.790um; paint m2
+box values 12.775um 1.410um 13.055um 5.790um; paint m2
+box values 14.355um 1.410um 14.635um 5.790um; paint m2
+box values 15.935um 1.410um 16.215um 5.790um; paint m2
+box values 17.515um 1.410um 17.795um 5.790um; paint m2
+box values 19.095um 1.410um 19.375um 5.790um; paint m2
+box values 20.675um 1.410um 20.955um 5.790um; paint m2
+box values 22.255um 1.410um 22.535um 5.790um; paint m2
+box values 23.835um 1.410um 24.115um 5.790um; paint m2
+box values 25.415um 1.410um 25.695um 5.790um; paint m2
+box values 26.995um 1.410um 27.275um 5.790um; paint m2
+box values 32.360um 2.050um 32.640um 3.940um; paint m2
+box values 47.000um 0.130um 47.280um 3.990um; paint m2
+box values 19.490um 9.570um 19.770um 14.090um; paint m2
+box values 23.785um 13.710um 24.065um 16.485um; paint m2
+box values 28.555um 13.710um 28.835um 16.485um; paint m2
+box values 2.630um 12.430um 2.910um 15.965um; paint m2
+box values 7.030um 13.070um 7.310um 15.965um; paint m2
+box values 12.930um 13.070um 13.210um 15.965um; paint m2
+box values 18.350um 12.430um 18.630um 16.465um; paint m2
+box values 21.510um 12.430um 21.790um 16.435um; paint m2
+box values 26.280um 12.430um 26.560um 16.435um; paint m2
+box values 0.695um 17.700um 0.975um 20.410um; paint m2
+box values 3.275um 17.700um 3.555um 20.410um; paint m2
+box values 0.125um 18.665um 0.405um 19.770um; paint m2
+box values 1.985um 17.700um 2.265um 19.770um; paint m2
+box values 4.315um 18.665um 4.595um 19.770um; paint m2
+box values 9.175um 17.700um 9.455um 19.770um; paint m2
+box values 10.215um 18.665um 10.495um 19.770um; paint m2
+box values 15.075um 17.700um 15.355um 19.770um; paint m2
+box values 17.235um 18.345um 17.515um 19.770um; paint m2
+box values 20.945um 19.390um 21.225um 24.750um; paint m2
+box values 0.695um 21.310um 0.975um 26.005um; paint m2
+box values 4.885um 17.700um 5.165um 21.690um; paint m2
+box values 10.785um 17.700um 11.065um 21.690um; paint m2
+box values 8.585um 20.030um 8.865um 24.995um; paint m2
+box values 17.905um 17.200um 18.185um 20.410um; paint m2
+box values 19.445um 20.030um 19.725um 26.005um; paint m2
+box values 18.795um 17.200um 19.075um 21.690um; paint m2
+box values 0.125um 21.950um 0.405um 24.995um; paint m2
+box values 1.985um 21.950um 2.265um 26.005um; paint m2
+box values 4.925um 23.870um 5.205um 26.005um; paint m2
+box values 21.515um 23.870um 21.795um 25.715um; paint m2
+box values 4.355um 22.590um 4.635um 24.995um; paint m2
+box values 6.215um 22.590um 6.495um 26.005um; paint m2
+box values 9.155um 23.230um 9.435um 26.005um; paint m2
+box values 29.805um 20.670um 30.085um 25.715um; paint m2
+box values 0.695um 28.100um 0.975um 31.270um; paint m2
+box values 1.340um 26.205um 1.620um 28.480um; paint m2
+box values 5.570um 26.205um 5.850um 27.840um; paint m2
+box values 12.055um 27.460um 12.335um 31.270um; paint m2
+box values 18.315um 27.460um 18.595um 31.270um; paint m2
+box values 14.300um 26.205um 14.580um 29.120um; paint m2
+box values 11.485um 29.380um 11.765um 30.260um; paint m2
+box values 13.345um 29.380um 13.625um 31.270um; paint m2
+box values 14.385um 29.380um 14.665um 30.260um; paint m2
+box values 16.245um 29.380um 16.525um 31.270um; paint m2
+box values 25.660um 26.450um 25.940um 29.760um; paint m2
+box values 0.125um 27.460um 0.405um 30.260um; paint m2
+box values 1.985um 27.460um 2.265um 31.270um; paint m2
+box values 4.925um 28.740um 5.205um 31.270um; paint m2
+box values 4.355um 28.100um 4.635um 30.260um; paint m2
+box values 6.215um 28.100um 6.495um 31.270um; paint m2
+box values 7.255um 28.100um 7.535um 30.260um; paint m2
+box values 9.115um 28.100um 9.395um 31.270um; paint m2
+box values 7.825um 28.740um 8.105um 31.270um; paint m2
+box values 14.955um 28.100um 15.235um 31.270um; paint m2
+box values 17.745um 28.100um 18.025um 30.305um; paint m2
+box values 26.605um 28.100um 26.885um 31.270um; paint m2
+box values 1.340um 31.470um 1.620um 32.860um; paint m2
+box values 1.340um 33.120um 1.620um 35.790um; paint m2
+box values 5.570um 31.470um 5.850um 33.500um; paint m2
+box values 8.470um 31.470um 8.750um 32.860um; paint m2
+box values 12.700um 31.470um 12.980um 33.500um; paint m2
+box values 5.570um 34.400um 5.850um 35.790um; paint m2
+box values 15.600um 31.470um 15.880um 34.780um; paint m2
+box values 22.460um 31.425um 22.740um 32.860um; paint m2
+box values 13.300um 33.760um 13.580um 35.790um; paint m2
+box values 23.200um 33.760um 23.480um 35.790um; paint m2
+box values 0.695um 35.990um 0.975um 38.520um; paint m2
+box values 0.125um 37.000um 0.405um 37.880um; paint m2
+box values 1.985um 35.990um 2.265um 37.880um; paint m2
+box values 4.925um 35.990um 5.205um 39.160um; paint m2
+box values 4.355um 37.000um 4.635um 37.880um; paint m2
+box values 6.215um 35.990um 6.495um 37.880um; paint m2
+box values 9.155um 35.990um 9.435um 39.160um; paint m2
+box values 30.395um 38.780um 30.675um 42.545um; paint m2
+box values 8.585um 37.000um 8.865um 37.880um; paint m2
+box values 17.445um 35.990um 17.725um 37.880um; paint m2
+box values 27.345um 35.990um 27.625um 37.880um; paint m2
+box values 27.915um 37.000um 28.195um 37.880um; paint m2
+box values 19.055um 35.990um 19.335um 40.440um; paint m2
+box values 40.295um 40.060um 40.575um 42.545um; paint m2
+box values 0.125um 40.700um 0.405um 41.580um; paint m2
+box values 8.985um 40.700um 9.265um 42.545um; paint m2
+box values 10.025um 40.700um 10.305um 41.580um; paint m2
+box values 18.885um 40.700um 19.165um 42.545um; paint m2
+box values 19.925um 40.700um 20.205um 41.580um; paint m2
+box values 28.785um 40.700um 29.065um 42.545um; paint m2
+box values 29.825um 40.700um 30.105um 41.580um; paint m2
+box values 49.155um 40.700um 49.435um 41.580um; paint m2
+box values 0.695um 38.780um 0.975um 42.545um; paint m2
+box values 10.595um 38.140um 10.875um 42.545um; paint m2
+box values 20.495um 38.140um 20.775um 42.545um; paint m2
+box values 38.685um 38.140um 38.965um 42.545um; paint m2
+box values 48.585um 38.140um 48.865um 42.545um; paint m2
+box values 4.840um 42.700um 5.120um 45.370um; paint m2
+box values 14.740um 42.700um 15.020um 45.370um; paint m2
+box values 24.640um 42.700um 24.920um 45.370um; paint m2
+box values 0.695um 43.710um 0.975um 49.800um; paint m2
+box values 34.540um 42.700um 34.820um 44.090um; paint m2
+box values 44.440um 42.700um 44.720um 44.090um; paint m2
+box values 0.125um 46.910um 0.405um 48.790um; paint m2
+box values 1.335um 46.910um 1.615um 49.800um; paint m2
+box values 2.375um 46.910um 2.655um 47.790um; paint m2
+box values 7.235um 46.910um 7.515um 48.800um; paint m2
+box values 12.565um 46.910um 12.845um 47.790um; paint m2
+box values 17.425um 46.910um 17.705um 48.800um; paint m2
+box values 18.465um 46.910um 18.745um 47.790um; paint m2
+box values 23.325um 46.910um 23.605um 48.800um; paint m2
+box values 24.365um 46.910um 24.645um 47.790um; paint m2
+box values 24.935um 46.910um 25.215um 48.800um; paint m2
+box values 29.225um 46.910um 29.505um 48.800um; paint m2
+box values 33.515um 46.910um 33.795um 48.800um; paint m2
+box values 37.805um 46.910um 38.085um 48.800um; paint m2
+box values 42.095um 46.910um 42.375um 48.800um; paint m2
+box values 46.385um 46.910um 46.665um 48.800um; paint m2
+box values 50.675um 46.910um 50.955um 48.800um; paint m2
+box values 54.965um 46.910um 55.245um 48.800um; paint m2
+box values 59.255um 46.910um 59.535um 48.800um; paint m2
+box values 2.945um 44.350um 3.225um 48.800um; paint m2
+box values 11.525um 44.350um 11.805um 48.800um; paint m2
+box values 13.135um 46.270um 13.415um 48.800um; paint m2
+box values 19.035um 45.630um 19.315um 48.800um; paint m2
+box values 1.015um 51.580um 1.295um 55.250um; paint m2
+box values 9.380um 52.580um 9.660um 53.970um; paint m2
+box values 15.280um 52.580um 15.560um 55.250um; paint m2
+box values 21.180um 52.580um 21.460um 55.250um; paint m2
+box values 2.670um 54.230um 2.950um 56.260um; paint m2
+box values 44.240um 52.580um 44.520um 54.610um; paint m2
+box values 22.450um 54.870um 22.730um 56.260um; paint m2
+box values 50.650um 53.590um 50.930um 56.305um; paint m2
+box values 0.695um 60.040um 0.975um 63.850um; paint m2
+box values 2.275um 60.040um 2.555um 63.850um; paint m2
+box values 3.855um 60.040um 4.135um 63.850um; paint m2
+box values 8.275um 63.470um 8.555um 66.595um; paint m2
+box values 9.455um 63.470um 9.735um 66.595um; paint m2
+box values 10.635um 63.470um 10.915um 66.595um; paint m2
+box values 11.815um 63.470um 12.095um 66.595um; paint m2
+box values 1.485um 60.040um 1.765um 61.930um; paint m2
+box values 3.065um 60.040um 3.345um 61.930um; paint m2
+box values 4.645um 60.040um 4.925um 61.930um; paint m2
+box values 0.125um 61.050um 0.405um 62.570um; paint m2
+box values 4.355um 62.190um 4.635um 66.585um; paint m2
+box values 5.565um 62.190um 5.845um 67.595um; paint m2
+box values 5.685um 61.050um 5.965um 62.570um; paint m2
+box values 5.565um 62.190um 5.965um 62.570um; paint m2
+box values 7.045um 60.040um 7.325um 62.570um; paint m2
+box values 8.625um 60.040um 8.905um 62.570um; paint m2
+box values 10.205um 60.040um 10.485um 62.570um; paint m2
+box values 11.785um 60.040um 12.065um 62.570um; paint m2
+box values 13.365um 60.040um 13.645um 62.570um; paint m2
+box values 14.945um 60.040um 15.225um 62.570um; paint m2
+box values 16.525um 60.040um 16.805um 62.570um; paint m2
+box values 18.105um 60.040um 18.385um 62.570um; paint m2
+box values 19.685um 60.040um 19.965um 62.570um; paint m2
+box values 21.265um 60.040um 21.545um 62.570um; paint m2
+box values 22.845um 60.040um 23.125um 62.570um; paint m2
+box values 24.425um 60.040um 24.705um 62.570um; paint m2
+box values 26.005um 60.040um 26.285um 62.570um; paint m2
+box values 27.585um 60.040um 27.865um 62.570um; paint m2
+box values 29.165um 60.040um 29.445um 62.570um; paint m2
+box values 30.745um 60.040um 31.025um 62.570um; paint m2
+box values 32.325um 60.040um 32.605um 62.570um; paint m2
+box values 33.905um 60.040um 34.185um 62.570um; paint m2
+box values 35.485um 60.040um 35.765um 62.570um; paint m2
+box values 37.065um 60.040um 37.345um 62.570um; paint m2
+box values 6.255um 60.040um 6.535um 61.930um; paint m2
+box values 7.835um 60.040um 8.115um 61.930um; paint m2
+box values 9.415um 60.040um 9.695um 61.930um; paint m2
+box values 10.995um 60.040um 11.275um 61.930um; paint m2
+box values 12.575um 60.040um 12.855um 61.930um; paint m2
+box values 14.155um 60.040um 14.435um 61.930um; paint m2
+box values 15.735um 60.040um 16.015um 61.930um; paint m2
+box values 17.315um 60.040um 17.595um 61.930um; paint m2
+box values 18.895um 60.040um 19.175um 61.930um; paint m2
+box values 20.475um 60.040um 20.755um 61.930um; paint m2
+box values 22.055um 60.040um 22.335um 61.930um; paint m2
+box values 23.635um 60.040um 23.915um 61.930um; paint m2
+box values 25.215um 60.040um 25.495um 61.930um; paint m2
+box values 26.795um 60.040um 27.075um 61.930um; paint m2
+box values 28.375um 60.040um 28.655um 61.930um; paint m2
+box values 29.955um 60.040um 30.235um 61.930um; paint m2
+box values 31.535um 60.040um 31.815um 61.930um; paint m2
+box values 33.115um 60.040um 33.395um 61.930um; paint m2
+box values 34.695um 60.040um 34.975um 61.930um; paint m2
+box values 36.275um 60.040um 36.555um 61.930um; paint m2
+box values 37.855um 60.040um 38.135um 61.930um; paint m2
+box values 7.705um 62.830um 7.985um 65.630um; paint m2
+box values 12.855um 62.830um 13.135um 66.630um; paint m2
+box values 17.715um 62.830um 17.995um 67.595um; paint m2
+box values 18.755um 62.830um 19.035um 66.630um; paint m2
+box values 23.615um 62.830um 23.895um 67.595um; paint m2
+box values 24.655um 62.830um 24.935um 65.630um; paint m2
+box values 25.225um 62.830um 25.505um 66.595um; paint m2
+box values 29.515um 62.830um 29.795um 66.595um; paint m2
+box values 33.805um 62.830um 34.085um 66.595um; paint m2
+box values 38.095um 62.830um 38.375um 66.595um; paint m2
+box values 39.355um 61.005um 39.635um 63.210um; paint m2
+box values 39.925um 60.040um 40.205um 63.210um; paint m2
+box values 42.385um 62.830um 42.665um 66.595um; paint m2
+box values 44.215um 60.040um 44.495um 63.210um; paint m2
+box values 46.675um 62.830um 46.955um 66.595um; paint m2
+box values 48.505um 60.040um 48.785um 63.210um; paint m2
+box values 50.965um 62.830um 51.245um 66.595um; paint m2
+box values 52.795um 60.040um 53.075um 63.210um; paint m2
+box values 55.255um 62.830um 55.535um 66.595um; paint m2
+box values 57.085um 60.040um 57.365um 63.210um; paint m2
+box values 59.545um 62.830um 59.825um 66.595um; paint m2
+box values 0.695um 64.750um 0.975um 68.385um; paint m2
+box values 0.125um 64.110um 0.405um 67.375um; paint m2
+box values 1.985um 64.110um 2.265um 68.385um; paint m2
+box values 4.925um 62.830um 5.205um 67.595um; paint m2
+box values 6.205um 62.830um 6.485um 67.595um; paint m2
+box values 8.865um 64.110um 9.145um 66.595um; paint m2
+box values 10.045um 64.110um 10.325um 66.595um; paint m2
+box values 11.225um 64.110um 11.505um 66.595um; paint m2
+box values 13.425um 64.110um 13.705um 67.595um; paint m2
+box values 19.325um 63.470um 19.605um 67.595um; paint m2
+box values 1.340um 68.585um 1.620um 71.720um; paint m2
+box values 5.885um 69.375um 6.165um 72.360um; paint m2
+box values 10.340um 70.330um 10.620um 73.000um; paint m2
+box values 44.530um 70.330um 44.810um 73.000um; paint m2
+box values 15.570um 69.330um 15.850um 71.720um; paint m2
+box values 21.470um 69.330um 21.750um 71.720um; paint m2
+box values 29.710um 71.340um 29.990um 74.010um; paint m2
+box values 0.695um 75.745um 0.975um 78.230um; paint m2
+box values 0.695um 77.850um 0.975um 80.335um; paint m2
+box values 17.275um 75.745um 17.555um 78.230um; paint m2
+box values 17.275um 77.850um 17.555um 80.335um; paint m2
+box values 33.855um 75.745um 34.135um 78.230um; paint m2
+box values 33.855um 77.850um 34.135um 80.335um; paint m2
+box values 50.435um 75.745um 50.715um 78.230um; paint m2
+box values 50.435um 77.850um 50.715um 80.335um; paint m2
+box values 8.985um 75.745um 9.265um 78.870um; paint m2
+box values 8.985um 78.490um 9.265um 80.335um; paint m2
+box values 25.565um 75.745um 25.845um 78.870um; paint m2
+box values 25.565um 78.490um 25.845um 80.335um; paint m2
+box values 42.145um 75.745um 42.425um 78.870um; paint m2
+box values 42.145um 78.490um 42.425um 80.335um; paint m2
+box values 58.725um 75.745um 59.005um 78.870um; paint m2
+box values 58.725um 78.490um 59.005um 80.335um; paint m2
+box values 0.125um 76.710um 0.405um 77.590um; paint m2
+box values 0.125um 77.210um 0.405um 79.370um; paint m2
+box values 29.710um 82.070um 29.990um 83.460um; paint m2
+box values 2.645um 84.340um 2.925um 95.730um; paint m2
+box values 0.125um 94.210um 0.405um 95.090um; paint m2
+box values 0.125um 94.710um 0.405um 96.870um; paint m2
+box values 0.900um 93.470um 1.180um 95.090um; paint m2
+box values 8.985um 94.710um 9.265um 97.835um; paint m2
+box values 10.025um 94.710um 10.305um 96.870um; paint m2
+box values 18.885um 94.710um 19.165um 97.835um; paint m2
+box values 19.925um 94.710um 20.205um 96.870um; paint m2
+box values 28.785um 94.710um 29.065um 97.835um; paint m2
+box values 29.825um 94.710um 30.105um 96.870um; paint m2
+box values 50.685um 94.710um 50.965um 97.835um; paint m2
+box values 0.695um 95.990um 0.975um 97.835um; paint m2
+box values 10.595um 95.990um 10.875um 97.835um; paint m2
+box values 20.495um 95.350um 20.775um 97.835um; paint m2
+box values 30.395um 95.350um 30.675um 97.835um; paint m2
+box values 4.840um 97.990um 5.120um 99.380um; paint m2
+box values 14.740um 97.990um 15.020um 99.380um; paint m2
+box values 24.640um 97.990um 24.920um 99.380um; paint m2
+box values 40.540um 97.990um 40.820um 100.020um; paint m2
+box values 2.645um 100.900um 2.925um 103.160um; paint m2
+box values 0.125um 101.640um 0.405um 102.520um; paint m2
+box values 26.640um 100.900um 26.920um 102.520um; paint m2
+box values 19.050um 9.570um 19.330um 14.070um; paint m2
+box values 19.930um 9.570um 20.210um 14.070um; paint m2
+box values 23.345um 13.730um 23.625um 16.485um; paint m2
+box values 24.225um 13.730um 24.505um 16.485um; paint m2
+box values 28.115um 13.730um 28.395um 16.485um; paint m2
+box values 28.995um 13.730um 29.275um 16.485um; paint m2
+box values 18.615um 35.990um 18.895um 40.420um; paint m2
+box values 19.495um 35.990um 19.775um 40.420um; paint m2
+box values 39.855um 40.080um 40.135um 42.545um; paint m2
+box values 40.735um 40.080um 41.015um 42.545um; paint m2
+box values 1.720um 3.610um 9.000um 11.250um; paint m3
+box values 0.010um 3.560um 0.430um 4.580um; paint m3
+box values 0.055um 3.585um 0.385um 3.915um; paint m3
+box values 5.195um 3.635um 5.525um 3.965um; paint m3
+box values 34.000um 3.610um 60.280um 30.250um; paint m3
+box values 32.290um 3.560um 32.710um 4.580um; paint m3
+box values 32.335um 3.585um 32.665um 3.915um; paint m3
+box values 46.975um 3.635um 47.305um 3.965um; paint m3
+box values 23.150um 16.105um 24.700um 18.015um; paint m3
+box values 21.440um 16.055um 21.860um 17.075um; paint m3
+box values 21.485um 16.080um 21.815um 16.410um; paint m3
+box values 23.760um 16.130um 24.090um 16.460um; paint m3
+box values 27.920um 16.105um 29.470um 18.015um; paint m3
+box values 26.210um 16.055um 26.630um 17.075um; paint m3
+box values 26.255um 16.080um 26.585um 16.410um; paint m3
+box values 28.530um 16.130um 28.860um 16.460um; paint m3
+box values 0.030um 0.150um 14.395um 0.490um; paint m3
+box values 5.170um 0.790um 26.535um 1.130um; paint m3
+box values 11.145um 1.430um 27.325um 1.770um; paint m3
+box values 12.465um 2.070um 32.690um 2.410um; paint m3
+box values 20.080um 0.150um 47.330um 0.490um; paint m3
+box values 18.800um 13.090um 29.525um 13.430um; paint m3
+box values 19.440um 13.730um 28.885um 14.070um; paint m3
+box values 18.800um 14.370um 29.525um 14.710um; paint m3
+box values 2.580um 12.450um 12.845um 12.790um; paint m3
+box values 4.835um 13.090um 13.260um 13.430um; paint m3
+box values 13.375um 12.450um 18.680um 12.790um; paint m3
+box values 20.960um 12.450um 22.340um 12.790um; paint m3
+box values 25.730um 12.450um 27.110um 12.790um; paint m3
+box values 0.645um 20.050um 3.615um 20.390um; paint m3
+box values 0.075um 19.410um 21.275um 19.750um; paint m3
+box values 0.645um 21.330um 5.215um 21.670um; paint m3
+box values 9.065um 21.330um 11.115um 21.670um; paint m3
+box values 8.535um 20.050um 19.775um 20.390um; paint m3
+box values 17.950um 21.330um 19.330um 21.670um; paint m3
+box values 0.075um 21.970um 15.900um 22.310um; paint m3
+box values 4.875um 23.890um 21.845um 24.230um; paint m3
+box values 4.305um 22.610um 30.040um 22.950um; paint m3
+box values 9.105um 23.250um 10.925um 23.590um; paint m3
+box values 2.595um 20.690um 30.135um 21.030um; paint m3
+box values 0.470um 28.120um 1.850um 28.460um; paint m3
+box values 5.520um 27.480um 18.645um 27.820um; paint m3
+box values 14.250um 28.760um 22.780um 29.100um; paint m3
+box values 8.425um 29.400um 25.990um 29.740um; paint m3
+box values 0.075um 27.480um 5.215um 27.820um; paint m3
+box values 1.290um 28.760um 5.255um 29.100um; paint m3
+box values 4.305um 28.120um 9.445um 28.460um; paint m3
+box values 7.275um 28.760um 8.655um 29.100um; paint m3
+box values 9.905um 28.120um 15.285um 28.460um; paint m3
+box values 17.695um 28.120um 26.935um 28.460um; paint m3
+box values 0.470um 32.500um 1.850um 32.840um; paint m3
+box values 1.290um 33.140um 5.900um 33.480um; paint m3
+box values 7.600um 32.500um 8.980um 32.840um; paint m3
+box values 12.650um 33.140um 15.035um 33.480um; paint m3
+box values 5.520um 34.420um 15.930um 34.760um; paint m3
+box values 10.545um 32.500um 22.790um 32.840um; paint m3
+box values 13.250um 33.780um 23.530um 34.120um; paint m3
+box values 0.645um 38.160um 9.445um 38.500um; paint m3
+box values 0.005um 37.520um 2.315um 37.860um; paint m3
+box values 4.875um 38.800um 8.805um 39.140um; paint m3
+box values 4.305um 37.520um 6.545um 37.860um; paint m3
+box values 9.105um 38.800um 30.725um 39.140um; paint m3
+box values 8.535um 37.520um 28.245um 37.860um; paint m3
+box values 18.365um 39.440um 41.265um 39.780um; paint m3
+box values 19.005um 40.080um 40.625um 40.420um; paint m3
+box values 0.075um 40.720um 49.485um 41.060um; paint m3
+box values 0.145um 38.800um 1.525um 39.140um; paint m3
+box values 10.045um 38.160um 11.425um 38.500um; paint m3
+box values 20.445um 38.160um 48.915um 38.500um; paint m3
+box values 4.790um 45.010um 24.970um 45.350um; paint m3
+box values 0.645um 43.730um 34.870um 44.070um; paint m3
+box values 43.890um 43.730um 45.270um 44.070um; paint m3
+box values 0.075um 46.930um 59.585um 47.270um; paint m3
+box values 1.955um 44.370um 11.855um 44.710um; paint m3
+box values 9.065um 46.290um 13.465um 46.630um; paint m3
+box values 8.425um 45.650um 19.365um 45.990um; paint m3
+box values 0.965um 54.890um 3.615um 55.230um; paint m3
+box values 0.005um 53.610um 9.710um 53.950um; paint m3
+box values 9.065um 54.890um 21.510um 55.230um; paint m3
+box values 0.650um 54.250um 44.570um 54.590um; paint m3
+box values 21.900um 54.890um 23.280um 55.230um; paint m3
+box values 15.520um 53.610um 50.980um 53.950um; paint m3
+box values 0.645um 63.490um 12.845um 63.830um; paint m3
+box values 1.435um 61.570um 4.975um 61.910um; paint m3
+box values 0.075um 62.210um 37.395um 62.550um; paint m3
+box values 6.205um 61.570um 38.185um 61.910um; paint m3
+box values 7.655um 62.850um 59.875um 63.190um; paint m3
+box values 0.645um 64.770um 9.445um 65.110um; paint m3
+box values 0.075um 64.130um 2.315um 64.470um; paint m3
+box values 3.235um 62.850um 6.535um 63.190um; paint m3
+box values 8.815um 64.130um 11.565um 64.470um; paint m3
+box values 12.875um 64.130um 14.255um 64.470um; paint m3
+box values 18.160um 63.490um 19.655um 63.830um; paint m3
+box values 1.290um 71.360um 8.155um 71.700um; paint m3
+box values 3.235um 72.000um 6.215um 72.340um; paint m3
+box values 6.165um 72.640um 44.860um 72.980um; paint m3
+box values 15.520um 71.360um 21.800um 71.700um; paint m3
+box values 29.160um 71.360um 30.540um 71.700um; paint m3
+box values 0.645um 77.870um 50.765um 78.210um; paint m3
+box values 1.955um 78.510um 59.055um 78.850um; paint m3
+box values 0.075um 77.230um 20.460um 77.570um; paint m3
+box values 29.160um 83.100um 30.540um 83.440um; paint m3
+box values 2.095um 95.370um 3.475um 95.710um; paint m3
+box values 0.075um 94.730um 51.015um 95.070um; paint m3
+box values 0.470um 96.010um 1.850um 96.350um; paint m3
+box values 9.725um 96.010um 11.105um 96.350um; paint m3
+box values 7.775um 95.370um 20.825um 95.710um; paint m3
+box values 22.400um 95.370um 30.725um 95.710um; paint m3
+box values 4.790um 99.020um 24.970um 99.360um; paint m3
+box values 4.835um 99.660um 40.870um 100.000um; paint m3
+box values 1.775um 102.800um 3.155um 103.140um; paint m3
+box values 0.075um 102.160um 26.970um 102.500um; paint m3
+box values 1.860um 4.110um 8.860um 11.110um; paint mimcap
+box values 34.140um 4.110um 60.140um 30.110um; paint mimcap
+box values 23.290um 16.605um 24.560um 17.875um; paint mimcap
+box values 28.060um 16.605um 29.330um 17.875um; paint mimcap
+box values 1.860um 4.110um 8.860um 11.110um; paint m4
+box values 0.000um 4.160um 1.860um 4.580um; paint m4
+box values 34.140um 4.110um 60.140um 30.110um; paint m4
+box values 32.280um 4.160um 34.140um 4.580um; paint m4
+box values 23.290um 16.605um 24.560um 17.875um; paint m4
+box values 21.430um 16.655um 23.290um 17.075um; paint m4
+box values 28.060um 16.605um 29.330um 17.875um; paint m4
+box values 26.200um 16.655um 28.060um 17.075um; paint m4
+box values 20.100um 0.150um 20.440um 102.500um; paint m4
+box values 19.460um 13.730um 19.800um 40.420um; paint m4
+box values 18.820um 13.090um 19.160um 41.060um; paint m4
+box values 4.855um 13.090um 5.195um 100.000um; paint m4
+box values 10.565um 23.250um 10.905um 99.360um; paint m4
+box values 11.205um 1.430um 11.545um 78.210um; paint m4
+box values 2.615um 20.690um 2.955um 95.710um; paint m4
+box values 1.310um 28.760um 1.650um 96.350um; paint m4
+box values 9.925um 28.120um 10.265um 96.350um; paint m4
+box values 7.795um 28.760um 8.135um 95.710um; paint m4
+box values 22.420um 28.760um 22.760um 95.710um; paint m4
+box values 29.680um 22.610um 30.020um 83.440um; paint m4
+box values 11.845um 0.790um 12.185um 62.550um; paint m4
+box values 12.485um 2.070um 12.825um 63.830um; paint m4
+box values 13.395um 12.450um 13.735um 64.470um; paint m4
+box values 3.255um 20.050um 3.595um 72.340um; paint m4
+box values 15.540um 21.970um 15.880um 71.700um; paint m4
+box values 18.180um 21.330um 18.520um 63.830um; paint m4
+box values 9.085um 21.330um 9.425um 65.110um; paint m4
+box values 14.035um 0.150um 14.375um 39.140um; paint m4
+box values 1.975um 78.510um 2.315um 103.140um; paint m4
+box values 8.445um 23.890um 8.785um 45.990um; paint m4
+box values 6.185um 37.520um 6.525um 72.980um; paint m4
+box values 0.665um 28.120um 1.005um 39.140um; paint m4
+box values 1.975um 44.370um 2.315um 61.910um; paint m4
+box values 0.025um 37.520um 0.365um 53.950um; paint m4
+box values 14.675um 27.480um 15.015um 33.480um; paint m4
+box values 0.670um 54.250um 1.010um 64.470um; paint m4
+box values 11.205um 5.480um 11.465um 5.740um; paint via1
+box values 11.995um 5.480um 12.255um 5.740um; paint via1
+box values 12.785um 5.480um 13.045um 5.740um; paint via1
+box values 13.575um 5.480um 13.835um 5.740um; paint via1
+box values 14.365um 5.480um 14.625um 5.740um; paint via1
+box values 15.155um 5.480um 15.415um 5.740um; paint via1
+box values 15.945um 5.480um 16.205um 5.740um; paint via1
+box values 16.735um 5.480um 16.995um 5.740um; paint via1
+box values 17.525um 5.480um 17.785um 5.740um; paint via1
+box values 18.315um 5.480um 18.575um 5.740um; paint via1
+box values 19.105um 5.480um 19.365um 5.740um; paint via1
+box values 19.895um 5.480um 20.155um 5.740um; paint via1
+box values 20.685um 5.480um 20.945um 5.740um; paint via1
+box values 21.475um 5.480um 21.735um 5.740um; paint via1
+box values 22.265um 5.480um 22.525um 5.740um; paint via1
+box values 23.055um 5.480um 23.315um 5.740um; paint via1
+box values 23.845um 5.480um 24.105um 5.740um; paint via1
+box values 24.635um 5.480um 24.895um 5.740um; paint via1
+box values 25.425um 5.480um 25.685um 5.740um; paint via1
+box values 26.215um 5.480um 26.475um 5.740um; paint via1
+box values 27.005um 5.480um 27.265um 5.740um; paint via1
+box values 19.500um 9.620um 19.760um 9.880um; paint via1
+box values 10.635um 4.470um 10.895um 4.730um; paint via1
+box values 0.705um 17.750um 0.965um 18.010um; paint via1
+box values 1.995um 17.750um 2.255um 18.010um; paint via1
+box values 3.285um 17.750um 3.545um 18.010um; paint via1
+box values 2.640um 15.655um 2.900um 15.915um; paint via1
+box values 0.135um 18.715um 0.395um 18.975um; paint via1
+box values 4.895um 17.750um 5.155um 18.010um; paint via1
+box values 9.185um 17.750um 9.445um 18.010um; paint via1
+box values 7.040um 15.655um 7.300um 15.915um; paint via1
+box values 4.325um 18.715um 4.585um 18.975um; paint via1
+box values 10.795um 17.750um 11.055um 18.010um; paint via1
+box values 15.085um 17.750um 15.345um 18.010um; paint via1
+box values 12.940um 15.655um 13.200um 15.915um; paint via1
+box values 10.225um 18.715um 10.485um 18.975um; paint via1
+box values 17.915um 17.250um 18.175um 17.510um; paint via1
+box values 18.805um 17.250um 19.065um 17.510um; paint via1
+box values 18.360um 16.155um 18.620um 16.415um; paint via1
+box values 17.245um 18.395um 17.505um 18.655um; paint via1
+box values 0.705um 25.695um 0.965um 25.955um; paint via1
+box values 1.995um 25.695um 2.255um 25.955um; paint via1
+box values 1.350um 26.255um 1.610um 26.515um; paint via1
+box values 0.135um 24.685um 0.395um 24.945um; paint via1
+box values 4.935um 25.695um 5.195um 25.955um; paint via1
+box values 6.225um 25.695um 6.485um 25.955um; paint via1
+box values 5.580um 26.255um 5.840um 26.515um; paint via1
+box values 4.365um 24.685um 4.625um 24.945um; paint via1
+box values 9.165um 25.695um 9.425um 25.955um; paint via1
+box values 19.455um 25.695um 19.715um 25.955um; paint via1
+box values 14.310um 26.255um 14.570um 26.515um; paint via1
+box values 8.595um 24.685um 8.855um 24.945um; paint via1
+box values 21.525um 25.405um 21.785um 25.665um; paint via1
+box values 29.815um 25.405um 30.075um 25.665um; paint via1
+box values 25.670um 26.500um 25.930um 26.760um; paint via1
+box values 20.955um 24.440um 21.215um 24.700um; paint via1
+box values 0.705um 30.960um 0.965um 31.220um; paint via1
+box values 1.995um 30.960um 2.255um 31.220um; paint via1
+box values 1.350um 31.520um 1.610um 31.780um; paint via1
+box values 0.135um 29.950um 0.395um 30.210um; paint via1
+box values 4.935um 30.960um 5.195um 31.220um; paint via1
+box values 6.225um 30.960um 6.485um 31.220um; paint via1
+box values 5.580um 31.520um 5.840um 31.780um; paint via1
+box values 4.365um 29.950um 4.625um 30.210um; paint via1
+box values 7.835um 30.960um 8.095um 31.220um; paint via1
+box values 9.125um 30.960um 9.385um 31.220um; paint via1
+box values 8.480um 31.520um 8.740um 31.780um; paint via1
+box values 7.265um 29.950um 7.525um 30.210um; paint via1
+box values 12.065um 30.960um 12.325um 31.220um; paint via1
+box values 13.355um 30.960um 13.615um 31.220um; paint via1
+box values 12.710um 31.520um 12.970um 31.780um; paint via1
+box values 11.495um 29.950um 11.755um 30.210um; paint via1
+box values 14.965um 30.960um 15.225um 31.220um; paint via1
+box values 16.255um 30.960um 16.515um 31.220um; paint via1
+box values 15.610um 31.520um 15.870um 31.780um; paint via1
+box values 14.395um 29.950um 14.655um 30.210um; paint via1
+box values 18.325um 30.960um 18.585um 31.220um; paint via1
+box values 26.615um 30.960um 26.875um 31.220um; paint via1
+box values 22.470um 31.475um 22.730um 31.735um; paint via1
+box values 17.755um 29.995um 18.015um 30.255um; paint via1
+box values 0.705um 36.040um 0.965um 36.300um; paint via1
+box values 1.995um 36.040um 2.255um 36.300um; paint via1
+box values 1.350um 35.480um 1.610um 35.740um; paint via1
+box values 0.135um 37.050um 0.395um 37.310um; paint via1
+box values 4.935um 36.040um 5.195um 36.300um; paint via1
+box values 6.225um 36.040um 6.485um 36.300um; paint via1
+box values 5.580um 35.480um 5.840um 35.740um; paint via1
+box values 4.365um 37.050um 4.625um 37.310um; paint via1
+box values 9.165um 36.040um 9.425um 36.300um; paint via1
+box values 17.455um 36.040um 17.715um 36.300um; paint via1
+box values 13.310um 35.480um 13.570um 35.740um; paint via1
+box values 8.595um 37.050um 8.855um 37.310um; paint via1
+box values 19.065um 36.040um 19.325um 36.300um; paint via1
+box values 27.355um 36.040um 27.615um 36.300um; paint via1
+box values 23.210um 35.480um 23.470um 35.740um; paint via1
+box values 27.925um 37.050um 28.185um 37.310um; paint via1
+box values 0.705um 42.235um 0.965um 42.495um; paint via1
+box values 8.995um 42.235um 9.255um 42.495um; paint via1
+box values 4.850um 42.750um 5.110um 43.010um; paint via1
+box values 0.135um 41.270um 0.395um 41.530um; paint via1
+box values 10.605um 42.235um 10.865um 42.495um; paint via1
+box values 18.895um 42.235um 19.155um 42.495um; paint via1
+box values 14.750um 42.750um 15.010um 43.010um; paint via1
+box values 10.035um 41.270um 10.295um 41.530um; paint via1
+box values 20.505um 42.235um 20.765um 42.495um; paint via1
+box values 28.795um 42.235um 29.055um 42.495um; paint via1
+box values 24.650um 42.750um 24.910um 43.010um; paint via1
+box values 19.935um 41.270um 20.195um 41.530um; paint via1
+box values 30.405um 42.235um 30.665um 42.495um; paint via1
+box values 38.695um 42.235um 38.955um 42.495um; paint via1
+box values 34.550um 42.750um 34.810um 43.010um; paint via1
+box values 29.835um 41.270um 30.095um 41.530um; paint via1
+box values 40.305um 42.235um 40.565um 42.495um; paint via1
+box values 48.595um 42.235um 48.855um 42.495um; paint via1
+box values 44.450um 42.750um 44.710um 43.010um; paint via1
+box values 49.165um 41.270um 49.425um 41.530um; paint via1
+box values 0.705um 49.490um 0.965um 49.750um; paint via1
+box values 1.345um 49.490um 1.605um 49.750um; paint via1
+box values 1.025um 51.630um 1.285um 51.890um; paint via1
+box values 0.135um 48.480um 0.395um 48.740um; paint via1
+box values 2.955um 48.490um 3.215um 48.750um; paint via1
+box values 7.245um 48.490um 7.505um 48.750um; paint via1
+box values 11.535um 48.490um 11.795um 48.750um; paint via1
+box values 9.390um 52.630um 9.650um 52.890um; paint via1
+box values 2.385um 47.480um 2.645um 47.740um; paint via1
+box values 13.145um 48.490um 13.405um 48.750um; paint via1
+box values 17.435um 48.490um 17.695um 48.750um; paint via1
+box values 15.290um 52.630um 15.550um 52.890um; paint via1
+box values 12.575um 47.480um 12.835um 47.740um; paint via1
+box values 19.045um 48.490um 19.305um 48.750um; paint via1
+box values 23.335um 48.490um 23.595um 48.750um; paint via1
+box values 21.190um 52.630um 21.450um 52.890um; paint via1
+box values 18.475um 47.480um 18.735um 47.740um; paint via1
+box values 24.945um 48.490um 25.205um 48.750um; paint via1
+box values 29.235um 48.490um 29.495um 48.750um; paint via1
+box values 33.525um 48.490um 33.785um 48.750um; paint via1
+box values 37.815um 48.490um 38.075um 48.750um; paint via1
+box values 42.105um 48.490um 42.365um 48.750um; paint via1
+box values 46.395um 48.490um 46.655um 48.750um; paint via1
+box values 50.685um 48.490um 50.945um 48.750um; paint via1
+box values 54.975um 48.490um 55.235um 48.750um; paint via1
+box values 59.265um 48.490um 59.525um 48.750um; paint via1
+box values 44.250um 52.630um 44.510um 52.890um; paint via1
+box values 24.375um 47.480um 24.635um 47.740um; paint via1
+box values 0.705um 60.090um 0.965um 60.350um; paint via1
+box values 1.495um 60.090um 1.755um 60.350um; paint via1
+box values 2.285um 60.090um 2.545um 60.350um; paint via1
+box values 3.075um 60.090um 3.335um 60.350um; paint via1
+box values 3.865um 60.090um 4.125um 60.350um; paint via1
+box values 4.655um 60.090um 4.915um 60.350um; paint via1
+box values 2.680um 55.950um 2.940um 56.210um; paint via1
+box values 0.135um 61.100um 0.395um 61.360um; paint via1
+box values 6.265um 60.090um 6.525um 60.350um; paint via1
+box values 7.055um 60.090um 7.315um 60.350um; paint via1
+box values 7.845um 60.090um 8.105um 60.350um; paint via1
+box values 8.635um 60.090um 8.895um 60.350um; paint via1
+box values 9.425um 60.090um 9.685um 60.350um; paint via1
+box values 10.215um 60.090um 10.475um 60.350um; paint via1
+box values 11.005um 60.090um 11.265um 60.350um; paint via1
+box values 11.795um 60.090um 12.055um 60.350um; paint via1
+box values 12.585um 60.090um 12.845um 60.350um; paint via1
+box values 13.375um 60.090um 13.635um 60.350um; paint via1
+box values 14.165um 60.090um 14.425um 60.350um; paint via1
+box values 14.955um 60.090um 15.215um 60.350um; paint via1
+box values 15.745um 60.090um 16.005um 60.350um; paint via1
+box values 16.535um 60.090um 16.795um 60.350um; paint via1
+box values 17.325um 60.090um 17.585um 60.350um; paint via1
+box values 18.115um 60.090um 18.375um 60.350um; paint via1
+box values 18.905um 60.090um 19.165um 60.350um; paint via1
+box values 19.695um 60.090um 19.955um 60.350um; paint via1
+box values 20.485um 60.090um 20.745um 60.350um; paint via1
+box values 21.275um 60.090um 21.535um 60.350um; paint via1
+box values 22.065um 60.090um 22.325um 60.350um; paint via1
+box values 22.855um 60.090um 23.115um 60.350um; paint via1
+box values 23.645um 60.090um 23.905um 60.350um; paint via1
+box values 24.435um 60.090um 24.695um 60.350um; paint via1
+box values 25.225um 60.090um 25.485um 60.350um; paint via1
+box values 26.015um 60.090um 26.275um 60.350um; paint via1
+box values 26.805um 60.090um 27.065um 60.350um; paint via1
+box values 27.595um 60.090um 27.855um 60.350um; paint via1
+box values 28.385um 60.090um 28.645um 60.350um; paint via1
+box values 29.175um 60.090um 29.435um 60.350um; paint via1
+box values 29.965um 60.090um 30.225um 60.350um; paint via1
+box values 30.755um 60.090um 31.015um 60.350um; paint via1
+box values 31.545um 60.090um 31.805um 60.350um; paint via1
+box values 32.335um 60.090um 32.595um 60.350um; paint via1
+box values 33.125um 60.090um 33.385um 60.350um; paint via1
+box values 33.915um 60.090um 34.175um 60.350um; paint via1
+box values 34.705um 60.090um 34.965um 60.350um; paint via1
+box values 35.495um 60.090um 35.755um 60.350um; paint via1
+box values 36.285um 60.090um 36.545um 60.350um; paint via1
+box values 37.075um 60.090um 37.335um 60.350um; paint via1
+box values 37.865um 60.090um 38.125um 60.350um; paint via1
+box values 22.460um 55.950um 22.720um 56.210um; paint via1
+box values 5.695um 61.100um 5.955um 61.360um; paint via1
+box values 39.935um 60.090um 40.195um 60.350um; paint via1
+box values 44.225um 60.090um 44.485um 60.350um; paint via1
+box values 48.515um 60.090um 48.775um 60.350um; paint via1
+box values 52.805um 60.090um 53.065um 60.350um; paint via1
+box values 57.095um 60.090um 57.355um 60.350um; paint via1
+box values 50.660um 55.995um 50.920um 56.255um; paint via1
+box values 39.365um 61.055um 39.625um 61.315um; paint via1
+box values 0.705um 68.075um 0.965um 68.335um; paint via1
+box values 1.995um 68.075um 2.255um 68.335um; paint via1
+box values 1.350um 68.635um 1.610um 68.895um; paint via1
+box values 0.135um 67.065um 0.395um 67.325um; paint via1
+box values 4.935um 67.285um 5.195um 67.545um; paint via1
+box values 5.575um 67.285um 5.835um 67.545um; paint via1
+box values 6.215um 67.285um 6.475um 67.545um; paint via1
+box values 5.895um 69.425um 6.155um 69.685um; paint via1
+box values 4.365um 66.275um 4.625um 66.535um; paint via1
+box values 8.285um 66.285um 8.545um 66.545um; paint via1
+box values 8.875um 66.285um 9.135um 66.545um; paint via1
+box values 9.465um 66.285um 9.725um 66.545um; paint via1
+box values 10.055um 66.285um 10.315um 66.545um; paint via1
+box values 10.645um 66.285um 10.905um 66.545um; paint via1
+box values 11.235um 66.285um 11.495um 66.545um; paint via1
+box values 11.825um 66.285um 12.085um 66.545um; paint via1
+box values 10.350um 70.380um 10.610um 70.640um; paint via1
+box values 7.715um 65.320um 7.975um 65.580um; paint via1
+box values 13.435um 67.285um 13.695um 67.545um; paint via1
+box values 17.725um 67.285um 17.985um 67.545um; paint via1
+box values 15.580um 69.380um 15.840um 69.640um; paint via1
+box values 12.865um 66.320um 13.125um 66.580um; paint via1
+box values 19.335um 67.285um 19.595um 67.545um; paint via1
+box values 23.625um 67.285um 23.885um 67.545um; paint via1
+box values 21.480um 69.380um 21.740um 69.640um; paint via1
+box values 18.765um 66.320um 19.025um 66.580um; paint via1
+box values 25.235um 66.285um 25.495um 66.545um; paint via1
+box values 29.525um 66.285um 29.785um 66.545um; paint via1
+box values 33.815um 66.285um 34.075um 66.545um; paint via1
+box values 38.105um 66.285um 38.365um 66.545um; paint via1
+box values 42.395um 66.285um 42.655um 66.545um; paint via1
+box values 46.685um 66.285um 46.945um 66.545um; paint via1
+box values 50.975um 66.285um 51.235um 66.545um; paint via1
+box values 55.265um 66.285um 55.525um 66.545um; paint via1
+box values 59.555um 66.285um 59.815um 66.545um; paint via1
+box values 44.540um 70.380um 44.800um 70.640um; paint via1
+box values 24.665um 65.320um 24.925um 65.580um; paint via1
+box values 0.705um 75.795um 0.965um 76.055um; paint via1
+box values 8.995um 75.795um 9.255um 76.055um; paint via1
+box values 17.285um 75.795um 17.545um 76.055um; paint via1
+box values 25.575um 75.795um 25.835um 76.055um; paint via1
+box values 33.865um 75.795um 34.125um 76.055um; paint via1
+box values 42.155um 75.795um 42.415um 76.055um; paint via1
+box values 50.445um 75.795um 50.705um 76.055um; paint via1
+box values 58.735um 75.795um 58.995um 76.055um; paint via1
+box values 29.720um 73.700um 29.980um 73.960um; paint via1
+box values 0.135um 76.760um 0.395um 77.020um; paint via1
+box values 0.705um 80.025um 0.965um 80.285um; paint via1
+box values 8.995um 80.025um 9.255um 80.285um; paint via1
+box values 17.285um 80.025um 17.545um 80.285um; paint via1
+box values 25.575um 80.025um 25.835um 80.285um; paint via1
+box values 33.865um 80.025um 34.125um 80.285um; paint via1
+box values 42.155um 80.025um 42.415um 80.285um; paint via1
+box values 50.445um 80.025um 50.705um 80.285um; paint via1
+box values 58.735um 80.025um 58.995um 80.285um; paint via1
+box values 29.720um 82.120um 29.980um 82.380um; paint via1
+box values 0.135um 79.060um 0.395um 79.320um; paint via1
+box values 2.655um 84.390um 2.915um 84.650um; paint via1
+box values 0.910um 93.520um 1.170um 93.780um; paint via1
+box values 0.135um 94.260um 0.395um 94.520um; paint via1
+box values 0.705um 97.525um 0.965um 97.785um; paint via1
+box values 8.995um 97.525um 9.255um 97.785um; paint via1
+box values 4.850um 98.040um 5.110um 98.300um; paint via1
+box values 0.135um 96.560um 0.395um 96.820um; paint via1
+box values 10.605um 97.525um 10.865um 97.785um; paint via1
+box values 18.895um 97.525um 19.155um 97.785um; paint via1
+box values 14.750um 98.040um 15.010um 98.300um; paint via1
+box values 10.035um 96.560um 10.295um 96.820um; paint via1
+box values 20.505um 97.525um 20.765um 97.785um; paint via1
+box values 28.795um 97.525um 29.055um 97.785um; paint via1
+box values 24.650um 98.040um 24.910um 98.300um; paint via1
+box values 19.935um 96.560um 20.195um 96.820um; paint via1
+box values 30.405um 97.525um 30.665um 97.785um; paint via1
+box values 50.695um 97.525um 50.955um 97.785um; paint via1
+box values 40.550um 98.040um 40.810um 98.300um; paint via1
+box values 29.835um 96.560um 30.095um 96.820um; paint via1
+box values 2.655um 100.950um 2.915um 101.210um; paint via1
+box values 26.650um 100.950um 26.910um 101.210um; paint via1
+box values 0.135um 101.690um 0.395um 101.950um; paint via1
+box values 0.080um 3.610um 0.360um 3.890um; paint via2
+box values 5.220um 3.660um 5.500um 3.940um; paint via2
+box values 32.360um 3.610um 32.640um 3.890um; paint via2
+box values 47.000um 3.660um 47.280um 3.940um; paint via2
+box values 21.510um 16.105um 21.790um 16.385um; paint via2
+box values 23.785um 16.155um 24.065um 16.435um; paint via2
+box values 26.280um 16.105um 26.560um 16.385um; paint via2
+box values 28.555um 16.155um 28.835um 16.435um; paint via2
+box values 0.080um 0.180um 0.360um 0.460um; paint via2
+box values 5.220um 0.820um 5.500um 1.100um; paint via2
+box values 10.625um 0.820um 10.905um 1.100um; paint via2
+box values 11.985um 0.820um 12.265um 1.100um; paint via2
+box values 13.565um 0.820um 13.845um 1.100um; paint via2
+box values 15.145um 0.820um 15.425um 1.100um; paint via2
+box values 16.725um 0.820um 17.005um 1.100um; paint via2
+box values 18.305um 0.820um 18.585um 1.100um; paint via2
+box values 19.885um 0.820um 20.165um 1.100um; paint via2
+box values 21.465um 0.820um 21.745um 1.100um; paint via2
+box values 23.045um 0.820um 23.325um 1.100um; paint via2
+box values 24.625um 0.820um 24.905um 1.100um; paint via2
+box values 26.205um 0.820um 26.485um 1.100um; paint via2
+box values 11.195um 1.460um 11.475um 1.740um; paint via2
+box values 12.775um 1.460um 13.055um 1.740um; paint via2
+box values 14.355um 1.460um 14.635um 1.740um; paint via2
+box values 15.935um 1.460um 16.215um 1.740um; paint via2
+box values 17.515um 1.460um 17.795um 1.740um; paint via2
+box values 19.095um 1.460um 19.375um 1.740um; paint via2
+box values 20.675um 1.460um 20.955um 1.740um; paint via2
+box values 22.255um 1.460um 22.535um 1.740um; paint via2
+box values 23.835um 1.460um 24.115um 1.740um; paint via2
+box values 25.415um 1.460um 25.695um 1.740um; paint via2
+box values 26.995um 1.460um 27.275um 1.740um; paint via2
+box values 32.360um 2.100um 32.640um 2.380um; paint via2
+box values 47.000um 0.180um 47.280um 0.460um; paint via2
+box values 19.490um 13.760um 19.770um 14.040um; paint via2
+box values 23.785um 13.760um 24.065um 14.040um; paint via2
+box values 28.555um 13.760um 28.835um 14.040um; paint via2
+box values 2.630um 12.480um 2.910um 12.760um; paint via2
+box values 7.030um 13.120um 7.310um 13.400um; paint via2
+box values 12.930um 13.120um 13.210um 13.400um; paint via2
+box values 18.350um 12.480um 18.630um 12.760um; paint via2
+box values 21.510um 12.480um 21.790um 12.760um; paint via2
+box values 26.280um 12.480um 26.560um 12.760um; paint via2
+box values 0.695um 20.080um 0.975um 20.360um; paint via2
+box values 3.275um 20.080um 3.555um 20.360um; paint via2
+box values 0.125um 19.440um 0.405um 19.720um; paint via2
+box values 1.985um 19.440um 2.265um 19.720um; paint via2
+box values 4.315um 19.440um 4.595um 19.720um; paint via2
+box values 9.175um 19.440um 9.455um 19.720um; paint via2
+box values 10.215um 19.440um 10.495um 19.720um; paint via2
+box values 15.075um 19.440um 15.355um 19.720um; paint via2
+box values 17.235um 19.440um 17.515um 19.720um; paint via2
+box values 20.945um 19.440um 21.225um 19.720um; paint via2
+box values 0.695um 21.360um 0.975um 21.640um; paint via2
+box values 4.885um 21.360um 5.165um 21.640um; paint via2
+box values 10.785um 21.360um 11.065um 21.640um; paint via2
+box values 8.585um 20.080um 8.865um 20.360um; paint via2
+box values 17.905um 20.080um 18.185um 20.360um; paint via2
+box values 19.445um 20.080um 19.725um 20.360um; paint via2
+box values 18.795um 21.360um 19.075um 21.640um; paint via2
+box values 0.125um 22.000um 0.405um 22.280um; paint via2
+box values 1.985um 22.000um 2.265um 22.280um; paint via2
+box values 4.925um 23.920um 5.205um 24.200um; paint via2
+box values 21.515um 23.920um 21.795um 24.200um; paint via2
+box values 4.355um 22.640um 4.635um 22.920um; paint via2
+box values 6.215um 22.640um 6.495um 22.920um; paint via2
+box values 9.155um 23.280um 9.435um 23.560um; paint via2
+box values 29.805um 20.720um 30.085um 21.000um; paint via2
+box values 0.695um 28.150um 0.975um 28.430um; paint via2
+box values 1.340um 28.150um 1.620um 28.430um; paint via2
+box values 5.570um 27.510um 5.850um 27.790um; paint via2
+box values 12.055um 27.510um 12.335um 27.790um; paint via2
+box values 18.315um 27.510um 18.595um 27.790um; paint via2
+box values 14.300um 28.790um 14.580um 29.070um; paint via2
+box values 11.485um 29.430um 11.765um 29.710um; paint via2
+box values 13.345um 29.430um 13.625um 29.710um; paint via2
+box values 14.385um 29.430um 14.665um 29.710um; paint via2
+box values 16.245um 29.430um 16.525um 29.710um; paint via2
+box values 25.660um 29.430um 25.940um 29.710um; paint via2
+box values 0.125um 27.510um 0.405um 27.790um; paint via2
+box values 1.985um 27.510um 2.265um 27.790um; paint via2
+box values 4.925um 28.790um 5.205um 29.070um; paint via2
+box values 4.355um 28.150um 4.635um 28.430um; paint via2
+box values 6.215um 28.150um 6.495um 28.430um; paint via2
+box values 7.255um 28.150um 7.535um 28.430um; paint via2
+box values 9.115um 28.150um 9.395um 28.430um; paint via2
+box values 7.825um 28.790um 8.105um 29.070um; paint via2
+box values 14.955um 28.150um 15.235um 28.430um; paint via2
+box values 17.745um 28.150um 18.025um 28.430um; paint via2
+box values 26.605um 28.150um 26.885um 28.430um; paint via2
+box values 1.340um 32.530um 1.620um 32.810um; paint via2
+box values 1.340um 33.170um 1.620um 33.450um; paint via2
+box values 5.570um 33.170um 5.850um 33.450um; paint via2
+box values 8.470um 32.530um 8.750um 32.810um; paint via2
+box values 12.700um 33.170um 12.980um 33.450um; paint via2
+box values 5.570um 34.450um 5.850um 34.730um; paint via2
+box values 15.600um 34.450um 15.880um 34.730um; paint via2
+box values 22.460um 32.530um 22.740um 32.810um; paint via2
+box values 13.300um 33.810um 13.580um 34.090um; paint via2
+box values 23.200um 33.810um 23.480um 34.090um; paint via2
+box values 0.695um 38.190um 0.975um 38.470um; paint via2
+box values 0.125um 37.550um 0.405um 37.830um; paint via2
+box values 1.985um 37.550um 2.265um 37.830um; paint via2
+box values 4.925um 38.830um 5.205um 39.110um; paint via2
+box values 4.355um 37.550um 4.635um 37.830um; paint via2
+box values 6.215um 37.550um 6.495um 37.830um; paint via2
+box values 9.155um 38.830um 9.435um 39.110um; paint via2
+box values 30.395um 38.830um 30.675um 39.110um; paint via2
+box values 8.585um 37.550um 8.865um 37.830um; paint via2
+box values 17.445um 37.550um 17.725um 37.830um; paint via2
+box values 27.345um 37.550um 27.625um 37.830um; paint via2
+box values 27.915um 37.550um 28.195um 37.830um; paint via2
+box values 19.055um 40.110um 19.335um 40.390um; paint via2
+box values 40.295um 40.110um 40.575um 40.390um; paint via2
+box values 0.125um 40.750um 0.405um 41.030um; paint via2
+box values 8.985um 40.750um 9.265um 41.030um; paint via2
+box values 10.025um 40.750um 10.305um 41.030um; paint via2
+box values 18.885um 40.750um 19.165um 41.030um; paint via2
+box values 19.925um 40.750um 20.205um 41.030um; paint via2
+box values 28.785um 40.750um 29.065um 41.030um; paint via2
+box values 29.825um 40.750um 30.105um 41.030um; paint via2
+box values 49.155um 40.750um 49.435um 41.030um; paint via2
+box values 0.695um 38.830um 0.975um 39.110um; paint via2
+box values 10.595um 38.190um 10.875um 38.470um; paint via2
+box values 20.495um 38.190um 20.775um 38.470um; paint via2
+box values 38.685um 38.190um 38.965um 38.470um; paint via2
+box values 48.585um 38.190um 48.865um 38.470um; paint via2
+box values 4.840um 45.040um 5.120um 45.320um; paint via2
+box values 14.740um 45.040um 15.020um 45.320um; paint via2
+box values 24.640um 45.040um 24.920um 45.320um; paint via2
+box values 0.695um 43.760um 0.975um 44.040um; paint via2
+box values 34.540um 43.760um 34.820um 44.040um; paint via2
+box values 44.440um 43.760um 44.720um 44.040um; paint via2
+box values 0.125um 46.960um 0.405um 47.240um; paint via2
+box values 1.335um 46.960um 1.615um 47.240um; paint via2
+box values 2.375um 46.960um 2.655um 47.240um; paint via2
+box values 7.235um 46.960um 7.515um 47.240um; paint via2
+box values 12.565um 46.960um 12.845um 47.240um; paint via2
+box values 17.425um 46.960um 17.705um 47.240um; paint via2
+box values 18.465um 46.960um 18.745um 47.240um; paint via2
+box values 23.325um 46.960um 23.605um 47.240um; paint via2
+box values 24.365um 46.960um 24.645um 47.240um; paint via2
+box values 24.935um 46.960um 25.215um 47.240um; paint via2
+box values 29.225um 46.960um 29.505um 47.240um; paint via2
+box values 33.515um 46.960um 33.795um 47.240um; paint via2
+box values 37.805um 46.960um 38.085um 47.240um; paint via2
+box values 42.095um 46.960um 42.375um 47.240um; paint via2
+box values 46.385um 46.960um 46.665um 47.240um; paint via2
+box values 50.675um 46.960um 50.955um 47.240um; paint via2
+box values 54.965um 46.960um 55.245um 47.240um; paint via2
+box values 59.255um 46.960um 59.535um 47.240um; paint via2
+box values 2.945um 44.400um 3.225um 44.680um; paint via2
+box values 11.525um 44.400um 11.805um 44.680um; paint via2
+box values 13.135um 46.320um 13.415um 46.600um; paint via2
+box values 19.035um 45.680um 19.315um 45.960um; paint via2
+box values 1.015um 54.920um 1.295um 55.200um; paint via2
+box values 9.380um 53.640um 9.660um 53.920um; paint via2
+box values 15.280um 54.920um 15.560um 55.200um; paint via2
+box values 21.180um 54.920um 21.460um 55.200um; paint via2
+box values 2.670um 54.280um 2.950um 54.560um; paint via2
+box values 44.240um 54.280um 44.520um 54.560um; paint via2
+box values 22.450um 54.920um 22.730um 55.200um; paint via2
+box values 50.650um 53.640um 50.930um 53.920um; paint via2
+box values 0.695um 63.520um 0.975um 63.800um; paint via2
+box values 2.275um 63.520um 2.555um 63.800um; paint via2
+box values 3.855um 63.520um 4.135um 63.800um; paint via2
+box values 8.275um 63.520um 8.555um 63.800um; paint via2
+box values 9.455um 63.520um 9.735um 63.800um; paint via2
+box values 10.635um 63.520um 10.915um 63.800um; paint via2
+box values 11.815um 63.520um 12.095um 63.800um; paint via2
+box values 1.485um 61.600um 1.765um 61.880um; paint via2
+box values 3.065um 61.600um 3.345um 61.880um; paint via2
+box values 4.645um 61.600um 4.925um 61.880um; paint via2
+box values 0.125um 62.240um 0.405um 62.520um; paint via2
+box values 4.355um 62.240um 4.635um 62.520um; paint via2
+box values 5.565um 62.240um 5.845um 62.520um; paint via2
+box values 7.045um 62.240um 7.325um 62.520um; paint via2
+box values 8.625um 62.240um 8.905um 62.520um; paint via2
+box values 10.205um 62.240um 10.485um 62.520um; paint via2
+box values 11.785um 62.240um 12.065um 62.520um; paint via2
+box values 13.365um 62.240um 13.645um 62.520um; paint via2
+box values 14.945um 62.240um 15.225um 62.520um; paint via2
+box values 16.525um 62.240um 16.805um 62.520um; paint via2
+box values 18.105um 62.240um 18.385um 62.520um; paint via2
+box values 19.685um 62.240um 19.965um 62.520um; paint via2
+box values 21.265um 62.240um 21.545um 62.520um; paint via2
+box values 22.845um 62.240um 23.125um 62.520um; paint via2
+box values 24.425um 62.240um 24.705um 62.520um; paint via2
+box values 26.005um 62.240um 26.285um 62.520um; paint via2
+box values 27.585um 62.240um 27.865um 62.520um; paint via2
+box values 29.165um 62.240um 29.445um 62.520um; paint via2
+box values 30.745um 62.240um 31.025um 62.520um; paint via2
+box values 32.325um 62.240um 32.605um 62.520um; paint via2
+box values 33.905um 62.240um 34.185um 62.520um; paint via2
+box values 35.485um 62.240um 35.765um 62.520um; paint via2
+box values 37.065um 62.240um 37.345um 62.520um; paint via2
+box values 6.255um 61.600um 6.535um 61.880um; paint via2
+box values 7.835um 61.600um 8.115um 61.880um; paint via2
+box values 9.415um 61.600um 9.695um 61.880um; paint via2
+box values 10.995um 61.600um 11.275um 61.880um; paint via2
+box values 12.575um 61.600um 12.855um 61.880um; paint via2
+box values 14.155um 61.600um 14.435um 61.880um; paint via2
+box values 15.735um 61.600um 16.015um 61.880um; paint via2
+box values 17.315um 61.600um 17.595um 61.880um; paint via2
+box values 18.895um 61.600um 19.175um 61.880um; paint via2
+box values 20.475um 61.600um 20.755um 61.880um; paint via2
+box values 22.055um 61.600um 22.335um 61.880um; paint via2
+box values 23.635um 61.600um 23.915um 61.880um; paint via2
+box values 25.215um 61.600um 25.495um 61.880um; paint via2
+box values 26.795um 61.600um 27.075um 61.880um; paint via2
+box values 28.375um 61.600um 28.655um 61.880um; paint via2
+box values 29.955um 61.600um 30.235um 61.880um; paint via2
+box values 31.535um 61.600um 31.815um 61.880um; paint via2
+box values 33.115um 61.600um 33.395um 61.880um; paint via2
+box values 34.695um 61.600um 34.975um 61.880um; paint via2
+box values 36.275um 61.600um 36.555um 61.880um; paint via2
+box values 37.855um 61.600um 38.135um 61.880um; paint via2
+box values 7.705um 62.880um 7.985um 63.160um; paint via2
+box values 12.855um 62.880um 13.135um 63.160um; paint via2
+box values 17.715um 62.880um 17.995um 63.160um; paint via2
+box values 18.755um 62.880um 19.035um 63.160um; paint via2
+box values 23.615um 62.880um 23.895um 63.160um; paint via2
+box values 24.655um 62.880um 24.935um 63.160um; paint via2
+box values 25.225um 62.880um 25.505um 63.160um; paint via2
+box values 29.515um 62.880um 29.795um 63.160um; paint via2
+box values 33.805um 62.880um 34.085um 63.160um; paint via2
+box values 38.095um 62.880um 38.375um 63.160um; paint via2
+box values 39.355um 62.880um 39.635um 63.160um; paint via2
+box values 39.925um 62.880um 40.205um 63.160um; paint via2
+box values 42.385um 62.880um 42.665um 63.160um; paint via2
+box values 44.215um 62.880um 44.495um 63.160um; paint via2
+box values 46.675um 62.880um 46.955um 63.160um; paint via2
+box values 48.505um 62.880um 48.785um 63.160um; paint via2
+box values 50.965um 62.880um 51.245um 63.160um; paint via2
+box values 52.795um 62.880um 53.075um 63.160um; paint via2
+box values 55.255um 62.880um 55.535um 63.160um; paint via2
+box values 57.085um 62.880um 57.365um 63.160um; paint via2
+box values 59.545um 62.880um 59.825um 63.160um; paint via2
+box values 0.695um 64.800um 0.975um 65.080um; paint via2
+box values 0.125um 64.160um 0.405um 64.440um; paint via2
+box values 1.985um 64.160um 2.265um 64.440um; paint via2
+box values 4.925um 62.880um 5.205um 63.160um; paint via2
+box values 6.205um 62.880um 6.485um 63.160um; paint via2
+box values 8.865um 64.160um 9.145um 64.440um; paint via2
+box values 10.045um 64.160um 10.325um 64.440um; paint via2
+box values 11.225um 64.160um 11.505um 64.440um; paint via2
+box values 13.425um 64.160um 13.705um 64.440um; paint via2
+box values 19.325um 63.520um 19.605um 63.800um; paint via2
+box values 1.340um 71.390um 1.620um 71.670um; paint via2
+box values 5.885um 72.030um 6.165um 72.310um; paint via2
+box values 10.340um 72.670um 10.620um 72.950um; paint via2
+box values 44.530um 72.670um 44.810um 72.950um; paint via2
+box values 15.570um 71.390um 15.850um 71.670um; paint via2
+box values 21.470um 71.390um 21.750um 71.670um; paint via2
+box values 29.710um 71.390um 29.990um 71.670um; paint via2
+box values 0.695um 77.900um 0.975um 78.180um; paint via2
+box values 17.275um 77.900um 17.555um 78.180um; paint via2
+box values 33.855um 77.900um 34.135um 78.180um; paint via2
+box values 50.435um 77.900um 50.715um 78.180um; paint via2
+box values 8.985um 78.540um 9.265um 78.820um; paint via2
+box values 25.565um 78.540um 25.845um 78.820um; paint via2
+box values 42.145um 78.540um 42.425um 78.820um; paint via2
+box values 58.725um 78.540um 59.005um 78.820um; paint via2
+box values 0.125um 77.260um 0.405um 77.540um; paint via2
+box values 29.710um 83.130um 29.990um 83.410um; paint via2
+box values 2.645um 95.400um 2.925um 95.680um; paint via2
+box values 0.125um 94.760um 0.405um 95.040um; paint via2
+box values 0.900um 94.760um 1.180um 95.040um; paint via2
+box values 8.985um 94.760um 9.265um 95.040um; paint via2
+box values 10.025um 94.760um 10.305um 95.040um; paint via2
+box values 18.885um 94.760um 19.165um 95.040um; paint via2
+box values 19.925um 94.760um 20.205um 95.040um; paint via2
+box values 28.785um 94.760um 29.065um 95.040um; paint via2
+box values 29.825um 94.760um 30.105um 95.040um; paint via2
+box values 50.685um 94.760um 50.965um 95.040um; paint via2
+box values 0.695um 96.040um 0.975um 96.320um; paint via2
+box values 10.595um 96.040um 10.875um 96.320um; paint via2
+box values 20.495um 95.400um 20.775um 95.680um; paint via2
+box values 30.395um 95.400um 30.675um 95.680um; paint via2
+box values 4.840um 99.050um 5.120um 99.330um; paint via2
+box values 14.740um 99.050um 15.020um 99.330um; paint via2
+box values 24.640um 99.050um 24.920um 99.330um; paint via2
+box values 40.540um 99.690um 40.820um 99.970um; paint via2
+box values 2.645um 102.830um 2.925um 103.110um; paint via2
+box values 0.125um 102.190um 0.405um 102.470um; paint via2
+box values 26.640um 102.190um 26.920um 102.470um; paint via2
+box values 19.050um 13.120um 19.330um 13.400um; paint via2
+box values 19.930um 13.120um 20.210um 13.400um; paint via2
+box values 23.345um 14.400um 23.625um 14.680um; paint via2
+box values 24.225um 14.400um 24.505um 14.680um; paint via2
+box values 28.115um 14.400um 28.395um 14.680um; paint via2
+box values 28.995um 14.400um 29.275um 14.680um; paint via2
+box values 18.615um 39.470um 18.895um 39.750um; paint via2
+box values 19.495um 39.470um 19.775um 39.750um; paint via2
+box values 39.855um 40.750um 40.135um 41.030um; paint via2
+box values 40.735um 40.750um 41.015um 41.030um; paint via2
+box values 0.060um 4.210um 0.380um 4.530um; paint via3
+box values 32.340um 4.210um 32.660um 4.530um; paint via3
+box values 21.490um 16.705um 21.810um 17.025um; paint via3
+box values 26.260um 16.705um 26.580um 17.025um; paint via3
+box values 20.110um 0.160um 20.430um 0.480um; paint via3
+box values 20.110um 13.100um 20.430um 13.420um; paint via3
+box values 20.110um 14.380um 20.430um 14.700um; paint via3
+box values 20.110um 19.420um 20.430um 19.740um; paint via3
+box values 20.110um 28.130um 20.430um 28.450um; paint via3
+box values 20.110um 39.450um 20.430um 39.770um; paint via3
+box values 20.110um 40.730um 20.430um 41.050um; paint via3
+box values 20.110um 62.860um 20.430um 63.180um; paint via3
+box values 20.110um 77.240um 20.430um 77.560um; paint via3
+box values 20.110um 94.740um 20.430um 95.060um; paint via3
+box values 20.110um 102.170um 20.430um 102.490um; paint via3
+box values 19.470um 13.740um 19.790um 14.060um; paint via3
+box values 19.470um 40.090um 19.790um 40.410um; paint via3
+box values 18.830um 13.100um 19.150um 13.420um; paint via3
+box values 18.830um 14.380um 19.150um 14.700um; paint via3
+box values 18.830um 19.420um 19.150um 19.740um; paint via3
+box values 18.830um 28.130um 19.150um 28.450um; paint via3
+box values 18.830um 39.450um 19.150um 39.770um; paint via3
+box values 18.830um 40.730um 19.150um 41.050um; paint via3
+box values 4.865um 13.100um 5.185um 13.420um; paint via3
+box values 4.865um 21.340um 5.185um 21.660um; paint via3
+box values 4.865um 27.490um 5.185um 27.810um; paint via3
+box values 4.865um 99.670um 5.185um 99.990um; paint via3
+box values 10.575um 23.260um 10.895um 23.580um; paint via3
+box values 10.575um 32.510um 10.895um 32.830um; paint via3
+box values 10.575um 38.170um 10.895um 38.490um; paint via3
+box values 10.575um 45.020um 10.895um 45.340um; paint via3
+box values 10.575um 99.030um 10.895um 99.350um; paint via3
+box values 11.215um 1.440um 11.535um 1.760um; paint via3
+box values 11.215um 64.140um 11.535um 64.460um; paint via3
+box values 11.215um 77.880um 11.535um 78.200um; paint via3
+box values 2.625um 20.700um 2.945um 21.020um; paint via3
+box values 2.625um 95.380um 2.945um 95.700um; paint via3
+box values 1.320um 28.770um 1.640um 29.090um; paint via3
+box values 1.320um 33.150um 1.640um 33.470um; paint via3
+box values 1.320um 96.020um 1.640um 96.340um; paint via3
+box values 9.935um 28.130um 10.255um 28.450um; paint via3
+box values 9.935um 34.430um 10.255um 34.750um; paint via3
+box values 9.935um 96.020um 10.255um 96.340um; paint via3
+box values 7.805um 28.770um 8.125um 29.090um; paint via3
+box values 7.805um 32.510um 8.125um 32.830um; paint via3
+box values 7.805um 71.370um 8.125um 71.690um; paint via3
+box values 7.805um 95.380um 8.125um 95.700um; paint via3
+box values 22.430um 28.770um 22.750um 29.090um; paint via3
+box values 22.430um 54.900um 22.750um 55.220um; paint via3
+box values 22.430um 61.580um 22.750um 61.900um; paint via3
+box values 22.430um 95.380um 22.750um 95.700um; paint via3
+box values 29.690um 22.620um 30.010um 22.940um; paint via3
+box values 29.690um 71.370um 30.010um 71.690um; paint via3
+box values 29.690um 83.110um 30.010um 83.430um; paint via3
+box values 11.855um 0.800um 12.175um 1.120um; paint via3
+box values 11.855um 20.060um 12.175um 20.380um; paint via3
+box values 11.855um 37.530um 12.175um 37.850um; paint via3
+box values 11.855um 46.940um 12.175um 47.260um; paint via3
+box values 11.855um 62.220um 12.175um 62.540um; paint via3
+box values 12.495um 2.080um 12.815um 2.400um; paint via3
+box values 12.495um 12.460um 12.815um 12.780um; paint via3
+box values 12.495um 63.500um 12.815um 63.820um; paint via3
+box values 13.405um 12.460um 13.725um 12.780um; paint via3
+box values 13.405um 43.740um 13.725um 44.060um; paint via3
+box values 13.405um 64.140um 13.725um 64.460um; paint via3
+box values 3.265um 20.060um 3.585um 20.380um; paint via3
+box values 3.265um 54.900um 3.585um 55.220um; paint via3
+box values 3.265um 62.860um 3.585um 63.180um; paint via3
+box values 3.265um 72.010um 3.585um 72.330um; paint via3
+box values 15.550um 21.980um 15.870um 22.300um; paint via3
+box values 15.550um 53.620um 15.870um 53.940um; paint via3
+box values 15.550um 71.370um 15.870um 71.690um; paint via3
+box values 18.190um 21.340um 18.510um 21.660um; paint via3
+box values 18.190um 63.500um 18.510um 63.820um; paint via3
+box values 9.095um 21.340um 9.415um 21.660um; paint via3
+box values 9.095um 28.130um 9.415um 28.450um; paint via3
+box values 9.095um 38.170um 9.415um 38.490um; paint via3
+box values 9.095um 46.300um 9.415um 46.620um; paint via3
+box values 9.095um 54.900um 9.415um 55.220um; paint via3
+box values 9.095um 64.780um 9.415um 65.100um; paint via3
+box values 14.045um 0.160um 14.365um 0.480um; paint via3
+box values 14.045um 33.790um 14.365um 34.110um; paint via3
+box values 14.045um 38.810um 14.365um 39.130um; paint via3
+box values 1.985um 78.520um 2.305um 78.840um; paint via3
+box values 1.985um 102.810um 2.305um 103.130um; paint via3
+box values 8.455um 23.900um 8.775um 24.220um; paint via3
+box values 8.455um 29.410um 8.775um 29.730um; paint via3
+box values 8.455um 38.810um 8.775um 39.130um; paint via3
+box values 8.455um 45.660um 8.775um 45.980um; paint via3
+box values 6.195um 37.530um 6.515um 37.850um; paint via3
+box values 6.195um 72.650um 6.515um 72.970um; paint via3
+box values 0.675um 28.130um 0.995um 28.450um; paint via3
+box values 0.675um 32.510um 0.995um 32.830um; paint via3
+box values 0.675um 38.810um 0.995um 39.130um; paint via3
+box values 1.985um 44.380um 2.305um 44.700um; paint via3
+box values 1.985um 61.580um 2.305um 61.900um; paint via3
+box values 0.035um 37.530um 0.355um 37.850um; paint via3
+box values 0.035um 53.620um 0.355um 53.940um; paint via3
+box values 14.685um 27.490um 15.005um 27.810um; paint via3
+box values 14.685um 33.150um 15.005um 33.470um; paint via3
+box values 0.680um 54.260um 1.000um 54.580um; paint via3
+box values 0.680um 64.140um 1.000um 64.460um; paint via3
+box values 1.940um 4.190um 8.780um 11.030um; paint mimcc
+box values 34.220um 4.190um 60.060um 30.030um; paint mimcc
+box values 23.370um 16.685um 24.480um 17.795um; paint mimcc
+box values 28.140um 16.685um 29.250um 17.795um; paint mimcc
 
 # NET NAMES AND PORTS
-box values 37.910um 87.725um 38.210um 88.025um; label in c m3; port make
-box values 31.650um 20.655um 31.950um 20.955um; label test c m3; port make
-box values 32.790um 59.805um 33.090um 60.105um; label amp c m3; port make
-box values 26.880um 25.135um 27.180um 25.435um; label fb c m3; port make
-box values 35.335um 65.675um 35.635um 65.975um; label out c m3; port make
-box values 42.490um 92.015um 42.790um 92.315um; label vref c m3; port make
-box values 11.755um 30.175um 12.055um 30.475um; label ibias c m3; port make
-box values 31.335um 79.505um 31.635um 79.805um; label vdd c m3; port make
-box values 30.495um 64.395um 30.795um 64.695um; label vss c m3; port make
-box values 27.235um 65.035um 27.535um 65.335um; label fold c m3
-box values 16.485um 7.715um 16.785um 8.015um; label kb1 c m3
-box values 35.390um 80.785um 35.690um 81.085um; label kd c m3
-box values 27.805um 85.165um 28.105um 85.465um; label ks c m3
-box values 8.150um 80.785um 8.450um 81.085um; label ld c m3
-box values 4.300um 21.935um 4.600um 22.235um; label m2d c m3
-box values 19.735um 38.885um 20.035um 39.185um; label rdg c m3
-box values 35.525um 66.955um 35.825um 67.255um; label sdeg c m3
-box values 15.420um 36.965um 15.720um 37.265um; label vbk c m3
-box values 13.430um 51.225um 13.730um 51.525um; label vbnf c m3
-box values 12.905um 71.545um 13.205um 71.845um; label vbp c m3
-box values 7.330um 72.185um 7.630um 72.485um; label vbpf c m3
-box values 14.210um 30.815um 14.510um 31.115um; label vbr c m3
-box values 14.910um 58.525um 15.210um 58.825um; label vbs c m3
-box values 25.385um 51.865um 25.685um 52.165um; label vcnf c m3
-box values 25.100um 72.825um 25.400um 73.125um; label vcpf c m3
-box values 20.320um 0.170um 20.620um 0.470um; label x c m3
+box values 29.665um 40.100um 29.965um 40.400um; label in c m3; port make
+box values 26.270um 12.470um 26.570um 12.770um; label test c m3; port make
+box values 17.610um 43.750um 17.910um 44.050um; label amp c m3; port make
+box values 21.500um 12.470um 21.800um 12.770um; label fb c m3; port make
+box values 18.760um 63.510um 19.060um 63.810um; label out c m3; port make
+box values 44.430um 43.750um 44.730um 44.050um; label vref c m3; port make
+box values 22.700um 99.680um 23.000um 99.980um; label ibias c m3; port make
+box values 29.680um 46.950um 29.980um 47.250um; label vdd c m3; port make
+box values 33.615um 62.870um 33.915um 63.170um; label vss c m3; port make
+box values 25.555um 77.890um 25.855um 78.190um; label fold c m3
+box values 1.010um 28.140um 1.310um 28.440um; label gbn c m3
+box values 3.445um 33.160um 3.745um 33.460um; label gbp c m3
+box values 11.930um 27.500um 12.230um 27.800um; label gbs c m3
+box values 10.575um 34.440um 10.875um 34.740um; label gcn c m3
+box values 14.150um 95.390um 14.450um 95.690um; label gcp c m3
+box values 22.045um 61.590um 22.345um 61.890um; label kb1 c m3
+box values 19.765um 38.820um 20.065um 39.120um; label kd c m3
+box values 34.530um 38.180um 34.830um 38.480um; label ks c m3
+box values 6.755um 44.390um 7.055um 44.690um; label ld c m3
+box values 4.735um 62.870um 5.035um 63.170um; label m2d c m3
+box values 16.215um 20.710um 16.515um 21.010um; label rdg c m3
+box values 30.355um 78.530um 30.655um 78.830um; label sdeg c m3
+box values 14.730um 45.030um 15.030um 45.330um; label vbk c m3
+box values 33.100um 53.630um 33.400um 53.930um; label vbnf c m3
+box values 15.140um 54.910um 15.440um 55.210um; label vbp c m3
+box values 4.710um 53.630um 5.010um 53.930um; label vbpf c m3
+box values 17.060um 29.420um 17.360um 29.720um; label vbr c m3
+box values 17.020um 22.630um 17.320um 22.930um; label vbs c m3
+box values 25.360um 72.660um 25.660um 72.960um; label vcnf c m3
+box values 22.460um 54.270um 22.760um 54.570um; label vcpf c m3
+box values 22.430um 2.090um 22.730um 2.390um; label x c m3
 
 select top cell
 file mkdir build/gds
