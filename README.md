@@ -1,10 +1,25 @@
 # also-sized
 
 also-sized sizes a microwatt charge front end on SKY130 with the gm/ID method. Its first block is
-`csa`, a pixel charge-sensitive amplifier for a 500 fF detector at 1.2 V: a single pfet_01v8_lvt
-input device, a folded cascode with a degenerated fold sink, a Krummenacher continuous reset held at
-`vref`, 4 fF feedback and an nfet_03v3_nvt source follower. Its track-and-hold `th`, the gm/ID
-tables and the sizer are still to come (see signoff/pending).
+`csa`, a pixel charge-sensitive amplifier for a 500 fF detector at 1.2 V and 7.8 uA. A single
+pfet_01v8_lvt input device drives a folded cascode with a degenerated fold sink. A second,
+non-inverting stage follows and drives `amp`. A Krummenacher continuous reset holds `amp` at
+`vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. doc/csa-hand-sizing.md describes
+the sizing, and signoff/pending lists what is still unmet. Its track-and-hold `th`, the gm/ID
+tables and the sizer are still to come.
+
+## Interface
+
+| pin | use |
+|---|---|
+| in | detector and charge input |
+| test | top plate of the 4 fF calibration capacitor to `in` |
+| amp | amplifier output; the benches and the level above join it to `fb` |
+| fb | top plate of Cf |
+| out | follower output, 10 mV above to 110 mV below `amp` over the corners |
+| vref | rest level of `amp`, 0.6 V from the periphery |
+| ibias | bias reference, 0.22 uA into the pin |
+| vdd, vss | 1.2 V supply |
 
 ## Use
 
