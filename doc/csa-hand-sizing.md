@@ -1,6 +1,6 @@
 # csa hand sizing
 
-The csa was sized by hand from ngspice operating points before the gm/ID tables exist. This note
+The csa was sized from direct ngspice operating points, before the gm/ID tables and the sizer exist. This note
 records the circuit, the current split, the headroom over the output window, the noise by term and
 where the design misses the specification.
 
