@@ -8,7 +8,7 @@ from pathlib import Path
 KIT_PREFIX = "sky130_fd_pr__"
 TRANSISTORS = ("pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt", "pfet_01v8", "nfet_01v8")
 CAPACITORS = ("cap_mim_m3_1",)
-RESISTORS = ("res_high_po_0p35", "res_xhigh_po_0p35")
+RESISTORS = ("res_high_po_0p35",)
 TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("top", "bottom"), "res": ("r0", "r1", "b")}
 SIZES = {"mos": ("w", "l"), "cap": ("w", "l"), "res": ("l",)}
 
