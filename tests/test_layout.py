@@ -204,7 +204,7 @@ def test_unknown_device_type_is_refused():
         {"name": "r1", "type": "res_high_po", "top": "a", "bottom": "b", "w": 1, "l": 1}]}), "unknown device type"),
     (json.dumps({"cell": "csa", "ports": ["a"], "devices": [
         {"name": "r1", "type": "res_xhigh_po_0p35", "r0": "a", "r1": "b", "b": "vss", "l": 4}]}),
-     "no layout for device type 'res_xhigh_po_0p35'"),
+     "unknown device type 'res_xhigh_po_0p35'"),
     (json.dumps({"cell": "csa", "ports": ["a"]}), "no 'devices'"),
 ])
 def test_bad_record_fails_in_one_line(tmp_path, text, message):
