@@ -20,6 +20,9 @@ def test_term_names():
     assert enc_terms.term_of("min") == "input"
     assert enc_terms.term_of("mkt") == "reset"
     assert enc_terms.term_of("mcapcn") == "bias and filters"
+    assert enc_terms.term_of("mrrp") == "bias and filters"
+    assert enc_terms.term_of("mrscn") == "bias and filters"
+    assert enc_terms.term_of("msr") == "bias and filters"
     assert enc_terms.term_of("nokit") == "other"
 
 

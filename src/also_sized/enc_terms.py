@@ -14,7 +14,7 @@ TERMS = [
     ("fold cascode", ("mcn",)),
     ("load", ("mload", "mcp")),
     ("reset", ("mk",)),
-    ("bias and filters", ("mb", "msr", "rsr", "mrf", "mcap")),
+    ("bias and filters", ("mb", "msr", "rsr", "mrf", "mrr", "mrs", "mcap")),
     ("follower", ("mfol", "mfsink")),
     ("second stage", ("m2",)),
 ]
@@ -64,8 +64,10 @@ def group(noise_lines, gain_text):
 
 def deck(root, corner, temp):
     text = (root / "benches/csa/noise.sp").read_text()
-    text = text.replace("noise v(shaped) iq dec 50 10 1g",
-                        "noise v(shaped) iq dec 50 10 1g 1\nsetplot noise2\nprint all > summary.txt\nsetplot noise1")
+    command = "noise v(shaped) iq dec 50 10 1g"
+    if command not in text:
+        raise TermError(f"the noise bench has no line '{command}'")
+    text = text.replace(command, f"{command} 1\nsetplot noise2\nprint all > summary.txt\nsetplot noise1")
     text = text.replace("{vdd}", "1.2")
     library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
     if not library.is_file():

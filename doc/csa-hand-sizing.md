@@ -149,7 +149,7 @@ At tt, 27 C on the schematic (ngspice's own integral through the same CR-RC, 53.
 | fold sink | msink, rdeg | 24.4 |
 | fold cascode | mcn | 16.9 |
 | load | mload, mcp | 16.4 |
-| bias and filters | mb*, msr, rsr*, mrf*, mrr*, mrs*, mcap* | 4.8 |
+| bias and filters | mb*, msr, rsr*, mrf*, mrr*, mrs*, mcap* | 5.2 |
 | reset | mk* | 4.7 |
 | follower | mfol, mfsink | 2.1 |
 
