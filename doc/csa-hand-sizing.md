@@ -6,7 +6,8 @@ where the design misses the specification.
 
 Schematic figures come from `signoff sim signoff/csa.toml op ac loop noise tran --schematic
 --samples 0` at commit eea1484 on 2026-12-23. The ENC by term comes from
-`python3 -m also_sized.enc_terms` at the same commit and date. Extracted figures come from
+`python3 -m also_sized.enc_terms` at commit 6af9cde (same cell, with the filter replicas counted
+under bias) on the same date. Extracted figures come from
 `signoff run signoff/csa.toml` at the same commit (build/signoff/csa/report.json).
 
 ## Circuit
