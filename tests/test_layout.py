@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "src"))
 from also_sized.layout import LayoutError, best, render  # noqa: E402
 from also_sized.layout.devices import element, resistors  # noqa: E402
 from also_sized.layout.floorplan import (  # noqa: E402
-    INPUT, SHIELD, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, WELL_SPACING, chains)
+    INPUT, SHIELD, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, WELL_SPACING, chains, quiet_nets)
 from also_sized.layout.geometry import Rect  # noqa: E402
 
 TERMINALS = ("d", "g", "s", "b", "top", "bottom", "r0", "r1")
@@ -99,8 +99,8 @@ def test_replica_resistor_is_one_turned_block(layout, tcl):
 
 
 def test_single_resistor_is_its_own_gencell(tcl):
-    device = next(device for device in record()["devices"] if device["name"] == "rdeg")
-    assert re.search(rf"gencell sky130::sky130_fd_pr__res_high_po_0p35 rdeg w 0.35 l {device['l']:g} nx 1 ", tcl)
+    device = next(device for device in record()["devices"] if device["name"] == "rse")
+    assert re.search(rf"gencell sky130::sky130_fd_pr__res_high_po_0p35 rse w 0.35 l {device['l']:g} nx 1 ", tcl)
 
 
 def test_separate_wells_keep_their_spacing(layout, tcl):
@@ -156,13 +156,30 @@ def test_routing_metals_keep_nets_apart(layout):
                     assert shape.rect.spacing(other.rect) >= spacing, (shape, other)
 
 
-def test_input_runs_between_ground_wires(layout):
+def test_metal3_keeps_clear_of_capacitor_plates(layout):
+    # capm.2b_a asks 1.2 um from a bottom plate to other metal3, capm.11 1.34 um from the capm
+    caps = [item for item in layout.elements if item.well == "cap"]
+    assert len([item for item in caps if item.outline.height > 20000]) >= 2
+    wires = [shape for shape in layout.shapes if shape.layer == "m3"]
+    for item in caps:
+        placed = [shape.moved(*item.origin) for shape in item.shapes]
+        plate = next(shape for shape in placed if shape.layer == "m3" and shape.rect.y1 == item.origin[1] - 500)
+        capm = next(shape for shape in placed if shape.layer == "mimcap")
+        for wire in wires:
+            if wire.net in (plate.net, capm.net):
+                continue
+            assert wire.rect.spacing(plate.rect) >= 1200, (item.name, wire)
+            assert wire.rect.spacing(capm.rect) >= 1340, (item.name, wire)
+
+
+@pytest.mark.parametrize("net", quiet_nets(record()))
+def test_shielded_nets_run_between_ground_wires(layout, net):
     for layer, size, pitch, along in (("m3", TRACK, TRACK_PITCH, "x"), ("m4", TRUNK, TRUNK_PITCH, "y")):
         wires = [shape for shape in layout.shapes if shape.layer == layer
                  and (shape.rect.height if along == "x" else shape.rect.width) == size]
-        inputs = [wire.rect for wire in wires if wire.net == INPUT]
+        inputs = [wire.rect for wire in wires if wire.net == net]
         grounds = [wire.rect for wire in wires if wire.net == SHIELD]
-        assert inputs
+        assert inputs or layer == "m4"
         for rect in inputs:
             for offset in (-pitch, pitch):
                 if along == "x":
@@ -183,6 +200,11 @@ def test_outlines_overlap_only_where_rings_merge(layout):
 
 def test_area_is_within_the_limit(layout):
     assert layout.box.width * layout.box.height / 1e6 < 10000
+
+
+def test_record_names_the_coupled_gate_as_shielded():
+    assert quiet_nets(record()) == (INPUT, "gni")
+    assert quiet_nets({"devices": []}) == (INPUT,)
 
 
 def test_finger_change_moves_the_layout():

@@ -77,3 +77,17 @@ def test_missing_and_garbled_files_fail(tmp_path):
     for path in (tmp_path / "missing.json", garbled):
         result = run(path)
         assert result.returncode == 1 and result.stdout == ""
+
+
+@pytest.mark.parametrize("shielded, message", [("gni", "list of net names"), (["nowhere"], "'nowhere' reaches no device")])
+def test_bad_shielded_list_is_refused(shielded, message):
+    sizing = record([mos()])
+    sizing["shielded"] = shielded
+    with pytest.raises(netlist.SizingError, match=message):
+        netlist.check(sizing)
+
+
+def test_shielded_net_of_the_record_is_accepted():
+    sizing = record([mos()])
+    sizing["shielded"] = ["b"]
+    netlist.check(sizing)

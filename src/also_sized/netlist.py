@@ -64,6 +64,12 @@ def check(record):
     for port in record["ports"]:
         if port not in nets:
             raise SizingError(f"port '{port}' reaches no device")
+    shielded = record.get("shielded", [])
+    if not isinstance(shielded, list) or not all(isinstance(net, str) for net in shielded):
+        raise SizingError("shielded must be a list of net names")
+    for net in shielded:
+        if net not in nets:
+            raise SizingError(f"shielded net '{net}' reaches no device")
 
 
 def fmt(value):

@@ -6,6 +6,11 @@ from .geometry import Label, LayoutError, Rect, Shape, snap
 INPUT = "in"
 SHIELD = "vss"
 
+
+def quiet_nets(record):
+    """Nets that run between ground wires: the input, and any the record lists under shielded."""
+    return tuple(dict.fromkeys([INPUT, *record.get("shielded", [])]))
+
 # RULES
 M2_SPACING = 140
 M3_SPACING = 300
@@ -178,9 +183,9 @@ def chains(devices):
     return groups + [[device] for device in members if device["name"] not in grouped]
 
 
-def pieces(device, width):
+def pieces(device, width, quiet=(INPUT,)):
     """Split a transistor wider than a row into gencells of nearly equal finger counts."""
-    whole = element(device, quiet=(INPUT,))
+    whole = element(device, quiet=quiet)
     fingers = device.get("fingers", 1)
     if width is None or whole.outline.width <= width or fingers == 1:
         return [whole]
@@ -188,13 +193,14 @@ def pieces(device, width):
         parts = []
         for part in range(count):
             share = dict(device, name=f"{device['name']}_{part}", fingers=fingers // count + (part < fingers % count))
-            parts.append(element(share, quiet=(INPUT,)))
+            parts.append(element(share, quiet=quiet))
         if max(item.outline.width for item in parts) <= width:
             return parts
     return parts
 
 
 def elements(record, width=None):
+    quiet = quiet_nets(record)
     substrate = sorted({device["b"] for device in record["devices"]
                         if device["type"].startswith("nfet") or device["type"] in RES_KINDS})
     if len(substrate) > 1:
@@ -209,9 +215,9 @@ def elements(record, width=None):
             made = [resistors(group)] if group else []
         elif device["type"] in MOS_KINDS and device["g"] != INPUT:
             # the input device keeps one closed guard ring
-            made = pieces(device, width)
+            made = pieces(device, width, quiet)
         else:
-            made = [element(device, quiet=(INPUT,))]
+            made = [element(device, quiet=quiet)]
         for item in made:
             item.index = index
             items.append(item)
@@ -232,17 +238,17 @@ def facing(row, flipped):
     return below, above
 
 
-def channel_cost(rows, flips):
-    """Tracks that the channels would need if every net took one, the input three."""
+def channel_cost(rows, flips, quiet=(INPUT,)):
+    """Tracks that the channels would need if every net took one, a shielded net three."""
     sides = [facing(row, flipped) for row, flipped in zip(rows, flips)]
     total = 0
     for index in range(len(rows) + 1):
         nets = (sides[index - 1][1] if index else set()) | (sides[index][0] if index < len(rows) else set())
-        total += len(nets) + (2 if INPUT in nets else 0)
+        total += len(nets) + 2 * len(nets & set(quiet))
     return total
 
 
-def arrange(items, width, tall):
+def arrange(items, width, tall, quiet=(INPUT,)):
     """Rows from bottom to top, in the order and orientation that need fewest tracks, and how many lie beside tall.
 
     A mirrored row sends its gates down and its drains, sources and bodies up, so that facing rows can share tracks.
@@ -261,7 +267,7 @@ def arrange(items, width, tall):
     fixed = len(beside)
     rows = beside + rows
     flips = [index % 2 == 1 for index in range(len(rows))]
-    cost = channel_cost(rows, flips)
+    cost = channel_cost(rows, flips, quiet)
     improved = True
     while improved:
         improved = False
@@ -280,7 +286,7 @@ def arrange(items, width, tall):
             else:
                 trial_rows.insert(b, trial_rows.pop(a))
                 trial_flips.insert(b, trial_flips.pop(a))
-            trial = channel_cost(trial_rows, trial_flips)
+            trial = channel_cost(trial_rows, trial_flips, quiet)
             if trial < cost:
                 rows, flips, cost, improved = trial_rows, trial_flips, trial, True
     rows = [[item.mirrored() if flipped and item.well != "cap" else item for item in row]
@@ -318,38 +324,42 @@ def near(a, b):
     return abs(a - b) < DROP_CLEARANCE
 
 
-def guarded_spans(pins):
-    """For each input pin, the run of input pins too close for a guard drop between them."""
-    inputs = sorted((pin for pin in pins if pin.net == INPUT), key=lambda pin: pin.x)
+def guarded_spans(pins, quiet=(INPUT,)):
+    """For each pin of a shielded net, the run of its net's pins too close for a guard drop between them."""
+    inputs = sorted((pin for pin in pins if pin.net in quiet), key=lambda pin: (pin.net, pin.x))
     runs = []
     for pin in inputs:
-        if runs and pin.x - runs[-1][-1].x < 2 * GUARD_OFFSET:
+        if runs and runs[-1][-1].net == pin.net and pin.x - runs[-1][-1].x < 2 * GUARD_OFFSET:
             runs[-1].append(pin)
         else:
             runs.append([pin])
     return {id(pin): (run[0].x, run[-1].x) for run in runs for pin in run}
 
 
-def plan_nodes(pins, split):
+def plan_nodes(pins, split, quiet=(INPUT,), ground=0):
     """Group a channel's pins into nodes, and say which nodes must lie below which.
 
-    A rising drop must end on a lower track than any falling drop of another net beside it. The input
-    runs between two ground tracks: rising ground pins land on the lower one, falling ones on the upper.
-    With split set, every rising net lies below every falling one, which can't form a loop.
+    A rising drop must end on a lower track than any falling drop of another net beside it. A shielded net
+    runs between two ground tracks, and the channel's ground pins land on one such pair, the ground'th of
+    those present (or on tracks of their own if there is none): rising ones on the lower track, falling
+    ones on the upper. With split set, every rising net lies below every falling one, which can't form a
+    loop while one shielded net is present.
     """
-    shielded = any(pin.net == INPUT for pin in pins)
+    present = [net for net in quiet if any(pin.net == net for pin in pins)]
+    holder = present[ground] if ground < len(present) else None
 
     def key(pin):
-        if shielded and pin.net in (INPUT, SHIELD):
-            return INPUT
+        if pin.net in present:
+            return pin.net
+        if holder and pin.net == SHIELD:
+            return holder
         return (pin.net, pin.rising) if split else pin.net
 
-    nodes = {}
+    nodes = {net: Node([Track(SHIELD), Track(net), Track(SHIELD)]) for net in present}
     for pin in pins:
         name = key(pin)
-        if name == INPUT:
-            node = nodes.setdefault(name, Node([Track(SHIELD), Track(INPUT), Track(SHIELD)]))
-            node.tracks[1 if pin.net == INPUT else 0 if pin.rising else 2].pins.append(pin)
+        if name in nodes and name in present:
+            nodes[name].tracks[1 if pin.net == name else 0 if pin.rising else 2].pins.append(pin)
         else:
             nodes.setdefault(name, Node([Track(pin.net)])).tracks[0].pins.append(pin)
 
@@ -361,27 +371,27 @@ def plan_nodes(pins, split):
                 nodes[key(high)].below.add(key(low))
 
     # GUARD ROOM
-    # A guard drop runs from the input pin's row to the input track, like a drop of the shield block.
-    spans = guarded_spans(pins)
+    # A guard drop runs from the shielded pin's row to its track, like a drop of the shield block.
+    spans = guarded_spans(pins, present)
     for pin in pins:
-        if pin.net != INPUT:
+        if pin.net not in present:
             continue
         for side, edge in zip((-1, 1), spans[id(pin)]):
             x = edge + side * GUARD_OFFSET
             for other in falling if pin.rising else rising:
-                if key(other) != INPUT and near(other.x, x):
+                if key(other) != pin.net and near(other.x, x):
                     if pin.rising:
-                        nodes[key(other)].below.add(INPUT)
+                        nodes[key(other)].below.add(pin.net)
                     else:
-                        nodes[INPUT].below.add(key(other))
+                        nodes[pin.net].below.add(key(other))
 
     if split:
-        lower = {name for name in nodes if name != INPUT and name[1]}
+        lower = {name for name in nodes if name not in present and name[1]}
         for name, node in nodes.items():
-            if name == INPUT:
+            if name in present:
                 node.below |= lower
             elif name not in lower:
-                node.below |= lower | ({INPUT} & nodes.keys())
+                node.below |= lower | set(present)
     return nodes
 
 
@@ -421,7 +431,7 @@ def free_x(wanted, blocked, low, high, offsets=(0,)):
     return min(inside or options, key=lambda x: (abs(x - wanted), x))
 
 
-def plan_trunks(channels, rows, right, tall, beside):
+def plan_trunks(channels, rows, right, tall, beside, quiet=(INPUT,)):
     """A metal4 trunk for each net with more than one track, clear of other trunks and of the capacitors."""
     extents, spans, counts = {}, {}, {}
     for index, channel in enumerate(channels):
@@ -433,34 +443,41 @@ def plan_trunks(channels, rows, right, tall, beside):
             if xs:
                 spans.setdefault(track.net, []).append((min(xs), max(xs)))
     needed = sorted((net for net, count in counts.items() if count > 1),
-                    key=lambda net: (net not in (INPUT, SHIELD), extents[net][0] - extents[net][1], net))
+                    key=lambda net: (net not in (*quiet, SHIELD), extents[net][0] - extents[net][1], net))
     trunks = []
+    grounded = False
 
     def blocked(first, last):
         # The capacitor's metal4 plate is wider than 3 um, so met4.5b wants 0.4 um.
         caps = [item for row in rows[first:last] for item in row if item.well == "cap"]
-        if first < beside and last > 0:
-            caps += tall
         intervals = [(item.placed_outline.x1 - TRUNK_PITCH, item.placed_outline.x2 + TRUNK_PITCH) for item in caps]
+        if first < beside and last > 0:
+            # A track beside the tall capacitors runs to its trunk in metal3, so the trunk stays left of their
+            # bottom plates.
+            intervals.append((min(item.placed_outline.x1 for item in tall) - TRUNK_PITCH, right + TRUNK_PITCH))
         return intervals + [(trunk.x - TRUNK_PITCH, trunk.x + TRUNK_PITCH) for trunk in trunks
                             if trunk.first <= last and first <= trunk.last]
 
     for net in needed:
         first, last = extents[net]
-        if net == SHIELD and INPUT in needed:
+        if net == SHIELD and any(name in needed for name in quiet):
             continue
         wanted = choose_x(spans.get(net) or [(right, right)])
-        if net != INPUT:
+        if net not in quiet:
             x = free_x(wanted, [blocked(first, last)], TRUNK // 2, right - TRUNK // 2)
             trunks.append(Trunk(net, x, first, last))
             continue
-        # The ground trunk that serves every channel goes right of the input, a second one left of it.
-        ground_first, ground_last = extents[SHIELD]
-        ground_first, ground_last = min(first, ground_first), max(last, ground_last)
+        # The first shielded net takes the ground trunk that serves every channel on its right, and each
+        # shielded net a ground trunk of its own span on its left.
+        ground_first, ground_last = first, last
+        if not grounded:
+            ground_first, ground_last = extents[SHIELD]
+            ground_first, ground_last = min(first, ground_first), max(last, ground_last)
+            grounded = True
         offsets = (-TRUNK_PITCH, 0, TRUNK_PITCH)
         x = free_x(wanted, [blocked(first, last), blocked(first, last), blocked(ground_first, ground_last)],
                    TRUNK // 2, right - TRUNK // 2, offsets)
-        trunks += [Trunk(SHIELD, x + TRUNK_PITCH, ground_first, ground_last), Trunk(INPUT, x, first, last),
+        trunks += [Trunk(SHIELD, x + TRUNK_PITCH, ground_first, ground_last), Trunk(net, x, first, last),
                     Trunk(SHIELD, x - TRUNK_PITCH, first, last)]
     return trunks
 
@@ -535,21 +552,26 @@ def margin(row):
 
 
 def build(record, width):
+    quiet = quiet_nets(record)
     items = elements(record, width)
     tall = tall_caps(items)
-    rows, beside = arrange([item for item in items if item not in tall], width, tall)
+    rows, beside = arrange([item for item in items if item not in tall], width, tall, quiet)
     rows[0] += tall
     items = [item for row in rows for item in row]
     place_in_rows(rows, tall, beside)
     right = max(item.placed_outline.x2 for item in items)
 
     # CHANNEL PLANS
+    # With two shielded nets in a channel, the ground pins may have to go to the other one's shields, or to
+    # tracks of their own, before the order of the tracks is free of loops.
     channels = collect_pins(rows)
     for channel in channels:
-        channel.nodes = plan_nodes(channel.pins, split=False)
-        if not acyclic(channel.nodes):
-            channel.nodes = plan_nodes(channel.pins, split=True)
-    trunks = plan_trunks(channels, rows, right, tall, beside)
+        plans = (plan_nodes(channel.pins, split, quiet, ground) for split in (False, True)
+                 for ground in range(len(quiet) + 1))
+        channel.nodes = next((nodes for nodes in plans if acyclic(nodes)), None)
+        if channel.nodes is None:
+            channel.nodes = plan_nodes(channel.pins, True, quiet)
+    trunks = plan_trunks(channels, rows, right, tall, beside, quiet)
     for index, channel in enumerate(channels):
         spread(channel, index, trunks)
         assign_levels(channel)
@@ -561,6 +583,9 @@ def build(record, width):
         if tall and index == beside:
             y = max(y, top)
         below = margin([item for item in rows[index - 1] if item not in tall]) if index else 0
+        if tall and index == beside:
+            # the first tracks above the tall capacitors must clear their plates like tracks beside one
+            below = max(below, TRACK_MARGIN)
         above = margin(rows[index]) if index < len(rows) else 0
         tracks = below + above + TRACK_PITCH * channel.levels if channel.levels else 0
         height = max(tracks, clearance(rows[index - 1], rows[index]) if 0 < index < len(rows) else 0)
@@ -603,7 +628,7 @@ def build(record, width):
             if len(node.tracks) != 3:
                 continue
             lower, middle, upper = node.tracks
-            spans = guarded_spans(middle.pins)
+            spans = guarded_spans(middle.pins, quiet)
             for pin in middle.pins:
                 shield = lower if pin.rising else upper
                 if guards(shapes, spans[id(pin)], pin.y, shield.y, middle.y, pin.rising) < 2:
