@@ -16,6 +16,8 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SLOPE_MV = 70.0
 TAU_S = 1e-6
 GAIN_V = 11e-6
+TAIL_A = 10e-12  # reset and servo tails together
+ELECTRON_CHARGE = 1.602176634e-19
 
 
 def run(script, folder):
@@ -100,7 +102,7 @@ def test_inl_without_folder_fails(tmp_path):
 def test_enc_white_noise_either_side_of_limit(case, enc):
     done, figures = run("enc.py", CASES / case)
     assert done.returncode == 0, done.stderr
-    assert figures.keys() == {"enc_numpy_e"}
+    assert figures.keys() == {"enc_numpy_e", "enc_shot_added_e", "enc_full_shot_e"}
 
     # White density e through the CR-RC integrates to e^2 / (8 tau).
     white = enc * GAIN_V * math.sqrt(8 * TAU_S)
@@ -108,12 +110,33 @@ def test_enc_white_noise_either_side_of_limit(case, enc):
     assert figures["enc_numpy_e"] == pytest.approx(expected, rel=0.01)
     assert (figures["enc_numpy_e"] <= limit("noise.enc_e")) == (enc < 50)
 
+    # Shot noise 2qI on an ideal integrator into the CR-RC gives ENC^2 = e^2 I tau / (4 q).
+    added = math.e * math.sqrt(TAIL_A * TAU_S / (4 * ELECTRON_CHARGE))
+    assert figures["enc_shot_added_e"] == pytest.approx(added, rel=1e-3)
+    assert figures["enc_full_shot_e"] == pytest.approx(math.hypot(figures["enc_numpy_e"], added), rel=1e-3)
 
-@pytest.mark.parametrize("case", ["enc_no_gain", "enc_bad_gain", "enc_garbled", "enc_no_spectrum", "inl_flat"])
+
+def test_enc_shot_added_on_flat_transfer():
+    # Flat 1e-7 V/rtHz and 3e15 V^2/A^2 from 0.1 to 1.1 MHz at 10 uV per electron
+    done, figures = run("enc.py", CASES / "enc_flat_shot")
+    assert done.returncode == 0, done.stderr
+    enc_numpy = math.sqrt(1e-14 * 1e6) / 1e-5
+    added = math.sqrt(2 * ELECTRON_CHARGE * TAIL_A * 3e15 * 1e6) / 1e-5
+    assert figures["enc_numpy_e"] == pytest.approx(enc_numpy, rel=1e-6)
+    assert figures["enc_shot_added_e"] == pytest.approx(added, rel=1e-6)
+    assert figures["enc_full_shot_e"] == pytest.approx(math.hypot(enc_numpy, added), rel=1e-6)
+
+
+@pytest.mark.parametrize("case", [
+    "enc_no_gain", "enc_bad_gain", "enc_garbled", "enc_no_spectrum", "inl_flat",
+    "enc_no_shot_files", "enc_no_transfer", "enc_garbled_transfer", "enc_transfer_off_grid",
+    "enc_no_currents", "enc_garbled_currents", "enc_negative_current", "enc_nan_current",
+])
 def test_enc_bad_input_fails(case):
     done, figures = run("enc.py", CASES / case)
     assert done.returncode != 0
     assert figures == {}
+    assert len(done.stderr.strip().splitlines()) == 1
 
 
 def test_enc_without_folder_fails(tmp_path):

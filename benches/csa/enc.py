@@ -5,13 +5,16 @@ from pathlib import Path
 
 import numpy as np
 
+ELECTRON_CHARGE = 1.602176634e-19  # C
+CURRENTS = ("reset_tail_amps", "servo_tail_amps")
+
 
 def fail(message):
     print(f"enc.py: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def read_spectrum(path):
+def read_table(path, quantity):
     if not path.is_file():
         fail(f"{path} is missing")
     rows = []
@@ -20,17 +23,28 @@ def read_spectrum(path):
         if not words or words[0] == "frequency":
             continue
         if len(words) != 2:
-            fail(f"{path}:{number}: expected frequency and noise, got {line.strip()!r}")
+            fail(f"{path}:{number}: expected frequency and {quantity}, got {line.strip()!r}")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
             fail(f"{path}:{number}: not a number in {line.strip()!r}")
     if len(rows) < 10:
         fail(f"{path} holds {len(rows)} points, too few to integrate")
-    frequency, density = np.array(rows).T
-    if not (np.all(np.isfinite(rows)) and np.all(density >= 0) and frequency[0] > 0 and np.all(np.diff(frequency) > 0)):
-        fail(f"{path} needs rising positive frequencies and finite, non-negative noise")
-    return frequency, density
+    frequency, values = np.array(rows).T
+    if not (np.all(np.isfinite(rows)) and np.all(values >= 0) and frequency[0] > 0 and np.all(np.diff(frequency) > 0)):
+        fail(f"{path} needs rising positive frequencies and finite, non-negative {quantity}")
+    return frequency, values
+
+
+def read_spectrum(path):
+    return read_table(path, "noise")
+
+
+def read_transfer(path, frequency):
+    transfer_frequency, transfer_sq = read_table(path, "transfer")
+    if transfer_frequency.shape != frequency.shape or not np.allclose(transfer_frequency, frequency, rtol=1e-9, atol=0):
+        fail(f"{path} is not on the frequency grid of the noise spectrum")
+    return transfer_sq
 
 
 def read_gain(path):
@@ -48,6 +62,29 @@ def read_gain(path):
     return gain
 
 
+def read_currents(path):
+    if not path.is_file():
+        fail(f"{path} is missing")
+    currents = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in CURRENTS or words[0] in currents:
+            fail(f"{path}:{number}: expected one each of {' and '.join(CURRENTS)}, got {line.strip()!r}")
+        try:
+            current = float(words[1])
+        except ValueError:
+            fail(f"{path}:{number}: {words[1]!r} is not a number")
+        if not (math.isfinite(current) and current > 0):
+            fail(f"{path}:{number}: the current {current} must be finite and positive")
+        currents[words[0]] = current
+    missing = [name for name in CURRENTS if name not in currents]
+    if missing:
+        fail(f"{path} lacks {' and '.join(missing)}")
+    return currents
+
+
 def main():
     given = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
     if not given or not Path(given).is_dir():
@@ -55,10 +92,21 @@ def main():
     folder = Path(given)
     frequency, density = read_spectrum(folder / "noise_spectrum.txt")
     gain = read_gain(folder / "enc_gain.txt")
+    transfer_sq = read_transfer(folder / "enc_transfer.txt", frequency)
+    currents = read_currents(folder / "enc_currents.txt")
 
     # TRAPEZOID INTEGRAL OF THE POWER SPECTRUM
-    rms = math.sqrt(np.trapezoid(density**2, frequency))
-    print(f"enc_numpy_e = {rms / gain:.6g}")
+    enc_numpy = math.sqrt(np.trapezoid(density**2, frequency)) / gain
+
+    # FULL SHOT NOISE OF THE PA DEVICES
+    # mka and mkc split the reset tail and msb and msc the servo tail, so full shot noise of the four
+    # is 2q(I_K + I_servo), the servo pair at gni taken through the transfer at in. It is added on top
+    # of the share the models already give these devices, so the result is an upper figure.
+    shot_density = 2 * ELECTRON_CHARGE * sum(currents.values())
+    added_squared = shot_density * np.trapezoid(transfer_sq, frequency) / gain**2
+    print(f"enc_numpy_e = {enc_numpy:.8g}")
+    print(f"enc_shot_added_e = {math.sqrt(added_squared):.8g}")
+    print(f"enc_full_shot_e = {math.sqrt(enc_numpy**2 + added_squared):.8g}")
 
 
 if __name__ == "__main__":

@@ -22,7 +22,31 @@ eshape_mid shape_mid 0 hp 0 1
 rlp shape_mid shaped 1meg noisy=0
 clp shaped 0 1p
 
+* TAIL CURRENT COPIES
+* Kit nfets outside the cell copy mkt and msta over mstb at the cell's vbk, ks and st, because
+* instance names are renumbered on the layout netlist. Their sources stay at 0 V through the cell's
+* analyses, which keeps the copies out of the cell's operating point, and take the cell's node
+* voltages for one last operating point. Under mismatch each copy draws a sample of its own, so it
+* reads a neighbouring device, not mkt or msta.
+vkgate kgate vss 0
+vkdrain kdrain vss 0
+vkread kdrain kcopy 0
+xkcopy kcopy kgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+vsdrain sdrain vss 0
+vsread sdrain scopy 0
+xscopy_top scopy kgate scopy_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+xscopy_bottom scopy_mid kgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
+
 .control
+* TAIL BIAS
+op
+let gate_v = v(xdut.vbk)
+let reset_drain_v = v(xdut.ks)
+let servo_drain_v = v(xdut.st)
+set gate = "$&gate_v"
+set reset_drain = "$&reset_drain_v"
+set servo_drain = "$&servo_drain_v"
+
 * OUTPUT NOISE
 noise v(shaped) iq dec 50 10 1g
 let noise_v = onoise_total
@@ -30,6 +54,10 @@ setplot noise1
 set wr_vecnames
 set wr_singlescale
 wrdata noise_spectrum.txt onoise_spectrum
+
+* TRANSFER FROM IQ
+let transfer_sq = (onoise_spectrum/inoise_spectrum)^2
+wrdata enc_transfer.txt transfer_sq
 
 * PEAK PER ELECTRON
 * Sampled every 1 ns, so element 49 is the baseline just before the pulse starts at 50 ns.
@@ -46,6 +74,16 @@ let shaped_noise_uv = noise2.noise_v*1e6
 echo "enc_e = $&enc_e"
 echo "mv_per_ke = $&mv_per_ke"
 echo "shaped_noise_uv = $&shaped_noise_uv"
+
+* TAIL CURRENTS
+alter vkgate dc = $gate
+alter vkdrain dc = $reset_drain
+alter vsdrain dc = $servo_drain
+op
+let reset_tail = vkread#branch
+let servo_tail = vsread#branch
+echo "reset_tail_amps $&reset_tail" > enc_currents.txt
+echo "servo_tail_amps $&servo_tail" >> enc_currents.txt
 .endc
 
 .end
