@@ -10,19 +10,28 @@ CASES = Path(__file__).parent / "cases/enc_terms"
 def test_terms_add_fingers_in_power_and_skip_parts():
     lines = (CASES / "summary.txt").read_text().splitlines()
     terms, total = enc_terms.group(lines, (CASES / "gain.txt").read_text())
-    # two input fingers of 300 uV, a sink of 100 uV with two resistor pieces of 200 uV, at 10 uV/e-
-    assert terms["input"] == pytest.approx(2 ** 0.5 * 30)
-    assert terms["fold sink"] == pytest.approx((1 + 4 + 4) ** 0.5 * 10)
+    # two input fingers of 300 uV, an nfet input finger of 100 uV and a sense resistor in two pieces of
+    # 200 uV, at 10 uV/e-
+    assert terms["pfet input"] == pytest.approx(2 ** 0.5 * 30)
+    assert terms["nfet input"] == pytest.approx(10)
+    assert terms["servo"] == pytest.approx((4 + 4) ** 0.5 * 10)
     assert total == pytest.approx(50)
 
 
 def test_term_names():
-    assert enc_terms.term_of("min") == "input"
+    assert enc_terms.term_of("min") == "pfet input"
+    assert enc_terms.term_of("mni") == "nfet input"
     assert enc_terms.term_of("mkt") == "reset"
     assert enc_terms.term_of("mcapcn") == "bias and filters"
-    assert enc_terms.term_of("mrrp") == "bias and filters"
+    assert enc_terms.term_of("mrrci") == "bias and filters"
     assert enc_terms.term_of("mrscn") == "bias and filters"
-    assert enc_terms.term_of("msr") == "bias and filters"
+    assert enc_terms.term_of("mcir") == "bias and filters"
+    assert enc_terms.term_of("mcntb") == "bias and filters"
+    assert enc_terms.term_of("mci") == "cascodes"
+    assert enc_terms.term_of("mcn") == "cascodes"
+    assert enc_terms.term_of("msta") == "servo"
+    assert enc_terms.term_of("rref3") == "servo"
+    assert enc_terms.term_of("m2s") == "second stage"
     assert enc_terms.term_of("nokit") == "other"
 
 
@@ -35,3 +44,22 @@ def test_bad_gain_fails(gain):
 def test_summary_without_totals_fails():
     with pytest.raises(enc_terms.TermError):
         enc_terms.group(["garbled line", "onoise_total = 1e-4"], "volts_per_electron 1e-5")
+
+
+def test_deck_takes_the_sign_off_options(tmp_path, monkeypatch):
+    root = Path(__file__).resolve().parents[1]
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    library = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text("* stand-in\n")
+    text = enc_terms.deck(root, "tt", 27)
+    assert f".option {enc_terms.options(root)}\n" in text
+    assert "abstol=1e-15" in enc_terms.options(root)
+
+
+@pytest.mark.parametrize("config", ["", "[spice]\n", '[spice]\noptions = ""\n', "not toml ["])
+def test_missing_options_fail(tmp_path, config):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/csa.toml").write_text(config)
+    with pytest.raises(enc_terms.TermError):
+        enc_terms.options(tmp_path)

@@ -18,10 +18,18 @@ let idd_ua = -i(vdd)*1e6
 let amp_v = v(amp)
 let out_v = v(out)
 let in_v = v(in)
+let x_v = v(xdut.x)
+let gni_v = v(xdut.gni)
+let sense_mv = (v(xdut.x) - v(xdut.xn))*1e3
+let servo_ref_mv = (v(xdut.x) - v(xdut.xr))*1e3
 echo "idd_ua = $&idd_ua"
 echo "amp_v = $&amp_v"
 echo "out_v = $&out_v"
 echo "in_v = $&in_v"
+echo "x_v = $&x_v"
+echo "gni_v = $&gni_v"
+echo "sense_mv = $&sense_mv"
+echo "servo_ref_mv = $&servo_ref_mv"
 let vref_rest = v(vref)
 set rest = "$&vref_rest"
 
@@ -38,21 +46,21 @@ foreach shift 0 -0.325 0.325
   let level = $rest + $shift
   alter vref dc = $&level
   op
-  let sink = (v(xdut.fold) - v(xdut.sdeg))*1e3
-  let degen = v(xdut.sdeg)*1e3
-  let ncas = (v(xdut.x) - v(xdut.fold))*1e3
-  let pcas = (v(xdut.ld) - v(xdut.x))*1e3
-  let load = (v(vdd) - v(xdut.ld))*1e3
+  let pin = (v(vdd) - v(xdut.ic))*1e3
+  let pcas = (v(xdut.ic) - v(xdut.x))*1e3
+  let ncas = (v(xdut.xn) - v(xdut.nc))*1e3
+  let nin = v(xdut.nc)*1e3
+  let stage2_in = (v(xdut.m2d))*1e3
   let stage2_sink = v(amp)*1e3
   let stage2_source = (v(vdd) - v(amp))*1e3
   let follower = (v(vdd) - v(out))*1e3
   let follower_sink = v(out)*1e3
   let amp_point = v(amp)
-  echo "sink_vds_{$point}_mv = $&sink"
-  echo "degen_{$point}_mv = $&degen"
-  echo "ncas_vds_{$point}_mv = $&ncas"
+  echo "pin_vsd_{$point}_mv = $&pin"
   echo "pcas_vsd_{$point}_mv = $&pcas"
-  echo "load_vsd_{$point}_mv = $&load"
+  echo "ncas_vds_{$point}_mv = $&ncas"
+  echo "nin_vds_{$point}_mv = $&nin"
+  echo "stage2_in_vds_{$point}_mv = $&stage2_in"
   echo "stage2_sink_vds_{$point}_mv = $&stage2_sink"
   echo "stage2_source_vsd_{$point}_mv = $&stage2_source"
   echo "follower_vds_{$point}_mv = $&follower"

@@ -6,15 +6,16 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 TERMS = [
-    ("input", ("min",)),
-    ("fold sink", ("msink", "rdeg")),
-    ("fold cascode", ("mcn",)),
-    ("load", ("mload", "mcp")),
+    ("pfet input", ("min",)),
+    ("nfet input", ("mni",)),
+    ("bias and filters", ("mb", "mcir", "mcit", "mcnr", "mcnt", "mrf", "mrr", "mrs", "mcap")),
+    ("cascodes", ("mci", "mcn")),
+    ("servo", ("ms", "rse", "rref")),
     ("reset", ("mk",)),
-    ("bias and filters", ("mb", "msr", "rsr", "mrf", "mrr", "mrs", "mcap")),
     ("follower", ("mfol", "mfsink")),
     ("second stage", ("m2",)),
 ]
@@ -22,6 +23,7 @@ TRANSISTOR = re.compile(r"^onoise_total\.m\.xdut\.x(\w+?)_\d+\.m[^.\s]+\s*=\s*(\
 RESISTOR = re.compile(r"^onoise_total_r\.xdut\.x(\w+?)\.x0\.(?:rbody|rhead)\s*=\s*(\S+)$")
 TOTAL = re.compile(r"^onoise_total\s*=\s*(\S+)\s*$")
 GAIN = re.compile(r"^volts_per_electron\s+(\S+)\s*$")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
 class TermError(RuntimeError):
@@ -62,6 +64,18 @@ def group(noise_lines, gain_text):
     return terms, total / volts_per_electron
 
 
+def options(root):
+    """The simulator options that every bench of the sign-off configuration runs with."""
+    path = root / "signoff/csa.toml"
+    try:
+        found = tomllib.loads(path.read_text())["spice"]["options"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise TermError(f"{path}: no [spice] options ({error})") from error
+    if not isinstance(found, str) or not found.strip():
+        raise TermError(f"{path}: [spice] options must be a non-empty string")
+    return found
+
+
 def deck(root, corner, temp):
     text = (root / "benches/csa/noise.sp").read_text()
     command = "noise v(shaped) iq dec 50 10 1g"
@@ -74,13 +88,14 @@ def deck(root, corner, temp):
         raise TermError(f"kit library not found: {library}")
     head, body = text.split("\n", 1)
     return (f"{head}\n.lib {library} {corner}\n.include {root / 'cells/csa.spice'}\n"
-            f".option gmin=1e-15\n.temp {temp}\n{body}")
+            f".option {options(root)}\n.temp {temp}\n{body}")
 
 
 def run(root, corner, temp):
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         (folder / "deck.sp").write_text(deck(root, corner, temp))
+        (folder / ".spiceinit").write_text(SPICEINIT)
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
         summary, gain = folder / "summary.txt", folder / "enc_gain.txt"
         if result.returncode != 0 or not summary.exists() or not gain.exists():
