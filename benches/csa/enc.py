@@ -47,19 +47,23 @@ def read_transfer(path, frequency):
     return transfer_sq
 
 
+def positive(word, where, quantity):
+    try:
+        value = float(word)
+    except ValueError:
+        fail(f"{where}: {word!r} is not a number")
+    if not (math.isfinite(value) and value > 0):
+        fail(f"{where}: the {quantity} {value} must be finite and positive")
+    return value
+
+
 def read_gain(path):
     if not path.is_file():
         fail(f"{path} is missing")
     words = path.read_text().split()
     if len(words) != 2 or words[0] != "volts_per_electron":
         fail(f"{path} should read 'volts_per_electron VALUE'")
-    try:
-        gain = float(words[1])
-    except ValueError:
-        fail(f"{path}: {words[1]!r} is not a number")
-    if not (math.isfinite(gain) and gain > 0):
-        fail(f"{path}: the gain {gain} must be positive")
-    return gain
+    return positive(words[1], path, "gain")
 
 
 def read_currents(path):
@@ -72,13 +76,7 @@ def read_currents(path):
             continue
         if len(words) != 2 or words[0] not in CURRENTS or words[0] in currents:
             fail(f"{path}:{number}: expected one each of {' and '.join(CURRENTS)}, got {line.strip()!r}")
-        try:
-            current = float(words[1])
-        except ValueError:
-            fail(f"{path}:{number}: {words[1]!r} is not a number")
-        if not (math.isfinite(current) and current > 0):
-            fail(f"{path}:{number}: the current {current} must be finite and positive")
-        currents[words[0]] = current
+        currents[words[0]] = positive(words[1], f"{path}:{number}", "current")
     missing = [name for name in CURRENTS if name not in currents]
     if missing:
         fail(f"{path} lacks {' and '.join(missing)}")
