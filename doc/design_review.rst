@@ -4,7 +4,7 @@ Design review
 This table follows every fault of the design review of the plan (rows R1 to R11), the cases of the
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6) and the review of the current-reuse stage
-(rows V7 onwards). A row names the case that fails, its severity, the fix or the reason there is none yet, and
+(rows V7 to V15). A row names the case that fails, its severity, the fix or the reason there is none yet, and
 the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -275,8 +275,10 @@ doc/csa-hand-sizing.md.
        only to millivolts. At fs_27 the extracted operating point came from the transient fallback and the
        noise bench's transient drifted off it: enc_e read 1492 e-.
      - high
-     - ``[spice]`` sets abstol=1e-15 beside gmin=1e-15. The same deck converges by Newton and reads
-       43.9 e-.
+     - ``[spice]`` sets abstol=1e-15 beside gmin=1e-15, and rshunt=1e16 (0.1 fA per volt from every
+       node to ground, ten times less than gmin), because with the nfet filter of V7 the ac and tran
+       benches at fs_27 again converged only by the transient fallback and read -103 dB. The decks
+       converge by Newton and read 43.9 e-, 76.1 dB and 181 mV/fC.
      - every bench at fs_27
    * - D21
      - The noise bench's copies of the reset and servo tails, driven by ideal followers of ``vbk``, ``ks``
@@ -360,3 +362,79 @@ doc/csa-hand-sizing.md.
        added on top of the model's share: 35.2 e- at tt 27 C and 37.9 e- at ss -40 C on the schematic,
        against 33.3 and 32.2 e- from .noise. The row stays as specified, from .noise.
      - tests/test_pa_shot.py; tests/test_bench_post.py; noise bench
+   * - V7
+     - Review of the current-reuse stage: power-up from 0 V with every node discharged. The pfet
+       cascode gate ``vcif`` came up near vdd and its pfet pseudo-resistor had no gate drive, because
+       ``vci`` sits 0.07 to 0.35 V above vss at the cold corners, below the VSG its replica needs. At
+       sf_m40 ``vcif`` took 37.5 s to settle, ``amp`` sat at 0 V from 0.15 to 3 s and settled at 3.47 s;
+       at ss_m40 the pfet input was in triode 1 s after power-up.
+     - high
+     - The ``vcif`` filter is an nfet pseudo-resistor (``mrfci``, ``mrrci`` nfet_01v8, biased by an 8 pA
+       pfet source ``mrsci`` on ``kb1``), whose gate sits a VGS above ``vci``. ``amp`` is now within 10 mV
+       of vref after 30.5 ms at sf_m40, 27.2 ms at ss_m40 and 231 ms at tt_27, where the servo's pA tail
+       charging ``gni`` sets the time; ``vcif`` settles in 35 ms at sf_m40. The schematic rows do not move
+       (ENC 34.08 against 34.07 e- worst).
+     - the review's power-up deck (vdd, ibias and vref ramped in 1 us, ``uic``, 1 s) at sf_m40, ss_m40
+       and tt_27; pending ``also-sized:startup_bench`` for a bench at every corner
+   * - V8
+     - Review: the supply current runs to 58 to 103 uA for tens of ms at power-up (91.9 uA at tt_27,
+       above 10 uA from 1.2 to 198 ms) and to 29 to 95 uA for up to 2 ms after a -3 to -10 fC overload,
+       12.4 uA for 39 us after -2 fC at ff_m40. With ``amp`` clipped at vdd, ``x`` runs to 1.1 V and the
+       second-stage input ``m2n`` has no current limit.
+     - high
+     - Not fixed. The idd rows are judged at the operating point and pass; the surge is outside the
+       specification but a pixel array would see it on its supply. A current limit in the second stage (a
+       source in series with ``m2d``, or a clamp on ``x``) must come with an overload bench.
+     - review decks (surge and power-up); pending ``also-sized:startup_bench`` and
+       ``also-sized:overload``
+   * - V9
+     - Review: the reset pair's ``mkb`` has 2 mV over its saturation voltage at sf_m40 with ``amp`` at the
+       top of a -1 fC step (-5.9 mV in one of five samples), because ``kd`` sits at the VSG of ``mkd`` cold.
+       Above about 0.72 to 0.80 V of vref the reset latches (``amp`` 1.197 V, 67 uA), which is what the op
+       bench's high edge shows at six corners (D11).
+     - medium
+     - Not fixed. With vref at 0.6 V no latched state exists and the tran bench's steps recover; INL stays
+       0.53 % or less. A shorter ``mkd``/``mkc`` or a lower-Vt mirror would lift ``kd``.
+     - review's margin bench at sf_m40 and ff_m40; tran bench
+   * - V10
+     - Review: the pfet cascode bias sink ``mbc`` has 74 mV on it at sf_m40 against a saturation voltage
+       of 71 mV (-9.6 mV in one of five samples, its current 20 % low), because ``vci`` lies near vss cold.
+     - medium
+     - Not fixed. A low ``mbc`` current lowers the replica's VSG and lifts ``vci`` a little, so the
+       loop corrects in the safe direction; the pfet input keeps 294 mV or more at sf_m40.
+     - op bench (``pin_vsd``) at sf_m40
+   * - V11
+     - Review: the servo holds ``gni`` with about 3 pA of authority. 2 pA of leakage into ``gni`` gives
+       10.4 uA at tt_27; 5 pA either way puts the nfet input off or at 30 uA. The schematic models no
+       junction leakage; with junction areas added it is fA at 27 C and about 1 pA per device at 85 C.
+     - medium
+     - Not fixed. The specification's corners stop at 27 C, where the error is 2.3 mV or less even
+       hot with junctions added. A larger servo tail trades authority against its parallel noise.
+     - review's leakage decks
+   * - V12
+     - Review: with ``fb`` held at 0.6 V instead of joined to ``amp``, the reset loop alone oscillates at
+       86 kHz (tt_m40) and 98 kHz (ss_m40); the loop bench's phase near 180 deg on the plateau at -40 C
+       shows the same right-half-plane pair.
+     - low
+     - No fix needed in use: the level above joins ``amp`` and ``fb``, and the closed loop has 75 deg or
+       more on the schematic, 3.4 % step overshoot at most.
+     - loop bench; review's open-fb deck
+   * - V13
+     - Review: leakage drawn from ``in`` moves the baseline 10.7 mV per pA and latches ``amp`` above 5 to
+       10 pA (78 to 87 uA). The reset returns at most I_K/2, about 3.5 pA.
+     - low
+     - Not fixed; detector leakage is not in the requirements. A detector with pA leakage needs a larger
+       reset tail.
+     - review's leakage deck
+   * - V14
+     - Review: after a -10 fC overload the baseline keeps +2.3 mV at 10 ms (tt_27) and -3.8 mV (sf_m40).
+     - low
+     - None; the CR-RC shaper rejects it.
+     - review's tail deck
+   * - V15
+     - Review: the second-stage mirror diode ``m2d`` runs at 71 mV at fs_27 (53 mV at +1 fC) against a
+       saturation voltage of 69 mV, and ``m2p`` carries 2.9 times its current.
+     - low
+     - Not fixed. The second stage's current and the crossover move with it, but charge gain, INL and
+       phase margin pass at fs_27.
+     - tran and loop benches at fs_27

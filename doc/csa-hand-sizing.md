@@ -44,8 +44,11 @@ review D7 and D13).
   MIM) filters that mirror for leakage compensation. The return is bounded to +-I_K/2. The pair was
   l 8 in the first version; its 7.5 fF of gate on `amp` held the crossover down and cost INL (D19).
 - Bias filters. Every bias that reaches a signal device's gate (`vcif`, `vcnf`, `vbnf`) is filtered
-  by a pfet_01v8 pseudo-resistor in its own well (`mrf*`), whose gate comes from a replica (`mrr*`)
-  carrying 8 pA from `mrs*`, onto a MOS capacitor (`mcap*`) (design review D9).
+  by a pseudo-resistor (`mrf*`), whose gate comes from a replica (`mrr*`) carrying 8 pA from `mrs*`,
+  onto a MOS capacitor (`mcap*`) (design review D9). `vcnf` and `vbnf` use pfet_01v8 in their own
+  wells. `vci` sits 0.07 to 0.35 V above vss at the cold corners, too low for a pfet's replica, so
+  its filter is an nfet_01v8 pair fed by an 8 pA pfet source on `kb1`; a pfet filter there left
+  `vcif` unsettled for 37 s after power-up at sf_m40 (review row V7).
 
 | device | type | w (um) | l (um) | fingers | d | g | s | b |
 |---|---|---|---|---|---|---|---|---|
@@ -203,6 +206,8 @@ is set by the phase margin at ss_m40.
   would shorten both `in` and `gni`.
 - The planted cascode fault fails dc_gain, but no cascode mis-sizing that keeps the amplifier working
   fails INL (D17). The inl entry stays pending.
-- The servo's tail is a few pA into about 2 pF at `gni`, so the nfet input takes a fraction of a
-  second after power-up to reach its current, on top of the filtered bias nodes. No bench in the
-  sign-off shows start-up; the review of the change ran it (rows V7 onwards).
+- Start-up and overload. The servo's tail is a few pA into about 2 pF at `gni`, so `amp` settles
+  231 ms after power-up at tt_27 (27 to 31 ms at ss_m40 and sf_m40). The supply current runs to 60
+  to 100 uA for tens of ms at power-up and after large negative overloads, because the second
+  stage's input has no current limit (review row V8). No bench in the sign-off shows either; the
+  review's decks did (rows V7 to V15).
