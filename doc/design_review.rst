@@ -275,10 +275,11 @@ doc/csa-hand-sizing.md.
        only to millivolts. At fs_27 the extracted operating point came from the transient fallback and the
        noise bench's transient drifted off it: enc_e read 1492 e-.
      - high
-     - ``[spice]`` sets abstol=1e-15 beside gmin=1e-15, and rshunt=1e16 (0.1 fA per volt from every
-       node to ground, ten times less than gmin), because with the nfet filter of V7 the ac and tran
-       benches at fs_27 again converged only by the transient fallback and read -103 dB. The decks
-       converge by Newton and read 43.9 e-, 76.1 dB and 181 mV/fC.
+     - ``[spice]`` sets abstol=1e-15 beside gmin=1e-15, and rshunt=1e17 (0.01 fA per volt from every
+       node to ground, a hundred times less than gmin), because with the nfet filter of V7 the ac and
+       tran benches at fs_27 again converged only by the transient fallback and read -103 dB. They
+       now converge and read 76.1 dB and 181 mV/fC. rshunt=1e16 also converged but left a 2 mV
+       baseline drift in the zero-charge run at ff_m40 (INL- 1.17 %); 1e17 leaves 6e-6 mV.
      - every bench at fs_27
    * - D21
      - The noise bench's copies of the reset and servo tails, driven by ideal followers of ``vbk``, ``ks``
