@@ -139,15 +139,15 @@ doc/csa-hand-sizing.md.
      - high
      - A second, non-inverting stage (nfet input, pfet mirror) drives ``amp``, and the first-stage output
        ``x`` swings only tens of mV. The dominant pole is a 1.6 pF MIM at ``x``. Extracted DC gain is
-       76.1 dB or more at every corner and 83.5 dB or more in every sample.
+       75.7 dB or more at every corner and 78.2 dB or more in every sample.
      - ``signoff run``, spec rows dc_gain, dc_gain_mc, pm, pm_mc
    * - D7
      - ENC 46.9 to 60.9 e- extracted against 50 e-. At tt 27 C on the schematic: input 31.0, second
        stage 25.9, fold sink 24.4, fold cascode 16.9 and load 16.4 e-.
      - high
      - Fixed by the current-reuse first stage (D13). Extracted ENC is 34.8 to 43.9 e- over the ten
-       corners (worst fs_27) and 41.6 to 44.0 e- over 30 samples at tt_27, so both rows keep at least 6 e-
-       below the limit and 1 e- below the 45 e- target.
+       corners (worst fs_27) and 41.7 to 44.4 e- over 30 samples at tt_27, so both rows keep at least 5.6 e-
+       below the limit and 0.6 e- below the 45 e- target.
      - spec rows enc and enc_mc
    * - D8
      - The ac bench read 0.6 dB high at 10 Hz with a 1 GH inductor, because below the reset
@@ -176,7 +176,7 @@ doc/csa-hand-sizing.md.
    * - D11
      - The op bench moves vref to put ``amp`` at the window edges. A vref of 0.925 V lies above what the
        reset pair can follow from ``in``, its return device leaves saturation and ``amp`` runs to the
-       supply. With the reset pair now at l 2 (D19) this happens at six corners (tt_m40, ss_27, ss_m40,
+       supply. With the reset pair now at l 2 (D19) this happens at five corners (tt_m40, ss_m40,
        ff_m40, sf_27, sf_m40), and the bench's operating point there converges only by the transient
        fallback.
      - low
@@ -211,7 +211,7 @@ doc/csa-hand-sizing.md.
        nfet branch and ``rref`` (12 x 43.7 um) with a mirrored 0.22 uA both hang from ``x``; a pA
        transconductor (``msa``, ``msb``, mirror ``msd``/``msc``, tail ``msta``/``mstb``) compares the two
        drops and drives ``gni``. The current is 30 times the reference, about 6.2 uA, at every corner.
-       idd is 8.32 to 8.76 uA over the corners and 8.13 to 9.27 uA over 30 samples, extracted.
+       idd is 8.32 to 8.76 uA over the corners and 7.99 to 9.22 uA over 30 samples, extracted.
      - spec rows idd and idd_mc
    * - D15
      - The servo's reference mirror ``mbx`` sat directly on ``xr``. Through the servo its output
@@ -296,7 +296,7 @@ doc/csa-hand-sizing.md.
        ``gni`` (1.5 fF from ``x``, 0.3 fF from ``amp``) costs another 5 %.
      - medium
      - Not fixed. A placement that keeps the input devices, ``cc`` and the nfet input together would
-       shorten both nets; the generator places rows by height. The rows meet 45 e- with 1 e- to spare.
+       shorten both nets; the generator places rows by height. The rows meet 45 e- with 0.6 e- to spare.
      - spec rows enc and enc_mc
    * - D23
      - Layout generator: a track in a channel beside the tall capacitors ran in metal3 to a trunk right
@@ -322,7 +322,7 @@ doc/csa-hand-sizing.md.
      - high
      - The amp pole was lifted first (D19), then Cx set at 28 um (1.6 pF) for the first stage's 256 uS.
        The crossover is 1.5 to 3.0 MHz on the schematic. Margin is 75.0 deg or more on the schematic and
-       64.5 deg at ss_m40 extracted (75.4 deg or more over the samples).
+       65.3 deg at ss_m40 extracted (75.2 deg or more over the samples).
      - loop bench; spec rows pm and pm_mc
    * - V3
      - Review: ``x`` sits at the VGS of ``m2n`` and leaves no room for deeper sink degeneration.
@@ -350,7 +350,7 @@ doc/csa-hand-sizing.md.
    * - V6
      - Review: the worst sample drew 13 % over nominal, so about 1 uA could be added before idd_mc failed.
      - medium
-     - The current is now set by a resistor ratio (D14). The spread over 30 samples is 8.13 to 9.27 uA
+     - The current is now set by a resistor ratio (D14). The spread over 30 samples is 7.99 to 9.22 uA
        extracted against 8.64 uA nominal.
      - spec row idd_mc
    * - T2
@@ -392,7 +392,7 @@ doc/csa-hand-sizing.md.
      - Review: the reset pair's ``mkb`` has 2 mV over its saturation voltage at sf_m40 with ``amp`` at the
        top of a -1 fC step (-5.9 mV in one of five samples), because ``kd`` sits at the VSG of ``mkd`` cold.
        Above about 0.72 to 0.80 V of vref the reset latches (``amp`` 1.197 V, 67 uA), which is what the op
-       bench's high edge shows at six corners (D11).
+       bench's high edge shows at five corners (D11).
      - medium
      - Not fixed. With vref at 0.6 V no latched state exists and the tran bench's steps recover; INL stays
        0.53 % or less. A shorter ``mkd``/``mkc`` or a lower-Vt mirror would lift ``kd``.

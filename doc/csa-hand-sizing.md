@@ -5,10 +5,11 @@ This note records the circuit, the current split, the headroom over the output w
 term and the margins left against the specification.
 
 Schematic figures come from `signoff sim signoff/csa.toml op ac loop noise tran --schematic
---samples 0` on the tree of commit c9d7d5f, on 2026-12-23. The ENC by term comes from
-`python3 -m also_sized.enc_terms` on the same tree and date. Extracted figures come from
-`signoff run signoff/csa.toml -j 8` in a copy of c9d7d5f on the same date (SIGNOFF OPEN, the one open
-item being the pending fault `csa:faults:cascode_bias_inl`).
+--samples 0` in a clone of commit 2b09bf2, on 2026-12-23. The ENC by term comes from
+`python3 -m also_sized.enc_terms` at commit c9d7d5f on the same date (the circuit then differed only in
+the filter of `vcif`, review row V7, which moves ENC by less than 0.1 e-). Extracted figures come from
+`signoff run signoff/csa.toml -j 6` in a clone of 2b09bf2 on the same date (SIGNOFF OPEN, the one
+open item being the pending fault `csa:faults:cascode_bias_inl`).
 
 ## Circuit
 
@@ -85,7 +86,7 @@ cells/csa.json holds all 51 transistors (200 fingers), the 13 resistors and the 
 | reset chain (mk1 7 nA, tail and filter replicas 8 pA each) | 0.01 |
 | total, idd_ua | 8.64 |
 
-idd is 8.32 to 8.76 uA over the ten corners and 8.13 to 9.27 uA over the 30 samples, extracted. The
+idd is 8.32 to 8.76 uA over the ten corners and 7.99 to 9.22 uA over the 30 samples, extracted. The
 nfet input's current does not follow the corners, because the servo sets it from a resistor ratio.
 
 ## Headroom
@@ -109,7 +110,7 @@ about 20 mV for 1 fC. Margins in mV, at rest unless marked:
 | fs_27 | 154 | 494 | 193 | 245 | 114 | 279 | 269 |
 | fs_m40 | 129 | 432 | 371 | 163 | 106 | 278 | 269 |
 
-At six corners the op bench cannot hold `amp` at the high edge. A vref of 0.925 V lies beyond what
+At five corners the op bench cannot hold `amp` at the high edge. A vref of 0.925 V lies beyond what
 the reset pair can follow from `in`, the reset leaves regulation and `amp` runs to the supply, so
 the bench's high-edge figures there are not margins (design review D11). The circuit itself holds
 vref at 0.6 V and reaches that edge with charge; the tran bench covers it, and the review of the
@@ -123,14 +124,14 @@ the nfet cascode and 141 mV on the pfet input.
 | corner | idd (uA) | DC gain 10 Hz (dB) | DC gain 1 Hz (dB) | PM (deg) | crossover (MHz) | ENC (e-) | ENC, full shot (e-) | INL+ (%) | INL- (%) | rise (ns) | gain at amp (mV/fC) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_27 | 8.64 | 80.4 | 75.7 | 81.1 | 1.99 | 33.3 | 35.2 | 0.09 | 0.22 | 101 | 244 |
-| tt_m40 | 8.44 | 79.7 | 78.9 | 79.0 | 2.54 | 28.8 | 33.0 | 0.23 | 0.26 | 79 | 245 |
-| ss_27 | 8.73 | 82.1 | 77.2 | 77.6 | 2.41 | 34.1 | 35.6 | 0.05 | 0.10 | 76 | 193 |
-| ss_m40 | 8.53 | 81.2 | 80.9 | 75.0 | 3.05 | 32.2 | 37.9 | 0.20 | 0.09 | 59 | 195 |
+| tt_m40 | 8.44 | 80.4 | 79.6 | 79.0 | 2.54 | 29.0 | 33.3 | 0.23 | 0.26 | 79 | 245 |
+| ss_27 | 8.73 | 82.5 | 77.6 | 77.6 | 2.41 | 34.1 | 35.6 | 0.05 | 0.10 | 76 | 193 |
+| ss_m40 | 8.52 | 81.7 | 81.4 | 75.0 | 3.04 | 32.2 | 37.9 | 0.20 | 0.09 | 59 | 195 |
 | ff_27 | 8.54 | 76.2 | 71.5 | 84.8 | 1.51 | 33.0 | 35.1 | 0.16 | 0.48 | 142 | 308 |
-| ff_m40 | 8.34 | 76.0 | 74.7 | 82.7 | 2.02 | 27.8 | 31.0 | 0.27 | 0.53 | 108 | 311 |
-| sf_27 | 8.76 | 80.9 | 76.3 | 80.9 | 2.11 | 32.7 | 34.6 | 0.09 | 0.26 | 97 | 245 |
-| sf_m40 | 8.54 | 81.6 | 80.9 | 79.1 | 2.58 | 29.0 | 33.4 | 0.24 | 0.32 | 80 | 246 |
-| fs_27 | 8.46 | 77.0 | 72.0 | 83.9 | 1.46 | 34.1 | 35.8 | 0.13 | 0.16 | 131 | 240 |
+| ff_m40 | 8.34 | 76.5 | 74.7 | 82.7 | 2.02 | 27.7 | 30.9 | 0.27 | 0.53 | 108 | 310 |
+| sf_27 | 8.76 | 81.2 | 76.6 | 80.9 | 2.11 | 32.7 | 34.7 | 0.09 | 0.26 | 97 | 244 |
+| sf_m40 | 8.54 | 82.0 | 81.4 | 79.1 | 2.58 | 29.0 | 33.4 | 0.24 | 0.32 | 80 | 246 |
+| fs_27 | 8.46 | 77.0 | 72.0 | 83.9 | 1.46 | 34.1 | 35.8 | 0.13 | 0.16 | 131 | 239 |
 | fs_m40 | 8.32 | 78.1 | 76.8 | 79.3 | 2.39 | 29.4 | 33.4 | 0.22 | 0.22 | 81 | 244 |
 
 The DC gain row reads the ac bench at 10 Hz. Below about 10 Hz the servo holds the nfet input's
@@ -141,15 +142,15 @@ On the extracted netlist every binding row is met at all ten corners and in all 
 | row | worst extracted figure | where |
 |---|---|---|
 | enc | 43.9 e- (limit 50) | fs_27 (34.8 at ff_m40 the least) |
-| enc_mc | 44.0 e- (limit 50) | tt_27, sample 14 (41.6 the least) |
-| inl_pos, inl_pos_mc | 0.14 %, 0.10 % | ff_27, tt_27 |
-| inl_neg, inl_neg_mc | 0.24 %, 0.17 % | ff_27, tt_27 |
-| idd, idd_mc | 8.76 uA, 9.27 uA | sf_27, tt_27 sample 7 |
-| dc_gain, dc_gain_mc | 76.1 dB, 83.5 dB | ff_m40, tt_27 |
-| pm, pm_mc | 64.5 deg, 75.4 deg | ss_m40, tt_27 |
-| charge_gain | 171.7 to 231.5 mV/fC | ss_27 the least |
-| area | 8882 um2 | bounding box (the 5000 um2 goal is missed) |
-| rise (stretch) | 125 ns (limit 440) | fs_27 |
+| enc_mc | 44.4 e- (limit 50) | tt_27, sample 27 (41.7 the least) |
+| inl_pos, inl_pos_mc | 0.14 %, 0.11 % | ff_27, tt_27 |
+| inl_neg, inl_neg_mc | 0.21 %, 0.17 % | ff_27, tt_27 |
+| idd, idd_mc | 8.76 uA, 9.22 uA | sf_27, tt_27 sample 7 (7.99 the least) |
+| dc_gain, dc_gain_mc | 75.7 dB, 78.2 dB | ff_27, tt_27 |
+| pm, pm_mc | 65.3 deg, 75.2 deg | ss_m40, tt_27 |
+| charge_gain | 169.9 to 229.0 mV/fC | ss_27 the least |
+| area | 8847 um2 | bounding box (the 5000 um2 goal is missed) |
+| rise (stretch) | 129 ns (limit 440) | fs_27 |
 
 Extraction adds about 25 % to ENC, against 7 % for the folded cascode. `in` carries 66 fF of wiring
 to the supplies and `gni` 60 fF, about 30 fF of it the bottom plate of `cc`, and both add to the
@@ -201,7 +202,7 @@ is set by the phase margin at ss_m40.
 
 ## What is open
 
-- The 45 e- target is met with 1 e- to spare. The extraction penalty (D22) is the largest margin
+- The 45 e- target is met with 0.6 e- to spare. The extraction penalty (D22) is the largest margin
   left: a placement that keeps `min`, `cc`, `mni`, Cf, Ctest and the reset's return devices together
   would shorten both `in` and `gni`.
 - The planted cascode fault fails dc_gain, but no cascode mis-sizing that keeps the amplifier working
