@@ -130,7 +130,7 @@ doc/csa-hand-sizing.md.
        gate nodes, the cascode gate-drain capacitance couples ``amp`` into the sink and load gates.
      - high
      - Each cascode gate (``vcif``, ``vcnf``) has its own filtered node with a 1 pF MOS capacitor. The
-       bias and filter term is 3.5 e- at tt 27 C.
+       bias and filter term is 3.6 e- at tt 27 C.
      - noise and ac benches
    * - D6
      - A single folded cascode driving ``amp`` gave 45 to 57 dB against 60 dB. The fold node conductance
@@ -172,7 +172,7 @@ doc/csa-hand-sizing.md.
        cascode keeps 174 mV at the low edge, the nfet input 186 mV and the pfet input 141 mV. At ss -40 C
        with passives low the current is 8.50 uA and every margin at rest and at the low edge is 175 mV or
        more. The high edge at ss -40 C is D11's bench limit.
-     - ``signoff sim signoff/csa_cross.toml op --schematic --samples 0``
+     - ``signoff sim signoff/csa_cross.toml op --schematic --samples 0`` (1903925, 2026-12-23)
    * - D11
      - The op bench moves vref to put ``amp`` at the window edges. A vref of 0.925 V lies above what the
        reset pair can follow from ``in``, its return device leaves saturation and ``amp`` runs to the
@@ -315,7 +315,7 @@ doc/csa-hand-sizing.md.
      - The fold and its sink are gone (D13). Every bias node that reaches a signal device's gate
        (``vcif``, ``vcnf``, ``vbnf``) has a MOS capacitor to its supply, and ``gni`` is a signal node held by
        the servo.
-     - noise bench, ``bias and filters`` term of enc_terms (3.5 e- at tt 27 C)
+     - noise bench, ``bias and filters`` term of enc_terms (3.6 e- at tt 27 C)
    * - V2
      - Review: every gain in the first stage's transconductance costs phase margin (69.1 to 63.1 deg at
        ss_m40 on the schematic), and extraction costs about 7.5 deg.

@@ -6,8 +6,7 @@ term and the margins left against the specification.
 
 Schematic figures come from `signoff sim signoff/csa.toml op ac loop noise tran --schematic
 --samples 0` in a clone of commit 2b09bf2, on 2026-12-23. The ENC by term comes from
-`python3 -m also_sized.enc_terms` at commit c9d7d5f on the same date (the circuit then differed only in
-the filter of `vcif`, review row V7, which moves ENC by less than 0.1 e-). Extracted figures come from
+`python3 -m also_sized.enc_terms` at commit 1903925 on the same date. Extracted figures come from
 `signoff run signoff/csa.toml -j 6` in a clone of 2b09bf2 on the same date (SIGNOFF OPEN, the one
 open item being the pending fault `csa:faults:cascode_bias_inl`).
 
@@ -101,7 +100,7 @@ about 20 mV for 1 fC. Margins in mV, at rest unless marked:
 |---|---|---|---|---|---|---|---|
 | tt_27 | 188 | 472 | 207 | 219 | 114 | 278 | 270 |
 | tt_m40 | 164 | 432 | 353 | 146 | 106 | 277 | see below |
-| ss_27 | 297 | 323 | 186 | 268 | 126 | 277 | see below |
+| ss_27 | 297 | 323 | 186 | 268 | 126 | 277 | 272 |
 | ss_m40 | 294 | 265 | 350 | 174 | 117 | 276 | see below |
 | ff_27 | 141 | 566 | 207 | 186 | 101 | 279 | 269 |
 | ff_m40 | 117 | 518 | 346 | 126 | 93 | 278 | see below |
@@ -115,7 +114,7 @@ the reset pair can follow from `in`, the reset leaves regulation and `amp` runs 
 the bench's high-edge figures there are not margins (design review D11). The circuit itself holds
 vref at 0.6 V and reaches that edge with charge; the tran bench covers it, and the review of the
 change checked the margins at the peak of a real step. The crossings run
-(`signoff sim signoff/csa_cross.toml op --schematic --samples 0`) gives 8.50 uA and 175 mV or more
+(`signoff sim signoff/csa_cross.toml op --schematic --samples 0` at 1903925, same date) gives 8.50 uA and 175 mV or more
 at ss -40 C with passives low, and at ff 27 C with resistors high a 134 mV sense drop with 174 mV on
 the nfet cascode and 141 mV on the pfet input.
 
@@ -169,7 +168,7 @@ At tt, 27 C on the schematic (ngspice's own integral through the same CR-RC, 33.
 | pfet input | min | 15.7 |
 | second stage | m2n, m2d, m2p, m2s | 11.7 |
 | reset | mk* | 3.8 |
-| bias and filters | mb*, mcir, mcit, mcnr, mcnt*, mrf*, mrr*, mrs*, mcap* | 3.5 |
+| bias and filters | mb*, mcir, mcit, mcnr, mcnt*, mrf*, mrr*, mrs*, mcap* | 3.6 |
 | servo | ms*, rse, rref* | 3.3 |
 | cascodes | mci, mcn | 2.2 |
 | follower | mfol, mfsink | 2.2 |
@@ -184,6 +183,9 @@ of the pfet's in these models. The second-stage term falls as the crossover rise
 is set by the phase margin at ss_m40.
 
 ## Checks against hand calculations
+
+The simulated figures here come from the schematic run named at the top and from an .op of the same
+netlist at tt 27 C.
 
 - Input thermal ENC. At tt 27 C the two inputs carry 6.4 uA with gm 110 uS (pfet) and 146 uS
   (nfet), and `cc` passes 0.97 of `in` to `gni`, so Gm is 252 uS. With 0.63 and 1.5 times full shot
