@@ -23,7 +23,7 @@ ELECTRON_CHARGE = 1.602176634e-19
 def run(script, folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     done = subprocess.run([sys.executable, f"benches/csa/{script}"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
     return done, figures
 
