@@ -4,7 +4,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csa
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup netlist views gds drc lvs pex extract signoff test pytest pending clean
+.PHONY: all setup netlist views gds drc lvs pex signoff test pytest pending clean
 
 all: setup netlist gds signoff
 
@@ -39,11 +39,13 @@ views: netlist
 gds: netlist $(CELLS:%=build/gds/%.gds)
 
 # SIGN-OFF
-drc lvs pex: gds
+drc lvs: gds
 	for cell in $(CELLS); do signoff run signoff/$$cell.toml --only $@ || exit 1; done
 
-extract: gds
-	for cell in $(CELLS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+# Wire resistance and capacitance into build/extracted/CELL.spice. The sign-off itself extracts
+# capacitance only, because the tran bench on the R and C netlist would not fit CI's hour.
+pex: gds
+	for cell in $(CELLS); do signoff run signoff/$${cell}_rc.toml --only pex && signoff extract signoff/$${cell}_rc.toml $$cell || exit 1; done
 
 signoff: gds
 	for cell in $(CELLS); do signoff run signoff/$$cell.toml || exit 1; done

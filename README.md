@@ -28,7 +28,8 @@ unmet. Its track-and-hold `th`, the gm/ID tables and the sizer are still to come
     make            # set-up, netlists, layouts and sign-off of every block
     make test       # pytest, then a whole `signoff run` on every block
     make gds        # build/gds/CELL.gds from the generated Magic Tcl
-    make drc lvs pex
+    make drc lvs
+    make pex        # build/extracted/CELL.spice with wire resistance and capacitance
     make views      # rewrite the committed cells/CELL.spice and layout/CELL.tcl from cells/CELL.json
 
 Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,
@@ -48,6 +49,13 @@ scipy, spicelib, jinja2 and pytest). The command-line tool is `also-sized`; its 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending with its reason.
+
+`make pex` extracts wire resistance and capacitance (signoff/CELL_rc.toml), and
+`signoff sim signoff/csa_rc.toml BENCH --corner C` runs a bench on that netlist. The sign-off and
+CI extract capacitance only. With resistance the csa netlist holds about 14,000 wire resistors, and
+the tran bench takes about 100 s for each of its 21 charge steps, some 35 minutes a corner, which
+would put `signoff run` far past CI's 60 minutes. At the worst corner of each row the figures move
+by less than 1 % with resistance (doc/csa-hand-sizing.md, extraction with R and C).
 
 ## Layout of the repository
 
