@@ -168,16 +168,20 @@ doc/csa-hand-sizing.md.
      - Corner crossings of the shortest bench (op): slow and cold with passives low, fast and hot with
        passives high. The old fold left the nfet cascode 34 mV at ff 27 C with resistors high.
      - medium
-     - The fold is gone. At ff 27 C with resistors high the sense drop grows to 134 mV and the nfet
-       cascode keeps 174 mV at the low edge, the nfet input 186 mV and the pfet input 141 mV. At ss -40 C
-       with passives low the current is 8.50 uA and every margin at rest and at the low edge is 175 mV or
-       more. The high edge at ss -40 C is D11's bench limit.
-     - ``signoff sim signoff/csa_cross.toml op --schematic --samples 0`` (1903925, 2026-12-23)
+     - The fold is gone. Extracted, at ff 27 C with passives high the sense drop grows to 134 mV and the
+       nfet cascode keeps 174 mV at the low edge, the nfet input 185 mV and the pfet input 141 mV; at ff
+       -40 C the pfet input keeps 117 mV. At ss -40 C with passives low the current is 8.50 uA and every
+       first-stage VDS at rest and at the low edge is 174 mV or more. The loop and tran benches pass at
+       all four crossings (PM 70.3 deg or more, 160 to 239 mV/fC, INL 0.18 % or less). The high edge
+       there is D11's bench limit.
+     - ``signoff sim signoff/csa_cross.toml op loop tran --samples 0`` (fc0b8d6 with the configuration
+       of 6ea7a5b, 2026-12-23)
    * - D11
      - The op bench moves vref to put ``amp`` at the window edges. A vref of 0.925 V lies above what the
        reset pair can follow from ``in``, its return device leaves saturation and ``amp`` runs to the
        supply. With the reset pair now at l 2 (D19) this happens at five corners (tt_m40, ss_m40,
-       ff_m40, sf_27, sf_m40), and the bench's operating point there converges only by the transient
+       ff_m40, sf_27, sf_m40) and at three crossings (ss with passives low at -40 and 27 C, ff -40 C
+       with passives high), and the bench's operating point there converges only by the transient
        fallback.
      - low
      - A limit of the bench's method, not of the circuit, which holds vref at 0.6 V and reaches the edges
@@ -363,6 +367,32 @@ doc/csa-hand-sizing.md.
        added on top of the model's share: 35.2 e- at tt 27 C and 37.9 e- at ss -40 C on the schematic,
        against 33.3 and 32.2 e- from .noise. The row stays as specified, from .noise.
      - tests/test_pa_shot.py; tests/test_bench_post.py; noise bench
+   * - T3
+     - A loop that never falls through 0 dB above 1 kHz made the margin measures fail one after another,
+       and the loop bench still echoed an empty ``pm_deg``.
+     - medium
+     - The margin lines live in benches/csa/margin.inc, which the loop bench includes. They compute the
+       margin only after a crossover was found and otherwise print an error line, so ngspice and
+       signoff void the run.
+     - tests/test_margin.py (loops below 0 dB everywhere and above 0 dB up to 10 GHz, a missing
+       ``loop_db`` or ``loop_deg``, a missing margin file)
+   * - T4
+     - The margin is the angle between T and -1 at one falling crossover. It cannot show an
+       encirclement: a loop that lags 300 deg at its crossover reads 120 deg. On the schematic at ss_m40
+       the phase rises through the plateau peak near 120 kHz (V12), so the broken loop has a
+       right-half-plane pair there.
+     - low
+     - None in the formula, which the tests hold at 59, 61, 75 and 105 deg, with the plateau phase near
+       0 deg and near 180 deg on both branches of cph. Closed-loop stability is shown by the tran bench
+       at every corner and crossing: 1 fC steps of both signs settle with INL of 0.22 % or less.
+     - tests/test_margin.py; tran bench
+   * - T5
+     - INL is relative, so a dead amplifier passes it: with the drain of ``m2p`` off ``amp`` the gain
+       at ``amp`` is 2e-5 mV/fC and INL reads 0.12 and 0.13 % at tt_27.
+     - high
+     - The charge_gain row (125 to 500 mV/fC at every corner) judges the tran bench's gain at ``amp``.
+       The planted patch tests/faults/output_open.patch opens ``m2p``'s drain and must fail it.
+     - spec row charge_gain; fault output_open in ``signoff run``
    * - V7
      - Review of the current-reuse stage: power-up from 0 V with every node discharged. The pfet
        cascode gate ``vcif`` came up near vdd and its pfet pseudo-resistor had no gate drive, because

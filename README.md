@@ -52,10 +52,11 @@ signoff/pending with its reason.
 
 `make pex` extracts wire resistance and capacitance (signoff/CELL_rc.toml), and
 `signoff sim signoff/csa_rc.toml BENCH --corner C` runs a bench on that netlist. The sign-off and
-CI extract capacitance only. With resistance the csa netlist holds about 14,000 wire resistors, and
-the tran bench takes about 100 s for each of its 21 charge steps, some 35 minutes a corner, which
-would put `signoff run` far past CI's 60 minutes. At the worst corner of each row the figures move
-by less than 1 % with resistance (doc/csa-hand-sizing.md, extraction with R and C).
+CI extract capacitance only, because with resistance the csa netlist holds about 14,000 wire
+resistors and the tran bench takes about a minute for each of its 21 charge steps, some 21 minutes
+a corner. Over ten corners and 30 mismatch samples that would put `signoff run` hours past CI's 60
+minutes on two cores. At tt_27 and at the worst corner of each row the figures move by 0.4 % or
+less with resistance (doc/csa-hand-sizing.md, extraction with R and C).
 
 ## Layout of the repository
 

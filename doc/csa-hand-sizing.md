@@ -113,10 +113,7 @@ At five corners the op bench cannot hold `amp` at the high edge. A vref of 0.925
 the reset pair can follow from `in`, the reset leaves regulation and `amp` runs to the supply, so
 the bench's high-edge figures there are not margins (design review D11). The circuit itself holds
 vref at 0.6 V and reaches that edge with charge; the tran bench covers it, and the review of the
-change checked the margins at the peak of a real step. The crossings run
-(`signoff sim signoff/csa_cross.toml op --schematic --samples 0` at 1903925, same date) gives 8.50 uA and 175 mV or more
-at ss -40 C with passives low, and at ff 27 C with resistors high a 134 mV sense drop with 174 mV on
-the nfet cascode and 141 mV on the pfet input.
+change checked the margins at the peak of a real step. The crossings of passives against transistors are below.
 
 ## Figures over the corners (schematic)
 
@@ -157,6 +154,62 @@ input capacitance. The remaining coupling into `gni` (1.5 fF from `x`, 0.3 fF fr
 local loop around the nfet input that lowers the loop gain at the shaper's frequencies (design
 review D22). The charge gain is lower extracted for the same reason and because wiring adds about
 0.4 fF beside Cf.
+
+## Crossings
+
+sky130 moves resistors and capacitors together, so the crossings that the corners allow are ss
+transistors with passives low and ff transistors with passives high. signoff/csa_cross.toml holds
+them at -40 and 27 C. The run was `signoff sim signoff/csa_cross.toml op loop tran --samples 0` on
+the extracted netlist (capacitance only), in a clone of fc0b8d6 with the configuration of 6ea7a5b,
+on 2026-12-23:
+
+| corner | idd (uA) | PM (deg) | crossover (MHz) | gain at amp (mV/fC) | INL+ (%) | INL- (%) | rise (ns) | sense drop (mV) | least first-stage VDS (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 8.64 | 77.7 | 1.49 | 195 | 0.10 | 0.14 | 100 | 114 | 188 (pfet input) |
+| ss_m40, passives low | 8.50 | 79.9 | 1.78 | 239 | 0.10 | 0.04 | 84 | 88 | 175 (nfet input) |
+| ss_27, passives low | 8.74 | 83.1 | 1.43 | 233 | 0.11 | 0.18 | 101 | 95 | 217 (nfet cascode, low edge) |
+| ff_m40, passives high | 8.35 | 70.3 | 1.90 | 167 | 0.08 | 0.07 | 83 | 125 | 117 (pfet input) |
+| ff_27, passives high | 8.52 | 75.7 | 1.43 | 160 | 0.08 | 0.12 | 105 | 134 | 141 (pfet input) |
+
+Every row holds at the crossings. The charge gain spans 160 to 239 mV/fC, inside the 125 to 500
+mV/fC of the charge_gain row, and the phase margin is lowest at ff -40 C with capacitors high (70.3
+deg). The op bench's high edge fails at ss_m40 and ss_27 with passives low and at ff_m40 with them
+high, which is the bench limit of design review D11, not a margin of the circuit.
+
+## Extraction with R and C
+
+`make pex` extracts wire resistance as well as capacitance (signoff/csa_rc.toml), which adds 14,029
+wire resistors to the csa netlist. The benches ran on that netlist with `signoff sim
+signoff/csa_rc.toml op ac loop noise --corner tt_27,sf_27,ff_27,ss_m40,fs_27 --samples 0` and
+`signoff sim signoff/csa_rc.toml tran --corner tt_27,ff_27,ss_27,fs_27 --samples 0`, in a clone of
+fc0b8d6 with the configuration of 6ea7a5b, on 2026-12-23. The tran bench kept its full list of 21
+charges, about 60 s per charge step and 21 minutes a corner. The corners are tt_27 and the worst
+corner of each row in the sign-off at 2b09bf2, whose capacitance-only figures stand beside them:
+
+| row | corner | C only | R and C | change |
+|---|---|---|---|---|
+| enc (e-) | tt_27 | 42.72 | 42.89 | +0.4 % |
+| enc (e-) | fs_27 | 43.90 | 44.05 | +0.3 % |
+| idd (uA) | tt_27 | 8.643 | 8.624 | -0.2 % |
+| idd (uA) | sf_27 | 8.758 | 8.739 | -0.2 % |
+| dc_gain (dB) | tt_27 | 79.59 | 79.59 | 0.00 dB |
+| dc_gain (dB) | ff_27 | 75.65 | 75.66 | +0.01 dB |
+| pm (deg) | tt_27 | 77.66 | 77.78 | +0.12 deg |
+| pm (deg) | ss_m40 | 65.28 | 65.43 | +0.15 deg |
+| inl_pos (%) | tt_27 | 0.097 | 0.097 | 0.000 |
+| inl_pos (%) | ff_27 | 0.142 | 0.142 | 0.000 |
+| inl_neg (%) | tt_27 | 0.144 | 0.142 | -0.002 |
+| inl_neg (%) | ff_27 | 0.215 | 0.214 | -0.001 |
+| charge_gain (mV/fC) | tt_27 | 195.2 | 195.1 | -0.1 % |
+| charge_gain (mV/fC) | ss_27 | 169.9 | 169.8 | -0.1 % |
+| rise (ns) | tt_27 | 100.3 | 100.6 | +0.3 % |
+| rise (ns) | ff_27 | 116.4 | 116.8 | +0.3 % |
+| rise (ns) | fs_27 | 129.2 | 129.5 | +0.3 % |
+
+The wires of the csa are short and carry nA to uA, so their resistance moves no figure by more than
+0.4 %. The sign-off and CI keep the capacitance-only netlist, because the tran bench on the R and C
+netlist would push `signoff run` past CI's hour. The rows under mismatch (the _mc rows) were not run
+on the R and C netlist.
 
 ## ENC by term
 
