@@ -3,9 +3,10 @@ Design review
 
 This table follows every fault of the design review of the plan (rows R1 to R11), the cases of the
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
-onwards), the review of the ENC change (rows V1 to V6) and the review of the current-reuse stage
-(rows V7 to V15). A row names the case that fails, its severity, the fix or the reason there is none yet, and
-the test, run or pending row that covers it. Figures come from the runs named in
+onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
+V15), the checks of the benches (rows T2 to T5) and the start-up and supply-step benches (rows V16
+and V17). A row names the case that fails, its severity, the fix or the reason there is none yet,
+and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
 .. list-table::
@@ -416,7 +417,7 @@ doc/csa-hand-sizing.md.
      - Not fixed. The idd rows are judged at the operating point and pass; the surge is outside the
        specification but a pixel array would see it on its supply. A current limit in the second stage (a
        source in series with ``m2d``, or a clamp on ``x``) must come with an overload bench.
-     - review decks (surge and power-up); pending ``also-sized:startup_bench`` and
+     - start-up bench (``idd_peak_ua``, 63 to 106 uA at the ten corners); vdd step bench; pending
        ``also-sized:overload``
    * - V9
      - Review: the reset pair's ``mkb`` has 2 mV over its saturation voltage at sf_m40 with ``amp`` at the
@@ -469,3 +470,27 @@ doc/csa-hand-sizing.md.
      - Not fixed. The second stage's current and the crossover move with it, but charge gain, INL and
        phase margin pass at fs_27.
      - tran and loop benches at fs_27
+   * - V16
+     - Start-up bench: at sf_m40 idd takes 2.08 s to settle after power-up (0.04 to 0.31 s elsewhere).
+       The replica ``mrrb`` of the ``vbnf`` filter hangs from ``ibias`` at 0.47 to 0.57 V, below the VSG
+       that a narrow pfet needs cold, so ``gbn`` sits at vss and the replica carries 0.03 pA instead of
+       8 pA (0.55 to 1.4 pA at the other -40 C corners). ``vbnf`` then charges through ``mrfb`` at a
+       fraction of a pA, and ``m2s`` and ``mfsink`` run short (idd 7.0 to 8.0 uA) for about 2 s while
+       ``amp`` is already at vref. The cell ends at the op bench's rest point.
+     - medium
+     - Not fixed in this change. The fix is the one V7 made for ``vcif``: ``mrfb`` and ``mrrb`` as
+       nfet_01v8 w 0.42 l 1 with the body at vss, and ``mrsb`` as a pfet_01v8 w 0.42 l 10 source on
+       ``kb1``. On the extracted netlist edited by hand the replica carries 5.6 to 22 pA at all ten
+       corners and sf_m40 settles in 38 ms; noise and loop were not rerun with it. ``mrrcn`` is starved
+       at sf_m40 too (3.2 pA) but ``vcnf`` settles within about 50 ms.
+     - start-up bench; pending ``also-sized:startup_vbnf``
+   * - V17
+     - vdd step bench: the pfet input's source is vdd while the detector returns to ground, so a supply
+       step reaches ``in`` as about Cdet times the step, 0.5 fC per mV. ``amp`` is back within 10 mV of
+       vref within 100 us only for steps of 0.2 to 3 mV, and within 3 ms for 8 to 10.6 mV. Larger steps
+       move the nfet input's current, which only the servo restores, in 7 to 126 ms.
+     - medium
+     - None in the cell: at the five corners run, no step of up to 10 % either way loses the operating
+       point, and every one ends at the rest point of the new supply. A pixel matrix must keep the csa
+       supply quiet to well under a mV at the shaper's frequencies, by decoupling at the level above.
+     - vdd step bench at tt_27, sf_m40, ss_m40, ff_27 and fs_27

@@ -32,6 +32,10 @@ unmet. Its track-and-hold `th`, the gm/ID tables and the sizer are still to come
     make pex        # build/extracted/CELL.spice with wire resistance and capacitance
     make views      # rewrite the committed cells/CELL.spice and layout/CELL.tcl from cells/CELL.json
 
+    signoff sim signoff/csa.toml startup --samples 0   # power-up settle times at the ten corners
+    signoff sim signoff/csa.toml vstep --corner tt_27  # the largest vdd step the cell recovers from
+    signoff sim signoff/csa_cross.toml op loop tran --samples 0   # passives against transistors
+
 Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,
 scipy, spicelib, jinja2 and pytest). The command-line tool is `also-sized`; its `lut`, `size` and
 `verify` commands are not built yet.

@@ -211,6 +211,55 @@ The wires of the csa are short and carry nA to uA, so their resistance moves no 
 netlist would push `signoff run` past CI's hour. The rows under mismatch (the _mc rows) were not run
 on the R and C netlist.
 
+## Start-up and supply steps
+
+The start-up bench ramps vdd from 0 to 1.2 V in 1 us with every node discharged, runs for 6 s, and
+takes the last moment that `amp` lies more than 10 mV from vref and idd more than 5 % from its final
+value. It then compares the end of the run with the op bench's rest point. The figures come from
+`signoff sim signoff/csa.toml startup --samples 0` on the extracted netlist (capacitance only),
+cold and slow corners first, at a98ddef's circuit on 2026-12-23. That run's deck also saved
+v(vdd); sf_m40 and tt_27 were run again on the committed deck and gave the same figures:
+
+| corner | amp settled (ms) | idd settled (ms) | idd at the end (uA) | op idd (uA) | amp at the end (V) | idd peak (uA) |
+|---|---|---|---|---|---|---|
+| ss_m40 | 38.7 | 64.1 | 8.525 | 8.525 | 0.6026 | 63.2 |
+| sf_m40 | 43.0 | 2080 | 8.535 | 8.536 | 0.6021 | 64.1 |
+| fs_m40 | 101.0 | 101.2 | 8.317 | 8.317 | 0.6049 | 87.9 |
+| tt_m40 | 70.6 | 61.3 | 8.438 | 8.438 | 0.6035 | 84.5 |
+| ff_m40 | 118.9 | 108.3 | 8.337 | 8.337 | 0.6042 | 105.9 |
+| ss_27 | 248.5 | 260.7 | 8.729 | 8.729 | 0.6021 | 68.5 |
+| sf_27 | 164.9 | 178.3 | 8.758 | 8.758 | 0.6016 | 65.4 |
+| fs_27 | 311.5 | 311.2 | 8.463 | 8.463 | 0.6048 | 77.5 |
+| tt_27 | 240.1 | 248.2 | 8.643 | 8.643 | 0.6032 | 87.6 |
+| ff_27 | 232.6 | 239.9 | 8.540 | 8.540 | 0.6040 | 91.1 |
+
+Every corner settles to the op bench's rest point: idd within 0.011 %, `amp`, `x` and `gni` within
+0.05 mV. The slow part is the servo's pA tail charging `gni`, 0.04 to 0.3 s. At sf_m40 idd takes
+2.1 s, because the replica of the `vbnf` filter has no drive cold (design review V16). The supply
+surge of V8 shows in the idd peak, 63 to 106 uA. A 5 us time step over the first 0.6 s moves the
+settle times by less than 0.25 %.
+
+The vdd step bench starts from the rest point and steps vdd by a 10 ns edge. It searches for the
+largest step each way after which `amp` is back within 10 mV of vref, and idd within 5 % of the rest
+current at the new supply, within a window, and then runs a 10 % step for 1 s. The figures come from
+`signoff sim signoff/csa.toml vstep --samples 0` at a98ddef's circuit on 2026-12-23 (tt_27,
+sf_m40, ss_m40 and ff_27 with a deck that also saved v(vdd), fs_27 with the committed deck):
+
+| corner | largest step back within 100 us, up / down (mV) | within 3 ms, up / down (mV) | +10 %: amp / idd back (ms), idd peak (uA) | -10 %: amp / idd back (ms) |
+|---|---|---|---|---|
+| tt_27 | 0.30 / 0.53 | 8.0 / 8.5 | 92 / 102, 103 | 79 / 116 |
+| sf_m40 | 2.2 / 1.9 | 8.2 / 8.4 | 31 / 39, 106 | 37 / 52 |
+| ss_m40 | 3.2 / 3.3 | 10.6 / 10.6 | 23 / 26, 97 | 27 / 35 |
+| ff_27 | 0.33 / 0.63 | 8.4 / 8.9 | 83 / 92, 115 | 64 / 104 |
+| fs_27 | 0.22 / 0.61 | 8.1 / 8.5 | 108 / 110, 98 | 81 / 126 |
+
+The cell never loses its operating point: a 10 % step either way ends at the rest point of the new
+supply at all five corners. The pfet input's source is vdd while the detector returns to ground, so
+a vdd step reaches the input as a charge of about Cdet times the step, 0.5 fC per mV. Up to 0.2 to
+3 mV the reset returns it within 100 us like a small pulse. Up to about 8 to 10 mV it takes 0.4 to
+1.7 ms. Beyond that the nfet input's current is more than 5 % off and only the servo corrects it,
+which takes tens of ms (design review V17).
+
 ## ENC by term
 
 At tt, 27 C on the schematic (ngspice's own integral through the same CR-RC, 33.3 e- in total):
@@ -262,8 +311,7 @@ netlist at tt 27 C.
   would shorten both `in` and `gni`.
 - The planted cascode fault fails dc_gain, but no cascode mis-sizing that keeps the amplifier working
   fails INL (D17). The inl entry stays pending.
-- Start-up and overload. The servo's tail is a few pA into about 2 pF at `gni`, so `amp` settles
-  231 ms after power-up at tt_27 (27 to 31 ms at ss_m40 and sf_m40). The supply current runs to 60
-  to 100 uA for tens of ms at power-up and after large negative overloads, because the second
-  stage's input has no current limit (review row V8). No bench in the sign-off shows either; the
-  review's decks did (rows V7 to V15).
+- Start-up and overload. The supply current runs to 63 to 106 uA for tens of ms at power-up and
+  after large negative overloads or upward supply steps of 20 mV or more, because the second stage's
+  input has no current limit (review row V8). At sf_m40 idd takes 2.1 s to settle after power-up
+  (V16). The start-up and vdd step benches show both; the overload bench is not built yet.
