@@ -1,14 +1,11 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from batch import run_batch
 
 MARGIN = Path(__file__).parents[1] / "benches" / "csa" / "margin.inc"
-FIGURE = re.compile(r"^(\w+) += +(\S+)")
 VOIDING = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|^Warning from checkvalid", re.M)
 # Off the grid of 50 points a decade, so that the measures interpolate.
 CROSSOVER_HZ = 1.3e6
@@ -69,17 +66,7 @@ def design(margin_deg, inverted, reset_hz, pole_hz):
 
 
 def simulate(folder, text, margin=True):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the path"
-    if margin:
-        shutil.copy(MARGIN, folder / "margin.inc")
-    (folder / "loop.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run([ngspice, "-b", "loop.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    figures = {match[1]: match[2] for match in map(FIGURE.match, done.stdout.splitlines()) if match}
-    return done, figures
+    return run_batch(folder, "loop.sp", text, MARGIN if margin else None)
 
 
 def wrapped(degrees):

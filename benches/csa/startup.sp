@@ -32,38 +32,7 @@ save i(vdd) v(vref) v(amp) v(in) v(xdut.x) v(xdut.gni) v(xdut.vcif) v(xdut.vcnf)
 tran 1m 6 0 20u uic
 let idd = -i(vdd)*1e6
 
-* SETTLE TIMES
-* Each is the last moment the trace lies outside its band, interpolated between the samples on
-* either side. A trace still outside at the end reads as the run length.
-let count = length(time)
-let last = count - 1
-let index = vector(count)
-let stop = time[last]
-
-let amp_error = abs(v(amp) - v(vref))
-let k = vecmax((amp_error gt 0.01)*index)
-let amp_settle = stop
-if k < last
-  let k1 = k + 1
-  let amp_settle = time[k] + (time[k1] - time[k])*(amp_error[k] - 0.01)/(amp_error[k] - amp_error[k1])
-end
-
-let idd_final = idd[last]
-let idd_band = 0.05*abs(idd_final)
-let idd_error = abs(idd - idd_final)
-let k = vecmax((idd_error gt idd_band)*index)
-let idd_settle = stop
-if k < last
-  let k1 = k + 1
-  let idd_settle = time[k] + (time[k1] - time[k])*(idd_error[k] - idd_band)/(idd_error[k] - idd_error[k1])
-end
-
-let amp_settle_ms = amp_settle*1e3
-let idd_settle_ms = idd_settle*1e3
-let run_ms = stop*1e3
-echo "amp_settle_ms = $&amp_settle_ms"
-echo "idd_settle_ms = $&idd_settle_ms"
-echo "run_ms = $&run_ms"
+.include settle.inc
 
 * LAST TENTH OF THE RUN
 * Span of each trace there; the offsets keep the earlier samples out of both maxima.

@@ -63,31 +63,8 @@ foreach window 100u 3m
       alter @vdd[pwl] = [ 0 $supply 10u $supply 10.01u $level ]
       tran $&tmax $&stop 0 $&tmax
 
-      * RECOVERY TIMES
-      * Each runs to the first sample back in its band for good; a trace still out at the end reads as
-      * the run length after the step.
       let idd = -i(vdd)*1e6
-      let count = length(time)
-      let last = count - 1
-      let index = vector(count)
-      let amp_out = abs(v(amp) - v(vref)) gt 0.01
-      let idd_out = abs(idd - $idd_new) gt 0.05*$idd_new
-      let k = vecmax(amp_out*index)
-      let amp_back = 0
-      if amp_out[k] > 0
-        let amp_back = time[last] - 10u
-        if k < last
-          let amp_back = time[k + 1] - 10u
-        end
-      end
-      let k = vecmax(idd_out*index)
-      let idd_back = 0
-      if idd_out[k] > 0
-        let idd_back = time[last] - 10u
-        if k < last
-          let idd_back = time[k + 1] - 10u
-        end
-      end
+      .include recovery.inc
 
       * NEXT TRIAL
       let ok = (amp_back le $window) and (idd_back le $window)
@@ -135,21 +112,7 @@ foreach sign 1 -1
   tran 1m 1 0 20u
 
   let idd = -i(vdd)*1e6
-  let count = length(time)
-  let last = count - 1
-  let index = vector(count)
-  let amp_out = abs(v(amp) - v(vref)) gt 0.01
-  let idd_out = abs(idd - $idd_new) gt 0.05*$idd_new
-  let k = vecmax(amp_out*index)
-  let amp_back = time[last] - 10u
-  if k < last
-    let amp_back = time[k + 1] - 10u
-  end
-  let k = vecmax(idd_out*index)
-  let idd_back = time[last] - 10u
-  if k < last
-    let idd_back = time[k + 1] - 10u
-  end
+  .include recovery.inc
   let amp_ms = amp_back*1e3
   let idd_ms = idd_back*1e3
   let idd_peak = vecmax(idd)
