@@ -143,91 +143,91 @@ box values 58.215um 85.345um 58.215um 85.345um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt min w 4 l 0.5 nf 20 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
 expect_instance min 11590 17016 15084 18254
-box values 0.265um 95.225um 0.265um 95.225um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrfci w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+box values 0.265um 95.865um 0.265um 95.865um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrfb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrfci 0 18992 592 19496
-box values 3.165um 95.225um 3.165um 95.225um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrrci w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mrfb 0 19120 592 19624
+box values 3.165um 95.865um 3.165um 95.865um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrrb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrrci 580 18992 1172 19496
-box values 6.065um 95.225um 6.065um 95.225um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mk4 w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mrrb 580 19120 1172 19624
+box values 6.065um 95.865um 6.065um 95.865um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrfci w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mk4 1160 18992 3152 19496
-box values 15.965um 95.225um 15.965um 95.225um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkt w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance mrfci 1160 19120 1752 19624
+box values 8.965um 95.865um 8.965um 95.865um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrrci w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mkt 3140 18992 5132 19496
-box values 25.865um 95.480um 25.865um 95.480um
+expect_instance mrrci 1740 19120 2332 19624
+box values 11.865um 95.865um 11.865um 95.865um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkt w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkt 2320 19120 4312 19624
+box values 21.765um 95.865um 21.765um 95.865um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkb w 0.42 l 2 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mkb 4300 19120 5092 19624
+box values 25.665um 96.120um 25.665um 96.120um
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rse w 0.35 l 17.45 nx 1 m 1 snake 0 guard 1 glc 1 grc 1 gtc 1 gbc 1 full_metal 1 vias 1 viagb 100 viagt 0 viagl 0 viagr 0
 load csa
 select cell rse; rotate 90; select clear
-expect_instance rse 5120 19043 9774 19445
-box values 49.075um 95.225um 49.075um 95.225um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mka w 0.42 l 2 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+expect_instance rse 5080 19171 9734 19573
+box values 48.875um 95.865um 48.875um 95.865um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mka w 0.42 l 2 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mka 9762 18992 10554 19496
-box values 0.265um 105.275um 0.265um 105.275um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrrb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrrb 0 21002 592 21524
-box values 4.495um 105.275um 4.495um 105.275um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrfb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrfb 846 21002 1438 21524
-box values 8.725um 105.275um 8.725um 105.275um
+expect_instance mka 9722 19120 10514 19624
+box values 0.265um 104.635um 0.265um 104.635um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrrcn w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrrcn 1692 21002 2284 21524
-box values 12.955um 105.275um 12.955um 105.275um
+expect_instance mrrcn 0 20874 592 21396
+box values 4.495um 104.635um 4.495um 104.635um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrfcn w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrfcn 2538 21002 3130 21524
-box values 17.185um 105.275um 17.185um 105.275um
+expect_instance mrfcn 846 20874 1438 21396
+box values 8.725um 104.635um 8.725um 104.635um
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrsb w 0.42 l 10 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mrsb 1692 20874 4084 21396
+box values 20.625um 104.635um 20.625um 104.635um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 mrsci w 0.42 l 10 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrsci 3384 21002 5776 21524
-box values 29.085um 105.275um 29.085um 105.275um
+expect_instance mrsci 4072 20874 6464 21396
+box values 32.525um 104.635um 32.525um 104.635um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 mk3 w 0.42 l 10 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mk3 5764 21002 8156 21524
-box values 40.985um 105.275um 40.985um 105.275um
+expect_instance mk3 6452 20874 8844 21396
+box values 44.425um 104.635um 44.425um 104.635um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkd w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mkd 8144 21002 10136 21524
-box values 51.345um 105.320um 51.345um 105.320um
+expect_instance mkd 8832 20874 10824 21396
+box values 54.785um 104.680um 54.785um 104.680um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 msta w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance msta 10216 21011 12208 21515
-box values 61.245um 105.320um 61.245um 105.320um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mkb w 0.42 l 2 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mkb 12196 21011 12988 21515
-box values 65.605um 105.275um 65.605um 105.275um
+expect_instance msta 10904 20883 12896 21387
+box values 65.145um 104.635um 65.145um 104.635um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 mkc w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mkc 13068 21002 15060 21524
-box values 0.265um 110.935um 0.265um 110.935um
+expect_instance mkc 12976 20874 14968 21396
+box values 0.265um 109.655um 0.265um 109.655um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 mstb w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mstb 0 22134 1992 22638
-box values 10.165um 110.935um 10.165um 110.935um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrsb w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
-load csa
-expect_instance mrsb 1980 22134 3972 22638
-box values 20.065um 110.935um 20.065um 110.935um
+expect_instance mstb 0 21878 1992 22382
+box values 10.165um 109.655um 10.165um 109.655um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrscn w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mrscn 3960 22134 5952 22638
-box values 29.965um 110.935um 29.965um 110.935um
+expect_instance mrscn 1980 21878 3972 22382
+box values 20.065um 109.655um 20.065um 109.655um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mk1a w 0.42 l 20 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mk1a 5940 22134 10332 22638
-box values 51.865um 110.935um 51.865um 110.935um
+expect_instance mk1a 3960 21878 8352 22382
+box values 41.965um 109.655um 41.965um 109.655um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mk1b w 0.42 l 20 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mk1b 10320 22134 14712 22638
+expect_instance mk1b 8340 21878 12732 22382
+box values 63.865um 109.655um 63.865um 109.655um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mk4 w 0.42 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+load csa
+expect_instance mk4 12720 21878 14712 22382
 
 # WIRING AND CAPACITORS
 box values 0.705um 12.530um 0.965um 12.890um; paint m1
@@ -579,129 +579,129 @@ box values 58.950um 90.380um 74.420um 90.610um; paint m1
 box values 58.950um 85.740um 74.420um 85.970um; paint m1
 box values 66.900um 90.365um 67.260um 90.625um; paint m1
 box values 58.085um 85.165um 58.345um 85.525um; paint m1
-box values 0.705um 96.070um 0.965um 96.430um; paint m1
-box values 1.995um 96.070um 2.255um 96.430um; paint m1
-box values 1.000um 95.620um 1.960um 95.850um; paint m1
-box values 1.000um 96.590um 1.960um 96.820um; paint m1
-box values 1.300um 95.605um 1.660um 95.865um; paint m1
-box values 0.135um 97.035um 0.395um 97.395um; paint m1
-box values 3.605um 96.070um 3.865um 96.430um; paint m1
-box values 4.895um 96.070um 5.155um 96.430um; paint m1
-box values 3.900um 95.620um 4.860um 95.850um; paint m1
-box values 3.900um 96.590um 4.860um 96.820um; paint m1
-box values 4.200um 95.605um 4.560um 95.865um; paint m1
-box values 3.035um 97.035um 3.295um 97.395um; paint m1
-box values 6.505um 96.070um 6.765um 96.430um; paint m1
-box values 14.795um 96.070um 15.055um 96.430um; paint m1
-box values 6.800um 95.620um 14.760um 95.850um; paint m1
-box values 6.800um 96.590um 14.760um 96.820um; paint m1
-box values 10.600um 95.605um 10.960um 95.865um; paint m1
-box values 5.935um 97.035um 6.195um 97.395um; paint m1
-box values 16.405um 96.070um 16.665um 96.430um; paint m1
-box values 24.695um 96.070um 24.955um 96.430um; paint m1
-box values 16.700um 95.620um 24.660um 95.850um; paint m1
-box values 16.700um 96.590um 24.660um 96.820um; paint m1
-box values 20.500um 95.605um 20.860um 95.865um; paint m1
-box values 15.835um 97.035um 16.095um 97.395um; paint m1
-box values 28.205um 96.090um 28.565um 96.350um; paint m1
-box values 47.650um 96.090um 48.010um 96.350um; paint m1
-box values 25.735um 96.780um 25.995um 97.140um; paint m1
-box values 49.515um 96.070um 49.775um 96.430um; paint m1
-box values 51.805um 96.070um 52.065um 96.430um; paint m1
-box values 49.810um 95.620um 51.770um 95.850um; paint m1
-box values 49.810um 96.590um 51.770um 96.820um; paint m1
-box values 50.610um 95.605um 50.970um 95.865um; paint m1
-box values 52.375um 97.035um 52.635um 97.395um; paint m1
-box values 0.705um 106.105um 0.965um 106.465um; paint m1
-box values 1.995um 106.105um 2.255um 106.465um; paint m1
-box values 1.000um 106.730um 1.960um 106.960um; paint m1
-box values 1.000um 105.670um 1.960um 105.900um; paint m1
-box values 1.300um 106.715um 1.660um 106.975um; paint m1
-box values 0.135um 105.095um 0.395um 105.455um; paint m1
-box values 4.935um 106.105um 5.195um 106.465um; paint m1
-box values 6.225um 106.105um 6.485um 106.465um; paint m1
-box values 5.230um 106.730um 6.190um 106.960um; paint m1
-box values 5.230um 105.670um 6.190um 105.900um; paint m1
-box values 5.530um 106.715um 5.890um 106.975um; paint m1
-box values 4.365um 105.095um 4.625um 105.455um; paint m1
-box values 9.165um 106.105um 9.425um 106.465um; paint m1
-box values 10.455um 106.105um 10.715um 106.465um; paint m1
-box values 9.460um 106.730um 10.420um 106.960um; paint m1
-box values 9.460um 105.670um 10.420um 105.900um; paint m1
-box values 9.760um 106.715um 10.120um 106.975um; paint m1
-box values 8.595um 105.095um 8.855um 105.455um; paint m1
-box values 13.395um 106.105um 13.655um 106.465um; paint m1
-box values 14.685um 106.105um 14.945um 106.465um; paint m1
-box values 13.690um 106.730um 14.650um 106.960um; paint m1
-box values 13.690um 105.670um 14.650um 105.900um; paint m1
-box values 13.990um 106.715um 14.350um 106.975um; paint m1
-box values 12.825um 105.095um 13.085um 105.455um; paint m1
-box values 17.625um 106.105um 17.885um 106.465um; paint m1
-box values 27.915um 106.105um 28.175um 106.465um; paint m1
-box values 17.920um 106.730um 27.880um 106.960um; paint m1
-box values 17.920um 105.670um 27.880um 105.900um; paint m1
-box values 22.720um 106.715um 23.080um 106.975um; paint m1
-box values 17.055um 105.095um 17.315um 105.455um; paint m1
-box values 29.525um 106.105um 29.785um 106.465um; paint m1
-box values 39.815um 106.105um 40.075um 106.465um; paint m1
-box values 29.820um 106.730um 39.780um 106.960um; paint m1
-box values 29.820um 105.670um 39.780um 105.900um; paint m1
-box values 34.620um 106.715um 34.980um 106.975um; paint m1
-box values 28.955um 105.095um 29.215um 105.455um; paint m1
-box values 41.425um 106.105um 41.685um 106.465um; paint m1
-box values 49.715um 106.105um 49.975um 106.465um; paint m1
-box values 41.720um 106.730um 49.680um 106.960um; paint m1
-box values 41.720um 105.670um 49.680um 105.900um; paint m1
-box values 45.520um 106.715um 45.880um 106.975um; paint m1
-box values 40.855um 105.095um 41.115um 105.455um; paint m1
-box values 51.785um 106.105um 52.045um 106.465um; paint m1
-box values 60.075um 106.105um 60.335um 106.465um; paint m1
-box values 52.080um 106.685um 60.040um 106.915um; paint m1
-box values 52.080um 105.715um 60.040um 105.945um; paint m1
-box values 55.880um 106.670um 56.240um 106.930um; paint m1
-box values 51.215um 105.140um 51.475um 105.500um; paint m1
-box values 61.685um 106.105um 61.945um 106.465um; paint m1
-box values 63.975um 106.105um 64.235um 106.465um; paint m1
-box values 61.980um 106.685um 63.940um 106.915um; paint m1
-box values 61.980um 105.715um 63.940um 105.945um; paint m1
-box values 62.780um 106.670um 63.140um 106.930um; paint m1
-box values 61.115um 105.140um 61.375um 105.500um; paint m1
-box values 66.045um 106.105um 66.305um 106.465um; paint m1
-box values 74.335um 106.105um 74.595um 106.465um; paint m1
-box values 66.340um 106.730um 74.300um 106.960um; paint m1
-box values 66.340um 105.670um 74.300um 105.900um; paint m1
-box values 70.140um 106.715um 70.500um 106.975um; paint m1
-box values 74.905um 105.095um 75.165um 105.455um; paint m1
-box values 0.705um 111.720um 0.965um 112.080um; paint m1
-box values 8.995um 111.720um 9.255um 112.080um; paint m1
-box values 1.000um 112.300um 8.960um 112.530um; paint m1
-box values 1.000um 111.330um 8.960um 111.560um; paint m1
-box values 4.800um 112.285um 5.160um 112.545um; paint m1
-box values 0.135um 110.755um 0.395um 111.115um; paint m1
-box values 10.605um 111.720um 10.865um 112.080um; paint m1
-box values 18.895um 111.720um 19.155um 112.080um; paint m1
-box values 10.900um 112.300um 18.860um 112.530um; paint m1
-box values 10.900um 111.330um 18.860um 111.560um; paint m1
-box values 14.700um 112.285um 15.060um 112.545um; paint m1
-box values 10.035um 110.755um 10.295um 111.115um; paint m1
-box values 20.505um 111.720um 20.765um 112.080um; paint m1
-box values 28.795um 111.720um 29.055um 112.080um; paint m1
-box values 20.800um 112.300um 28.760um 112.530um; paint m1
-box values 20.800um 111.330um 28.760um 111.560um; paint m1
-box values 24.600um 112.285um 24.960um 112.545um; paint m1
-box values 19.935um 110.755um 20.195um 111.115um; paint m1
-box values 30.405um 111.720um 30.665um 112.080um; paint m1
-box values 50.695um 111.720um 50.955um 112.080um; paint m1
-box values 30.700um 112.300um 50.660um 112.530um; paint m1
-box values 30.700um 111.330um 50.660um 111.560um; paint m1
-box values 40.500um 112.285um 40.860um 112.545um; paint m1
-box values 29.835um 110.755um 30.095um 111.115um; paint m1
-box values 52.305um 111.720um 52.565um 112.080um; paint m1
-box values 72.595um 111.720um 72.855um 112.080um; paint m1
-box values 52.600um 112.300um 72.560um 112.530um; paint m1
-box values 52.600um 111.330um 72.560um 111.560um; paint m1
-box values 62.400um 112.285um 62.760um 112.545um; paint m1
-box values 51.735um 110.755um 51.995um 111.115um; paint m1
+box values 0.705um 96.650um 0.965um 97.010um; paint m1
+box values 1.995um 96.650um 2.255um 97.010um; paint m1
+box values 1.000um 97.230um 1.960um 97.460um; paint m1
+box values 1.000um 96.260um 1.960um 96.490um; paint m1
+box values 1.300um 97.215um 1.660um 97.475um; paint m1
+box values 0.135um 95.685um 0.395um 96.045um; paint m1
+box values 3.605um 96.650um 3.865um 97.010um; paint m1
+box values 4.895um 96.650um 5.155um 97.010um; paint m1
+box values 3.900um 97.230um 4.860um 97.460um; paint m1
+box values 3.900um 96.260um 4.860um 96.490um; paint m1
+box values 4.200um 97.215um 4.560um 97.475um; paint m1
+box values 3.035um 95.685um 3.295um 96.045um; paint m1
+box values 6.505um 96.650um 6.765um 97.010um; paint m1
+box values 7.795um 96.650um 8.055um 97.010um; paint m1
+box values 6.800um 97.230um 7.760um 97.460um; paint m1
+box values 6.800um 96.260um 7.760um 96.490um; paint m1
+box values 7.100um 97.215um 7.460um 97.475um; paint m1
+box values 5.935um 95.685um 6.195um 96.045um; paint m1
+box values 9.405um 96.650um 9.665um 97.010um; paint m1
+box values 10.695um 96.650um 10.955um 97.010um; paint m1
+box values 9.700um 97.230um 10.660um 97.460um; paint m1
+box values 9.700um 96.260um 10.660um 96.490um; paint m1
+box values 10.000um 97.215um 10.360um 97.475um; paint m1
+box values 8.835um 95.685um 9.095um 96.045um; paint m1
+box values 12.305um 96.650um 12.565um 97.010um; paint m1
+box values 20.595um 96.650um 20.855um 97.010um; paint m1
+box values 12.600um 97.230um 20.560um 97.460um; paint m1
+box values 12.600um 96.260um 20.560um 96.490um; paint m1
+box values 16.400um 97.215um 16.760um 97.475um; paint m1
+box values 11.735um 95.685um 11.995um 96.045um; paint m1
+box values 22.205um 96.650um 22.465um 97.010um; paint m1
+box values 24.495um 96.650um 24.755um 97.010um; paint m1
+box values 22.500um 97.230um 24.460um 97.460um; paint m1
+box values 22.500um 96.260um 24.460um 96.490um; paint m1
+box values 23.300um 97.215um 23.660um 97.475um; paint m1
+box values 21.635um 95.685um 21.895um 96.045um; paint m1
+box values 28.005um 96.730um 28.365um 96.990um; paint m1
+box values 47.450um 96.730um 47.810um 96.990um; paint m1
+box values 25.535um 95.940um 25.795um 96.300um; paint m1
+box values 49.315um 96.650um 49.575um 97.010um; paint m1
+box values 51.605um 96.650um 51.865um 97.010um; paint m1
+box values 49.610um 97.230um 51.570um 97.460um; paint m1
+box values 49.610um 96.260um 51.570um 96.490um; paint m1
+box values 50.410um 97.215um 50.770um 97.475um; paint m1
+box values 52.175um 95.685um 52.435um 96.045um; paint m1
+box values 0.705um 105.465um 0.965um 105.825um; paint m1
+box values 1.995um 105.465um 2.255um 105.825um; paint m1
+box values 1.000um 106.090um 1.960um 106.320um; paint m1
+box values 1.000um 105.030um 1.960um 105.260um; paint m1
+box values 1.300um 106.075um 1.660um 106.335um; paint m1
+box values 0.135um 104.455um 0.395um 104.815um; paint m1
+box values 4.935um 105.465um 5.195um 105.825um; paint m1
+box values 6.225um 105.465um 6.485um 105.825um; paint m1
+box values 5.230um 106.090um 6.190um 106.320um; paint m1
+box values 5.230um 105.030um 6.190um 105.260um; paint m1
+box values 5.530um 106.075um 5.890um 106.335um; paint m1
+box values 4.365um 104.455um 4.625um 104.815um; paint m1
+box values 9.165um 105.465um 9.425um 105.825um; paint m1
+box values 19.455um 105.465um 19.715um 105.825um; paint m1
+box values 9.460um 106.090um 19.420um 106.320um; paint m1
+box values 9.460um 105.030um 19.420um 105.260um; paint m1
+box values 14.260um 106.075um 14.620um 106.335um; paint m1
+box values 8.595um 104.455um 8.855um 104.815um; paint m1
+box values 21.065um 105.465um 21.325um 105.825um; paint m1
+box values 31.355um 105.465um 31.615um 105.825um; paint m1
+box values 21.360um 106.090um 31.320um 106.320um; paint m1
+box values 21.360um 105.030um 31.320um 105.260um; paint m1
+box values 26.160um 106.075um 26.520um 106.335um; paint m1
+box values 20.495um 104.455um 20.755um 104.815um; paint m1
+box values 32.965um 105.465um 33.225um 105.825um; paint m1
+box values 43.255um 105.465um 43.515um 105.825um; paint m1
+box values 33.260um 106.090um 43.220um 106.320um; paint m1
+box values 33.260um 105.030um 43.220um 105.260um; paint m1
+box values 38.060um 106.075um 38.420um 106.335um; paint m1
+box values 32.395um 104.455um 32.655um 104.815um; paint m1
+box values 44.865um 105.465um 45.125um 105.825um; paint m1
+box values 53.155um 105.465um 53.415um 105.825um; paint m1
+box values 45.160um 106.090um 53.120um 106.320um; paint m1
+box values 45.160um 105.030um 53.120um 105.260um; paint m1
+box values 48.960um 106.075um 49.320um 106.335um; paint m1
+box values 44.295um 104.455um 44.555um 104.815um; paint m1
+box values 55.225um 105.465um 55.485um 105.825um; paint m1
+box values 63.515um 105.465um 63.775um 105.825um; paint m1
+box values 55.520um 106.045um 63.480um 106.275um; paint m1
+box values 55.520um 105.075um 63.480um 105.305um; paint m1
+box values 59.320um 106.030um 59.680um 106.290um; paint m1
+box values 54.655um 104.500um 54.915um 104.860um; paint m1
+box values 65.585um 105.465um 65.845um 105.825um; paint m1
+box values 73.875um 105.465um 74.135um 105.825um; paint m1
+box values 65.880um 106.090um 73.840um 106.320um; paint m1
+box values 65.880um 105.030um 73.840um 105.260um; paint m1
+box values 69.680um 106.075um 70.040um 106.335um; paint m1
+box values 74.445um 104.455um 74.705um 104.815um; paint m1
+box values 0.705um 110.440um 0.965um 110.800um; paint m1
+box values 8.995um 110.440um 9.255um 110.800um; paint m1
+box values 1.000um 111.020um 8.960um 111.250um; paint m1
+box values 1.000um 110.050um 8.960um 110.280um; paint m1
+box values 4.800um 111.005um 5.160um 111.265um; paint m1
+box values 0.135um 109.475um 0.395um 109.835um; paint m1
+box values 10.605um 110.440um 10.865um 110.800um; paint m1
+box values 18.895um 110.440um 19.155um 110.800um; paint m1
+box values 10.900um 111.020um 18.860um 111.250um; paint m1
+box values 10.900um 110.050um 18.860um 110.280um; paint m1
+box values 14.700um 111.005um 15.060um 111.265um; paint m1
+box values 10.035um 109.475um 10.295um 109.835um; paint m1
+box values 20.505um 110.440um 20.765um 110.800um; paint m1
+box values 40.795um 110.440um 41.055um 110.800um; paint m1
+box values 20.800um 111.020um 40.760um 111.250um; paint m1
+box values 20.800um 110.050um 40.760um 110.280um; paint m1
+box values 30.600um 111.005um 30.960um 111.265um; paint m1
+box values 19.935um 109.475um 20.195um 109.835um; paint m1
+box values 42.405um 110.440um 42.665um 110.800um; paint m1
+box values 62.695um 110.440um 62.955um 110.800um; paint m1
+box values 42.700um 111.020um 62.660um 111.250um; paint m1
+box values 42.700um 110.050um 62.660um 110.280um; paint m1
+box values 52.500um 111.005um 52.860um 111.265um; paint m1
+box values 41.835um 109.475um 42.095um 109.835um; paint m1
+box values 64.305um 110.440um 64.565um 110.800um; paint m1
+box values 72.595um 110.440um 72.855um 110.800um; paint m1
+box values 64.600um 111.020um 72.560um 111.250um; paint m1
+box values 64.600um 110.050um 72.560um 110.280um; paint m1
+box values 68.400um 111.005um 68.760um 111.265um; paint m1
+box values 63.735um 109.475um 63.995um 109.835um; paint m1
 box values 0.080um 5.480um 0.360um 5.860um; paint m2
 box values 2.355um 5.530um 2.635um 5.910um; paint m2
 box values 4.850um 5.480um 5.130um 5.860um; paint m2
@@ -988,89 +988,89 @@ box values 73.655um 86.175um 73.935um 86.535um; paint m2
 box values 74.445um 86.175um 74.725um 86.535um; paint m2
 box values 66.940um 90.315um 67.220um 90.675um; paint m2
 box values 58.075um 85.165um 58.355um 85.525um; paint m2
-box values 0.695um 96.070um 0.975um 96.430um; paint m2
-box values 1.985um 96.070um 2.265um 96.430um; paint m2
-box values 1.340um 95.555um 1.620um 95.915um; paint m2
-box values 0.125um 97.035um 0.405um 97.395um; paint m2
-box values 3.595um 96.070um 3.875um 96.430um; paint m2
-box values 4.885um 96.070um 5.165um 96.430um; paint m2
-box values 4.240um 95.555um 4.520um 95.915um; paint m2
-box values 3.025um 97.035um 3.305um 97.395um; paint m2
-box values 6.495um 96.070um 6.775um 96.430um; paint m2
-box values 14.785um 96.070um 15.065um 96.430um; paint m2
-box values 10.640um 95.555um 10.920um 95.915um; paint m2
-box values 5.925um 97.035um 6.205um 97.395um; paint m2
-box values 16.395um 96.070um 16.675um 96.430um; paint m2
-box values 24.685um 96.070um 24.965um 96.430um; paint m2
-box values 20.540um 95.555um 20.820um 95.915um; paint m2
-box values 15.825um 97.035um 16.105um 97.395um; paint m2
-box values 28.205um 96.080um 28.565um 96.360um; paint m2
-box values 47.650um 96.080um 48.010um 96.360um; paint m2
-box values 25.725um 96.780um 26.005um 97.140um; paint m2
-box values 49.505um 96.070um 49.785um 96.430um; paint m2
-box values 51.795um 96.070um 52.075um 96.430um; paint m2
-box values 50.650um 95.555um 50.930um 95.915um; paint m2
-box values 52.365um 97.035um 52.645um 97.395um; paint m2
-box values 0.695um 106.105um 0.975um 106.465um; paint m2
-box values 1.985um 106.105um 2.265um 106.465um; paint m2
-box values 1.340um 106.665um 1.620um 107.025um; paint m2
-box values 0.125um 105.095um 0.405um 105.455um; paint m2
-box values 4.925um 106.105um 5.205um 106.465um; paint m2
-box values 6.215um 106.105um 6.495um 106.465um; paint m2
-box values 5.570um 106.665um 5.850um 107.025um; paint m2
-box values 4.355um 105.095um 4.635um 105.455um; paint m2
-box values 9.155um 106.105um 9.435um 106.465um; paint m2
-box values 10.445um 106.105um 10.725um 106.465um; paint m2
-box values 9.800um 106.665um 10.080um 107.025um; paint m2
-box values 8.585um 105.095um 8.865um 105.455um; paint m2
-box values 13.385um 106.105um 13.665um 106.465um; paint m2
-box values 14.675um 106.105um 14.955um 106.465um; paint m2
-box values 14.030um 106.665um 14.310um 107.025um; paint m2
-box values 12.815um 105.095um 13.095um 105.455um; paint m2
-box values 17.615um 106.105um 17.895um 106.465um; paint m2
-box values 27.905um 106.105um 28.185um 106.465um; paint m2
-box values 22.760um 106.665um 23.040um 107.025um; paint m2
-box values 17.045um 105.095um 17.325um 105.455um; paint m2
-box values 29.515um 106.105um 29.795um 106.465um; paint m2
-box values 39.805um 106.105um 40.085um 106.465um; paint m2
-box values 34.660um 106.665um 34.940um 107.025um; paint m2
-box values 28.945um 105.095um 29.225um 105.455um; paint m2
-box values 41.415um 106.105um 41.695um 106.465um; paint m2
-box values 49.705um 106.105um 49.985um 106.465um; paint m2
-box values 45.560um 106.665um 45.840um 107.025um; paint m2
-box values 40.845um 105.095um 41.125um 105.455um; paint m2
-box values 51.775um 106.105um 52.055um 106.465um; paint m2
-box values 60.065um 106.105um 60.345um 106.465um; paint m2
-box values 55.920um 106.620um 56.200um 106.980um; paint m2
-box values 51.205um 105.140um 51.485um 105.500um; paint m2
-box values 61.675um 106.105um 61.955um 106.465um; paint m2
-box values 63.965um 106.105um 64.245um 106.465um; paint m2
-box values 62.820um 106.620um 63.100um 106.980um; paint m2
-box values 61.105um 105.140um 61.385um 105.500um; paint m2
-box values 66.035um 106.105um 66.315um 106.465um; paint m2
-box values 74.325um 106.105um 74.605um 106.465um; paint m2
-box values 70.180um 106.665um 70.460um 107.025um; paint m2
-box values 74.895um 105.095um 75.175um 105.455um; paint m2
-box values 0.695um 111.720um 0.975um 112.080um; paint m2
-box values 8.985um 111.720um 9.265um 112.080um; paint m2
-box values 4.840um 112.235um 5.120um 112.595um; paint m2
-box values 0.125um 110.755um 0.405um 111.115um; paint m2
-box values 10.595um 111.720um 10.875um 112.080um; paint m2
-box values 18.885um 111.720um 19.165um 112.080um; paint m2
-box values 14.740um 112.235um 15.020um 112.595um; paint m2
-box values 10.025um 110.755um 10.305um 111.115um; paint m2
-box values 20.495um 111.720um 20.775um 112.080um; paint m2
-box values 28.785um 111.720um 29.065um 112.080um; paint m2
-box values 24.640um 112.235um 24.920um 112.595um; paint m2
-box values 19.925um 110.755um 20.205um 111.115um; paint m2
-box values 30.395um 111.720um 30.675um 112.080um; paint m2
-box values 50.685um 111.720um 50.965um 112.080um; paint m2
-box values 40.540um 112.235um 40.820um 112.595um; paint m2
-box values 29.825um 110.755um 30.105um 111.115um; paint m2
-box values 52.295um 111.720um 52.575um 112.080um; paint m2
-box values 72.585um 111.720um 72.865um 112.080um; paint m2
-box values 62.440um 112.235um 62.720um 112.595um; paint m2
-box values 51.725um 110.755um 52.005um 111.115um; paint m2
+box values 0.695um 96.650um 0.975um 97.010um; paint m2
+box values 1.985um 96.650um 2.265um 97.010um; paint m2
+box values 1.340um 97.165um 1.620um 97.525um; paint m2
+box values 0.125um 95.685um 0.405um 96.045um; paint m2
+box values 3.595um 96.650um 3.875um 97.010um; paint m2
+box values 4.885um 96.650um 5.165um 97.010um; paint m2
+box values 4.240um 97.165um 4.520um 97.525um; paint m2
+box values 3.025um 95.685um 3.305um 96.045um; paint m2
+box values 6.495um 96.650um 6.775um 97.010um; paint m2
+box values 7.785um 96.650um 8.065um 97.010um; paint m2
+box values 7.140um 97.165um 7.420um 97.525um; paint m2
+box values 5.925um 95.685um 6.205um 96.045um; paint m2
+box values 9.395um 96.650um 9.675um 97.010um; paint m2
+box values 10.685um 96.650um 10.965um 97.010um; paint m2
+box values 10.040um 97.165um 10.320um 97.525um; paint m2
+box values 8.825um 95.685um 9.105um 96.045um; paint m2
+box values 12.295um 96.650um 12.575um 97.010um; paint m2
+box values 20.585um 96.650um 20.865um 97.010um; paint m2
+box values 16.440um 97.165um 16.720um 97.525um; paint m2
+box values 11.725um 95.685um 12.005um 96.045um; paint m2
+box values 22.195um 96.650um 22.475um 97.010um; paint m2
+box values 24.485um 96.650um 24.765um 97.010um; paint m2
+box values 23.340um 97.165um 23.620um 97.525um; paint m2
+box values 21.625um 95.685um 21.905um 96.045um; paint m2
+box values 28.005um 96.720um 28.365um 97.000um; paint m2
+box values 47.450um 96.720um 47.810um 97.000um; paint m2
+box values 25.525um 95.940um 25.805um 96.300um; paint m2
+box values 49.305um 96.650um 49.585um 97.010um; paint m2
+box values 51.595um 96.650um 51.875um 97.010um; paint m2
+box values 50.450um 97.165um 50.730um 97.525um; paint m2
+box values 52.165um 95.685um 52.445um 96.045um; paint m2
+box values 0.695um 105.465um 0.975um 105.825um; paint m2
+box values 1.985um 105.465um 2.265um 105.825um; paint m2
+box values 1.340um 106.025um 1.620um 106.385um; paint m2
+box values 0.125um 104.455um 0.405um 104.815um; paint m2
+box values 4.925um 105.465um 5.205um 105.825um; paint m2
+box values 6.215um 105.465um 6.495um 105.825um; paint m2
+box values 5.570um 106.025um 5.850um 106.385um; paint m2
+box values 4.355um 104.455um 4.635um 104.815um; paint m2
+box values 9.155um 105.465um 9.435um 105.825um; paint m2
+box values 19.445um 105.465um 19.725um 105.825um; paint m2
+box values 14.300um 106.025um 14.580um 106.385um; paint m2
+box values 8.585um 104.455um 8.865um 104.815um; paint m2
+box values 21.055um 105.465um 21.335um 105.825um; paint m2
+box values 31.345um 105.465um 31.625um 105.825um; paint m2
+box values 26.200um 106.025um 26.480um 106.385um; paint m2
+box values 20.485um 104.455um 20.765um 104.815um; paint m2
+box values 32.955um 105.465um 33.235um 105.825um; paint m2
+box values 43.245um 105.465um 43.525um 105.825um; paint m2
+box values 38.100um 106.025um 38.380um 106.385um; paint m2
+box values 32.385um 104.455um 32.665um 104.815um; paint m2
+box values 44.855um 105.465um 45.135um 105.825um; paint m2
+box values 53.145um 105.465um 53.425um 105.825um; paint m2
+box values 49.000um 106.025um 49.280um 106.385um; paint m2
+box values 44.285um 104.455um 44.565um 104.815um; paint m2
+box values 55.215um 105.465um 55.495um 105.825um; paint m2
+box values 63.505um 105.465um 63.785um 105.825um; paint m2
+box values 59.360um 105.980um 59.640um 106.340um; paint m2
+box values 54.645um 104.500um 54.925um 104.860um; paint m2
+box values 65.575um 105.465um 65.855um 105.825um; paint m2
+box values 73.865um 105.465um 74.145um 105.825um; paint m2
+box values 69.720um 106.025um 70.000um 106.385um; paint m2
+box values 74.435um 104.455um 74.715um 104.815um; paint m2
+box values 0.695um 110.440um 0.975um 110.800um; paint m2
+box values 8.985um 110.440um 9.265um 110.800um; paint m2
+box values 4.840um 110.955um 5.120um 111.315um; paint m2
+box values 0.125um 109.475um 0.405um 109.835um; paint m2
+box values 10.595um 110.440um 10.875um 110.800um; paint m2
+box values 18.885um 110.440um 19.165um 110.800um; paint m2
+box values 14.740um 110.955um 15.020um 111.315um; paint m2
+box values 10.025um 109.475um 10.305um 109.835um; paint m2
+box values 20.495um 110.440um 20.775um 110.800um; paint m2
+box values 40.785um 110.440um 41.065um 110.800um; paint m2
+box values 30.640um 110.955um 30.920um 111.315um; paint m2
+box values 19.925um 109.475um 20.205um 109.835um; paint m2
+box values 42.395um 110.440um 42.675um 110.800um; paint m2
+box values 62.685um 110.440um 62.965um 110.800um; paint m2
+box values 52.540um 110.955um 52.820um 111.315um; paint m2
+box values 41.825um 109.475um 42.105um 109.835um; paint m2
+box values 64.295um 110.440um 64.575um 110.800um; paint m2
+box values 72.585um 110.440um 72.865um 110.800um; paint m2
+box values 68.440um 110.955um 68.720um 111.315um; paint m2
+box values 63.725um 109.475um 64.005um 109.835um; paint m2
 box values 2.355um 2.690um 2.635um 5.910um; paint m2
 box values 7.125um 2.690um 7.405um 5.910um; paint m2
 box values 11.540um 2.690um 11.820um 5.860um; paint m2
@@ -1221,9 +1221,9 @@ box values 9.555um 70.160um 9.835um 75.195um; paint m2
 box values 11.055um 69.150um 11.335um 75.835um; paint m2
 box values 20.955um 69.150um 21.235um 74.555um; paint m2
 box values 29.245um 69.150um 29.525um 73.915um; paint m2
-box values 30.855um 69.150um 31.135um 73.915um; paint m2
-box values 47.435um 69.150um 47.715um 73.915um; paint m2
-box values 71.920um 73.535um 72.200um 77.085um; paint m2
+box values 30.855um 69.150um 31.135um 74.555um; paint m2
+box values 47.435um 69.150um 47.715um 74.555um; paint m2
+box values 71.920um 74.175um 72.200um 77.085um; paint m2
 box values 1.655um 73.535um 1.935um 77.040um; paint m2
 box values 5.185um 73.535um 5.465um 77.040um; paint m2
 box values 55.580um 75.455um 55.860um 77.085um; paint m2
@@ -1259,35 +1259,35 @@ box values 4.225um 77.820um 4.505um 79.905um; paint m2
 box values 5.505um 77.820um 5.785um 79.905um; paint m2
 box values 7.755um 77.530um 8.035um 81.825um; paint m2
 box values 11.885um 81.445um 12.165um 86.535um; paint m2
-box values 27.115um 77.820um 27.395um 82.465um; paint m2
-box values 28.215um 77.820um 28.495um 82.465um; paint m2
-box values 29.315um 77.820um 29.595um 82.465um; paint m2
-box values 30.415um 77.820um 30.695um 82.465um; paint m2
-box values 31.515um 77.820um 31.795um 82.465um; paint m2
-box values 32.615um 77.820um 32.895um 82.465um; paint m2
-box values 33.715um 77.820um 33.995um 82.465um; paint m2
-box values 34.815um 77.820um 35.095um 82.465um; paint m2
-box values 35.915um 77.820um 36.195um 82.465um; paint m2
-box values 37.015um 77.820um 37.295um 82.465um; paint m2
-box values 38.115um 77.820um 38.395um 82.465um; paint m2
-box values 39.215um 77.820um 39.495um 82.465um; paint m2
-box values 40.315um 77.820um 40.595um 82.465um; paint m2
-box values 41.415um 77.820um 41.695um 82.465um; paint m2
-box values 42.515um 77.820um 42.795um 82.465um; paint m2
-box values 44.915um 77.820um 45.195um 82.465um; paint m2
-box values 46.495um 77.820um 46.775um 82.465um; paint m2
-box values 48.075um 77.820um 48.355um 82.465um; paint m2
-box values 49.655um 77.820um 49.935um 82.465um; paint m2
-box values 51.235um 77.820um 51.515um 82.465um; paint m2
-box values 52.815um 77.820um 53.095um 82.465um; paint m2
-box values 54.395um 77.820um 54.675um 82.465um; paint m2
-box values 55.975um 77.820um 56.255um 82.465um; paint m2
-box values 57.555um 77.820um 57.835um 82.465um; paint m2
-box values 59.135um 77.820um 59.415um 82.465um; paint m2
-box values 60.715um 77.820um 60.995um 82.465um; paint m2
-box values 62.295um 77.820um 62.575um 82.465um; paint m2
-box values 63.875um 77.820um 64.155um 82.465um; paint m2
-box values 65.455um 77.820um 65.735um 82.465um; paint m2
+box values 27.115um 77.820um 27.395um 79.905um; paint m2
+box values 28.215um 77.820um 28.495um 79.905um; paint m2
+box values 29.315um 77.820um 29.595um 79.905um; paint m2
+box values 30.415um 77.820um 30.695um 79.905um; paint m2
+box values 31.515um 77.820um 31.795um 79.905um; paint m2
+box values 32.615um 77.820um 32.895um 79.905um; paint m2
+box values 33.715um 77.820um 33.995um 79.905um; paint m2
+box values 34.815um 77.820um 35.095um 79.905um; paint m2
+box values 35.915um 77.820um 36.195um 79.905um; paint m2
+box values 37.015um 77.820um 37.295um 79.905um; paint m2
+box values 38.115um 77.820um 38.395um 79.905um; paint m2
+box values 39.215um 77.820um 39.495um 79.905um; paint m2
+box values 40.315um 77.820um 40.595um 79.905um; paint m2
+box values 41.415um 77.820um 41.695um 79.905um; paint m2
+box values 42.515um 77.820um 42.795um 79.905um; paint m2
+box values 44.915um 77.820um 45.195um 79.905um; paint m2
+box values 46.495um 77.820um 46.775um 79.905um; paint m2
+box values 48.075um 77.820um 48.355um 79.905um; paint m2
+box values 49.655um 77.820um 49.935um 79.905um; paint m2
+box values 51.235um 77.820um 51.515um 79.905um; paint m2
+box values 52.815um 77.820um 53.095um 79.905um; paint m2
+box values 54.395um 77.820um 54.675um 79.905um; paint m2
+box values 55.975um 77.820um 56.255um 79.905um; paint m2
+box values 57.555um 77.820um 57.835um 79.905um; paint m2
+box values 59.135um 77.820um 59.415um 79.905um; paint m2
+box values 60.715um 77.820um 60.995um 79.905um; paint m2
+box values 62.295um 77.820um 62.575um 79.905um; paint m2
+box values 63.875um 77.820um 64.155um 79.905um; paint m2
+box values 65.455um 77.820um 65.735um 79.905um; paint m2
 box values 19.285um 83.365um 19.565um 87.070um; paint m2
 box values 21.685um 83.365um 21.965um 85.570um; paint m2
 box values 22.255um 83.365um 22.535um 86.535um; paint m2
@@ -1321,21 +1321,21 @@ box values 52.285um 83.365um 52.565um 86.535um; paint m2
 box values 56.575um 83.365um 56.855um 86.535um; paint m2
 box values 67.285um 78.785um 67.565um 83.745um; paint m2
 box values 70.805um 78.965um 71.085um 83.745um; paint m2
-box values 44.125um 77.820um 44.405um 79.905um; paint m2
-box values 45.705um 77.820um 45.985um 79.905um; paint m2
-box values 47.285um 77.820um 47.565um 79.905um; paint m2
-box values 48.865um 77.820um 49.145um 79.905um; paint m2
-box values 50.445um 77.820um 50.725um 79.905um; paint m2
-box values 52.025um 77.820um 52.305um 79.905um; paint m2
-box values 53.605um 77.820um 53.885um 79.905um; paint m2
-box values 55.185um 77.820um 55.465um 79.905um; paint m2
-box values 56.765um 77.820um 57.045um 79.905um; paint m2
-box values 58.345um 77.820um 58.625um 79.905um; paint m2
-box values 59.925um 77.820um 60.205um 79.905um; paint m2
-box values 61.505um 77.820um 61.785um 79.905um; paint m2
-box values 63.085um 77.820um 63.365um 79.905um; paint m2
-box values 64.665um 77.820um 64.945um 79.905um; paint m2
-box values 66.245um 77.820um 66.525um 79.905um; paint m2
+box values 44.125um 77.820um 44.405um 82.465um; paint m2
+box values 45.705um 77.820um 45.985um 82.465um; paint m2
+box values 47.285um 77.820um 47.565um 82.465um; paint m2
+box values 48.865um 77.820um 49.145um 82.465um; paint m2
+box values 50.445um 77.820um 50.725um 82.465um; paint m2
+box values 52.025um 77.820um 52.305um 82.465um; paint m2
+box values 53.605um 77.820um 53.885um 82.465um; paint m2
+box values 55.185um 77.820um 55.465um 82.465um; paint m2
+box values 56.765um 77.820um 57.045um 82.465um; paint m2
+box values 58.345um 77.820um 58.625um 82.465um; paint m2
+box values 59.925um 77.820um 60.205um 82.465um; paint m2
+box values 61.505um 77.820um 61.785um 82.465um; paint m2
+box values 63.085um 77.820um 63.365um 82.465um; paint m2
+box values 64.665um 77.820um 64.945um 82.465um; paint m2
+box values 66.245um 77.820um 66.525um 82.465um; paint m2
 box values 13.495um 81.445um 13.775um 86.535um; paint m2
 box values 67.855um 77.820um 68.135um 81.825um; paint m2
 box values 68.645um 77.820um 68.925um 81.185um; paint m2
@@ -1355,95 +1355,95 @@ box values 69.705um 84.645um 69.985um 86.535um; paint m2
 box values 71.285um 84.645um 71.565um 86.535um; paint m2
 box values 72.865um 84.645um 73.145um 86.535um; paint m2
 box values 74.445um 84.645um 74.725um 86.535um; paint m2
-box values 66.940um 90.315um 67.220um 93.625um; paint m2
-box values 4.840um 89.315um 5.120um 92.345um; paint m2
-box values 11.240um 90.315um 11.520um 91.705um; paint m2
-box values 15.640um 90.315um 15.920um 92.345um; paint m2
-box values 20.250um 88.770um 20.530um 91.705um; paint m2
-box values 41.560um 90.270um 41.840um 91.705um; paint m2
-box values 1.340um 91.325um 1.620um 95.915um; paint m2
-box values 4.240um 91.325um 4.520um 95.915um; paint m2
-box values 10.640um 94.525um 10.920um 95.915um; paint m2
-box values 20.540um 94.525um 20.820um 95.915um; paint m2
-box values 50.650um 91.325um 50.930um 95.915um; paint m2
-box values 0.125um 97.035um 0.405um 98.555um; paint m2
-box values 3.025um 97.035um 3.305um 98.555um; paint m2
-box values 5.925um 97.035um 6.205um 98.555um; paint m2
-box values 14.785um 96.070um 15.065um 98.555um; paint m2
-box values 15.825um 97.035um 16.105um 98.555um; paint m2
-box values 24.685um 96.070um 24.965um 98.555um; paint m2
-box values 25.725um 96.780um 26.005um 98.555um; paint m2
-box values 52.365um 97.035um 52.645um 98.555um; paint m2
-box values 49.505um 96.070um 49.785um 99.195um; paint m2
-box values 66.035um 98.815um 66.315um 106.465um; paint m2
-box values 51.205um 99.455um 51.485um 105.500um; paint m2
-box values 61.105um 99.455um 61.385um 105.500um; paint m2
-box values 0.695um 96.070um 0.975um 100.475um; paint m2
-box values 4.885um 96.070um 5.165um 100.475um; paint m2
-box values 1.985um 96.070um 2.265um 101.115um; paint m2
-box values 3.595um 96.070um 3.875um 101.755um; paint m2
-box values 17.615um 101.375um 17.895um 106.465um; paint m2
-box values 6.495um 96.070um 6.775um 100.475um; paint m2
-box values 29.515um 100.095um 29.795um 106.465um; paint m2
-box values 16.395um 96.070um 16.675um 101.115um; paint m2
-box values 51.795um 96.070um 52.075um 101.115um; paint m2
-box values 63.965um 100.735um 64.245um 106.465um; paint m2
-box values 28.245um 96.040um 28.525um 103.035um; paint m2
-box values 47.690um 96.040um 47.970um 101.755um; paint m2
-box values 0.695um 102.655um 0.975um 106.465um; paint m2
-box values 0.125um 102.015um 0.405um 105.455um; paint m2
-box values 1.985um 102.015um 2.265um 106.465um; paint m2
-box values 4.925um 102.015um 5.205um 106.465um; paint m2
-box values 4.355um 100.735um 4.635um 105.455um; paint m2
-box values 6.215um 100.735um 6.495um 106.465um; paint m2
-box values 9.155um 100.735um 9.435um 106.465um; paint m2
-box values 8.585um 102.015um 8.865um 105.455um; paint m2
-box values 10.445um 102.015um 10.725um 106.465um; paint m2
-box values 13.385um 102.015um 13.665um 106.465um; paint m2
-box values 12.815um 104.575um 13.095um 105.455um; paint m2
-box values 14.675um 104.575um 14.955um 106.465um; paint m2
-box values 17.045um 103.935um 17.325um 105.455um; paint m2
-box values 27.905um 103.935um 28.185um 106.465um; paint m2
-box values 28.945um 103.935um 29.225um 105.455um; paint m2
-box values 39.805um 103.935um 40.085um 106.465um; paint m2
-box values 40.845um 103.935um 41.125um 105.455um; paint m2
-box values 49.705um 103.935um 49.985um 106.465um; paint m2
-box values 74.325um 103.935um 74.605um 106.465um; paint m2
-box values 74.895um 103.935um 75.175um 105.455um; paint m2
-box values 41.415um 100.095um 41.695um 106.465um; paint m2
-box values 61.675um 100.095um 61.955um 106.465um; paint m2
-box values 51.775um 103.295um 52.055um 106.465um; paint m2
-box values 60.065um 97.535um 60.345um 106.465um; paint m2
-box values 1.340um 106.665um 1.620um 108.695um; paint m2
-box values 5.570um 106.665um 5.850um 108.695um; paint m2
-box values 10.595um 108.315um 10.875um 112.080um; paint m2
-box values 9.800um 106.665um 10.080um 108.055um; paint m2
-box values 14.030um 106.665um 14.310um 108.055um; paint m2
-box values 20.495um 107.675um 20.775um 112.080um; paint m2
-box values 22.760um 106.665um 23.040um 108.055um; paint m2
-box values 30.395um 107.675um 30.675um 112.080um; paint m2
-box values 34.660um 106.665um 34.940um 108.055um; paint m2
-box values 45.560um 106.665um 45.840um 108.055um; paint m2
-box values 70.180um 106.665um 70.460um 108.055um; paint m2
-box values 55.920um 106.620um 56.200um 108.695um; paint m2
-box values 62.820um 106.620um 63.100um 109.335um; paint m2
-box values 0.695um 107.675um 0.975um 112.080um; paint m2
-box values 0.125um 110.235um 0.405um 111.115um; paint m2
-box values 8.985um 110.235um 9.265um 112.080um; paint m2
-box values 10.025um 110.235um 10.305um 111.115um; paint m2
-box values 18.885um 110.235um 19.165um 112.080um; paint m2
-box values 19.925um 110.235um 20.205um 111.115um; paint m2
-box values 28.785um 110.235um 29.065um 112.080um; paint m2
-box values 29.825um 110.235um 30.105um 111.115um; paint m2
-box values 51.725um 110.235um 52.005um 111.115um; paint m2
-box values 72.585um 110.235um 72.865um 112.080um; paint m2
-box values 50.685um 109.595um 50.965um 112.080um; paint m2
-box values 52.295um 109.595um 52.575um 112.080um; paint m2
-box values 4.840um 112.235um 5.120um 113.625um; paint m2
-box values 14.740um 112.235um 15.020um 113.625um; paint m2
-box values 24.640um 112.235um 24.920um 113.625um; paint m2
-box values 40.540um 112.235um 40.820um 114.265um; paint m2
-box values 62.440um 112.235um 62.720um 114.265um; paint m2
+box values 49.305um 94.525um 49.585um 97.010um; paint m2
+box values 66.940um 90.315um 67.220um 94.905um; paint m2
+box values 0.125um 95.165um 0.405um 96.045um; paint m2
+box values 3.025um 95.165um 3.305um 96.045um; paint m2
+box values 5.925um 95.165um 6.205um 96.045um; paint m2
+box values 8.825um 95.165um 9.105um 96.045um; paint m2
+box values 11.725um 95.165um 12.005um 96.045um; paint m2
+box values 20.585um 95.165um 20.865um 97.010um; paint m2
+box values 21.625um 95.165um 21.905um 96.045um; paint m2
+box values 25.525um 95.165um 25.805um 96.300um; paint m2
+box values 52.165um 95.165um 52.445um 96.045um; paint m2
+box values 4.840um 89.315um 5.120um 92.985um; paint m2
+box values 6.495um 91.965um 6.775um 97.010um; paint m2
+box values 10.685um 91.965um 10.965um 97.010um; paint m2
+box values 11.240um 90.315um 11.520um 92.345um; paint m2
+box values 15.640um 90.315um 15.920um 92.985um; paint m2
+box values 20.250um 88.770um 20.530um 92.985um; paint m2
+box values 41.560um 90.270um 41.840um 92.985um; paint m2
+box values 0.695um 93.245um 0.975um 97.010um; paint m2
+box values 4.885um 93.245um 5.165um 97.010um; paint m2
+box values 1.985um 91.325um 2.265um 97.010um; paint m2
+box values 3.595um 91.965um 3.875um 97.010um; paint m2
+box values 7.785um 91.325um 8.065um 97.010um; paint m2
+box values 9.395um 93.245um 9.675um 97.010um; paint m2
+box values 12.295um 91.965um 12.575um 97.010um; paint m2
+box values 24.485um 91.965um 24.765um 97.010um; paint m2
+box values 51.595um 91.965um 51.875um 97.010um; paint m2
+box values 22.195um 93.245um 22.475um 97.010um; paint m2
+box values 28.045um 91.325um 28.325um 97.040um; paint m2
+box values 47.490um 91.325um 47.770um 97.040um; paint m2
+box values 65.575um 102.655um 65.855um 105.825um; paint m2
+box values 54.645um 103.295um 54.925um 104.860um; paint m2
+box values 1.340um 97.165um 1.620um 100.475um; paint m2
+box values 4.240um 97.165um 4.520um 100.475um; paint m2
+box values 9.155um 100.095um 9.435um 105.825um; paint m2
+box values 7.140um 97.165um 7.420um 99.835um; paint m2
+box values 10.040um 97.165um 10.320um 99.835um; paint m2
+box values 21.055um 99.455um 21.335um 105.825um; paint m2
+box values 16.440um 97.165um 16.720um 99.195um; paint m2
+box values 32.955um 98.815um 33.235um 105.825um; paint m2
+box values 23.340um 97.165um 23.620um 99.835um; paint m2
+box values 50.450um 97.165um 50.730um 99.195um; paint m2
+box values 0.695um 99.455um 0.975um 105.825um; paint m2
+box values 0.125um 98.815um 0.405um 104.815um; paint m2
+box values 1.985um 98.815um 2.265um 105.825um; paint m2
+box values 4.925um 98.815um 5.205um 105.825um; paint m2
+box values 4.355um 103.935um 4.635um 104.815um; paint m2
+box values 6.215um 103.935um 6.495um 105.825um; paint m2
+box values 8.585um 101.375um 8.865um 104.815um; paint m2
+box values 19.445um 101.375um 19.725um 105.825um; paint m2
+box values 20.485um 101.375um 20.765um 104.815um; paint m2
+box values 31.345um 101.375um 31.625um 105.825um; paint m2
+box values 32.385um 101.375um 32.665um 104.815um; paint m2
+box values 43.245um 101.375um 43.525um 105.825um; paint m2
+box values 44.285um 101.375um 44.565um 104.815um; paint m2
+box values 53.145um 101.375um 53.425um 105.825um; paint m2
+box values 73.865um 101.375um 74.145um 105.825um; paint m2
+box values 74.435um 101.375um 74.715um 104.815um; paint m2
+box values 44.855um 98.815um 45.135um 105.825um; paint m2
+box values 55.215um 100.735um 55.495um 105.825um; paint m2
+box values 63.505um 98.175um 63.785um 105.825um; paint m2
+box values 1.340um 106.025um 1.620um 108.695um; paint m2
+box values 5.570um 106.025um 5.850um 108.695um; paint m2
+box values 10.595um 108.315um 10.875um 110.800um; paint m2
+box values 14.300um 106.025um 14.580um 107.415um; paint m2
+box values 20.495um 107.035um 20.775um 110.800um; paint m2
+box values 26.200um 106.025um 26.480um 107.415um; paint m2
+box values 38.100um 106.025um 38.380um 107.415um; paint m2
+box values 49.000um 106.025um 49.280um 107.415um; paint m2
+box values 69.720um 106.025um 70.000um 107.415um; paint m2
+box values 59.360um 105.980um 59.640um 108.695um; paint m2
+box values 64.295um 108.315um 64.575um 110.800um; paint m2
+box values 0.695um 107.035um 0.975um 110.800um; paint m2
+box values 0.125um 107.675um 0.405um 109.835um; paint m2
+box values 8.985um 107.675um 9.265um 110.800um; paint m2
+box values 10.025um 107.675um 10.305um 109.835um; paint m2
+box values 18.885um 107.675um 19.165um 110.800um; paint m2
+box values 19.925um 107.675um 20.205um 109.835um; paint m2
+box values 41.825um 107.675um 42.105um 109.835um; paint m2
+box values 62.685um 107.675um 62.965um 110.800um; paint m2
+box values 63.725um 107.675um 64.005um 109.835um; paint m2
+box values 72.585um 107.675um 72.865um 110.800um; paint m2
+box values 40.785um 108.955um 41.065um 110.800um; paint m2
+box values 42.395um 108.955um 42.675um 110.800um; paint m2
+box values 4.840um 110.955um 5.120um 112.985um; paint m2
+box values 14.740um 110.955um 15.020um 112.985um; paint m2
+box values 68.440um 110.955um 68.720um 112.985um; paint m2
+box values 30.640um 110.955um 30.920um 112.345um; paint m2
+box values 52.540um 110.955um 52.820um 112.345um; paint m2
 box values 1.915um 2.710um 2.195um 5.910um; paint m2
 box values 2.795um 2.710um 3.075um 5.910um; paint m2
 box values 6.685um 2.710um 6.965um 5.910um; paint m2
@@ -1458,12 +1458,12 @@ box values 0.255um 69.150um 0.535um 72.615um; paint m2
 box values 1.135um 69.150um 1.415um 72.615um; paint m2
 box values 34.650um 72.275um 34.930um 77.085um; paint m2
 box values 35.530um 72.275um 35.810um 77.085um; paint m2
-box values 66.500um 90.315um 66.780um 93.605um; paint m2
-box values 67.380um 90.315um 67.660um 93.605um; paint m2
-box values 49.065um 96.070um 49.345um 99.175um; paint m2
-box values 49.945um 96.070um 50.225um 99.175um; paint m2
-box values 65.595um 98.835um 65.875um 106.465um; paint m2
-box values 66.475um 98.835um 66.755um 106.465um; paint m2
+box values 66.500um 90.315um 66.780um 94.885um; paint m2
+box values 67.380um 90.315um 67.660um 94.885um; paint m2
+box values 48.865um 94.545um 49.145um 97.010um; paint m2
+box values 49.745um 94.545um 50.025um 97.010um; paint m2
+box values 65.135um 102.675um 65.415um 105.825um; paint m2
+box values 66.015um 102.675um 66.295um 105.825um; paint m2
 box values 1.720um 5.530um 3.270um 7.440um; paint m3
 box values 0.010um 5.480um 0.430um 6.500um; paint m3
 box values 0.055um 5.505um 0.385um 5.835um; paint m3
@@ -1503,7 +1503,7 @@ box values 4.290um 25.115um 5.670um 25.455um; paint m3
 box values -2.110um 30.345um 11.010um 30.685um; paint m3
 box values -1.470um 30.985um 1.025um 31.325um; paint m3
 box values -2.110um 31.625um 11.010um 31.965um; paint m3
-box values 0.645um 29.705um 5.810um 30.045um; paint m3
+box values 0.645um 29.705um 6.825um 30.045um; paint m3
 box values 7.430um 32.265um 9.315um 32.605um; paint m3
 box values 4.790um 38.010um 16.200um 38.350um; paint m3
 box values 0.645um 37.370um 8.765um 37.710um; paint m3
@@ -1516,8 +1516,8 @@ box values 0.075um 41.660um 71.540um 42.000um; paint m3
 box values 1.935um 42.940um 12.930um 43.280um; paint m3
 box values 15.320um 42.940um 16.700um 43.280um; paint m3
 box values 10.630um 43.580um 15.425um 43.920um; paint m3
-box values 61.625um 42.300um 66.400um 42.640um; paint m3
-box values 2.245um 55.732um 20.330um 56.072um; paint m3
+box values 44.805um 42.300um 66.400um 42.640um; paint m3
+box values 5.805um 55.732um 20.330um 56.072um; paint m3
 box values 8.070um 56.372um 39.100um 56.712um; paint m3
 box values 42.475um 55.732um 59.050um 56.072um; paint m3
 box values 0.075um 63.125um 73.665um 63.465um; paint m3
@@ -1534,66 +1534,65 @@ box values 8.935um 74.835um 11.650um 75.175um; paint m3
 box values 11.005um 75.475um 14.465um 75.815um; paint m3
 box values 3.510um 74.195um 21.285um 74.535um; paint m3
 box values 7.430um 73.555um 29.575um 73.895um; paint m3
-box values 30.805um 73.555um 72.250um 73.895um; paint m3
+box values 23.290um 74.195um 72.250um 74.535um; paint m3
 box values 1.605um 73.555um 5.515um 73.895um; paint m3
-box values 19.850um 75.475um 55.910um 75.815um; paint m3
+box values 20.200um 75.475um 55.910um 75.815um; paint m3
 box values 13.445um 74.835um 68.580um 75.175um; paint m3
 box values 0.645um 79.545um 2.305um 79.885um; paint m3
 box values 0.075um 84.025um 73.985um 84.365um; paint m3
-box values 4.175um 79.545um 31.185um 79.885um; paint m3
+box values 4.175um 79.545um 23.670um 79.885um; paint m3
 box values 7.705um 81.465um 12.215um 81.805um; paint m3
-box values 27.065um 82.105um 65.785um 82.445um; paint m3
+box values 27.065um 79.545um 65.785um 79.885um; paint m3
 box values 10.630um 83.385um 71.135um 83.725um; paint m3
-box values 44.075um 79.545um 66.575um 79.885um; paint m3
+box values 44.075um 82.105um 66.575um 82.445um; paint m3
 box values 13.445um 81.465um 68.185um 81.805um; paint m3
 box values 11.910um 80.825um 68.975um 81.165um; paint m3
 box values 0.645um 80.185um 72.695um 80.525um; paint m3
 box values 0.645um 80.825um 3.890um 81.165um; paint m3
-box values 5.430um 80.825um 10.925um 81.165um; paint m3
+box values 6.445um 80.825um 10.925um 81.165um; paint m3
 box values 15.820um 82.745um 20.185um 83.085um; paint m3
 box values 14.085um 82.105um 20.975um 82.445um; paint m3
 box values 12.550um 84.665um 74.775um 85.005um; paint m3
-box values 9.350um 92.625um 67.910um 92.965um; paint m3
-box values 9.990um 93.265um 67.270um 93.605um; paint m3
 box values 9.350um 93.905um 67.910um 94.245um; paint m3
-box values 3.510um 91.985um 5.170um 92.325um; paint m3
-box values 5.430um 91.345um 11.570um 91.685um; paint m3
-box values 8.070um 91.985um 15.970um 92.325um; paint m3
-box values 19.850um 91.345um 41.890um 91.685um; paint m3
-box values 1.290um 91.345um 4.570um 91.685um; paint m3
-box values 10.590um 94.545um 20.870um 94.885um; paint m3
-box values 50.100um 91.345um 51.480um 91.685um; paint m3
-box values 0.075um 98.195um 67.005um 98.535um; paint m3
-box values 9.990um 98.835um 66.365um 99.175um; paint m3
-box values 9.350um 99.475um 67.005um 99.815um; paint m3
-box values 0.645um 100.115um 5.810um 100.455um; paint m3
-box values 1.590um 100.755um 2.970um 101.095um; paint m3
-box values 1.605um 101.395um 17.945um 101.735um; paint m3
-box values 6.445um 100.115um 29.845um 100.455um; paint m3
-box values 16.345um 100.755um 64.295um 101.095um; paint m3
-box values 8.710um 102.675um 28.575um 103.015um; paint m3
-box values 44.075um 101.395um 48.020um 101.735um; paint m3
-box values 0.145um 102.675um 1.525um 103.015um; paint m3
-box values 0.075um 102.035um 5.255um 102.375um; paint m3
-box values 4.150um 100.755um 6.545um 101.095um; paint m3
-box values 8.070um 100.755um 9.485um 101.095um; paint m3
-box values 8.535um 102.035um 13.825um 102.375um; paint m3
-box values 12.765um 104.595um 20.230um 104.935um; paint m3
-box values 11.270um 103.955um 75.225um 104.295um; paint m3
-box values 41.365um 100.115um 62.005um 100.455um; paint m3
-box values 7.430um 103.315um 52.105um 103.655um; paint m3
-box values 0.005um 97.555um 60.395um 97.895um; paint m3
+box values 9.990um 94.545um 67.270um 94.885um; paint m3
+box values 0.075um 95.185um 67.910um 95.525um; paint m3
+box values 3.510um 92.625um 5.170um 92.965um; paint m3
+box values 6.445um 91.985um 11.570um 92.325um; paint m3
+box values 8.070um 92.625um 15.970um 92.965um; paint m3
+box values 20.200um 92.625um 41.890um 92.965um; paint m3
+box values 0.645um 93.265um 5.215um 93.605um; paint m3
+box values 1.935um 91.345um 4.530um 91.685um; paint m3
+box values 2.710um 91.985um 4.090um 92.325um; paint m3
+box values 5.805um 91.345um 8.115um 91.685um; paint m3
+box values 9.345um 93.265um 12.290um 93.605um; paint m3
+box values 12.245um 91.985um 51.925um 92.325um; paint m3
+box values 22.145um 93.265um 45.185um 93.605um; paint m3
+box values 8.710um 91.345um 28.375um 91.685um; paint m3
+box values 44.075um 91.345um 47.820um 91.685um; paint m3
+box values 9.350um 102.035um 66.545um 102.375um; paint m3
+box values 9.990um 102.675um 65.905um 103.015um; paint m3
+box values 9.350um 103.315um 66.545um 103.655um; paint m3
+box values 1.290um 100.115um 9.485um 100.455um; paint m3
+box values 7.090um 99.475um 21.385um 99.815um; paint m3
+box values 16.390um 98.835um 33.285um 99.175um; paint m3
+box values 22.790um 99.475um 24.170um 99.815um; paint m3
+box values 49.900um 98.835um 51.280um 99.175um; paint m3
+box values 0.145um 99.475um 1.525um 99.815um; paint m3
+box values 0.075um 98.835um 13.825um 99.175um; paint m3
+box values 4.305um 103.955um 20.580um 104.295um; paint m3
+box values 8.535um 101.395um 74.765um 101.735um; paint m3
+box values 44.305um 98.835um 45.685um 99.175um; paint m3
+box values 7.430um 100.755um 55.545um 101.095um; paint m3
+box values 0.005um 98.195um 63.835um 98.535um; paint m3
 box values 0.645um 108.335um 10.925um 108.675um; paint m3
-box values 8.070um 107.695um 20.825um 108.035um; paint m3
-box values 22.710um 107.695um 42.855um 108.035um; paint m3
-box values 45.510um 107.695um 70.510um 108.035um; paint m3
-box values 20.490um 108.335um 56.250um 108.675um; paint m3
-box values 30.805um 108.975um 63.150um 109.315um; paint m3
-box values -0.175um 107.695um 1.205um 108.035um; paint m3
-box values 0.075um 110.255um 72.915um 110.595um; paint m3
-box values 50.635um 109.615um 52.625um 109.955um; paint m3
-box values 4.790um 113.265um 24.970um 113.605um; paint m3
-box values 4.790um 113.905um 62.770um 114.245um; paint m3
+box values 14.250um 107.055um 42.855um 107.395um; paint m3
+box values 44.805um 107.055um 70.050um 107.395um; paint m3
+box values 32.905um 108.335um 64.625um 108.675um; paint m3
+box values -0.175um 107.055um 1.205um 107.395um; paint m3
+box values 0.075um 107.695um 72.915um 108.035um; paint m3
+box values 40.735um 108.975um 42.725um 109.315um; paint m3
+box values 4.790um 112.625um 68.770um 112.965um; paint m3
+box values 4.790um 111.985um 52.870um 112.325um; paint m3
 box values 1.860um 6.030um 3.130um 7.300um; paint mimcap
 box values 6.630um 6.030um 7.900um 7.300um; paint mimcap
 box values 13.320um 6.030um 43.320um 36.030um; paint mimcap
@@ -1609,37 +1608,37 @@ box values 46.820um 6.030um 74.820um 34.030um; paint m4
 box values 44.960um 6.080um 46.820um 6.500um; paint m4
 box values 67.850um 46.470um 74.850um 53.470um; paint m4
 box values 65.990um 46.520um 67.850um 46.940um; paint m4
-box values 10.650um 0.150um 10.990um 110.595um; paint m4
-box values 10.010um 2.710um 10.350um 99.175um; paint m4
-box values 9.370um 0.150um 9.710um 99.815um; paint m4
+box values 10.650um 0.150um 10.990um 108.035um; paint m4
+box values 10.010um 2.710um 10.350um 103.015um; paint m4
+box values 9.370um 0.150um 9.710um 103.655um; paint m4
 box values -0.810um 0.150um -0.470um 73.255um; paint m4
 box values -1.450um 0.790um -1.110um 72.615um; paint m4
 box values -2.090um 0.150um -1.750um 73.255um; paint m4
-box values 8.730um 3.990um 9.070um 103.015um; paint m4
-box values 4.810um 20.525um 5.150um 114.245um; paint m4
-box values 4.170um 9.032um 4.510um 101.095um; paint m4
-box values 8.090um 15.295um 8.430um 92.325um; paint m4
+box values 4.810um 20.525um 5.150um 112.325um; paint m4
+box values 8.730um 3.990um 9.070um 91.685um; paint m4
+box values 4.170um 9.032um 4.510um 91.685um; paint m4
+box values 8.090um 15.295um 8.430um 92.965um; paint m4
 box values 0.665um 14.655um 1.005um 80.525um; paint m4
-box values 7.450um 32.265um 7.790um 103.655um; paint m4
-box values 5.450um 29.705um 5.790um 100.455um; paint m4
-box values 61.645um 42.300um 61.985um 108.035um; paint m4
-box values 42.495um 55.732um 42.835um 108.035um; paint m4
-box values 11.290um 41.660um 11.630um 104.295um; paint m4
+box values 7.450um 32.265um 7.790um 101.095um; paint m4
+box values 44.825um 42.300um 45.165um 107.395um; paint m4
+box values 6.465um 29.705um 6.805um 92.325um; paint m4
+box values 42.495um 55.732um 42.835um 107.395um; paint m4
+box values 11.290um 41.660um 11.630um 101.735um; paint m4
 box values 11.930um 37.370um 12.270um 81.165um; paint m4
 box values 1.625um 37.370um 1.965um 79.885um; paint m4
-box values 2.265um 55.732um 2.605um 101.095um; paint m4
 box values 15.840um 38.010um 16.180um 83.085um; paint m4
-box values 30.825um 73.555um 31.165um 109.315um; paint m4
 box values 12.570um 42.940um 12.910um 85.005um; paint m4
-box values 44.095um 63.765um 44.435um 101.735um; paint m4
-box values 3.530um 64.405um 3.870um 92.325um; paint m4
-box values 20.510um 94.545um 20.850um 113.605um; paint m4
-box values 13.465um 74.835um 13.805um 102.375um; paint m4
-box values 19.870um 75.475um 20.210um 104.935um; paint m4
-box values 0.665um 102.675um 1.005um 108.675um; paint m4
-box values 1.625um 91.345um 1.965um 101.735um; paint m4
-box values 8.090um 100.755um 8.430um 108.035um; paint m4
-box values 0.025um 97.555um 0.365um 108.035um; paint m4
+box values 5.825um 55.732um 6.165um 91.685um; paint m4
+box values 23.310um 74.195um 23.650um 99.815um; paint m4
+box values 3.530um 64.405um 3.870um 92.965um; paint m4
+box values 13.465um 74.835um 13.805um 99.175um; paint m4
+box values 20.220um 75.475um 20.560um 104.295um; paint m4
+box values 44.095um 63.765um 44.435um 91.685um; paint m4
+box values 32.925um 98.835um 33.265um 112.965um; paint m4
+box values 2.890um 91.985um 3.230um 100.455um; paint m4
+box values 11.930um 93.265um 12.270um 99.815um; paint m4
+box values 0.665um 99.475um 1.005um 108.675um; paint m4
+box values 0.025um 98.195um 0.365um 107.395um; paint m4
 box values 14.105um 75.475um 14.445um 82.445um; paint m4
 box values 0.705um 12.580um 0.965um 12.840um; paint via1
 box values 8.995um 12.580um 9.255um 12.840um; paint via1
@@ -1917,89 +1916,89 @@ box values 73.665um 86.225um 73.925um 86.485um; paint via1
 box values 74.455um 86.225um 74.715um 86.485um; paint via1
 box values 66.950um 90.365um 67.210um 90.625um; paint via1
 box values 58.085um 85.215um 58.345um 85.475um; paint via1
-box values 0.705um 96.120um 0.965um 96.380um; paint via1
-box values 1.995um 96.120um 2.255um 96.380um; paint via1
-box values 1.350um 95.605um 1.610um 95.865um; paint via1
-box values 0.135um 97.085um 0.395um 97.345um; paint via1
-box values 3.605um 96.120um 3.865um 96.380um; paint via1
-box values 4.895um 96.120um 5.155um 96.380um; paint via1
-box values 4.250um 95.605um 4.510um 95.865um; paint via1
-box values 3.035um 97.085um 3.295um 97.345um; paint via1
-box values 6.505um 96.120um 6.765um 96.380um; paint via1
-box values 14.795um 96.120um 15.055um 96.380um; paint via1
-box values 10.650um 95.605um 10.910um 95.865um; paint via1
-box values 5.935um 97.085um 6.195um 97.345um; paint via1
-box values 16.405um 96.120um 16.665um 96.380um; paint via1
-box values 24.695um 96.120um 24.955um 96.380um; paint via1
-box values 20.550um 95.605um 20.810um 95.865um; paint via1
-box values 15.835um 97.085um 16.095um 97.345um; paint via1
-box values 28.255um 96.090um 28.515um 96.350um; paint via1
-box values 47.700um 96.090um 47.960um 96.350um; paint via1
-box values 25.735um 96.830um 25.995um 97.090um; paint via1
-box values 49.515um 96.120um 49.775um 96.380um; paint via1
-box values 51.805um 96.120um 52.065um 96.380um; paint via1
-box values 50.660um 95.605um 50.920um 95.865um; paint via1
-box values 52.375um 97.085um 52.635um 97.345um; paint via1
-box values 0.705um 106.155um 0.965um 106.415um; paint via1
-box values 1.995um 106.155um 2.255um 106.415um; paint via1
-box values 1.350um 106.715um 1.610um 106.975um; paint via1
-box values 0.135um 105.145um 0.395um 105.405um; paint via1
-box values 4.935um 106.155um 5.195um 106.415um; paint via1
-box values 6.225um 106.155um 6.485um 106.415um; paint via1
-box values 5.580um 106.715um 5.840um 106.975um; paint via1
-box values 4.365um 105.145um 4.625um 105.405um; paint via1
-box values 9.165um 106.155um 9.425um 106.415um; paint via1
-box values 10.455um 106.155um 10.715um 106.415um; paint via1
-box values 9.810um 106.715um 10.070um 106.975um; paint via1
-box values 8.595um 105.145um 8.855um 105.405um; paint via1
-box values 13.395um 106.155um 13.655um 106.415um; paint via1
-box values 14.685um 106.155um 14.945um 106.415um; paint via1
-box values 14.040um 106.715um 14.300um 106.975um; paint via1
-box values 12.825um 105.145um 13.085um 105.405um; paint via1
-box values 17.625um 106.155um 17.885um 106.415um; paint via1
-box values 27.915um 106.155um 28.175um 106.415um; paint via1
-box values 22.770um 106.715um 23.030um 106.975um; paint via1
-box values 17.055um 105.145um 17.315um 105.405um; paint via1
-box values 29.525um 106.155um 29.785um 106.415um; paint via1
-box values 39.815um 106.155um 40.075um 106.415um; paint via1
-box values 34.670um 106.715um 34.930um 106.975um; paint via1
-box values 28.955um 105.145um 29.215um 105.405um; paint via1
-box values 41.425um 106.155um 41.685um 106.415um; paint via1
-box values 49.715um 106.155um 49.975um 106.415um; paint via1
-box values 45.570um 106.715um 45.830um 106.975um; paint via1
-box values 40.855um 105.145um 41.115um 105.405um; paint via1
-box values 51.785um 106.155um 52.045um 106.415um; paint via1
-box values 60.075um 106.155um 60.335um 106.415um; paint via1
-box values 55.930um 106.670um 56.190um 106.930um; paint via1
-box values 51.215um 105.190um 51.475um 105.450um; paint via1
-box values 61.685um 106.155um 61.945um 106.415um; paint via1
-box values 63.975um 106.155um 64.235um 106.415um; paint via1
-box values 62.830um 106.670um 63.090um 106.930um; paint via1
-box values 61.115um 105.190um 61.375um 105.450um; paint via1
-box values 66.045um 106.155um 66.305um 106.415um; paint via1
-box values 74.335um 106.155um 74.595um 106.415um; paint via1
-box values 70.190um 106.715um 70.450um 106.975um; paint via1
-box values 74.905um 105.145um 75.165um 105.405um; paint via1
-box values 0.705um 111.770um 0.965um 112.030um; paint via1
-box values 8.995um 111.770um 9.255um 112.030um; paint via1
-box values 4.850um 112.285um 5.110um 112.545um; paint via1
-box values 0.135um 110.805um 0.395um 111.065um; paint via1
-box values 10.605um 111.770um 10.865um 112.030um; paint via1
-box values 18.895um 111.770um 19.155um 112.030um; paint via1
-box values 14.750um 112.285um 15.010um 112.545um; paint via1
-box values 10.035um 110.805um 10.295um 111.065um; paint via1
-box values 20.505um 111.770um 20.765um 112.030um; paint via1
-box values 28.795um 111.770um 29.055um 112.030um; paint via1
-box values 24.650um 112.285um 24.910um 112.545um; paint via1
-box values 19.935um 110.805um 20.195um 111.065um; paint via1
-box values 30.405um 111.770um 30.665um 112.030um; paint via1
-box values 50.695um 111.770um 50.955um 112.030um; paint via1
-box values 40.550um 112.285um 40.810um 112.545um; paint via1
-box values 29.835um 110.805um 30.095um 111.065um; paint via1
-box values 52.305um 111.770um 52.565um 112.030um; paint via1
-box values 72.595um 111.770um 72.855um 112.030um; paint via1
-box values 62.450um 112.285um 62.710um 112.545um; paint via1
-box values 51.735um 110.805um 51.995um 111.065um; paint via1
+box values 0.705um 96.700um 0.965um 96.960um; paint via1
+box values 1.995um 96.700um 2.255um 96.960um; paint via1
+box values 1.350um 97.215um 1.610um 97.475um; paint via1
+box values 0.135um 95.735um 0.395um 95.995um; paint via1
+box values 3.605um 96.700um 3.865um 96.960um; paint via1
+box values 4.895um 96.700um 5.155um 96.960um; paint via1
+box values 4.250um 97.215um 4.510um 97.475um; paint via1
+box values 3.035um 95.735um 3.295um 95.995um; paint via1
+box values 6.505um 96.700um 6.765um 96.960um; paint via1
+box values 7.795um 96.700um 8.055um 96.960um; paint via1
+box values 7.150um 97.215um 7.410um 97.475um; paint via1
+box values 5.935um 95.735um 6.195um 95.995um; paint via1
+box values 9.405um 96.700um 9.665um 96.960um; paint via1
+box values 10.695um 96.700um 10.955um 96.960um; paint via1
+box values 10.050um 97.215um 10.310um 97.475um; paint via1
+box values 8.835um 95.735um 9.095um 95.995um; paint via1
+box values 12.305um 96.700um 12.565um 96.960um; paint via1
+box values 20.595um 96.700um 20.855um 96.960um; paint via1
+box values 16.450um 97.215um 16.710um 97.475um; paint via1
+box values 11.735um 95.735um 11.995um 95.995um; paint via1
+box values 22.205um 96.700um 22.465um 96.960um; paint via1
+box values 24.495um 96.700um 24.755um 96.960um; paint via1
+box values 23.350um 97.215um 23.610um 97.475um; paint via1
+box values 21.635um 95.735um 21.895um 95.995um; paint via1
+box values 28.055um 96.730um 28.315um 96.990um; paint via1
+box values 47.500um 96.730um 47.760um 96.990um; paint via1
+box values 25.535um 95.990um 25.795um 96.250um; paint via1
+box values 49.315um 96.700um 49.575um 96.960um; paint via1
+box values 51.605um 96.700um 51.865um 96.960um; paint via1
+box values 50.460um 97.215um 50.720um 97.475um; paint via1
+box values 52.175um 95.735um 52.435um 95.995um; paint via1
+box values 0.705um 105.515um 0.965um 105.775um; paint via1
+box values 1.995um 105.515um 2.255um 105.775um; paint via1
+box values 1.350um 106.075um 1.610um 106.335um; paint via1
+box values 0.135um 104.505um 0.395um 104.765um; paint via1
+box values 4.935um 105.515um 5.195um 105.775um; paint via1
+box values 6.225um 105.515um 6.485um 105.775um; paint via1
+box values 5.580um 106.075um 5.840um 106.335um; paint via1
+box values 4.365um 104.505um 4.625um 104.765um; paint via1
+box values 9.165um 105.515um 9.425um 105.775um; paint via1
+box values 19.455um 105.515um 19.715um 105.775um; paint via1
+box values 14.310um 106.075um 14.570um 106.335um; paint via1
+box values 8.595um 104.505um 8.855um 104.765um; paint via1
+box values 21.065um 105.515um 21.325um 105.775um; paint via1
+box values 31.355um 105.515um 31.615um 105.775um; paint via1
+box values 26.210um 106.075um 26.470um 106.335um; paint via1
+box values 20.495um 104.505um 20.755um 104.765um; paint via1
+box values 32.965um 105.515um 33.225um 105.775um; paint via1
+box values 43.255um 105.515um 43.515um 105.775um; paint via1
+box values 38.110um 106.075um 38.370um 106.335um; paint via1
+box values 32.395um 104.505um 32.655um 104.765um; paint via1
+box values 44.865um 105.515um 45.125um 105.775um; paint via1
+box values 53.155um 105.515um 53.415um 105.775um; paint via1
+box values 49.010um 106.075um 49.270um 106.335um; paint via1
+box values 44.295um 104.505um 44.555um 104.765um; paint via1
+box values 55.225um 105.515um 55.485um 105.775um; paint via1
+box values 63.515um 105.515um 63.775um 105.775um; paint via1
+box values 59.370um 106.030um 59.630um 106.290um; paint via1
+box values 54.655um 104.550um 54.915um 104.810um; paint via1
+box values 65.585um 105.515um 65.845um 105.775um; paint via1
+box values 73.875um 105.515um 74.135um 105.775um; paint via1
+box values 69.730um 106.075um 69.990um 106.335um; paint via1
+box values 74.445um 104.505um 74.705um 104.765um; paint via1
+box values 0.705um 110.490um 0.965um 110.750um; paint via1
+box values 8.995um 110.490um 9.255um 110.750um; paint via1
+box values 4.850um 111.005um 5.110um 111.265um; paint via1
+box values 0.135um 109.525um 0.395um 109.785um; paint via1
+box values 10.605um 110.490um 10.865um 110.750um; paint via1
+box values 18.895um 110.490um 19.155um 110.750um; paint via1
+box values 14.750um 111.005um 15.010um 111.265um; paint via1
+box values 10.035um 109.525um 10.295um 109.785um; paint via1
+box values 20.505um 110.490um 20.765um 110.750um; paint via1
+box values 40.795um 110.490um 41.055um 110.750um; paint via1
+box values 30.650um 111.005um 30.910um 111.265um; paint via1
+box values 19.935um 109.525um 20.195um 109.785um; paint via1
+box values 42.405um 110.490um 42.665um 110.750um; paint via1
+box values 62.695um 110.490um 62.955um 110.750um; paint via1
+box values 52.550um 111.005um 52.810um 111.265um; paint via1
+box values 41.835um 109.525um 42.095um 109.785um; paint via1
+box values 64.305um 110.490um 64.565um 110.750um; paint via1
+box values 72.595um 110.490um 72.855um 110.750um; paint via1
+box values 68.450um 111.005um 68.710um 111.265um; paint via1
+box values 63.735um 109.525um 63.995um 109.785um; paint via1
 box values 0.080um 5.530um 0.360um 5.810um; paint via2
 box values 2.355um 5.580um 2.635um 5.860um; paint via2
 box values 4.850um 5.530um 5.130um 5.810um; paint via2
@@ -2157,9 +2156,9 @@ box values 9.555um 74.865um 9.835um 75.145um; paint via2
 box values 11.055um 75.505um 11.335um 75.785um; paint via2
 box values 20.955um 74.225um 21.235um 74.505um; paint via2
 box values 29.245um 73.585um 29.525um 73.865um; paint via2
-box values 30.855um 73.585um 31.135um 73.865um; paint via2
-box values 47.435um 73.585um 47.715um 73.865um; paint via2
-box values 71.920um 73.585um 72.200um 73.865um; paint via2
+box values 30.855um 74.225um 31.135um 74.505um; paint via2
+box values 47.435um 74.225um 47.715um 74.505um; paint via2
+box values 71.920um 74.225um 72.200um 74.505um; paint via2
 box values 1.655um 73.585um 1.935um 73.865um; paint via2
 box values 5.185um 73.585um 5.465um 73.865um; paint via2
 box values 55.580um 75.505um 55.860um 75.785um; paint via2
@@ -2194,35 +2193,35 @@ box values 4.225um 79.575um 4.505um 79.855um; paint via2
 box values 5.505um 79.575um 5.785um 79.855um; paint via2
 box values 7.755um 81.495um 8.035um 81.775um; paint via2
 box values 11.885um 81.495um 12.165um 81.775um; paint via2
-box values 27.115um 82.135um 27.395um 82.415um; paint via2
-box values 28.215um 82.135um 28.495um 82.415um; paint via2
-box values 29.315um 82.135um 29.595um 82.415um; paint via2
-box values 30.415um 82.135um 30.695um 82.415um; paint via2
-box values 31.515um 82.135um 31.795um 82.415um; paint via2
-box values 32.615um 82.135um 32.895um 82.415um; paint via2
-box values 33.715um 82.135um 33.995um 82.415um; paint via2
-box values 34.815um 82.135um 35.095um 82.415um; paint via2
-box values 35.915um 82.135um 36.195um 82.415um; paint via2
-box values 37.015um 82.135um 37.295um 82.415um; paint via2
-box values 38.115um 82.135um 38.395um 82.415um; paint via2
-box values 39.215um 82.135um 39.495um 82.415um; paint via2
-box values 40.315um 82.135um 40.595um 82.415um; paint via2
-box values 41.415um 82.135um 41.695um 82.415um; paint via2
-box values 42.515um 82.135um 42.795um 82.415um; paint via2
-box values 44.915um 82.135um 45.195um 82.415um; paint via2
-box values 46.495um 82.135um 46.775um 82.415um; paint via2
-box values 48.075um 82.135um 48.355um 82.415um; paint via2
-box values 49.655um 82.135um 49.935um 82.415um; paint via2
-box values 51.235um 82.135um 51.515um 82.415um; paint via2
-box values 52.815um 82.135um 53.095um 82.415um; paint via2
-box values 54.395um 82.135um 54.675um 82.415um; paint via2
-box values 55.975um 82.135um 56.255um 82.415um; paint via2
-box values 57.555um 82.135um 57.835um 82.415um; paint via2
-box values 59.135um 82.135um 59.415um 82.415um; paint via2
-box values 60.715um 82.135um 60.995um 82.415um; paint via2
-box values 62.295um 82.135um 62.575um 82.415um; paint via2
-box values 63.875um 82.135um 64.155um 82.415um; paint via2
-box values 65.455um 82.135um 65.735um 82.415um; paint via2
+box values 27.115um 79.575um 27.395um 79.855um; paint via2
+box values 28.215um 79.575um 28.495um 79.855um; paint via2
+box values 29.315um 79.575um 29.595um 79.855um; paint via2
+box values 30.415um 79.575um 30.695um 79.855um; paint via2
+box values 31.515um 79.575um 31.795um 79.855um; paint via2
+box values 32.615um 79.575um 32.895um 79.855um; paint via2
+box values 33.715um 79.575um 33.995um 79.855um; paint via2
+box values 34.815um 79.575um 35.095um 79.855um; paint via2
+box values 35.915um 79.575um 36.195um 79.855um; paint via2
+box values 37.015um 79.575um 37.295um 79.855um; paint via2
+box values 38.115um 79.575um 38.395um 79.855um; paint via2
+box values 39.215um 79.575um 39.495um 79.855um; paint via2
+box values 40.315um 79.575um 40.595um 79.855um; paint via2
+box values 41.415um 79.575um 41.695um 79.855um; paint via2
+box values 42.515um 79.575um 42.795um 79.855um; paint via2
+box values 44.915um 79.575um 45.195um 79.855um; paint via2
+box values 46.495um 79.575um 46.775um 79.855um; paint via2
+box values 48.075um 79.575um 48.355um 79.855um; paint via2
+box values 49.655um 79.575um 49.935um 79.855um; paint via2
+box values 51.235um 79.575um 51.515um 79.855um; paint via2
+box values 52.815um 79.575um 53.095um 79.855um; paint via2
+box values 54.395um 79.575um 54.675um 79.855um; paint via2
+box values 55.975um 79.575um 56.255um 79.855um; paint via2
+box values 57.555um 79.575um 57.835um 79.855um; paint via2
+box values 59.135um 79.575um 59.415um 79.855um; paint via2
+box values 60.715um 79.575um 60.995um 79.855um; paint via2
+box values 62.295um 79.575um 62.575um 79.855um; paint via2
+box values 63.875um 79.575um 64.155um 79.855um; paint via2
+box values 65.455um 79.575um 65.735um 79.855um; paint via2
 box values 19.285um 83.415um 19.565um 83.695um; paint via2
 box values 21.685um 83.415um 21.965um 83.695um; paint via2
 box values 22.255um 83.415um 22.535um 83.695um; paint via2
@@ -2247,21 +2246,21 @@ box values 52.285um 83.415um 52.565um 83.695um; paint via2
 box values 56.575um 83.415um 56.855um 83.695um; paint via2
 box values 67.285um 83.415um 67.565um 83.695um; paint via2
 box values 70.805um 83.415um 71.085um 83.695um; paint via2
-box values 44.125um 79.575um 44.405um 79.855um; paint via2
-box values 45.705um 79.575um 45.985um 79.855um; paint via2
-box values 47.285um 79.575um 47.565um 79.855um; paint via2
-box values 48.865um 79.575um 49.145um 79.855um; paint via2
-box values 50.445um 79.575um 50.725um 79.855um; paint via2
-box values 52.025um 79.575um 52.305um 79.855um; paint via2
-box values 53.605um 79.575um 53.885um 79.855um; paint via2
-box values 55.185um 79.575um 55.465um 79.855um; paint via2
-box values 56.765um 79.575um 57.045um 79.855um; paint via2
-box values 58.345um 79.575um 58.625um 79.855um; paint via2
-box values 59.925um 79.575um 60.205um 79.855um; paint via2
-box values 61.505um 79.575um 61.785um 79.855um; paint via2
-box values 63.085um 79.575um 63.365um 79.855um; paint via2
-box values 64.665um 79.575um 64.945um 79.855um; paint via2
-box values 66.245um 79.575um 66.525um 79.855um; paint via2
+box values 44.125um 82.135um 44.405um 82.415um; paint via2
+box values 45.705um 82.135um 45.985um 82.415um; paint via2
+box values 47.285um 82.135um 47.565um 82.415um; paint via2
+box values 48.865um 82.135um 49.145um 82.415um; paint via2
+box values 50.445um 82.135um 50.725um 82.415um; paint via2
+box values 52.025um 82.135um 52.305um 82.415um; paint via2
+box values 53.605um 82.135um 53.885um 82.415um; paint via2
+box values 55.185um 82.135um 55.465um 82.415um; paint via2
+box values 56.765um 82.135um 57.045um 82.415um; paint via2
+box values 58.345um 82.135um 58.625um 82.415um; paint via2
+box values 59.925um 82.135um 60.205um 82.415um; paint via2
+box values 61.505um 82.135um 61.785um 82.415um; paint via2
+box values 63.085um 82.135um 63.365um 82.415um; paint via2
+box values 64.665um 82.135um 64.945um 82.415um; paint via2
+box values 66.245um 82.135um 66.525um 82.415um; paint via2
 box values 13.495um 81.495um 13.775um 81.775um; paint via2
 box values 67.855um 81.495um 68.135um 81.775um; paint via2
 box values 68.645um 80.855um 68.925um 81.135um; paint via2
@@ -2281,95 +2280,95 @@ box values 69.705um 84.695um 69.985um 84.975um; paint via2
 box values 71.285um 84.695um 71.565um 84.975um; paint via2
 box values 72.865um 84.695um 73.145um 84.975um; paint via2
 box values 74.445um 84.695um 74.725um 84.975um; paint via2
-box values 66.940um 93.295um 67.220um 93.575um; paint via2
-box values 4.840um 92.015um 5.120um 92.295um; paint via2
-box values 11.240um 91.375um 11.520um 91.655um; paint via2
-box values 15.640um 92.015um 15.920um 92.295um; paint via2
-box values 20.250um 91.375um 20.530um 91.655um; paint via2
-box values 41.560um 91.375um 41.840um 91.655um; paint via2
-box values 1.340um 91.375um 1.620um 91.655um; paint via2
-box values 4.240um 91.375um 4.520um 91.655um; paint via2
-box values 10.640um 94.575um 10.920um 94.855um; paint via2
-box values 20.540um 94.575um 20.820um 94.855um; paint via2
-box values 50.650um 91.375um 50.930um 91.655um; paint via2
-box values 0.125um 98.225um 0.405um 98.505um; paint via2
-box values 3.025um 98.225um 3.305um 98.505um; paint via2
-box values 5.925um 98.225um 6.205um 98.505um; paint via2
-box values 14.785um 98.225um 15.065um 98.505um; paint via2
-box values 15.825um 98.225um 16.105um 98.505um; paint via2
-box values 24.685um 98.225um 24.965um 98.505um; paint via2
-box values 25.725um 98.225um 26.005um 98.505um; paint via2
-box values 52.365um 98.225um 52.645um 98.505um; paint via2
-box values 49.505um 98.865um 49.785um 99.145um; paint via2
-box values 66.035um 98.865um 66.315um 99.145um; paint via2
-box values 51.205um 99.505um 51.485um 99.785um; paint via2
-box values 61.105um 99.505um 61.385um 99.785um; paint via2
-box values 0.695um 100.145um 0.975um 100.425um; paint via2
-box values 4.885um 100.145um 5.165um 100.425um; paint via2
-box values 1.985um 100.785um 2.265um 101.065um; paint via2
-box values 3.595um 101.425um 3.875um 101.705um; paint via2
-box values 17.615um 101.425um 17.895um 101.705um; paint via2
-box values 6.495um 100.145um 6.775um 100.425um; paint via2
-box values 29.515um 100.145um 29.795um 100.425um; paint via2
-box values 16.395um 100.785um 16.675um 101.065um; paint via2
-box values 51.795um 100.785um 52.075um 101.065um; paint via2
-box values 63.965um 100.785um 64.245um 101.065um; paint via2
-box values 28.245um 102.705um 28.525um 102.985um; paint via2
-box values 47.690um 101.425um 47.970um 101.705um; paint via2
-box values 0.695um 102.705um 0.975um 102.985um; paint via2
-box values 0.125um 102.065um 0.405um 102.345um; paint via2
-box values 1.985um 102.065um 2.265um 102.345um; paint via2
-box values 4.925um 102.065um 5.205um 102.345um; paint via2
-box values 4.355um 100.785um 4.635um 101.065um; paint via2
-box values 6.215um 100.785um 6.495um 101.065um; paint via2
-box values 9.155um 100.785um 9.435um 101.065um; paint via2
-box values 8.585um 102.065um 8.865um 102.345um; paint via2
-box values 10.445um 102.065um 10.725um 102.345um; paint via2
-box values 13.385um 102.065um 13.665um 102.345um; paint via2
-box values 12.815um 104.625um 13.095um 104.905um; paint via2
-box values 14.675um 104.625um 14.955um 104.905um; paint via2
-box values 17.045um 103.985um 17.325um 104.265um; paint via2
-box values 27.905um 103.985um 28.185um 104.265um; paint via2
-box values 28.945um 103.985um 29.225um 104.265um; paint via2
-box values 39.805um 103.985um 40.085um 104.265um; paint via2
-box values 40.845um 103.985um 41.125um 104.265um; paint via2
-box values 49.705um 103.985um 49.985um 104.265um; paint via2
-box values 74.325um 103.985um 74.605um 104.265um; paint via2
-box values 74.895um 103.985um 75.175um 104.265um; paint via2
-box values 41.415um 100.145um 41.695um 100.425um; paint via2
-box values 61.675um 100.145um 61.955um 100.425um; paint via2
-box values 51.775um 103.345um 52.055um 103.625um; paint via2
-box values 60.065um 97.585um 60.345um 97.865um; paint via2
+box values 49.305um 94.575um 49.585um 94.855um; paint via2
+box values 66.940um 94.575um 67.220um 94.855um; paint via2
+box values 0.125um 95.215um 0.405um 95.495um; paint via2
+box values 3.025um 95.215um 3.305um 95.495um; paint via2
+box values 5.925um 95.215um 6.205um 95.495um; paint via2
+box values 8.825um 95.215um 9.105um 95.495um; paint via2
+box values 11.725um 95.215um 12.005um 95.495um; paint via2
+box values 20.585um 95.215um 20.865um 95.495um; paint via2
+box values 21.625um 95.215um 21.905um 95.495um; paint via2
+box values 25.525um 95.215um 25.805um 95.495um; paint via2
+box values 52.165um 95.215um 52.445um 95.495um; paint via2
+box values 4.840um 92.655um 5.120um 92.935um; paint via2
+box values 6.495um 92.015um 6.775um 92.295um; paint via2
+box values 10.685um 92.015um 10.965um 92.295um; paint via2
+box values 11.240um 92.015um 11.520um 92.295um; paint via2
+box values 15.640um 92.655um 15.920um 92.935um; paint via2
+box values 20.250um 92.655um 20.530um 92.935um; paint via2
+box values 41.560um 92.655um 41.840um 92.935um; paint via2
+box values 0.695um 93.295um 0.975um 93.575um; paint via2
+box values 4.885um 93.295um 5.165um 93.575um; paint via2
+box values 1.985um 91.375um 2.265um 91.655um; paint via2
+box values 3.595um 92.015um 3.875um 92.295um; paint via2
+box values 7.785um 91.375um 8.065um 91.655um; paint via2
+box values 9.395um 93.295um 9.675um 93.575um; paint via2
+box values 12.295um 92.015um 12.575um 92.295um; paint via2
+box values 24.485um 92.015um 24.765um 92.295um; paint via2
+box values 51.595um 92.015um 51.875um 92.295um; paint via2
+box values 22.195um 93.295um 22.475um 93.575um; paint via2
+box values 28.045um 91.375um 28.325um 91.655um; paint via2
+box values 47.490um 91.375um 47.770um 91.655um; paint via2
+box values 65.575um 102.705um 65.855um 102.985um; paint via2
+box values 54.645um 103.345um 54.925um 103.625um; paint via2
+box values 1.340um 100.145um 1.620um 100.425um; paint via2
+box values 4.240um 100.145um 4.520um 100.425um; paint via2
+box values 9.155um 100.145um 9.435um 100.425um; paint via2
+box values 7.140um 99.505um 7.420um 99.785um; paint via2
+box values 10.040um 99.505um 10.320um 99.785um; paint via2
+box values 21.055um 99.505um 21.335um 99.785um; paint via2
+box values 16.440um 98.865um 16.720um 99.145um; paint via2
+box values 32.955um 98.865um 33.235um 99.145um; paint via2
+box values 23.340um 99.505um 23.620um 99.785um; paint via2
+box values 50.450um 98.865um 50.730um 99.145um; paint via2
+box values 0.695um 99.505um 0.975um 99.785um; paint via2
+box values 0.125um 98.865um 0.405um 99.145um; paint via2
+box values 1.985um 98.865um 2.265um 99.145um; paint via2
+box values 4.925um 98.865um 5.205um 99.145um; paint via2
+box values 4.355um 103.985um 4.635um 104.265um; paint via2
+box values 6.215um 103.985um 6.495um 104.265um; paint via2
+box values 8.585um 101.425um 8.865um 101.705um; paint via2
+box values 19.445um 101.425um 19.725um 101.705um; paint via2
+box values 20.485um 101.425um 20.765um 101.705um; paint via2
+box values 31.345um 101.425um 31.625um 101.705um; paint via2
+box values 32.385um 101.425um 32.665um 101.705um; paint via2
+box values 43.245um 101.425um 43.525um 101.705um; paint via2
+box values 44.285um 101.425um 44.565um 101.705um; paint via2
+box values 53.145um 101.425um 53.425um 101.705um; paint via2
+box values 73.865um 101.425um 74.145um 101.705um; paint via2
+box values 74.435um 101.425um 74.715um 101.705um; paint via2
+box values 44.855um 98.865um 45.135um 99.145um; paint via2
+box values 55.215um 100.785um 55.495um 101.065um; paint via2
+box values 63.505um 98.225um 63.785um 98.505um; paint via2
 box values 1.340um 108.365um 1.620um 108.645um; paint via2
 box values 5.570um 108.365um 5.850um 108.645um; paint via2
 box values 10.595um 108.365um 10.875um 108.645um; paint via2
-box values 9.800um 107.725um 10.080um 108.005um; paint via2
-box values 14.030um 107.725um 14.310um 108.005um; paint via2
-box values 20.495um 107.725um 20.775um 108.005um; paint via2
-box values 22.760um 107.725um 23.040um 108.005um; paint via2
-box values 30.395um 107.725um 30.675um 108.005um; paint via2
-box values 34.660um 107.725um 34.940um 108.005um; paint via2
-box values 45.560um 107.725um 45.840um 108.005um; paint via2
-box values 70.180um 107.725um 70.460um 108.005um; paint via2
-box values 55.920um 108.365um 56.200um 108.645um; paint via2
-box values 62.820um 109.005um 63.100um 109.285um; paint via2
-box values 0.695um 107.725um 0.975um 108.005um; paint via2
-box values 0.125um 110.285um 0.405um 110.565um; paint via2
-box values 8.985um 110.285um 9.265um 110.565um; paint via2
-box values 10.025um 110.285um 10.305um 110.565um; paint via2
-box values 18.885um 110.285um 19.165um 110.565um; paint via2
-box values 19.925um 110.285um 20.205um 110.565um; paint via2
-box values 28.785um 110.285um 29.065um 110.565um; paint via2
-box values 29.825um 110.285um 30.105um 110.565um; paint via2
-box values 51.725um 110.285um 52.005um 110.565um; paint via2
-box values 72.585um 110.285um 72.865um 110.565um; paint via2
-box values 50.685um 109.645um 50.965um 109.925um; paint via2
-box values 52.295um 109.645um 52.575um 109.925um; paint via2
-box values 4.840um 113.295um 5.120um 113.575um; paint via2
-box values 14.740um 113.295um 15.020um 113.575um; paint via2
-box values 24.640um 113.295um 24.920um 113.575um; paint via2
-box values 40.540um 113.935um 40.820um 114.215um; paint via2
-box values 62.440um 113.935um 62.720um 114.215um; paint via2
+box values 14.300um 107.085um 14.580um 107.365um; paint via2
+box values 20.495um 107.085um 20.775um 107.365um; paint via2
+box values 26.200um 107.085um 26.480um 107.365um; paint via2
+box values 38.100um 107.085um 38.380um 107.365um; paint via2
+box values 49.000um 107.085um 49.280um 107.365um; paint via2
+box values 69.720um 107.085um 70.000um 107.365um; paint via2
+box values 59.360um 108.365um 59.640um 108.645um; paint via2
+box values 64.295um 108.365um 64.575um 108.645um; paint via2
+box values 0.695um 107.085um 0.975um 107.365um; paint via2
+box values 0.125um 107.725um 0.405um 108.005um; paint via2
+box values 8.985um 107.725um 9.265um 108.005um; paint via2
+box values 10.025um 107.725um 10.305um 108.005um; paint via2
+box values 18.885um 107.725um 19.165um 108.005um; paint via2
+box values 19.925um 107.725um 20.205um 108.005um; paint via2
+box values 41.825um 107.725um 42.105um 108.005um; paint via2
+box values 62.685um 107.725um 62.965um 108.005um; paint via2
+box values 63.725um 107.725um 64.005um 108.005um; paint via2
+box values 72.585um 107.725um 72.865um 108.005um; paint via2
+box values 40.785um 109.005um 41.065um 109.285um; paint via2
+box values 42.395um 109.005um 42.675um 109.285um; paint via2
+box values 4.840um 112.655um 5.120um 112.935um; paint via2
+box values 14.740um 112.655um 15.020um 112.935um; paint via2
+box values 68.440um 112.655um 68.720um 112.935um; paint via2
+box values 30.640um 112.015um 30.920um 112.295um; paint via2
+box values 52.540um 112.015um 52.820um 112.295um; paint via2
 box values 1.915um 3.380um 2.195um 3.660um; paint via2
 box values 2.795um 3.380um 3.075um 3.660um; paint via2
 box values 6.685um 3.380um 6.965um 3.660um; paint via2
@@ -2384,12 +2383,12 @@ box values 0.255um 71.665um 0.535um 71.945um; paint via2
 box values 1.135um 71.665um 1.415um 71.945um; paint via2
 box values 34.650um 72.945um 34.930um 73.225um; paint via2
 box values 35.530um 72.945um 35.810um 73.225um; paint via2
-box values 66.500um 92.655um 66.780um 92.935um; paint via2
-box values 67.380um 92.655um 67.660um 92.935um; paint via2
-box values 49.065um 98.225um 49.345um 98.505um; paint via2
-box values 49.945um 98.225um 50.225um 98.505um; paint via2
-box values 65.595um 99.505um 65.875um 99.785um; paint via2
-box values 66.475um 99.505um 66.755um 99.785um; paint via2
+box values 66.500um 93.935um 66.780um 94.215um; paint via2
+box values 67.380um 93.935um 67.660um 94.215um; paint via2
+box values 48.865um 95.215um 49.145um 95.495um; paint via2
+box values 49.745um 95.215um 50.025um 95.495um; paint via2
+box values 65.135um 103.345um 65.415um 103.625um; paint via2
+box values 66.015um 103.345um 66.295um 103.625um; paint via2
 box values 0.060um 6.130um 0.380um 6.450um; paint via3
 box values 4.830um 6.130um 5.150um 6.450um; paint via3
 box values 11.520um 6.130um 11.840um 6.450um; paint via3
@@ -2408,14 +2407,14 @@ box values 10.660um 43.590um 10.980um 43.910um; paint via3
 box values 10.660um 71.645um 10.980um 71.965um; paint via3
 box values 10.660um 72.925um 10.980um 73.245um; paint via3
 box values 10.660um 83.395um 10.980um 83.715um; paint via3
-box values 10.660um 92.635um 10.980um 92.955um; paint via3
 box values 10.660um 93.915um 10.980um 94.235um; paint via3
-box values 10.660um 98.205um 10.980um 98.525um; paint via3
-box values 10.660um 99.485um 10.980um 99.805um; paint via3
-box values 10.660um 110.265um 10.980um 110.585um; paint via3
+box values 10.660um 95.195um 10.980um 95.515um; paint via3
+box values 10.660um 102.045um 10.980um 102.365um; paint via3
+box values 10.660um 103.325um 10.980um 103.645um; paint via3
+box values 10.660um 107.705um 10.980um 108.025um; paint via3
 box values 10.020um 2.720um 10.340um 3.040um; paint via3
-box values 10.020um 93.275um 10.340um 93.595um; paint via3
-box values 10.020um 98.845um 10.340um 99.165um; paint via3
+box values 10.020um 94.555um 10.340um 94.875um; paint via3
+box values 10.020um 102.685um 10.340um 103.005um; paint via3
 box values 9.380um 2.080um 9.700um 2.400um; paint via3
 box values 9.380um 3.360um 9.700um 3.680um; paint via3
 box values 9.380um 0.160um 9.700um 0.480um; paint via3
@@ -2427,10 +2426,10 @@ box values 9.380um 31.635um 9.700um 31.955um; paint via3
 box values 9.380um 38.660um 9.700um 38.980um; paint via3
 box values 9.380um 71.645um 9.700um 71.965um; paint via3
 box values 9.380um 72.925um 9.700um 73.245um; paint via3
-box values 9.380um 92.635um 9.700um 92.955um; paint via3
 box values 9.380um 93.915um 9.700um 94.235um; paint via3
-box values 9.380um 98.205um 9.700um 98.525um; paint via3
-box values 9.380um 99.485um 9.700um 99.805um; paint via3
+box values 9.380um 95.195um 9.700um 95.515um; paint via3
+box values 9.380um 102.045um 9.700um 102.365um; paint via3
+box values 9.380um 103.325um 9.700um 103.645um; paint via3
 box values -0.800um 2.080um -0.480um 2.400um; paint via3
 box values -0.800um 3.360um -0.480um 3.680um; paint via3
 box values -0.800um 0.160um -0.480um 0.480um; paint via3
@@ -2450,81 +2449,80 @@ box values -2.080um 30.355um -1.760um 30.675um; paint via3
 box values -2.080um 31.635um -1.760um 31.955um; paint via3
 box values -2.080um 71.645um -1.760um 71.965um; paint via3
 box values -2.080um 72.925um -1.760um 73.245um; paint via3
-box values 8.740um 4.000um 9.060um 4.320um; paint via3
-box values 8.740um 42.310um 9.060um 42.630um; paint via3
-box values 8.740um 102.685um 9.060um 103.005um; paint via3
 box values 4.820um 20.535um 5.140um 20.855um; paint via3
 box values 4.820um 25.125um 5.140um 25.445um; paint via3
 box values 4.820um 63.775um 5.140um 64.095um; paint via3
-box values 4.820um 102.045um 5.140um 102.365um; paint via3
-box values 4.820um 113.915um 5.140um 114.235um; paint via3
+box values 4.820um 93.275um 5.140um 93.595um; paint via3
+box values 4.820um 111.995um 5.140um 112.315um; paint via3
+box values 8.740um 4.000um 9.060um 4.320um; paint via3
+box values 8.740um 42.310um 9.060um 42.630um; paint via3
+box values 8.740um 91.355um 9.060um 91.675um; paint via3
 box values 4.180um 9.042um 4.500um 9.362um; paint via3
 box values 4.180um 65.055um 4.500um 65.375um; paint via3
-box values 4.180um 100.765um 4.500um 101.085um; paint via3
+box values 4.180um 91.355um 4.500um 91.675um; paint via3
 box values 8.100um 15.305um 8.420um 15.625um; paint via3
 box values 8.100um 56.382um 8.420um 56.702um; paint via3
 box values 8.100um 64.415um 8.420um 64.735um; paint via3
-box values 8.100um 91.995um 8.420um 92.315um; paint via3
+box values 8.100um 92.635um 8.420um 92.955um; paint via3
 box values 0.675um 14.665um 0.995um 14.985um; paint via3
 box values 0.675um 80.195um 0.995um 80.515um; paint via3
 box values 7.460um 32.275um 7.780um 32.595um; paint via3
 box values 7.460um 73.565um 7.780um 73.885um; paint via3
-box values 7.460um 103.325um 7.780um 103.645um; paint via3
-box values 5.460um 29.715um 5.780um 30.035um; paint via3
-box values 5.460um 80.835um 5.780um 81.155um; paint via3
-box values 5.460um 91.355um 5.780um 91.675um; paint via3
-box values 5.460um 100.125um 5.780um 100.445um; paint via3
-box values 61.655um 42.310um 61.975um 42.630um; paint via3
-box values 61.655um 100.125um 61.975um 100.445um; paint via3
-box values 61.655um 107.705um 61.975um 108.025um; paint via3
+box values 7.460um 100.765um 7.780um 101.085um; paint via3
+box values 44.835um 42.310um 45.155um 42.630um; paint via3
+box values 44.835um 93.275um 45.155um 93.595um; paint via3
+box values 44.835um 98.845um 45.155um 99.165um; paint via3
+box values 44.835um 107.065um 45.155um 107.385um; paint via3
+box values 6.475um 29.715um 6.795um 30.035um; paint via3
+box values 6.475um 80.835um 6.795um 81.155um; paint via3
+box values 6.475um 91.995um 6.795um 92.315um; paint via3
 box values 42.505um 55.742um 42.825um 56.062um; paint via3
 box values 42.505um 64.415um 42.825um 64.735um; paint via3
-box values 42.505um 107.705um 42.825um 108.025um; paint via3
+box values 42.505um 107.065um 42.825um 107.385um; paint via3
 box values 11.300um 41.670um 11.620um 41.990um; paint via3
 box values 11.300um 63.135um 11.620um 63.455um; paint via3
 box values 11.300um 74.845um 11.620um 75.165um; paint via3
 box values 11.300um 84.035um 11.620um 84.355um; paint via3
-box values 11.300um 103.965um 11.620um 104.285um; paint via3
+box values 11.300um 101.405um 11.620um 101.725um; paint via3
 box values 11.940um 37.380um 12.260um 37.700um; paint via3
 box values 11.940um 80.835um 12.260um 81.155um; paint via3
 box values 1.635um 37.380um 1.955um 37.700um; paint via3
 box values 1.635um 73.565um 1.955um 73.885um; paint via3
 box values 1.635um 79.555um 1.955um 79.875um; paint via3
-box values 2.275um 55.742um 2.595um 56.062um; paint via3
-box values 2.275um 100.765um 2.595um 101.085um; paint via3
 box values 15.850um 38.020um 16.170um 38.340um; paint via3
 box values 15.850um 42.950um 16.170um 43.270um; paint via3
 box values 15.850um 82.755um 16.170um 83.075um; paint via3
-box values 30.835um 73.565um 31.155um 73.885um; paint via3
-box values 30.835um 79.555um 31.155um 79.875um; paint via3
-box values 30.835um 108.985um 31.155um 109.305um; paint via3
 box values 12.580um 42.950um 12.900um 43.270um; paint via3
 box values 12.580um 84.675um 12.900um 84.995um; paint via3
-box values 44.105um 63.775um 44.425um 64.095um; paint via3
-box values 44.105um 79.555um 44.425um 79.875um; paint via3
-box values 44.105um 101.405um 44.425um 101.725um; paint via3
+box values 5.835um 55.742um 6.155um 56.062um; paint via3
+box values 5.835um 91.355um 6.155um 91.675um; paint via3
+box values 23.320um 74.205um 23.640um 74.525um; paint via3
+box values 23.320um 79.555um 23.640um 79.875um; paint via3
+box values 23.320um 99.485um 23.640um 99.805um; paint via3
 box values 3.540um 64.415um 3.860um 64.735um; paint via3
 box values 3.540um 74.205um 3.860um 74.525um; paint via3
 box values 3.540um 80.835um 3.860um 81.155um; paint via3
-box values 3.540um 91.995um 3.860um 92.315um; paint via3
-box values 20.520um 94.555um 20.840um 94.875um; paint via3
-box values 20.520um 100.125um 20.840um 100.445um; paint via3
-box values 20.520um 108.345um 20.840um 108.665um; paint via3
-box values 20.520um 113.275um 20.840um 113.595um; paint via3
+box values 3.540um 92.635um 3.860um 92.955um; paint via3
 box values 13.475um 74.845um 13.795um 75.165um; paint via3
 box values 13.475um 81.475um 13.795um 81.795um; paint via3
-box values 13.475um 102.045um 13.795um 102.365um; paint via3
-box values 19.880um 75.485um 20.200um 75.805um; paint via3
-box values 19.880um 91.355um 20.200um 91.675um; paint via3
-box values 19.880um 104.605um 20.200um 104.925um; paint via3
-box values 0.675um 102.685um 0.995um 103.005um; paint via3
+box values 13.475um 98.845um 13.795um 99.165um; paint via3
+box values 20.230um 75.485um 20.550um 75.805um; paint via3
+box values 20.230um 92.635um 20.550um 92.955um; paint via3
+box values 20.230um 103.965um 20.550um 104.285um; paint via3
+box values 44.105um 63.775um 44.425um 64.095um; paint via3
+box values 44.105um 82.115um 44.425um 82.435um; paint via3
+box values 44.105um 91.355um 44.425um 91.675um; paint via3
+box values 32.935um 98.845um 33.255um 99.165um; paint via3
+box values 32.935um 108.345um 33.255um 108.665um; paint via3
+box values 32.935um 112.635um 33.255um 112.955um; paint via3
+box values 2.900um 91.995um 3.220um 92.315um; paint via3
+box values 2.900um 100.125um 3.220um 100.445um; paint via3
+box values 11.940um 93.275um 12.260um 93.595um; paint via3
+box values 11.940um 99.485um 12.260um 99.805um; paint via3
+box values 0.675um 99.485um 0.995um 99.805um; paint via3
 box values 0.675um 108.345um 0.995um 108.665um; paint via3
-box values 1.635um 91.355um 1.955um 91.675um; paint via3
-box values 1.635um 101.405um 1.955um 101.725um; paint via3
-box values 8.100um 100.765um 8.420um 101.085um; paint via3
-box values 8.100um 107.705um 8.420um 108.025um; paint via3
-box values 0.035um 97.565um 0.355um 97.885um; paint via3
-box values 0.035um 107.705um 0.355um 108.025um; paint via3
+box values 0.035um 98.205um 0.355um 98.525um; paint via3
+box values 0.035um 107.065um 0.355um 107.385um; paint via3
 box values 14.115um 75.485um 14.435um 75.805um; paint via3
 box values 14.115um 82.115um 14.435um 82.435um; paint via3
 box values 1.940um 6.110um 3.050um 7.220um; paint mimcc
@@ -2534,43 +2532,43 @@ box values 46.900um 6.110um 74.740um 33.950um; paint mimcc
 box values 67.930um 46.550um 74.770um 53.390um; paint mimcc
 
 # NET NAMES AND PORTS
-box values 38.480um 93.285um 38.780um 93.585um; label in c m3; port make
+box values 38.480um 94.565um 38.780um 94.865um; label in c m3; port make
 box values 4.840um 4.010um 5.140um 4.310um; label test c m3; port make
-box values 51.380um 73.575um 51.680um 73.875um; label amp c m3; port make
+box values 47.620um 74.215um 47.920um 74.515um; label amp c m3; port make
 box values 0.070um 4.010um 0.370um 4.310um; label fb c m3; port make
 box values 36.520um 80.205um 36.820um 80.505um; label out c m3; port make
-box values 50.640um 91.365um 50.940um 91.665um; label vref c m3; port make
-box values 33.630um 113.925um 33.930um 114.225um; label ibias c m3; port make
+box values 50.440um 98.855um 50.740um 99.155um; label vref c m3; port make
+box values 28.680um 112.005um 28.980um 112.305um; label ibias c m3; port make
 box values 36.880um 84.045um 37.180um 84.345um; label vdd c m3; port make
 box values 36.210um 71.655um 36.510um 71.955um; label vss c m3; port make
 box values 9.810um 81.485um 10.110um 81.785um; label cis c m3
 box values 40.290um 80.845um 40.590um 81.145um; label cns c m3
 box values 31.130um 37.390um 31.430um 37.690um; label cns1 c m3
 box values 53.030um 37.390um 53.330um 37.690um; label cns2 c m3
-box values 5.635um 108.355um 5.935um 108.655um; label gbn c m3
-box values 9.625um 101.415um 9.925um 101.715um; label gci c m3
-box values 14.300um 107.715um 14.600um 108.015um; label gcn c m3
+box values 5.240um 100.135um 5.540um 100.435um; label gbn c m3
+box values 14.090um 99.495um 14.390um 99.795um; label gci c m3
+box values 5.635um 108.355um 5.935um 108.655um; label gcn c m3
 box values 16.825um 72.295um 17.125um 72.595um; label gni c m3
 box values 43.510um 84.685um 43.810um 84.985um; label ic c m3
 box values 58.315um 64.425um 58.615um 64.725um; label kb1 c m3
-box values 51.480um 109.635um 51.780um 109.935um; label kb1s c m3
-box values 57.860um 107.715um 58.160um 108.015um; label kd c m3
-box values 40.170um 100.775um 40.470um 101.075um; label ks c m3
+box values 41.580um 108.995um 41.880um 109.295um; label kb1s c m3
+box values 57.280um 107.075um 57.580um 107.375um; label kd c m3
+box values 31.935um 92.005um 32.235um 92.305um; label ks c m3
 box values 4.555um 37.390um 4.855um 37.690um; label m2d c m3
-box values 46.275um 82.125um 46.575um 82.425um; label nc c m3
+box values 46.275um 79.565um 46.575um 79.865um; label nc c m3
 box values 12.250um 74.215um 12.550um 74.515um; label sd c m3
-box values 29.620um 103.335um 29.920um 103.635um; label st c m3
-box values 30.050um 97.575um 30.350um 97.875um; label st1 c m3
-box values 38.220um 108.355um 38.520um 108.655um; label vbk c m3
+box values 31.340um 100.775um 31.640um 101.075um; label st c m3
+box values 31.770um 98.215um 32.070um 98.515um; label st1 c m3
+box values 36.630um 112.645um 36.930um 112.945um; label vbk c m3
 box values 36.120um 65.065um 36.420um 65.365um; label vbnf c m3
 box values 23.435um 56.392um 23.735um 56.692um; label vbp c m3
-box values 8.350um 91.365um 8.650um 91.665um; label vci c m3
-box values 11.140um 55.752um 11.440um 56.052um; label vcif c m3
+box values 3.585um 29.725um 3.885um 30.025um; label vci c m3
+box values 12.920um 55.752um 13.220um 56.052um; label vcif c m3
 box values 40.860um 74.855um 41.160um 75.155um; label vcn c m3
-box values 37.730um 75.495um 38.030um 75.795um; label vcnf c m3
+box values 37.905um 75.495um 38.205um 75.795um; label vcnf c m3
 box values 26.890um 4.010um 27.190um 4.310um; label x c m3
 box values 17.380um 82.125um 17.680um 82.425um; label xbc c m3
-box values 55.175um 79.565um 55.475um 79.865um; label xn c m3
+box values 55.175um 82.125um 55.475um 82.425um; label xn c m3
 box values 10.345um 38.030um 10.645um 38.330um; label xr c m3
 
 select top cell
