@@ -140,15 +140,15 @@ doc/csa-hand-sizing.md.
      - high
      - A second, non-inverting stage (nfet input, pfet mirror) drives ``amp``, and the first-stage output
        ``x`` swings only tens of mV. The dominant pole is a 1.6 pF MIM at ``x``. Extracted DC gain is
-       75.7 dB or more at every corner and 78.2 dB or more in every sample.
+       77.9 dB or more at every corner and 80.6 dB or more in every sample (4ae3395).
      - ``signoff run``, spec rows dc_gain, dc_gain_mc, pm, pm_mc
    * - D7
      - ENC 46.9 to 60.9 e- extracted against 50 e-. At tt 27 C on the schematic: input 31.0, second
        stage 25.9, fold sink 24.4, fold cascode 16.9 and load 16.4 e-.
      - high
-     - Fixed by the current-reuse first stage (D13). Extracted ENC is 34.8 to 43.9 e- over the ten
-       corners (worst fs_27) and 41.7 to 44.4 e- over 30 samples at tt_27, so both rows keep at least 5.6 e-
-       below the limit and 0.6 e- below the 45 e- target.
+     - Fixed by the current-reuse first stage (D13). Extracted ENC is 34.5 to 43.5 e- over the ten
+       corners (worst fs_27) and 41.5 to 44.3 e- over 30 samples at tt_27 (4ae3395), so both rows keep at least 5.7 e-
+       below the limit and 0.7 e- below the 45 e- target.
      - spec rows enc and enc_mc
    * - D8
      - The ac bench read 0.6 dB high at 10 Hz with a 1 GH inductor, because below the reset
@@ -173,21 +173,19 @@ doc/csa-hand-sizing.md.
        nfet cascode keeps 174 mV at the low edge, the nfet input 185 mV and the pfet input 141 mV; at ff
        -40 C the pfet input keeps 117 mV. At ss -40 C with passives low the current is 8.50 uA and every
        first-stage VDS at rest and at the low edge is 174 mV or more. The loop and tran benches pass at
-       all four crossings (PM 70.3 deg or more, 160 to 239 mV/fC, INL 0.18 % or less). The high edge
-       there is D11's bench limit.
-     - ``signoff sim signoff/csa_cross.toml op loop tran --samples 0`` (fc0b8d6 with the configuration
-       of 6ea7a5b, 2026-12-23)
+       all four crossings (PM 70.9 deg or more, 163 to 247 mV/fC, INL 0.31 % or less). The high edge at
+       ff -40 C is D11's bench limit.
+     - ``signoff sim signoff/csa_cross.toml op loop tran --samples 0`` (4ae3395, 2026-12-23)
    * - D11
      - The op bench moves vref to put ``amp`` at the window edges. A vref of 0.925 V lies above what the
        reset pair can follow from ``in``, its return device leaves saturation and ``amp`` runs to the
-       supply. With the reset pair now at l 2 (D19) this happens at five corners (tt_m40, ss_m40,
-       ff_m40, sf_27, sf_m40) and at three crossings (ss with passives low at -40 and 27 C, ff -40 C
-       with passives high), and the bench's operating point there converges only by the transient
-       fallback.
+       supply. With the reset pair now at l 2 (D19) this happens at four corners at 4ae3395 (tt_m40,
+       ff_m40, sf_27, sf_m40; ss_m40 too before it) and at the crossing ff -40 C with passives high, and
+       the bench's operating point there converges only by the transient fallback.
      - low
      - A limit of the bench's method, not of the circuit, which holds vref at 0.6 V and reaches the edges
        with charge. The tran bench drives the window with 1 fC of each sign (INL- 0.53 % or less on the
-       schematic, 0.24 % or less extracted), and the review of the change checked headroom at the peak of
+       schematic, 0.42 % or less extracted at 4ae3395), and the review of the change checked headroom at the peak of
        a real step (V7).
      - op and tran benches
    * - D12
@@ -216,7 +214,7 @@ doc/csa-hand-sizing.md.
        nfet branch and ``rref`` (12 x 43.7 um) with a mirrored 0.22 uA both hang from ``x``; a pA
        transconductor (``msa``, ``msb``, mirror ``msd``/``msc``, tail ``msta``/``mstb``) compares the two
        drops and drives ``gni``. The current is 30 times the reference, about 6.2 uA, at every corner.
-       idd is 8.32 to 8.76 uA over the corners and 7.99 to 9.22 uA over 30 samples, extracted.
+       idd is 8.32 to 8.76 uA over the corners and 7.86 to 9.15 uA over 30 samples, extracted.
      - spec rows idd and idd_mc
    * - D15
      - The servo's reference mirror ``mbx`` sat directly on ``xr``. Through the servo its output
@@ -295,7 +293,7 @@ doc/csa-hand-sizing.md.
        one last operating point.
      - noise bench at fs_27, ``enc_full_shot_e``
    * - D22
-     - Extraction adds about 25 % to ENC (34.1 to 43.9 e- at fs_27), against 7 % for the folded cascode.
+     - Extraction adds about 25 % to ENC (34.1 to 43.5 e- at fs_27), against 7 % for the folded cascode.
        ``in`` carries 66 fF of wiring to the supplies and ``gni`` 60 fF, of which the bottom plate of ``cc``
        is about 30 fF; both add to the input capacitance. Local feedback through the remaining coupling into
        ``gni`` (1.5 fF from ``x``, 0.3 fF from ``amp``) costs another 5 %.
@@ -327,7 +325,7 @@ doc/csa-hand-sizing.md.
      - high
      - The amp pole was lifted first (D19), then Cx set at 28 um (1.6 pF) for the first stage's 256 uS.
        The crossover is 1.5 to 3.0 MHz on the schematic. Margin is 75.0 deg or more on the schematic and
-       65.3 deg at ss_m40 extracted (75.2 deg or more over the samples).
+       66.1 deg at ss_m40 extracted (75.7 deg or more over the samples).
      - loop bench; spec rows pm and pm_mc
    * - V3
      - Review: ``x`` sits at the VGS of ``m2n`` and leaves no room for deeper sink degeneration.
@@ -355,7 +353,7 @@ doc/csa-hand-sizing.md.
    * - V6
      - Review: the worst sample drew 13 % over nominal, so about 1 uA could be added before idd_mc failed.
      - medium
-     - The current is now set by a resistor ratio (D14). The spread over 30 samples is 7.99 to 9.22 uA
+     - The current is now set by a resistor ratio (D14). The spread over 30 samples is 7.86 to 9.15 uA
        extracted against 8.64 uA nominal.
      - spec row idd_mc
    * - T2
@@ -385,7 +383,7 @@ doc/csa-hand-sizing.md.
      - low
      - None in the formula, which the tests hold at 59, 61, 75 and 105 deg, with the plateau phase near
        0 deg and near 180 deg on both branches of cph. Closed-loop stability is shown by the tran bench
-       at every corner and crossing: 1 fC steps of both signs settle with INL of 0.22 % or less.
+       at every corner and crossing: 1 fC steps of both signs settle with INL of 0.42 % or less.
      - tests/test_margin.py; tran bench
    * - T5
      - INL is relative, so a dead amplifier passes it: with the drain of ``m2p`` off ``amp`` the gain
@@ -417,7 +415,7 @@ doc/csa-hand-sizing.md.
      - Not fixed. The idd rows are judged at the operating point and pass; the surge is outside the
        specification but a pixel array would see it on its supply. A current limit in the second stage (a
        source in series with ``m2d``, or a clamp on ``x``) must come with an overload bench.
-     - start-up bench (``idd_peak_ua``, 63 to 106 uA at the ten corners); vdd step bench; pending
+     - start-up bench (``idd_peak_ua``, 64 to 108 uA at the ten corners); vdd step bench; pending
        ``also-sized:overload``
    * - V9
      - Review: the reset pair's ``mkb`` has 2 mV over its saturation voltage at sf_m40 with ``amp`` at the
@@ -471,24 +469,24 @@ doc/csa-hand-sizing.md.
        phase margin pass at fs_27.
      - tran and loop benches at fs_27
    * - V16
-     - Start-up bench: at sf_m40 idd takes 2.08 s to settle after power-up (0.04 to 0.31 s elsewhere).
-       The replica ``mrrb`` of the ``vbnf`` filter hangs from ``ibias`` at 0.47 to 0.57 V, below the VSG
-       that a narrow pfet needs cold, so ``gbn`` sits at vss and the replica carries 0.03 pA instead of
-       8 pA (0.55 to 1.4 pA at the other -40 C corners). ``vbnf`` then charges through ``mrfb`` at a
-       fraction of a pA, and ``m2s`` and ``mfsink`` run short (idd 7.0 to 8.0 uA) for about 2 s while
-       ``amp`` is already at vref. The cell ends at the op bench's rest point.
+     - Start-up bench: at sf_m40 idd took 2.08 s to settle after power-up (0.04 to 0.31 s elsewhere).
+       The pfet replica ``mrrb`` of the ``vbnf`` filter hung from ``ibias`` at 0.47 to 0.57 V, below the
+       VSG that a narrow pfet needs cold, so ``gbn`` sat at vss and the replica carried 0.03 pA instead
+       of 8 pA (0.55 to 1.4 pA at the other -40 C corners). ``vbnf`` then charged through ``mrfb`` at a
+       fraction of a pA, and ``m2s`` and ``mfsink`` ran short (idd 7.0 to 8.0 uA) for about 2 s while
+       ``amp`` was already at vref. The cell ended at the op bench's rest point.
      - medium
-     - Not fixed in this change. The fix is the one V7 made for ``vcif``: ``mrfb`` and ``mrrb`` as
-       nfet_01v8 w 0.42 l 1 with the body at vss, and ``mrsb`` as a pfet_01v8 w 0.42 l 10 source on
-       ``kb1``. On the extracted netlist edited by hand the replica carries 5.6 to 22 pA at all ten
-       corners and sf_m40 settles in 38 ms; noise and loop were not rerun with it. ``mrrcn`` is starved
-       at sf_m40 too (3.2 pA) but ``vcnf`` settles within about 50 ms.
-     - start-up bench; pending ``also-sized:startup_vbnf``
+     - Fixed in 4ae3395 as V7 fixed ``vcif``: ``mrfb`` and ``mrrb`` are nfet_01v8 w 0.42 l 1 with the
+       body at vss, and ``mrsb`` a pfet_01v8 w 0.42 l 10 source on ``kb1``. sf_m40 now settles in 36 ms
+       (idd) and every row still passes in the sign-off. The 1 fC peak at the shaper rises 6 % at ff_m40
+       and INL- there from 0.14 to 0.42 % (limit 2 %); the path has not been traced. ``mrrcn`` is
+       starved at sf_m40 too (3.2 pA), but ``vcnf`` settles within about 50 ms.
+     - start-up bench at the ten corners; ``signoff run`` at 4ae3395
    * - V17
      - vdd step bench: the pfet input's source is vdd while the detector returns to ground, so a supply
        step reaches ``in`` as about Cdet times the step, 0.5 fC per mV. ``amp`` is back within 10 mV of
-       vref within 100 us only for steps of 0.2 to 3 mV, and within 3 ms for 8 to 10.6 mV. Larger steps
-       move the nfet input's current, which only the servo restores, in 7 to 126 ms.
+       vref within 100 us only for steps of 0.2 to 4 mV, and within 3 ms for 8 to 10.8 mV (4ae3395).
+       Larger steps move the nfet input's current, which only the servo restores, in 7 to 126 ms.
      - medium
      - None in the cell: at the five corners run, no step of up to 10 % either way loses the operating
        point, and every one ends at the rest point of the new supply. A pixel matrix must keep the csa

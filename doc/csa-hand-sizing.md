@@ -85,7 +85,7 @@ cells/csa.json holds all 51 transistors (200 fingers), the 13 resistors and the 
 | reset chain (mk1 7 nA, tail and filter replicas 8 pA each) | 0.01 |
 | total, idd_ua | 8.64 |
 
-idd is 8.32 to 8.76 uA over the ten corners and 7.99 to 9.22 uA over the 30 samples, extracted. The
+idd is 8.32 to 8.76 uA over the ten corners and 7.86 to 9.15 uA over the 30 samples, extracted. The
 nfet input's current does not follow the corners, because the servo sets it from a resistor ratio.
 
 ## Headroom
@@ -133,20 +133,29 @@ change checked the margins at the peak of a real step. The crossings of passives
 The DC gain row reads the ac bench at 10 Hz. Below about 10 Hz the servo holds the nfet input's
 current, so the 1 Hz figure is the pfet input alone; it stays above 71 dB.
 
-On the extracted netlist every binding row is met at all ten corners and in all 30 samples:
+On the extracted netlist every binding row is met at all ten corners and in all 30 samples. These
+figures come from `signoff run signoff/csa.toml -j 5` in a clone of 4ae3395 on 2026-12-23, after the
+`vbnf` filter became an nfet pseudo-resistor (design review V16); the schematic table above is of
+2b09bf2, which differs only in that filter.
 
 | row | worst extracted figure | where |
 |---|---|---|
-| enc | 43.9 e- (limit 50) | fs_27 (34.8 at ff_m40 the least) |
-| enc_mc | 44.4 e- (limit 50) | tt_27, sample 27 (41.7 the least) |
-| inl_pos, inl_pos_mc | 0.14 %, 0.11 % | ff_27, tt_27 |
-| inl_neg, inl_neg_mc | 0.21 %, 0.17 % | ff_27, tt_27 |
-| idd, idd_mc | 8.76 uA, 9.22 uA | sf_27, tt_27 sample 7 (7.99 the least) |
-| dc_gain, dc_gain_mc | 75.7 dB, 78.2 dB | ff_27, tt_27 |
-| pm, pm_mc | 65.3 deg, 75.2 deg | ss_m40, tt_27 |
-| charge_gain | 169.9 to 229.0 mV/fC | ss_27 the least |
-| area | 8847 um2 | bounding box (the 5000 um2 goal is missed) |
-| rise (stretch) | 129 ns (limit 440) | fs_27 |
+| enc | 43.5 e- (limit 50) | fs_27 (34.5 at ff_m40 the least) |
+| enc_mc | 44.3 e- (limit 50) | tt_27, sample 24 (41.5 the least) |
+| inl_pos, inl_pos_mc | 0.17 %, 0.12 % | ff_m40, tt_27 |
+| inl_neg, inl_neg_mc | 0.42 %, 0.24 % | ff_m40, tt_27 |
+| idd, idd_mc | 8.76 uA, 9.15 uA | sf_27, tt_27 sample 21 (7.86 the least) |
+| dc_gain, dc_gain_mc | 77.9 dB, 80.6 dB | ff_27, tt_27 |
+| pm, pm_mc | 66.1 deg, 75.7 deg | ss_m40, tt_27 |
+| charge_gain | 172.3 to 236.8 mV/fC | ss_27 the least, ff_m40 the greatest |
+| area | 8748 um2 | bounding box (the 5000 um2 goal is missed) |
+| rise (stretch) | 131 ns (limit 440) | fs_27 |
+
+With the old pfet filter, whose replica carried under 1.4 pA at the cold corners, the sign-off at
+2b09bf2 read ENC 43.9 e-, INL- 0.21 %, DC gain 75.7 dB and PM 65.3 deg at worst. With the new
+filter the 1 fC peak at the shaper rises 6 % at ff_m40 and INL- there from 0.14 to 0.42 %. `vbnf`
+biases both the second-stage sink and the follower sink, but the path by which its filter moves
+the step has not been traced.
 
 Extraction adds about 25 % to ENC, against 7 % for the folded cascode. `in` carries 66 fF of wiring
 to the supplies and `gni` 60 fF, about 30 fF of it the bottom plate of `cc`, and both add to the
@@ -160,21 +169,22 @@ review D22). The charge gain is lower extracted for the same reason and because 
 sky130 moves resistors and capacitors together, so the crossings that the corners allow are ss
 transistors with passives low and ff transistors with passives high. signoff/csa_cross.toml holds
 them at -40 and 27 C. The run was `signoff sim signoff/csa_cross.toml op loop tran --samples 0` on
-the extracted netlist (capacitance only), in a clone of fc0b8d6 with the configuration of 6ea7a5b,
-on 2026-12-23:
+the extracted netlist (capacitance only), in a clone of 4ae3395 on 2026-12-23:
 
 | corner | idd (uA) | PM (deg) | crossover (MHz) | gain at amp (mV/fC) | INL+ (%) | INL- (%) | rise (ns) | sense drop (mV) | least first-stage VDS (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 8.64 | 77.7 | 1.49 | 195 | 0.10 | 0.14 | 100 | 114 | 188 (pfet input) |
-| ss_m40, passives low | 8.50 | 79.9 | 1.78 | 239 | 0.10 | 0.04 | 84 | 88 | 175 (nfet input) |
-| ss_27, passives low | 8.74 | 83.1 | 1.43 | 233 | 0.11 | 0.18 | 101 | 95 | 217 (nfet cascode, low edge) |
-| ff_m40, passives high | 8.35 | 70.3 | 1.90 | 167 | 0.08 | 0.07 | 83 | 125 | 117 (pfet input) |
-| ff_27, passives high | 8.52 | 75.7 | 1.43 | 160 | 0.08 | 0.12 | 105 | 134 | 141 (pfet input) |
+| tt_27 | 8.64 | 77.3 | 1.49 | 200 | 0.11 | 0.22 | 100 | 114 | 188 (pfet input) |
+| ss_m40, passives low | 8.50 | 78.7 | 1.77 | 247 | 0.13 | 0.31 | 84 | 88 | 174 (nfet input) |
+| ss_27, passives low | 8.74 | 81.7 | 1.42 | 241 | 0.13 | 0.29 | 102 | 95 | 217 (nfet cascode, low edge) |
+| ff_m40, passives high | 8.35 | 70.9 | 1.90 | 170 | 0.09 | 0.16 | 82 | 125 | 117 (pfet input) |
+| ff_27, passives high | 8.53 | 76.0 | 1.43 | 163 | 0.10 | 0.17 | 104 | 134 | 141 (pfet input) |
 
-Every row holds at the crossings. The charge gain spans 160 to 239 mV/fC, inside the 125 to 500
-mV/fC of the charge_gain row, and the phase margin is lowest at ff -40 C with capacitors high (70.3
-deg). The op bench's high edge fails at ss_m40 and ss_27 with passives low and at ff_m40 with them
-high, which is the bench limit of design review D11, not a margin of the circuit.
+Every row holds at the crossings. The charge gain spans 163 to 247 mV/fC, inside the 125 to 500
+mV/fC of the charge_gain row, and the phase margin is lowest at ff -40 C with capacitors high (70.9
+deg). The op bench's high edge fails at ff_m40 with passives high, which is the bench limit of
+design review D11, not a margin of the circuit. The same run at fc0b8d6's circuit, before the
+`vbnf` filter change (V16), gave PM 70.3 deg or more, 160 to 239 mV/fC and INL 0.18 % or less, and
+its high edge failed at the two ss crossings as well.
 
 ## Extraction with R and C
 
@@ -184,7 +194,8 @@ signoff/csa_rc.toml op ac loop noise --corner tt_27,sf_27,ff_27,ss_m40,fs_27 --s
 `signoff sim signoff/csa_rc.toml tran --corner tt_27,ff_27,ss_27,fs_27 --samples 0`, in a clone of
 fc0b8d6 with the configuration of 6ea7a5b, on 2026-12-23. The tran bench kept its full list of 21
 charges, about 60 s per charge step and 21 minutes a corner. The corners are tt_27 and the worst
-corner of each row in the sign-off at 2b09bf2, whose capacitance-only figures stand beside them:
+corner of each row in the sign-off at 2b09bf2, whose capacitance-only figures stand beside them.
+Both are of the circuit before the `vbnf` filter change of 4ae3395:
 
 | row | corner | C only | R and C | change |
 |---|---|---|---|---|
@@ -217,48 +228,46 @@ The start-up bench ramps vdd from 0 to 1.2 V in 1 us with every node discharged,
 takes the last moment that `amp` lies more than 10 mV from vref and idd more than 5 % from its final
 value. It then compares the end of the run with the op bench's rest point. The figures come from
 `signoff sim signoff/csa.toml startup --samples 0` on the extracted netlist (capacitance only),
-cold and slow corners first, at a98ddef's circuit on 2026-12-23. That run's deck also saved
-v(vdd); sf_m40 and tt_27 were run again on the committed deck and gave the same figures:
+cold and slow corners first, in a clone of 4ae3395 on 2026-12-23:
 
 | corner | amp settled (ms) | idd settled (ms) | idd at the end (uA) | op idd (uA) | amp at the end (V) | idd peak (uA) |
 |---|---|---|---|---|---|---|
-| ss_m40 | 38.7 | 64.1 | 8.525 | 8.525 | 0.6026 | 63.2 |
-| sf_m40 | 43.0 | 2080 | 8.535 | 8.536 | 0.6021 | 64.1 |
-| fs_m40 | 101.0 | 101.2 | 8.317 | 8.317 | 0.6049 | 87.9 |
-| tt_m40 | 70.6 | 61.3 | 8.438 | 8.438 | 0.6035 | 84.5 |
-| ff_m40 | 118.9 | 108.3 | 8.337 | 8.337 | 0.6042 | 105.9 |
-| ss_27 | 248.5 | 260.7 | 8.729 | 8.729 | 0.6021 | 68.5 |
-| sf_27 | 164.9 | 178.3 | 8.758 | 8.758 | 0.6016 | 65.4 |
-| fs_27 | 311.5 | 311.2 | 8.463 | 8.463 | 0.6048 | 77.5 |
-| tt_27 | 240.1 | 248.2 | 8.643 | 8.643 | 0.6032 | 87.6 |
-| ff_27 | 232.6 | 239.9 | 8.540 | 8.540 | 0.6040 | 91.1 |
+| ss_m40 | 36.5 | 44.1 | 8.525 | 8.525 | 0.6026 | 64.2 |
+| sf_m40 | 38.2 | 36.2 | 8.538 | 8.537 | 0.6021 | 70.7 |
+| fs_m40 | 106.3 | 106.5 | 8.318 | 8.318 | 0.6049 | 88.1 |
+| tt_m40 | 76.7 | 79.6 | 8.439 | 8.439 | 0.6035 | 85.9 |
+| ff_m40 | 137.8 | 142.2 | 8.337 | 8.337 | 0.6042 | 108.2 |
+| ss_27 | 249.8 | 261.9 | 8.729 | 8.729 | 0.6021 | 68.5 |
+| sf_27 | 166.0 | 179.4 | 8.758 | 8.758 | 0.6016 | 66.0 |
+| fs_27 | 323.5 | 323.2 | 8.463 | 8.463 | 0.6048 | 78.0 |
+| tt_27 | 242.6 | 250.6 | 8.643 | 8.643 | 0.6032 | 87.9 |
+| ff_27 | 234.9 | 242.2 | 8.541 | 8.541 | 0.6040 | 91.3 |
 
-Every corner settles to the op bench's rest point: idd within 0.011 %, `amp`, `x` and `gni` within
-0.05 mV. The slow part is the servo's pA tail charging `gni`, 0.04 to 0.3 s. At sf_m40 idd takes
-2.1 s, because the replica of the `vbnf` filter has no drive cold (design review V16). The supply
-surge of V8 shows in the idd peak, 63 to 106 uA. A 5 us time step over the first 0.6 s moves the
-settle times by less than 0.25 %.
+Every corner settles to the op bench's rest point, with idd within 0.001 % and `amp`, `x` and `gni`
+within 0.001 mV. The slow part is the servo's pA tail charging `gni`, 0.04 to 0.32 s. Before
+4ae3395 idd took 2.1 s at sf_m40, because the replica of the `vbnf` filter had no drive cold (design
+review V16). The supply surge of V8 shows in the idd peak, 64 to 108 uA. A 5 us time step over the
+first 0.6 s moved the settle times of the earlier circuit by less than 0.25 %.
 
 The vdd step bench starts from the rest point and steps vdd by a 10 ns edge. It searches for the
 largest step each way after which `amp` is back within 10 mV of vref, and idd within 5 % of the rest
 current at the new supply, within a window, and then runs a 10 % step for 1 s. The figures come from
-`signoff sim signoff/csa.toml vstep --samples 0` at a98ddef's circuit on 2026-12-23 (tt_27,
-sf_m40, ss_m40 and ff_27 with a deck that also saved v(vdd), fs_27 with the committed deck):
+`signoff sim signoff/csa.toml vstep --samples 0` in a clone of 4ae3395 on 2026-12-23:
 
 | corner | largest step back within 100 us, up / down (mV) | within 3 ms, up / down (mV) | +10 %: amp / idd back (ms), idd peak (uA) | -10 %: amp / idd back (ms) |
 |---|---|---|---|---|
-| tt_27 | 0.30 / 0.53 | 8.0 / 8.5 | 92 / 102, 103 | 79 / 116 |
-| sf_m40 | 2.2 / 1.9 | 8.2 / 8.4 | 31 / 39, 106 | 37 / 52 |
-| ss_m40 | 3.2 / 3.3 | 10.6 / 10.6 | 23 / 26, 97 | 27 / 35 |
-| ff_27 | 0.33 / 0.63 | 8.4 / 8.9 | 83 / 92, 115 | 64 / 104 |
-| fs_27 | 0.22 / 0.61 | 8.1 / 8.5 | 108 / 110, 98 | 81 / 126 |
+| tt_27 | 0.32 / 0.56 | 8.0 / 8.5 | 92 / 102, 103 | 79 / 116 |
+| sf_m40 | 2.12 / 2.35 | 8.3 / 8.5 | 31 / 37, 106 | 37 / 50 |
+| ss_m40 | 3.08 / 4.03 | 10.8 / 10.8 | 23 / 26, 97 | 27 / 35 |
+| ff_27 | 0.38 / 0.71 | 8.4 / 8.9 | 82 / 91, 115 | 64 / 103 |
+| fs_27 | 0.24 / 0.63 | 8.0 / 8.5 | 108 / 110, 99 | 81 / 126 |
 
 The cell never loses its operating point: a 10 % step either way ends at the rest point of the new
-supply at all five corners. The pfet input's source is vdd while the detector returns to ground, so
-a vdd step reaches the input as a charge of about Cdet times the step, 0.5 fC per mV. Up to 0.2 to
-3 mV the reset returns it within 100 us like a small pulse. Up to about 8 to 10 mV it takes 0.4 to
-1.7 ms. Beyond that the nfet input's current is more than 5 % off and only the servo corrects it,
-which takes tens of ms (design review V17).
+supply at all five corners, with idd within 0.001 % and `amp` within 0.001 mV. The pfet input's
+source is vdd while the detector returns to ground, so a vdd step reaches the input as a charge of
+about Cdet times the step, 0.5 fC per mV. Up to 0.2 to 4 mV the reset returns it within 100 us like
+a small pulse. Up to about 8 to 11 mV it takes 0.3 to 1.2 ms. Beyond that the nfet input's current
+is more than 5 % off and only the servo corrects it, which takes tens of ms (design review V17).
 
 ## ENC by term
 
@@ -306,12 +315,12 @@ netlist at tt 27 C.
 
 ## What is open
 
-- The 45 e- target is met with 0.6 e- to spare. The extraction penalty (D22) is the largest margin
+- The 45 e- target is met with 0.7 e- to spare (4ae3395). The extraction penalty (D22) is the largest margin
   left: a placement that keeps `min`, `cc`, `mni`, Cf, Ctest and the reset's return devices together
   would shorten both `in` and `gni`.
 - The planted cascode fault fails dc_gain, but no cascode mis-sizing that keeps the amplifier working
   fails INL (D17). The inl entry stays pending.
-- Start-up and overload. The supply current runs to 63 to 106 uA for tens of ms at power-up and
+- Start-up and overload. The supply current runs to 64 to 108 uA for tens of ms at power-up and
   after large negative overloads or upward supply steps of 20 mV or more, because the second stage's
-  input has no current limit (review row V8). At sf_m40 idd takes 2.1 s to settle after power-up
-  (V16). The start-up and vdd step benches show both; the overload bench is not built yet.
+  input has no current limit (review row V8). The start-up and vdd step benches show it; the
+  overload bench is not built yet.
