@@ -6,9 +6,10 @@ term and the margins left against the specification.
 
 Schematic figures come from `signoff sim signoff/csa.toml op ac loop noise tran --schematic
 --samples 0` in a clone of commit 2b09bf2, on 2026-12-23. The ENC by term comes from
-`python3 -m also_sized.enc_terms` at commit 1903925 on the same date. Extracted figures come from
-`signoff run signoff/csa.toml -j 6` in a clone of 2b09bf2 on the same date (SIGNOFF OPEN, the one
-open item being the pending fault `csa:faults:cascode_bias_inl`).
+`python3 -m also_sized.enc_terms` at commit 1903925 on the same date. Both are of the circuit
+before 4ae3395, which changed only the `vbnf` filter. Extracted figures come from `signoff run
+signoff/csa.toml -j 5` in a clone of 4ae3395 on the same date (SIGNOFF OPEN, the one open item
+being the pending fault `csa:faults:cascode_bias_inl`). Other runs are named where they are used.
 
 ## Circuit
 
