@@ -23,9 +23,10 @@ set x_rest = "$&x_rest"
 set gni_rest = "$&gni_rest"
 
 * POWER-UP
-* uic starts every node at 0 V. The run is 6 s because vbnf takes 2 to 5 s at sf_m40, where the
-* replica of its pseudo-resistor holds 0.03 pA instead of 8 pA. The 20 us step resolves the ringing
-* of amp near 1 kHz at the cold corners while vbnf is low; 2 ms steps read its settle 28 % early.
+* uic starts every node at 0 V. The run is 6 s, long enough for the 2 s settle that sf_m40 showed
+* with the old pfet filter on vbnf; the slowest corner now settles in about 0.3 s. The 20 us step
+* resolves the ringing of amp near 1 kHz that the cold corners showed while vbnf was low; 2 ms steps
+* read its settle 28 % early.
 * Gear, because the trapezoidal rule alternates from step to step on the fast loop.
 option method=gear
 save i(vdd) v(vref) v(amp) v(in) v(xdut.x) v(xdut.gni) v(xdut.vcif) v(xdut.vcnf) v(xdut.vbnf) v(xdut.kd)
