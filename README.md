@@ -6,7 +6,8 @@ is a current-reuse pair: a pfet_01v8_lvt input and an nfet_01v8_lvt input whose 
 `in` by a 1.8 pF MIM, both cascoded into one node, with a slow servo that sets the nfet's current
 from a resistor ratio. A second, non-inverting stage drives `amp`. A Krummenacher continuous reset
 holds `amp` at `vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. ENC is 44.3 e- rms or
-less after extraction at every corner and mismatch sample. doc/csa-hand-sizing.md describes the
+less after extraction at every corner and mismatch sample (`signoff run signoff/csa.toml` at
+4ae3395, 2026-12-23). doc/csa-hand-sizing.md describes the
 sizing, doc/design_review.rst the faults found and fixed, and signoff/pending lists what is still
 unmet. Its track-and-hold `th`, the gm/ID tables and the sizer are still to come.
 
@@ -57,8 +58,8 @@ signoff/pending with its reason.
 `make pex` extracts wire resistance and capacitance (signoff/CELL_rc.toml), and
 `signoff sim signoff/csa_rc.toml BENCH --corner C` runs a bench on that netlist. The sign-off and
 CI extract capacitance only, because with resistance the csa netlist holds about 14,000 wire
-resistors and the tran bench takes about a minute for each of its 21 charge steps, some 21 minutes
-a corner. Over ten corners and 30 mismatch samples that would put `signoff run` hours past CI's 60
+resistors and the tran bench took about a minute for each of its 21 charge steps, some 21 minutes
+a corner (`signoff sim signoff/csa_rc.toml tran` at fc0b8d6's circuit, 2026-12-23). Over ten corners and 30 mismatch samples that would put `signoff run` hours past CI's 60
 minutes on two cores. At tt_27 and at the worst corner of each row the figures move by 0.4 % or
 less with resistance (doc/csa-hand-sizing.md, extraction with R and C).
 
