@@ -4,7 +4,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csa
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup netlist views gds drc lvs pex signoff test pytest pending clean
+.PHONY: all setup lut netlist views gds drc lvs pex signoff test pytest pending clean
 
 all: setup netlist gds signoff
 
@@ -15,6 +15,13 @@ build/.setup: pyproject.toml
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
+
+# TABLES
+# The CI table set: op columns at all ten corner-temperatures for the L values in use, noise at
+# tt 27 C. The full set is `also-sized lut` with its defaults.
+JOBS ?= $(shell nproc)
+lut: setup
+	$(PYTHON) -m also_sized.cli lut --grid specs/lut_ci.toml --out build/lut -j $(JOBS)
 
 # NETLISTS AND LAYOUTS
 # Views are built under build/views; `make views` copies them over the committed ones,

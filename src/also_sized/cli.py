@@ -1,17 +1,32 @@
 """Command-line front end: also-sized lut, size and verify."""
 
 import argparse
+import os
 import sys
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="also-sized")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, about in (("lut", "build the gm/ID tables"),
-                        ("size", "size a block from its specification"),
+
+    lut = commands.add_parser("lut", help="build the gm/ID tables")
+    lut.add_argument("--devices", nargs="+", default=["pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt"])
+    lut.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
+    lut.add_argument("--temps", nargs="+", default=["-40", "27"])
+    lut.add_argument("--grid", default="specs/lut.toml", help="table grid (TOML)")
+    lut.add_argument("--out", default="build/lut", help="folder of the tables")
+    lut.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
+                     help="ngspice runs at a time, one thread each")
+
+    for name, about in (("size", "size a block from its specification"),
                         ("verify", "compare predictions with ngspice")):
-        commands.add_parser(name, help=about, add_help=True)
-    args, _ = parser.parse_known_args(argv)
+        commands.add_parser(name, help=about)
+    args, rest = parser.parse_known_args(argv)
+    if args.command == "lut":
+        if rest:
+            parser.error(f"unrecognized arguments: {' '.join(rest)}")
+        from . import lut as lut_module
+        return lut_module.main(args)
     print(f"error: also-sized {args.command} is not built yet (see signoff/pending)", file=sys.stderr)
     return 1
 
