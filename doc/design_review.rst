@@ -4,8 +4,8 @@ Design review
 This table follows every fault of the design review of the plan (rows R1 to R11), the cases of the
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
-V15), the checks of the benches (rows T2 to T5) and the start-up and supply-step benches (rows V16
-and V17). A row names the case that fails, its severity, the fix or the reason there is none yet,
+V15), the checks of the benches (rows T2 to T5), the start-up and supply-step benches (rows V16
+and V17) and the gm/ID tables (rows L1 to L6). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -73,8 +73,12 @@ doc/csa-hand-sizing.md.
    * - R9
      - BSIM4 gives no noise among the operating-point outputs.
      - high
-     - Not built yet (tables).
-     - pending ``also-sized:lut``
+     - The op columns come from .dc on the full grid and the noise densities from .noise on a
+       sub-grid of it (6,720 points a corner-temperature). All 40 instances of a table run sit in one
+       circuit, each with its own drain meter, and the meters' currents add in a chain of unit
+       transresistances, so one .noise gives every instance's density by source. A corner-temperature
+       takes about 17 s of ngspice, not the 44 s that 6.5 ms a point would cost.
+     - tests/test_proof5.py; doc/lut.md
    * - R10
      - The CI time budget.
      - high
@@ -84,8 +88,11 @@ doc/csa-hand-sizing.md.
      - Models bin by total width, so one wide device differs from its fingers.
      - medium
      - The netlist writer emits one nf=1 instance per finger and never m=; the layout places one
-       gencell with nf fingers, which extracts as the same fingers.
-     - tests/test_netlist.py, lvs
+       gencell with nf fingers, which extracts as the same fingers. The tables hold one finger of
+       nf = 1. Found while building them (row L3): in the hsa mode that signoff runs, ngspice bins an
+       nf > 1 instance by w/nf, and only plain ngspice bins it by total width.
+     - tests/test_netlist.py, lvs; tests/test_proof5.py (Magic's four extracted fingers of
+       pfet_01v8_lvt carry the table's current times four within 1 %)
    * - S1
      - A droop bench with a still input misses leakage and feedthrough after a real peak.
      - medium
@@ -311,6 +318,56 @@ doc/csa-hand-sizing.md.
        tracks above them keep the same margin as tracks beside a capacitor.
      - tests/test_layout.py (``test_routing_metals_keep_nets_apart``,
        ``test_metal3_keeps_clear_of_capacitor_plates``); drc and lvs
+   * - L1
+     - gm/ID tables: ngspice's BSIM4 ``cgg`` leaves out the overlap capacitances, and its ``cgs`` and
+       ``cgd`` are the transcapacitances dQg/dVs and dQg/dVd, negative in normal use. For
+       nfet_01v8_lvt w 1 l 0.5 at VGS 0.6 and VDS 0.6, ``cgg`` read 2.252 fF and the AC gate admittance
+       2.741 fF.
+     - high
+     - The tables store ``cgg`` + ``cgso`` + ``cgdo`` + ``cgbo``, ``-cgs`` + ``cgso`` and ``-cgd`` +
+       ``cgdo``, which give 2.746 fF there. fT from the tables would otherwise read 22 % high at that
+       point.
+     - tests/test_proof5.py (cgg against the AC gate current of the device alone, within 2 %),
+       tests/test_lut.py
+   * - L2
+     - The finger width of nfet_01v8_lvt and nfet_03v3_nvt (1 um) and L values such as 0.5 um lie on
+       bin edges, and the bin ngspice takes there depends on its compatibility mode: nfet_01v8_lvt w 1
+       l 0.5 takes ``nlowvt_model.29`` (the bins that start there) in the hsa mode and
+       ``nlowvt_model.38`` (the bins that end there) without it.
+     - medium
+     - The tables run ngspice in the hsa mode, as signoff does, so a table and a sign-off bench take
+       the same bin. A bench run by hand must set ``ngbehavior=hsa`` to agree with both.
+     - tests/test_kit.py (``test_ngspice_takes_the_bin_that_starts_at_the_finger_width``)
+   * - L3
+     - In the hsa mode ngspice bins an instance of nf fingers by w/nf, so one pfet_01v8_lvt of w 16,
+       nf 4 at L 1 carries the same 19.41 uA as four fingers of w 4. Plain ngspice bins it by its
+       total width and gives 16.91 uA, 12.9 % less.
+     - low
+     - None needed: the netlists and the tables use fingers of nf = 1, which agree in both modes.
+     - tests/test_proof5.py (``test_a_multi_finger_device_is_the_table_times_its_fingers``)
+   * - L4
+     - sky130A's library section ``sf`` makes nfets fast and pfets slow, against its own header line
+       ("Slow N/Fast P"). At VGS 0.6 and VDS 0.6, L 0.5, nfet_01v8_lvt carries 2.30 uA/um at tt and
+       4.19 uA/um at sf, and pfet_01v8_lvt (VSG 0.7) 4.87 and 1.64 uA/um. ``fs`` is the reverse. The
+       kit's older ngspice library gives the same.
+     - medium
+     - None in the kit. Corner names in this project are the kit's section names, as in signoff, so
+       sf_m40 is the cold corner with slow pfets (as row V16 found it). doc/lut.md says so.
+     - tests/test_proof5.py (``test_the_corner_reaches_the_table``)
+   * - L5
+     - ngspice aborts a .noise run whose input source has no AC value, prints "noise simulation(s)
+       aborted" and still exits 0. A garbled raw file raised spicelib's own exception rather than a
+       table fault.
+     - medium
+     - lut.py fails a run on any error, abort or failure line in the log and on a deck that stops
+       before its last line, and turns every read fault of a raw file into a table fault naming it.
+     - tests/test_lut.py (``test_an_aborted_noise_run_fails``, ``test_a_garbled_raw_file_fails``)
+   * - L6
+     - A lookup exactly on a grid value of L, VDS or VSB also inverted gm/ID at the next grid value,
+       with zero weight, and refused the point when gm/ID lay off that neighbour's branch.
+     - low
+     - A value on a grid line uses that line alone.
+     - tests/test_lookup.py (``test_gm_id_past_either_end_of_the_branch_is_refused``)
    * - V1
      - Review: the fold sink's gate ``vbs`` had no AC ground; 12.3 uS of the fold node's 16.5 uS was the
        sink following the fold through Cgd.

@@ -50,8 +50,13 @@ MODELS = """.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
 """
 
 
-def test_contiguous_bins_give_the_span():
-    assert kit.legal_l("nfet_01v8_lvt", MODELS.format(low="5E-7")) == (0.5, 2.0)
+def test_contiguous_bins_give_the_span_in_either_order():
+    text = MODELS.format(low="5E-7")
+    assert kit.legal_l("nfet_01v8_lvt", text) == (0.5, 2.0)
+    first, second = text.index(".model nlowvt_model.1"), text.index(".model nlowvt_model.2")
+    end = text.index(".ends")
+    turned = text[:first] + text[second:end] + text[first:second] + text[end:]
+    assert kit.legal_l("nfet_01v8_lvt", turned) == (0.5, 2.0)
 
 
 def test_a_gap_between_bins_fails():

@@ -60,11 +60,21 @@ def test_a_missing_or_garbled_grid_fails(tmp_path):
     ("vsb = [0.0, 0.4]", "vsb = [-0.1, 0.4]", "cannot be negative"),
     ("frequencies = [1.0, 1001.0]", "frequencies = [1.0]", "two"),
     ("step = 0.05}", "step = 0.07}", "do not end"),
+    ("frequencies = [1.0, 1001.0]", "frequencies = [1.0, 1001.0]\npairs = [\"tt_28x\"]", "temperature"),
+    ("frequencies = [1.0, 1001.0]", "frequencies = [1.0, 1001.0]\npairs = [\"xx_27\"]", "unknown corner"),
+    ("frequencies = [1.0, 1001.0]", "frequencies = [1.0, 1001.0]\npairs = [\"ss_-40\"]", "such as"),
 ])
 def test_a_wrong_grid_fails(tmp_path, old, new, says):
     assert old in SMALL.read_text()
     with pytest.raises((lut.TableError, kit.KitError), match=says):
         lut.load_grid(write_grid(tmp_path, SMALL.read_text().replace(old, new, 1)))
+
+
+def test_named_noise_pairs_are_read(tmp_path):
+    text = SMALL.read_text().replace("frequencies = [1.0, 1001.0]",
+                                     "frequencies = [1.0, 1001.0]\npairs = [\"ss_m40\", \"tt_27\"]")
+    grid = lut.load_grid(write_grid(tmp_path, text))
+    assert grid.noise_at("ss_m40") and grid.noise_at("tt_27") and not grid.noise_at("ss_27")
 
 
 def test_the_greatest_legal_l_is_accepted(tmp_path):

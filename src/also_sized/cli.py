@@ -13,7 +13,7 @@ def main(argv=None):
     lut.add_argument("--devices", nargs="+", default=["pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt"])
     lut.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
     lut.add_argument("--temps", nargs="+", default=["-40", "27"])
-    lut.add_argument("--grid", default="specs/lut.toml", help="table grid (TOML)")
+    lut.add_argument("--grid", help="table grid (TOML); the default is the project's specs/lut.toml")
     lut.add_argument("--out", default="build/lut", help="folder of the tables")
     lut.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
                      help="ngspice runs at a time, one thread each")
@@ -26,6 +26,7 @@ def main(argv=None):
         if rest:
             parser.error(f"unrecognized arguments: {' '.join(rest)}")
         from . import lut as lut_module
+        args.grid = args.grid or lut_module.FULL_GRID
         return lut_module.main(args)
     print(f"error: also-sized {args.command} is not built yet (see signoff/pending)", file=sys.stderr)
     return 1

@@ -20,6 +20,7 @@ from spicelib import RawRead
 from . import kit
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
+FULL_GRID = Path(__file__).resolve().parents[2] / "specs/lut.toml"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 OP_PARAMS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
 OP_COLUMNS = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth", "vdsat")
@@ -140,6 +141,10 @@ def load_grid(path):
                 noise_vsb=_values(noise.get("vsb"), "noise vsb"),
                 noise_f=_values(noise.get("frequencies"), "noise frequencies"),
                 noise_pairs=tuple(noise.get("pairs", ())))
+    for pair in grid.noise_pairs:
+        corner, _, temp = str(pair).partition("_")
+        if pair != kit.pair_name(kit.corner(corner), kit.temperature(temp.replace("m", "-", 1))):
+            raise TableError(f"grid: noise pair {pair} is not a name such as tt_27 or ss_m40")
     if len(grid.noise_f) != 2 or grid.noise_f[0] <= 0:
         raise TableError("grid: noise frequencies must be two, above zero")
     _on(grid.noise_vgs, vgs.values, "vgs")

@@ -9,7 +9,8 @@ holds `amp` at `vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. E
 less after extraction at every corner and mismatch sample (`signoff run signoff/csa.toml` at
 4ae3395, 2026-12-23). doc/csa-hand-sizing.md describes the
 sizing, doc/design_review.rst the faults found and fixed, and signoff/pending lists what is still
-unmet. Its track-and-hold `th`, the gm/ID tables and the sizer are still to come.
+unmet. The gm/ID tables of its three transistor types are built by `also-sized lut` (doc/lut.md).
+Its track-and-hold `th` and the sizer are still to come.
 
 ## Interface
 
@@ -26,6 +27,8 @@ unmet. Its track-and-hold `th`, the gm/ID tables and the sizer are still to come
 
 ## Use
 
+    also-sized lut  # gm/ID tables of the three devices at five corners and two temperatures
+    make lut        # the smaller table set that CI builds (specs/lut_ci.toml)
     make            # set-up, netlists, layouts and sign-off of every block
     make test       # pytest, then a whole `signoff run` on every block
     make gds        # build/gds/CELL.gds from the generated Magic Tcl
@@ -38,14 +41,15 @@ unmet. Its track-and-hold `th`, the gm/ID tables and the sizer are still to come
     signoff sim signoff/csa_cross.toml op loop tran --samples 0   # passives against transistors
 
 Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,
-scipy, spicelib, jinja2 and pytest). The command-line tool is `also-sized`; its `lut`, `size` and
-`verify` commands are not built yet.
+scipy, spicelib, jinja2 and pytest). The command-line tool is `also-sized`. Its `lut` command
+writes build/lut/DEVICE/CORNER_TEMP.npz and build/lut/manifest.json, and src/also_sized/lookup.py
+reads them by gm/ID, L, VDS and VSB. Its `size` and `verify` commands are not built yet.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| ngspice 45 | every simulation, through `signoff` |
+| ngspice 45 | every simulation, through `signoff`, and the gm/ID tables |
 | Magic 8.3 with the sky130A tech files | layout from Tcl, GDS, extraction |
 | netgen, KLayout | LVS and DRC, through `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and every row of the specification on the extracted netlist |
@@ -71,8 +75,10 @@ less with resistance (doc/csa-hand-sizing.md, extraction with R and C).
 | layout/ | CELL.tcl, Magic Tcl generated from the sizing record |
 | benches/CELL/ | ngspice testbenches and their post scripts |
 | signoff/ | CELL.toml, the locked CELL.limits.toml and the pending list |
-| src/also_sized/ | the netlist and layout generators |
-| doc/ | hand sizing notes and the design review table |
+| src/also_sized/ | the table builder and lookup, the netlist and layout generators |
+| specs/ | table grids |
+| templates/ | Jinja2 decks |
+| doc/ | hand sizing notes, the gm/ID tables and the design review table |
 | tests/ | pytest, cases/, fixtures/ and the planted faults in faults/ |
 
 GDS, waveforms and extraction output are built under build/ and never committed.
