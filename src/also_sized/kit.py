@@ -57,25 +57,23 @@ def pdk_root():
     return kit
 
 
-def combined_lib():
-    path = pdk_root() / "libs.tech/combined/sky130.lib.spice"
+def _kit_file(relative, what):
+    path = pdk_root() / relative
     if not path.is_file():
-        raise KitError(f"the kit has no combined model library ({path})")
+        raise KitError(f"the kit has no {what} ({path})")
     return path
+
+
+def combined_lib():
+    return _kit_file("libs.tech/combined/sky130.lib.spice", "combined model library")
 
 
 def fet_models():
-    path = pdk_root() / "libs.tech/combined/continuous/models_fet.spice"
-    if not path.is_file():
-        raise KitError(f"the kit has no transistor models ({path})")
-    return path
+    return _kit_file("libs.tech/combined/continuous/models_fet.spice", "transistor models")
 
 
 def magic_tcl():
-    path = pdk_root() / "libs.tech/magic/sky130A.tcl"
-    if not path.is_file():
-        raise KitError(f"the kit has no Magic device generators ({path})")
-    return path
+    return _kit_file("libs.tech/magic/sky130A.tcl", "Magic device generators")
 
 
 def device(name):
