@@ -60,6 +60,8 @@ def test_a_missing_or_garbled_grid_fails(tmp_path):
     ("vsb = [0.0, 0.4]", "vsb = [-0.1, 0.4]", "cannot be negative"),
     ("frequencies = [1.0, 1001.0]", "frequencies = [1.0]", "two"),
     ("step = 0.05}", "step = 0.07}", "do not end"),
+    ("step = 0.05}", "step = 0.0}", "above zero"),
+    ("vgs = {start = 0.0, stop = 1.2, step = 0.2}", "vgs = {start = 0.0, step = 0.2}", "needs start"),
     ("frequencies = [1.0, 1001.0]", "frequencies = [1.0, 1001.0]\npairs = [\"tt_28x\"]", "temperature"),
     ("frequencies = [1.0, 1001.0]", "frequencies = [1.0, 1001.0]\npairs = [\"xx_27\"]", "unknown corner"),
     ("frequencies = [1.0, 1001.0]", "frequencies = [1.0, 1001.0]\npairs = [\"ss_-40\"]", "such as"),

@@ -74,11 +74,7 @@ class Grid:
 
 def _values(spec, what):
     if isinstance(spec, dict):
-        try:
-            return tuple(float(x) for x in Sweep(float(spec["start"]), float(spec["stop"]),
-                                                 float(spec["step"])).values)
-        except (KeyError, TypeError, ValueError):
-            raise TableError(f"grid: {what} needs start, stop and step") from None
+        return tuple(float(x) for x in _sweep(spec, what).values)
     if not isinstance(spec, list) or not spec:
         raise TableError(f"grid: {what} must be a list of numbers or a start, stop, step table")
     try:
@@ -95,7 +91,7 @@ def _sweep(spec, what):
         sweep = Sweep(float(spec["start"]), float(spec["stop"]), float(spec["step"]))
     except (KeyError, TypeError, ValueError):
         raise TableError(f"grid: {what} needs start, stop and step") from None
-    if sweep.step <= 0 or sweep.stop <= sweep.start:
+    if not sweep.step > 0 or not sweep.stop > sweep.start:
         raise TableError(f"grid: {what} must rise in steps above zero")
     if abs(sweep.values[-1] - sweep.stop) > 1e-9:
         raise TableError(f"grid: the steps of {what} do not end at {sweep.stop}")
