@@ -118,20 +118,21 @@ The figures are from `python3 -m pytest -s tests/test_proof5.py` at commit dade4
 ## Benchmark
 
 The full set, three devices at ten corner-temperatures, was built with the command above and
-`-j 8` on this machine's 8 cores at commit dade470 on 2026-12-23 (`/usr/bin/time -v`, with the
-machine's used memory sampled every 0.5 s).
+`-j 8` on this machine's 8 cores, in a clean clone of commit c62c984 on 2026-12-23
+(`/usr/bin/time -v`, with the machine's used memory sampled every 0.5 s). A sign-off run of the
+csa's faults shared one of the cores.
 
 | item | figure |
 |---|---|
 | tables | 30, no NaN |
 | op points | 717,800 a corner-temperature (269,175, 340,955 and 107,670 for the three devices), 7,178,000 in all |
 | noise points | 6,720 a corner-temperature (2,520, 3,192 and 1,008), 67,200 in all |
-| ngspice run | 16.6 to 24.9 s a corner-temperature, 82 MB each (ngspice's own peak program size) |
-| wall time | 1.8 minutes (108.2 s), against a budget of 15 minutes |
-| peak memory | 1.25 GB resident in the builder, 1.26 GB above idle on the machine |
+| ngspice run | 16.6 to 27.0 s a corner-temperature, 82 MB each (ngspice's own peak program size) |
+| wall time | 1.9 minutes (110.6 s), against a budget of 15 minutes |
+| peak memory | 1.25 GB resident in the builder, 1.41 GB above the machine's used memory before the run |
 | tables on disk | 423 MB |
 
-The builder used 3 of the 8 cores on average, because reading the raw files and compressing the
-tables runs in its one Python process. The CI set builds in 33.2 s on two cores
-(`taskset -c 0,1 also-sized lut --grid specs/lut_ci.toml -j 2`, same commit and date), 70 MB on
-disk.
+The builder kept 2.9 of the 8 cores busy on average, because reading the raw files and
+compressing the tables runs in its one Python process. The CI set builds in 34.1 s on two cores
+(`taskset -c 6,7 also-sized lut --grid specs/lut_ci.toml -j 2`, same clone and date), 70 MB on
+disk. An earlier build of the full set at dade470, with the machine idle, took 108.2 s.
