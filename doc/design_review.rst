@@ -336,7 +336,7 @@ doc/csa-hand-sizing.md.
        ``nlowvt_model.38`` (the bins that end there) without it.
      - medium
      - The tables run ngspice in the hsa mode, as signoff does, so a table and a sign-off bench take
-       the same bin. A bench run by hand must set ``ngbehavior=hsa`` to agree with both.
+       the same bin. A bench run outside signoff must set ``ngbehavior=hsa`` to agree with both.
      - tests/test_kit.py (``test_ngspice_takes_the_bin_that_starts_at_the_finger_width``)
    * - L3
      - In the hsa mode ngspice bins an instance of nf fingers by w/nf, so one pfet_01v8_lvt of w 16,

@@ -50,7 +50,7 @@ def test_a_noise_point_reads_back_its_columns(pfet):
 
 
 def test_the_hand_sum_at_one_point(nfet):
-    # nfet_01v8_lvt, L 0.5, VGS 0.6, VDS 0.6, tt 27 C, by hand from a lone .op of w = 1:
+    # nfet_01v8_lvt, L 0.5, VGS 0.6, VDS 0.6, tt 27 C, from a lone .op of w = 1 in its own deck:
     # id 2.301 uA, gm 37.09 uS, cgg 2.252 + 0.249 + 0.246 fF (intrinsic and two overlaps).
     gm_id = nfet.at_vgs("gm_id", 0.6, 0.5, 0.6, 0.0)
     assert gm_id == pytest.approx(37.09e-6 / 2.301e-6, rel=2e-3)

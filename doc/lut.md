@@ -26,7 +26,7 @@ src/also_sized/kit.py reads the bins from the kit's transistor models and the le
 that is what the netlists and the extracted layout hold (design review R11). The widths are the
 csa's. 1 um is the lower edge of a W bin, and ngspice takes the bin that starts there in the hsa
 compatibility mode that signoff and the tables run in. Without that mode it takes the bin that
-ends there (review row L2), so a bench run by hand must set `ngbehavior=hsa`.
+ends there (review row L2), so a bench run outside signoff must set `ngbehavior=hsa`.
 
 Corner names are the kit's library sections, as in signoff. In sky130A the section sf makes
 nfets fast and pfets slow and fs the reverse, against the header line of the library (row L4).
@@ -110,8 +110,9 @@ source resistance, which is why the native device's gm differs by 0.9 %. The tes
 kit generator's pfet_01v8_lvt of w 4, L 1, nf 4 in Magic, extracts it as four devices of w 4, and
 finds their current equal to the table's times 16 um (19.41 uA). One instance of w 16 and nf 4
 gives the same in the hsa mode, and 16.91 uA in plain ngspice, which bins it by its total width
-(row L3). By hand, the nfet_01v8_lvt column at L 0.5, VGS 0.6 and VDS 0.6 gives gm/ID 16.1 and a
-white density of 1.81 times 4kT gm, close to the 1.7 of design review R8 (tests/test_lookup.py).
+(row L3). tests/test_lookup.py holds the nfet_01v8_lvt column of the small table set at L 0.5,
+VGS 0.6 and VDS 0.6 against a lone .op of that device (gm/ID 16.1, cgg 2.746 fF/um) and its white
+density against 4kT gm (a factor of 1.81, near the 1.7 of design review R8).
 
 The figures are from `python3 -m pytest -s tests/test_proof5.py` at commit dade470 on 2026-12-23.
 
