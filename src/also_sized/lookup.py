@@ -66,6 +66,8 @@ class Table:
         for key, value in self.op.items():
             if value.shape != shape:
                 raise TableFault(f"table {path}: column {key} is {value.shape}, the grid {shape}")
+        with np.errstate(divide="ignore", invalid="ignore"):
+            self.op_gm_id = self.op["gm"] / self.op["id"]
         self.noise = None
         if all(key in data for key in NOISE_COLUMNS + ("noise_vgs", "noise_vds", "noise_vsb")):
             self.noise_axes = {"l": self.axes["l"]}
@@ -93,9 +95,7 @@ class Table:
                     raise TableFault(f"table {self.path}: noise {key} {value} is off the op grid")
                 found.append(hit[0])
             index.append(found)
-        pick = np.ix_(range(len(self.axes["l"])), *index)
-        with np.errstate(divide="ignore", invalid="ignore"):
-            return self.op["gm"][pick] / self.op["id"][pick]
+        return self.op_gm_id[np.ix_(range(len(self.axes["l"])), *index)]
 
     # QUERIES
 
@@ -107,9 +107,7 @@ class Table:
             if self.noise is None:
                 raise OffGrid(f"table {self.path} holds no noise columns")
             return self._blend(self.noise_axes, self.noise_gm_id, self.noise, quantity, gm_id, l, vds, vsb)
-        with np.errstate(divide="ignore", invalid="ignore"):
-            gm_id_grid = self.op["gm"] / self.op["id"]
-        return self._blend(self.axes, gm_id_grid, self.op, quantity, gm_id, l, vds, vsb)
+        return self._blend(self.axes, self.op_gm_id, self.op, quantity, gm_id, l, vds, vsb)
 
     def at_vgs(self, quantity, vgs, l, vds, vsb=0.0):
         """quantity at a given VGS (a magnitude for pfets) by (L, VDS, VSB)."""
