@@ -8,6 +8,8 @@ import pytest
 
 from also_sized import kit, lut
 
+from batch import run_batch
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -85,11 +87,9 @@ def test_ngspice_takes_the_bin_that_starts_at_the_finger_width(tmp_path):
     deck = (f"* bin at the edge\n.lib {kit.combined_lib()} tt\nvg g 0 0.6\nvd d 0 0.6\n"
             "xm d g 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1\n"
             ".control\nop\nshow m.xm.msky130_fd_pr__nfet_01v8_lvt : model\n.endc\n.end\n")
-    (tmp_path / "bin.sp").write_text(deck)
     taken = {}
     for mode, init in (("hsa", lut.SPICEINIT), ("plain", "set num_threads=1\n")):
-        (tmp_path / ".spiceinit").write_text(init)
-        done = subprocess.run(["ngspice", "-b", "bin.sp"], cwd=tmp_path, capture_output=True, text=True)
+        done, _ = run_batch(tmp_path, "bin.sp", deck, init=init)
         found = re.search(r"xm:(\S+)", done.stdout)
         assert found, done.stdout[-600:]
         taken[mode] = found.group(1)

@@ -204,6 +204,15 @@ def test_a_failed_pair_leaves_earlier_tables_whole(built, tmp_path, monkeypatch)
     assert not list(copy.rglob("*.partial*"))
 
 
+def test_a_pair_named_twice_runs_once(built, tmp_path):
+    out, grid, _ = built
+    said = []
+    lut.build(DEVICES + ["nfet_01v8_lvt"], ["tt", "tt"], [27, "27"], grid, tmp_path, jobs=2, say=said.append)
+    assert said[0].startswith("lut: 3 devices at 1 corner-temperatures")
+    assert sorted(json.loads((tmp_path / "manifest.json").read_text())["tables"]) == \
+        sorted(f"{d}/tt_27.npz" for d in DEVICES)
+
+
 def test_a_garbled_manifest_fails(built, tmp_path):
     out, grid, _ = built
     (tmp_path / "manifest.json").write_text("{ not json")

@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -7,6 +6,8 @@ import pytest
 
 from also_sized import kit, lut
 from also_sized.lookup import Table
+
+from batch import run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests/cases/proof5_grid.toml"
@@ -18,7 +19,6 @@ POINTS = {
     "nfet_03v3_nvt": (0.2, 0.6, 0.0, 0.6, 0.0),
 }
 TOLERANCE = {"id": 0.02, "gm": 0.02, "gds": 0.02, "cgg": 0.02, "noise_1hz": 0.03, "noise_1khz": 0.03}
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 @pytest.fixture(scope="module")
@@ -30,12 +30,9 @@ def tables(tmp_path_factory):
 
 def run_deck(folder, text, init=lut.SPICEINIT):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "direct.sp").write_text(text)
-    (folder / ".spiceinit").write_text(init)
-    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True)
-    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
+    done, figures = run_batch(folder, "direct.sp", text, init=init)
     assert done.returncode == 0 and "direct deck complete" in done.stdout, done.stdout[-800:]
-    return figures
+    return {name: float(value) for name, value in figures.items()}
 
 
 def terminals(name):

@@ -4,14 +4,16 @@ import argparse
 import os
 import sys
 
+from . import kit
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="also-sized")
     commands = parser.add_subparsers(dest="command", required=True)
 
     lut = commands.add_parser("lut", help="build the gm/ID tables")
-    lut.add_argument("--devices", nargs="+", default=["pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt"])
-    lut.add_argument("--corners", nargs="+", default=["tt", "ss", "ff", "sf", "fs"])
+    lut.add_argument("--devices", nargs="+", default=list(kit.DEVICES))
+    lut.add_argument("--corners", nargs="+", default=list(kit.CORNERS))
     lut.add_argument("--temps", nargs="+", default=["-40", "27"])
     lut.add_argument("--grid", help="table grid (TOML); the default is the project's specs/lut.toml")
     lut.add_argument("--out", default="build/lut", help="folder of the tables")

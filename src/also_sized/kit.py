@@ -24,9 +24,10 @@ class Device:
         return f"sky130_fd_pr__{self.name}"
 
 
-# The tables hold values per um at one finger width with nf = 1, because the models bin by total
-# W (design review R11). The widths are the csa's fingers. 1 um sits on the lower edge of a W bin,
-# and ngspice takes the bin that starts there.
+# The tables hold values per um at one finger width with nf = 1, as the netlists do, because plain
+# ngspice bins an instance of several fingers by its total W (design review R11 and L3). The widths
+# are the csa's fingers. 1 um sits on the lower edge of a W bin, and ngspice in the hsa mode takes
+# the bin that starts there (row L2).
 DEVICES = {
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", "plowvt_model", 4.0),
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", "nlowvt_model", 1.0),

@@ -421,8 +421,10 @@ def land(out, manifest, pair, corner, temp, tables, run, grid, version):
 
 
 def build(devices, corners, temps, grid, out, jobs=1, say=print):
-    devices = [kit.device(name).name for name in devices]
-    pairs = [(kit.corner(c), kit.temperature(t)) for c in corners for t in temps]
+    # A device or pair named twice would put two instances of one name in a deck, or two runs in
+    # one folder, so repeats are dropped.
+    devices = list(dict.fromkeys(kit.device(name).name for name in devices))
+    pairs = list(dict.fromkeys((kit.corner(c), kit.temperature(t)) for c in corners for t in temps))
     kit.combined_lib()
     version = ngspice_version()
     out = Path(out)
