@@ -104,6 +104,11 @@ def test_gm_id_past_either_end_of_the_branch_is_refused(nfet):
             nfet.at("vgs", bad, 0.5, 0.6, 0.0)
 
 
+def test_a_noise_refusal_names_the_noise_grid_point(pfet):
+    with pytest.raises(OffGrid, match=r"at l 0.5, vsb 0, vds 0.3 of"):
+        pfet.at("sth_w", 40.0, 0.5, 0.3, 0.0)
+
+
 def test_a_vgs_past_the_grid_is_refused(nfet):
     with pytest.raises(OffGrid):
         nfet.at_vgs("id_w", 1.81, 0.5, 0.6, 0.0)

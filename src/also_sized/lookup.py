@@ -172,8 +172,7 @@ class Table:
         axes = [c[1] for c in cell]
         keep = [i for i, a in enumerate(axes) if a.size > 1]
         if keep:
-            squeezed = corner.reshape([a.size for a in axes])
-            squeezed = squeezed.reshape([axes[i].size for i in keep])
+            squeezed = corner.reshape([axes[i].size for i in keep])
             value = RegularGridInterpolator([axes[i] for i in keep], squeezed, method="linear",
                                             bounds_error=True)([[at[i] for i in keep]])[0]
         else:
@@ -190,7 +189,8 @@ class Table:
             for ib, b in enumerate(cell[1][0]):
                 for iv, c in enumerate(cell[2][0]):
                     curve = gm_id_grid[a, b, c]
-                    vgs, lower, frac = self._invert(curve, vgs_axis, gm_id, (a, b, c))
+                    where = ", ".join(f"{key} {axes[key][i]:g}" for key, i in zip(("l", "vsb", "vds"), (a, b, c)))
+                    vgs, lower, frac = self._invert(curve, vgs_axis, gm_id, where)
                     corners["vgs"][il, ib, iv] = vgs
                     for name in needs:
                         pair = columns[name][a, b, c, lower:lower + 2]
@@ -212,9 +212,8 @@ class Table:
             start -= 1
         branch = curve[start:]
         if not branch[-1] <= gm_id <= branch[0]:
-            axes = ", ".join(f"{k} {self.axes[k][i]:g}" for k, i in zip(("l", "vsb", "vds"), where))
             raise OffGrid(f"gm/ID {gm_id:g} lies outside {branch[-1]:.3g} to {branch[0]:.3g} 1/V "
-                          f"at {axes} of {self.path}")
+                          f"at {where} of {self.path}")
         # branch falls with VGS; find k with branch[k] >= gm_id >= branch[k+1]
         k = int(np.searchsorted(-branch, -gm_id, side="right")) - 1
         k = min(max(k, 0), branch.size - 2) if branch.size > 1 else 0
@@ -225,10 +224,11 @@ class Table:
         lower = start + k
         return vgs_axis[lower] + frac * (vgs_axis[lower + 1] - vgs_axis[lower]), lower, frac
 
-    @staticmethod
-    def _between(pair, frac, logarithmic):
+    def _between(self, pair, frac, logarithmic):
         if np.any(~np.isfinite(pair)):
-            raise OffGrid("the table holds no number (NaN) next to this point")
+            raise OffGrid(f"the table {self.path} holds no number (NaN) next to this point")
+        if pair.size == 1:
+            return float(pair[0])
         if logarithmic and np.all(pair > 0):
             return float(math.exp(math.log(pair[0]) + frac * (math.log(pair[1]) - math.log(pair[0]))))
         return float(pair[0] + frac * (pair[1] - pair[0]))
