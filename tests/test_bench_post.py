@@ -102,7 +102,8 @@ def test_inl_without_folder_fails(tmp_path):
 def test_enc_white_noise_either_side_of_limit(case, enc):
     done, figures = run("enc.py", CASES / case)
     assert done.returncode == 0, done.stderr
-    assert figures.keys() == {"enc_numpy_e", "enc_shot_added_e", "enc_full_shot_e"}
+    assert figures.keys() == {"enc_numpy_e", "enc_shot_added_e", "enc_full_shot_e", "enc_weighted_e",
+                              "proof2_error_pct"}
 
     # White density e through the CR-RC integrates to e^2 / (8 tau).
     white = enc * GAIN_V * math.sqrt(8 * TAU_S)
@@ -114,6 +115,24 @@ def test_enc_white_noise_either_side_of_limit(case, enc):
     added = math.e * math.sqrt(TAIL_A * TAU_S / (4 * ELECTRON_CHARGE))
     assert figures["enc_shot_added_e"] == pytest.approx(added, rel=1e-3)
     assert figures["enc_full_shot_e"] == pytest.approx(math.hypot(figures["enc_numpy_e"], added), rel=1e-3)
+
+    # The same flat density at out before the shaper, weighted by also_sized.noise
+    assert figures["enc_weighted_e"] == pytest.approx(enc, rel=2e-3)
+    assert figures["proof2_error_pct"] < 0.2
+
+
+def goal(figure):
+    config = tomllib.loads((ROOT / "signoff/csa.toml").read_text())
+    (bound,) = [entry["max"] for entry in config["goal"] if entry["figure"] == figure]
+    return bound
+
+
+@pytest.mark.parametrize("case, error", [("enc_proof2_1p9", 1.9), ("enc_proof2_2p1", 2.1)])
+def test_proof2_error_either_side_of_its_goal(case, error):
+    done, figures = run("enc.py", CASES / case)
+    assert done.returncode == 0, done.stderr
+    assert figures["proof2_error_pct"] == pytest.approx(error, abs=0.05)
+    assert (figures["proof2_error_pct"] <= goal("noise.proof2_error_pct")) == (error < 2)
 
 
 def test_enc_shot_added_on_flat_transfer():
@@ -131,6 +150,7 @@ def test_enc_shot_added_on_flat_transfer():
     "enc_no_gain", "enc_bad_gain", "enc_garbled", "enc_no_spectrum", "inl_flat",
     "enc_no_shot_files", "enc_no_transfer", "enc_garbled_transfer", "enc_transfer_off_grid",
     "enc_no_currents", "enc_garbled_currents", "enc_negative_current", "enc_nan_current",
+    "enc_no_out_spectrum", "enc_garbled_integral",
 ])
 def test_enc_bad_input_fails(case):
     done, figures = run("enc.py", CASES / case)

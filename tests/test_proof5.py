@@ -11,12 +11,14 @@ from batch import run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
 GRID = ROOT / "tests/cases/proof5_grid.toml"
-DEVICES = ["pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt"]
+DEVICES = ["pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt", "nfet_01v8", "pfet_01v8"]
 # Bias magnitudes of each device's check (VGS, VDS, VSB, L) and the source voltage it sits at.
 POINTS = {
     "pfet_01v8_lvt": (0.7, 0.6, 0.2, 1.0, 1.2),
     "nfet_01v8_lvt": (0.55, 0.6, 0.2, 0.5, 0.2),
     "nfet_03v3_nvt": (0.2, 0.6, 0.0, 0.6, 0.0),
+    "nfet_01v8": (0.7, 0.6, 0.2, 1.0, 0.2),
+    "pfet_01v8": (0.7, 0.6, 0.0, 8.0, 1.2),
 }
 TOLERANCE = {"id": 0.02, "gm": 0.02, "gds": 0.02, "cgg": 0.02, "noise_1hz": 0.03, "noise_1khz": 0.03}
 

@@ -5,8 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
+from also_sized.noise import enc_of_output
+
 ELECTRON_CHARGE = 1.602176634e-19  # C
 CURRENTS = ("reset_tail_amps", "servo_tail_amps")
+PEAKING = 1e-6  # s, the bench's CR-RC
 
 
 def fail(message):
@@ -20,7 +23,7 @@ def read_table(path, quantity):
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if not words or words[0] == "frequency":
+        if not words or words[0] == "frequency" or words[0].startswith("#"):
             continue
         if len(words) != 2:
             fail(f"{path}:{number}: expected frequency and {quantity}, got {line.strip()!r}")
@@ -57,13 +60,26 @@ def positive(word, where, quantity):
     return value
 
 
+def uncommented(path):
+    return "".join(line for line in path.read_text().splitlines(True) if not line.startswith("#"))
+
+
 def read_gain(path):
     if not path.is_file():
         fail(f"{path} is missing")
-    words = path.read_text().split()
+    words = uncommented(path).split()
     if len(words) != 2 or words[0] != "volts_per_electron":
         fail(f"{path} should read 'volts_per_electron VALUE'")
     return positive(words[1], path, "gain")
+
+
+def read_integral(path):
+    if not path.is_file():
+        fail(f"{path} is missing")
+    words = uncommented(path).split()
+    if len(words) != 2 or words[0] != "shaped_volts":
+        fail(f"{path} should read 'shaped_volts VALUE'")
+    return positive(words[1], path, "shaped noise")
 
 
 def read_currents(path):
@@ -92,6 +108,8 @@ def main():
     gain = read_gain(folder / "enc_gain.txt")
     transfer_sq = read_transfer(folder / "enc_transfer.txt", frequency)
     currents = read_currents(folder / "enc_currents.txt")
+    out_frequency, out_density = read_table(folder / "noise_out_spectrum.txt", "noise")
+    shaped_volts = read_integral(folder / "noise_integral.txt")
 
     # TRAPEZOID INTEGRAL OF THE POWER SPECTRUM
     enc_numpy = math.sqrt(np.trapezoid(density**2, frequency)) / gain
@@ -105,6 +123,13 @@ def main():
     print(f"enc_numpy_e = {enc_numpy:.8g}")
     print(f"enc_shot_added_e = {math.sqrt(added_squared):.8g}")
     print(f"enc_full_shot_e = {math.sqrt(enc_numpy**2 + added_squared):.8g}")
+
+    # PROOF 2
+    # The spectrum at out before the shaper, weighted by also_sized.noise, against ngspice's own
+    # integral through the in-netlist CR-RC of the same run.
+    enc_weighted = enc_of_output(out_frequency, out_density**2, gain, PEAKING)
+    print(f"enc_weighted_e = {enc_weighted:.8g}")
+    print(f"proof2_error_pct = {100 * abs(enc_weighted * gain / shaped_volts - 1):.6g}")
 
 
 if __name__ == "__main__":

@@ -50,6 +50,7 @@ set servo_drain = "$&servo_drain_v"
 * OUTPUT NOISE
 noise v(shaped) iq dec 50 10 1g
 let noise_v = onoise_total
+echo "shaped_volts $&noise_v" > noise_integral.txt
 setplot noise1
 set wr_vecnames
 set wr_singlescale
@@ -58,6 +59,12 @@ wrdata noise_spectrum.txt onoise_spectrum
 * TRANSFER FROM IQ
 let transfer_sq = (onoise_spectrum/inoise_spectrum)^2
 wrdata enc_transfer.txt transfer_sq
+
+* UNSHAPED AT OUT
+* enc.py weights this with the CR-RC of also_sized.noise and compares with the shaped integral.
+noise v(out) iq dec 50 10 1g
+setplot noise3
+wrdata noise_out_spectrum.txt onoise_spectrum
 
 * PEAK PER ELECTRON
 * Sampled every 1 ns, so element 49 is the baseline just before the pulse starts at 50 ns.

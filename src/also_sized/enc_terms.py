@@ -21,6 +21,7 @@ TERMS = [
 ]
 TRANSISTOR = re.compile(r"^onoise_total\.m\.xdut\.x(\w+?)_\d+\.m[^.\s]+\s*=\s*(\S+)$")
 RESISTOR = re.compile(r"^onoise_total_r\.xdut\.x(\w+?)\.x0\.(?:rbody|rhead)\s*=\s*(\S+)$")
+PART = re.compile(r"^onoise_total\.m\.xdut\.x(\w+?)_\d+\.m[^.\s]+\.(id|1overf)\s*=\s*(\S+)$")
 TOTAL = re.compile(r"^onoise_total\s*=\s*(\S+)\s*$")
 GAIN = re.compile(r"^volts_per_electron\s+(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
@@ -64,6 +65,24 @@ def group(noise_lines, gain_text):
     return terms, total / volts_per_electron
 
 
+def group_parts(noise_lines, gain_text):
+    """Each term's total with the channel thermal (.id) and 1/f parts of its transistors, in e-."""
+    terms, whole = group(noise_lines, gain_text)
+    volts_per_electron = abs(float(GAIN.match(gain_text.strip()).group(1)))
+    squares = {}
+    for line in noise_lines:
+        part = PART.match(line.strip())
+        if part:
+            entry = squares.setdefault(term_of(part.group(1)), {"thermal": 0.0, "flicker": 0.0})
+            entry["thermal" if part.group(2) == "id" else "flicker"] += float(part.group(3)) ** 2
+    found = {term: {"total": value, "thermal": 0.0, "flicker": 0.0} for term, value in terms.items()}
+    for term, entry in squares.items():
+        found.setdefault(term, {"total": 0.0})
+        found[term].update({key: value ** 0.5 / volts_per_electron for key, value in entry.items()})
+    found["all"] = {"total": whole}
+    return found
+
+
 def options(root):
     """The simulator options that every bench of the sign-off configuration runs with."""
     path = root / "signoff/csa.toml"
@@ -92,6 +111,14 @@ def deck(root, corner, temp):
 
 
 def run(root, corner, temp):
+    return group(*_simulate(root, corner, temp))
+
+
+def run_parts(root, corner, temp):
+    return group_parts(*_simulate(root, corner, temp))
+
+
+def _simulate(root, corner, temp):
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         (folder / "deck.sp").write_text(deck(root, corner, temp))
@@ -100,7 +127,7 @@ def run(root, corner, temp):
         summary, gain = folder / "summary.txt", folder / "enc_gain.txt"
         if result.returncode != 0 or not summary.exists() or not gain.exists():
             raise TermError(f"ngspice failed on the noise deck: {result.stdout[-400:]}")
-        return group(summary.read_text().splitlines(), gain.read_text())
+        return summary.read_text().splitlines(), gain.read_text()
 
 
 def main(argv=None):
@@ -109,15 +136,16 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27)
     args = parser.parse_args(argv)
     try:
-        terms, total = run(Path.cwd(), args.corner, args.temp)
+        terms = run_parts(Path.cwd(), args.corner, args.temp)
     except (TermError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"| term | ENC (e- rms) |\n|---|---|")
+    print("| term | ENC (e- rms) | channel thermal | 1/f |\n|---|---|---|---|")
     for term, _ in TERMS + [("other", ())]:
         if term in terms:
-            print(f"| {term} | {terms[term]:.1f} |")
-    print(f"| total | {total:.1f} |")
+            entry = terms[term]
+            print(f"| {term} | {entry['total']:.1f} | {entry['thermal']:.1f} | {entry['flicker']:.1f} |")
+    print(f"| total | {terms['all']['total']:.1f} | | |")
     return 0
 
 

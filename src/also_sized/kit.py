@@ -26,12 +26,15 @@ class Device:
 
 # The tables hold values per um at one finger width with nf = 1, as the netlists do, because plain
 # ngspice bins an instance of several fingers by its total W (design review R11 and L3). The widths
-# are the csa's fingers. 1 um sits on the lower edge of a W bin, and ngspice in the hsa mode takes
-# the bin that starts there (row L2).
+# are the csa's fingers, and the regular-Vt devices sit at their least width (m2n, the reset pair).
+# 1 um sits on the lower edge of a W bin, and ngspice in the hsa mode takes the bin that starts
+# there (row L2).
 DEVICES = {
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "p", "plowvt_model", 4.0),
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", "n", "nlowvt_model", 1.0),
     "nfet_03v3_nvt": Device("nfet_03v3_nvt", "n", "ntvnative_model", 1.0),
+    "nfet_01v8": Device("nfet_01v8", "n", "nshort_model", 0.42),
+    "pfet_01v8": Device("pfet_01v8", "p", "pshort_model", 0.42),
 }
 
 

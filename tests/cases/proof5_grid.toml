@@ -1,4 +1,4 @@
-# Table grid of the proof-5 test: its three bias points and their neighbours
+# Table grid of the proof-5 test: its five bias points and their neighbours
 
 [op]
 vgs = {start = -0.6, stop = 1.8, step = 0.05}
@@ -15,3 +15,5 @@ frequencies = [1.0, 1001.0]
 pfet_01v8_lvt = [1.0]
 nfet_01v8_lvt = [0.5]
 nfet_03v3_nvt = [0.6]
+nfet_01v8 = [1.0]
+pfet_01v8 = [8.0]
