@@ -5,7 +5,7 @@ This table follows every fault of the design review of the plan (rows R1 to R11)
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
 V15), the checks of the benches (rows T2 to T5), the start-up and supply-step benches (rows V16
-and V17) and the gm/ID tables (rows L1 to L6). A row names the case that fails, its severity, the fix or the reason there is none yet,
+and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N6). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -368,6 +368,51 @@ doc/csa-hand-sizing.md.
      - low
      - A value on a grid line uses that line alone.
      - tests/test_lookup.py (``test_gm_id_past_either_end_of_the_branch_is_refused``)
+   * - N1
+     - The first servo transfer in the ENC estimator took ``gni`` as held only by its own
+       capacitance, so a current onto it counted at 0.21 of a current on ``in``. An ac current into
+       ``gni`` reaches ``amp`` at 1.183 times the same current into ``in``, because the loop holds
+       the inputs' summed current and ``in`` moves with the gate.
+     - medium
+     - The ``gate`` transfer takes ``in`` as moving by 1/r of the gate (r the direct inputs' gm over
+       the coupled input's), which gives 1.164.
+     - tests/test_noise.py (``test_transfers_match_an_ac_injection``)
+   * - N2
+     - The second-stage share of ``m2p`` and ``m2s`` taken as gm of m2d over gm of m2p (0.667) put
+       their transfer 13 % under an ac injection at ``amp``.
+     - low
+     - The share counts gds of m2d and m2n at the diode node (0.751).
+     - tests/test_noise.py (``test_transfers_match_an_ac_injection``)
+   * - N3
+     - ``mbx``'s current reaches ``x`` through ``rref`` at 0.526 of itself from 10 kHz to 1 MHz, so
+       counting it whole read 4.7 e- against ngspice's 2.6 e-.
+     - low
+     - The case gives mbx and mbxc a share of 0.526, read from an ac injection at ``xr``. The reason
+       for the flat division has not been traced.
+     - tests/test_noise.py (``test_transfers_match_an_ac_injection`` at mbx's drain)
+   * - N4
+     - The tables had no regular-Vt devices, so ``m2n`` (second stage), the reset pair and the servo
+       could not be read, and the follower's VSB of 0.58 V lay off the noise grid (0 and 0.4 V).
+     - medium
+     - nfet_01v8 and pfet_01v8 are in the tables at 0.42 um fingers, and the noise grid holds VSB
+       0.6 V. Proof 5 covers both new devices.
+     - tests/test_proof5.py; tests/test_noise.py (``test_bad_points_fail_in_one_line``)
+   * - N5
+     - The tables' cgg includes overlaps and ngspice's ``show m`` does not: mni reads 42.1 fF in the
+       tables against 28.0 fF in the .op. A gate node sized from the .op would count the overlap
+       twice.
+     - low
+     - The csa case takes mni's gate node as the 95.7 fF that the ac coupling (0.950) gives, less the
+       tables' cgg.
+     - tests/cases/noise/csa_tt27.toml; doc/noise.md
+   * - N6
+     - The estimate reads 1 um pfet fingers (``m2d``, ``m2p``) from the 4 um table and 2 um nfet
+       fingers from the 1 um table, per um. The second stage's white term is 11.6 e- against
+       ngspice's 10.8 e-, and the cascodes' 1.6 e- against 2.1 e-.
+     - low
+     - None; the estimate lists every device read from a table of another width. The sizer will
+       choose fingers at the table's width.
+     - ``python3 -m also_sized.noise tests/cases/noise/csa_tt27.toml --ngspice``
    * - V1
      - Review: the fold sink's gate ``vbs`` had no AC ground; 12.3 uS of the fold node's 16.5 uS was the
        sink following the fold through Cgd.

@@ -63,3 +63,15 @@ def test_missing_options_fail(tmp_path, config):
     (tmp_path / "signoff/csa.toml").write_text(config)
     with pytest.raises(enc_terms.TermError):
         enc_terms.options(tmp_path)
+
+
+def test_parts_split_each_term_into_thermal_and_flicker():
+    folder = Path(__file__).parent / "cases/enc_parts"
+    parts = enc_terms.group_parts((folder / "summary.txt").read_text().splitlines(), (folder / "gain.txt").read_text())
+    # two pfet fingers of 240 uV thermal and 180 uV 1/f at 10 uV/e-; the resistor has no parts
+    assert parts["pfet input"]["total"] == pytest.approx(2 ** 0.5 * 30)
+    assert parts["pfet input"]["thermal"] == pytest.approx(2 ** 0.5 * 24)
+    assert parts["pfet input"]["flicker"] == pytest.approx(2 ** 0.5 * 18)
+    assert parts["nfet input"]["thermal"] == pytest.approx(10)
+    assert parts["servo"] == {"total": pytest.approx(20), "thermal": 0.0, "flicker": 0.0}
+    assert parts["all"]["total"] == pytest.approx(50)

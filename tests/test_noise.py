@@ -312,7 +312,7 @@ def test_the_case_prints_with_ngspice_beside(capsys):
 # An ac current into a node of the cell, against the same current into `in`, at `amp` on the op
 # bench's circuit at tt 27 C. The ratio is the equivalent input current per unit drain current.
 
-INJECTIONS = {"mbx": "x", "m2n": "m2d", "m2p": "amp", "msb": "gni"}
+INJECTIONS = {"mbx": "xbc", "m2n": "m2d", "m2p": "amp", "msb": "gni"}
 
 
 @pytest.fixture(scope="module")

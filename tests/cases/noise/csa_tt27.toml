@@ -72,6 +72,8 @@ transfer = "x"
 source = "mni"
 
 # SERVO REFERENCE CURRENT, DRAWN FROM X THROUGH RREF
+# An ac current into xr reaches amp at 0.526 of the same current into x, flat from 10 kHz to 1 MHz
+# (ac injection on the same circuit), so both devices count at that share.
 [[device]]
 name = "mbx"
 type = "nfet_01v8_lvt"
@@ -82,6 +84,7 @@ id = 2.123e-7
 vds = 0.221
 vsb = 0.0
 transfer = "x"
+share = 0.526
 
 [[device]]
 name = "mbxc"
@@ -93,6 +96,7 @@ id = 2.123e-7
 vds = 0.225
 vsb = 0.221
 transfer = "x"
+share = 0.526
 source = "mbx"
 
 # SECOND STAGE

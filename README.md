@@ -9,7 +9,8 @@ holds `amp` at `vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. E
 less after extraction at every corner and mismatch sample (`signoff run signoff/csa.toml` at
 4ae3395, 2026-12-23). doc/csa-hand-sizing.md describes the
 sizing, doc/design_review.rst the faults found and fixed, and signoff/pending lists what is still
-unmet. The gm/ID tables of its three transistor types are built by `also-sized lut` (doc/lut.md).
+unmet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
+and `python3 -m also_sized.noise` estimates the ENC device by device from them (doc/noise.md).
 Its track-and-hold `th` and the sizer are still to come.
 
 ## Interface
@@ -27,7 +28,7 @@ Its track-and-hold `th` and the sizer are still to come.
 
 ## Use
 
-    also-sized lut  # gm/ID tables of the three devices at five corners and two temperatures
+    also-sized lut  # gm/ID tables of the five devices at five corners and two temperatures
     make lut        # the smaller table set that CI builds (specs/lut_ci.toml)
     make            # set-up, netlists, layouts and sign-off of every block
     make test       # pytest, then a whole `signoff run` on every block
@@ -36,6 +37,9 @@ Its track-and-hold `th` and the sizer are still to come.
     make pex        # build/extracted/CELL.spice with wire resistance and capacitance
     make views      # rewrite the committed cells/CELL.spice and layout/CELL.tcl from cells/CELL.json
 
+    python3 -m also_sized.noise tests/cases/noise/csa_tt27.toml --ngspice   # ENC by term, ngspice's beside
+    python3 -m also_sized.enc_terms --corner tt --temp 27                   # ngspice's terms alone
+
     signoff sim signoff/csa.toml startup --samples 0   # power-up settle times at the ten corners
     signoff sim signoff/csa.toml vstep --corner tt_27  # the largest vdd step the cell recovers from
     signoff sim signoff/csa_cross.toml op loop tran --samples 0   # passives against transistors
@@ -43,7 +47,10 @@ Its track-and-hold `th` and the sizer are still to come.
 Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,
 scipy, spicelib, jinja2 and pytest). The command-line tool is `also-sized`. Its `lut` command
 writes build/lut/DEVICE/CORNER_TEMP.npz and build/lut/manifest.json, and src/also_sized/lookup.py
-reads them by gm/ID, L, VDS and VSB. Its `size` and `verify` commands are not built yet.
+reads them by gm/ID, L, VDS and VSB. src/also_sized/noise.py reads a case of devices and operating
+points, takes gm, cgg and the drain-noise densities from the tables, and prints the ENC of every
+group split into series white, series 1/f and parallel noise behind a 1 us CR-RC. Its `size` and
+`verify` commands are not built yet.
 
 ## Tools
 
@@ -75,10 +82,10 @@ less with resistance (doc/csa-hand-sizing.md, extraction with R and C).
 | layout/ | CELL.tcl, Magic Tcl generated from the sizing record |
 | benches/CELL/ | ngspice testbenches and their post scripts |
 | signoff/ | CELL.toml, the locked CELL.limits.toml and the pending list |
-| src/also_sized/ | the table builder and lookup, the netlist and layout generators |
+| src/also_sized/ | the table builder and lookup, the ENC estimate, the netlist and layout generators |
 | specs/ | table grids |
 | templates/ | Jinja2 decks |
-| doc/ | hand sizing notes, the gm/ID tables and the design review table |
+| doc/ | hand sizing notes, the gm/ID tables, the ENC estimate and the design review table |
 | tests/ | pytest, cases/, fixtures/ and the planted faults in faults/ |
 
 GDS, waveforms and extraction output are built under build/ and never committed.

@@ -288,7 +288,7 @@ At tt, 27 C on the schematic (ngspice's own integral through the same CR-RC, 33.
 At fs 27 C, the worst corner extracted, the terms are the same within 1 e- but for the second stage
 (13.5 e-). enc_terms loads the process section alone, so its ss and ff terms use nominal passives.
 
-The nfet input term is the larger of the two inputs, because the kit's nfet_01v8_lvt gives 1.3 to
+doc/noise.md sets these terms beside the estimate from the gm/ID tables. The nfet input term is the larger of the two inputs, because the kit's nfet_01v8_lvt gives 1.3 to
 1.6 times full shot noise in weak inversion where the pfet gives about 0.6, at a similar gm. Its 1/f
 part is small: referred to the gate and per unit area, the nfet's flicker noise is about a quarter
 of the pfet's in these models. The second-stage term falls as the crossover rises; the crossover
@@ -312,7 +312,8 @@ netlist at tt 27 C.
   (4.03 fF simulated) is 248 mV/fC, so the step is 2 % short, with a loop gain of more than 20 dB at
   the step's frequencies.
 - numpy ENC. enc_numpy_e integrates the same spectrum and reads 0.03 % above ngspice's integral at
-  every corner (33.34 against 33.33 e- at tt 27 C).
+  every corner (33.34 against 33.33 e- at tt 27 C). Proof 2 weights the unshaped spectrum at `out`
+  with the CR-RC of the ENC estimate instead (enc_weighted_e, 33.342 e- at tt 27 C, doc/noise.md).
 
 ## What is open
 
