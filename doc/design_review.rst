@@ -5,7 +5,7 @@ This table follows every fault of the design review of the plan (rows R1 to R11)
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
 V15), the checks of the benches (rows T2 to T5), the start-up and supply-step benches (rows V16
-and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N6). A row names the case that fails, its severity, the fix or the reason there is none yet,
+and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -413,6 +413,14 @@ doc/csa-hand-sizing.md.
      - None; the estimate lists every device read from a table of another width. The sizer will
        choose fingers at the table's width.
      - ``python3 -m also_sized.noise tests/cases/noise/csa_tt27.toml --ngspice``
+   * - N7
+     - The full table set stopped at ss_27 and ss_m40: at w 0.42 and L 20 um, nfet_01v8 and pfet_01v8
+       (bin 41 of nshort_model and pshort_model) get a negative Pclm at the ss corner, and ngspice
+       refuses the model. The bins run to 20.2 um, so the kit's own range does not show it.
+     - medium
+     - The full grid of the two devices ends at 15 um, which the ss corner takes, and the sizer
+       chooses L from the grid only. The csa has no regular-Vt device longer than 10 um.
+     - ``also-sized lut`` with its defaults (doc/lut.md, benchmark)
    * - V1
      - Review: the fold sink's gate ``vbs`` had no AC ground; 12.3 uS of the fold node's 16.5 uS was the
        sink following the fold through Cgd.

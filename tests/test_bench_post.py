@@ -121,18 +121,18 @@ def test_enc_white_noise_either_side_of_limit(case, enc):
     assert figures["proof2_error_pct"] < 0.2
 
 
-def goal(figure):
+def own_limit(figure):
     config = tomllib.loads((ROOT / "signoff/csa.toml").read_text())
-    (bound,) = [entry["max"] for entry in config["goal"] if entry["figure"] == figure]
+    (bound,) = [entry["max"] for entry in config["spec"] if entry["figure"] == figure]
     return bound
 
 
 @pytest.mark.parametrize("case, error", [("enc_proof2_1p9", 1.9), ("enc_proof2_2p1", 2.1)])
-def test_proof2_error_either_side_of_its_goal(case, error):
+def test_proof2_error_either_side_of_its_row(case, error):
     done, figures = run("enc.py", CASES / case)
     assert done.returncode == 0, done.stderr
     assert figures["proof2_error_pct"] == pytest.approx(error, abs=0.05)
-    assert (figures["proof2_error_pct"] <= goal("noise.proof2_error_pct")) == (error < 2)
+    assert (figures["proof2_error_pct"] <= own_limit("noise.proof2_error_pct")) == (error < 2)
 
 
 def test_enc_shot_added_on_flat_transfer():

@@ -216,6 +216,10 @@ def test_a_case_on_the_small_tables_prints_its_table(tmp_path, capsys):
     assert run_main(tmp_path, ONE_DEVICE.format(kind="pfet_01v8_lvt", vds=0.3)) == 0
     out = capsys.readouterr().out
     assert "| pfet input (largest) |" in out
+    path = tmp_path / "case.toml"
+    assert noise.main([str(path), "--lut", str(SMALL), "--devices"]) == 0
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| min |")]
+    assert len(rows) == 1 and "| pfet input |" in rows[0]
 
 
 @pytest.mark.parametrize("kind, vds, lut, said", [

@@ -360,6 +360,18 @@ def estimate(case, tables):
 
 # REPORT
 
+def device_report(case, points, squares):
+    lines = ["| device | group | gm/ID (1/V) | gm (uS) | series white | series 1/f | parallel | total |",
+             "|---|---|---|---|---|---|---|---|"]
+    for device in case.devices:
+        point, parts = points[device.name], squares[device.name]
+        bias = (f"{point.gm_id:.1f} | {point.gm * 1e6:.3g}" if not device.shot else "shot | -")
+        lines.append(f"| {device.name} | {group_of(device)} | {bias} | "
+                     + " | ".join(f"{math.sqrt(parts[part]):.2f}" for part in PARTS)
+                     + f" | {math.sqrt(sum(parts.values())):.2f} |")
+    return "\n".join(lines)
+
+
 def report(case, points, grouped, circuit_figures, simulated=None):
     lines = [f"csa ENC by group at {case.corner} {case.temp} C, CR-RC {case.peaking * 1e6:g} us peaking",
              f"input Gm {circuit_figures['gm'] * 1e6:.1f} uS, input capacitance "
@@ -398,6 +410,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="also_sized.noise", description="ENC by term from the gm/ID tables")
     parser.add_argument("case", help="TOML case of devices and operating points")
     parser.add_argument("--lut", default="build/lut", help="folder of the tables")
+    parser.add_argument("--devices", action="store_true", help="print every device's terms too")
     parser.add_argument("--ngspice", action="store_true",
                         help="run enc_terms on cells/csa.spice at the case's corner and print its terms beside")
     args = parser.parse_args(argv)
@@ -418,6 +431,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(report(case, points, grouped, figures, simulated))
+    if args.devices:
+        print("\n" + device_report(case, points, squares))
     return 0
 
 

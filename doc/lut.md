@@ -130,24 +130,19 @@ and those of the regular-Vt devices from the same command at 35d6514 on 2026-12-
 
 ## Benchmark
 
-The full set, then of the three devices without the regular-Vt ones, at ten corner-temperatures, was built with the command above and
-`-j 8` on this machine's 8 cores, in a clean clone of commit c62c984 on 2026-12-23
-(`/usr/bin/time -v`, with the machine's used memory sampled every 0.5 s). A sign-off run of the
-csa's faults shared one of the cores.
+The full set, five devices at ten corner-temperatures, was built with the command above from
+commit 82d894c with the grid of this change, on 2026-12-24, with `-j 6` pinned to six of this
+machine's 8 cores (`taskset -c 2-7`, `/usr/bin/time -v`) while a CI run held the other two.
 
 | item | figure |
 |---|---|
-| tables | 30, no NaN |
-| op points | 717,800 a corner-temperature (269,175, 340,955 and 107,670 for the three devices), 7,178,000 in all |
-| noise points | 6,720 a corner-temperature (2,520, 3,192 and 1,008), 67,200 in all |
-| ngspice run | 16.6 to 27.0 s a corner-temperature, 82 MB each (ngspice's own peak program size) |
-| wall time | 1.9 minutes (110.6 s), against a budget of 15 minutes |
-| peak memory | 1.25 GB resident in the builder, 1.41 GB above the machine's used memory before the run |
-| tables on disk | 423 MB |
+| tables | 50, no NaN in id, gm or sth |
+| op points | 1,363,820 a corner-temperature (269,175, 340,955, 107,670, 323,010 and 323,010 for pfet_01v8_lvt, nfet_01v8_lvt, nfet_03v3_nvt, nfet_01v8 and pfet_01v8), 13,638,200 in all |
+| noise points | 19,152 a corner-temperature, 191,520 in all |
+| ngspice run | 64 to 72 s a corner-temperature, 84 to 85 MB each (ngspice's own peak program size) |
+| wall time | 6.9 minutes (412.2 s), against a budget of 15 minutes |
+| peak memory | 1.93 GB resident in the builder |
+| tables on disk | 802 MB |
 
-The builder kept 2.9 of the 8 cores busy on average, because reading the raw files and
-compressing the tables runs in its one Python process. The CI set builds in 34.1 s on two cores
-(`taskset -c 6,7 also-sized lut --grid specs/lut_ci.toml -j 2`, same clone and date), 70 MB on
-disk. An earlier build of the full set at dade470, with the machine idle, took 108.2 s. The two
-regular-Vt devices and the noise grid's VSB of 0.6 V have not been timed in the full set. The CI set
-with them built in 43.2 s with `-j 4` (`make lut JOBS=4` at 25d9f68 with this change, 2026-12-24).
+The CI set builds in 43.2 s with `make lut JOBS=4` (25d9f68 with this change, 2026-12-24). The
+three-device set of the first tables built in 110.6 s at c62c984 with `-j 8` on 2026-12-23.

@@ -112,14 +112,16 @@ The m2p share is the mirror's small-signal gain, gm of m2p over gm and gds of m2
 The noise bench runs .noise twice in one deck: at `shaped`, behind the in-netlist CR-RC, and at
 `out`, before it. benches/csa/enc.py weights the unshaped spectrum with noise.py's own CR-RC weight,
 integrates it with numpy and compares the result with ngspice's integral at `shaped`. It prints
-`enc_weighted_e` and `proof2_error_pct`, and signoff/csa.toml bounds the error at 2 % as a goal at
-every corner. At tt 27 C on the schematic the two read 33.342 and 33.332 e- (0.029 %; `signoff sim
-signoff/csa.toml noise --corner tt_27 --samples 0 --schematic` on 25d9f68 with the bench change, on
-2026-12-24). tests/cases/noise/proof2 keeps that run's unshaped spectrum, integral and gain, and
+`enc_weighted_e` and `proof2_error_pct`, and signoff/csa.toml bounds the error at 2 % in a row of
+its own (`proof2`), which the sign-off judges at every corner on the extracted netlist. At tt 27 C
+on the schematic the two read 33.342 and 33.332 e- (0.029 %; `signoff sim signoff/csa.toml noise
+--corner tt_27 --samples 0 --schematic` on 25d9f68 with the bench change, on 2026-12-24).
+tests/cases/noise/proof2 keeps that run's unshaped spectrum, integral and gain, and
 tests/test_noise.py holds the two within 2 % on them.
 
 The planted fault tests/faults/noise_tau.patch doubles tau in the weight. Proof 2 then reads 24.98
-against 33.33 e-, and the closed-form tests fail with it (the `noise_tau` fault in signoff/csa.toml).
+against 33.33 e-, and the closed-form tests fail with it (the `noise_tau` fault in
+signoff/csa.toml). The same patch fails the bench's `proof2` row (the `noise_tau_bench` fault).
 
 ## Closed forms
 
