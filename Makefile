@@ -4,7 +4,7 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csa
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup lut netlist views gds drc lvs pex signoff test pytest pending clean
+.PHONY: all setup lut size netlist views gds drc lvs pex signoff test pytest pending clean
 
 all: setup netlist gds signoff
 
@@ -22,6 +22,11 @@ build/.setup: pyproject.toml
 JOBS ?= $(shell nproc)
 lut: setup
 	$(PYTHON) -m also_sized.cli lut --grid specs/lut_ci.toml --out build/lut -j $(JOBS)
+
+# SIZING
+# Rewrites cells/csa.json from specs/pixel_csa.toml and the tables; `make views` follows it.
+size: lut
+	$(PYTHON) -m also_sized.cli size csa --spec specs/pixel_csa.toml
 
 # NETLISTS AND LAYOUTS
 # Views are built under build/views; `make views` copies them over the committed ones,

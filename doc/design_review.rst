@@ -5,7 +5,7 @@ This table follows every fault of the design review of the plan (rows R1 to R11)
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
 V15), the checks of the benches (rows T2 to T5), the start-up and supply-step benches (rows V16
-and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7). A row names the case that fails, its severity, the fix or the reason there is none yet,
+and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) and the sizer (rows Z1 to Z3). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -407,8 +407,8 @@ doc/csa-hand-sizing.md.
      - tests/cases/noise/csa_tt27.toml; doc/noise.md
    * - N6
      - The estimate reads 1 um pfet fingers (``m2d``, ``m2p``) from the 4 um table and 2 um nfet
-       fingers from the 1 um table, per um. The second stage's white term is 11.6 e- against
-       ngspice's 10.8 e-, and the cascodes' 1.6 e- against 2.1 e-.
+       fingers from the 1 um table, per um. The second stage's white term is 11.5 e- against
+       ngspice's 10.7 e-, and the cascodes' 1.6 e- against 2.0 e- (sized design, doc/noise.md).
      - low
      - None; the estimate lists every device read from a table of another width. The sizer will
        choose fingers at the table's width.
@@ -421,6 +421,28 @@ doc/csa-hand-sizing.md.
      - The full grid of the two devices ends at 15 um, which the ss corner takes, and the sizer
        chooses L from the grid only. The csa has no regular-Vt device longer than 10 um.
      - ``also-sized lut`` with its defaults (doc/lut.md, benchmark)
+   * - Z1
+     - In weak inversion gm/ID hardly moves with width: at the csa's inputs 0.3 1/V of gm/ID is 20 to 30 %
+       of the fingers, so a target given to 0.1 1/V fixes the fingers only to about one in twenty.
+       The sizer gives ``min`` 19 and ``mni`` 27 fingers where the hand design had 20 and 28.
+     - low
+     - None in the sizer; the report prints the gm/ID reached at the rounded width, and the sized
+       design goes through the whole sign-off.
+     - tests/test_size.py (``test_a_higher_gm_id_gives_more_fingers``); ``signoff run`` of the sized design
+   * - Z2
+     - Proof 1: the cascodes' ENC is predicted at 0.769 of ngspice's and bias and filters at 0.695, past
+       the 20 % that the other groups keep.
+     - low
+     - Not fixed. The estimate takes a cascode's noise through its source conductance only and counts
+       ``mbx`` alone in bias and filters. Both groups are under 3.6 e- of 35 e-.
+     - tests/test_size.py (``test_proof1_listed_misses``, listed misses)
+   * - Z3
+     - Proof 1: the crossover is predicted at 0.862 of the loop bench's and the loop-gain plateau 4.1 dB
+       low, while dc gain is 2.5 dB high and pm 2 deg high.
+     - low
+     - None yet; these two are printed and not held. The plateau is read at 52 kHz, where the
+       first-stage output is no longer resistive.
+     - ``also-sized size csa --dry-run --proof``
    * - V1
      - Review: the fold sink's gate ``vbs`` had no AC ground; 12.3 uS of the fold node's 16.5 uS was the
        sink following the fold through Cgd.

@@ -104,21 +104,21 @@ magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt mcit w 0.42 l 17 nf 1 guard 1
 load csa
 expect_instance mcit 1412 15275 5204 15797
 box values 26.685um 76.395um 26.685um 76.395um
-magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mni w 1 l 0.26 nf 28 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mni w 1 l 0.26 nf 27 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mni 5284 15226 8698 15846
-box values 43.695um 76.395um 43.695um 76.395um
+expect_instance mni 5284 15226 8588 15846
+box values 43.145um 76.395um 43.145um 76.395um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcn w 1 l 0.5 nf 28 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mcn 8686 15226 13444 15846
-box values 67.425um 76.395um 67.425um 76.395um
+expect_instance mcn 8576 15226 13334 15846
+box values 66.875um 76.395um 66.875um 76.395um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcnr w 1 l 0.5 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mcnr 13432 15226 13924 15846
-box values 70.945um 76.215um 70.945um 76.215um
+expect_instance mcnr 13322 15226 13814 15846
+box values 70.395um 76.215um 70.395um 76.215um
 magic::gencell sky130::sky130_fd_pr__nfet_03v3_nvt mfol w 1 l 0.6 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 0 viagt 100 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance mfol 14124 15178 14700 15894
+expect_instance mfol 14014 15178 14590 15894
 box values 0.265um 86.345um 0.265um 86.345um
 magic::gencell sky130::sky130_fd_pr__pfet_01v8 msd w 2 l 8 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
@@ -140,9 +140,9 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt mcapcn w 4 l 4 nf 8 guard 1 g
 load csa
 expect_instance mcapcn 4312 17025 11510 18245
 box values 58.215um 85.345um 58.215um 85.345um
-magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt min w 4 l 0.5 nf 20 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
+magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt min w 4 l 0.5 nf 19 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
-expect_instance min 11590 17016 15084 18254
+expect_instance min 11590 17016 14926 18254
 box values 0.265um 95.865um 0.265um 95.865um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 mrfb w 0.42 l 1 nf 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 topc 1 botc 1 full_metal 1 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100 diffcov 100 polycov 100 tbcov 100 rlcov 100 m 1 poverlap 0 doverlap 1
 load csa
@@ -467,56 +467,55 @@ box values 40.325um 77.820um 40.585um 78.180um; paint m1
 box values 40.875um 77.820um 41.135um 78.180um; paint m1
 box values 41.425um 77.820um 41.685um 78.180um; paint m1
 box values 41.975um 77.820um 42.235um 78.180um; paint m1
-box values 42.525um 77.820um 42.785um 78.180um; paint m1
-box values 27.385um 76.790um 42.525um 77.020um; paint m1
-box values 27.385um 78.340um 42.525um 78.570um; paint m1
-box values 35.050um 76.775um 35.410um 77.035um; paint m1
+box values 27.385um 76.790um 41.975um 77.020um; paint m1
+box values 27.385um 78.340um 41.975um 78.570um; paint m1
+box values 34.500um 76.775um 34.860um 77.035um; paint m1
 box values 26.555um 78.785um 26.815um 79.145um; paint m1
-box values 44.135um 77.820um 44.395um 78.180um; paint m1
-box values 44.925um 77.820um 45.185um 78.180um; paint m1
-box values 45.715um 77.820um 45.975um 78.180um; paint m1
-box values 46.505um 77.820um 46.765um 78.180um; paint m1
-box values 47.295um 77.820um 47.555um 78.180um; paint m1
-box values 48.085um 77.820um 48.345um 78.180um; paint m1
-box values 48.875um 77.820um 49.135um 78.180um; paint m1
-box values 49.665um 77.820um 49.925um 78.180um; paint m1
-box values 50.455um 77.820um 50.715um 78.180um; paint m1
-box values 51.245um 77.820um 51.505um 78.180um; paint m1
-box values 52.035um 77.820um 52.295um 78.180um; paint m1
-box values 52.825um 77.820um 53.085um 78.180um; paint m1
-box values 53.615um 77.820um 53.875um 78.180um; paint m1
-box values 54.405um 77.820um 54.665um 78.180um; paint m1
-box values 55.195um 77.820um 55.455um 78.180um; paint m1
-box values 55.985um 77.820um 56.245um 78.180um; paint m1
-box values 56.775um 77.820um 57.035um 78.180um; paint m1
-box values 57.565um 77.820um 57.825um 78.180um; paint m1
-box values 58.355um 77.820um 58.615um 78.180um; paint m1
-box values 59.145um 77.820um 59.405um 78.180um; paint m1
-box values 59.935um 77.820um 60.195um 78.180um; paint m1
-box values 60.725um 77.820um 60.985um 78.180um; paint m1
-box values 61.515um 77.820um 61.775um 78.180um; paint m1
-box values 62.305um 77.820um 62.565um 78.180um; paint m1
-box values 63.095um 77.820um 63.355um 78.180um; paint m1
-box values 63.885um 77.820um 64.145um 78.180um; paint m1
-box values 64.675um 77.820um 64.935um 78.180um; paint m1
-box values 65.465um 77.820um 65.725um 78.180um; paint m1
-box values 66.255um 77.820um 66.515um 78.180um; paint m1
-box values 44.430um 76.790um 66.220um 77.020um; paint m1
-box values 44.430um 78.340um 66.220um 78.570um; paint m1
-box values 55.540um 76.775um 55.900um 77.035um; paint m1
-box values 43.565um 78.785um 43.825um 79.145um; paint m1
-box values 67.865um 77.820um 68.125um 78.180um; paint m1
-box values 68.655um 77.820um 68.915um 78.180um; paint m1
-box values 68.160um 76.790um 68.620um 77.020um; paint m1
-box values 68.160um 78.340um 68.620um 78.570um; paint m1
-box values 68.210um 76.775um 68.570um 77.035um; paint m1
-box values 67.295um 78.785um 67.555um 79.145um; paint m1
-box values 71.485um 77.820um 71.745um 78.180um; paint m1
-box values 72.375um 77.820um 72.635um 78.180um; paint m1
-box values 71.780um 76.790um 72.340um 77.020um; paint m1
-box values 71.780um 78.340um 72.340um 78.570um; paint m1
-box values 71.880um 76.775um 72.240um 77.035um; paint m1
-box values 70.815um 78.965um 71.075um 79.325um; paint m1
+box values 43.585um 77.820um 43.845um 78.180um; paint m1
+box values 44.375um 77.820um 44.635um 78.180um; paint m1
+box values 45.165um 77.820um 45.425um 78.180um; paint m1
+box values 45.955um 77.820um 46.215um 78.180um; paint m1
+box values 46.745um 77.820um 47.005um 78.180um; paint m1
+box values 47.535um 77.820um 47.795um 78.180um; paint m1
+box values 48.325um 77.820um 48.585um 78.180um; paint m1
+box values 49.115um 77.820um 49.375um 78.180um; paint m1
+box values 49.905um 77.820um 50.165um 78.180um; paint m1
+box values 50.695um 77.820um 50.955um 78.180um; paint m1
+box values 51.485um 77.820um 51.745um 78.180um; paint m1
+box values 52.275um 77.820um 52.535um 78.180um; paint m1
+box values 53.065um 77.820um 53.325um 78.180um; paint m1
+box values 53.855um 77.820um 54.115um 78.180um; paint m1
+box values 54.645um 77.820um 54.905um 78.180um; paint m1
+box values 55.435um 77.820um 55.695um 78.180um; paint m1
+box values 56.225um 77.820um 56.485um 78.180um; paint m1
+box values 57.015um 77.820um 57.275um 78.180um; paint m1
+box values 57.805um 77.820um 58.065um 78.180um; paint m1
+box values 58.595um 77.820um 58.855um 78.180um; paint m1
+box values 59.385um 77.820um 59.645um 78.180um; paint m1
+box values 60.175um 77.820um 60.435um 78.180um; paint m1
+box values 60.965um 77.820um 61.225um 78.180um; paint m1
+box values 61.755um 77.820um 62.015um 78.180um; paint m1
+box values 62.545um 77.820um 62.805um 78.180um; paint m1
+box values 63.335um 77.820um 63.595um 78.180um; paint m1
+box values 64.125um 77.820um 64.385um 78.180um; paint m1
+box values 64.915um 77.820um 65.175um 78.180um; paint m1
+box values 65.705um 77.820um 65.965um 78.180um; paint m1
+box values 43.880um 76.790um 65.670um 77.020um; paint m1
+box values 43.880um 78.340um 65.670um 78.570um; paint m1
+box values 54.990um 76.775um 55.350um 77.035um; paint m1
+box values 43.015um 78.785um 43.275um 79.145um; paint m1
+box values 67.315um 77.820um 67.575um 78.180um; paint m1
+box values 68.105um 77.820um 68.365um 78.180um; paint m1
+box values 67.610um 76.790um 68.070um 77.020um; paint m1
+box values 67.610um 78.340um 68.070um 78.570um; paint m1
+box values 67.660um 76.775um 68.020um 77.035um; paint m1
+box values 66.745um 78.785um 67.005um 79.145um; paint m1
+box values 70.935um 77.820um 71.195um 78.180um; paint m1
+box values 71.825um 77.820um 72.085um 78.180um; paint m1
+box values 71.230um 76.790um 71.790um 77.020um; paint m1
+box values 71.230um 78.340um 71.790um 78.570um; paint m1
+box values 71.330um 76.775um 71.690um 77.035um; paint m1
+box values 70.265um 78.965um 70.525um 79.325um; paint m1
 box values 0.705um 87.175um 0.965um 87.535um; paint m1
 box values 8.995um 87.175um 9.255um 87.535um; paint m1
 box values 1.000um 89.380um 8.960um 89.610um; paint m1
@@ -574,10 +573,9 @@ box values 71.295um 86.175um 71.555um 86.535um; paint m1
 box values 72.085um 86.175um 72.345um 86.535um; paint m1
 box values 72.875um 86.175um 73.135um 86.535um; paint m1
 box values 73.665um 86.175um 73.925um 86.535um; paint m1
-box values 74.455um 86.175um 74.715um 86.535um; paint m1
-box values 58.950um 90.380um 74.420um 90.610um; paint m1
-box values 58.950um 85.740um 74.420um 85.970um; paint m1
-box values 66.900um 90.365um 67.260um 90.625um; paint m1
+box values 58.950um 90.380um 73.630um 90.610um; paint m1
+box values 58.950um 85.740um 73.630um 85.970um; paint m1
+box values 66.110um 90.365um 66.470um 90.625um; paint m1
 box values 58.085um 85.165um 58.345um 85.525um; paint m1
 box values 0.705um 96.650um 0.965um 97.010um; paint m1
 box values 1.995um 96.650um 2.255um 97.010um; paint m1
@@ -896,48 +894,47 @@ box values 40.315um 77.820um 40.595um 78.180um; paint m2
 box values 40.865um 77.820um 41.145um 78.180um; paint m2
 box values 41.415um 77.820um 41.695um 78.180um; paint m2
 box values 41.965um 77.820um 42.245um 78.180um; paint m2
-box values 42.515um 77.820um 42.795um 78.180um; paint m2
-box values 35.090um 76.725um 35.370um 77.085um; paint m2
+box values 34.540um 76.725um 34.820um 77.085um; paint m2
 box values 26.545um 78.785um 26.825um 79.145um; paint m2
-box values 44.125um 77.820um 44.405um 78.180um; paint m2
-box values 44.915um 77.820um 45.195um 78.180um; paint m2
-box values 45.705um 77.820um 45.985um 78.180um; paint m2
-box values 46.495um 77.820um 46.775um 78.180um; paint m2
-box values 47.285um 77.820um 47.565um 78.180um; paint m2
-box values 48.075um 77.820um 48.355um 78.180um; paint m2
-box values 48.865um 77.820um 49.145um 78.180um; paint m2
-box values 49.655um 77.820um 49.935um 78.180um; paint m2
-box values 50.445um 77.820um 50.725um 78.180um; paint m2
-box values 51.235um 77.820um 51.515um 78.180um; paint m2
-box values 52.025um 77.820um 52.305um 78.180um; paint m2
-box values 52.815um 77.820um 53.095um 78.180um; paint m2
-box values 53.605um 77.820um 53.885um 78.180um; paint m2
-box values 54.395um 77.820um 54.675um 78.180um; paint m2
-box values 55.185um 77.820um 55.465um 78.180um; paint m2
-box values 55.975um 77.820um 56.255um 78.180um; paint m2
-box values 56.765um 77.820um 57.045um 78.180um; paint m2
-box values 57.555um 77.820um 57.835um 78.180um; paint m2
-box values 58.345um 77.820um 58.625um 78.180um; paint m2
-box values 59.135um 77.820um 59.415um 78.180um; paint m2
-box values 59.925um 77.820um 60.205um 78.180um; paint m2
-box values 60.715um 77.820um 60.995um 78.180um; paint m2
-box values 61.505um 77.820um 61.785um 78.180um; paint m2
-box values 62.295um 77.820um 62.575um 78.180um; paint m2
-box values 63.085um 77.820um 63.365um 78.180um; paint m2
-box values 63.875um 77.820um 64.155um 78.180um; paint m2
-box values 64.665um 77.820um 64.945um 78.180um; paint m2
-box values 65.455um 77.820um 65.735um 78.180um; paint m2
-box values 66.245um 77.820um 66.525um 78.180um; paint m2
-box values 55.580um 76.725um 55.860um 77.085um; paint m2
-box values 43.555um 78.785um 43.835um 79.145um; paint m2
-box values 67.855um 77.820um 68.135um 78.180um; paint m2
-box values 68.645um 77.820um 68.925um 78.180um; paint m2
-box values 68.250um 76.725um 68.530um 77.085um; paint m2
-box values 67.285um 78.785um 67.565um 79.145um; paint m2
-box values 71.475um 77.820um 71.755um 78.180um; paint m2
-box values 72.365um 77.820um 72.645um 78.180um; paint m2
-box values 71.920um 76.725um 72.200um 77.085um; paint m2
-box values 70.805um 78.965um 71.085um 79.325um; paint m2
+box values 43.575um 77.820um 43.855um 78.180um; paint m2
+box values 44.365um 77.820um 44.645um 78.180um; paint m2
+box values 45.155um 77.820um 45.435um 78.180um; paint m2
+box values 45.945um 77.820um 46.225um 78.180um; paint m2
+box values 46.735um 77.820um 47.015um 78.180um; paint m2
+box values 47.525um 77.820um 47.805um 78.180um; paint m2
+box values 48.315um 77.820um 48.595um 78.180um; paint m2
+box values 49.105um 77.820um 49.385um 78.180um; paint m2
+box values 49.895um 77.820um 50.175um 78.180um; paint m2
+box values 50.685um 77.820um 50.965um 78.180um; paint m2
+box values 51.475um 77.820um 51.755um 78.180um; paint m2
+box values 52.265um 77.820um 52.545um 78.180um; paint m2
+box values 53.055um 77.820um 53.335um 78.180um; paint m2
+box values 53.845um 77.820um 54.125um 78.180um; paint m2
+box values 54.635um 77.820um 54.915um 78.180um; paint m2
+box values 55.425um 77.820um 55.705um 78.180um; paint m2
+box values 56.215um 77.820um 56.495um 78.180um; paint m2
+box values 57.005um 77.820um 57.285um 78.180um; paint m2
+box values 57.795um 77.820um 58.075um 78.180um; paint m2
+box values 58.585um 77.820um 58.865um 78.180um; paint m2
+box values 59.375um 77.820um 59.655um 78.180um; paint m2
+box values 60.165um 77.820um 60.445um 78.180um; paint m2
+box values 60.955um 77.820um 61.235um 78.180um; paint m2
+box values 61.745um 77.820um 62.025um 78.180um; paint m2
+box values 62.535um 77.820um 62.815um 78.180um; paint m2
+box values 63.325um 77.820um 63.605um 78.180um; paint m2
+box values 64.115um 77.820um 64.395um 78.180um; paint m2
+box values 64.905um 77.820um 65.185um 78.180um; paint m2
+box values 65.695um 77.820um 65.975um 78.180um; paint m2
+box values 55.030um 76.725um 55.310um 77.085um; paint m2
+box values 43.005um 78.785um 43.285um 79.145um; paint m2
+box values 67.305um 77.820um 67.585um 78.180um; paint m2
+box values 68.095um 77.820um 68.375um 78.180um; paint m2
+box values 67.700um 76.725um 67.980um 77.085um; paint m2
+box values 66.735um 78.785um 67.015um 79.145um; paint m2
+box values 70.925um 77.820um 71.205um 78.180um; paint m2
+box values 71.815um 77.820um 72.095um 78.180um; paint m2
+box values 71.370um 76.725um 71.650um 77.085um; paint m2
+box values 70.255um 78.965um 70.535um 79.325um; paint m2
 box values 0.695um 87.175um 0.975um 87.535um; paint m2
 box values 8.985um 87.175um 9.265um 87.535um; paint m2
 box values 4.840um 89.315um 5.120um 89.675um; paint m2
@@ -985,8 +982,7 @@ box values 71.285um 86.175um 71.565um 86.535um; paint m2
 box values 72.075um 86.175um 72.355um 86.535um; paint m2
 box values 72.865um 86.175um 73.145um 86.535um; paint m2
 box values 73.655um 86.175um 73.935um 86.535um; paint m2
-box values 74.445um 86.175um 74.725um 86.535um; paint m2
-box values 66.940um 90.315um 67.220um 90.675um; paint m2
+box values 66.150um 90.315um 66.430um 90.675um; paint m2
 box values 58.075um 85.165um 58.355um 85.525um; paint m2
 box values 0.695um 96.650um 0.975um 97.010um; paint m2
 box values 1.985um 96.650um 2.265um 97.010um; paint m2
@@ -1214,7 +1210,7 @@ box values 65.915um 70.150um 66.195um 71.995um; paint m2
 box values 70.205um 70.150um 70.485um 71.995um; paint m2
 box values 74.495um 70.150um 74.775um 71.995um; paint m2
 box values 0.695um 69.150um 0.975um 72.635um; paint m2
-box values 35.090um 72.255um 35.370um 77.085um; paint m2
+box values 34.540um 72.255um 34.820um 77.085um; paint m2
 box values 16.400um 72.895um 16.680um 77.330um; paint m2
 box values 8.985um 69.150um 9.265um 75.195um; paint m2
 box values 9.555um 70.160um 9.835um 75.195um; paint m2
@@ -1223,11 +1219,11 @@ box values 20.955um 69.150um 21.235um 74.555um; paint m2
 box values 29.245um 69.150um 29.525um 73.915um; paint m2
 box values 30.855um 69.150um 31.135um 74.555um; paint m2
 box values 47.435um 69.150um 47.715um 74.555um; paint m2
-box values 71.920um 74.175um 72.200um 77.085um; paint m2
+box values 71.370um 74.175um 71.650um 77.085um; paint m2
 box values 1.655um 73.535um 1.935um 77.040um; paint m2
 box values 5.185um 73.535um 5.465um 77.040um; paint m2
-box values 55.580um 75.455um 55.860um 77.085um; paint m2
-box values 68.250um 74.815um 68.530um 77.085um; paint m2
+box values 55.030um 75.455um 55.310um 77.085um; paint m2
+box values 67.700um 74.815um 67.980um 77.085um; paint m2
 box values 0.695um 77.820um 0.975um 79.905um; paint m2
 box values 1.975um 77.820um 2.255um 79.905um; paint m2
 box values 0.125um 78.830um 0.405um 84.385um; paint m2
@@ -1252,7 +1248,7 @@ box values 65.755um 84.005um 66.035um 86.535um; paint m2
 box values 67.335um 84.005um 67.615um 86.535um; paint m2
 box values 68.915um 84.005um 69.195um 86.535um; paint m2
 box values 70.495um 84.005um 70.775um 86.535um; paint m2
-box values 71.475um 77.820um 71.755um 84.385um; paint m2
+box values 70.925um 77.820um 71.205um 84.385um; paint m2
 box values 72.075um 84.005um 72.355um 86.535um; paint m2
 box values 73.655um 84.005um 73.935um 86.535um; paint m2
 box values 4.225um 77.820um 4.505um 79.905um; paint m2
@@ -1273,21 +1269,20 @@ box values 38.115um 77.820um 38.395um 79.905um; paint m2
 box values 39.215um 77.820um 39.495um 79.905um; paint m2
 box values 40.315um 77.820um 40.595um 79.905um; paint m2
 box values 41.415um 77.820um 41.695um 79.905um; paint m2
-box values 42.515um 77.820um 42.795um 79.905um; paint m2
-box values 44.915um 77.820um 45.195um 79.905um; paint m2
-box values 46.495um 77.820um 46.775um 79.905um; paint m2
-box values 48.075um 77.820um 48.355um 79.905um; paint m2
-box values 49.655um 77.820um 49.935um 79.905um; paint m2
-box values 51.235um 77.820um 51.515um 79.905um; paint m2
-box values 52.815um 77.820um 53.095um 79.905um; paint m2
-box values 54.395um 77.820um 54.675um 79.905um; paint m2
-box values 55.975um 77.820um 56.255um 79.905um; paint m2
-box values 57.555um 77.820um 57.835um 79.905um; paint m2
-box values 59.135um 77.820um 59.415um 79.905um; paint m2
-box values 60.715um 77.820um 60.995um 79.905um; paint m2
-box values 62.295um 77.820um 62.575um 79.905um; paint m2
-box values 63.875um 77.820um 64.155um 79.905um; paint m2
-box values 65.455um 77.820um 65.735um 79.905um; paint m2
+box values 44.365um 77.820um 44.645um 79.905um; paint m2
+box values 45.945um 77.820um 46.225um 79.905um; paint m2
+box values 47.525um 77.820um 47.805um 79.905um; paint m2
+box values 49.105um 77.820um 49.385um 79.905um; paint m2
+box values 50.685um 77.820um 50.965um 79.905um; paint m2
+box values 52.265um 77.820um 52.545um 79.905um; paint m2
+box values 53.845um 77.820um 54.125um 79.905um; paint m2
+box values 55.425um 77.820um 55.705um 79.905um; paint m2
+box values 57.005um 77.820um 57.285um 79.905um; paint m2
+box values 58.585um 77.820um 58.865um 79.905um; paint m2
+box values 60.165um 77.820um 60.445um 79.905um; paint m2
+box values 61.745um 77.820um 62.025um 79.905um; paint m2
+box values 63.325um 77.820um 63.605um 79.905um; paint m2
+box values 64.905um 77.820um 65.185um 79.905um; paint m2
 box values 19.285um 83.365um 19.565um 87.070um; paint m2
 box values 21.685um 83.365um 21.965um 85.570um; paint m2
 box values 22.255um 83.365um 22.535um 86.535um; paint m2
@@ -1313,33 +1308,32 @@ box values 39.765um 77.820um 40.045um 83.745um; paint m2
 box values 39.415um 83.365um 40.045um 83.745um; paint m2
 box values 40.865um 77.820um 41.145um 83.745um; paint m2
 box values 41.965um 77.820um 42.245um 83.745um; paint m2
-box values 43.555um 78.785um 43.835um 83.745um; paint m2
+box values 43.005um 78.785um 43.285um 83.745um; paint m2
 box values 43.705um 83.365um 43.985um 86.535um; paint m2
-box values 43.555um 83.365um 43.985um 83.745um; paint m2
 box values 47.995um 83.365um 48.275um 86.535um; paint m2
 box values 52.285um 83.365um 52.565um 86.535um; paint m2
 box values 56.575um 83.365um 56.855um 86.535um; paint m2
-box values 67.285um 78.785um 67.565um 83.745um; paint m2
-box values 70.805um 78.965um 71.085um 83.745um; paint m2
-box values 44.125um 77.820um 44.405um 82.465um; paint m2
-box values 45.705um 77.820um 45.985um 82.465um; paint m2
-box values 47.285um 77.820um 47.565um 82.465um; paint m2
-box values 48.865um 77.820um 49.145um 82.465um; paint m2
-box values 50.445um 77.820um 50.725um 82.465um; paint m2
-box values 52.025um 77.820um 52.305um 82.465um; paint m2
-box values 53.605um 77.820um 53.885um 82.465um; paint m2
-box values 55.185um 77.820um 55.465um 82.465um; paint m2
-box values 56.765um 77.820um 57.045um 82.465um; paint m2
-box values 58.345um 77.820um 58.625um 82.465um; paint m2
-box values 59.925um 77.820um 60.205um 82.465um; paint m2
-box values 61.505um 77.820um 61.785um 82.465um; paint m2
-box values 63.085um 77.820um 63.365um 82.465um; paint m2
-box values 64.665um 77.820um 64.945um 82.465um; paint m2
-box values 66.245um 77.820um 66.525um 82.465um; paint m2
+box values 66.735um 78.785um 67.015um 83.745um; paint m2
+box values 70.255um 78.965um 70.535um 83.745um; paint m2
+box values 43.575um 77.820um 43.855um 82.465um; paint m2
+box values 45.155um 77.820um 45.435um 82.465um; paint m2
+box values 46.735um 77.820um 47.015um 82.465um; paint m2
+box values 48.315um 77.820um 48.595um 82.465um; paint m2
+box values 49.895um 77.820um 50.175um 82.465um; paint m2
+box values 51.475um 77.820um 51.755um 82.465um; paint m2
+box values 53.055um 77.820um 53.335um 82.465um; paint m2
+box values 54.635um 77.820um 54.915um 82.465um; paint m2
+box values 56.215um 77.820um 56.495um 82.465um; paint m2
+box values 57.795um 77.820um 58.075um 82.465um; paint m2
+box values 59.375um 77.820um 59.655um 82.465um; paint m2
+box values 60.955um 77.820um 61.235um 82.465um; paint m2
+box values 62.535um 77.820um 62.815um 82.465um; paint m2
+box values 64.115um 77.820um 64.395um 82.465um; paint m2
+box values 65.695um 77.820um 65.975um 82.465um; paint m2
 box values 13.495um 81.445um 13.775um 86.535um; paint m2
-box values 67.855um 77.820um 68.135um 81.825um; paint m2
-box values 68.645um 77.820um 68.925um 81.185um; paint m2
-box values 72.365um 77.820um 72.645um 80.545um; paint m2
+box values 67.305um 77.820um 67.585um 81.825um; paint m2
+box values 68.095um 77.820um 68.375um 81.185um; paint m2
+box values 71.815um 77.820um 72.095um 80.545um; paint m2
 box values 0.695um 80.805um 0.975um 87.535um; paint m2
 box values 10.595um 80.805um 10.875um 86.535um; paint m2
 box values 19.855um 82.725um 20.135um 88.035um; paint m2
@@ -1354,9 +1348,8 @@ box values 68.125um 84.645um 68.405um 86.535um; paint m2
 box values 69.705um 84.645um 69.985um 86.535um; paint m2
 box values 71.285um 84.645um 71.565um 86.535um; paint m2
 box values 72.865um 84.645um 73.145um 86.535um; paint m2
-box values 74.445um 84.645um 74.725um 86.535um; paint m2
 box values 49.305um 94.525um 49.585um 97.010um; paint m2
-box values 66.940um 90.315um 67.220um 94.905um; paint m2
+box values 66.150um 90.315um 66.430um 94.905um; paint m2
 box values 0.125um 95.165um 0.405um 96.045um; paint m2
 box values 3.025um 95.165um 3.305um 96.045um; paint m2
 box values 5.925um 95.165um 6.205um 96.045um; paint m2
@@ -1456,10 +1449,10 @@ box values 0.255um 30.985um 0.535um 34.090um; paint m2
 box values 1.135um 30.985um 1.415um 34.090um; paint m2
 box values 0.255um 69.150um 0.535um 72.615um; paint m2
 box values 1.135um 69.150um 1.415um 72.615um; paint m2
-box values 34.650um 72.275um 34.930um 77.085um; paint m2
-box values 35.530um 72.275um 35.810um 77.085um; paint m2
-box values 66.500um 90.315um 66.780um 94.885um; paint m2
-box values 67.380um 90.315um 67.660um 94.885um; paint m2
+box values 34.100um 72.275um 34.380um 77.085um; paint m2
+box values 34.980um 72.275um 35.260um 77.085um; paint m2
+box values 65.710um 90.315um 65.990um 94.885um; paint m2
+box values 66.590um 90.315um 66.870um 94.885um; paint m2
 box values 48.865um 94.545um 49.145um 97.010um; paint m2
 box values 49.745um 94.545um 50.025um 97.010um; paint m2
 box values 65.135um 102.675um 65.415um 105.825um; paint m2
@@ -1525,37 +1518,37 @@ box values 8.070um 64.405um 36.955um 64.745um; paint m3
 box values 42.475um 64.405um 74.455um 64.745um; paint m3
 box values 3.510um 64.405um 5.170um 64.745um; paint m3
 box values 4.790um 63.765um 15.530um 64.105um; paint m3
-box values 25.050um 63.765um 44.455um 64.105um; paint m3
+box values 25.050um 63.765um 43.905um 64.105um; paint m3
 box values 4.150um 65.045um 68.390um 65.385um; paint m3
 box values -2.110um 71.635um 74.825um 71.975um; paint m3
-box values -1.470um 72.275um 35.420um 72.615um; paint m3
-box values -2.110um 72.915um 36.060um 73.255um; paint m3
+box values -1.470um 72.275um 34.870um 72.615um; paint m3
+box values -2.110um 72.915um 35.510um 73.255um; paint m3
 box values 8.935um 74.835um 11.650um 75.175um; paint m3
 box values 11.005um 75.475um 14.465um 75.815um; paint m3
 box values 3.510um 74.195um 21.285um 74.535um; paint m3
 box values 7.430um 73.555um 29.575um 73.895um; paint m3
-box values 23.290um 74.195um 72.250um 74.535um; paint m3
+box values 23.290um 74.195um 71.700um 74.535um; paint m3
 box values 1.605um 73.555um 5.515um 73.895um; paint m3
-box values 20.200um 75.475um 55.910um 75.815um; paint m3
-box values 13.445um 74.835um 68.580um 75.175um; paint m3
+box values 20.200um 75.475um 55.360um 75.815um; paint m3
+box values 13.445um 74.835um 68.030um 75.175um; paint m3
 box values 0.645um 79.545um 2.305um 79.885um; paint m3
 box values 0.075um 84.025um 73.985um 84.365um; paint m3
 box values 4.175um 79.545um 23.670um 79.885um; paint m3
 box values 7.705um 81.465um 12.215um 81.805um; paint m3
-box values 27.065um 79.545um 65.785um 79.885um; paint m3
-box values 10.630um 83.385um 71.135um 83.725um; paint m3
-box values 44.075um 82.105um 66.575um 82.445um; paint m3
-box values 13.445um 81.465um 68.185um 81.805um; paint m3
-box values 11.910um 80.825um 68.975um 81.165um; paint m3
-box values 0.645um 80.185um 72.695um 80.525um; paint m3
+box values 27.065um 79.545um 65.235um 79.885um; paint m3
+box values 10.630um 83.385um 70.585um 83.725um; paint m3
+box values 43.525um 82.105um 66.025um 82.445um; paint m3
+box values 13.445um 81.465um 67.635um 81.805um; paint m3
+box values 11.910um 80.825um 68.425um 81.165um; paint m3
+box values 0.645um 80.185um 72.145um 80.525um; paint m3
 box values 0.645um 80.825um 3.890um 81.165um; paint m3
 box values 6.445um 80.825um 10.925um 81.165um; paint m3
 box values 15.820um 82.745um 20.185um 83.085um; paint m3
 box values 14.085um 82.105um 20.975um 82.445um; paint m3
-box values 12.550um 84.665um 74.775um 85.005um; paint m3
-box values 9.350um 93.905um 67.910um 94.245um; paint m3
-box values 9.990um 94.545um 67.270um 94.885um; paint m3
-box values 0.075um 95.185um 67.910um 95.525um; paint m3
+box values 12.550um 84.665um 73.195um 85.005um; paint m3
+box values 9.350um 93.905um 67.120um 94.245um; paint m3
+box values 9.990um 94.545um 66.480um 94.885um; paint m3
+box values 0.075um 95.185um 67.120um 95.525um; paint m3
 box values 3.510um 92.625um 5.170um 92.965um; paint m3
 box values 6.445um 91.985um 11.570um 92.325um; paint m3
 box values 8.070um 92.625um 15.970um 92.965um; paint m3
@@ -1568,7 +1561,7 @@ box values 9.345um 93.265um 12.290um 93.605um; paint m3
 box values 12.245um 91.985um 51.925um 92.325um; paint m3
 box values 22.145um 93.265um 45.185um 93.605um; paint m3
 box values 8.710um 91.345um 28.375um 91.685um; paint m3
-box values 44.075um 91.345um 47.820um 91.685um; paint m3
+box values 43.525um 91.345um 47.820um 91.685um; paint m3
 box values 9.350um 102.035um 66.545um 102.375um; paint m3
 box values 9.990um 102.675um 65.905um 103.015um; paint m3
 box values 9.350um 103.315um 66.545um 103.655um; paint m3
@@ -1633,7 +1626,7 @@ box values 23.310um 74.195um 23.650um 99.815um; paint m4
 box values 3.530um 64.405um 3.870um 92.965um; paint m4
 box values 13.465um 74.835um 13.805um 99.175um; paint m4
 box values 20.220um 75.475um 20.560um 104.295um; paint m4
-box values 44.095um 63.765um 44.435um 91.685um; paint m4
+box values 43.545um 63.765um 43.885um 91.685um; paint m4
 box values 32.925um 98.835um 33.265um 112.965um; paint m4
 box values 2.890um 91.985um 3.230um 100.455um; paint m4
 box values 11.930um 93.265um 12.270um 99.815um; paint m4
@@ -1824,48 +1817,47 @@ box values 40.325um 77.870um 40.585um 78.130um; paint via1
 box values 40.875um 77.870um 41.135um 78.130um; paint via1
 box values 41.425um 77.870um 41.685um 78.130um; paint via1
 box values 41.975um 77.870um 42.235um 78.130um; paint via1
-box values 42.525um 77.870um 42.785um 78.130um; paint via1
-box values 35.100um 76.775um 35.360um 77.035um; paint via1
+box values 34.550um 76.775um 34.810um 77.035um; paint via1
 box values 26.555um 78.835um 26.815um 79.095um; paint via1
-box values 44.135um 77.870um 44.395um 78.130um; paint via1
-box values 44.925um 77.870um 45.185um 78.130um; paint via1
-box values 45.715um 77.870um 45.975um 78.130um; paint via1
-box values 46.505um 77.870um 46.765um 78.130um; paint via1
-box values 47.295um 77.870um 47.555um 78.130um; paint via1
-box values 48.085um 77.870um 48.345um 78.130um; paint via1
-box values 48.875um 77.870um 49.135um 78.130um; paint via1
-box values 49.665um 77.870um 49.925um 78.130um; paint via1
-box values 50.455um 77.870um 50.715um 78.130um; paint via1
-box values 51.245um 77.870um 51.505um 78.130um; paint via1
-box values 52.035um 77.870um 52.295um 78.130um; paint via1
-box values 52.825um 77.870um 53.085um 78.130um; paint via1
-box values 53.615um 77.870um 53.875um 78.130um; paint via1
-box values 54.405um 77.870um 54.665um 78.130um; paint via1
-box values 55.195um 77.870um 55.455um 78.130um; paint via1
-box values 55.985um 77.870um 56.245um 78.130um; paint via1
-box values 56.775um 77.870um 57.035um 78.130um; paint via1
-box values 57.565um 77.870um 57.825um 78.130um; paint via1
-box values 58.355um 77.870um 58.615um 78.130um; paint via1
-box values 59.145um 77.870um 59.405um 78.130um; paint via1
-box values 59.935um 77.870um 60.195um 78.130um; paint via1
-box values 60.725um 77.870um 60.985um 78.130um; paint via1
-box values 61.515um 77.870um 61.775um 78.130um; paint via1
-box values 62.305um 77.870um 62.565um 78.130um; paint via1
-box values 63.095um 77.870um 63.355um 78.130um; paint via1
-box values 63.885um 77.870um 64.145um 78.130um; paint via1
-box values 64.675um 77.870um 64.935um 78.130um; paint via1
-box values 65.465um 77.870um 65.725um 78.130um; paint via1
-box values 66.255um 77.870um 66.515um 78.130um; paint via1
-box values 55.590um 76.775um 55.850um 77.035um; paint via1
-box values 43.565um 78.835um 43.825um 79.095um; paint via1
-box values 67.865um 77.870um 68.125um 78.130um; paint via1
-box values 68.655um 77.870um 68.915um 78.130um; paint via1
-box values 68.260um 76.775um 68.520um 77.035um; paint via1
-box values 67.295um 78.835um 67.555um 79.095um; paint via1
-box values 71.485um 77.870um 71.745um 78.130um; paint via1
-box values 72.375um 77.870um 72.635um 78.130um; paint via1
-box values 71.930um 76.775um 72.190um 77.035um; paint via1
-box values 70.815um 79.015um 71.075um 79.275um; paint via1
+box values 43.585um 77.870um 43.845um 78.130um; paint via1
+box values 44.375um 77.870um 44.635um 78.130um; paint via1
+box values 45.165um 77.870um 45.425um 78.130um; paint via1
+box values 45.955um 77.870um 46.215um 78.130um; paint via1
+box values 46.745um 77.870um 47.005um 78.130um; paint via1
+box values 47.535um 77.870um 47.795um 78.130um; paint via1
+box values 48.325um 77.870um 48.585um 78.130um; paint via1
+box values 49.115um 77.870um 49.375um 78.130um; paint via1
+box values 49.905um 77.870um 50.165um 78.130um; paint via1
+box values 50.695um 77.870um 50.955um 78.130um; paint via1
+box values 51.485um 77.870um 51.745um 78.130um; paint via1
+box values 52.275um 77.870um 52.535um 78.130um; paint via1
+box values 53.065um 77.870um 53.325um 78.130um; paint via1
+box values 53.855um 77.870um 54.115um 78.130um; paint via1
+box values 54.645um 77.870um 54.905um 78.130um; paint via1
+box values 55.435um 77.870um 55.695um 78.130um; paint via1
+box values 56.225um 77.870um 56.485um 78.130um; paint via1
+box values 57.015um 77.870um 57.275um 78.130um; paint via1
+box values 57.805um 77.870um 58.065um 78.130um; paint via1
+box values 58.595um 77.870um 58.855um 78.130um; paint via1
+box values 59.385um 77.870um 59.645um 78.130um; paint via1
+box values 60.175um 77.870um 60.435um 78.130um; paint via1
+box values 60.965um 77.870um 61.225um 78.130um; paint via1
+box values 61.755um 77.870um 62.015um 78.130um; paint via1
+box values 62.545um 77.870um 62.805um 78.130um; paint via1
+box values 63.335um 77.870um 63.595um 78.130um; paint via1
+box values 64.125um 77.870um 64.385um 78.130um; paint via1
+box values 64.915um 77.870um 65.175um 78.130um; paint via1
+box values 65.705um 77.870um 65.965um 78.130um; paint via1
+box values 55.040um 76.775um 55.300um 77.035um; paint via1
+box values 43.015um 78.835um 43.275um 79.095um; paint via1
+box values 67.315um 77.870um 67.575um 78.130um; paint via1
+box values 68.105um 77.870um 68.365um 78.130um; paint via1
+box values 67.710um 76.775um 67.970um 77.035um; paint via1
+box values 66.745um 78.835um 67.005um 79.095um; paint via1
+box values 70.935um 77.870um 71.195um 78.130um; paint via1
+box values 71.825um 77.870um 72.085um 78.130um; paint via1
+box values 71.380um 76.775um 71.640um 77.035um; paint via1
+box values 70.265um 79.015um 70.525um 79.275um; paint via1
 box values 0.705um 87.225um 0.965um 87.485um; paint via1
 box values 8.995um 87.225um 9.255um 87.485um; paint via1
 box values 4.850um 89.365um 5.110um 89.625um; paint via1
@@ -1913,8 +1905,7 @@ box values 71.295um 86.225um 71.555um 86.485um; paint via1
 box values 72.085um 86.225um 72.345um 86.485um; paint via1
 box values 72.875um 86.225um 73.135um 86.485um; paint via1
 box values 73.665um 86.225um 73.925um 86.485um; paint via1
-box values 74.455um 86.225um 74.715um 86.485um; paint via1
-box values 66.950um 90.365um 67.210um 90.625um; paint via1
+box values 66.160um 90.365um 66.420um 90.625um; paint via1
 box values 58.085um 85.215um 58.345um 85.475um; paint via1
 box values 0.705um 96.700um 0.965um 96.960um; paint via1
 box values 1.995um 96.700um 2.255um 96.960um; paint via1
@@ -2149,7 +2140,7 @@ box values 65.915um 71.665um 66.195um 71.945um; paint via2
 box values 70.205um 71.665um 70.485um 71.945um; paint via2
 box values 74.495um 71.665um 74.775um 71.945um; paint via2
 box values 0.695um 72.305um 0.975um 72.585um; paint via2
-box values 35.090um 72.305um 35.370um 72.585um; paint via2
+box values 34.540um 72.305um 34.820um 72.585um; paint via2
 box values 16.400um 72.945um 16.680um 73.225um; paint via2
 box values 8.985um 74.865um 9.265um 75.145um; paint via2
 box values 9.555um 74.865um 9.835um 75.145um; paint via2
@@ -2158,11 +2149,11 @@ box values 20.955um 74.225um 21.235um 74.505um; paint via2
 box values 29.245um 73.585um 29.525um 73.865um; paint via2
 box values 30.855um 74.225um 31.135um 74.505um; paint via2
 box values 47.435um 74.225um 47.715um 74.505um; paint via2
-box values 71.920um 74.225um 72.200um 74.505um; paint via2
+box values 71.370um 74.225um 71.650um 74.505um; paint via2
 box values 1.655um 73.585um 1.935um 73.865um; paint via2
 box values 5.185um 73.585um 5.465um 73.865um; paint via2
-box values 55.580um 75.505um 55.860um 75.785um; paint via2
-box values 68.250um 74.865um 68.530um 75.145um; paint via2
+box values 55.030um 75.505um 55.310um 75.785um; paint via2
+box values 67.700um 74.865um 67.980um 75.145um; paint via2
 box values 0.695um 79.575um 0.975um 79.855um; paint via2
 box values 1.975um 79.575um 2.255um 79.855um; paint via2
 box values 0.125um 84.055um 0.405um 84.335um; paint via2
@@ -2186,7 +2177,7 @@ box values 65.755um 84.055um 66.035um 84.335um; paint via2
 box values 67.335um 84.055um 67.615um 84.335um; paint via2
 box values 68.915um 84.055um 69.195um 84.335um; paint via2
 box values 70.495um 84.055um 70.775um 84.335um; paint via2
-box values 71.475um 84.055um 71.755um 84.335um; paint via2
+box values 70.925um 84.055um 71.205um 84.335um; paint via2
 box values 72.075um 84.055um 72.355um 84.335um; paint via2
 box values 73.655um 84.055um 73.935um 84.335um; paint via2
 box values 4.225um 79.575um 4.505um 79.855um; paint via2
@@ -2207,21 +2198,20 @@ box values 38.115um 79.575um 38.395um 79.855um; paint via2
 box values 39.215um 79.575um 39.495um 79.855um; paint via2
 box values 40.315um 79.575um 40.595um 79.855um; paint via2
 box values 41.415um 79.575um 41.695um 79.855um; paint via2
-box values 42.515um 79.575um 42.795um 79.855um; paint via2
-box values 44.915um 79.575um 45.195um 79.855um; paint via2
-box values 46.495um 79.575um 46.775um 79.855um; paint via2
-box values 48.075um 79.575um 48.355um 79.855um; paint via2
-box values 49.655um 79.575um 49.935um 79.855um; paint via2
-box values 51.235um 79.575um 51.515um 79.855um; paint via2
-box values 52.815um 79.575um 53.095um 79.855um; paint via2
-box values 54.395um 79.575um 54.675um 79.855um; paint via2
-box values 55.975um 79.575um 56.255um 79.855um; paint via2
-box values 57.555um 79.575um 57.835um 79.855um; paint via2
-box values 59.135um 79.575um 59.415um 79.855um; paint via2
-box values 60.715um 79.575um 60.995um 79.855um; paint via2
-box values 62.295um 79.575um 62.575um 79.855um; paint via2
-box values 63.875um 79.575um 64.155um 79.855um; paint via2
-box values 65.455um 79.575um 65.735um 79.855um; paint via2
+box values 44.365um 79.575um 44.645um 79.855um; paint via2
+box values 45.945um 79.575um 46.225um 79.855um; paint via2
+box values 47.525um 79.575um 47.805um 79.855um; paint via2
+box values 49.105um 79.575um 49.385um 79.855um; paint via2
+box values 50.685um 79.575um 50.965um 79.855um; paint via2
+box values 52.265um 79.575um 52.545um 79.855um; paint via2
+box values 53.845um 79.575um 54.125um 79.855um; paint via2
+box values 55.425um 79.575um 55.705um 79.855um; paint via2
+box values 57.005um 79.575um 57.285um 79.855um; paint via2
+box values 58.585um 79.575um 58.865um 79.855um; paint via2
+box values 60.165um 79.575um 60.445um 79.855um; paint via2
+box values 61.745um 79.575um 62.025um 79.855um; paint via2
+box values 63.325um 79.575um 63.605um 79.855um; paint via2
+box values 64.905um 79.575um 65.185um 79.855um; paint via2
 box values 19.285um 83.415um 19.565um 83.695um; paint via2
 box values 21.685um 83.415um 21.965um 83.695um; paint via2
 box values 22.255um 83.415um 22.535um 83.695um; paint via2
@@ -2240,31 +2230,32 @@ box values 38.665um 83.415um 38.945um 83.695um; paint via2
 box values 39.415um 83.415um 39.695um 83.695um; paint via2
 box values 40.865um 83.415um 41.145um 83.695um; paint via2
 box values 41.965um 83.415um 42.245um 83.695um; paint via2
-box values 43.555um 83.415um 43.835um 83.695um; paint via2
+box values 43.005um 83.415um 43.285um 83.695um; paint via2
+box values 43.705um 83.415um 43.985um 83.695um; paint via2
 box values 47.995um 83.415um 48.275um 83.695um; paint via2
 box values 52.285um 83.415um 52.565um 83.695um; paint via2
 box values 56.575um 83.415um 56.855um 83.695um; paint via2
-box values 67.285um 83.415um 67.565um 83.695um; paint via2
-box values 70.805um 83.415um 71.085um 83.695um; paint via2
-box values 44.125um 82.135um 44.405um 82.415um; paint via2
-box values 45.705um 82.135um 45.985um 82.415um; paint via2
-box values 47.285um 82.135um 47.565um 82.415um; paint via2
-box values 48.865um 82.135um 49.145um 82.415um; paint via2
-box values 50.445um 82.135um 50.725um 82.415um; paint via2
-box values 52.025um 82.135um 52.305um 82.415um; paint via2
-box values 53.605um 82.135um 53.885um 82.415um; paint via2
-box values 55.185um 82.135um 55.465um 82.415um; paint via2
-box values 56.765um 82.135um 57.045um 82.415um; paint via2
-box values 58.345um 82.135um 58.625um 82.415um; paint via2
-box values 59.925um 82.135um 60.205um 82.415um; paint via2
-box values 61.505um 82.135um 61.785um 82.415um; paint via2
-box values 63.085um 82.135um 63.365um 82.415um; paint via2
-box values 64.665um 82.135um 64.945um 82.415um; paint via2
-box values 66.245um 82.135um 66.525um 82.415um; paint via2
+box values 66.735um 83.415um 67.015um 83.695um; paint via2
+box values 70.255um 83.415um 70.535um 83.695um; paint via2
+box values 43.575um 82.135um 43.855um 82.415um; paint via2
+box values 45.155um 82.135um 45.435um 82.415um; paint via2
+box values 46.735um 82.135um 47.015um 82.415um; paint via2
+box values 48.315um 82.135um 48.595um 82.415um; paint via2
+box values 49.895um 82.135um 50.175um 82.415um; paint via2
+box values 51.475um 82.135um 51.755um 82.415um; paint via2
+box values 53.055um 82.135um 53.335um 82.415um; paint via2
+box values 54.635um 82.135um 54.915um 82.415um; paint via2
+box values 56.215um 82.135um 56.495um 82.415um; paint via2
+box values 57.795um 82.135um 58.075um 82.415um; paint via2
+box values 59.375um 82.135um 59.655um 82.415um; paint via2
+box values 60.955um 82.135um 61.235um 82.415um; paint via2
+box values 62.535um 82.135um 62.815um 82.415um; paint via2
+box values 64.115um 82.135um 64.395um 82.415um; paint via2
+box values 65.695um 82.135um 65.975um 82.415um; paint via2
 box values 13.495um 81.495um 13.775um 81.775um; paint via2
-box values 67.855um 81.495um 68.135um 81.775um; paint via2
-box values 68.645um 80.855um 68.925um 81.135um; paint via2
-box values 72.365um 80.215um 72.645um 80.495um; paint via2
+box values 67.305um 81.495um 67.585um 81.775um; paint via2
+box values 68.095um 80.855um 68.375um 81.135um; paint via2
+box values 71.815um 80.215um 72.095um 80.495um; paint via2
 box values 0.695um 80.855um 0.975um 81.135um; paint via2
 box values 10.595um 80.855um 10.875um 81.135um; paint via2
 box values 19.855um 82.775um 20.135um 83.055um; paint via2
@@ -2279,9 +2270,8 @@ box values 68.125um 84.695um 68.405um 84.975um; paint via2
 box values 69.705um 84.695um 69.985um 84.975um; paint via2
 box values 71.285um 84.695um 71.565um 84.975um; paint via2
 box values 72.865um 84.695um 73.145um 84.975um; paint via2
-box values 74.445um 84.695um 74.725um 84.975um; paint via2
 box values 49.305um 94.575um 49.585um 94.855um; paint via2
-box values 66.940um 94.575um 67.220um 94.855um; paint via2
+box values 66.150um 94.575um 66.430um 94.855um; paint via2
 box values 0.125um 95.215um 0.405um 95.495um; paint via2
 box values 3.025um 95.215um 3.305um 95.495um; paint via2
 box values 5.925um 95.215um 6.205um 95.495um; paint via2
@@ -2381,10 +2371,10 @@ box values 0.255um 31.655um 0.535um 31.935um; paint via2
 box values 1.135um 31.655um 1.415um 31.935um; paint via2
 box values 0.255um 71.665um 0.535um 71.945um; paint via2
 box values 1.135um 71.665um 1.415um 71.945um; paint via2
-box values 34.650um 72.945um 34.930um 73.225um; paint via2
-box values 35.530um 72.945um 35.810um 73.225um; paint via2
-box values 66.500um 93.935um 66.780um 94.215um; paint via2
-box values 67.380um 93.935um 67.660um 94.215um; paint via2
+box values 34.100um 72.945um 34.380um 73.225um; paint via2
+box values 34.980um 72.945um 35.260um 73.225um; paint via2
+box values 65.710um 93.935um 65.990um 94.215um; paint via2
+box values 66.590um 93.935um 66.870um 94.215um; paint via2
 box values 48.865um 95.215um 49.145um 95.495um; paint via2
 box values 49.745um 95.215um 50.025um 95.495um; paint via2
 box values 65.135um 103.345um 65.415um 103.625um; paint via2
@@ -2509,9 +2499,9 @@ box values 13.475um 98.845um 13.795um 99.165um; paint via3
 box values 20.230um 75.485um 20.550um 75.805um; paint via3
 box values 20.230um 92.635um 20.550um 92.955um; paint via3
 box values 20.230um 103.965um 20.550um 104.285um; paint via3
-box values 44.105um 63.775um 44.425um 64.095um; paint via3
-box values 44.105um 82.115um 44.425um 82.435um; paint via3
-box values 44.105um 91.355um 44.425um 91.675um; paint via3
+box values 43.555um 63.775um 43.875um 64.095um; paint via3
+box values 43.555um 82.115um 43.875um 82.435um; paint via3
+box values 43.555um 91.355um 43.875um 91.675um; paint via3
 box values 32.935um 98.845um 33.255um 99.165um; paint via3
 box values 32.935um 108.345um 33.255um 108.665um; paint via3
 box values 32.935um 112.635um 33.255um 112.955um; paint via3
@@ -2532,30 +2522,30 @@ box values 46.900um 6.110um 74.740um 33.950um; paint mimcc
 box values 67.930um 46.550um 74.770um 53.390um; paint mimcc
 
 # NET NAMES AND PORTS
-box values 38.480um 94.565um 38.780um 94.865um; label in c m3; port make
+box values 38.085um 94.565um 38.385um 94.865um; label in c m3; port make
 box values 4.840um 4.010um 5.140um 4.310um; label test c m3; port make
-box values 47.620um 74.215um 47.920um 74.515um; label amp c m3; port make
+box values 47.345um 74.215um 47.645um 74.515um; label amp c m3; port make
 box values 0.070um 4.010um 0.370um 4.310um; label fb c m3; port make
-box values 36.520um 80.205um 36.820um 80.505um; label out c m3; port make
+box values 36.245um 80.205um 36.545um 80.505um; label out c m3; port make
 box values 50.440um 98.855um 50.740um 99.155um; label vref c m3; port make
 box values 28.680um 112.005um 28.980um 112.305um; label ibias c m3; port make
 box values 36.880um 84.045um 37.180um 84.345um; label vdd c m3; port make
 box values 36.210um 71.655um 36.510um 71.955um; label vss c m3; port make
 box values 9.810um 81.485um 10.110um 81.785um; label cis c m3
-box values 40.290um 80.845um 40.590um 81.145um; label cns c m3
+box values 40.020um 80.845um 40.320um 81.145um; label cns c m3
 box values 31.130um 37.390um 31.430um 37.690um; label cns1 c m3
 box values 53.030um 37.390um 53.330um 37.690um; label cns2 c m3
 box values 5.240um 100.135um 5.540um 100.435um; label gbn c m3
 box values 14.090um 99.495um 14.390um 99.795um; label gci c m3
 box values 5.635um 108.355um 5.935um 108.655um; label gcn c m3
-box values 16.825um 72.295um 17.125um 72.595um; label gni c m3
-box values 43.510um 84.685um 43.810um 84.985um; label ic c m3
+box values 16.550um 72.295um 16.850um 72.595um; label gni c m3
+box values 42.720um 84.685um 43.020um 84.985um; label ic c m3
 box values 58.315um 64.425um 58.615um 64.725um; label kb1 c m3
 box values 41.580um 108.995um 41.880um 109.295um; label kb1s c m3
 box values 57.280um 107.075um 57.580um 107.375um; label kd c m3
 box values 31.935um 92.005um 32.235um 92.305um; label ks c m3
 box values 4.555um 37.390um 4.855um 37.690um; label m2d c m3
-box values 46.275um 79.565um 46.575um 79.865um; label nc c m3
+box values 46.000um 79.565um 46.300um 79.865um; label nc c m3
 box values 12.250um 74.215um 12.550um 74.515um; label sd c m3
 box values 31.340um 100.775um 31.640um 101.075um; label st c m3
 box values 31.770um 98.215um 32.070um 98.515um; label st1 c m3
@@ -2564,11 +2554,11 @@ box values 36.120um 65.065um 36.420um 65.365um; label vbnf c m3
 box values 23.435um 56.392um 23.735um 56.692um; label vbp c m3
 box values 3.585um 29.725um 3.885um 30.025um; label vci c m3
 box values 12.920um 55.752um 13.220um 56.052um; label vcif c m3
-box values 40.860um 74.855um 41.160um 75.155um; label vcn c m3
-box values 37.905um 75.495um 38.205um 75.795um; label vcnf c m3
+box values 40.590um 74.855um 40.890um 75.155um; label vcn c m3
+box values 37.630um 75.495um 37.930um 75.795um; label vcnf c m3
 box values 26.890um 4.010um 27.190um 4.310um; label x c m3
 box values 17.380um 82.125um 17.680um 82.425um; label xbc c m3
-box values 55.175um 82.125um 55.475um 82.425um; label xn c m3
+box values 54.625um 82.125um 54.925um 82.425um; label xn c m3
 box values 10.345um 38.030um 10.645um 38.330um; label xr c m3
 
 select top cell

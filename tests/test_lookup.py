@@ -194,3 +194,21 @@ def test_a_table_without_noise_refuses_noise(copy):
     assert table.at("id_w", 10.0, 0.5, 0.6, 0.0) > 0
     with pytest.raises(OffGrid, match="no noise"):
         table.at("sth_w", 10.0, 0.5, 0.6, 0.0)
+
+
+# VGS FROM A CURRENT
+
+def test_vgs_for_current_returns_the_grid_vgs(nfet):
+    per_um = nfet.at_vgs("id_w", 0.6, 0.5, 0.6, 0.4)
+    assert nfet.vgs_for_current(per_um, 0.5, 0.6, 0.4) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_vgs_for_current_of_a_diode_has_vds_equal_vgs(nfet):
+    per_um = nfet.at_vgs("id_w", 0.6, 0.5, 0.6, 0.0)
+    assert nfet.vgs_for_current(per_um, 0.5, 0.0, 0.0, diode=True) == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("per_um", [1e-30, 1.0])
+def test_vgs_for_current_off_the_table_is_refused(nfet, per_um):
+    with pytest.raises(OffGrid):
+        nfet.vgs_for_current(per_um, 0.5, 0.6, 0.0)

@@ -99,6 +99,9 @@ class FlatTable:
     def at(self, quantity, gm_id, l, vds, vsb=0.0):
         return self.values[quantity]
 
+    def vgs_for_current(self, per_um, l, vds, vsb=0.0, diode=False):
+        return per_um / 1e-6
+
 
 def flat_case(devices, crossover=1e15):
     return noise.Case(corner="tt", temp=27, peaking=TAU, detector=500e-15, feedback=4e-15, test=4e-15,

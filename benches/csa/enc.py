@@ -66,22 +66,21 @@ def uncommented(path):
     return "".join(line for line in path.read_text().splitlines(True) if not line.startswith("#"))
 
 
-def read_gain(path):
+def read_named(path, name, quantity):
     if not path.is_file():
         fail(f"{path} is missing")
     words = uncommented(path).split()
-    if len(words) != 2 or words[0] != "volts_per_electron":
-        fail(f"{path} should read 'volts_per_electron VALUE'")
-    return positive(words[1], path, "gain")
+    if len(words) != 2 or words[0] != name:
+        fail(f"{path} should read '{name} VALUE'")
+    return positive(words[1], path, quantity)
+
+
+def read_gain(path):
+    return read_named(path, "volts_per_electron", "gain")
 
 
 def read_integral(path):
-    if not path.is_file():
-        fail(f"{path} is missing")
-    words = uncommented(path).split()
-    if len(words) != 2 or words[0] != "shaped_volts":
-        fail(f"{path} should read 'shaped_volts VALUE'")
-    return positive(words[1], path, "shaped noise")
+    return read_named(path, "shaped_volts", "shaped noise")
 
 
 def read_currents(path):

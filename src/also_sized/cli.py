@@ -20,10 +20,12 @@ def main(argv=None):
     lut.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1,
                      help="ngspice runs at a time, one thread each")
 
-    for name, about in (("size", "size a block from its specification"),
-                        ("verify", "compare predictions with ngspice")):
-        commands.add_parser(name, help=about)
+    commands.add_parser("size", help="size a block from its specification", add_help=False)
+    commands.add_parser("verify", help="compare predictions with ngspice")
     args, rest = parser.parse_known_args(argv)
+    if args.command == "size":
+        from . import size
+        return size.main(rest)
     if args.command == "lut":
         if rest:
             parser.error(f"unrecognized arguments: {' '.join(rest)}")

@@ -174,3 +174,18 @@ def minimum_size(name, text=None):
         except (KeyError, ValueError):
             raise KitError(f"the Magic defaults of {name} lack w, l, wmin, lmin or nf") from None
     raise KitError(f"the kit's Magic Tcl has no generator defaults for {name}")
+
+
+MIM_PARAMETER = re.compile(r"^\.param\s+(sw_cap_mim_ca|sw_cap_mim_dw)\s*=\s*\{\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)", re.M)
+
+
+def mim_capacitance(w, l, text=None):
+    """Capacitance in F of a cap_mim_m3_1 of sides w and l (um) at the nominal corner, from the kit's
+    area density and its width offset."""
+    if text is None:
+        text = _kit_file("libs.tech/combined/continuous/parameters_cap_nom.spice", "MIM parameters").read_text()
+    found = dict(MIM_PARAMETER.findall(text))
+    if set(found) != {"sw_cap_mim_ca", "sw_cap_mim_dw"}:
+        raise KitError("the kit's nominal capacitor parameters lack sw_cap_mim_ca or sw_cap_mim_dw")
+    area, offset = float(found["sw_cap_mim_ca"]), float(found["sw_cap_mim_dw"]) * 1e6
+    return area * (w + offset) * (l + offset)

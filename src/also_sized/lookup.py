@@ -122,6 +122,23 @@ class Table:
         values["vgs"] = vgs
         return self._derive(quantity, values)
 
+    def vgs_for_current(self, per_um, l, vds, vsb=0.0, diode=False):
+        """VGS at which the current per um is per_um, by bisection; with diode, VDS follows VGS."""
+        low, high = float(self.axes["vgs"][0]), float(self.axes["vgs"][-1])
+        if diode:
+            low, high = max(low, float(self.axes["vds"][0]), 0.05), min(high, float(self.axes["vds"][-1]))
+
+        def current(vgs):
+            return self.at_vgs("id_w", vgs, l, vgs if diode else vds, vsb)
+
+        if not current(low) <= per_um <= current(high):
+            raise OffGrid(f"{per_um:.3g} A/um lies outside the table's current at L {l:g}, VDS {vds:g}, "
+                          f"VSB {vsb:g} of {self.path}")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if current(middle) < per_um else (low, middle)
+        return 0.5 * (low + high)
+
     # INTERPOLATION
 
     @staticmethod

@@ -110,14 +110,20 @@ def _number(table, key, where, kind=float):
     return kind(value)
 
 
+def load_toml(path, what, error=None):
+    """A TOML file's contents, or a one-line error naming what it is."""
+    error = error or NoiseError
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{what} {path} is missing") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as fault:
+        raise error(f"{what} {path} is not TOML: {fault}") from None
+
+
 def read_case(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise NoiseError(f"case {path} is missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise NoiseError(f"case {path} is not TOML: {error}") from None
+    data = load_toml(path, "case")
     try:
         capacitance, loop = data["capacitance"], data["loop"]
         case = Case(corner=_number(data, "corner", path, str), temp=_number(data, "temp", path, int),
@@ -191,26 +197,6 @@ class Point:
     width_note: str
 
 
-def _vgs_for(table, device, target):
-    """VGS at which the table's current per um reaches the device's, by bisection."""
-    axis = table.axes["vgs"]
-    low, high = float(axis[0]), float(axis[-1])
-
-    def current(vgs):
-        return table.at_vgs("id_w", vgs, device.l, device.vds, device.vsb)
-
-    if not current(low) <= target <= current(high):
-        raise lookup.OffGrid(f"{device.name}: {target:.3g} A/um lies outside the table's current at "
-                             f"L {device.l:g}, VDS {device.vds:g}, VSB {device.vsb:g} of {table.path}")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if current(middle) < target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
 def operating_point(tables, case, device):
     if device.shot:
         kit.device(device.type)
@@ -218,7 +204,10 @@ def operating_point(tables, case, device):
                      width_note="")
     table = tables(device.type)
     width = device.w * device.fingers
-    vgs = _vgs_for(table, device, device.id / width)
+    try:
+        vgs = table.vgs_for_current(device.id / width, device.l, device.vds, device.vsb)
+    except lookup.OffGrid as error:
+        raise lookup.OffGrid(f"{device.name}: {error}") from None
     gm_id = table.at_vgs("gm_id", vgs, device.l, device.vds, device.vsb)
     per_um = {name: table.at_vgs(name, vgs, device.l, device.vds, device.vsb)
               for name in ("gds_w", "cgg_w", "gmb_gm")}

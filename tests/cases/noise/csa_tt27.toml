@@ -1,7 +1,8 @@
-# csa at tt 27 C on the schematic. Currents and voltages come from an .op of cells/csa.spice in the
-# op bench's circuit (ngspice 45, `show m`), at commit 25d9f68 on 2026-12-24. Voltages are
-# magnitudes. The crossover comes from `signoff sim signoff/csa.toml loop --corner tt_27 --samples 0
-# --schematic` on the same commit and date. cf, ctest and cc are the kit's MIM at 1 MHz. The gate
+# csa at tt 27 C on the schematic, with the sizer's record (min 19 and mni 27 fingers). Currents
+# and voltages come from an .op of cells/csa.spice in the op bench's circuit (ngspice 45, `show m`)
+# on 2026-12-24, on 8d2ef8c with that record. Voltages are magnitudes. The crossover comes from
+# `signoff sim signoff/csa.toml loop --corner tt_27 --samples 0 --schematic` on the same netlist.
+# The hand design's 20 and 28 fingers gave the same voltages within 3 mV at 25d9f68. cf, ctest and cc are the kit's MIM at 1 MHz. The gate
 # node of mni and the first-stage output are read from an ac run at 100 kHz of the same circuit:
 # v(gni)/v(in) = 0.950 puts 95.7 fF on gni, of which mni's cgg with overlaps (42.1 fF in the
 # tables) is taken out, and v(x) against the input current gives 1.87 pF on x.
@@ -19,7 +20,7 @@ wiring = 0.0
 first_stage_output = 1.87e-12
 
 [loop]
-crossover_hz = 1.993e6
+crossover_hz = 2.007e6
 
 # INPUTS
 [[device]]
@@ -27,7 +28,7 @@ name = "min"
 type = "pfet_01v8_lvt"
 w = 4.0
 l = 0.5
-fingers = 20
+fingers = 19
 id = 6.441e-6
 vds = 0.188
 vsb = 0.0
@@ -38,8 +39,8 @@ name = "mni"
 type = "nfet_01v8_lvt"
 w = 1.0
 l = 0.26
-fingers = 28
-id = 6.227e-6
+fingers = 27
+id = 6.229e-6
 vds = 0.219
 vsb = 0.0
 transfer = "input"

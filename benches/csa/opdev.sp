@@ -1,0 +1,40 @@
+* csa small-signal parameters of the signal path at rest, one finger each, for proof 1
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref vref 0 0.6
+vtest test 0 0.6
+ib vdd ibias 0.22u
+cdet in 0 500f
+vloop amp fb 0
+cl out 0 100f
+xdut in test amp fb out vref ibias vdd vss csa
+
+.control
+* Instance names hold only on the schematic, so this bench runs with --schematic.
+op
+let gm_min = @m.xdut.xmin_0.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_mni = @m.xdut.xmni_0.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_mci = @m.xdut.xmci_0.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_mcn = @m.xdut.xmcn_0.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_m2n = @m.xdut.xm2n_0.msky130_fd_pr__nfet_01v8[gm]
+let gm_m2d = @m.xdut.xm2d_0.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_m2p = @m.xdut.xm2p_0.msky130_fd_pr__pfet_01v8_lvt[gm]
+let id_min = @m.xdut.xmin_0.msky130_fd_pr__pfet_01v8_lvt[id]
+let id_mni = @m.xdut.xmni_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let id_m2n = @m.xdut.xm2n_0.msky130_fd_pr__nfet_01v8[id]
+let id_m2p = @m.xdut.xm2p_0.msky130_fd_pr__pfet_01v8_lvt[id]
+echo "gm_min = $&gm_min"
+echo "gm_mni = $&gm_mni"
+echo "gm_mci = $&gm_mci"
+echo "gm_mcn = $&gm_mcn"
+echo "gm_m2n = $&gm_m2n"
+echo "gm_m2d = $&gm_m2d"
+echo "gm_m2p = $&gm_m2p"
+echo "id_min = $&id_min"
+echo "id_mni = $&id_mni"
+echo "id_m2n = $&id_m2n"
+echo "id_m2p = $&id_m2p"
+.endc
+
+.end

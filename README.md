@@ -10,8 +10,9 @@ less after extraction at every corner and mismatch sample (`signoff run signoff/
 4ae3395, 2026-12-23). doc/csa-hand-sizing.md describes the
 sizing, doc/design_review.rst the faults found and fixed, and signoff/pending lists what is still
 unmet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
-and `python3 -m also_sized.noise` estimates the ENC device by device from them (doc/noise.md).
-Its track-and-hold `th` and the sizer are still to come.
+`python3 -m also_sized.noise` estimates the ENC device by device from them (doc/noise.md), and
+`also-sized size csa` sizes the signal path from them (doc/sizing.md). Its track-and-hold `th` is
+still to come.
 
 ## Interface
 
@@ -35,8 +36,11 @@ Its track-and-hold `th` and the sizer are still to come.
     make gds        # build/gds/CELL.gds from the generated Magic Tcl
     make drc lvs
     make pex        # build/extracted/CELL.spice with wire resistance and capacitance
+    make size       # also-sized size csa on the CI tables, rewriting cells/csa.json
     make views      # rewrite the committed cells/CELL.spice and layout/CELL.tcl from cells/CELL.json
 
+    also-sized size csa --spec specs/pixel_csa.toml   # fingers from gm/ID targets, margins, predictions
+    also-sized size csa --dry-run --proof            # proof 1: predictions beside ngspice at tt_27
     python3 -m also_sized.noise tests/cases/noise/csa_tt27.toml --ngspice   # ENC by term, ngspice's beside
     python3 -m also_sized.enc_terms --corner tt --temp 27                   # ngspice's terms alone
 
@@ -49,8 +53,23 @@ scipy, spicelib, jinja2 and pytest). The command-line tool is `also-sized`. Its 
 writes build/lut/DEVICE/CORNER_TEMP.npz and build/lut/manifest.json, and src/also_sized/lookup.py
 reads them by gm/ID, L, VDS and VSB. src/also_sized/noise.py reads a case of devices and operating
 points, takes gm, cgg and the drain-noise densities from the tables, and prints the ENC of every
-group split into series white, series 1/f and parallel noise behind a 1 us CR-RC. Its `size` and
-`verify` commands are not built yet.
+group split into series white, series 1/f and parallel noise behind a 1 us CR-RC. Its `verify`
+command is not built yet.
+
+`also-sized size csa` reads specs/pixel_csa.toml and the limits in signoff/csa.limits.toml, takes
+the fingers of the six signal devices from their gm/ID targets, refuses a design that loses a
+saturation margin at any of the ten corners, and writes cells/csa.json. An excerpt of its output
+(8d2ef8c with the sizer, 2026-12-24):
+
+    | device | L (um) | fingers | gm/ID (1/V) | gm (uS) | VGS (V) | least margin (mV) |
+    |---|---|---|---|---|---|---|
+    | min | 0.5 | 19 | 17.1 | 109 | 0.359 | 121 at fs_27 |
+    | mni | 0.26 | 27 | 23.4 | 144 | 0.517 | 169 at ss_27 |
+    ...
+    | dc gain (dB) | 83.0 | at least 60 |
+    | pm (deg) | 83.1 | at least 60 |
+    | idd (uA) | 8.56 | at most 10 |
+    | ENC, reset and servo at full shot (e-) | 33.6 | target 45, at most 50 |
 
 ## Tools
 
@@ -82,10 +101,10 @@ less with resistance (doc/csa-hand-sizing.md, extraction with R and C).
 | layout/ | CELL.tcl, Magic Tcl generated from the sizing record |
 | benches/CELL/ | ngspice testbenches and their post scripts |
 | signoff/ | CELL.toml, the locked CELL.limits.toml and the pending list |
-| src/also_sized/ | the table builder and lookup, the ENC estimate, the netlist and layout generators |
-| specs/ | table grids |
+| src/also_sized/ | the table builder and lookup, the ENC estimate, the sizer, the netlist and layout generators |
+| specs/ | table grids and the csa's specification |
 | templates/ | Jinja2 decks |
-| doc/ | hand sizing notes, the gm/ID tables, the ENC estimate and the design review table |
+| doc/ | hand sizing notes, the gm/ID tables, the ENC estimate, the sizer and the design review table |
 | tests/ | pytest, cases/, fixtures/ and the planted faults in faults/ |
 
 GDS, waveforms and extraction output are built under build/ and never committed.

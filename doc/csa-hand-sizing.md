@@ -67,7 +67,10 @@ review D7 and D13).
 | mka, mkb | nfet_01v8 | 0.42 | 2 | 1 | in, kd | vref, amp | ks | vss |
 | mkd, mkc | pfet_01v8 | 0.42 | 8 | 1 | kd, in | kd | vdd | vdd |
 
-cells/csa.json holds all 51 transistors (200 fingers), the 13 resistors and the 5 capacitors, and lists `gni` under
+The sizer has since redrawn `min` with 19 fingers and `mni` with 27 from their gm/ID targets
+(doc/sizing.md); the figures in this note are of the hand design's 20 and 28.
+
+cells/csa.json held all 51 transistors (200 fingers), the 13 resistors and the 5 capacitors, and lists `gni` under
 `shielded`. Cf and Ctest are 1.27 um square cap_mim_m3_1.
 
 ## Current split

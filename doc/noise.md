@@ -53,44 +53,45 @@ the tables do not cover, a missing table and a garbled case each end with a one-
 ## The csa at tt 27 C
 
 tests/cases/noise/csa_tt27.toml holds the operating points of the schematic from an .op of the op
-bench's circuit (the file names its runs). `python3 -m also_sized.noise
+bench's circuit (the file names its runs), with the sizer's 19 and 27 input fingers (doc/sizing.md). `python3 -m also_sized.noise
 tests/cases/noise/csa_tt27.toml --ngspice` on 2026-12-24 prints, in e- rms, at the commit that
 added this note:
 
 | group | series white | series 1/f | parallel | total | ngspice total | ngspice thermal | ngspice 1/f |
 |---|---|---|---|---|---|---|---|
-| pfet input | 14.2 | 6.5 | 0.0 | 15.6 | 15.7 | 13.9 | 7.3 |
-| nfet input | 24.8 | 3.6 | 0.0 | 25.1 | 26.1 | 25.8 | 4.0 |
-| bias and filters | 2.5 | 0.1 | 0.0 | 2.5 | 3.6 | 3.6 | 0.1 |
-| cascodes | 1.6 | 0.6 | 0.0 | 1.7 | 2.2 | 2.1 | 0.7 |
+| pfet input | 14.1 | 6.6 | 0.0 | 15.6 | 15.7 | 13.9 | 7.3 |
+| nfet input | 24.5 | 3.6 | 0.0 | 24.8 | 26.0 | 25.6 | 4.1 |
+| bias and filters | 2.5 | 0.1 | 0.0 | 2.5 | 3.5 | 3.5 | 0.1 |
+| cascodes | 1.6 | 0.6 | 0.0 | 1.7 | 2.2 | 2.0 | 0.7 |
 | servo | 0.0 | 0.0 | 7.7 | 7.7 | 3.3 | 3.0 | 0.0 |
 | reset | 0.0 | 0.0 | 9.0 | 9.0 | 3.8 | 3.8 | 0.1 |
 | follower | 1.7 | 0.7 | 0.0 | 1.8 | 2.2 | 2.1 | 0.9 |
-| second stage | 11.6 | 3.9 | 0.0 | 12.2 | 11.7 | 10.8 | 4.5 |
-| all | | | | 34.3 | 33.3 | | |
+| second stage | 11.5 | 3.9 | 0.0 | 12.2 | 11.6 | 10.7 | 4.4 |
+| all | | | | 34.1 | 33.2 | | |
 
-Input Gm is 248.7 uS and the input capacitance 698 fF. The two inputs' series white terms together
-are 28.6 e- against 29.3 e- for ngspice's channel thermal parts of the same devices (2.5 % low, the
+Input Gm is 248.1 uS and the input capacitance 693 fF. The two inputs' series white terms together
+are 28.3 e- against 29.1 e- for ngspice's channel thermal parts of the same devices (3.0 % low, the
 test allows 15 %). The issue that asked for this check quoted 27.0 e- for that figure; enc_terms
-reads 29.3 e- on the present cell, and the test compares with what enc_terms reads in the same run.
+reads 29.1 e- on the present cell (29.3 e- with the hand design's 20 and 28 fingers), and the test
+compares with what enc_terms reads in the same run.
 
 The differences, group by group:
 
 - Inputs. The pfet's 1/f part is 6.5 against 7.3 e-, because the 1/f exponent comes from two
   frequencies (1 Hz and 1 kHz) and mni's L of 0.26 um is read between the tables' 0.25 and 0.5 um.
 - Reset and servo. These are full shot noise here and the models' own noise in ngspice. The noise
-  bench adds the same full shot noise through its own transfer (enc_full_shot_e, 35.18 e- at
-  tt 27 C), which agrees with the 34.3 e- above to 3 %. The case lists `msb` and `msc`, the two
+  bench adds the same full shot noise through its own transfer (enc_full_shot_e, 35.05 e- at
+  tt 27 C), which agrees with the 34.1 e- above to 3 %. The case lists `msb` and `msc`, the two
   devices whose drains are on `gni`, as enc.py counts the servo's tail current once.
 - Bias and filters. Only `mbx`, the servo's reference sink, and its cascode are listed. A current
   into `xr` reaches `amp` at 0.526 of the same current into `x`, flat from 10 kHz to 1 MHz, so the
-  case gives both that share. We count 2.5 e- and ngspice gives mbx 2.6 e-. The rest of ngspice's
-  group comes from filtered bias devices that the case leaves out.
+  case gives both that share. We count 2.5 e- and ngspice gave mbx 2.6 e- on the hand design. The
+  rest of ngspice's group comes from filtered bias devices that the case leaves out.
 - Second stage and follower. `m2d` and `m2p` are 1 um fingers read per um from the 4 um pfet
   table, and `m2s` and `mfsink` 2 um fingers from the 1 um nfet table, which puts 0.8 e- more white
   noise on the second stage than ngspice gives.
 - Cascodes. The share of a cascode is its source device's gds over gds + gm + gmb; ngspice's
-  thermal part is 2.1 e- against 1.6 e-, so the share is about 25 % low.
+  thermal part is 2.0 e- against 1.6 e-, so the share is about 20 % low.
 
 Four transfers were checked against the simulator by an ac current into the node against the same
 current into `in`, at `amp`, at 100 kHz on the same circuit (test_transfers_match_an_ac_injection
@@ -99,10 +100,10 @@ checks only the cascode's part.
 
 | device | node | noise.py | ngspice |
 |---|---|---|---|
-| mbx | xbc, its drain | 9.28e-4 | 8.98e-4 |
-| m2n | m2d | 2.37e-4 | 2.47e-4 |
-| m2p | amp | 1.78e-4 | 1.86e-4 |
-| msb | gni | 1.164 | 1.183 |
+| mbx | xbc, its drain | 9.23e-4 | 8.87e-4 |
+| m2n | m2d | 2.36e-4 | 2.45e-4 |
+| m2p | amp | 1.77e-4 | 1.84e-4 |
+| msb | gni | 1.163 | 1.183 |
 
 The m2p share is the mirror's small-signal gain, gm of m2p over gm and gds of m2d plus gds of m2n
 (0.751 in the .op). The plain gm ratio (0.667) put it 13 % low.
