@@ -51,6 +51,7 @@ def test_the_committed_record_is_the_sizers(copied, capsys):
     assert code == 0 and unchanged, capsys.readouterr().err
     out = capsys.readouterr().out
     assert "| min | 0.5 | 19 |" in out and "| mni | 0.26 | 27 |" in out
+    assert "| m2p | 0.35 | 3 | 15.5 | 10.3 | 0.270 | 198 at fs_27 |" in out
 
 
 def test_a_higher_gm_id_gives_more_fingers(copied, capsys):
@@ -142,6 +143,8 @@ def one_line_error(capsys, said):
     (lambda text: text.replace("gm_id = 17.1", "gm_id = 45", 1), "gm_id must lie in 1 to 40"),
     (lambda text: text.replace("gm_id = 17.1", "gm_id = 31", 1), "lies outside"),
     (lambda text: text + "colour = 1\n", "unknown key colour"),
+    (lambda text: text.replace("window = [0.275, 0.925]", "window = [0.275, 1.15]"), "m2p keeps"),
+    (lambda text: text.replace('swing = "vdd - amp"', 'swing = "sideways"'), "swing must be one of"),
 ])
 def test_bad_specifications_fail_in_one_line_and_leave_the_record(copied, capsys, change, said):
     needs_tables()

@@ -21,7 +21,9 @@ ARCHITECTURE_KEYS = {"first_stage": str, "servo_ratio_from": list, "second_stage
                      "output_load": float, "resistor_ohm_per_um": float, "resistor_head_ohm": float,
                      "reset_tail": float, "servo_tail": float, "gate_node_extra": float,
                      "first_stage_extra": float}
-SIGNAL_KEYS = {"name": str, "gm_id": float, "l": float, "vds": float, "vsb": float, "margin": float}
+SIGNAL_KEYS = {"name": str, "gm_id": float, "l": float, "vds": float, "vsb": float, "margin": float,
+               "swing": str}
+SWINGS = ("none", "vdd - amp", "amp")
 FIXED_KEYS = {"name": str, "vds": float, "vsb": float, "transfer": str, "share": float, "source": str}
 SIGNAL = ("min", "mni", "mci", "mcn", "m2n", "m2p")
 MIM_MAX = 30.0  # um, the kit generator's largest side
@@ -61,8 +63,12 @@ def read_spec(path):
     top = {key: value for key, value in data.items() if key not in ("architecture", "signal", "fixed")}
     spec = _typed(top, SPEC_KEYS, path)
     spec["architecture"] = _typed(data.get("architecture", {}), ARCHITECTURE_KEYS, f"{path} [architecture]")
-    spec["signal"] = [_typed(row, SIGNAL_KEYS, f"{path} signal {index}")
+    spec["signal"] = [_typed(row, SIGNAL_KEYS, f"{path} signal {index}", optional=("swing",))
                       for index, row in enumerate(data.get("signal", []), 1)]
+    for row in spec["signal"]:
+        row.setdefault("swing", "none")
+        if row["swing"] not in SWINGS:
+            raise SizeError(f"{path} signal {row['name']}: swing must be one of {', '.join(SWINGS)}")
     spec["fixed"] = [_typed(row, FIXED_KEYS, f"{path} fixed {index}", optional=("share", "source"))
                      for index, row in enumerate(data.get("fixed", []), 1)]
     names = [row["name"] for row in spec["signal"]]
@@ -226,8 +232,15 @@ class Sizer:
                              currents["second stage input"], m2d["l"], chosen["m2p"].vgs, 0.0)
         return currents, chosen
 
+    def drains(self, plan):
+        """The device's VDS at rest and, where it swings with amp, at both edges of the window."""
+        low, high = self.spec["window"]
+        vdd = self.spec["vdd"]
+        return [plan["vds"]] + {"none": [], "amp": [low, high], "vdd - amp": [vdd - high, vdd - low]}[plan["swing"]]
+
     def margins(self, chosen):
-        """VDS - vdsat of each signal device at every corner, at its rest current and planned VDS."""
+        """Least VDS - vdsat of each signal device at every corner, at its rest current, over the
+        window where its VDS swings with amp."""
         found = {}
         for corner in self.spec["corners"]:
             for temp in self.spec["temps"]:
@@ -235,9 +248,10 @@ class Sizer:
                 for name in SIGNAL:
                     plan, device = self.plan[name], self.device(name)
                     table = self.table(device["type"], corner, int(temp))
-                    point = bias(table, device["type"], device["w"], chosen[name].fingers, chosen[name].current,
-                                 plan["l"], plan["vds"], plan["vsb"])
-                    found[(name, pair)] = plan["vds"] - point.vdsat
+                    found[(name, pair)] = min(
+                        vds - bias(table, device["type"], device["w"], chosen[name].fingers, chosen[name].current,
+                                   plan["l"], vds, plan["vsb"]).vdsat
+                        for vds in self.drains(plan))
         return found
 
     def check_drawable(self, chosen):

@@ -5,9 +5,9 @@ also-sized sizes a microwatt charge front end on SKY130 with the gm/ID method. I
 is a current-reuse pair: a pfet_01v8_lvt input and an nfet_01v8_lvt input whose gate is coupled to
 `in` by a 1.8 pF MIM, both cascoded into one node, with a slow servo that sets the nfet's current
 from a resistor ratio. A second, non-inverting stage drives `amp`. A Krummenacher continuous reset
-holds `amp` at `vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. ENC is 44.3 e- rms or
-less after extraction at every corner and mismatch sample (`signoff run signoff/csa.toml` at
-4ae3395, 2026-12-23). doc/csa-hand-sizing.md describes the
+holds `amp` at `vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. ENC is 44.31 e- rms or
+less after extraction at every corner and mismatch sample (`signoff run signoff/csa.toml` on the
+sized design of 13788a8, 2026-12-24). doc/csa-hand-sizing.md describes the
 sizing, doc/design_review.rst the faults found and fixed, and signoff/pending lists what is still
 unmet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
 `python3 -m also_sized.noise` estimates the ENC device by device from them (doc/noise.md), and

@@ -32,7 +32,9 @@ reset transistors and every resistor and capacitor are kept as drawn, and the re
   are the drain current over that current per finger, rounded. gm/ID, gm, gds, gmb and cgg are then
   read back at the rounded width.
 - Margins. At each of the ten corner-temperatures the same current in the same width gives vdsat,
-  and VDS of the plan less vdsat must keep the device's margin. A design that loses one is refused.
+  and VDS of the plan less vdsat must keep the device's margin. Where a device's VDS follows `amp`
+  (`m2p`, whose VSD is vdd - amp), the check is made at both edges of the output window too. A
+  design that loses a margin is refused.
 - Predictions. Gm is the pfet's gm plus the nfet's times the coupling of `cc` against the gate
   node. The first-stage output resistance is the two cascodes over their inputs in parallel. The
   second stage's gain counts the mirror's gain (gm of m2p over gm and gds of m2d and gds of m2n)
@@ -82,6 +84,24 @@ listed: the cascodes (0.769), whose noise the estimate takes through their sourc
 only, and bias and filters (0.695), where the estimate counts `mbx` alone and ngspice also counts
 the filtered bias devices. The plateau and crossover are printed, not held.
 
+The sized design passes every row that the hand design passed. `signoff run signoff/csa.toml -j 4`
+on the cells and layout of 13788a8, on 2026-12-24, reads SIGNOFF OPEN with only the pending rows
+open. Extracted, the worst figures are:
+
+| row | limit | sized design |
+|---|---|---|
+| enc, worst corner | at most 50 e- | 43.27 e- (fs_27) |
+| enc_mc, worst of 30 samples | at most 50 e- | 44.31 e- (sample 24) |
+| inl_neg | at most 2 % | 0.42 % (ff_m40) |
+| idd | at most 10 uA | 8.76 uA (sf_27) |
+| dc_gain | at least 60 dB | 77.9 dB (ff_27) |
+| pm | at least 60 deg | 65.9 deg (ss_m40) |
+| proof2 | at most 2 % | 0.031 % (fs_27) |
+
+The hand design read 44.3 e- at worst over corners and samples and 8.32 to 8.76 uA (4ae3395,
+doc/csa-hand-sizing.md). ENC keeps the margin to the 45 e- target that the hand design reached
+(0.7 e-).
+
 ## Refusals
 
 A garbled or missing specification, a missing key, a device or corner the kit does not have, a
@@ -92,6 +112,7 @@ reach each end with a one-line error and exit 1, and cells/csa.json is left as i
 ## Not done yet
 
 The sizer takes the current split from the servo's resistor ratio and the mirrors as drawn and does
-not search it, checks the margins at the rest point's VDS of the plan rather than over the output
-window, and leaves the choice of gm/ID to the specification. signoff/pending keeps these under
+not search it, and leaves the choice of gm/ID to the specification. The first-stage devices are
+checked at their rest VDS only, because the first stage sees about 20 mV at `x` for 1 fC. The
+VDS plan is the designer's and is not solved for each corner. signoff/pending keeps these under
 also-sized:size.
