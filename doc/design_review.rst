@@ -438,7 +438,7 @@ doc/csa-hand-sizing.md.
      - tests/test_size.py (``test_proof1_listed_misses``, listed misses)
    * - Z3
      - Proof 1: the crossover is predicted at 0.862 of the loop bench's and the loop-gain plateau 4.1 dB
-       low, while dc gain is 2.5 dB high and pm 2 deg high.
+       low, while dc gain is 2.5 dB high and pm 3 deg high.
      - low
      - None yet; these two are printed and not held. The plateau is read at 52 kHz, where the
        first-stage output is no longer resistive.

@@ -136,7 +136,7 @@ class Bias:
     vdsat: float
 
 
-def bias(table, device_type, finger_w, fingers, current, l, vds, vsb):
+def bias(table, finger_w, fingers, current, l, vds, vsb):
     width = finger_w * fingers
     vgs = vgs_at(table, current / width, l, vds, vsb)
     read = {name: table.at_vgs(name, vgs, l, vds, vsb)
@@ -224,11 +224,11 @@ class Sizer:
             table = self.table(device["type"])
             per_um = table.at("id_w", plan["gm_id"], plan["l"], plan["vds"], plan["vsb"])
             fingers = max(1, round(drain[name] / (per_um * device["w"])))
-            chosen[name] = bias(table, device["type"], device["w"], fingers, drain[name], plan["l"],
+            chosen[name] = bias(table, device["w"], fingers, drain[name], plan["l"],
                                 plan["vds"], plan["vsb"])
         # The diode copies m2p's fingers, so the mirror stays 1 to 1 by area.
         m2d = self.device("m2d")
-        chosen["m2d"] = bias(self.table(m2d["type"]), m2d["type"], m2d["w"], chosen["m2p"].fingers,
+        chosen["m2d"] = bias(self.table(m2d["type"]), m2d["w"], chosen["m2p"].fingers,
                              currents["second stage input"], m2d["l"], chosen["m2p"].vgs, 0.0)
         return currents, chosen
 
@@ -249,12 +249,12 @@ class Sizer:
                     plan, device = self.plan[name], self.device(name)
                     table = self.table(device["type"], corner, int(temp))
                     found[(name, pair)] = min(
-                        vds - bias(table, device["type"], device["w"], chosen[name].fingers, chosen[name].current,
+                        vds - bias(table, device["w"], chosen[name].fingers, chosen[name].current,
                                    plan["l"], vds, plan["vsb"]).vdsat
                         for vds in self.drains(plan))
         return found
 
-    def check_drawable(self, chosen):
+    def check_drawable(self):
         for device in self.record["devices"]:
             if device.get("type") == "cap_mim_m3_1":
                 for side in (device["w"], device["l"]):
@@ -299,7 +299,7 @@ class Sizer:
         c_x = cx + m2n.cgg + arch["first_stage_extra"]
         beta = cf / c_in
         crossover = gm_total * stage2 * beta / (2 * math.pi * c_x)
-        c_amp = cf + m2p.cgd + self.small_gates() + 2 * m2p.cgd
+        c_amp = cf + m2p.cgd + self.small_gates()
         amp_pole = 1 / (2 * math.pi * r_amp * c_amp)
         mirror_pole = (m2d.gm) / (2 * math.pi * (m2d.cgg + m2p.cgg))
         pm = 90 - math.degrees(math.atan(crossover / amp_pole) + math.atan(crossover / mirror_pole))
@@ -314,12 +314,13 @@ class Sizer:
         return figures
 
     def small_gates(self):
-        """Gates on amp besides the second stage: the follower and the reset pair's input."""
+        """Gates on amp besides the second stage: the follower and the reset pair's input, at their
+        rest points in the .op (VGS, VDS, VSB)."""
+        rest = {"mfol": ("nfet_03v3_nvt", 0.02, 0.62, 0.58), "mkb": ("nfet_01v8", 0.26, 0.34, 0.35)}
         total = 0.0
-        for name in ("mfol", "mkb"):
-            device = self.device(name)
-            table = self.table("nfet_03v3_nvt" if name == "mfol" else "nfet_01v8")
-            total += table.at_vgs("cgg_w", 0.3, device["l"], 0.3, 0.0) * self.width(name)
+        for name, (device_type, vgs, vds, vsb) in rest.items():
+            table = self.table(device_type)
+            total += table.at_vgs("cgg_w", vgs, self.device(name)["l"], vds, vsb) * self.width(name)
         return total
 
     def enc(self, currents, chosen, figures):
@@ -523,7 +524,7 @@ def main(argv=None):
         limits = read_limits(spec["limits"])
         record, devices = read_record(spec["record"])
         sizer = Sizer(spec, limits, record, devices, args.lut)
-        sizer.check_drawable(None)
+        sizer.check_drawable()
         currents, chosen = sizer.size()
         margins = sizer.margins(chosen)
         lost = [(name, pair, value) for (name, pair), value in margins.items() if value < sizer.plan[name]["margin"]]

@@ -59,7 +59,7 @@ command is not built yet.
 `also-sized size csa` reads specs/pixel_csa.toml and the limits in signoff/csa.limits.toml, takes
 the fingers of the six signal devices from their gm/ID targets, refuses a design that loses a
 saturation margin at any of the ten corners, and writes cells/csa.json. An excerpt of its output
-(8d2ef8c with the sizer, 2026-12-24):
+(`also-sized size csa --dry-run` at 08141e6 with the pm estimate of the next commit, 2026-12-24):
 
     | device | L (um) | fingers | gm/ID (1/V) | gm (uS) | VGS (V) | least margin (mV) |
     |---|---|---|---|---|---|---|
@@ -67,7 +67,7 @@ saturation margin at any of the ten corners, and writes cells/csa.json. An excer
     | mni | 0.26 | 27 | 23.4 | 144 | 0.517 | 169 at ss_27 |
     ...
     | dc gain (dB) | 83.0 | at least 60 |
-    | pm (deg) | 83.1 | at least 60 |
+    | pm (deg) | 84.1 | at least 60 |
     | idd (uA) | 8.56 | at most 10 |
     | ENC, reset and servo at full shot (e-) | 33.6 | target 45, at most 50 |
 

@@ -49,10 +49,10 @@ two inputs, which get one finger less each: `min` 19 fingers instead of 20 and `
 28. In weak inversion gm/ID hardly moves with width (0.3 1/V is 20 to 30 % of the fingers), so the
 hand design's rounding and the sizer's, on currents it predicts 1 % low, part by one finger.
 
-`also-sized size csa --dry-run --proof` at 8d2ef8c with this change, on 2026-12-24, prints proof 1,
-each prediction beside ngspice's figure for the written design at tt_27 on the schematic
-(`signoff sim signoff/csa.toml op ac loop noise opdev --corner tt_27 --samples 0 --schematic` and
-enc_terms):
+`also-sized size csa --dry-run --proof` at 08141e6 with the pm estimate of the next commit, on
+2026-12-24, prints proof 1, each prediction beside ngspice's figure for the written design at tt_27
+on the schematic (`signoff sim signoff/csa.toml op ac loop noise opdev --corner tt_27 --samples 0
+--schematic` and enc_terms):
 
 | figure | predicted | ngspice | ratio |
 |---|---|---|---|
@@ -64,7 +64,7 @@ enc_terms):
 | gm m2d (uS) | 6.767 | 6.748 | 1.003 |
 | gm m2p (uS) | 10.34 | 10.12 | 1.022 |
 | dc gain (dB) | 82.97 | 80.46 | +2.5 dB |
-| pm (deg) | 83.09 | 81.00 | 1.026 |
+| pm (deg) | 84.08 | 81.00 | 1.038 |
 | loop-gain plateau (dB) | 38.28 | 42.42 | -4.1 dB |
 | crossover (MHz) | 1.730 | 2.007 | 0.862 |
 | idd (uA) | 8.555 | 8.641 | 0.990 |
