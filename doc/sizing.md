@@ -102,6 +102,12 @@ The hand design read 44.3 e- at worst over corners and samples and 8.32 to 8.76 
 doc/csa-hand-sizing.md). ENC keeps the margin to the 45 e- target that the hand design reached
 (0.7 e-).
 
+The crossings of passives against transistors hold too. `signoff sim signoff/csa_cross.toml op loop
+tran --samples 0` on the sized design's extracted netlist (91379cc, 2026-12-24) reads idd 8.35 to
+8.74 uA, pm 70.7 deg at least (ff_m40 with passives high), 163 to 248 mV/fC at `amp` and INL 0.30 %
+at most, within 0.2 deg, 1 mV/fC and 0.02 % of the hand design's crossings
+(doc/csa-hand-sizing.md).
+
 ## Refusals
 
 A garbled or missing specification, a missing key, a device or corner the kit does not have, a
