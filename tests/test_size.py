@@ -145,6 +145,8 @@ def one_line_error(capsys, said):
     (lambda text: text + "colour = 1\n", "unknown key colour"),
     (lambda text: text.replace("window = [0.275, 0.925]", "window = [0.275, 1.15]"), "m2p keeps"),
     (lambda text: text.replace('swing = "vdd - amp"', 'swing = "sideways"'), "swing must be one of"),
+    (lambda text: text.replace('servo_ratio_from = ["rref", "rse"]', 'servo_ratio_from = ["rref", "nokit"]'),
+     "no resistor nokit"),
 ])
 def test_bad_specifications_fail_in_one_line_and_leave_the_record(copied, capsys, change, said):
     needs_tables()

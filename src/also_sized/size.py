@@ -97,7 +97,7 @@ def read_limits(path):
         raise SizeError(f"limits {path} hold no [[spec]] rows ({error})") from None
     limits = {}
     for row in rows:
-        if "samples" not in row and isinstance(row, dict):
+        if isinstance(row, dict) and "samples" not in row:
             limits[row.get("figure")] = row
     for figure in ("noise.enc_e", "op.idd_ua", "ac.dc_gain_db", "loop.pm_deg"):
         if figure not in limits:
@@ -177,6 +177,14 @@ class Sizer:
         device = self.device(name)
         return device["w"] * device.get("fingers", 1)
 
+    def segments(self, name):
+        """The resistor name, or its numbered segments (rref0, rref1, ...)."""
+        found = [device for device in self.devices if re.fullmatch(rf"{re.escape(str(name))}\d*", device)
+                 and self.devices[device].get("type") == "res_high_po_0p35"]
+        if not found:
+            raise SizeError(f"the record has no resistor {name} for the servo ratio")
+        return found
+
     def resistance(self, names):
         arch = self.spec["architecture"]
         return sum(arch["resistor_ohm_per_um"] * self.device(name)["l"] + 2 * arch["resistor_head_ohm"]
@@ -195,9 +203,8 @@ class Sizer:
 
         fixed = {row["name"]: row for row in spec["fixed"]}
         found = {"reference": spec["ibias"], "servo reference": sink("mbx", fixed["mbx"]["vds"])}
-        upper, lower = arch["servo_ratio_from"]
-        ratio = (self.resistance([n for n in self.devices if re.fullmatch(rf"{upper}\d*", n)])
-                 / self.resistance([n for n in self.devices if re.fullmatch(rf"{lower}\d*", n)]))
+        upper, lower = (self.segments(name) for name in arch["servo_ratio_from"])
+        ratio = self.resistance(upper) / self.resistance(lower)
         found["servo ratio"] = ratio
         found["nfet input"] = ratio * found["servo reference"]
         found["pfet input"] = found["nfet input"] + found["servo reference"]
@@ -391,7 +398,8 @@ def simulated(root, config="signoff/csa.toml"):
     except FileNotFoundError:
         raise SizeError("signoff is not on PATH, so proof 1 cannot run") from None
     if done.returncode != 0:
-        raise SizeError(f"signoff sim failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
+        last = (done.stdout + done.stderr).strip().splitlines()
+        raise SizeError(f"signoff sim failed: {last[-1] if last else 'no output'}")
     folder = Path(root) / "build/signoff" / f"csa.sim.{'+'.join(benches)}" / "spec"
     figures = {}
     for bench in benches:

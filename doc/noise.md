@@ -54,8 +54,8 @@ the tables do not cover, a missing table and a garbled case each end with a one-
 
 tests/cases/noise/csa_tt27.toml holds the operating points of the schematic from an .op of the op
 bench's circuit (the file names its runs), with the sizer's 19 and 27 input fingers (doc/sizing.md). `python3 -m also_sized.noise
-tests/cases/noise/csa_tt27.toml --ngspice` on 2026-12-24 prints, in e- rms, at the commit that
-added this note:
+tests/cases/noise/csa_tt27.toml --ngspice` on 2026-12-24 prints, in e- rms, on the sized cell of
+13788a8:
 
 | group | series white | series 1/f | parallel | total | ngspice total | ngspice thermal | ngspice 1/f |
 |---|---|---|---|---|---|---|---|
