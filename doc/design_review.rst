@@ -5,7 +5,7 @@ This table follows every fault of the design review of the plan (rows R1 to R11)
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
 V15), the checks of the benches (rows T2 to T5), the start-up and supply-step benches (rows V16
-and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) and the sizer (rows Z1 to Z3). A row names the case that fails, its severity, the fix or the reason there is none yet,
+and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) and the sizer (rows Z1 to Z5). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -49,8 +49,9 @@ doc/csa-hand-sizing.md.
      - The kit MIM generator clamps sides to 2 um, so Cf of 1.27 um becomes 9.2 fF.
      - high
      - Cf, Ctest, Cx and the hold capacitor are drawn as our own capm and via3 shapes; LVS
-       compares their drawn w and l. The ``size`` refusal is not built yet.
-     - lvs; pending ``also-sized:size``
+       compares their drawn w and l. The sizer refuses a MIM side under 1 um, over 30 um or off the
+       0.01 um grid.
+     - lvs; tests/test_size.py (``test_bad_records_fail_in_one_line``)
    * - R6
      - Ctest as the charge standard shifts the injected charge with the capacitor corner.
      - medium
@@ -423,26 +424,51 @@ doc/csa-hand-sizing.md.
      - ``also-sized lut`` with its defaults (doc/lut.md, benchmark)
    * - Z1
      - In weak inversion gm/ID hardly moves with width: at the csa's inputs 0.3 1/V of gm/ID is 20 to 30 %
-       of the fingers, so a target given to 0.1 1/V fixes the fingers only to about one in twenty.
-       The sizer gives ``min`` 19 and ``mni`` 27 fingers where the hand design had 20 and 28.
+       of the fingers, so a target given to 0.1 1/V fixes the fingers only to about one in twenty,
+       and ENC moves under 0.5 % across many widths.
      - low
-     - None in the sizer; the report prints the gm/ID reached at the rounded width, and the sized
-       design goes through the whole sign-off.
-     - tests/test_size.py (``test_a_higher_gm_id_gives_more_fingers``); ``signoff run`` of the sized design
+     - The sizer searches gm/ID and L of the inputs and, among designs within 0.5 % of the least
+       predicted ENC, keeps the least gate area; the report prints the gm/ID reached at the rounded
+       width, and the chosen design goes through the whole sign-off.
+     - tests/test_size.py (``test_within_the_tolerance_the_least_gate_wins``,
+       ``test_a_higher_gm_id_gives_more_fingers``); ``signoff run`` of the sized design (doc/sizing.md)
    * - Z2
-     - Proof 1: the cascodes' ENC is predicted at 0.769 of ngspice's and bias and filters at 0.695, past
-       the 20 % that the other groups keep.
+     - Proof 1: bias and filters' ENC is predicted at 0.777 of ngspice's on the chosen design (0.695 on
+       13788a8's), past the 20 % that the other groups keep. The cascodes, at 0.769 on 13788a8's
+       design, read 0.857 on the chosen one.
      - low
-     - Not fixed. The estimate takes a cascode's noise through its source conductance only and counts
-       ``mbx`` alone in bias and filters. Both groups are under 3.6 e- of 35 e-.
-     - tests/test_size.py (``test_proof1_listed_misses``, listed misses)
+     - Not fixed. The estimate counts ``mbx`` alone in bias and filters and takes a cascode's noise
+       through its source conductance only. Both groups are under 3 e- of 33 e-.
+     - tests/test_size.py (``test_proof1_listed_misses``, a listed miss; the cascodes are held)
    * - Z3
-     - Proof 1: the crossover is predicted at 0.862 of the loop bench's and the loop-gain plateau 4.1 dB
-       low, while dc gain is 2.5 dB high and pm 3 deg high.
+     - Proof 1: the crossover is predicted at 0.871 of the loop bench's and the loop-gain plateau 3.9 dB
+       low, while dc gain is 2.4 dB high and pm 3.3 deg high (chosen design).
      - low
      - None yet; these two are printed and not held. The plateau is read at 52 kHz, where the
-       first-stage output is no longer resistive.
+       first-stage output is no longer resistive. The pm target of the split (78 deg) sits 18 deg
+       over the limit for this and for the corners.
      - ``also-sized size csa --dry-run --proof``
+   * - Z4
+     - The tables' margin check takes VDS from the designer's plan at tt 27 C at every corner. At the
+       rest point ngspice solves, the pfet input keeps 59 mV at ff_m40 where the tables gave 137 mV,
+       and the plan is wrong by up to 78 mV elsewhere: the cascode gates follow replica chains that
+       the plan holds fixed.
+     - medium
+     - ``also-sized size csa --corners`` runs the opdev bench at the ten corners on the written
+       design and refuses a device under its margin at the solved rest point. The tables cannot
+       solve it: the chains' triode devices (L 17 and 20 um) lie off their grid.
+     - tests/test_size.py (``test_corner_logs_give_the_headroom_by_hand``,
+       ``test_lost_margins_just_past_the_limit_in_either_order``, ``test_bad_corner_logs_fail``);
+       ``also-sized size csa --dry-run --corners`` (doc/sizing.md)
+   * - Z5
+     - Proof 1: the nfet input's ENC is predicted at 0.855 of ngspice's on the chosen design, where it
+       read 0.951 with 27 fingers; the sizer halved ``mni`` on an estimate that reads it low, and the
+       nfet input is the largest group.
+     - medium
+     - Held within the 20 % of proof 1, and the chosen design is judged by ``signoff run``, not by
+       the estimate. The estimate's gate node (``gate_node_extra``, 53.6 fF) was read on the
+       27-finger design and is held fixed; it is not rescaled with the fingers.
+     - tests/test_size.py (``test_proof1_within_tolerance``); ``signoff run`` of the sized design
    * - V1
      - Review: the fold sink's gate ``vbs`` had no AC ground; 12.3 uS of the fold node's 16.5 uS was the
        sink following the fold through Cgd.

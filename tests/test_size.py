@@ -50,25 +50,41 @@ def test_the_committed_record_is_the_sizers(copied, capsys):
     code, unchanged = run(copied)
     assert code == 0 and unchanged, capsys.readouterr().err
     out = capsys.readouterr().out
-    assert "| min | 0.5 | 19 |" in out and "| mni | 0.26 | 27 |" in out
+    assert "| min | 0.35 | 14 |" in out and "| mni | 0.26 | 14 |" in out
     assert "| m2p | 0.35 | 3 | 15.5 | 10.3 | 0.270 | 198 at fs_27 |" in out
+    assert "Chosen: 3 fingers of m2s, rse 16.21 um." in out
 
 
-def test_a_higher_gm_id_gives_more_fingers(copied, capsys):
+def fingers_of(out, name):
+    row = next(line for line in out.splitlines() if line.startswith(f"| {name} |"))
+    return int(row.split("|")[3])
+
+
+MIN_SEARCH = "gm_id = [12.0, 22.0]\nl = [0.35, 0.5, 1.0]\n"
+
+
+@pytest.mark.parametrize("lower, higher", [(17.1, 17.4), (17.4, 17.1)])
+def test_a_higher_gm_id_gives_more_fingers(copied, capsys, lower, higher):
+    """The input's gm/ID fixed at two values, given in both orders: the higher one takes more fingers."""
     needs_tables()
-    text = SPEC.read_text().replace("gm_id = 17.1", "gm_id = 17.4", 1)
-    code, unchanged = run(copied, text, extra=["--dry-run"])
-    assert code == 0 and unchanged
-    assert "| min | 0.5 | 23 |" in capsys.readouterr().out
+    found = {}
+    for value in (lower, higher):
+        text = SPEC.read_text().replace(MIN_SEARCH, f"gm_id = {value}\nl = 0.5\n", 1)
+        assert text != SPEC.read_text()
+        code, unchanged = run(copied, text, extra=["--dry-run"])
+        assert code == 0 and unchanged
+        found[value] = fingers_of(capsys.readouterr().out, "min")
+    assert found[17.4] > found[17.1]
 
 
 # PROOF 1
 # Predictions for the committed design against ngspice at tt_27 on the schematic.
 
 TOLERANCE = {"gm": 0.10, "ENC": 0.20}
-# Listed misses: the estimate leaves out the filtered bias devices that ngspice counts in that
-# group, and reads the cascodes' noise through their source conductance only (doc/noise.md).
-MISSES = {"ENC cascodes (e-)", "ENC bias and filters (e-)"}
+# Listed miss: the estimate leaves out the filtered bias devices that ngspice counts in that group
+# (doc/noise.md). The cascodes, a miss at 0.769 on the design of 13788a8, read 0.857 on the chosen
+# design and are held.
+MISSES = {"ENC bias and filters (e-)"}
 
 
 @pytest.fixture(scope="module")
@@ -78,8 +94,8 @@ def proof_rows():
     limits = size.read_limits(ROOT / spec["limits"])
     record, devices = size.read_record(ROOT / spec["record"])
     sizer = size.Sizer(spec, limits, record, devices, LUT)
-    currents, chosen = sizer.size()
-    figures = sizer.predict(currents, chosen)
+    trial, _ = sizer.choose()
+    currents, chosen, figures = trial.currents, trial.chosen, trial.figures
     measured, terms = size.simulated(ROOT)
     return {label: (ours, theirs) for label, ours, theirs in size.proof_rows(chosen, figures, measured, terms)}
 
@@ -139,9 +155,20 @@ def one_line_error(capsys, said):
     (lambda text: text.replace('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["nokit"]'), "unknown corner"),
     (lambda text: text.replace("enc_target = 45", "enc_target = 20"), "no design reaches the ENC target"),
     (lambda text: text.replace("margin = 0.05", "margin = 0.5", 1), "under its 500 mV"),
-    (lambda text: text.replace("l = 0.5\n", "l = 0.3\n", 1), "outside the model bins"),
-    (lambda text: text.replace("gm_id = 17.1", "gm_id = 45", 1), "gm_id must lie in 1 to 40"),
-    (lambda text: text.replace("gm_id = 17.1", "gm_id = 31", 1), "lies outside"),
+    (lambda text: text.replace("l = [0.35, 0.5, 1.0]", "l = [0.3, 0.5, 1.0]", 1), "outside the model bins"),
+    (lambda text: text.replace("gm_id = [12.0, 22.0]", "gm_id = [12.0, 45.0]", 1), "gm_id must lie in 1 to 40"),
+    (lambda text: text.replace("gm_id = [12.0, 22.0]", "gm_id = [22.0, 12.0]", 1), "the least first"),
+    (lambda text: text.replace("gm_id = [12.0, 22.0]", "gm_id = []", 1), "empty list"),
+    (lambda text: text.replace("gm_id = [12.0, 22.0]\nl = [0.35, 0.5, 1.0]", "gm_id = 31\nl = 0.5", 1),
+     "outside the tables"),
+    (lambda text: text.replace("l = [0.35, 0.5, 1.0]", "l = [0.5, 0.5]", 1), "repeat one"),
+    (lambda text: text.replace("idd_budget = 9.0e-6", "idd_budget = 2.0e-6"), "leaves no current"),
+    (lambda text: text.replace("pm_target = 78.0", "pm_target = 95.0"), "under the target of 95 deg"),
+    (lambda text: text.replace("sink_fingers = [1, 6]", "sink_fingers = [6, 1]"), "sink_fingers must be"),
+    (lambda text: text.replace("sink_fingers = [1, 6]", "sink_fingers = [1.5, 6]"), "sink_fingers must be"),
+    (lambda text: text.replace('resistor = "rse"', 'resistor = "rref"'), "lower resistor"),
+    (lambda text: text.replace("enc_tolerance = 0.005", "enc_tolerance = 0.5"), "enc_tolerance must lie"),
+    (lambda text: text.replace("idd_budget = 9.0e-6", 'idd_budget = "nine"'), "idd_budget must be a number"),
     (lambda text: text + "colour = 1\n", "unknown key colour"),
     (lambda text: text.replace("window = [0.275, 0.925]", "window = [0.275, 1.15]"), "m2p keeps"),
     (lambda text: text.replace('swing = "vdd - amp"', 'swing = "sideways"'), "swing must be one of"),
@@ -193,3 +220,124 @@ def test_mim_parameters_missing_fail():
     from also_sized import kit
     with pytest.raises(kit.KitError):
         kit.mim_capacitance(2, 2, text=".param sw_cap_mim_ca = {2e-15}\n")
+
+
+# THE CHOICE
+
+class _Point:
+    def __init__(self, fingers):
+        self.fingers = fingers
+
+
+def _trial(enc, fingers, ok=True, pm=80.0, lost=()):
+    return size.Trial(currents={}, chosen={"min": _Point(fingers)}, figures={"enc": enc, "pm_deg": pm, "idd_ua": 9.0},
+                      plan={"min": (17.0, 0.5)}, sink=3, resistor=16.0, lost=list(lost), ok=ok)
+
+
+class _Spec:
+    spec = {"split": {"enc_tolerance": 0.005, "pm_target": 78.0}}
+    plan = {"min": {"margin": 0.05}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_least_enc_wins_in_either_order(order):
+    trials = [_trial(31.0, 10), _trial(32.0, 5)][::order]
+    assert size.Sizer.best(_Spec(), trials, ["min"]).enc == 31.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_within_the_tolerance_the_least_gate_wins(order):
+    # 31.15 is 0.48 % over 31.0, inside 0.5 %; 31.16 is 0.52 %, just past it
+    inside = [_trial(31.0, 10), _trial(31.15, 6)][::order]
+    assert size.Sizer.best(_Spec(), inside, ["min"]).chosen["min"].fingers == 6
+    past = [_trial(31.0, 10), _trial(31.16, 6)][::order]
+    assert size.Sizer.best(_Spec(), past, ["min"]).chosen["min"].fingers == 10
+
+
+def test_a_refused_design_never_wins():
+    trials = [_trial(30.0, 4, ok=False), _trial(31.0, 10)]
+    assert size.Sizer.best(_Spec(), trials, ["min"]).enc == 31.0
+    assert size.Sizer.best(_Spec(), [_trial(30.0, 4, ok=False)], ["min"]) is None
+
+
+def test_why_names_the_worst_lost_margin_and_the_best_pm():
+    lost = _trial(30.0, 4, ok=False, lost=[("min", "ss_27", 0.04), ("min", "fs_27", 0.01)])
+    assert "min keeps 10 mV of VDS over vdsat at fs_27, under its 50 mV" in size.Sizer.why(_Spec(), [lost])
+    low = [_trial(30.0, 4, ok=False, pm=70.0), _trial(31.0, 4, ok=False, pm=75.0)]
+    assert "pm 75.0 deg at best" in size.Sizer.why(_Spec(), low)
+    assert "pm 75.0 deg at best" in size.Sizer.why(_Spec(), low[::-1])
+
+
+@pytest.fixture(scope="module")
+def split_sizer():
+    needs_tables()
+    spec = size.read_spec(SPEC)
+    record, devices = size.read_record(RECORD)
+    return size.Sizer(spec, size.read_limits(ROOT / spec["limits"]), record, devices, LUT)
+
+
+def test_the_servo_resistor_puts_idd_just_under_the_budget(split_sizer):
+    """Hand check of the split: idd at the chosen length is within the budget, and one step shorter
+    it is over; the first stage's current is the servo reference times the resistor ratio."""
+    sizer = split_sizer
+    budget = sizer.spec["split"]["idd_budget"]
+    sizer.set_split(3)
+    length = sizer.device("rse")["l"]
+    currents = sizer.currents()
+    assert sizer.idd(currents) <= budget
+    ratio = sizer.resistance(sizer.segments("rref")) / (995.0 * length + 2 * 485.0)
+    assert currents["nfet input"] == pytest.approx(ratio * currents["servo reference"], rel=1e-9)
+    sizer.device("rse")["l"] = round(length - 0.01, 6)
+    assert sizer.idd(sizer.currents()) > budget
+    sizer.device("rse")["l"] = length
+
+
+def test_more_sink_fingers_leave_less_for_the_first_stage(split_sizer):
+    sizer = split_sizer
+    sizer.set_split(2)
+    two = (sizer.device("rse")["l"], sizer.currents()["pfet input"])
+    sizer.set_split(4)
+    four = (sizer.device("rse")["l"], sizer.currents()["pfet input"])
+    assert four[0] > two[0] and four[1] < two[1]
+    sizer.set_split(3)
+
+
+# MARGINS AT THE BIAS POINT NGSPICE SOLVES (--corners)
+
+CORNERS = ROOT / "tests/cases/size_corners"
+
+
+def test_corner_logs_give_the_headroom_by_hand():
+    spec = size.read_spec(SPEC)
+    logs = size.corner_logs(CORNERS, ["tt_27", "ff_m40"])
+    solved = size.solved_margins(logs, spec)
+    # min at ff_m40: 113.562 - 54.7738 mV
+    assert solved[("min", "ff_m40")] == pytest.approx(0.0587882, abs=1e-7)
+    # m2p at tt_27, its VSD moved to amp's upper edge: 595.161 mV + 0.604724 V - 0.925 V - 68.3302 mV
+    assert solved[("m2p", "tt_27")] == pytest.approx(0.2065548, abs=1e-7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lost_margins_just_past_the_limit_in_either_order(order):
+    plan = {"min": {"margin": 0.05}, "mni": {"margin": 0.05}}
+    margins = dict([(("min", "ss_27"), 0.0499), (("mni", "ff_m40"), 0.0501), (("min", "tt_27"), 0.0300)][::order])
+    assert size.lost_margins(margins, plan) == [("min", "tt_27", 0.0300), ("min", "ss_27", 0.0499)]
+
+
+@pytest.mark.parametrize("edit, said", [
+    (lambda text: text.replace("vdsat_m2p_mv = 68.3302\n", ""), "holds no vdsat_m2p_mv"),
+    (lambda text: text.replace("vdsat_m2p_mv = 68.3302", "vdsat_m2p_mv = 6x.3"), "not a number"),
+    (lambda text: text.replace("vdsat_m2p_mv = 68.3302", "vdsat_m2p_mv = nan"), "vdsat_m2p_mv = nan"),
+    (lambda text: "", "holds no amp_v"),
+])
+def test_bad_corner_logs_fail(tmp_path, edit, said):
+    folder = tmp_path / "opdev/tt_27"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(edit((CORNERS / "opdev/tt_27/run.log").read_text()))
+    with pytest.raises(size.SizeError, match=said):
+        size.corner_logs(tmp_path, ["tt_27"])
+
+
+def test_a_missing_corner_log_fails(tmp_path):
+    with pytest.raises(size.SizeError, match="left no log at ss_m40"):
+        size.corner_logs(CORNERS, ["tt_27", "ss_m40"])

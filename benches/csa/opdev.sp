@@ -1,4 +1,5 @@
-* csa small-signal parameters of the signal path at rest, one finger each, for proof 1
+* csa small-signal parameters of the signal path at rest, one finger each, for proof 1, and the
+* headroom of each signal device for the sizer's --corners
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -35,6 +36,35 @@ echo "id_min = $&id_min"
 echo "id_mni = $&id_mni"
 echo "id_m2n = $&id_m2n"
 echo "id_m2p = $&id_m2p"
+
+* HEADROOM AT REST: |VDS| and |vdsat| of each signal device in mV, and amp. The sizer's --corners
+* reads them at the ten corners and moves the VDS of a device that follows amp to the window's edges.
+let amp_v = v(amp)
+echo "amp_v = $&amp_v"
+let vds_min = abs(@m.xdut.xmin_0.msky130_fd_pr__pfet_01v8_lvt[vds])*1e3
+let vdsat_min = abs(@m.xdut.xmin_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+let vds_mni = abs(@m.xdut.xmni_0.msky130_fd_pr__nfet_01v8_lvt[vds])*1e3
+let vdsat_mni = abs(@m.xdut.xmni_0.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let vds_mci = abs(@m.xdut.xmci_0.msky130_fd_pr__pfet_01v8_lvt[vds])*1e3
+let vdsat_mci = abs(@m.xdut.xmci_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+let vds_mcn = abs(@m.xdut.xmcn_0.msky130_fd_pr__nfet_01v8_lvt[vds])*1e3
+let vdsat_mcn = abs(@m.xdut.xmcn_0.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let vds_m2n = abs(@m.xdut.xm2n_0.msky130_fd_pr__nfet_01v8[vds])*1e3
+let vdsat_m2n = abs(@m.xdut.xm2n_0.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let vds_m2p = abs(@m.xdut.xm2p_0.msky130_fd_pr__pfet_01v8_lvt[vds])*1e3
+let vdsat_m2p = abs(@m.xdut.xm2p_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
+echo "vds_min_mv = $&vds_min"
+echo "vdsat_min_mv = $&vdsat_min"
+echo "vds_mni_mv = $&vds_mni"
+echo "vdsat_mni_mv = $&vdsat_mni"
+echo "vds_mci_mv = $&vds_mci"
+echo "vdsat_mci_mv = $&vdsat_mci"
+echo "vds_mcn_mv = $&vds_mcn"
+echo "vdsat_mcn_mv = $&vdsat_mcn"
+echo "vds_m2n_mv = $&vds_m2n"
+echo "vdsat_m2n_mv = $&vdsat_m2n"
+echo "vds_m2p_mv = $&vds_m2p"
+echo "vdsat_m2p_mv = $&vdsat_m2p"
 .endc
 
 .end

@@ -1,11 +1,11 @@
 """Reads the gm/ID tables by (gm/ID, L, VDS, VSB) and refuses points off their grid."""
 
+import bisect
 import json
 import math
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from . import kit
 
@@ -134,10 +134,42 @@ class Table:
         if not current(low) <= per_um <= current(high):
             raise OffGrid(f"{per_um:.3g} A/um lies outside the table's current at L {l:g}, VDS {vds:g}, "
                           f"VSB {vsb:g} of {self.path}")
+        if not diode:
+            found = self._solve_in_cell(per_um, l, vds, vsb)
+            if found is not None:
+                return found
         for _ in range(60):
             middle = 0.5 * (low + high)
             low, high = (middle, high) if current(middle) < per_um else (low, middle)
         return 0.5 * (low + high)
+
+    def _solve_in_cell(self, per_um, l, vds, vsb):
+        """VGS of a current per um in closed form: along VGS inside one grid cell the interpolation
+        is linear in the current (or in its log where at_vgs takes the log), so the cell that brackets
+        the current gives VGS at once. None where the cell's current does not rise with VGS."""
+        vgs_axis = self.axes["vgs"]
+        cell, at = self._cell(self.axes, {"l": l, "vsb": vsb, "vds": vds}, ("l", "vsb", "vds"))
+        block = self.op["id"][np.ix_(*[c[0] for c in cell], np.arange(vgs_axis.size))]
+        if np.any(~np.isfinite(block)):
+            return None
+        curve = block
+        for axis, point in zip((c[1] for c in cell), at):
+            curve = curve[0] + (point - axis[0]) / (axis[1] - axis[0]) * (curve[1] - curve[0]) \
+                if axis.size > 1 else curve[0]
+        upper = int(np.searchsorted(curve, per_um, side="left"))
+        if upper == 0 or upper >= vgs_axis.size or not curve[upper - 1] < per_um <= curve[upper]:
+            return None
+        pair = block[..., upper - 1:upper + 1]
+        logarithmic = "id" in LOG_COLUMNS and np.all(pair > 0)
+        ends = np.log(pair) if logarithmic else pair
+        for axis, point in zip((c[1] for c in cell), at):
+            ends = ends[0] + (point - axis[0]) / (axis[1] - axis[0]) * (ends[1] - ends[0]) \
+                if axis.size > 1 else ends[0]
+        target = math.log(per_um) if logarithmic else per_um
+        if not ends[0] < target <= ends[1]:
+            return None
+        frac = (target - ends[0]) / (ends[1] - ends[0])
+        return float(vgs_axis[upper - 1] + frac * (vgs_axis[upper] - vgs_axis[upper - 1]))
 
     # INTERPOLATION
 
@@ -166,18 +198,28 @@ class Table:
     def _cell(self, axes, point, keys):
         cell = []
         for key in keys:
-            axis, value = axes[key], point[key]
-            if not np.isfinite(value) or value < axis[0] - 1e-12 or value > axis[-1] + 1e-12:
-                raise OffGrid(f"{key} {value:g} lies outside the table ({axis[0]:g} to {axis[-1]:g}) "
+            axis, value = axes[key], float(point[key])
+            listed = self._listed(axis)
+            if not math.isfinite(value) or value < listed[0] - 1e-12 or value > listed[-1] + 1e-12:
+                raise OffGrid(f"{key} {value:g} lies outside the table ({listed[0]:g} to {listed[-1]:g}) "
                               f"of {self.path}")
-            hit = np.flatnonzero(np.abs(axis - value) < 1e-9)
-            if axis.size == 1 or hit.size:
-                at = int(hit[0]) if hit.size else 0
+            upper = min(max(bisect.bisect_right(listed, value), 1), len(listed) - 1) if len(listed) > 1 else 0
+            hit = [index for index in (upper - 1, upper) if 0 <= index < len(listed)
+                   and abs(listed[index] - value) < 1e-9]
+            if len(listed) == 1 or hit:
+                at = hit[0] if hit else 0
                 cell.append(([at], axis[at:at + 1]))
                 continue
-            upper = int(np.clip(np.searchsorted(axis, value, side="right"), 1, axis.size - 1))
             cell.append(([upper - 1, upper], axis[upper - 1:upper + 1]))
-        return cell, [point[key] for key in keys]
+        return cell, [float(point[key]) for key in keys]
+
+    def _listed(self, axis):
+        """The axis as a Python list, kept by identity, for bisect."""
+        kept = self.__dict__.setdefault("_lists", {})
+        found = kept.get(id(axis))
+        if found is None or found[0] is not axis:
+            found = kept[id(axis)] = (axis, axis.tolist())
+        return found[1]
 
     def _multilinear(self, cell, at, corner, logarithmic):
         if np.any(~np.isfinite(corner)):
@@ -186,14 +228,15 @@ class Table:
             corner = np.log(corner)
         else:
             logarithmic = False
-        axes = [c[1] for c in cell]
-        keep = [i for i, a in enumerate(axes) if a.size > 1]
-        if keep:
-            squeezed = corner.reshape([axes[i].size for i in keep])
-            value = RegularGridInterpolator([axes[i] for i in keep], squeezed, method="linear",
-                                            bounds_error=True)([[at[i] for i in keep]])[0]
-        else:
-            value = corner.reshape(-1)[0]
+        # Linear in each axis in turn over the cell's two points (one where the point sits on the grid).
+        value = corner.reshape([c[1].size for c in cell])
+        for axis, point in zip((c[1] for c in cell), at):
+            if axis.size > 1:
+                frac = (point - axis[0]) / (axis[1] - axis[0])
+                value = value[0] + frac * (value[1] - value[0])
+            else:
+                value = value[0]
+        value = float(value)
         return math.exp(value) if logarithmic else float(value)
 
     def _blend(self, axes, gm_id_grid, columns, quantity, gm_id, l, vds, vsb):

@@ -21,8 +21,10 @@ ARCHITECTURE_KEYS = {"first_stage": str, "servo_ratio_from": list, "second_stage
                      "output_load": float, "resistor_ohm_per_um": float, "resistor_head_ohm": float,
                      "reset_tail": float, "servo_tail": float, "gate_node_extra": float,
                      "first_stage_extra": float}
-SIGNAL_KEYS = {"name": str, "gm_id": float, "l": float, "vds": float, "vsb": float, "margin": float,
-               "swing": str}
+SIGNAL_KEYS = {"name": str, "gm_id": (float, list), "l": (float, list), "vds": float, "vsb": float,
+               "margin": float, "swing": str}
+SPLIT_KEYS = {"idd_budget": float, "pm_target": float, "resistor": str, "resistor_step": float, "sink": str,
+              "sink_fingers": list, "gm_id_step": float, "enc_tolerance": float}
 SWINGS = ("none", "vdd - amp", "amp")
 FIXED_KEYS = {"name": str, "vds": float, "vsb": float, "transfer": str, "share": float, "source": str}
 SIGNAL = ("min", "mni", "mci", "mcn", "m2n", "m2p")
@@ -44,10 +46,10 @@ def _typed(table, keys, where, optional=()):
                 continue
             raise SizeError(f"{where}: no {key}")
         value = table[key]
-        if kind is float:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise SizeError(f"{where}: {key} must be a number")
-            value = float(value)
+        if kind == (float, list):
+            value = _number_or_list(value, where, key)
+        elif kind is float:
+            value = _number(value, where, key)
         elif not isinstance(value, kind):
             raise SizeError(f"{where}: {key} must be a {kind.__name__}")
         found[key] = value
@@ -57,12 +59,38 @@ def _typed(table, keys, where, optional=()):
     return found
 
 
+def _number(value, where, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"{where}: {key} must be a number")
+    return float(value)
+
+
+def _number_or_list(value, where, key):
+    """A number the designer fixes, or the choices the sizer searches: [least, greatest] for gm_id,
+    the candidate lengths for l."""
+    if isinstance(value, list):
+        if not value:
+            raise SizeError(f"{where}: {key} holds an empty list")
+        return [_number(item, where, key) for item in value]
+    return _number(value, where, key)
+
+
 def read_spec(path):
     path = Path(path)
     data = noise.load_toml(path, "specification", SizeError)
-    top = {key: value for key, value in data.items() if key not in ("architecture", "signal", "fixed")}
+    top = {key: value for key, value in data.items() if key not in ("architecture", "split", "signal", "fixed")}
     spec = _typed(top, SPEC_KEYS, path)
     spec["architecture"] = _typed(data.get("architecture", {}), ARCHITECTURE_KEYS, f"{path} [architecture]")
+    spec["split"] = split = _typed(data.get("split", {}), SPLIT_KEYS, f"{path} [split]")
+    fingers = split["sink_fingers"]
+    if (len(fingers) != 2 or not all(isinstance(n, int) and not isinstance(n, bool) for n in fingers)
+            or not 1 <= fingers[0] <= fingers[1]):
+        raise SizeError(f"{path} [split]: sink_fingers must be [least, greatest] whole fingers, at least 1")
+    for key in ("idd_budget", "resistor_step", "gm_id_step", "pm_target"):
+        if split[key] <= 0:
+            raise SizeError(f"{path} [split]: {key} must be positive")
+    if not 0 <= split["enc_tolerance"] < 0.1:
+        raise SizeError(f"{path} [split]: enc_tolerance must lie in 0 to 0.1")
     spec["signal"] = [_typed(row, SIGNAL_KEYS, f"{path} signal {index}", optional=("swing",))
                       for index, row in enumerate(data.get("signal", []), 1)]
     for row in spec["signal"]:
@@ -75,9 +103,16 @@ def read_spec(path):
     if sorted(names) != sorted(SIGNAL):
         raise SizeError(f"{path}: the signal devices must be {', '.join(SIGNAL)}, not {', '.join(names) or 'none'}")
     for row in spec["signal"]:
-        if not 1 <= row["gm_id"] <= 40 or row["vds"] <= 0 or row["margin"] < 0 or row["vsb"] < 0:
-            raise SizeError(f"{path} signal {row['name']}: gm_id must lie in 1 to 40 1/V, vds be positive, "
-                            "margin and vsb not negative")
+        where = f"{path} signal {row['name']}"
+        gm_ids = row["gm_id"] if isinstance(row["gm_id"], list) else [row["gm_id"]]
+        if isinstance(row["gm_id"], list) and (len(gm_ids) != 2 or gm_ids[0] >= gm_ids[1]):
+            raise SizeError(f"{where}: a gm_id to search is [least, greatest], the least first")
+        if not all(1 <= value <= 40 for value in gm_ids) or row["vds"] <= 0 or row["margin"] < 0 or row["vsb"] < 0:
+            raise SizeError(f"{where}: gm_id must lie in 1 to 40 1/V, vds be positive, margin and vsb not negative")
+        if isinstance(row["l"], list) and len(set(row["l"])) != len(row["l"]):
+            raise SizeError(f"{where}: the lengths to search repeat one")
+        row["gm_ids"] = gm_ids
+        row["ls"] = row["l"] if isinstance(row["l"], list) else [row["l"]]
     for key in ("vdd", "ibias", "detector", "full_scale", "peaking", "enc_target"):
         if spec[key] <= 0:
             raise SizeError(f"{path}: {key} must be positive")
@@ -155,11 +190,39 @@ def mirrored(table, reference_per_um, reference_l, l, width, vds, vsb=0.0):
 
 # SIZING
 
+def _middle(values):
+    return 0.5 * (values[0] + values[-1])
+
+
+@dataclass
+class Trial:
+    """One candidate design: its currents, devices, predictions, and whether it keeps every margin,
+    the pm target and the current budget."""
+    currents: dict
+    chosen: dict
+    figures: dict
+    plan: dict
+    sink: int
+    resistor: float
+    lost: list
+    ok: bool
+
+    @property
+    def enc(self):
+        return self.figures["enc"]
+
+    def area(self, names):
+        return sum(self.chosen[name].fingers * self.plan[name][1] for name in names)
+
+
 class Sizer:
     def __init__(self, spec, limits, record, devices, lut):
         self.spec, self.limits, self.record, self.devices, self.lut = spec, limits, record, devices, lut
         self.tables = {}
-        self.plan = {row["name"]: row for row in spec["signal"]}
+        # The point each signal device is sized at: the designer's gm/ID and L where fixed, the first
+        # of the choices where searched, until choose() moves it.
+        self.plan = {row["name"]: dict(row, gm_id=_middle(row["gm_ids"]), l=row["ls"][0]) for row in spec["signal"]}
+        self.trials, self.kept_margins = {}, {}
 
     def table(self, device_type, corner="tt", temp=27):
         key = (device_type, corner, temp)
@@ -271,9 +334,151 @@ class Sizer:
         for name in SIGNAL:
             device = self.device(name)
             least, greatest = kit.legal_l(device["type"])
-            if not least <= self.plan[name]["l"] < greatest:
-                raise SizeError(f"{name}: L {self.plan[name]['l']:g} um lies outside the model bins of "
-                                f"{device['type']} ({least:g} to {greatest:g} um)")
+            for l in self.plan[name]["ls"]:
+                if not least <= l < greatest:
+                    raise SizeError(f"{name}: L {l:g} um lies outside the model bins of "
+                                    f"{device['type']} ({least:g} to {greatest:g} um)")
+
+    # CHOICE OF THE CURRENT SPLIT, gm/ID AND L
+
+    @staticmethod
+    def idd(currents):
+        return (currents["pfet input"] + currents["second stage input"] + currents["second stage output"]
+                + currents["follower"] + currents["reference"] + currents["bias branches"])
+
+    def set_split(self, sink_fingers):
+        """Give the second stage's sink its fingers, then the servo resistor the length that puts
+        idd at the budget, rounded up to its step (a longer resistor draws less current)."""
+        split, arch = self.spec["split"], self.spec["architecture"]
+        self.device(split["sink"])["fingers"] = sink_fingers
+        upper, lower = (self.segments(name) for name in arch["servo_ratio_from"])
+        if lower != [split["resistor"]]:
+            raise SizeError(f"the split resistor {split['resistor']} must be the servo ratio's lower resistor "
+                            f"({', '.join(lower)})")
+        currents = self.currents()
+        nfet = currents["nfet input"] + split["idd_budget"] - self.idd(currents)
+        if nfet <= 0:
+            raise SizeError(f"the idd budget of {split['idd_budget'] * 1e6:g} uA leaves no current for the "
+                            f"first stage with {sink_fingers} fingers of {split['sink']}")
+        wanted = self.resistance(upper) * currents["servo reference"] / nfet - 2 * arch["resistor_head_ohm"]
+        step = split["resistor_step"]
+        length = round(math.ceil(wanted / arch["resistor_ohm_per_um"] / step - 1e-9) * step, 6)
+        if length < 1.0:
+            raise SizeError(f"the servo resistor {split['resistor']} would be {length:g} um long, under 1 um")
+        self.device(split["resistor"])["l"] = length
+
+    def margin_of(self, name, point):
+        """Least VDS - vdsat of one signal device over the ten corners, kept for reuse."""
+        plan = self.plan[name]
+        key = (name, point.fingers, plan["l"], round(point.current, 15))
+        if key not in self.kept_margins:
+            device = self.device(name)
+            self.kept_margins[key] = {
+                kit.pair_name(corner, int(temp)): min(
+                    vds - bias(self.table(device["type"], corner, int(temp)), device["w"], point.fingers,
+                               point.current, plan["l"], vds, plan["vsb"]).vdsat
+                    for vds in self.drains(plan))
+                for corner in self.spec["corners"] for temp in self.spec["temps"]}
+        return self.kept_margins[key]
+
+    def evaluate(self):
+        split = self.spec["split"]
+        currents, chosen = self.size()
+        key = (self.device(split["sink"])["fingers"], self.device(split["resistor"])["l"],
+               tuple((name, chosen[name].fingers, self.plan[name]["l"]) for name in SIGNAL))
+        if key not in self.trials:
+            lost = [(name, pair, value) for name in SIGNAL
+                    for pair, value in self.margin_of(name, chosen[name]).items()
+                    if value < self.plan[name]["margin"]]
+            figures = self.predict(currents, chosen)
+            ok = (not lost and figures["pm_deg"] >= split["pm_target"]
+                  and figures["idd_ua"] <= split["idd_budget"] * 1e6 * (1 + 1e-9))
+            self.trials[key] = Trial(currents, chosen, figures,
+                                     {name: (self.plan[name]["gm_id"], self.plan[name]["l"]) for name in SIGNAL},
+                                     key[0], key[1], lost, ok)
+        return self.trials[key]
+
+    def why(self, trials):
+        """What the nearest of the refused designs (the fewest lost margins, then the least ENC) lacks."""
+        if not trials:
+            return "every choice lies outside the tables"
+        near = min(trials, key=lambda trial: (len(trial.lost), trial.enc))
+        if near.lost:
+            name, pair, value = min(near.lost, key=lambda item: item[2])
+            return (f"{name} keeps {value * 1e3:.0f} mV of VDS over vdsat at {pair}, under its "
+                    f"{self.plan[name]['margin'] * 1e3:.0f} mV ({len(near.lost)} device-corners short)")
+        pm = max(trial.figures["pm_deg"] for trial in trials if not trial.lost)
+        if pm < self.spec["split"]["pm_target"]:
+            return f"pm {pm:.1f} deg at best, under the target of {self.spec['split']['pm_target']:g} deg"
+        return f"idd {near.figures['idd_ua']:.2f} uA, over the budget"
+
+    def best(self, trials, names):
+        """The least ENC; among designs within the tolerance of it, the least gate area of names."""
+        kept = [trial for trial in trials if trial.ok]
+        if not kept:
+            return None
+        least = min(trial.enc for trial in kept)
+        near = [trial for trial in kept if trial.enc <= least * (1 + self.spec["split"]["enc_tolerance"])]
+        return min(near, key=lambda trial: (trial.area(names), trial.enc))
+
+    def searched(self):
+        return [name for name in SIGNAL if len(self.plan[name]["gm_ids"]) > 1 or len(self.plan[name]["ls"]) > 1]
+
+    def grid(self, name):
+        values = self.plan[name]["gm_ids"]
+        if len(values) == 1:
+            return values
+        step = self.spec["split"]["gm_id_step"]
+        count = int(math.floor((values[1] - values[0]) / step + 1e-9))
+        return [round(values[0] + index * step, 6) for index in range(count + 1)]
+
+    def descend(self):
+        """Each searched device in turn over its gm/ID grid and lengths, the others held, until no
+        device moves (at most four rounds)."""
+        names = self.searched()
+        for _ in range(4):
+            moved = False
+            for name in names:
+                before = (self.plan[name]["gm_id"], self.plan[name]["l"])
+                try:
+                    start = self.evaluate().chosen[name].fingers
+                except lookup.OffGrid:
+                    start = None
+                trials = []
+                for l in self.plan[name]["ls"]:
+                    for gm_id in self.grid(name):
+                        self.plan[name].update(gm_id=gm_id, l=l)
+                        try:
+                            trials.append(self.evaluate())
+                        except lookup.OffGrid:
+                            continue
+                found = self.best(trials, [name])
+                if found is None:
+                    self.plan[name].update(gm_id=before[0], l=before[1])
+                    raise SizeError(f"no gm/ID and L of {name} in its search gives a design: {self.why(trials)}")
+                self.plan[name].update(gm_id=found.plan[name][0], l=found.plan[name][1])
+                moved |= (found.chosen[name].fingers, found.plan[name][1]) != (start, before[1])
+            if not moved:
+                return
+
+    def choose(self):
+        """The current split, then gm/ID and L of the searched devices: search the inputs at the
+        record's sink, try every sink with them, and search again at the best sink."""
+        split = self.spec["split"]
+        least, greatest = split["sink_fingers"]
+        start = min(max(int(self.device(split["sink"]).get("fingers", 1)), least), greatest)
+        self.set_split(start)
+        self.descend()
+        rows = []
+        for fingers in range(least, greatest + 1):
+            self.set_split(fingers)
+            rows.append(self.evaluate())
+        found = self.best(rows, [])
+        if found is None:
+            raise SizeError(f"no sink of {least} to {greatest} fingers gives a design: {self.why(rows)}")
+        self.set_split(found.sink)
+        self.descend()
+        return self.evaluate(), rows
 
     # PREDICTIONS
 
@@ -310,8 +515,7 @@ class Sizer:
         amp_pole = 1 / (2 * math.pi * r_amp * c_amp)
         mirror_pole = (m2d.gm) / (2 * math.pi * (m2d.cgg + m2p.cgg))
         pm = 90 - math.degrees(math.atan(crossover / amp_pole) + math.atan(crossover / mirror_pole))
-        idd = (currents["pfet input"] + currents["second stage input"] + currents["second stage output"]
-               + currents["follower"] + currents["reference"] + currents["bias branches"])
+        idd = self.idd(currents)
         figures = {"gm_total": gm_total, "coupling": coupling, "input_capacitance": c_in, "r_x": r_x,
                    "stage2_gain": stage2, "dc_gain_db": 20 * math.log10(gain), "crossover_hz": crossover,
                    "plateau_db": 20 * math.log10(gain * beta),
@@ -372,8 +576,7 @@ class Sizer:
                                                                             self.device("ctest")["l"]),
                           wiring=0.0, first_stage=figures["first_stage_output"],
                           crossover=figures["crossover_hz"], devices=rows)
-        tables = noise.table_source(self.lut, "tt", 27)
-        points, squares, grouped, _ = noise.estimate(case, tables)
+        points, squares, grouped, _ = noise.estimate(case, lambda device_type: self.table(device_type))
         return noise.total(grouped), grouped
 
     def written(self, chosen):
@@ -418,6 +621,77 @@ def simulated(root, config="signoff/csa.toml"):
                         continue
     from . import enc_terms
     return figures, enc_terms.run_parts(Path(root), "tt", 27)
+
+
+# MARGINS AT THE BIAS POINT NGSPICE SOLVES AT EACH CORNER
+
+HEADROOM = ("amp_v",) + tuple(f"{kind}_{name}_mv" for name in SIGNAL for kind in ("vds", "vdsat"))
+
+
+def corner_logs(folder, pairs):
+    """The opdev bench's rest point at each corner: amp in V, |VDS| and |vdsat| of each signal device
+    in mV. A missing log, figure or number fails."""
+    found = {}
+    for pair in pairs:
+        path = Path(folder) / "opdev" / pair / "run.log"
+        if not path.is_file():
+            raise SizeError(f"the opdev bench left no log at {pair}")
+        read = {}
+        for line in path.read_text().splitlines():
+            match = FIGURE.match(line)
+            if match and match.group(1) in HEADROOM:
+                try:
+                    value = float(match.group(2))
+                except ValueError:
+                    raise SizeError(f"the opdev log at {pair} holds {match.group(1)} = {match.group(2)}, "
+                                    "not a number") from None
+                if not math.isfinite(value):
+                    raise SizeError(f"the opdev log at {pair} holds {match.group(1)} = {match.group(2)}")
+                read[match.group(1)] = value
+        missing = [name for name in HEADROOM if name not in read]
+        if missing:
+            raise SizeError(f"the opdev log at {pair} holds no {missing[0]}")
+        found[pair] = read
+    return found
+
+
+def headroom(rest, plan, window, vdd):
+    """Least VDS - vdsat in V of one device at one corner's rest point, its VDS moved to both edges
+    of the window where it follows amp."""
+    name, swing = plan["name"], plan["swing"]
+    vds, vdsat, amp = rest[f"vds_{name}_mv"] / 1e3, rest[f"vdsat_{name}_mv"] / 1e3, rest["amp_v"]
+    points = [vds]
+    if swing == "amp":
+        points += [vds + edge - amp for edge in window]
+    elif swing == "vdd - amp":
+        points += [vds + amp - edge for edge in window]
+    return min(points) - vdsat
+
+
+def lost_margins(margins, plan):
+    """(device, corner, margin) of each device-corner under the device's margin, the least first."""
+    return sorted(((name, pair, value) for (name, pair), value in margins.items() if value < plan[name]["margin"]),
+                  key=lambda item: item[2])
+
+
+def solved_margins(logs, spec):
+    return {(row["name"], pair): headroom(rest, row, spec["window"], spec["vdd"])
+            for pair, rest in logs.items() for row in spec["signal"]}
+
+
+def simulate_corners(root, spec, config="signoff/csa.toml"):
+    pairs = [kit.pair_name(corner, int(temp)) for corner in spec["corners"] for temp in spec["temps"]]
+    out = Path(root) / "build/size/corners"
+    command = ["signoff", "sim", config, "opdev", "--corner", ",".join(pairs), "--samples", "0", "--schematic",
+               "--out", str(out), "-j", "2"]
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError:
+        raise SizeError("signoff is not on PATH, so the corners cannot run") from None
+    if done.returncode != 0:
+        last = (done.stdout + done.stderr).strip().splitlines()
+        raise SizeError(f"signoff sim failed: {last[-1] if last else 'no output'}")
+    return corner_logs(out / "spec", pairs)
 
 
 def proof_rows(chosen, figures, measured, terms):
@@ -467,9 +741,29 @@ def in_place(spec, sizer, chosen):
 
 # REPORT
 
-def report(spec, limits, currents, chosen, margins, figures):
+def report(spec, limits, currents, chosen, margins, figures, sizer, splits):
+    split = spec["split"]
     lines = [f"csa sized from {spec['record']} with the tables at tt 27 C", "",
-             "| branch | current (uA) |", "|---|---|"]
+             f"Current split: idd budget {split['idd_budget'] * 1e6:g} uA at tt 27 C, pm target "
+             f"{split['pm_target']:g} deg; each sink of the second stage with the inputs as first searched, "
+             f"{split['resistor']} cut to spend the rest on the first stage.", "",
+             f"| {split['sink']} fingers | second stage (uA) | first stage (uA) | {split['resistor']} (um) | "
+             "pm (deg) | ENC (e-) | kept |", "|---|---|---|---|---|---|---|"]
+    for row in splits:
+        stage2 = row.currents["second stage input"] + row.currents["second stage output"]
+        lines.append(f"| {row.sink} | {stage2 * 1e6:.3f} | {row.currents['pfet input'] * 1e6:.3f} | "
+                     f"{row.resistor:g} | {row.figures['pm_deg']:.1f} | {row.enc:.2f} | "
+                     f"{'yes' if row.ok else 'no'} |")
+    searched = sizer.searched()
+    lines += ["", f"Chosen: {sizer.device(split['sink'])['fingers']} fingers of {split['sink']}, "
+              f"{split['resistor']} {sizer.device(split['resistor'])['l']:g} um. Searched for gm/ID "
+              f"(step {split['gm_id_step']:g} 1/V) and L: "
+              + ", ".join(f"{name} gm/ID {sizer.plan[name]['gm_ids'][0]:g} to {sizer.plan[name]['gm_ids'][-1]:g}, "
+                          f"L {' or '.join(f'{l:g}' for l in sizer.plan[name]['ls'])}" for name in searched)
+              + f" ({len(sizer.trials)} designs predicted); the least ENC, and among designs within "
+              f"{split['enc_tolerance'] * 100:g} % of it the least gate area. The others keep the "
+              "specification's gm/ID and L.", "",
+              "| branch | current (uA) |", "|---|---|"]
     for name in ("pfet input", "nfet input", "servo reference", "second stage input", "second stage output",
                  "follower", "bias branches"):
         lines.append(f"| {name} | {currents[name] * 1e6:.3f} |")
@@ -479,13 +773,14 @@ def report(spec, limits, currents, chosen, margins, figures):
         point = chosen[name]
         least = min((value, pair) for (device, pair), value in margins.items() if device == name) if name in SIGNAL else None
         margin = f"{least[0] * 1e3:.0f} at {least[1]}" if least else "-"
-        l = spec_l(spec, name, point)
+        l = spec_l(sizer, name)
         lines.append(f"| {name} | {l:g} | {point.fingers} | {point.gm_id:.1f} | {point.gm * 1e6:.3g} | "
                      f"{point.vgs:.3f} | {margin} |")
     kept = [device["name"] for device in record_devices(spec) if device["name"] not in chosen
+            and device["name"] != split["sink"]
             and device.get("type") in ("pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt", "pfet_01v8", "nfet_01v8")]
-    lines += ["", f"Kept as drawn in the record ({len(kept)} transistors, with every resistor and capacitor): "
-              + ", ".join(kept)]
+    lines += ["", f"Kept as drawn in the record ({len(kept)} transistors, with every capacitor and every resistor "
+              f"but {split['resistor']}): " + ", ".join(kept)]
     enc_limit = limits["noise.enc_e"]["max"]
     lines += ["", "| prediction | value | limit |", "|---|---|---|",
               f"| input Gm (uS) | {figures['gm_total'] * 1e6:.1f} | |",
@@ -506,15 +801,26 @@ def report(spec, limits, currents, chosen, margins, figures):
     return "\n".join(lines)
 
 
+def corner_report(spec, planned, solved):
+    pairs = sorted({pair for _, pair in solved})
+    lines = ["", "Least VDS - vdsat (mV) at the bias point ngspice solves at each corner (opdev bench, schematic), "
+             "and in brackets the tables' figure at the VDS plan", "",
+             "| device | " + " | ".join(pairs) + " |", "|---|" + "---|" * len(pairs)]
+    for row in spec["signal"]:
+        name = row["name"]
+        lines.append(f"| {name} | " + " | ".join(f"{solved[(name, pair)] * 1e3:.0f} ({planned[(name, pair)] * 1e3:.0f})"
+                                                 for pair in pairs) + " |")
+    return "\n".join(lines)
+
+
 def record_devices(spec):
     return read_record(spec["record"])[0]["devices"]
 
 
-def spec_l(spec, name, point):
-    for row in spec["signal"]:
-        if row["name"] == name:
-            return row["l"]
-    return next(device["l"] for device in record_devices(spec) if device["name"] == name)
+def spec_l(sizer, name):
+    if name in sizer.plan:
+        return sizer.plan[name]["l"]
+    return sizer.device(name)["l"]
 
 
 def main(argv=None):
@@ -526,6 +832,8 @@ def main(argv=None):
     parser.add_argument("--dry-run", action="store_true", help="print, and write no record")
     parser.add_argument("--proof", action="store_true",
                         help="proof 1: each prediction beside ngspice's figure for the written design at tt_27")
+    parser.add_argument("--corners", action="store_true",
+                        help="the margins again at the bias point ngspice solves at each corner, on the written design")
     args = parser.parse_args(argv)
     try:
         spec = read_spec(args.spec)
@@ -533,9 +841,10 @@ def main(argv=None):
         record, devices = read_record(spec["record"])
         sizer = Sizer(spec, limits, record, devices, args.lut)
         sizer.check_drawable()
-        currents, chosen = sizer.size()
+        trial, splits = sizer.choose()
+        currents, chosen = trial.currents, trial.chosen
         margins = sizer.margins(chosen)
-        lost = [(name, pair, value) for (name, pair), value in margins.items() if value < sizer.plan[name]["margin"]]
+        lost = lost_margins(margins, sizer.plan)
         if lost:
             name, pair, value = min(lost, key=lambda item: item[2])
             raise SizeError(f"{name} keeps {value * 1e3:.0f} mV of VDS over vdsat at {pair}, under its "
@@ -544,7 +853,7 @@ def main(argv=None):
         if figures["enc"] > spec["enc_target"]:
             raise SizeError(f"no design reaches the ENC target: the choices give {figures['enc']:.1f} e- "
                             f"against {spec['enc_target']:g} e-")
-        print(report(spec, limits, currents, chosen, margins, figures))
+        print(report(spec, limits, currents, chosen, margins, figures, sizer, splits))
         if not args.dry_run:
             out = Path(args.out or spec["record"])
             text = json.dumps(sizer.written(chosen), indent=1) + "\n"
@@ -557,6 +866,16 @@ def main(argv=None):
             print("\n| proof 1 | predicted | ngspice | ratio |\n|---|---|---|---|")
             for label, ours, theirs in proof_rows(chosen, figures, measured, terms):
                 print(f"| {label} | {ours:.4g} | {theirs:.4g} | {ours / theirs:.3f} |")
+        if args.corners:
+            in_place(spec, sizer, chosen)
+            solved = solved_margins(simulate_corners(Path.cwd(), spec), spec)
+            print(corner_report(spec, margins, solved))
+            short = lost_margins(solved, sizer.plan)
+            if short:
+                name, pair, value = min(short, key=lambda item: item[2])
+                raise SizeError(f"at the bias point ngspice solves, {name} keeps {value * 1e3:.0f} mV of VDS over "
+                                f"vdsat at {pair}, under its {sizer.plan[name]['margin'] * 1e3:.0f} mV "
+                                f"({len(short)} device-corners short)")
     except (SizeError, kit.KitError, lookup.OffGrid, lookup.TableFault, noise.NoiseError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
