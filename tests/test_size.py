@@ -50,9 +50,9 @@ def test_the_committed_record_is_the_sizers(copied, capsys):
     code, unchanged = run(copied)
     assert code == 0 and unchanged, capsys.readouterr().err
     out = capsys.readouterr().out
-    assert "| min | 0.35 | 14 |" in out and "| mni | 0.26 | 14 |" in out
-    assert "| m2p | 0.35 | 3 | 15.5 | 10.3 | 0.270 | 198 at fs_27 |" in out
-    assert "Chosen: 3 fingers of m2s, rse 16.21 um." in out
+    assert "| min | 0.35 | 13 |" in out and "| mni | 0.26 | 7 |" in out
+    assert "| m2p | 0.35 | 4 | 15.5 | 13.8 | 0.270 | 198 at fs_27 |" in out
+    assert "Chosen: 4 fingers of m2s, rse 18.45 um." in out
 
 
 def fingers_of(out, name):
@@ -162,13 +162,15 @@ def one_line_error(capsys, said):
     (lambda text: text.replace("gm_id = [12.0, 22.0]\nl = [0.35, 0.5, 1.0]", "gm_id = 31\nl = 0.5", 1),
      "outside the tables"),
     (lambda text: text.replace("l = [0.35, 0.5, 1.0]", "l = [0.5, 0.5]", 1), "repeat one"),
-    (lambda text: text.replace("idd_budget = 9.0e-6", "idd_budget = 2.0e-6"), "leaves no current"),
+    (lambda text: text.replace("idd_budget = 8.6e-6", "idd_budget = 2.0e-6"), "leaves no current"),
     (lambda text: text.replace("pm_target = 78.0", "pm_target = 95.0"), "under the target of 95 deg"),
+    (lambda text: text.replace("crossover_max = 1.75e6", "crossover_max = 1.0e3"), "over the bound of 0.001 MHz"),
+    (lambda text: text.replace("crossover_max = 1.75e6", "crossover_max = 0.5e6"), "no design reaches the ENC target"),
     (lambda text: text.replace("sink_fingers = [1, 6]", "sink_fingers = [6, 1]"), "sink_fingers must be"),
     (lambda text: text.replace("sink_fingers = [1, 6]", "sink_fingers = [1.5, 6]"), "sink_fingers must be"),
     (lambda text: text.replace('resistor = "rse"', 'resistor = "rref"'), "lower resistor"),
     (lambda text: text.replace("enc_tolerance = 0.005", "enc_tolerance = 0.5"), "enc_tolerance must lie"),
-    (lambda text: text.replace("idd_budget = 9.0e-6", 'idd_budget = "nine"'), "idd_budget must be a number"),
+    (lambda text: text.replace("idd_budget = 8.6e-6", 'idd_budget = "nine"'), "idd_budget must be a number"),
     (lambda text: text + "colour = 1\n", "unknown key colour"),
     (lambda text: text.replace("window = [0.275, 0.925]", "window = [0.275, 1.15]"), "m2p keeps"),
     (lambda text: text.replace('swing = "vdd - amp"', 'swing = "sideways"'), "swing must be one of"),
@@ -177,7 +179,9 @@ def one_line_error(capsys, said):
 ])
 def test_bad_specifications_fail_in_one_line_and_leave_the_record(copied, capsys, change, said):
     needs_tables()
-    code, unchanged = run(copied, change(SPEC.read_text()))
+    text = change(SPEC.read_text())
+    assert text != SPEC.read_text(), "the case's edit found nothing to change"
+    code, unchanged = run(copied, text)
     assert code == 1 and unchanged
     one_line_error(capsys, said)
 
@@ -229,13 +233,14 @@ class _Point:
         self.fingers = fingers
 
 
-def _trial(enc, fingers, ok=True, pm=80.0, lost=()):
-    return size.Trial(currents={}, chosen={"min": _Point(fingers)}, figures={"enc": enc, "pm_deg": pm, "idd_ua": 9.0},
+def _trial(enc, fingers, ok=True, pm=80.0, lost=(), crossover=1.5e6):
+    return size.Trial(currents={}, chosen={"min": _Point(fingers)},
+                      figures={"enc": enc, "pm_deg": pm, "idd_ua": 9.0, "crossover_hz": crossover},
                       plan={"min": (17.0, 0.5)}, sink=3, resistor=16.0, lost=list(lost), ok=ok)
 
 
 class _Spec:
-    spec = {"split": {"enc_tolerance": 0.005, "pm_target": 78.0}}
+    spec = {"split": {"enc_tolerance": 0.005, "pm_target": 78.0, "crossover_max": 1.75e6}}
     plan = {"min": {"margin": 0.05}}
 
 
@@ -266,6 +271,9 @@ def test_why_names_the_worst_lost_margin_and_the_best_pm():
     low = [_trial(30.0, 4, ok=False, pm=70.0), _trial(31.0, 4, ok=False, pm=75.0)]
     assert "pm 75.0 deg at best" in size.Sizer.why(_Spec(), low)
     assert "pm 75.0 deg at best" in size.Sizer.why(_Spec(), low[::-1])
+    fast = [_trial(30.0, 4, ok=False, crossover=1.9e6), _trial(31.0, 4, ok=False, crossover=1.8e6)]
+    assert "crossover 1.80 MHz at least" in size.Sizer.why(_Spec(), fast)
+    assert "crossover 1.80 MHz at least" in size.Sizer.why(_Spec(), fast[::-1])
 
 
 @pytest.fixture(scope="module")

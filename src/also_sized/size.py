@@ -23,7 +23,7 @@ ARCHITECTURE_KEYS = {"first_stage": str, "servo_ratio_from": list, "second_stage
                      "first_stage_extra": float}
 SIGNAL_KEYS = {"name": str, "gm_id": (float, list), "l": (float, list), "vds": float, "vsb": float,
                "margin": float, "swing": str}
-SPLIT_KEYS = {"idd_budget": float, "pm_target": float, "resistor": str, "resistor_step": float, "sink": str,
+SPLIT_KEYS = {"idd_budget": float, "pm_target": float, "crossover_max": float, "resistor": str, "resistor_step": float, "sink": str,
               "sink_fingers": list, "gm_id_step": float, "enc_tolerance": float}
 SWINGS = ("none", "vdd - amp", "amp")
 FIXED_KEYS = {"name": str, "vds": float, "vsb": float, "transfer": str, "share": float, "source": str}
@@ -86,7 +86,7 @@ def read_spec(path):
     if (len(fingers) != 2 or not all(isinstance(n, int) and not isinstance(n, bool) for n in fingers)
             or not 1 <= fingers[0] <= fingers[1]):
         raise SizeError(f"{path} [split]: sink_fingers must be [least, greatest] whole fingers, at least 1")
-    for key in ("idd_budget", "resistor_step", "gm_id_step", "pm_target"):
+    for key in ("idd_budget", "resistor_step", "gm_id_step", "pm_target", "crossover_max"):
         if split[key] <= 0:
             raise SizeError(f"{path} [split]: {key} must be positive")
     if not 0 <= split["enc_tolerance"] < 0.1:
@@ -274,14 +274,23 @@ class Sizer:
         found["second stage output"] = sink("m2s", fixed["m2s"]["vds"])
         found["follower"] = sink("mfsink", fixed["mfsink"]["vds"])
 
-        # The mirror's input follows from the output current at amp's VSD.
+        # The mirror's input follows from the output current at amp's VSD, through the fingers that
+        # the sizer gives m2p (and m2d, which copies them), not the record's.
         pfet, m2p = self.table("pfet_01v8_lvt"), self.plan["m2p"]
         m2d = self.device("m2d")
-        vsg = vgs_at(pfet, found["second stage output"] / self.width("m2p"), m2p["l"], m2p["vds"], 0.0)
-        found["second stage input"] = pfet.at_vgs("id_w", vsg, m2d["l"], vsg, 0.0) * self.width("m2d")
+        width = self.fingers_for("m2p", found["second stage output"]) * self.device("m2p")["w"]
+        vsg = vgs_at(pfet, found["second stage output"] / width, m2p["l"], m2p["vds"], 0.0)
+        found["second stage input"] = (pfet.at_vgs("id_w", vsg, m2d["l"], vsg, 0.0)
+                                       * width / self.device("m2p")["w"] * m2d["w"])
         found["bias branches"] = spec["ibias"] * sum(self.width(n) / self.width("mbn") for n in ("mbc", "mbp"))
         found["bias branches"] += spec["ibias"] * self.width("mbcn") / self.width("mbpd")
         return found
+
+    def fingers_for(self, name, current):
+        """Fingers of a signal device that carry current at its gm/ID, L, VDS and VSB, at tt 27 C."""
+        plan, device = self.plan[name], self.device(name)
+        per_um = self.table(device["type"], "tt", 27).at("id_w", plan["gm_id"], plan["l"], plan["vds"], plan["vsb"])
+        return max(1, round(current / (per_um * device["w"])))
 
     def size(self):
         currents = self.currents()
@@ -292,8 +301,7 @@ class Sizer:
         for name in SIGNAL:
             plan, device = self.plan[name], self.device(name)
             table = self.table(device["type"])
-            per_um = table.at("id_w", plan["gm_id"], plan["l"], plan["vds"], plan["vsb"])
-            fingers = max(1, round(drain[name] / (per_um * device["w"])))
+            fingers = self.fingers_for(name, drain[name])
             chosen[name] = bias(table, device["w"], fingers, drain[name], plan["l"],
                                 plan["vds"], plan["vsb"])
         # The diode copies m2p's fingers, so the mirror stays 1 to 1 by area.
@@ -392,6 +400,7 @@ class Sizer:
                     if value < self.plan[name]["margin"]]
             figures = self.predict(currents, chosen)
             ok = (not lost and figures["pm_deg"] >= split["pm_target"]
+                  and figures["crossover_hz"] <= split["crossover_max"]
                   and figures["idd_ua"] <= split["idd_budget"] * 1e6 * (1 + 1e-9))
             self.trials[key] = Trial(currents, chosen, figures,
                                      {name: (self.plan[name]["gm_id"], self.plan[name]["l"]) for name in SIGNAL},
@@ -407,9 +416,14 @@ class Sizer:
             name, pair, value = min(near.lost, key=lambda item: item[2])
             return (f"{name} keeps {value * 1e3:.0f} mV of VDS over vdsat at {pair}, under its "
                     f"{self.plan[name]['margin'] * 1e3:.0f} mV ({len(near.lost)} device-corners short)")
+        split = self.spec["split"]
         pm = max(trial.figures["pm_deg"] for trial in trials if not trial.lost)
-        if pm < self.spec["split"]["pm_target"]:
-            return f"pm {pm:.1f} deg at best, under the target of {self.spec['split']['pm_target']:g} deg"
+        if pm < split["pm_target"]:
+            return f"pm {pm:.1f} deg at best, under the target of {split['pm_target']:g} deg"
+        crossover = min(trial.figures["crossover_hz"] for trial in trials if not trial.lost)
+        if crossover > split["crossover_max"]:
+            return (f"crossover {crossover / 1e6:.2f} MHz at least, over the bound of "
+                    f"{split['crossover_max'] / 1e6:g} MHz")
         return f"idd {near.figures['idd_ua']:.2f} uA, over the budget"
 
     def best(self, trials, names):
@@ -463,11 +477,11 @@ class Sizer:
 
     def choose(self):
         """The current split, then gm/ID and L of the searched devices: search the inputs at the
-        record's sink, try every sink with them, and search again at the best sink."""
+        middle of the sink's range, try every sink with them, and search again at the best sink.
+        Nothing of the record's own sizes enters, so sizing the written record again gives it back."""
         split = self.spec["split"]
         least, greatest = split["sink_fingers"]
-        start = min(max(int(self.device(split["sink"]).get("fingers", 1)), least), greatest)
-        self.set_split(start)
+        self.set_split((least + greatest) // 2)
         self.descend()
         rows = []
         for fingers in range(least, greatest + 1):
@@ -745,14 +759,15 @@ def report(spec, limits, currents, chosen, margins, figures, sizer, splits):
     split = spec["split"]
     lines = [f"csa sized from {spec['record']} with the tables at tt 27 C", "",
              f"Current split: idd budget {split['idd_budget'] * 1e6:g} uA at tt 27 C, pm target "
-             f"{split['pm_target']:g} deg; each sink of the second stage with the inputs as first searched, "
+             f"{split['pm_target']:g} deg, crossover at most {split['crossover_max'] / 1e6:g} MHz; each sink of the second stage with the inputs as first searched, "
              f"{split['resistor']} cut to spend the rest on the first stage.", "",
              f"| {split['sink']} fingers | second stage (uA) | first stage (uA) | {split['resistor']} (um) | "
-             "pm (deg) | ENC (e-) | kept |", "|---|---|---|---|---|---|---|"]
+             "pm (deg) | crossover (MHz) | ENC (e-) | kept |", "|---|---|---|---|---|---|---|---|"]
     for row in splits:
         stage2 = row.currents["second stage input"] + row.currents["second stage output"]
         lines.append(f"| {row.sink} | {stage2 * 1e6:.3f} | {row.currents['pfet input'] * 1e6:.3f} | "
-                     f"{row.resistor:g} | {row.figures['pm_deg']:.1f} | {row.enc:.2f} | "
+                     f"{row.resistor:g} | {row.figures['pm_deg']:.1f} | {row.figures['crossover_hz'] / 1e6:.2f} | "
+                     f"{row.enc:.2f} | "
                      f"{'yes' if row.ok else 'no'} |")
     searched = sizer.searched()
     lines += ["", f"Chosen: {sizer.device(split['sink'])['fingers']} fingers of {split['sink']}, "
@@ -789,7 +804,7 @@ def report(spec, limits, currents, chosen, margins, figures, sizer, splits):
               f"| second-stage gain | {figures['stage2_gain']:.1f} | |",
               f"| dc gain (dB) | {figures['dc_gain_db']:.1f} | at least {limits['ac.dc_gain_db'].get('min', '-')} |",
               f"| loop-gain plateau (dB) | {figures['plateau_db']:.1f} | |",
-              f"| crossover (MHz) | {figures['crossover_hz'] / 1e6:.2f} | |",
+              f"| crossover (MHz) | {figures['crossover_hz'] / 1e6:.2f} | at most {split['crossover_max'] / 1e6:g}, the split's bound |",
               f"| pm (deg) | {figures['pm_deg']:.1f} | at least {limits['loop.pm_deg'].get('min', '-')} |",
               f"| rise, 10 to 90 % (ns) | {figures['rise_ns']:.0f} | |",
               f"| idd (uA) | {figures['idd_ua']:.2f} | at most {limits['op.idd_ua'].get('max', '-')} |",
