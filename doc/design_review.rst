@@ -5,7 +5,7 @@ This table follows every fault of the design review of the plan (rows R1 to R11)
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
 V15), the checks of the benches (rows T2 to T5), the start-up and supply-step benches (rows V16
-and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) and the sizer (rows Z1 to Z5). A row names the case that fails, its severity, the fix or the reason there is none yet,
+and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) and the sizer (rows Z1 to Z7). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -433,24 +433,23 @@ doc/csa-hand-sizing.md.
      - tests/test_size.py (``test_within_the_tolerance_the_least_gate_wins``,
        ``test_a_higher_gm_id_gives_more_fingers``); ``signoff run`` of the sized design (doc/sizing.md)
    * - Z2
-     - Proof 1: bias and filters' ENC is predicted at 0.777 of ngspice's on the chosen design (0.695 on
+     - Proof 1: bias and filters' ENC is predicted at 0.691 of ngspice's on the chosen design (0.695 on
        13788a8's), past the 20 % that the other groups keep. The cascodes, at 0.769 on 13788a8's
-       design, read 0.857 on the chosen one.
+       design, read 0.885 on the chosen one.
      - low
      - Not fixed. The estimate counts ``mbx`` alone in bias and filters and takes a cascode's noise
-       through its source conductance only. Both groups are under 3 e- of 33 e-.
+       through its source conductance only. Both groups are under 3.6 e- of 35 e-.
      - tests/test_size.py (``test_proof1_listed_misses``, a listed miss; the cascodes are held)
    * - Z3
-     - Proof 1: the crossover is predicted at 0.871 of the loop bench's and the loop-gain plateau 3.9 dB
-       low, while dc gain is 2.4 dB high and pm 3.3 deg high (chosen design).
+     - Proof 1: the crossover is predicted at 0.869 of the loop bench's and the loop-gain plateau 5.5 dB
+       low, while dc gain is 2.1 dB high and pm 2.8 deg high (chosen design).
      - low
      - None yet; these two are printed and not held. The plateau is read at 52 kHz, where the
-       first-stage output is no longer resistive. The pm target of the split (78 deg) sits 18 deg
-       over the limit for this and for the corners.
+       first-stage output is no longer resistive. The split bounds the crossover (row Z6).
      - ``also-sized size csa --dry-run --proof``
    * - Z4
      - The tables' margin check takes VDS from the designer's plan at tt 27 C at every corner. At the
-       rest point ngspice solves, the pfet input keeps 59 mV at ff_m40 where the tables gave 137 mV,
+       rest point ngspice solves, the pfet input keeps 60 mV at ff_m40 where the tables gave 138 mV,
        and the plan is wrong by up to 78 mV elsewhere: the cascode gates follow replica chains that
        the plan holds fixed.
      - medium
@@ -461,14 +460,35 @@ doc/csa-hand-sizing.md.
        ``test_lost_margins_just_past_the_limit_in_either_order``, ``test_bad_corner_logs_fail``);
        ``also-sized size csa --dry-run --corners`` (doc/sizing.md)
    * - Z5
-     - Proof 1: the nfet input's ENC is predicted at 0.855 of ngspice's on the chosen design, where it
-       read 0.951 with 27 fingers; the sizer halved ``mni`` on an estimate that reads it low, and the
-       nfet input is the largest group.
+     - Proof 1: the nfet input's ENC is predicted at 0.864 of ngspice's on the chosen design (7 fingers),
+       where it read 0.951 with 27 fingers; the sizer shrank ``mni`` on an estimate that reads it low,
+       and the nfet input is the largest group.
      - medium
      - Held within the 20 % of proof 1, and the chosen design is judged by ``signoff run``, not by
        the estimate. The estimate's gate node (``gate_node_extra``, 53.6 fF) was read on the
        27-finger design and is held fixed; it is not rescaled with the fingers.
      - tests/test_size.py (``test_proof1_within_tolerance``); ``signoff run`` of the sized design
+   * - Z6
+     - The pm estimate cannot tell a stable design from one that fails. A first choice (budget 9.0 uA,
+       both inputs 14 fingers, crossover predicted at 1.97 MHz) read 55.6 deg at ss_m40 after
+       extraction, and 13788a8's design (1.73 MHz) 65.9 deg; the estimate gave both 83 to 84 deg at
+       tt 27 C, and an experiment that ran it with each corner's tables and currents gave 82 to 84 deg
+       at every corner for both, so a corner pm in the sizer would not have caught it. The same
+       choice read idd_mc 10.02 uA (limit 10) at the worst of 30 samples.
+     - high
+     - The split bounds the predicted crossover at 1.75 MHz at tt 27 C, under which 13788a8's design
+       held, and the idd budget fell to 8.6 uA. The extracted pole that sets the pm is not found yet.
+     - ``signoff run signoff/csa.toml`` of the chosen design (doc/sizing.md); tests/test_size.py
+       (``test_bad_specifications_fail_in_one_line_and_leave_the_record``, a crossover bound no design
+       meets)
+   * - Z7
+     - Sizing the record the sizer had written gave another design (``min`` 13 fingers where it had
+       written 12, ``rse`` 18.45 um where 18.55): the search started from the record's sink, and the
+       mirror's input current took m2p's width from the record.
+     - medium
+     - The search starts at the middle of the sink's range, and m2p's fingers come from its own
+       gm/ID and current; nothing of the record's signal-path sizes enters.
+     - tests/test_size.py (``test_the_committed_record_is_the_sizers``)
    * - V1
      - Review: the fold sink's gate ``vbs`` had no AC ground; 12.3 uS of the fold node's 16.5 uS was the
        sink following the fold through Cgd.

@@ -330,7 +330,10 @@ def injected(tmp_path_factory):
         pytest.fail(f"kit library not found: {library}")
     folder = tmp_path_factory.mktemp("inject")
     sources = "".join(f"iinject{index} 0 {node} dc 0 ac 0\n" for index, node in enumerate(INJECTIONS.values()))
-    (folder / "cell.spice").write_text((ROOT / "cells/csa.spice").read_text().replace(".ends csa", sources + ".ends csa"))
+    # the netlist of the design that the case describes, not the committed one, which the sizer moves
+    cell = (CASES / "csa_tt27.spice").read_text()
+    assert cell.count("\n.ends csa") == 1
+    (folder / "cell.spice").write_text(cell.replace("\n.ends csa", "\n" + sources + ".ends csa"))
     bench = (ROOT / "benches/csa/op.sp").read_text().split("\n.control")[0].replace("{vdd}", "1.2")
     head, body = bench.split("\n", 1)
     steps = ["ac lin 1 100k 100k", "let from_in = vm(amp)", "alter iinject acmag = 0"]

@@ -1,17 +1,18 @@
 # also-sized
 
 also-sized sizes a microwatt charge front end on SKY130 with the gm/ID method. Its first block is
-`csa`, a pixel charge-sensitive amplifier for a 500 fF detector at 1.2 V and 8.6 uA. Its first stage
+`csa`, a pixel charge-sensitive amplifier for a 500 fF detector at 1.2 V and 8.7 uA. Its first stage
 is a current-reuse pair: a pfet_01v8_lvt input and an nfet_01v8_lvt input whose gate is coupled to
 `in` by a 1.8 pF MIM, both cascoded into one node, with a slow servo that sets the nfet's current
 from a resistor ratio. A second, non-inverting stage drives `amp`. A Krummenacher continuous reset
-holds `amp` at `vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. ENC is 44.31 e- rms or
+holds `amp` at `vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. ENC is 42.6 e- rms or
 less after extraction at every corner and mismatch sample (`signoff run signoff/csa.toml` on the
-sized design of 13788a8, 2026-12-24). doc/csa-hand-sizing.md describes the
+design that `also-sized size csa` chose at 217e349, 2026-12-24). doc/csa-hand-sizing.md describes the
+hand
 sizing, doc/design_review.rst the faults found and fixed, and signoff/pending lists what is still
 unmet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
 `python3 -m also_sized.noise` estimates the ENC device by device from them (doc/noise.md), and
-`also-sized size csa` sizes the signal path from them (doc/sizing.md). Its track-and-hold `th` is
+`also-sized size csa` chooses the current split and sizes the signal path from them (doc/sizing.md). Its track-and-hold `th` is
 still to come.
 
 ## Interface
@@ -39,8 +40,9 @@ still to come.
     make size       # also-sized size csa on the CI tables, rewriting cells/csa.json
     make views      # rewrite the committed cells/CELL.spice and layout/CELL.tcl from cells/CELL.json
 
-    also-sized size csa --spec specs/pixel_csa.toml   # fingers from gm/ID targets, margins, predictions
+    also-sized size csa --spec specs/pixel_csa.toml   # current split, gm/ID and L, fingers, margins, predictions
     also-sized size csa --dry-run --proof            # proof 1: predictions beside ngspice at tt_27
+    also-sized size csa --dry-run --corners          # margins at the rest point ngspice solves at ten corners
     python3 -m also_sized.noise tests/cases/noise/csa_tt27.toml --ngspice   # ENC by term, ngspice's beside
     python3 -m also_sized.enc_terms --corner tt --temp 27                   # ngspice's terms alone
 
@@ -56,20 +58,23 @@ points, takes gm, cgg and the drain-noise densities from the tables, and prints 
 group split into series white, series 1/f and parallel noise behind a 1 us CR-RC. Its `verify`
 command is not built yet.
 
-`also-sized size csa` reads specs/pixel_csa.toml and the limits in signoff/csa.limits.toml, takes
-the fingers of the six signal devices from their gm/ID targets, refuses a design that loses a
-saturation margin at any of the ten corners, and writes cells/csa.json. An excerpt of its output
-(`also-sized size csa --dry-run` at 08141e6 with the pm estimate of the next commit, 2026-12-24):
+`also-sized size csa` reads specs/pixel_csa.toml and the limits in signoff/csa.limits.toml,
+chooses the current split (the second stage's sink and the servo resistor that spends the idd
+budget) and the gm/ID and L of the two inputs for the least predicted ENC, takes the fingers of
+the six signal devices from them, refuses a design that loses a saturation margin at any of the ten
+corners, and writes cells/csa.json. `--corners` checks the margins again at the rest point that
+ngspice solves at each corner. An excerpt of its output (`also-sized size csa --dry-run` at 217e349,
+2026-12-24):
 
     | device | L (um) | fingers | gm/ID (1/V) | gm (uS) | VGS (V) | least margin (mV) |
     |---|---|---|---|---|---|---|
-    | min | 0.5 | 19 | 17.1 | 109 | 0.359 | 121 at fs_27 |
-    | mni | 0.26 | 27 | 23.4 | 144 | 0.517 | 169 at ss_27 |
+    | min | 0.35 | 13 | 16.6 | 100 | 0.271 | 121 at fs_27 |
+    | mni | 0.26 | 7 | 21.5 | 126 | 0.575 | 156 at ss_27 |
     ...
-    | dc gain (dB) | 83.0 | at least 60 |
-    | pm (deg) | 84.1 | at least 60 |
-    | idd (uA) | 8.56 | at most 10 |
-    | ENC, reset and servo at full shot (e-) | 33.6 | target 45, at most 50 |
+    | crossover (MHz) | 1.75 | at most 1.75, the split's bound |
+    | pm (deg) | 85.4 | at least 60 |
+    | idd (uA) | 8.60 | at most 10 |
+    | ENC, reset and servo at full shot (e-) | 32.6 | target 45, at most 50 |
 
 ## Tools
 

@@ -34,16 +34,19 @@ every resistor but `rse` are kept as drawn, and the report lists them.
   reference. The second stage's input current follows from its output sink through the mirror at
   amp's VSD.
 - Current split. For each count of fingers of the second stage's sink `m2s` (1 to 6), the sizer
-  cuts `rse` so that the predicted idd at tt 27 C equals the budget (9.0 uA, leaving 1 uA of the
-  limit to the corners, the mismatch and the estimate), rounded up to 0.01 um so that it stays
+  cuts `rse` so that the predicted idd at tt 27 C equals the budget (8.6 uA, leaving 1.4 uA of the
+  limit to the mismatch, the corners and the estimate), rounded up to 0.01 um so that it stays
   within it. More sink fingers lower the second stage's noise and raise the pm, and leave less
   current to the inputs. The split of least predicted ENC whose pm reaches the target (78 deg at
-  tt 27 C) is kept.
+  tt 27 C) and whose crossover stays within the bound (1.75 MHz at tt 27 C) is kept. The crossover
+  bound stands in for what the pm estimate cannot see: it reads 83 to 84 deg at all ten corners,
+  from the tables, for designs whose extracted pm at ss_m40 was 65.9 and 55.6 deg (review row Z6).
 - gm/ID and L. Each searched device in turn runs over its gm/ID grid (0.5 1/V steps) and its
-  lengths with the others held, until no device moves: first at the record's sink, then once more
-  at the chosen split. The sizer keeps the least ENC, and among designs within 0.5 % of it the
-  least gate area, because in weak inversion ENC hardly moves with the width while capacitance and
-  area do.
+  lengths with the others held, until no device moves: first at the middle of the sink's range,
+  then once more at the chosen split. The sizer keeps the least ENC, and among designs within 0.5 %
+  of it the least gate area, because in weak inversion ENC hardly moves with the width while
+  capacitance and area do. m2p's fingers, and so the mirror's input current, are the sizer's own,
+  not the record's, so sizing the written record gives it back.
 - Fingers. At a device's gm/ID, L, VDS and VSB the table gives a current per um, and the fingers
   are the drain current over that current per finger, rounded. gm/ID, gm, gds, gmb and cgg are then
   read back at the rounded width.
@@ -67,78 +70,111 @@ every resistor but `rse` are kept as drawn, and the report lists them.
 
 ## The sized design
 
-`also-sized size csa` at COMMIT, on 2026-12-24, predicts 156 designs in 21 s on one core and
-chooses:
+`also-sized size csa` at 217e349, on 2026-12-24, predicts 244 designs in about 25 s on one core
+and chooses (the inputs here as first searched, at 3 sink fingers):
 
-| m2s fingers | second stage (uA) | first stage (uA) | rse (um) | pm (deg) | ENC (e-) | kept |
-|---|---|---|---|---|---|---|
-| 1 | 0.335 | 7.560 | 14.47 | 69.9 | 33.80 | no |
-| 2 | 0.702 | 7.194 | 15.28 | 79.7 | 31.58 | yes |
-| 3 | 1.082 | 6.816 | 16.21 | 83.3 | 31.11 | yes |
-| 4 | 1.473 | 6.422 | 17.3 | 85.1 | 31.15 | yes |
-| 5 | 1.871 | 6.024 | 18.55 | 86.2 | 31.42 | yes |
-| 6 | 2.274 | 5.623 | 20 | 86.9 | 31.85 | yes |
+| m2s fingers | second stage (uA) | first stage (uA) | rse (um) | pm (deg) | crossover (MHz) | ENC (e-) | kept |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.361 | 7.134 | 15.42 | 72.0 | 1.91 | 35.79 | no |
+| 2 | 0.721 | 6.774 | 16.32 | 80.9 | 1.83 | 33.45 | no |
+| 3 | 1.082 | 6.415 | 17.32 | 84.0 | 1.74 | 33.38 | yes |
+| 4 | 1.443 | 6.054 | 18.45 | 85.6 | 1.66 | 32.92 | yes |
+| 5 | 1.804 | 5.693 | 19.73 | 86.6 | 1.56 | 33.77 | yes |
+| 6 | 2.164 | 5.332 | 21.19 | 87.2 | 1.48 | 33.63 | yes |
 
-The sink keeps its 3 fingers, and `rse` goes from 17.45 to 16.21 um, so the first stage carries
-6.82 uA instead of 6.37 uA. The pfet input goes to L 0.35 um and 14 fingers (gm/ID 16.5, from L 0.5
-and 19 fingers), the nfet input to 14 fingers at L 0.26 um (gm/ID 22.5, from 27 fingers), and its
-cascode to 30 fingers (from 28) for its larger current. Halving `mni` costs under 0.5 % of ENC in
-the estimate: its gate capacitance against `cc` falls, so more of the input's swing reaches its
-gate. The predicted ENC falls from 33.6 to 31.1 e-.
+The sink gets 4 fingers instead of 3, and `rse` goes from 17.45 to 18.45 um, so the first stage
+carries 6.05 uA instead of 6.37 uA and the second stage 1.44 uA instead of 1.08 uA. Searched again
+at 4 sink fingers, the pfet input goes to L 0.35 um and 13 fingers (gm/ID 16.6, from L 0.5 and 19
+fingers) and the nfet input to 7 fingers at L 0.26 um (gm/ID 21.5, from 27 fingers), against the
+crossover bound (1.75 MHz). In weak inversion the nfet input's gm hardly falls with its width, and
+its gate capacitance against `cc` does, so more of the input's swing reaches its gate. The
+cascodes, the second stage and m2d follow their currents: `mci` 9 fingers, `mcn` 27, `m2n` 8,
+`m2p` and `m2d` 4. The predicted ENC falls from 33.6 to 32.6 e-.
 
-`also-sized size csa --dry-run --proof` at COMMIT, on 2026-12-24, prints proof 1, each prediction
-beside ngspice's figure for the written design at tt_27 on the schematic (`signoff sim
+The first choice did not hold. With a budget of 9.0 uA and the pm target alone, the sizer gave the
+first stage 6.82 uA and both inputs 14 fingers (predicted crossover 1.97 MHz), and `signoff run`
+failed two rows: idd_mc read 10.02 uA at the worst of 30 samples and pm 55.6 deg at ss_m40, while
+ENC improved to 41.9 e- at worst (review row Z6). The budget went to 8.6 uA and the crossover bound
+came in. Sizing the record it had written then gave another design, because the search started
+from the record's sink and took m2p's width from the record; it now starts at the middle of the
+sink's range and derives m2p's fingers itself, and sizing the written record gives it back (review
+row Z7, `test_the_committed_record_is_the_sizers`).
+
+`also-sized size csa --dry-run --proof --corners` at 217e349, on 2026-12-24, prints proof 1, each
+prediction beside ngspice's figure for the written design at tt_27 on the schematic (`signoff sim
 signoff/csa.toml op ac loop noise opdev --corner tt_27 --samples 0 --schematic` and enc_terms):
 
 | figure | predicted | ngspice | ratio |
 |---|---|---|---|
-| gm min (uS) | 112.4 | 113.3 | 0.992 |
-| gm mni (uS) | 148.4 | 150.0 | 0.989 |
-| gm mci (uS) | 101.5 | 102.5 | 0.990 |
-| gm mcn (uS) | 151.8 | 153.3 | 0.991 |
-| gm m2n (uS) | 8.676 | 8.764 | 0.990 |
-| gm m2d (uS) | 6.767 | 6.760 | 1.001 |
-| gm m2p (uS) | 10.34 | 10.12 | 1.022 |
-| dc gain (dB) | 80.38 | 77.94 | +2.4 dB |
-| pm (deg) | 83.26 | 79.95 | 1.041 |
-| loop-gain plateau (dB) | 36.50 | 40.42 | -3.9 dB |
-| crossover (MHz) | 1.972 | 2.263 | 0.871 |
-| idd (uA) | 9.00 | 9.08 | 0.991 |
-| ENC pfet input (e-) | 15.95 | 14.77 | 1.080 |
-| ENC nfet input (e-) | 21.14 | 24.72 | 0.855 |
-| ENC cascodes (e-) | 2.131 | 2.485 | 0.857 |
-| ENC second stage (e-) | 10.69 | 10.88 | 0.983 |
-| ENC bias and filters (e-) | 2.171 | 2.795 | 0.777 |
+| gm min (uS) | 100.3 | 101.1 | 0.993 |
+| gm mni (uS) | 125.5 | 126.7 | 0.991 |
+| gm mci (uS) | 90.34 | 91.15 | 0.991 |
+| gm mcn (uS) | 134.5 | 135.6 | 0.992 |
+| gm m2n (uS) | 11.57 | 11.69 | 0.990 |
+| gm m2d (uS) | 9.022 | 9.015 | 1.001 |
+| gm m2p (uS) | 13.79 | 13.49 | 1.022 |
+| dc gain (dB) | 80.21 | 78.13 | +2.1 dB |
+| pm (deg) | 85.37 | 82.53 | 1.034 |
+| loop-gain plateau (dB) | 36.52 | 41.97 | -5.5 dB |
+| crossover (MHz) | 1.748 | 2.013 | 0.869 |
+| idd (uA) | 8.599 | 8.664 | 0.992 |
+| ENC pfet input (e-) | 16.74 | 15.43 | 1.085 |
+| ENC nfet input (e-) | 23.05 | 26.69 | 0.864 |
+| ENC cascodes (e-) | 2.232 | 2.522 | 0.885 |
+| ENC second stage (e-) | 9.803 | 9.931 | 0.987 |
+| ENC bias and filters (e-) | 2.42 | 3.503 | 0.691 |
 | ENC follower (e-) | 1.845 | 2.234 | 0.826 |
-| ENC reset and servo at full shot (e-) | 11.81 | 11.22 | 1.052 |
-| ENC total (e-) | 31.11 | 33.43 | 0.931 |
+| ENC reset and servo at full shot (e-) | 11.79 | 11.23 | 1.050 |
+| ENC total (e-) | 32.57 | 34.99 | 0.931 |
 
 The reset and servo are full shot noise in the estimate, so they are set beside the noise bench's
 full-shot addition (enc_shot_added_e), and the total beside enc_full_shot_e. tests/test_size.py
 holds gm within 10 %, dc gain within 3 dB and each ENC group within 20 %. One group misses and stays
-listed: bias and filters (0.777), where the estimate counts `mbx` alone and ngspice also counts the
-filtered bias devices. The cascodes, a listed miss at 0.769 on the design of 13788a8, read 0.857
+listed: bias and filters (0.691), where the estimate counts `mbx` alone and ngspice also counts the
+filtered bias devices. The cascodes, a listed miss at 0.769 on the design of 13788a8, read 0.885
 here and are held. The plateau and crossover are printed, not held. The nfet input's estimate fell
-from 0.951 to 0.855 of ngspice's with the smaller device (review row Z5).
+from 0.951 to 0.864 of ngspice's with the smaller device (review row Z5).
 
-`also-sized size csa --dry-run --corners` at COMMIT, on 2026-12-24, gives the least VDS - vdsat
-(mV) at the rest point ngspice solves at each corner, and in brackets the tables' figure at the
-plan:
+The same run gives the least VDS - vdsat (mV) at the rest point ngspice solves at each corner, and
+in brackets the tables' figure at the plan:
 
 | device | ff_27 | ff_m40 | fs_27 | fs_m40 | sf_27 | sf_m40 | ss_27 | ss_m40 | tt_27 | tt_m40 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| min | 69 (123) | 59 (137) | 80 (120) | 69 (134) | 241 (129) | 252 (142) | 236 (127) | 247 (140) | 122 (125) | 111 (139) |
-| mni | 132 (165) | 84 (177) | 191 (165) | 120 (176) | 143 (164) | 89 (176) | 212 (163) | 131 (175) | 165 (164) | 103 (176) |
-| mci | 455 (358) | 428 (375) | 371 (353) | 337 (370) | 296 (369) | 256 (385) | 221 (365) | 181 (382) | 366 (362) | 346 (379) |
-| mcn | 171 (169) | 320 (181) | 163 (168) | 344 (181) | 154 (168) | 301 (180) | 146 (167) | 321 (180) | 168 (168) | 325 (181) |
+| min | 71 (124) | 60 (138) | 82 (121) | 70 (135) | 243 (130) | 253 (143) | 237 (128) | 248 (141) | 123 (126) | 112 (139) |
+| mni | 126 (159) | 79 (172) | 185 (158) | 115 (171) | 137 (157) | 84 (170) | 206 (156) | 125 (169) | 159 (158) | 98 (171) |
+| mci | 454 (358) | 428 (375) | 371 (354) | 336 (371) | 295 (369) | 256 (385) | 220 (366) | 181 (382) | 365 (362) | 345 (379) |
+| mcn | 171 (169) | 320 (181) | 163 (168) | 344 (181) | 153 (168) | 300 (180) | 146 (168) | 321 (180) | 168 (168) | 325 (181) |
 | m2n | 1016 (894) | 885 (906) | 1075 (890) | 943 (902) | 714 (890) | 584 (902) | 762 (882) | 635 (896) | 890 (890) | 761 (902) |
 | m2p | 205 (202) | 220 (217) | 199 (198) | 215 (214) | 212 (209) | 226 (224) | 208 (206) | 223 (222) | 207 (204) | 221 (220) |
 
 At tt 27 C the two agree within 3 mV. Elsewhere the plan is wrong by up to 78 mV, and the pfet input
-keeps 59 mV at ff_m40 where the tables gave it 137 mV: its VSD follows the pfet cascode's replica
+keeps 60 mV at ff_m40 where the tables gave it 138 mV: its VSD follows the pfet cascode's replica
 chain, which falls at fast nfet and cold. Every device keeps its 50 mV (review row Z4).
 
-SIGNOFF_SECTION
+The chosen design passes every row that the hand design passed. `signoff run signoff/csa.toml -j 5`
+on the cells and layout of 217e349, on 2026-12-24, reads SIGNOFF OPEN with only the pending rows
+open. Extracted, the worst figures are:
+
+| row | limit | 13788a8 | chosen design (217e349) |
+|---|---|---|---|
+| enc, worst corner | at most 50 e- | 43.27 e- (fs_27) | 42.20 e- (fs_27) |
+| enc_mc, worst of 30 samples | at most 50 e- | 44.31 e- (sample 24) | 42.57 e- (sample 12) |
+| inl_neg | at most 2 % | 0.42 % (ff_m40) | 0.50 % (fs_m40) |
+| idd | at most 10 uA | 8.76 uA (sf_27) | 8.82 uA (sf_27) |
+| idd_mc | at most 10 uA | | 9.27 uA (sample 16) |
+| dc_gain | at least 60 dB | 77.9 dB (ff_27) | 73.4 dB (ff_27) |
+| pm | at least 60 deg | 65.9 deg (ss_m40) | 65.3 deg (ss_m40) |
+| area | at most 10000 um2 | | 8707 um2 |
+| proof2 | at most 2 % | 0.031 % (fs_27) | 0.030 % (fs_27) |
+
+ENC keeps more than the margin that the hand design reached: 42.6 e- at worst over corners and
+samples against the hand design's 44.3 e- (4ae3395, doc/csa-hand-sizing.md), 2.4 e- under the
+45 e- target. The first choice (both inputs 14 fingers) read 41.9 e- but lost idd_mc and pm.
+
+The crossings of passives against transistors hold too. `signoff sim signoff/csa_cross.toml op loop
+tran --samples 0` on the extracted netlist of 217e349, on 2026-12-24, reads idd 8.39 to 8.78 uA,
+pm 69.7 deg at least (ff_m40 with passives high), 171 to 274 mV/fC at `amp`, and INL 0.79 % at most
+(inl_neg at ss_m40 with passives low; 0.30 % for 13788a8's design there), under the limit of 2 %.
 
 ## Refusals
 
