@@ -4,9 +4,9 @@ MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csa
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup lut size netlist views gds drc lvs pex signoff test pytest pending clean
+.PHONY: all setup hdl21 lut size netlist views gds drc lvs pex signoff test pytest pending clean
 
-all: setup netlist gds signoff
+all: setup hdl21 size netlist gds signoff
 
 # SET-UP
 setup: build/.setup
@@ -16,6 +16,17 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
 
+# HDL21 VENV
+# .venv-hdl21 holds the Hdl21 generator's pinned packages (requirements-hdl21.txt). Where it cannot
+# be made, the netlists come from the Jinja2 template instead, and their first line says so.
+hdl21: .venv-hdl21/made
+
+.venv-hdl21/made: requirements-hdl21.txt
+	rm -rf .venv-hdl21
+	if $(PYTHON) -m venv .venv-hdl21 && env -u PYTHONPATH .venv-hdl21/bin/python -m pip install --quiet \
+	    --disable-pip-version-check -r requirements-hdl21.txt; then touch $@; \
+	else rm -rf .venv-hdl21; echo "hdl21: the venv could not be made; the netlists fall back to the Jinja2 template"; fi
+
 # TABLES
 # The CI table set: op columns at all ten corner-temperatures for the L values in use, noise at
 # tt 27 C. The full set is `also-sized lut` with its defaults.
@@ -24,16 +35,19 @@ lut: setup
 	$(PYTHON) -m also_sized.cli lut --grid specs/lut_ci.toml --out build/lut -j $(JOBS)
 
 # SIZING
-# Rewrites cells/csa.json from specs/pixel_csa.toml and the tables; `make views` follows it.
-size: lut
+# Rewrites cells/csa.json from specs/pixel_csa.toml and the tables, and build/views/csa.spice from
+# it; `make views` copies the views over the committed ones.
+size: lut hdl21
 	$(PYTHON) -m also_sized.cli size csa --spec specs/pixel_csa.toml
 
 # NETLISTS AND LAYOUTS
 # Views are built under build/views; `make views` copies them over the committed ones,
 # and sign-off checks that the committed ones equal a fresh build.
-build/views/%.spice: cells/%.json src/also_sized/netlist.py
+GENERATOR = src/also_sized/generate.py src/also_sized/hdl21_gen.py src/also_sized/netlist.py \
+	templates/cell.spice.j2
+build/views/%.spice: cells/%.json $(GENERATOR) | hdl21
 	mkdir -p build/views
-	$(PYTHON) -m also_sized.netlist $< -o $@
+	$(PYTHON) -m also_sized.generate $< -o $@
 
 build/views/%.tcl: cells/%.json $(wildcard src/also_sized/layout/*.py)
 	mkdir -p build/views

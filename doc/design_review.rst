@@ -5,7 +5,7 @@ This table follows every fault of the design review of the plan (rows R1 to R11)
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
 V15), the checks of the benches (rows T2 to T5), the start-up and supply-step benches (rows V16
-and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) and the sizer (rows Z1 to Z7). A row names the case that fails, its severity, the fix or the reason there is none yet,
+and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) the sizer (rows Z1 to Z7) and the netlist generators (rows G1 to G3). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -88,7 +88,9 @@ doc/csa-hand-sizing.md.
    * - R11
      - Models bin by total width, so one wide device differs from its fingers.
      - medium
-     - The netlist writer emits one nf=1 instance per finger and never m=; the layout places one
+     - Both netlist paths (the Hdl21 generator and its Jinja2 fallback) write one nf=1 instance per
+       finger and no multiplier but the kit's default m=1 and mult=1, which sky130-hdl21 writes on
+       every device (doc/netlist.md); the layout places one
        gencell with nf fingers, which extracts as the same fingers. The tables hold one finger of
        nf = 1. Found while building them (row L3): in the hsa mode that signoff runs, ngspice bins an
        nf > 1 instance by w/nf, and only plain ngspice bins it by total width.
@@ -489,6 +491,28 @@ doc/csa-hand-sizing.md.
      - The search starts at the middle of the sink's range, and m2p's fingers come from its own
        gm/ID and current; nothing of the record's signal-path sizes enters.
      - tests/test_size.py (``test_the_committed_record_is_the_sizers``)
+   * - G1
+     - sky130-hdl21 gives ad, as, pd, ps, nrd and nrs as expressions in w and nf, which ngspice
+       cannot evaluate on an instance line, and the netlist before it left them at the kit's 0.
+     - medium
+     - Both paths write the numbers of the kit layouts' 0.29 um diffusion for each finger. On the
+       record of 217e349 the schematic's idd, gm and VDS at tt 27 C moved by 0.2 % at most.
+     - tests/test_generate.py (``test_the_small_record_by_hand``); lvs; doc/netlist.md
+   * - G2
+     - Where .venv-hdl21 cannot be made, the fallback's netlist is equal to the committed one only
+       after the normalisation, so the ``rebuilt`` check of ``signoff run`` fails on such a machine.
+     - low
+     - None in the sign-off, which compares files as they are. The netlist's first line and the
+       report name the fallback, and CI fails when the venv cannot be made.
+     - tests/test_generate.py (``test_without_the_venv_the_fallback_writes_and_says_so``); .ci/run
+   * - G3
+     - The normalisation could hide a real difference between the two paths.
+     - medium
+     - It drops only comments, line breaks, case, quotes, number formats, the X of an instance name
+       and the order of instances and parameters; a changed value, a swapped node and a renamed
+       instance survive it, and a line it does not know fails.
+     - tests/test_generate.py (``test_a_real_difference_survives_the_normalisation``,
+       ``test_a_garbled_netlist_fails_the_normalisation``)
    * - V1
      - Review: the fold sink's gate ``vbs`` had no AC ground; 12.3 uS of the fold node's 16.5 uS was the
        sink following the fold through Cgd.

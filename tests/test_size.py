@@ -53,6 +53,17 @@ def test_the_committed_record_is_the_sizers(copied, capsys):
     assert "| min | 0.35 | 13 |" in out and "| mni | 0.26 | 7 |" in out
     assert "| m2p | 0.35 | 4 | 15.5 | 13.8 | 0.270 | 198 at fs_27 |" in out
     assert "Chosen: 4 fingers of m2s, rse 18.45 um." in out
+    assert "netlist build/views/csa.spice written by the Hdl21 generator" in out
+
+
+def test_the_size_report_names_the_fallback_without_the_venv(copied, capsys, monkeypatch):
+    needs_tables()
+    monkeypatch.setenv("ALSO_SIZED_HDL21_VENV", str(copied / "no-venv"))
+    code, unchanged = run(copied)
+    assert code == 0 and unchanged, capsys.readouterr().err
+    out = capsys.readouterr().out
+    assert "netlist build/views/csa.spice written by the Jinja2 fallback (there is no venv" in out
+    assert (copied / "build/views/csa.spice").read_text().startswith("* csa from cells/csa.json by the Jinja2 fallback")
 
 
 def fingers_of(out, name):

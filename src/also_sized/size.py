@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, lookup, noise
+from . import generate, kit, lookup, netlist, noise
 from .layout.devices import CAPM_MIN
 
 SPEC_KEYS = {"block": str, "record": str, "limits": str, "vdd": float, "vref": float, "ibias": float,
@@ -748,7 +748,7 @@ def in_place(spec, sizer, chosen):
     except FileNotFoundError:
         raise SizeError(f"{netlist} is missing: run make views") from None
     for name, point in chosen.items():
-        count = sum(1 for line in lines if line.startswith(f"X{name}_"))
+        count = sum(1 for line in lines if line.lower().startswith(f"x{name}_"))
         if count != point.fingers:
             raise SizeError(f"{netlist} holds {count} fingers of {name}, the sizing {point.fingers}: run make views")
 
@@ -875,6 +875,12 @@ def main(argv=None):
             if not out.exists() or out.read_text() != text:
                 out.write_text(text)
             print(f"\nwrote {out}")
+            views = Path("build/views")
+            views.mkdir(parents=True, exist_ok=True)
+            spice = views / f"{record['cell']}.spice"
+            netlist_text, said = generate.generate(out)
+            spice.write_text(netlist_text)
+            print(f"netlist {spice} {said}; make views copies it over the committed one")
         if args.proof:
             in_place(spec, sizer, chosen)
             measured, terms = simulated(Path.cwd())
@@ -891,7 +897,8 @@ def main(argv=None):
                 raise SizeError(f"at the bias point ngspice solves, {name} keeps {value * 1e3:.0f} mV of VDS over "
                                 f"vdsat at {pair}, under its {sizer.plan[name]['margin'] * 1e3:.0f} mV "
                                 f"({len(short)} device-corners short)")
-    except (SizeError, kit.KitError, lookup.OffGrid, lookup.TableFault, noise.NoiseError, OSError) as error:
+    except (SizeError, kit.KitError, lookup.OffGrid, lookup.TableFault, noise.NoiseError, OSError,
+            netlist.SizingError, generate.GenerateError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

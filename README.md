@@ -31,11 +31,12 @@ still to come.
 
     also-sized lut  # gm/ID tables of the five devices at five corners and two temperatures
     make lut        # the smaller table set that CI builds (specs/lut_ci.toml)
-    make            # set-up, netlists, layouts and sign-off of every block
+    make            # set-up, the Hdl21 venv, sizing, netlists, layouts and sign-off of every block
     make test       # pytest, then a whole `signoff run` on every block
     make gds        # build/gds/CELL.gds from the generated Magic Tcl
     make drc lvs
     make pex        # build/extracted/CELL.spice with wire resistance and capacitance
+    make hdl21      # .venv-hdl21, the Hdl21 generator's venv, from requirements-hdl21.txt
     make size       # also-sized size csa on the CI tables, rewriting cells/csa.json
     make views      # rewrite the committed cells/CELL.spice and layout/CELL.tcl from cells/CELL.json
 
@@ -50,8 +51,8 @@ still to come.
     signoff sim signoff/csa_cross.toml op loop tran --samples 0   # passives against transistors
 
 Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,
-scipy, spicelib, jinja2 and pytest). The command-line tool is `also-sized`. Its `lut` command
-writes build/lut/DEVICE/CORNER_TEMP.npz and build/lut/manifest.json, and src/also_sized/lookup.py
+spicelib, jinja2 and pytest, and the generator's venv by `make hdl21`). The command-line tool is
+`also-sized`. Its `lut` command writes build/lut/DEVICE/CORNER_TEMP.npz and build/lut/manifest.json, and src/also_sized/lookup.py
 reads them by gm/ID, L, VDS and VSB. src/also_sized/noise.py reads a case of devices and operating
 points, takes gm, cgg and the drain-noise densities from the tables, and prints the ENC of every
 group split into series white, series 1/f and parallel noise behind a 1 us CR-RC. Its `verify`
@@ -84,6 +85,16 @@ ngspice solves at each corner. An excerpt of its output (`also-sized size csa --
 | netgen, KLayout | LVS and DRC, through `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and every row of the specification on the extracted netlist |
 | Python 3.11 | netlist and layout generators, bench post scripts, tests |
+| Hdl21 7.0.0, sky130-hdl21 7.0.0 | the netlist generator, in .venv-hdl21 (`make hdl21`) |
+| Jinja2 | the netlist generator's fallback and the table decks |
+
+The netlist cells/CELL.spice comes from the Hdl21 generator, which builds the cell from its sizing
+record with sky130-hdl21 devices in a venv of its own, .venv-hdl21. `make hdl21` makes the venv from
+requirements-hdl21.txt (hdl21 7.0.0 and sky130-hdl21 7.0.0, with the versions of their dependencies
+pinned). When the venv cannot be made, or the generator fails, a Jinja2 template writes the same
+netlist; the netlist's first line and the printed report (`make views`, `also-sized size`) say
+which path wrote it. The two netlists are equal after the normalisation of doc/netlist.md, but not
+line for line, so on such a machine `signoff run` fails its `rebuilt` check until the venv is made.
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
@@ -105,10 +116,10 @@ less with resistance (doc/csa-hand-sizing.md, extraction with R and C).
 | layout/ | CELL.tcl, Magic Tcl generated from the sizing record |
 | benches/CELL/ | ngspice testbenches and their post scripts |
 | signoff/ | CELL.toml, the locked CELL.limits.toml and the pending list |
-| src/also_sized/ | the table builder and lookup, the ENC estimate, the sizer, the netlist and layout generators |
+| src/also_sized/ | the table builder and lookup, the ENC estimate, the sizer, the netlist (Hdl21 and its fallback) and layout generators |
 | specs/ | table grids and the csa's specification |
-| templates/ | Jinja2 decks |
-| doc/ | hand sizing notes, the gm/ID tables, the ENC estimate, the sizer and the design review table |
+| templates/ | Jinja2 decks and the netlist's fallback template |
+| doc/ | hand sizing notes, the gm/ID tables, the ENC estimate, the sizer, the netlist generators and the design review table |
 | tests/ | pytest, cases/, fixtures/ and the planted faults in faults/ |
 
 GDS, waveforms and extraction output are built under build/ and never committed.
