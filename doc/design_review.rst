@@ -4,8 +4,8 @@ Design review
 This table follows every fault of the design review of the plan (rows R1 to R11), the cases of the
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
-V15), the checks of the benches (rows T2 to T5), the start-up and supply-step benches (rows V16
-and V17), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) the sizer (rows Z1 to Z7) and the netlist generators (rows G1 to G3). A row names the case that fails, its severity, the fix or the reason there is none yet,
+V15), the checks of the benches (rows T2 to T5), the start-up, supply-step and overload benches (rows V16
+to V18, T6), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) the sizer (rows Z1 to Z7) and the netlist generators (rows G1 to G3). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -612,13 +612,21 @@ doc/csa-hand-sizing.md.
      - Review: the supply current runs to 58 to 103 uA for tens of ms at power-up (91.9 uA at tt_27,
        above 10 uA from 1.2 to 198 ms) and to 29 to 95 uA for up to 2 ms after a -3 to -10 fC overload,
        12.4 uA for 39 us after -2 fC at ff_m40. With ``amp`` clipped at vdd, ``x`` runs to 1.1 V and the
-       second-stage input ``m2n`` has no current limit.
+       second-stage input ``m2n`` has no current limit. The overload bench reads 63 to 102 uA on the schematic
+       and 57 to 126 uA extracted after -10 fC (idd_overload, at most 12 uA; 72b3fb2).
      - high
-     - Not fixed. The idd rows are judged at the operating point and pass; the surge is outside the
-       specification but a pixel array would see it on its supply. A current limit in the second stage (a
-       source in series with ``m2d``, or a clamp on ``x``) must come with an overload bench.
-     - start-up bench (``idd_peak_ua``, 64 to 108 uA at the ten corners); vdd step bench; pending
-       ``also-sized:overload``
+     - Not fixed. Fifteen trial limits on the schematic are in doc/csa-hand-sizing.md (Overload); none
+       holds 12 uA and keeps the window, INL and ENC. The second stage has about 19 dB of gain, because
+       ``m2p`` (L 0.35) has an Early voltage near 0.3 V, so a full-scale step asks ``m2n`` for up to
+       about 1.8 times its rest current. A limit under 12 uA leaves ``m2n`` 1.5 to 2 times its rest
+       current; in weak inversion the limiter then degenerates ``m2n``'s gm by 1/(1 + I/(n (Ilim - I))),
+       0.4 to 0.7, and the loop loses 3 to 8 dB: inl_neg rises from 0.53 % to between 0.73 and 3.0 %. A 1:2 or 1:4
+       mirror keeps more of the gain but halves or quarters ``m2n``'s current and raises ENC by 1 to
+       3.4 e-; a longer ``m2p`` raises it by 2.7 e-. A pfet limit between ``m2d`` and ``m2n`` leaves gm
+       alone, but its bias needs two pfet VSGs under vdd, which 1.2 V cannot hold at sf_m40. A clamp on
+       ``x`` cannot work either: the limit lies 14 mV above ``x``'s rest, inside the signal's 20 mV.
+     - overload bench (``idd_overload``, pending ``csa:spec:idd_overload`` and
+       ``also-sized:overload``); window bench (``amp_top_v``); start-up bench (``idd_peak_ua``)
    * - V9
      - Review: the reset pair's ``mkb`` has 2 mV over its saturation voltage at sf_m40 with ``amp`` at the
        top of a -1 fC step (-5.9 mV in one of five samples), because ``kd`` sits at the VSG of ``mkd`` cold.
@@ -694,3 +702,28 @@ doc/csa-hand-sizing.md.
        point, and every one ends at the rest point of the new supply. A pixel matrix must keep the csa
        supply quiet to well under a mV at the shaper's frequencies, by decoupling at the level above.
      - vdd step bench at tt_27, sf_m40, ss_m40, ff_27 and fs_27
+   * - V18
+     - Overload bench: after -10 fC ``amp`` is back within 2.5 mV of its rest level only after 21 to 29 ms at
+       tt_m40, sf_m40 and ff_m40, against 1.4 to 2.8 ms at the other cold corners and 4.8 to 5.8 ms at
+       27 C (extracted, 72b3fb2). While ``amp`` sits at vdd, ``x`` runs high and the servo
+       sees a sense drop far from its reference, so it drives ``gni`` with its whole pA tail for as long
+       as the overload lasts; afterwards the nfet input carries 0.4 to 0.8 uA less and ``amp`` undershoots
+       by about 12 mV, which the servo's pA tail takes back slowly. At sf_m40 ``gni`` sits 18 mV low
+       while ``amp`` is clipped (``in`` has dropped 16 mV), still 5.8 mV low 5 ms after ``amp`` returns
+       and 1.7 mV low at 20 ms. The filtered biases move less and return sooner: ``vbnf``, ``vcnf`` and
+       ``vcif`` move by at most 2, 5 and 22 mV and lie within 0.5, 1 and 3.3 mV of rest 5 ms after.
+     - low
+     - Not fixed. The 12 mV undershoot is 0.05 fC of baseline and the CR-RC shaper passes little of a
+       ms-long drift; a servo that holds still while ``x`` is out of range would shorten it.
+     - overload bench, ``recovery_neg_us`` at every corner; a copy of the overload bench that also
+       writes ``vbnf``, ``vcnf``, ``vcif``, ``gni`` and ``x``, run once at sf_m40 and tt_27 on the
+       schematic of 72b3fb2
+   * - T6
+     - The overload bench's figures are our own: a peak taken over the wrong span, the lesser of two peaks,
+       an ``amp`` that never returns or a short or garbled trace would each give a wrong idd_overload.
+     - medium
+     - tests/test_overload.py writes traces with a peak just under and just past 12 uA, two peaks of
+       unequal height in both orders, a surge 6 ms after a charge (outside its 5 ms), recovery of both
+       signs, an ``amp`` 2.4 and 2.6 mV off rest at the end, one that never returns, a missing, short and
+       garbled trace; the last four must fail. A test also reads the charges and stop time from the deck.
+     - tests/test_overload.py in the README's test command

@@ -1,10 +1,3 @@
-"""The overload bench's post script (benches/csa/overload.py) on traces written here.
-
-Each trace is a rest current and a rest level of amp, with surges and excursions placed after the
-deck's charges; the script must find the greatest peak, its charge and the recovery times, and fail
-on a trace that is missing, garbled, short or that never recovers.
-"""
-
 import re
 import subprocess
 import sys

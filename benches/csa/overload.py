@@ -1,13 +1,3 @@
-"""Post script of the overload bench: the peak supply current over 5 ms after each charge, and the
-time amp takes to return within 1 % of full scale (2.5 mV) of its rest level after +10 and -10 fC,
-which have 20 and 40 ms before the next charge or the end of the run.
-
-Reads overload_trace.txt in the run folder (wrdata of the supply current in uA and amp in V) and prints
-idd_rest_ua, idd_peak_ua, idd_peak_fc, recovery_pos_us and recovery_neg_us. A missing or garbled
-trace, a trace that stops before the last window ends, and an amp that has not returned by the end
-of its window each end with a message and exit 1.
-"""
-
 import math
 import os
 import sys

@@ -48,6 +48,8 @@ still to come.
 
     signoff sim signoff/csa.toml startup --samples 0   # power-up settle times at the ten corners
     signoff sim signoff/csa.toml vstep --corner tt_27  # the largest vdd step the cell recovers from
+    signoff sim signoff/csa.toml overload              # idd peak and recovery after +-1, +-3, +-10 fC
+    signoff sim signoff/csa.toml window --schematic    # how far amp reaches for -2 and +2 fC
     signoff sim signoff/csa_cross.toml op loop tran --samples 0   # passives against transistors
 
 Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,

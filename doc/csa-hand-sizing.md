@@ -273,6 +273,76 @@ about Cdet times the step, 0.5 fC per mV. Up to 0.2 to 4 mV the reset returns it
 a small pulse. Up to about 8 to 11 mV it takes 0.3 to 1.2 ms. Beyond that the nfet input's current
 is more than 5 % off and only the servo corrects it, which takes tens of ms (design review V17).
 
+## Overload
+
+The overload bench injects +1, -1, +3 and -3 fC 5 ms apart from 100 us, then +10 fC at 20.1 ms and
+-10 fC at 40.1 ms, in one run of 80.1 ms. Its post script takes the peak of the supply current (vdd
+and ibias) over 5 ms after each charge, and the time that `amp` needs to return within 2.5 mV (1 % of
+full scale) of its rest level after each of the two largest charges, within the 20 ms and 40 ms that
+follow them. The figures come from `signoff run signoff/csa.toml` on the extracted netlist
+(capacitance only), in a clone of 72b3fb2 on 2026-12-24:
+
+| corner | idd at rest (uA) | idd_overload (uA), after | recovery after +10 fC (ms) | recovery after -10 fC (ms) |
+|---|---|---|---|---|
+| ss_m40 | 8.626 | 59.5, -10 fC | 1.70 | 1.41 |
+| sf_m40 | 8.655 | 85.9, -10 fC | 2.39 | 21.41 |
+| fs_m40 | 8.343 | 87.5, -10 fC | 2.68 | 2.77 |
+| tt_m40 | 8.510 | 102.7, -10 fC | 2.53 | 21.13 |
+| ff_m40 | 8.377 | 126.3, -10 fC | 3.47 | 29.25 |
+| ss_27 | 8.782 | 56.5, -10 fC | 6.20 | 5.82 |
+| sf_27 | 8.822 | 68.6, -10 fC | 4.71 | 4.83 |
+| fs_27 | 8.424 | 74.7, -10 fC | 5.26 | 5.80 |
+| tt_27 | 8.666 | 79.0, -10 fC | 4.98 | 5.47 |
+| ff_27 | 8.526 | 94.9, -10 fC | 4.26 | 5.35 |
+
+The peak comes after -10 fC at every corner: `amp` clips at vdd, the charge the loop cannot take
+stays on `in`, the first stage drives `x` to about 1.1 V and `m2n`, which has no limit, draws 57 to 126 uA through the mirror until the reset has taken the charge back (review row V8). Recovery is the
+reset's return: with `amp` at a rail the Krummenacher pair is fully unbalanced and returns at most
+I_K/2, 3.53 pA at tt 27 C (the spec file's reset tail of 7.06 pA), so 10 fC takes at least 10 fC /
+3.53 pA = 2.83 ms, against 4.98 ms (+10 fC) and 5.47 ms (-10 fC) measured at tt_27. The hand
+figure is a lower bound: the pair returns less than I_K/2 once it leaves full unbalance, and the last
+mV follow the reset's own time constant; the gap, a factor 1.8 to 1.9, is not analysed further here. At tt_m40, sf_m40 and ff_m40 the -10 fC recovery takes 21 to 29 ms, because the servo winds up while
+`amp` sits at vdd (review row V18).
+
+### Trial limits on the schematic
+
+Fifteen changes to the second stage, each run with `signoff sim signoff/csa.toml` and the op, loop,
+tran, noise, overload and window benches (not every trial ran every bench) on the schematic of
+291df77 with the change made in cells/csa.json, at all ten corners, on 2026-12-24. "Limiter n" is an
+nfet_01v8_lvt of n fingers w 2 l 8 on `vbnf` in the source of `m2n` (n units of the bias current);
+"1:2" and "1:4" are mirrors with `m2d` and `m2n` cut to a half or a quarter of their fingers, so that
+`m2p` carries 2 or 4 times the current of `m2n`. amp top is the highest `amp` for -2 fC, which must
+reach the window's 0.925 V. Each figure is the worst of the corners run, with the corner.
+
+| trial | change | idd_overload (uA) | amp top (V) | inl_neg (%) | ENC (e-) | pm (deg) | idd (uA) |
+|---|---|---|---|---|---|---|---|
+| none | 291df77 as signed off | 101.8 ff_27 | 0.985 ss_27 | 0.53 ff_m40 | 33.79 fs_27 | 74.96 ss_m40 | 8.82 sf_27 |
+| A6 | limiter 6 | 11.80 sf_27 | 0.852 sf_m40 | | | 88.37 fs_m40 | 8.83 sf_27 |
+| K2N3 | 1:2, limiter 3 | | 0.852 sf_m40 | | | | |
+| K2N4 | 1:2, limiter 4 | 11.47 sf_27 | 0.955 ss_m40 | 1.23 sf_m40 | 34.81 fs_27 | 85.64 fs_m40 | 8.46 sf_27 |
+| K2N5 | 1:2, limiter 5 | 11.63 sf_27 | | | | 84.21 fs_m40 | 8.46 sf_27 |
+| K2N40 | 1:2, limiter 40 (no limit in use) | 27.91 ff_m40 | 0.984 ss_27 | 0.57 ff_m40 | | | |
+| K4r25 | 1:4, limiter of one w 5 finger | 11.37 sf_27 | 0.973 ss_m40 | 0.86 ff_m40 | 37.15 fs_27 | | |
+| K4r3 | 1:4, limiter of one w 6 finger | 11.48 sf_27 | 0.977 ss_m40 | 0.76 ff_m40 | 37.19 fs_27 | | |
+| P6 | pfet limit between `m2d` and `m2n` (4 fingers w 1 l 0.35), its gate from a two-pfet replica on a w 3 l 8 sink | 12.97 fs_m40 | operating point lost at sf_m40 (idd 2.98 uA) | | | | 9.15 sf_27 |
+| P5 | as P6, sink w 2.5 | 12.68 ff_27 | operating point lost at sf_m40 | | | | 9.10 sf_27 |
+| P5L | as P5, every L 0.5 | 13.04 ff_27 | operating point lost at sf_m40 and ss_m40 | | | | 9.18 ss_27 |
+| A6L | A6, `m2d` and `m2p` L 0.5 | 12.10 sf_27 | 0.900 sf_m40 | 3.04 sf_m40 | 35.94 ss_27 | 84.32 fs_27 | 8.94 sf_27 |
+| K2N4L | K2N4, `m2d` and `m2p` L 0.5 | 11.85 sf_27 | 0.970 ss_m40 | 0.90 ff_m40 | 36.99 ss_27 | 79.87 fs_27 | 8.52 sf_27 |
+| K2N5L | K2N5, `m2d` and `m2p` L 0.5 | 12.06 sf_27 | 0.979 ss_m40 | 0.73 ff_m40 | 36.78 ss_27 | 77.27 ss_27 | 8.52 sf_27 |
+| X1 | 1:2 with `m2d` 3 and `m2p` 6 fingers at L 0.5, `m2n` 4, limiter 4 | 11.78 sf_27 | 0.969 ss_m40 | 0.93 ff_m40 | 36.59 ss_27 | 79.97 fs_27 | 8.51 sf_27 |
+| X3 | X1 with the limiter's fingers w 2.25 | 11.89 sf_27 | 0.975 ss_m40 | 0.82 ff_m40 | 36.49 ss_27 | 78.53 ss_27 | 8.51 sf_27 |
+
+The "none" row's overload figure came from the same bench with -10 fC at 32.1 ms (an earlier
+version of the deck); its peak lies within 30 ns of the charge and does not depend on the spacing.
+Every limit that holds 12 uA and keeps `amp` top above 0.925 V loses INL or ENC by more than the
+issue allows (0.1 % and 1 e- of the present worst): review row V8 gives the reason. In K2N4 at sf_27 and
+ss_m40 the peak lies 30 ns after -10 fC, with `amp` still near 0.72 V, and the current falls back to
+within 0.5 uA of rest by 0.5 us. At that moment `in` has dropped about 20 mV, which opens the pfet
+input, and the follower charges the 100 fF load as `amp` slews; by this reading of the trace (no
+device current was probed) these add some 2 to 3 uA whatever the limit, so a limit leaves about 1 uA
+for the second stage's own surge.
+
 ## ENC by term
 
 At tt, 27 C on the schematic (ngspice's own integral through the same CR-RC, 33.3 e- in total):
@@ -327,5 +397,5 @@ netlist at tt 27 C.
   fails INL (D17). The inl entry stays pending.
 - Start-up and overload. The supply current runs to 64 to 108 uA for tens of ms at power-up and
   after large negative overloads or upward supply steps of 20 mV or more, because the second stage's
-  input has no current limit (review row V8). The start-up and vdd step benches show it; the
-  overload bench is not built yet.
+  input has no current limit (review row V8). The start-up, vdd step and overload benches show it;
+  idd_overload (at most 12 uA) is unmet, and no trial limit kept INL and ENC (Overload, above).
