@@ -615,14 +615,15 @@ doc/csa-hand-sizing.md.
        second-stage input ``m2n`` has no current limit. The overload bench reads 63 to 102 uA on the schematic
        and 57 to 126 uA extracted after -10 fC (idd_overload, at most 12 uA; 72b3fb2).
      - high
-     - Not fixed. Fifteen trial limits on the schematic are in doc/csa-hand-sizing.md (Overload); none
+     - Not fixed. Eighteen trial limits on the schematic are in doc/csa-hand-sizing.md (Overload); none
        holds 12 uA and keeps the window, INL and ENC. The second stage has about 19 dB of gain, because
        ``m2p`` (L 0.35) has an Early voltage near 0.3 V, so a full-scale step asks ``m2n`` for up to
        about 1.8 times its rest current. A limit under 12 uA leaves ``m2n`` 1.5 to 2 times its rest
        current; in weak inversion the limiter then degenerates ``m2n``'s gm by 1/(1 + I/(n (Ilim - I))),
        0.4 to 0.7, and the loop loses 3 to 8 dB: inl_neg rises from 0.53 % to between 0.73 and 3.0 %. A 1:2 or 1:4
        mirror keeps more of the gain but halves or quarters ``m2n``'s current and raises ENC by 1 to
-       3.4 e-; a longer ``m2p`` raises it by 2.7 e-. A pfet limit between ``m2d`` and ``m2n`` leaves gm
+       3.4 e-; a longer ``m2p`` raises it by 2.7 e-. A smaller ``cx`` gives back the loop bandwidth and the ENC
+       (34.4 e-) but raises the peak past 12 uA and leaves inl_neg near 1 %. A pfet limit between ``m2d`` and ``m2n`` leaves gm
        alone, but its bias needs two pfet VSGs under vdd, which 1.2 V cannot hold at sf_m40. A clamp on
        ``x`` cannot work either: the limit lies 14 mV above ``x``'s rest, inside the signal's 20 mV.
      - overload bench (``idd_overload``, pending ``csa:spec:idd_overload`` and

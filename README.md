@@ -9,7 +9,9 @@ holds `amp` at `vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. E
 less after extraction at every corner and mismatch sample (`signoff run signoff/csa.toml` on the
 design that `also-sized size csa` chose at 217e349, 2026-12-24). doc/csa-hand-sizing.md describes the
 hand sizing and doc/sizing.md the sizer's, doc/design_review.rst the faults found and fixed, and
-signoff/pending lists what is still unmet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
+signoff/pending lists what is still unmet. The largest of these is the supply surge after an
+overload: after -10 fC the cell draws 57 to 126 uA against the 12 uA of idd_overload (72b3fb2,
+2026-12-24), because its second stage has no current limit yet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
 `python3 -m also_sized.noise` estimates the ENC device by device from them (doc/noise.md), and
 `also-sized size csa` chooses the current split and sizes the signal path from them (doc/sizing.md). Its track-and-hold `th` is
 still to come.

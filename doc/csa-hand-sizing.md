@@ -306,12 +306,13 @@ mV follow the reset's own time constant; the gap, a factor 1.8 to 1.9, is not an
 
 ### Trial limits on the schematic
 
-Fifteen changes to the second stage, each run with `signoff sim signoff/csa.toml` and the op, loop,
+Eighteen changes to the second stage, each run with `signoff sim signoff/csa.toml` and the op, loop,
 tran, noise, overload and window benches (not every trial ran every bench) on the schematic of
 291df77 with the change made in cells/csa.json, at all ten corners, on 2026-12-24. "Limiter n" is an
 nfet_01v8_lvt of n fingers w 2 l 8 on `vbnf` in the source of `m2n` (n units of the bias current);
 "1:2" and "1:4" are mirrors with `m2d` and `m2n` cut to a half or a quarter of their fingers, so that
-`m2p` carries 2 or 4 times the current of `m2n`. amp top is the highest `amp` for -2 fC, which must
+`m2p` carries 2 or 4 times the current of `m2n`. The Y trials give back the loop bandwidth that the
+limiter takes by a smaller `cx` (28 by 28 um as drawn). amp top is the highest `amp` for -2 fC, which must
 reach the window's 0.925 V. Each figure is the worst of the corners run, with the corner.
 
 | trial | change | idd_overload (uA) | amp top (V) | inl_neg (%) | ENC (e-) | pm (deg) | idd (uA) |
@@ -332,6 +333,9 @@ reach the window's 0.925 V. Each figure is the worst of the corners run, with th
 | K2N5L | K2N5, `m2d` and `m2p` L 0.5 | 12.06 sf_27 | 0.979 ss_m40 | 0.73 ff_m40 | 36.78 ss_27 | 77.27 ss_27 | 8.52 sf_27 |
 | X1 | 1:2 with `m2d` 3 and `m2p` 6 fingers at L 0.5, `m2n` 4, limiter 4 | 11.78 sf_27 | 0.969 ss_m40 | 0.93 ff_m40 | 36.59 ss_27 | 79.97 fs_27 | 8.51 sf_27 |
 | X3 | X1 with the limiter's fingers w 2.25 | 11.89 sf_27 | 0.975 ss_m40 | 0.82 ff_m40 | 36.49 ss_27 | 78.53 ss_27 | 8.51 sf_27 |
+| Y1 | K2N4, `cx` 22 by 22 um | 12.24 ff_m40 | 0.955 ss_m40 | 1.02 ff_m40 | 34.49 fs_27 | 81.94 fs_m40 | 8.46 sf_27 |
+| Y2 | K2N4, `cx` 20 by 20 um | 12.71 ff_m40 | 0.956 ss_m40 | 0.98 ff_m40 | 34.42 fs_27 | 80.10 fs_m40 | 8.46 sf_27 |
+| Y3 | K2N5, `cx` 22 by 22 um | 12.51 sf_m40 | 0.968 ss_m40 | 0.85 ff_m40 | 34.55 fs_27 | 79.98 fs_m40 | 8.46 sf_27 |
 
 The "none" row's overload figure came from the same bench with -10 fC at 32.1 ms (an earlier
 version of the deck); its peak lies within 30 ns of the charge and does not depend on the spacing.
