@@ -1,13 +1,3 @@
-"""Write a cell's netlist from its sizing record: the Hdl21 generator in .venv-hdl21 where it runs,
-else the Jinja2 fallback. The netlist's first line and the printed report say which path wrote it.
-
-    python -m also_sized.generate cells/csa.json -o build/views/csa.spice [--path auto|hdl21|jinja2]
-
-`normalise` turns either netlist into the form in which the two are compared: comments and blank
-lines dropped, continuation lines joined, lower case, quotes taken off values, each number written
-as %.6g, the leading X of an instance name dropped, and the instances sorted by name.
-"""
-
 import argparse
 import os
 import re
@@ -77,7 +67,9 @@ def _value(text):
 
 
 def normalise(text):
-    """The netlist as sorted lines of the subcircuit and its instances, for comparison."""
+    """The netlist as sorted lines of the subcircuit and its instances, for comparison: comments and
+    blank lines dropped, continuations joined, lower case, values unquoted and written as %.6g, the
+    leading X of an instance name dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()

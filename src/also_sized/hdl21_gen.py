@@ -1,17 +1,7 @@
-"""The Hdl21 generator of a cell's netlist: the sizing record (cells/CELL.json) built as an Hdl21
-module of sky130-hdl21 devices and written by Hdl21's SPICE netlister.
-
-It runs in the venv .venv-hdl21 (`make hdl21` makes it from requirements-hdl21.txt), as
-`python -m also_sized.hdl21_gen RECORD -o OUT`; also_sized.generate calls it and falls back to the
-Jinja2 template of also_sized.netlist when it cannot. It imports nothing of the project but
-also_sized.netlist, which needs only the standard library.
-"""
-
 import argparse
 import io
 import sys
 from importlib import metadata
-from pathlib import Path
 
 from . import netlist
 
@@ -95,10 +85,7 @@ def main(argv=None):
         print(f"error: the Hdl21 generator failed: {type(error).__name__}: {str(error).splitlines()[0] if str(error) else ''}",
               file=sys.stderr)
         return 2
-    if args.output:
-        Path(args.output).write_text(text)
-    else:
-        sys.stdout.write(text)
+    netlist.write(text, args.output)
     return 0
 
 

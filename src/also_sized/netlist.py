@@ -1,6 +1,3 @@
-"""The sizing record (cells/CELL.json): its check, and the Jinja2 fallback that writes the cell's SPICE
-subcircuit when the Hdl21 generator (also_sized.hdl21_gen) cannot."""
-
 import argparse
 import json
 import sys
@@ -117,11 +114,16 @@ def main(argv=None):
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if args.output:
-        Path(args.output).write_text(text)
+    write(text, args.output)
+    return 0
+
+
+def write(text, output):
+    """To the file named, or to stdout without one."""
+    if output:
+        Path(output).write_text(text)
     else:
         sys.stdout.write(text)
-    return 0
 
 
 if __name__ == "__main__":
