@@ -613,7 +613,7 @@ doc/csa-hand-sizing.md.
        above 10 uA from 1.2 to 198 ms) and to 29 to 95 uA for up to 2 ms after a -3 to -10 fC overload,
        12.4 uA for 39 us after -2 fC at ff_m40. With ``amp`` clipped at vdd, ``x`` runs to 1.1 V and the
        second-stage input ``m2n`` has no current limit. The overload bench reads 63 to 102 uA on the schematic
-       and 57 to 126 uA extracted after -10 fC (idd_overload, at most 12 uA; 72b3fb2).
+       (``signoff sim signoff/csa.toml overload --schematic``, 2026-12-24) and 57 to 126 uA extracted after -10 fC (idd_overload, at most 12 uA; 72b3fb2).
      - high
      - Not fixed. Eighteen trial limits on the schematic are in doc/csa-hand-sizing.md (Overload); none
        holds 12 uA and keeps the window, INL and ENC. The second stage has about 19 dB of gain, because
@@ -709,7 +709,7 @@ doc/csa-hand-sizing.md.
        27 C (extracted, 72b3fb2). While ``amp`` sits at vdd, ``x`` runs high and the servo
        sees a sense drop far from its reference, so it drives ``gni`` with its whole pA tail for as long
        as the overload lasts; afterwards the nfet input carries 0.4 to 0.8 uA less and ``amp`` undershoots
-       by about 12 mV, which the servo's pA tail takes back slowly. At sf_m40 ``gni`` sits 18 mV low
+       by about 12 mV (sf_m40, the same schematic run), which the servo's pA tail takes back slowly. At sf_m40 ``gni`` sits 18 mV low
        while ``amp`` is clipped (``in`` has dropped 16 mV), still 5.8 mV low 5 ms after ``amp`` returns
        and 1.7 mV low at 20 ms. The filtered biases move less and return sooner: ``vbnf``, ``vcnf`` and
        ``vcif`` move by at most 2, 5 and 22 mV and lie within 0.5, 1 and 3.3 mV of rest 5 ms after.
