@@ -615,17 +615,26 @@ doc/csa-hand-sizing.md.
        second-stage input ``m2n`` has no current limit. The overload bench reads 63 to 102 uA on the schematic
        (``signoff sim signoff/csa.toml overload --schematic``, 2026-12-24) and 57 to 126 uA extracted after -10 fC (idd_overload, at most 12 uA; 72b3fb2).
      - high
-     - Not fixed. Eighteen trial limits on the schematic are in doc/csa-hand-sizing.md (Overload); none
-       holds 12 uA and keeps the window, INL and ENC. The second stage has about 19 dB of gain, because
-       ``m2p`` (L 0.35) has an Early voltage near 0.3 V, so a full-scale step asks ``m2n`` for up to
-       about 1.8 times its rest current. A limit under 12 uA leaves ``m2n`` 1.5 to 2 times its rest
-       current; in weak inversion the limiter then degenerates ``m2n``'s gm by 1/(1 + I/(n (Ilim - I))),
-       0.4 to 0.7, and the loop loses 3 to 8 dB: inl_neg rises from 0.53 % to between 0.73 and 3.0 %. A 1:2 or 1:4
-       mirror keeps more of the gain but halves or quarters ``m2n``'s current and raises ENC by 1 to
-       3.4 e-; a longer ``m2p`` raises it by 2.7 e-. A smaller ``cx`` gives back the loop bandwidth and the ENC
-       (34.4 e-) but raises the peak past 12 uA and leaves inl_neg near 1 %. A pfet limit between ``m2d`` and ``m2n`` leaves gm
-       alone, but its bias needs two pfet VSGs under vdd, which 1.2 V cannot hold at sf_m40. A clamp on
-       ``x`` cannot work either: the limit lies 14 mV above ``x``'s rest, inside the signal's 20 mV.
+     - Not fixed; out of reach within the issue's rule that ENC, pm, idd, INL and charge gain keep
+       their present worst within 1 e-, 1 deg, 0.2 uA and 0.1 %. Forty-one trial limits on the schematic
+       are in doc/csa-hand-sizing.md (Overload, both rounds). A probe that splits the supply current by
+       branch (Where the peak goes) shows that within 100 ns of -10 fC the charge itself adds 2 to
+       2.5 uA whatever the second stage does: the pfet input opens as ``in`` drops 16 mV (0.9 to 1.6
+       uA), the follower charges its load and falling nodes draw from vdd. On a rest current of 8.2 to
+       8.8 uA this leaves the second stage's diode about 1 uA above its rest, within a factor of 1.5 of
+       what the window needs. A limit in the source of ``m2n`` degenerates its gm in weak inversion by
+       1/(1 + I/(n (Ilim - I))), so the loop loses 3 to 8 dB and inl_neg rises to 0.73 to 3.0 %; a
+       1:2 or 1:4 mirror or a longer ``m2p`` costs 1 to 3.4 e- of ENC. A limit in the source of
+       ``m2d`` alone keeps the window and INL (0.42 to 0.47 %) but raises the mirror's small-signal
+       gain by 1 + r/(n (1 - r)), so pm falls 7 to 14 deg; a larger ``cx`` gives the margin back only
+       at 2 to 2.7 e- of ENC, because the second stage's noise (11.7 e- of 33.3 at tt_27) grows as the
+       first stage's gain falls. A matching limit on ``m2p`` lowers the output pole (59 to 61 deg), and
+       one limit on both loses the operating point. A pfet limit between ``m2d`` and ``m2n`` needs two
+       pfet VSGs under vdd, which 1.2 V cannot hold at sf_m40, and a clamp on ``x`` keeps the pfet
+       input open, whose 1.5 uA then lasts for the whole overload. The one trial under 12 uA at
+       every corner, G5 (11.51 uA), loses 5.1 deg and gains 2.8 e-; extracted, that would leave pm near
+       the row's 60 deg. The overload bench now integrates with gear: the trapezoidal rule
+       rang by up to 1.9 uA point to point with ``amp`` at the rail.
      - overload bench (``idd_overload``, pending ``csa:spec:idd_overload`` and
        ``also-sized:overload``); window bench (``amp_top_v``); start-up bench (``idd_peak_ua``)
    * - V9

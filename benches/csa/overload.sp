@@ -23,8 +23,12 @@ iq 0 in dc 0 pwl(
 + 20.1m 0 20.100001m 1u 20.100009m 1u 20.10001m 0
 + 40.1m 0 40.100001m -1u 40.100009m -1u 40.10001m 0)
 
+.options method=gear
+
 .control
 * The step is held to 2 us so that no surge is missed; the pwl's breakpoints refine it at each charge.
+* Gear integration, because the trapezoidal rule rings on i(vdd) by up to 2 uA point to point while
+* amp sits at the rail (review row V8).
 tran 1u 80.1m 0 2u
 let idd_ua = -i(vdd)*1e6
 wrdata overload_trace.txt idd_ua v(amp)

@@ -279,21 +279,22 @@ The overload bench injects +1, -1, +3 and -3 fC 5 ms apart from 100 us, then +10
 -10 fC at 40.1 ms, in one run of 80.1 ms. Its post script takes the peak of the supply current (vdd
 and ibias) over 5 ms after each charge, and the time that `amp` needs to return within 2.5 mV (1 % of
 full scale) of its rest level after each of the two largest charges, within the 20 ms and 40 ms that
-follow them. The figures come from `signoff run signoff/csa.toml` on the extracted netlist
-(capacitance only), in a clone of 72b3fb2 on 2026-12-24:
+follow them. The figures come from `signoff sim signoff/csa.toml overload -j 8` on the extracted
+netlist (capacitance only) of 445ed06 with the bench's gear integration, on 2026-12-24; the sign-off
+of 72b3fb2 with the trapezoidal deck read the same peaks within 1 % (56.5 to 126.3 uA):
 
 | corner | idd at rest (uA) | idd_overload (uA), after | recovery after +10 fC (ms) | recovery after -10 fC (ms) |
 |---|---|---|---|---|
-| ss_m40 | 8.626 | 59.5, -10 fC | 1.70 | 1.41 |
-| sf_m40 | 8.655 | 85.9, -10 fC | 2.39 | 21.41 |
-| fs_m40 | 8.343 | 87.5, -10 fC | 2.68 | 2.77 |
-| tt_m40 | 8.510 | 102.7, -10 fC | 2.53 | 21.13 |
-| ff_m40 | 8.377 | 126.3, -10 fC | 3.47 | 29.25 |
-| ss_27 | 8.782 | 56.5, -10 fC | 6.20 | 5.82 |
-| sf_27 | 8.822 | 68.6, -10 fC | 4.71 | 4.83 |
-| fs_27 | 8.424 | 74.7, -10 fC | 5.26 | 5.80 |
-| tt_27 | 8.666 | 79.0, -10 fC | 4.98 | 5.47 |
-| ff_27 | 8.526 | 94.9, -10 fC | 4.26 | 5.35 |
+| ss_m40 | 8.626 | 59.4, -10 fC | 1.70 | 1.39 |
+| sf_m40 | 8.655 | 85.7, -10 fC | 2.39 | 21.17 |
+| fs_m40 | 8.343 | 87.4, -10 fC | 2.68 | 2.74 |
+| tt_m40 | 8.510 | 102.4, -10 fC | 2.53 | 20.78 |
+| ff_m40 | 8.377 | 126.0, -10 fC | 3.47 | 28.89 |
+| ss_27 | 8.782 | 56.5, -10 fC | 6.20 | 5.81 |
+| sf_27 | 8.822 | 69.3, -10 fC | 4.71 | 4.82 |
+| fs_27 | 8.424 | 74.5, -10 fC | 5.27 | 5.79 |
+| tt_27 | 8.666 | 79.3, -10 fC | 4.98 | 5.45 |
+| ff_27 | 8.526 | 96.1, -10 fC | 4.26 | 5.34 |
 
 The peak comes after -10 fC at every corner: `amp` clips at vdd, the charge the loop cannot take
 stays on `in`, the first stage drives `x` to about 1.1 V and `m2n`, which has no limit, draws 57 to 126 uA through the mirror until the reset has taken the charge back (review row V8). Recovery is the
@@ -345,7 +346,96 @@ ss_m40 the peak lies 30 ns after -10 fC, with `amp` still near 0.72 V, and the c
 within 0.5 uA of rest by 0.5 us. At that moment `in` has dropped about 20 mV, which opens the pfet
 input, and the follower charges the 100 fF load as `amp` slews; by this reading of the trace (no
 device current was probed) these add some 2 to 3 uA whatever the limit, so a limit leaves about 1 uA
-for the second stage's own surge.
+for the second stage's own surge; the probe of the second round (Where the peak goes) measures them.
+
+### Where the peak goes
+
+A probe split the supply current by branch after -10 fC from rest: a copy of the schematic of
+445ed06 with zero-volt sources in the supply leads of `min` (the pfet input), `m2d` (or its limiter),
+`m2p` and `mfol` (and of the limiters where a trial has them), driven by the overload bench's circuit with one -10 fC charge at 20 us, `tran 1n 23u
+0 0.1u` with `.options method=gear`, through `signoff sim ... --schematic` at all ten corners on
+2026-12-24. It is not a bench of the repository and feeds no row. For trial F1 (below), at the peak,
+60 to 115 ns after the charge, with `amp` within 5 mV of the rail:
+
+| corner | rest (uA) | peak (uA) | pfet input | `m2d` | `m2p` | follower | the rest of the cell |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 8.53 | 12.86 | +1.04 | +2.04 | +0.28 | +0.51 | +0.46 |
+| sf_27 | 8.62 | 13.22 | +1.16 | +1.90 | +0.40 | +0.47 | +0.67 |
+| ff_27 | 8.44 | 13.23 | +1.01 | +2.25 | +0.40 | +0.50 | +0.63 |
+| sf_m40 | 8.39 | 12.88 | +1.28 | +1.70 | +0.39 | +0.46 | +0.66 |
+
+The pfet input's share is the charge itself: -10 fC on 500 fF drops `in` by 16 mV before the loop
+can answer, and with `amp` at the rail it stays there until `x` has risen far enough to starve the
+input's cascode (about 0.5 us). gm 110 uS times 16 mV is 1.8 uA by hand; the probe reads 0.9 to 1.6
+uA, because `x` is already rising. The last column is the charge drawn from vdd by nodes that fall
+(the mirror's gate, the limiter's drain) and the servo's and reset's answer; the follower column is
+`mfol` charging the 100 fF load as `amp` slews. So, whatever limits the second stage, about 2 to 2.5
+uA come on top of the rest current of 8.2 to 8.8 uA within 100 ns of an overload, and the second
+stage's diode has about 1 uA left above its own rest current of 0.3 to 0.85 uA. The window needs
+`m2d` to carry up to 1.5 uA (sf_m40, interpolated between -1 and -2 fC in the same probe on the
+unchanged cell), so
+a limit must sit within a factor of about 1.5 above the current the signal needs, and must be sharp
+there.
+
+The probe also showed that the overload bench, integrating with ngspice's default trapezoidal rule
+and steps up to 2 us, rang by up to 1.9 uA point to point once `amp` sat at the rail (F1 at ff_27:
+13.72 uA against 13.23 uA with `method=gear`). The bench now integrates with gear. Where the
+peak is the surge itself (57 to 126 uA, the table above) the two rules agree within 1 %; the first
+round of trials ran the trapezoidal deck, which may read their peaks near 12 uA up to 2 uA high.
+
+### Second round of trial limits
+
+Run as the first round (`signoff sim signoff/csa.toml` on the schematic of 445ed06 with the change
+made in cells/csa.json, all ten corners, 2026-12-24); the G trials with the gear overload deck, the
+others with the trapezoidal one. "Diode limit n" is a pfet_01v8_lvt of n fingers w 4 l 4 on `vbp`
+(n times the 0.22 uA reference) in the source of `m2d` alone, so that `m2p` still follows
+the mirror's gate when `m2n` pulls it down; "follower limit n" is the same device in the drain of
+`mfol`. Rule figures of the unchanged schematic: ENC 33.79 e- (fs_27), pm 74.96 deg (ss_m40), inl_neg
+0.53 % (ff_m40), idd 8.82 uA (sf_27).
+
+| trial | change | idd_overload (uA) | amp top (V) | inl_neg (%) | ENC (e-) | pm (deg) | idd (uA) |
+|---|---|---|---|---|---|---|---|
+| A12 | limiter 12 in the source of `m2n` | 14.31 ff_27 | 0.972 ss_m40 | 0.89 ff_m40 | 33.70 fs_27 | 83.33 ss_m40 | |
+| A14 | limiter 14 | 15.22 ff_27 | 0.975 ss_m40 | 0.82 ff_m40 | 33.74 fs_27 | 82.12 ss_m40 | |
+| A18 | limiter 18 | 17.20 ff_27 | 0.979 ss_m40 | 0.74 ff_m40 | 33.79 fs_27 | 80.43 ss_m40 | |
+| M12 | limit 12 in the common source of `m2d` and `m2p` | operating point lost (`x` 1.17 V, `amp` 0.36 V, 17 to 21 uA at 27 C) | | | | | |
+| B12 | diode limit 12 | 13.67 sf_m40 | 0.989 ss_27 | 0.44 ff_m40 | 34.56 ss_27 | 67.83 ss_m40 | 8.64 sf_27 |
+| B8 | diode limit 8 | 13.98 sf_m40 | 0.990 ss_27 | 0.42 ff_m40 | 34.99 ss_27 | 64.72 ss_m40 | 8.58 sf_27 |
+| B8X | B8, `cx` 34 by 34 um | 13.23 sf_m40 | 0.990 ss_27 | 0.43 ff_m40 | 35.81 ss_27 | 71.60 ss_m40 | 8.58 sf_27 |
+| B8Y | B8, `cx` 38 by 38 um | 12.82 sf_m40 | 0.990 ss_27 | 0.44 ff_m40 | 36.44 ss_27 | 74.79 ss_m40 | 8.58 sf_27 |
+| B10X | diode limit 10, `cx` 34 | 13.17 sf_m40 | 0.989 ss_27 | 0.44 ff_m40 | 35.45 ss_27 | 73.05 ss_m40 | 8.62 sf_27 |
+| B10Y | diode limit 10, `cx` 38 | 12.73 sf_m40 | 0.989 ss_27 | 0.46 ff_m40 | 36.00 ss_27 | 76.04 ss_m40 | 8.62 sf_27 |
+| C8 | diode limit 8, and 13 in the source of `m2p` | 14.12 sf_m40 | 0.991 ss_27 | 0.41 ff_m40 | 35.15 ss_27 | 58.59 ss_m40 | 8.77 sf_27 |
+| C9 | 9 and 15 | 14.04 ss_m40 | 0.990 ss_27 | 0.41 ff_m40 | 34.96 ss_27 | 60.82 ss_m40 | 8.77 sf_27 |
+| C8b | 8 and 20 | 14.09 sf_m40 | 0.990 ss_27 | 0.41 ff_m40 | 35.03 ss_27 | 60.94 ss_m40 | 8.69 sf_27 |
+| F1 | diode limit 10, follower limit 3 | 13.72 ff_27 | 0.989 ss_27 | 0.46 ff_m40 | 34.63 ss_27 | 66.27 ss_m40 | 8.62 sf_27 |
+| F2 | F1, `cx` 32 | 13.33 ff_m40 | 0.989 ss_27 | 0.46 ff_m40 | 35.10 ss_27 | 70.60 ss_m40 | 8.62 sf_27 |
+| F3 | diode limit 9, follower limit 3, `cx` 32 | 12.99 ff_m40 | 0.989 ss_27 | 0.46 ff_m40 | 35.23 ss_27 | 69.77 ss_m40 | 8.60 sf_27 |
+| F4 | F1, `cx` 30 | 13.38 fs_m40 | 0.989 ss_27 | 0.46 ff_m40 | 34.86 ss_27 | 68.57 ss_m40 | 8.62 sf_27 |
+| G1 | diode limit 8, follower limit 2 | 12.54 ff_27 | 0.990 ss_27 | 0.47 ff_m40 | 34.86 ss_27 | 64.29 ss_m40 | 8.58 sf_27 |
+| G2 | G1, `cx` 32 | 12.32 ff_m40 | 0.990 ss_27 | 0.47 ff_m40 | 35.39 ss_27 | 68.90 ss_m40 | 8.58 sf_27 |
+| G3 | diode limit 7, follower limit 2, `cx` 30 | 12.23 ff_27 | 0.990 ss_27 | 0.46 ff_m40 | 35.31 ss_27 | 65.41 ss_m40 | 8.56 sf_27 |
+| G4 | diode limit 6, follower limit 2 | 12.02 ff_27 | 0.992 ss_27 | 0.46 ff_m40 | 35.26 ss_27 | 61.13 ss_m40 | 8.54 sf_27 |
+| G5 | G4, `cx` 36 by 36 um | 11.51 ff_27 | 0.991 ss_27 | 0.46 ff_m40 | 36.62 ss_27 | 69.84 ss_m40 | 8.54 sf_27 |
+| G6 | G4, `cx` 40 by 40 um | 11.62 ff_27 | 0.990 ss_27 | 0.47 ff_m40 | 37.41 ss_27 | 72.99 ss_m40 | 8.54 sf_27 |
+
+M13 and M14 (13 and 14 fingers) lost the operating point as M12 did. G5 is the one trial under
+12 uA at every corner: it loses 5.1 deg of phase margin and gains 2.8 e- of ENC on the schematic.
+Extracted, where the present pm is 65.27 deg (ss_m40), the same loss would leave about 60 deg against
+the row's 60.
+
+A limit in the source of `m2d` alone keeps the window and improves INL, because `m2p` still follows
+the mirror's gate. But it is not neutral below its limit: in weak inversion its drop, Ut ln(1/(1 - r))
+at a fraction r of the limit, adds to `m2p`'s VSG, so the mirror's small-signal gain rises by about
+1 + r/(n (1 - r)), the loop's crossover rises with it and the phase margin falls by 7 to 14 deg.
+Giving the margin back with a larger `cx` lowers the first stage's gain at the shaper's frequencies,
+and the second stage's noise (11.7 e- of the 33.3 e- at tt_27, ENC by term below) grows with it: the
+margin comes back only at 2 to 2.7 e- of ENC. A matching limit on `m2p` raises the output
+resistance at `amp` and moves the output pole down (C trials, 59 to 61 deg). One limit on both
+(M12) lets the diode take all of it, so `m2p` cannot hold `amp` and the loop loses its operating
+point. With the charge's own 2 to 2.5 uA on top of the rest current, every trial that comes under
+12 uA needs the limit within the factor of 1.5 of the signal's need where the weak-inversion limit
+is soft; none kept the phase margin within 1 deg and ENC within 1 e- of the present worst.
 
 ## ENC by term
 
@@ -402,4 +492,5 @@ netlist at tt 27 C.
 - Start-up and overload. The supply current runs to 64 to 108 uA for tens of ms at power-up and
   after large negative overloads or upward supply steps of 20 mV or more, because the second stage's
   input has no current limit (review row V8). The start-up, vdd step and overload benches show it;
-  idd_overload (at most 12 uA) is unmet, and no trial limit kept INL and ENC (Overload, above).
+  idd_overload (at most 12 uA) is unmet: of 41 trial limits, the one under 12 uA at every corner (G5)
+  loses 5.1 deg of pm and gains 2.8 e- of ENC (Overload, above).
