@@ -737,3 +737,28 @@ doc/csa-hand-sizing.md.
        signs, an ``amp`` 2.4 and 2.6 mV off rest at the end, one that never returns, a missing, short and
        garbled trace; the last four must fail. A test also reads the charges and stop time from the deck.
      - tests/test_overload.py in the README's test command
+   * - W1
+     - Plan review: at the hold edge an equal-sized gate pull-down cascode sees 2.01 to 2.06 V of VDS at
+       -40 C with the gate at 2.2 V.
+     - high
+     - The cascode ``mgc`` is five times the pull-down ``mgd`` (cells/th.json). The stress bench runs the
+       hold edge at 50 ps; at tt_27 it read 1.867 V, the worst on ``msw``'s VGD at the track edge, not on
+       the cascode. At fs_m40, ss_m40 and ff_m40 the run stopped at a clock edge (timestep too small), so
+       W1 is not shown at the cold corners yet.
+     - stress bench (benches/th/stress.sp, benches/th/stress.py, tests/test_stress.py); pending ``th:*``
+   * - W2
+     - Plan review: VGS = (Cb vdd - Cp Vin)/(Cb + Cg + Cp) falls with the input, so a boost capacitor of
+       ten times the gate and parasitics spreads Ron by 30.5 % at fs -40 C.
+     - medium
+     - ``cb`` is a 14 by 14 um MIM, 400 fF, against some 1.5 fF of switch gate and an estimated 10 fF of
+       parasitics on ``bt`` and ``gb``, so Cb is over 20 Cp + Cg. The ron bench read 1411.7 to 1413.9
+       ohm from 0.2 to 0.4 V at tt_27 before it was stopped; the spread over 0.2 to 1.0 V is not measured
+       yet.
+     - ron bench; pending ``th:*``
+   * - W3
+     - Plan review: the generator wrote no ad, as, pd or ps, so the schematic had no junctions and the
+       pedestal at 1.0 V rose by a third with them.
+     - medium
+     - Both generator paths write ad, as, pd, ps, nrd and nrs for every finger from the kit's 0.29 um
+       diffusion (netlist.diffusion), and the committed csa netlist carries them.
+     - tests/test_generate.py (the small record by hand, both paths alike for csa, the small record and th)

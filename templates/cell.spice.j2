@@ -9,6 +9,8 @@ X{{ device.name }}_{{ index }} {{ device.d }} {{ device.g }} {{ device.s }} {{ d
 {% endfor -%}
 {% elif device.kind == "cap" -%}
 X{{ device.name }} {{ device.top }} {{ device.bottom }} {{ prefix }}{{ device.type }} w={{ device.w | number }} l={{ device.l | number }} mf=1
+{% elif device.kind == "diode" -%}
+X{{ device.name }} {{ device.anode }} {{ device.cathode }} {{ prefix }}{{ device.model }} area={{ device.area | number }} perim={{ device.perim | number }}
 {% else -%}
 X{{ device.name }} {{ device.r0 }} {{ device.r1 }} {{ device.b }} {{ prefix }}{{ device.type }} l={{ device.l | number }} mult=1 m=1
 {% endif -%}

@@ -30,7 +30,7 @@ def hdl21_run(record, *extra):
 
 # BOTH PATHS
 
-@pytest.mark.parametrize("record", [RECORD, SMALL], ids=["csa", "small"])
+@pytest.mark.parametrize("record", [RECORD, SMALL, ROOT / "cells/th.json"], ids=["csa", "small", "th"])
 def test_the_two_paths_write_the_same_netlist(record):
     needs_venv()
     made, said = generate.generate(record, "hdl21")
@@ -51,6 +51,20 @@ def test_the_small_record_by_hand():
     assert "rb bias vss vss sky130_fd_pr__res_high_po_0p35 l=12.34 m=1 mult=1" in lines
     assert "cm out vss sky130_fd_pr__cap_mim_m3_1 l=3.75 mf=1 w=2.5" in lines
     assert len(lines) == 1 + 3 + 1 + 2 + 1 + 1
+
+
+def test_the_well_diode_by_hand():
+    lines = generate.normalise(generate.generate(ROOT / "cells/th.json", "jinja2")[0])
+    assert "dpw bw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=20 perim=18" in lines
+
+
+def test_a_diode_without_a_perimeter_fails(tmp_path, capsys):
+    record = json.loads((ROOT / "cells/th.json").read_text())
+    del device(record, "dpw")["perim"]
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(record))
+    assert generate.main([str(path), "-o", str(tmp_path / "x.spice"), "--path", "jinja2"]) == 1
+    assert "dpw: perim must be a positive number" in capsys.readouterr().err
 
 
 def test_the_netlist_and_the_report_name_the_hdl21_path(tmp_path):

@@ -16,6 +16,26 @@ def versions():
     return {name: metadata.version(name) for name in ("hdl21", "sky130-hdl21")}
 
 
+_DIODES = {}
+
+
+def diode(kind_name):
+    """The kit's diode as an external subcircuit, because sky130-hdl21 writes its diodes as D elements
+    and the kit defines them as subcircuits."""
+    import hdl21 as h
+
+    if kind_name not in _DIODES:
+        @h.paramclass
+        class DiodeParams:
+            area = h.Param(dtype=float, desc="junction area in um2")
+            perim = h.Param(dtype=float, desc="junction perimeter in um")
+
+        model = h.ExternalModule(name=netlist.KIT_PREFIX + netlist.DIODES[kind_name], desc=kind_name,
+                                 port_list=[h.Inout(name="anode"), h.Inout(name="cathode")], paramtype=DiodeParams)
+        _DIODES[kind_name] = (model, DiodeParams)
+    return _DIODES[kind_name]
+
+
 def build(record):
     """The cell as an Hdl21 module: one instance a finger with nf = 1, named NAME_INDEX."""
     import hdl21 as h
@@ -44,6 +64,11 @@ def build(record):
             for index in range(device.get("fingers", 1)):
                 module.add(model(params)(d=net(device["d"]), g=net(device["g"]), s=net(device["s"]),
                                          b=net(device["b"])), name=f"{device['name']}_{index}")
+        elif kind == "diode":
+            model, params = diode(kind_name)
+            module.add(model(params(area=device["area"], perim=device["perim"]))(anode=net(device["anode"]),
+                                                                                cathode=net(device["cathode"])),
+                       name=device["name"])
         elif kind == "cap":
             model = getattr(primitives, CAPACITORS[kind_name])
             params = sky130_hdl21.Sky130MimParams(w=device["w"], l=device["l"])

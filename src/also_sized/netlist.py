@@ -8,8 +8,10 @@ TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 TRANSISTORS = ("pfet_01v8_lvt", "nfet_01v8_lvt", "nfet_03v3_nvt", "pfet_01v8", "nfet_01v8")
 CAPACITORS = ("cap_mim_m3_1",)
 RESISTORS = ("res_high_po_0p35",)
-TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("top", "bottom"), "res": ("r0", "r1", "b")}
-SIZES = {"mos": ("w", "l"), "cap": ("w", "l"), "res": ("l",)}
+DIODES = {"diode_pw2dn": "model__parasitic__diode_pw2dn"}  # record type to the kit's subcircuit
+TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("top", "bottom"), "res": ("r0", "r1", "b"),
+             "diode": ("anode", "cathode")}
+SIZES = {"mos": ("w", "l"), "cap": ("w", "l"), "res": ("l",), "diode": ("area", "perim")}
 
 
 class SizingError(ValueError):
@@ -24,6 +26,8 @@ def device_kind(device):
         return "cap"
     if kind in RESISTORS:
         return "res"
+    if kind in DIODES:
+        return "diode"
     raise SizingError(f"{device.get('name', '?')}: unknown device type '{kind}'")
 
 
@@ -59,7 +63,7 @@ def check(record):
             if not isinstance(fingers, int) or fingers < 1:
                 raise SizingError(f"{name}: fingers must be a positive integer")
     nets = {net for device in record["devices"] for key, net in device.items()
-            if key in ("d", "g", "s", "b", "top", "bottom", "r0", "r1")}
+            if key in ("d", "g", "s", "b", "top", "bottom", "r0", "r1", "anode", "cathode")}
     for port in record["ports"]:
         if port not in nets:
             raise SizingError(f"port '{port}' reaches no device")
@@ -99,6 +103,8 @@ def render(record, source="cells/csa.json"):
         entry = dict(device, kind=device_kind(device), fingers=device.get("fingers", 1), about=device.get("about", ""))
         if entry["kind"] == "mos":
             entry["shape"] = diffusion(device["w"])
+        if entry["kind"] == "diode":
+            entry["model"] = DIODES[device["type"]]
         devices.append(entry)
     return environment.get_template("cell.spice.j2").render(cell=record["cell"], ports=record["ports"],
                                                             devices=devices, source=source, prefix=KIT_PREFIX)
