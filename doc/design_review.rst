@@ -762,3 +762,11 @@ doc/csa-hand-sizing.md.
      - Both generator paths write ad, as, pd, ps, nrd and nrs for every finger from the kit's 0.29 um
        diffusion (netlist.diffusion), and the committed csa netlist carries them.
      - tests/test_generate.py (the small record by hand, both paths alike for csa, the small record and th)
+   * - W5
+     - Stress bench with 1 ns clock edges: at the track edge, with 0.2 V held and a 1.0 V input, the
+       boosted gate reaches the input plus about 1.19 V before ``out`` follows, so ``msw``'s VGD peaks at
+       1.990 V at fs_m40 and 1.953 V at ss_m40 (limit 1.95 V; 1.865 at ff_m40, 1.774 at sf_27).
+     - high
+     - Not fixed. The boost must come down (which spreads Ron, W2) or the gate must rise no faster than
+       the held node follows. The 50 ps edge stops with "timestep too small" at these corners.
+     - stress bench; pending ``th:*``

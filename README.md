@@ -14,7 +14,8 @@ overload: after -10 fC the cell draws 57 to 126 uA against the 12 uA of idd_over
 2026-12-24), because its second stage has no current limit yet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
 `python3 -m also_sized.noise` estimates the ENC device by device from them (doc/noise.md), and
 `also-sized size csa` chooses the current split and sizes the signal path from them (doc/sizing.md). Its track-and-hold `th` is
-still to come.
+drafted on its schematic (cells/th.json, benches/th/, doc/th.md) but not signed off: its benches do
+not yet run at every corner and vstress exceeds 1.95 V at fs_m40 (pending `th:*`).
 
 ## Interface
 

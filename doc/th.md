@@ -46,5 +46,12 @@ held value 0.65 to 1.02 mV below a CR-RC peak of 0.3 to 1.0 V.
 - The pedestal and peak benches stop at some inputs with ngspice's "timestep too small" at the hold
   edge (0.9 and 1.0 V at fs_m40; the stress bench at fs_m40, ss_m40 and ff_m40), and the ron bench, which needs reltol 1e-5 to resolve a 70 mV drop,
   took more than 25 minutes a corner. signoff/th.toml is therefore not run by `make test` yet.
+- With 1 ns clock edges in place of 50 ps the stress bench runs at fs_m40, ss_m40, ff_m40 and sf_27
+  and reads 1.990, 1.953, 1.865 and 1.774 V (the same command with the edges slowed, on a copy). The
+  worst is always `msw`'s VGD just after the track edge at a 1.0 V input, while `out` still holds
+  0.2 V: the gate is at the input plus about 1.19 V and the drain has not followed yet. So vstress
+  fails at fs_m40 and ss_m40 for a held level far below the next input, whatever the edge (review
+  W5). A lower boost, which costs Ron spread (W2), or a track edge that raises the gate no faster
+  than `out` follows are the candidates.
 - `also-sized size th` and specs/peak_th.toml are not written; the sizes are hand choices.
 - The crossings, the 30 mismatch samples of pedestal_mc and nine of the ten corners are not run.
