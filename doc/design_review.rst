@@ -751,7 +751,8 @@ doc/csa-hand-sizing.md.
        ten times the gate and parasitics spreads Ron by 30.5 % at fs -40 C.
      - medium
      - ``cb`` is a 14 by 14 um MIM, 400 fF, against some 1.5 fF of switch gate and an estimated 10 fF of
-       parasitics on ``bt`` and ``gb``, so Cb is over 20 Cp + Cg. The ron bench read 1411.7 to 1413.9
+       parasitics on ``bt`` and ``gb``, so Cb is over 20 Cp + Cg. The ron bench (run named in doc/th.md,
+       Figures so far) read 1411.7 to 1413.9
        ohm from 0.2 to 0.4 V at tt_27 before it was stopped; the spread over 0.2 to 1.0 V is not measured
        yet.
      - ron bench; pending ``th:*``
@@ -765,7 +766,8 @@ doc/csa-hand-sizing.md.
    * - W5
      - Stress bench with 1 ns clock edges: at the track edge, with 0.2 V held and a 1.0 V input, the
        boosted gate reaches the input plus about 1.19 V before ``out`` follows, so ``msw``'s VGD peaks at
-       1.990 V at fs_m40 and 1.953 V at ss_m40 (limit 1.95 V; 1.865 at ff_m40, 1.774 at sf_27).
+       1.990 V at fs_m40 and 1.953 V at ss_m40 (limit 1.95 V; 1.865 at ff_m40, 1.774 at sf_27; run named
+       in doc/th.md, What is open).
      - high
      - Not fixed. The boost must come down (which spreads Ron, W2) or the gate must rise no faster than
        the held node follows. The 50 ps edge stops with "timestep too small" at these corners.

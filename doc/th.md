@@ -38,8 +38,10 @@ cell as committed, on 2026-12-24:
 | Ron, 0.2 to 0.4 V (ohm) | 1411.7 to 1413.9 | 1315.4 to 1316.3 (0.2, 0.3 V) | spread 20 % |
 | vstress (V) | 1.867 (`msw`, VGD at the track edge, 1.0 V input) | no value | 1.95 |
 
-An earlier run of the draft read droop within 0.3 uV over 10 us for every held level and move, and a
-held value 0.65 to 1.02 mV below a CR-RC peak of 0.3 to 1.0 V.
+An earlier run, `signoff sim signoff/th.toml droop peak --schematic --corner tt_27 --samples 0` on
+the draft before `mbb` and `mbh` were lengthened to l 1 (not committed), 2026-12-24, read droop within
+0.3 uV over 10 us for every held level and move, and a held value 0.65 to 1.02 mV below a CR-RC peak
+of 0.3 to 0.9 V; the 1.0 V peak gave no value.
 
 ## What is open
 
@@ -47,7 +49,9 @@ held value 0.65 to 1.02 mV below a CR-RC peak of 0.3 to 1.0 V.
   edge (0.9 and 1.0 V at fs_m40; the stress bench at fs_m40, ss_m40 and ff_m40), and the ron bench, which needs reltol 1e-5 to resolve a 70 mV drop,
   took more than 25 minutes a corner. signoff/th.toml is therefore not run by `make test` yet.
 - With 1 ns clock edges in place of 50 ps the stress bench runs at fs_m40, ss_m40, ff_m40 and sf_27
-  and reads 1.990, 1.953, 1.865 and 1.774 V (the same command with the edges slowed, on a copy). The
+  and reads 1.990, 1.953, 1.865 and 1.774 V (`signoff sim signoff/th.toml` with a copy of the stress
+deck whose edges are 1 ns, `--schematic --corner fs_m40,ss_m40,ff_m40,sf_27 --samples 0`, on the cell of
+7f614fa, 2026-12-24). The
   worst is always `msw`'s VGD just after the track edge at a 1.0 V input, while `out` still holds
   0.2 V: the gate is at the input plus about 1.19 V and the drain has not followed yet. So vstress
   fails at fs_m40 and ss_m40 for a held level far below the next input, whatever the edge (review
