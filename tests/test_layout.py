@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT / "src"))
 from also_sized.layout import LayoutError, best, render  # noqa: E402
 from also_sized.layout.devices import element, resistors  # noqa: E402
 from also_sized.layout.floorplan import (  # noqa: E402
-    INPUT, SHIELD, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, WELL_SPACING, chains, quiet_nets)
+    INPUT, SHIELD, SHORT_WEIGHT, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, WELL_SPACING, chains, channel_cost,
+    quiet_nets, short_nets)
 from also_sized.layout.geometry import Rect  # noqa: E402
 
 TERMINALS = ("d", "g", "s", "b", "top", "bottom", "r0", "r1")
@@ -201,6 +202,32 @@ def test_outlines_overlap_only_where_rings_merge(layout):
 def test_record_names_the_coupled_gate_as_shielded():
     assert quiet_nets(record()) == (INPUT, "gni")
     assert quiet_nets({"devices": []}) == (INPUT,)
+
+
+class _Row:
+    """A stand-in for an element: its nets, each sent up into the channel above."""
+    well = "n"
+
+    def __init__(self, *nets):
+        from also_sized.layout.devices import Terminal
+        self.terminals = [Terminal(net, 0, 0, True) for net in nets]
+
+
+def test_a_short_net_costs_each_channel_its_trunk_crosses():
+    # a reaches the channels above rows 0 and 3, three channels apart; b only the one above row 1
+    rows = [[_Row("a")], [_Row("b")], [_Row("c")], [_Row("a")]]
+    flips = [False] * 4
+    plain = channel_cost(rows, flips)
+    assert channel_cost(rows, flips, short=("a",)) == plain + 3 * SHORT_WEIGHT
+    assert channel_cost(rows, flips, short=("b",)) == plain
+    # the same net in adjacent channels costs one crossing
+    near = [[_Row("a")], [_Row("a")], [_Row("b")], [_Row("c")]]
+    assert channel_cost(near, flips, short=("a",)) == channel_cost(near, flips) + SHORT_WEIGHT
+
+
+def test_record_names_amp_and_the_inputs_as_short():
+    assert short_nets(record()) == ("amp", "in", "gni")
+    assert short_nets({"devices": []}) == ()
 
 
 def test_finger_change_moves_the_layout():

@@ -82,10 +82,11 @@ def test_missing_and_garbled_files_fail(tmp_path):
         assert result.returncode == 1 and result.stdout == ""
 
 
+@pytest.mark.parametrize("key", ["shielded", "short"])
 @pytest.mark.parametrize("shielded, message", [("gni", "list of net names"), (["nowhere"], "'nowhere' reaches no device")])
-def test_bad_shielded_list_is_refused(shielded, message):
+def test_bad_shielded_list_is_refused(key, shielded, message):
     sizing = record([mos()])
-    sizing["shielded"] = shielded
+    sizing[key] = shielded
     with pytest.raises(netlist.SizingError, match=message):
         netlist.check(sizing)
 

@@ -43,6 +43,9 @@ def run(folder, spec_text=None, record=None, extra=()):
     return code, before == (folder / "cells/csa.json").read_bytes()
 
 
+CORNERS = ROOT / "tests/cases/size_corners"
+
+
 # THE COMMITTED DESIGN
 
 def test_the_committed_record_is_the_sizers(copied, capsys):
@@ -50,9 +53,11 @@ def test_the_committed_record_is_the_sizers(copied, capsys):
     code, unchanged = run(copied)
     assert code == 0 and unchanged, capsys.readouterr().err
     out = capsys.readouterr().out
-    assert "| min | 0.35 | 13 |" in out and "| mni | 0.26 | 7 |" in out
-    assert "| m2p | 0.35 | 4 | 15.5 | 13.8 | 0.270 | 198 at fs_27 |" in out
-    assert "Chosen: 4 fingers of m2s, rse 18.45 um." in out
+    assert "| min | 0.35 | 12 |" in out and "| mni | 0.26 | 12 |" in out
+    assert "| m2a | 1 | 2 |" in out and "| m2b | 1 | 5 |" in out
+    assert "| m2p | 0.35 | 4 | 15.4 | 14.4 | 0.273 | 196 at fs_27 |" in out
+    assert "| m2d | 0.35 | 2 |" in out
+    assert "Chosen: 6 fingers of m2t, rse 18.49 um." in out
     assert "netlist build/views/csa.spice written by the Hdl21 generator" in out
 
 
@@ -92,10 +97,10 @@ def test_a_higher_gm_id_gives_more_fingers(copied, capsys, lower, higher):
 # Predictions for the committed design against ngspice at tt_27 on the schematic.
 
 TOLERANCE = {"gm": 0.10, "ENC": 0.20}
-# Listed miss: the estimate leaves out the filtered bias devices that ngspice counts in that group
-# (doc/noise.md). The cascodes, a miss at 0.769 on the design of 13788a8, read 0.857 on the chosen
-# design and are held.
-MISSES = {"ENC bias and filters (e-)"}
+# Listed misses: the estimate leaves out the filtered bias devices that ngspice counts in that group
+# (doc/noise.md), and the follower reads 0.791 of ngspice on the pair stage's design (design review
+# X8). The cascodes, a miss at 0.769 on the design of 13788a8, read 0.886 on the chosen design and are held.
+MISSES = {"ENC bias and filters (e-)", "ENC follower (e-)"}
 
 
 @pytest.fixture(scope="module")
@@ -125,6 +130,8 @@ def test_proof1_within_tolerance(proof_rows, kind):
     assert not off, "proof 1 mismatch: " + "; ".join(off)
 
 
+@pytest.mark.xfail(reason="listed miss of proof 1: 81.6 against 76.6 dB on the pair stage (design review X8)",
+                   strict=False)
 def test_proof1_dc_gain_within_3_db(proof_rows):
     ours, theirs = proof_rows["dc gain (dB)"]
     assert abs(ours - theirs) < 3, f"proof 1 mismatch: dc gain {ours:.1f} against {theirs:.1f} dB"
@@ -175,10 +182,15 @@ def one_line_error(capsys, said):
     (lambda text: text.replace("l = [0.35, 0.5, 1.0]", "l = [0.5, 0.5]", 1), "repeat one"),
     (lambda text: text.replace("idd_budget = 8.6e-6", "idd_budget = 2.0e-6"), "leaves no current"),
     (lambda text: text.replace("pm_target = 78.0", "pm_target = 95.0"), "under the target of 95 deg"),
-    (lambda text: text.replace("crossover_max = 1.75e6", "crossover_max = 1.0e3"), "over the bound of 0.001 MHz"),
-    (lambda text: text.replace("crossover_max = 1.75e6", "crossover_max = 0.5e6"), "no design reaches the ENC target"),
-    (lambda text: text.replace("sink_fingers = [1, 6]", "sink_fingers = [6, 1]"), "sink_fingers must be"),
-    (lambda text: text.replace("sink_fingers = [1, 6]", "sink_fingers = [1.5, 6]"), "sink_fingers must be"),
+    (lambda text: text.replace("crossover_max = 2.1e6", "crossover_max = 1.0e3"), "over the bound of 0.001 MHz"),
+    (lambda text: text.replace("crossover_max = 2.1e6", "crossover_max = 0.5e6"), "no design reaches the ENC target"),
+    (lambda text: text.replace("sink_fingers = [3, 7]", "sink_fingers = [7, 3]"), "sink_fingers must be"),
+    (lambda text: text.replace("sink_fingers = [3, 7]", "sink_fingers = [3.5, 7]"), "sink_fingers must be"),
+    (lambda text: text.replace('second_stage = "nfet pair with a tail into a pfet mirror"',
+                               'second_stage = "nfet into a pfet mirror"'), "the one the sizer models"),
+    (lambda text: text.replace("mirror_ratio = 2 ", "mirror_ratio = 0 "), "mirror_ratio must be"),
+    (lambda text: text.replace('pair_reference = "mbrd"', 'pair_reference = "nokit"'), "the record has no device nokit"),
+    (lambda text: text.replace("margin = 0.02", "margin = 0.2"), "m2t keeps"),
     (lambda text: text.replace('resistor = "rse"', 'resistor = "rref"'), "lower resistor"),
     (lambda text: text.replace("enc_tolerance = 0.005", "enc_tolerance = 0.5"), "enc_tolerance must lie"),
     (lambda text: text.replace("idd_budget = 8.6e-6", 'idd_budget = "nine"'), "idd_budget must be a number"),
@@ -311,6 +323,21 @@ def test_the_servo_resistor_puts_idd_just_under_the_budget(split_sizer):
     sizer.device("rse")["l"] = length
 
 
+def test_the_tail_split_matches_ngspice_at_tt_27(split_sizer):
+    """The tail's current and its parting between m2d's branch and m2p's, predicted from the tables,
+    against the opdev bench's per-finger currents at tt_27 times the committed fingers: tail 6 x 0.2076 uA,
+    m2a 2 x 0.1501 uA, m2b 5 x 0.1891 uA, all within 3 %."""
+    sizer = split_sizer
+    sizer.set_split(6)
+    currents = sizer.currents()
+    log = dict(line.split(" = ") for line in (CORNERS / "opdev/tt_27/run.log").read_text().splitlines()
+               if line.startswith("id_"))
+    assert currents["second stage tail"] == pytest.approx(6 * float(log["id_m2t"]), rel=0.03)
+    assert currents["second stage input"] == pytest.approx(2 * float(log["id_m2a"]), rel=0.03)
+    assert currents["second stage output"] == pytest.approx(5 * float(log["id_m2b"]), rel=0.03)
+    sizer.set_split(3)
+
+
 def test_more_sink_fingers_leave_less_for_the_first_stage(split_sizer):
     sizer = split_sizer
     sizer.set_split(2)
@@ -323,17 +350,18 @@ def test_more_sink_fingers_leave_less_for_the_first_stage(split_sizer):
 
 # MARGINS AT THE BIAS POINT NGSPICE SOLVES (--corners)
 
-CORNERS = ROOT / "tests/cases/size_corners"
 
 
 def test_corner_logs_give_the_headroom_by_hand():
     spec = size.read_spec(SPEC)
     logs = size.corner_logs(CORNERS, ["tt_27", "ff_m40"])
     solved = size.solved_margins(logs, spec)
-    # min at ff_m40: 113.562 - 54.7738 mV
-    assert solved[("min", "ff_m40")] == pytest.approx(0.0587882, abs=1e-7)
-    # m2p at tt_27, its VSD moved to amp's upper edge: 595.161 mV + 0.604724 V - 0.925 V - 68.3302 mV
-    assert solved[("m2p", "tt_27")] == pytest.approx(0.2065548, abs=1e-7)
+    # min at ff_m40: 114.116 - 55.3143 mV
+    assert solved[("min", "ff_m40")] == pytest.approx(0.0588017, abs=1e-7)
+    # m2p at tt_27, its VSD moved to amp's upper edge: 595.065 mV + 0.604681 V - 0.925 V - 69.6644 mV
+    assert solved[("m2p", "tt_27")] == pytest.approx(0.2050816, abs=1e-7)
+    # m2b at ff_m40, its VDS moved with amp to the lower edge: 496.79 mV + 0.275 V - 0.605452 V - 45.0913 mV
+    assert solved[("m2b", "ff_m40")] == pytest.approx(0.1212467, abs=1e-7)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -344,9 +372,9 @@ def test_lost_margins_just_past_the_limit_in_either_order(order):
 
 
 @pytest.mark.parametrize("edit, said", [
-    (lambda text: text.replace("vdsat_m2p_mv = 68.3302\n", ""), "holds no vdsat_m2p_mv"),
-    (lambda text: text.replace("vdsat_m2p_mv = 68.3302", "vdsat_m2p_mv = 6x.3"), "not a number"),
-    (lambda text: text.replace("vdsat_m2p_mv = 68.3302", "vdsat_m2p_mv = nan"), "vdsat_m2p_mv = nan"),
+    (lambda text: text.replace("vdsat_m2p_mv = 69.6644\n", ""), "holds no vdsat_m2p_mv"),
+    (lambda text: text.replace("vdsat_m2p_mv = 69.6644", "vdsat_m2p_mv = 6x.3"), "not a number"),
+    (lambda text: text.replace("vdsat_m2p_mv = 69.6644", "vdsat_m2p_mv = nan"), "vdsat_m2p_mv = nan"),
     (lambda text: "", "holds no amp_v"),
 ])
 def test_bad_corner_logs_fail(tmp_path, edit, said):

@@ -19,6 +19,8 @@ cdrive in drive 1
 vdrive drive 0 dc 0 ac 1
 
 .control
+op
+.include rest.inc
 ac dec 20 0.1 10g
 let gain_db = db(v(amp)/v(in))
 meas ac dc_gain_db find gain_db at=10

@@ -14,6 +14,9 @@ vinj fb amp dc 0 ac 0
 iinj 0 amp dc 0 ac 0
 
 .control
+op
+.include rest.inc
+
 * VOLTAGE AND CURRENT INJECTION
 alter vinj acmag = 1
 ac dec 50 100 10g

@@ -40,6 +40,7 @@ xscopy_bottom scopy_mid kgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 .control
 * TAIL BIAS
 op
+.include rest.inc
 let gate_v = v(xdut.vbk)
 let reset_drain_v = v(xdut.ks)
 let servo_drain_v = v(xdut.st)

@@ -14,6 +14,7 @@ xdut in test amp fb out vref ibias vdd vss csa
 * REST POINT
 * ib is fed from the vdd node, so i(vdd) already holds the bias current.
 op
+.include rest.inc
 let idd_ua = -i(vdd)*1e6
 let amp_v = v(amp)
 let out_v = v(out)
@@ -50,8 +51,9 @@ foreach shift 0 -0.325 0.325
   let pcas = (v(xdut.ic) - v(xdut.x))*1e3
   let ncas = (v(xdut.xn) - v(xdut.nc))*1e3
   let nin = v(xdut.nc)*1e3
-  let stage2_in = (v(xdut.m2d))*1e3
-  let stage2_sink = v(amp)*1e3
+  let pair_in = (v(xdut.m2d) - v(xdut.tail))*1e3
+  let pair_out = (v(amp) - v(xdut.tail))*1e3
+  let tail = v(xdut.tail)*1e3
   let stage2_source = (v(vdd) - v(amp))*1e3
   let follower = (v(vdd) - v(out))*1e3
   let follower_sink = v(out)*1e3
@@ -60,8 +62,9 @@ foreach shift 0 -0.325 0.325
   echo "pcas_vsd_{$point}_mv = $&pcas"
   echo "ncas_vds_{$point}_mv = $&ncas"
   echo "nin_vds_{$point}_mv = $&nin"
-  echo "stage2_in_vds_{$point}_mv = $&stage2_in"
-  echo "stage2_sink_vds_{$point}_mv = $&stage2_sink"
+  echo "pair_in_vds_{$point}_mv = $&pair_in"
+  echo "pair_out_vds_{$point}_mv = $&pair_out"
+  echo "tail_vds_{$point}_mv = $&tail"
   echo "stage2_source_vsd_{$point}_mv = $&stage2_source"
   echo "follower_vds_{$point}_mv = $&follower"
   echo "follower_sink_vds_{$point}_mv = $&follower_sink"

@@ -30,6 +30,7 @@ iq 0 in dc 0 pwl(
 * Gear integration, because the trapezoidal rule rings on i(vdd) by up to 2 uA point to point while
 * amp sits at the rail (review row V8).
 tran 1u 80.1m 0 2u
+.include rest_tran.inc
 let idd_ua = -i(vdd)*1e6
 wrdata overload_trace.txt idd_ua v(amp)
 .endc

@@ -32,6 +32,7 @@ foreach charge 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 -0.1 -0.2 -0.3 -0.4 -0.
   let current = $charge*1e-15/10e-9
   alter @iq[pulse] = [ 0 $&current 50n 1n 1n 9n 1 ]
   tran 2n 3u 0 5n
+.include rest_tran.inc
   linearize v(shaped) v(amp) v(out)
   let last = length(v(shaped)) - 1
   let down = (v(shaped)[24] - vecmin(v(shaped)))*1e3

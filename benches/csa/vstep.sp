@@ -13,6 +13,7 @@ xdut in test amp fb out vref ibias vdd vss csa
 .control
 * REST POINT
 op
+.include rest.inc
 let supply = v(vdd)
 let idd_rest = -i(vdd)*1e6
 set supply = "$&supply"

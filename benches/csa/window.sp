@@ -19,6 +19,7 @@ iq 0 in dc 0 pulse(0 0 50n 1n 1n 9n 1)
 let current = -2e-15/10e-9
 alter @iq[pulse] = [ 0 $&current 50n 1n 1n 9n 1 ]
 tran 2n 4u 0 5n
+.include rest_tran.inc
 let top = vecmax(v(amp))
 echo "amp_top_v = $&top"
 let current = 2e-15/10e-9

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -16,7 +17,7 @@ TERMS = [
     ("cascodes", ("mci", "mcn")),
     ("servo", ("ms", "rse", "rref")),
     ("reset", ("mk",)),
-    ("follower", ("mfol", "mfsink")),
+    ("follower", ("mfol", "mfsink", "mfl")),
     ("second stage", ("m2",)),
 ]
 TRANSISTOR = re.compile(r"^onoise_total\.m\.xdut\.x(\w+?)_\d+\.m[^.\s]+\s*=\s*(\S+)$")
@@ -95,6 +96,18 @@ def options(root):
     return found
 
 
+def init_lines(root):
+    """The start-up lines of the sign-off configuration, such as its transient fallback."""
+    path = root / "signoff/csa.toml"
+    try:
+        found = tomllib.loads(path.read_text())["spice"].get("init", [])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise TermError(f"{path}: no [spice] table ({error})") from error
+    if not isinstance(found, list) or not all(isinstance(line, str) for line in found):
+        raise TermError(f"{path}: [spice] init must be a list of lines")
+    return found
+
+
 def deck(root, corner, temp):
     text = (root / "benches/csa/noise.sp").read_text()
     command = "noise v(shaped) iq dec 50 10 1g"
@@ -122,7 +135,10 @@ def _simulate(root, corner, temp):
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         (folder / "deck.sp").write_text(deck(root, corner, temp))
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / ".spiceinit").write_text(SPICEINIT + "".join(f"{line}\n" for line in init_lines(root)))
+        # the deck's control section includes the benches' own files by name
+        for include in (root / "benches/csa").glob("*.inc"):
+            shutil.copy(include, folder / include.name)
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
         summary, gain = folder / "summary.txt", folder / "enc_gain.txt"
         if result.returncode != 0 or not summary.exists() or not gain.exists():

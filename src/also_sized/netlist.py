@@ -67,12 +67,13 @@ def check(record):
     for port in record["ports"]:
         if port not in nets:
             raise SizingError(f"port '{port}' reaches no device")
-    shielded = record.get("shielded", [])
-    if not isinstance(shielded, list) or not all(isinstance(net, str) for net in shielded):
-        raise SizingError("shielded must be a list of net names")
-    for net in shielded:
-        if net not in nets:
-            raise SizingError(f"shielded net '{net}' reaches no device")
+    for key in ("shielded", "short"):
+        listed = record.get(key, [])
+        if not isinstance(listed, list) or not all(isinstance(net, str) for net in listed):
+            raise SizingError(f"{key} must be a list of net names")
+        for net in listed:
+            if net not in nets:
+                raise SizingError(f"{key} net '{net}' reaches no device")
 
 
 # Diffusion of a finger as the kit's layouts draw it: 0.29 um from gate to the end of the

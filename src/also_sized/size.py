@@ -17,8 +17,8 @@ from .layout.devices import CAPM_MIN
 SPEC_KEYS = {"block": str, "record": str, "limits": str, "vdd": float, "vref": float, "ibias": float,
              "detector": float, "full_scale": float, "peaking": float, "enc_target": float,
              "window": list, "corners": list, "temps": list}
-ARCHITECTURE_KEYS = {"first_stage": str, "servo_ratio_from": list, "second_stage": str, "follower": str,
-                     "output_load": float, "resistor_ohm_per_um": float, "resistor_head_ohm": float,
+ARCHITECTURE_KEYS = {"first_stage": str, "servo_ratio_from": list, "second_stage": str, "mirror_ratio": int,
+                     "pair_reference": str, "follower": str, "output_load": float, "resistor_ohm_per_um": float, "resistor_head_ohm": float,
                      "reset_tail": float, "servo_tail": float, "gate_node_extra": float,
                      "first_stage_extra": float}
 SIGNAL_KEYS = {"name": str, "gm_id": (float, list), "l": (float, list), "vds": float, "vsb": float,
@@ -26,8 +26,10 @@ SIGNAL_KEYS = {"name": str, "gm_id": (float, list), "l": (float, list), "vds": f
 SPLIT_KEYS = {"idd_budget": float, "pm_target": float, "crossover_max": float, "resistor": str, "resistor_step": float, "sink": str,
               "sink_fingers": list, "gm_id_step": float, "enc_tolerance": float}
 SWINGS = ("none", "vdd - amp", "amp")
-FIXED_KEYS = {"name": str, "vds": float, "vsb": float, "transfer": str, "share": float, "source": str}
-SIGNAL = ("min", "mni", "mci", "mcn", "m2n", "m2p")
+FIXED_KEYS = {"name": str, "vds": float, "vsb": float, "transfer": str, "share": float, "source": str,
+              "margin": float}
+SIGNAL = ("min", "mni", "mci", "mcn", "m2a", "m2b", "m2p")
+SECOND_STAGE = "nfet pair with a tail into a pfet mirror"
 MIM_MAX = 30.0  # um, the kit generator's largest side
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
@@ -80,7 +82,11 @@ def read_spec(path):
     data = noise.load_toml(path, "specification", SizeError)
     top = {key: value for key, value in data.items() if key not in ("architecture", "split", "signal", "fixed")}
     spec = _typed(top, SPEC_KEYS, path)
-    spec["architecture"] = _typed(data.get("architecture", {}), ARCHITECTURE_KEYS, f"{path} [architecture]")
+    spec["architecture"] = arch = _typed(data.get("architecture", {}), ARCHITECTURE_KEYS, f"{path} [architecture]")
+    if arch["second_stage"] != SECOND_STAGE:
+        raise SizeError(f"{path} [architecture]: second_stage must be \"{SECOND_STAGE}\", the one the sizer models")
+    if isinstance(arch["mirror_ratio"], bool) or arch["mirror_ratio"] < 1:
+        raise SizeError(f"{path} [architecture]: mirror_ratio must be a whole number, at least 1")
     spec["split"] = split = _typed(data.get("split", {}), SPLIT_KEYS, f"{path} [split]")
     fingers = split["sink_fingers"]
     if (len(fingers) != 2 or not all(isinstance(n, int) and not isinstance(n, bool) for n in fingers)
@@ -97,7 +103,7 @@ def read_spec(path):
         row.setdefault("swing", "none")
         if row["swing"] not in SWINGS:
             raise SizeError(f"{path} signal {row['name']}: swing must be one of {', '.join(SWINGS)}")
-    spec["fixed"] = [_typed(row, FIXED_KEYS, f"{path} fixed {index}", optional=("share", "source"))
+    spec["fixed"] = [_typed(row, FIXED_KEYS, f"{path} fixed {index}", optional=("share", "source", "margin"))
                      for index, row in enumerate(data.get("fixed", []), 1)]
     names = [row["name"] for row in spec["signal"]]
     if sorted(names) != sorted(SIGNAL):
@@ -271,32 +277,52 @@ class Sizer:
         found["servo ratio"] = ratio
         found["nfet input"] = ratio * found["servo reference"]
         found["pfet input"] = found["nfet input"] + found["servo reference"]
-        found["second stage output"] = sink("m2s", fixed["m2s"]["vds"])
+        found["second stage tail"] = sink(self.spec["split"]["sink"], fixed["m2t"]["vds"])
         found["follower"] = sink("mfsink", fixed["mfsink"]["vds"])
-
-        # The mirror's input follows from the output current at amp's VSD, through the fingers that
-        # the sizer gives m2p (and m2d, which copies them), not the record's.
-        pfet, m2p = self.table("pfet_01v8_lvt"), self.plan["m2p"]
-        m2d = self.device("m2d")
-        width = self.fingers_for("m2p", found["second stage output"]) * self.device("m2p")["w"]
-        vsg = vgs_at(pfet, found["second stage output"] / width, m2p["l"], m2p["vds"], 0.0)
-        found["second stage input"] = (pfet.at_vgs("id_w", vsg, m2d["l"], vsg, 0.0)
-                                       * width / self.device("m2p")["w"] * m2d["w"])
+        found["second stage input"], found["second stage output"] = self.tail_split(found["second stage tail"])
         found["bias branches"] = spec["ibias"] * sum(self.width(n) / self.width("mbn") for n in ("mbc", "mbp"))
-        found["bias branches"] += spec["ibias"] * self.width("mbcn") / self.width("mbpd")
+        found["bias branches"] += spec["ibias"] * sum(self.width(n) for n in ("mbcn", "mbrp")) / self.width("mbpd")
         return found
 
+    def mirror_fingers(self, output_fingers):
+        return output_fingers // self.spec["architecture"]["mirror_ratio"]
+
+    def tail_split(self, tail):
+        """The tail's current parted between m2d's branch and m2p's at the VSG where the two together carry it.
+        m2p sits at amp's VSD and m2d at its own VSG, so with short fingers the output branch carries more than
+        the ratio of fingers. m2p's fingers follow its own share, so the two are found together (three rounds
+        settle them to the finger)."""
+        pfet, plan = self.table("pfet_01v8_lvt"), self.plan["m2p"]
+        m2d, m2p = self.device("m2d"), self.device("m2p")
+        output = tail * self.spec["architecture"]["mirror_ratio"] / (self.spec["architecture"]["mirror_ratio"] + 1)
+        for _ in range(3):
+            fingers = self.fingers_for("m2p", output)
+            width_p, width_d = fingers * m2p["w"], self.mirror_fingers(fingers) * m2d["w"]
+
+            def carried(vsg):
+                return (pfet.at_vgs("id_w", vsg, plan["l"], plan["vds"], 0.0) * width_p
+                        + pfet.at_vgs("id_w", vsg, m2d["l"], vsg, 0.0) * width_d)
+            low, high = 0.05, 1.0
+            for _ in range(50):
+                middle = 0.5 * (low + high)
+                low, high = (middle, high) if carried(middle) < tail else (low, middle)
+            vsg = 0.5 * (low + high)
+            output = pfet.at_vgs("id_w", vsg, plan["l"], plan["vds"], 0.0) * width_p
+        return tail - output, output
+
     def fingers_for(self, name, current):
-        """Fingers of a signal device that carry current at its gm/ID, L, VDS and VSB, at tt 27 C."""
+        """Fingers of a signal device that carry current at its gm/ID, L, VDS and VSB, at tt 27 C. m2p's are
+        a whole multiple of the mirror ratio, so that m2d's follow exactly."""
         plan, device = self.plan[name], self.device(name)
         per_um = self.table(device["type"], "tt", 27).at("id_w", plan["gm_id"], plan["l"], plan["vds"], plan["vsb"])
-        return max(1, round(current / (per_um * device["w"])))
+        step = self.spec["architecture"]["mirror_ratio"] if name == "m2p" else 1
+        return step * max(1, round(current / (per_um * device["w"] * step)))
 
     def size(self):
         currents = self.currents()
         drain = {"min": currents["pfet input"], "mci": currents["pfet input"], "mni": currents["nfet input"],
-                 "mcn": currents["nfet input"], "m2n": currents["second stage input"],
-                 "m2p": currents["second stage output"]}
+                 "mcn": currents["nfet input"], "m2a": currents["second stage input"],
+                 "m2b": currents["second stage output"], "m2p": currents["second stage output"]}
         chosen = {}
         for name in SIGNAL:
             plan, device = self.plan[name], self.device(name)
@@ -304,17 +330,19 @@ class Sizer:
             fingers = self.fingers_for(name, drain[name])
             chosen[name] = bias(table, device["w"], fingers, drain[name], plan["l"],
                                 plan["vds"], plan["vsb"])
-        # The diode copies m2p's fingers, so the mirror stays 1 to 1 by area.
+        # The diode takes m2p's fingers over the mirror ratio.
         m2d = self.device("m2d")
-        chosen["m2d"] = bias(self.table(m2d["type"]), m2d["w"], chosen["m2p"].fingers,
+        chosen["m2d"] = bias(self.table(m2d["type"]), m2d["w"], self.mirror_fingers(chosen["m2p"].fingers),
                              currents["second stage input"], m2d["l"], chosen["m2p"].vgs, 0.0)
         return currents, chosen
 
     def drains(self, plan):
-        """The device's VDS at rest and, where it swings with amp, at both edges of the window."""
+        """The device's VDS at rest and, where it swings with amp, at both edges of the window. A drain on
+        amp has its source at vsb."""
         low, high = self.spec["window"]
-        vdd = self.spec["vdd"]
-        return [plan["vds"]] + {"none": [], "amp": [low, high], "vdd - amp": [vdd - high, vdd - low]}[plan["swing"]]
+        vdd, source = self.spec["vdd"], plan["vsb"]
+        return [plan["vds"]] + {"none": [], "amp": [low - source, high - source],
+                                "vdd - amp": [vdd - high, vdd - low]}[plan["swing"]]
 
     def margins(self, chosen):
         """Least VDS - vdsat of each signal device at every corner, at its rest current, over the
@@ -331,6 +359,48 @@ class Sizer:
                                    plan["l"], vds, plan["vsb"]).vdsat
                         for vds in self.drains(plan))
         return found
+
+    def tail_margins(self, chosen):
+        """(m2t, corner, VDS - vdsat) of the tail and (m2b, corner, VDS - vdsat) of the pair's amp side at
+        the window's low edge, where the tail sits at the reference's VGS less m2b's. The reference is a
+        diode (pair_reference) fed from vbp at the bias current."""
+        arch, fixed = self.spec["architecture"], {row["name"]: row for row in self.spec["fixed"]}
+        replica, tail, pair = self.device(arch["pair_reference"]), self.device(self.spec["split"]["sink"]), chosen["m2b"]
+        plan, low = self.plan["m2b"], self.spec["window"][0]
+        least = fixed["m2t"].get("margin", 0.0)
+        found = []
+        for corner in self.spec["corners"]:
+            for temp in self.spec["temps"]:
+                pair_name = kit.pair_name(corner, int(temp))
+                nfet = self.table(replica["type"], corner, int(temp))
+                reference = vgs_at(nfet, self.spec["ibias"] / self.width(replica["name"]), replica["l"], 0, 0, diode=True)
+                level = plan["vsb"]
+                for _ in range(3):
+                    vgs = vgs_at(self.table(self.device("m2b")["type"], corner, int(temp)),
+                                 pair.current / (pair.fingers * self.device("m2b")["w"]), plan["l"],
+                                 plan["vds"], level)
+                    level = reference - vgs
+                if level <= 0:
+                    found.append(("m2t", pair_name, level))
+                    continue
+                per_um = self.currents_at(corner, temp) / self.width(tail["name"])
+                tail_table = self.table(tail["type"], corner, int(temp))
+                vdsat = tail_table.at_vgs("vdsat", vgs_at(tail_table, per_um, tail["l"], level, 0.0), tail["l"],
+                                          level, 0.0)
+                found.append(("m2t", pair_name, level - vdsat - least))
+                pair_table = self.table(self.device("m2b")["type"], corner, int(temp))
+                vgs = vgs_at(pair_table, pair.current / (pair.fingers * self.device("m2b")["w"]), plan["l"],
+                             low - level, level)
+                found.append(("m2b", pair_name, low - level - pair_table.at_vgs("vdsat", vgs, plan["l"], low - level,
+                                                                                level) - plan["margin"]))
+        return found
+
+    def currents_at(self, corner, temp):
+        """The tail's current at a corner, mirrored from the bias reference."""
+        nfet = self.table("nfet_01v8_lvt", corner, int(temp))
+        tail, fixed = self.device(self.spec["split"]["sink"]), {row["name"]: row for row in self.spec["fixed"]}
+        return mirrored(nfet, self.spec["ibias"] / self.width("mbn"), self.device("mbn")["l"], tail["l"],
+                        self.width(tail["name"]), fixed["m2t"]["vds"])
 
     def check_drawable(self):
         for device in self.record["devices"]:
@@ -351,7 +421,7 @@ class Sizer:
 
     @staticmethod
     def idd(currents):
-        return (currents["pfet input"] + currents["second stage input"] + currents["second stage output"]
+        return (currents["pfet input"] + currents["second stage tail"]
                 + currents["follower"] + currents["reference"] + currents["bias branches"])
 
     def set_split(self, sink_fingers):
@@ -374,6 +444,11 @@ class Sizer:
         if length < 1.0:
             raise SizeError(f"the servo resistor {split['resistor']} would be {length:g} um long, under 1 um")
         self.device(split["resistor"])["l"] = length
+
+    def tail_margin(self, name):
+        if name == "m2b":
+            return self.plan["m2b"]["margin"]
+        return next(row for row in self.spec["fixed"] if row["name"] == "m2t").get("margin", 0.0)
 
     def margin_of(self, name, point):
         """Least VDS - vdsat of one signal device over the ten corners, kept for reuse."""
@@ -398,6 +473,9 @@ class Sizer:
             lost = [(name, pair, value) for name in SIGNAL
                     for pair, value in self.margin_of(name, chosen[name]).items()
                     if value < self.plan[name]["margin"]]
+            # the tail's rows hold what is left past their margin, so any below zero is short
+            lost += [(name, pair, value + self.tail_margin(name)) for name, pair, value in self.tail_margins(chosen)
+                     if value < 0]
             figures = self.predict(currents, chosen)
             ok = (not lost and figures["pm_deg"] >= split["pm_target"]
                   and figures["crossover_hz"] <= split["crossover_max"]
@@ -415,7 +493,8 @@ class Sizer:
         if near.lost:
             name, pair, value = min(near.lost, key=lambda item: item[2])
             return (f"{name} keeps {value * 1e3:.0f} mV of VDS over vdsat at {pair}, under its "
-                    f"{self.plan[name]['margin'] * 1e3:.0f} mV ({len(near.lost)} device-corners short)")
+                    f"{(self.plan[name]['margin'] if name in self.plan else self.tail_margin(name)) * 1e3:.0f} mV "
+                    f"({len(near.lost)} device-corners short)")
         split = self.spec["split"]
         pm = max(trial.figures["pm_deg"] for trial in trials if not trial.lost)
         if pm < split["pm_target"]:
@@ -513,28 +592,33 @@ class Sizer:
         r_up = (1 + (ci.gm + ci.gmb) / p.gds) / ci.gds
         r_down = (1 + (cn.gm + cn.gmb) / n.gds) / cn.gds
         r_x = r_up * r_down / (r_up + r_down)
-        m2n, m2d, m2p = chosen["m2n"], chosen["m2d"], chosen["m2p"]
-        sink = self.table("nfet_01v8_lvt")
-        m2s = self.device("m2s")
-        vgs_sink = vgs_at(sink, spec["ibias"] / self.width("mbn"), self.device("mbn")["l"], 0, 0, diode=True)
-        gds_sink = sink.at_vgs("gds_w", vgs_sink, m2s["l"], spec["vref"], 0.0) * self.width("m2s")
-        mirror = m2p.gm / (m2d.gm + m2d.gds + m2n.gds)
-        r_amp = 1 / (m2p.gds + gds_sink)
-        stage2 = m2n.gm * mirror * r_amp
+        # SECOND STAGE
+        # x drives m2a; its current reaches amp through the mirror's gain, m2b's the opposite share straight,
+        # so the transconductance is (mirror + 1) times the pair's two gm in series. m2b's output
+        # conductance is divided by its source's degeneration through m2a.
+        pair_a, pair_b, m2d, m2p = chosen["m2a"], chosen["m2b"], chosen["m2d"], chosen["m2p"]
+        mirror = m2p.gm / (m2d.gm + m2d.gds + pair_a.gds)
+        series = pair_a.gm * pair_b.gm / (pair_a.gm + pair_b.gm)
+        gm_stage2 = (mirror + 1) * series
+        r_amp = 1 / (m2p.gds + pair_b.gds * pair_a.gm / (pair_a.gm + pair_b.gm))
+        stage2 = gm_stage2 * r_amp
         gain = gm_total * r_x * stage2
-        c_x = cx + m2n.cgg + arch["first_stage_extra"]
+        c_x = cx + pair_a.cgg + arch["first_stage_extra"]
         beta = cf / c_in
         crossover = gm_total * stage2 * beta / (2 * math.pi * c_x)
-        c_amp = cf + m2p.cgd + self.small_gates()
+        c_amp = cf + m2p.cgd + pair_b.cgd + self.small_gates()
         amp_pole = 1 / (2 * math.pi * r_amp * c_amp)
-        mirror_pole = (m2d.gm) / (2 * math.pi * (m2d.cgg + m2p.cgg))
-        pm = 90 - math.degrees(math.atan(crossover / amp_pole) + math.atan(crossover / mirror_pole))
+        mirror_pole = m2d.gm / (2 * math.pi * (m2d.cgg + m2p.cgg + pair_a.cgd))
+        # the mirror's share of the signal lags behind a pole, the straight share does not: a pole and a
+        # zero (mirror + 1) times higher
+        pm = 90 - math.degrees(math.atan(crossover / amp_pole) + math.atan(crossover / mirror_pole)
+                               - math.atan(crossover / ((mirror + 1) * mirror_pole)))
         idd = self.idd(currents)
         figures = {"gm_total": gm_total, "coupling": coupling, "input_capacitance": c_in, "r_x": r_x,
                    "stage2_gain": stage2, "dc_gain_db": 20 * math.log10(gain), "crossover_hz": crossover,
                    "plateau_db": 20 * math.log10(gain * beta),
                    "pm_deg": pm, "rise_ns": 0.35 / crossover * 1e9, "idd_ua": idd * 1e6, "cf": cf,
-                   "first_stage_output": c_x, "mirror": mirror}
+                   "first_stage_output": c_x, "mirror": mirror, "gm_stage2": gm_stage2}
         figures["enc"], figures["enc_groups"] = self.enc(currents, chosen, figures)
         return figures
 
@@ -566,18 +650,19 @@ class Sizer:
         roles = {"min": {}, "mni": {"coupling_f": kit.mim_capacitance(self.device("cc")["w"], self.device("cc")["l"]),
                                     "gate_node_f": arch["gate_node_extra"]},
                  "mci": {"transfer": "x", "source": "min"}, "mcn": {"transfer": "x", "source": "mni"},
-                 "m2n": {"transfer": "second stage", "via": "m2n"}, "m2d": {"transfer": "second stage", "via": "m2n"},
-                 "m2p": {"transfer": "second stage", "via": "m2n", "share": 1 / figures["mirror"]}}
+                 **self.stage2_roles(chosen, figures)}
         for row in rows:
             for key, value in roles[row.name].items():
                 setattr(row, key, value)
         fixed_current = {"mbx": currents["servo reference"], "mbxc": currents["servo reference"],
-                         "m2s": currents["second stage output"], "mfol": currents["follower"],
+                         "m2t": currents["second stage tail"], "mfol": currents["follower"],
                          "mfsink": currents["follower"]}
+        roles = self.stage2_roles(chosen, figures)
         for row in self.spec["fixed"]:
             keys = {key: row[key] for key in ("share", "source") if key in row}
             if row["transfer"] == "second stage":
-                keys.update(via="m2n", share=1 / figures["mirror"])
+                keys.update(roles[row["name"]])
+                del keys["transfer"]
             if row["transfer"] == "out":
                 keys["via"] = self.spec["architecture"]["follower"]
             add(row["name"], fixed_current[row["name"]], row["vds"], row["vsb"], row["transfer"], **keys)
@@ -592,6 +677,17 @@ class Sizer:
                           crossover=figures["crossover_hz"], devices=rows)
         points, squares, grouped, _ = noise.estimate(case, lambda device_type: self.table(device_type))
         return noise.total(grouped), grouped
+
+    @staticmethod
+    def stage2_roles(chosen, figures):
+        """How each second-stage drain's noise current reaches x: through the gm of m2a or m2b, at the share
+        that the pair's split and the mirror give it. The tail's share is what the mirror leaves uncancelled."""
+        gm_a, gm_b, mirror, gm = chosen["m2a"].gm, chosen["m2b"].gm, figures["mirror"], figures["gm_stage2"]
+        stage = {"transfer": "second stage"}
+        return {"m2a": dict(stage, via="m2a"), "m2b": dict(stage, via="m2b"),
+                "m2d": dict(stage, via="m2a", share=mirror * gm_a / gm),
+                "m2p": dict(stage, via="m2b", share=gm_b / gm),
+                "m2t": dict(stage, via="m2a", share=abs(mirror * gm_a - gm_b) * gm_a / ((gm_a + gm_b) * gm))}
 
     def written(self, chosen):
         record = json.loads(json.dumps(self.record))
@@ -710,7 +806,7 @@ def simulate_corners(root, spec, config="signoff/csa.toml"):
 
 def proof_rows(chosen, figures, measured, terms):
     rows = []
-    for name in ("min", "mni", "mci", "mcn", "m2n", "m2d", "m2p"):
+    for name in ("min", "mni", "mci", "mcn", "m2a", "m2b", "m2d", "m2p"):
         key = f"opdev.gm_{name}"
         if key not in measured:
             raise SizeError(f"the opdev bench printed no gm_{name}")
@@ -764,7 +860,7 @@ def report(spec, limits, currents, chosen, margins, figures, sizer, splits):
              f"| {split['sink']} fingers | second stage (uA) | first stage (uA) | {split['resistor']} (um) | "
              "pm (deg) | crossover (MHz) | ENC (e-) | kept |", "|---|---|---|---|---|---|---|---|"]
     for row in splits:
-        stage2 = row.currents["second stage input"] + row.currents["second stage output"]
+        stage2 = row.currents["second stage tail"]
         lines.append(f"| {row.sink} | {stage2 * 1e6:.3f} | {row.currents['pfet input'] * 1e6:.3f} | "
                      f"{row.resistor:g} | {row.figures['pm_deg']:.1f} | {row.figures['crossover_hz'] / 1e6:.2f} | "
                      f"{row.enc:.2f} | "
@@ -779,7 +875,8 @@ def report(spec, limits, currents, chosen, margins, figures, sizer, splits):
               f"{split['enc_tolerance'] * 100:g} % of it the least gate area. The others keep the "
               "specification's gm/ID and L.", "",
               "| branch | current (uA) |", "|---|---|"]
-    for name in ("pfet input", "nfet input", "servo reference", "second stage input", "second stage output",
+    for name in ("pfet input", "nfet input", "servo reference", "second stage tail", "second stage input",
+                 "second stage output",
                  "follower", "bias branches"):
         lines.append(f"| {name} | {currents[name] * 1e6:.3f} |")
     lines += ["", "| device | L (um) | fingers | gm/ID (1/V) | gm (uS) | VGS (V) | least margin (mV) |",

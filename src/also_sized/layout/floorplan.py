@@ -11,6 +11,11 @@ def quiet_nets(record):
     """Nets that run between ground wires: the input, and any the record lists under shielded."""
     return tuple(dict.fromkeys([INPUT, *record.get("shielded", [])]))
 
+
+def short_nets(record):
+    """Nets whose capacitance sets a pole, which the record lists under short."""
+    return tuple(record.get("short", []))
+
 # RULES
 M2_SPACING = 140
 M3_SPACING = 300
@@ -30,6 +35,7 @@ DROP_CLEARANCE = STUB + M2_SPACING  # centre to centre, drops of two nets that m
 GUARD_OFFSET = STUB + 160  # centre to centre, drop to guard drop
 PAD_INSET = 85  # a ring's body via reaches this far inside the outline in metal2
 SHORTEST_TRACK = 1000  # a lone pin still gets room for its label
+SHORT_WEIGHT = 2  # tracks a short net's trunk costs for each channel it crosses
 CHANNEL_GUESS = 2000  # a typical channel, to size the rows beside the tall capacitors
 LABEL = 300
 
@@ -238,17 +244,22 @@ def facing(row, flipped):
     return below, above
 
 
-def channel_cost(rows, flips, quiet=(INPUT,)):
-    """Tracks that the channels would need if every net took one, a shielded net three."""
+def channel_cost(rows, flips, quiet=(INPUT,), short=()):
+    """Tracks that the channels would need if every net took one, a shielded net three, and a short net's
+    trunk SHORT_WEIGHT more for each channel it crosses."""
     sides = [facing(row, flipped) for row, flipped in zip(rows, flips)]
     total = 0
+    reach = {}
     for index in range(len(rows) + 1):
         nets = (sides[index - 1][1] if index else set()) | (sides[index][0] if index < len(rows) else set())
         total += len(nets) + 2 * len(nets & set(quiet))
-    return total
+        for net in nets & set(short):
+            first, last = reach.get(net, (index, index))
+            reach[net] = (min(first, index), max(last, index))
+    return total + SHORT_WEIGHT * sum(last - first for first, last in reach.values())
 
 
-def arrange(items, width, tall, quiet=(INPUT,)):
+def arrange(items, width, tall, quiet=(INPUT,), short=()):
     """Rows from bottom to top, in the order and orientation that need fewest tracks, and how many lie beside tall.
 
     A mirrored row sends its gates down and its drains, sources and bodies up, so that facing rows can share tracks.
@@ -267,7 +278,7 @@ def arrange(items, width, tall, quiet=(INPUT,)):
     fixed = len(beside)
     rows = beside + rows
     flips = [index % 2 == 1 for index in range(len(rows))]
-    cost = channel_cost(rows, flips, quiet)
+    cost = channel_cost(rows, flips, quiet, short)
     improved = True
     while improved:
         improved = False
@@ -286,7 +297,7 @@ def arrange(items, width, tall, quiet=(INPUT,)):
             else:
                 trial_rows.insert(b, trial_rows.pop(a))
                 trial_flips.insert(b, trial_flips.pop(a))
-            trial = channel_cost(trial_rows, trial_flips, quiet)
+            trial = channel_cost(trial_rows, trial_flips, quiet, short)
             if trial < cost:
                 rows, flips, cost, improved = trial_rows, trial_flips, trial, True
     rows = [[item.mirrored() if flipped and item.well != "cap" else item for item in row]
@@ -555,7 +566,7 @@ def build(record, width):
     quiet = quiet_nets(record)
     items = elements(record, width)
     tall = tall_caps(items)
-    rows, beside = arrange([item for item in items if item not in tall], width, tall, quiet)
+    rows, beside = arrange([item for item in items if item not in tall], width, tall, quiet, short_nets(record))
     rows[0] += tall
     items = [item for row in rows for item in row]
     place_in_rows(rows, tall, beside)
