@@ -5,7 +5,7 @@ This table follows every fault of the design review of the plan (rows R1 to R11)
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
 V15), the checks of the benches (rows T2 to T5), the start-up, supply-step and overload benches (rows V16
-to V18, T6), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) the sizer (rows Z1 to Z7) and the netlist generators (rows G1 to G3). A row names the case that fails, its severity, the fix or the reason there is none yet,
+to V18, T6), the tail-limited second stage that replaced ``m2n`` (rows X1 and X5 to X10), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) the sizer (rows Z1 to Z7) and the netlist generators (rows G1 to G3). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -615,7 +615,11 @@ doc/csa-hand-sizing.md.
        second-stage input ``m2n`` has no current limit. The overload bench reads 63 to 102 uA on the schematic
        (``signoff sim signoff/csa.toml overload --schematic``, 2026-12-24) and 57 to 126 uA extracted after -10 fC (idd_overload, at most 12 uA; 72b3fb2).
      - high
-     - Not fixed; out of reach within the issue's rule that ENC, pm, idd, INL and charge gain keep
+     - Fixed by a change of topology (X1): the second stage is an nfet pair with a tail, so its current is
+       bounded by construction, and the follower has a current limit (X10). idd_overload reads 10.30 to
+       10.57 uA extracted, always after -10 fC (``signoff run signoff/csa.toml --only drc,lvs,pex,spec``
+       at 0259558, 2026-12-24). What follows is the history of the limits in series with ``m2n``, which
+       were out of reach within the issue's rule that ENC, pm, idd, INL and charge gain keep
        their present worst within 1 e-, 1 deg, 0.2 uA and 0.1 %. Forty-one trial limits on the schematic
        are in doc/csa-hand-sizing.md (Overload, both rounds). A probe that splits the supply current by
        branch (Where the peak goes) shows that within 100 ns of -10 fC the charge itself adds 2 to
@@ -635,8 +639,7 @@ doc/csa-hand-sizing.md.
        every corner, G5 (11.51 uA), loses 5.1 deg and gains 2.8 e-; extracted, that would leave pm near
        the row's 60 deg. The overload bench now integrates with gear: the trapezoidal rule
        rang by up to 1.9 uA point to point with ``amp`` at the rail.
-     - overload bench (``idd_overload``, pending ``csa:spec:idd_overload`` and
-       ``also-sized:overload``); window bench (``amp_top_v``); start-up bench (``idd_peak_ua``)
+     - overload bench (``idd_overload``); window bench (``amp_top_v``); start-up bench (``idd_peak_ua``)
    * - V9
      - Review: the reset pair's ``mkb`` has 2 mV over its saturation voltage at sf_m40 with ``amp`` at the
        top of a -1 fC step (-5.9 mV in one of five samples), because ``kd`` sits at the VSG of ``mkd`` cold.
@@ -724,10 +727,100 @@ doc/csa-hand-sizing.md.
        ``vcif`` move by at most 2, 5 and 22 mV and lie within 0.5, 1 and 3.3 mV of rest 5 ms after.
      - low
      - Not fixed. The 12 mV undershoot is 0.05 fC of baseline and the CR-RC shaper passes little of a
-       ms-long drift; a servo that holds still while ``x`` is out of range would shorten it.
+       ms-long drift; a servo that holds still while ``x`` is out of range would shorten it. The pair
+       stage (X1) leaves it where it was: after -10 fC ``amp`` returns in 20.6 (sf_m40), 22.1 (tt_m40)
+       and 26.0 ms (ff_m40), against 1.5 to 6.7 ms at the other corners (extracted, the sign-off run
+       at 0259558), because the servo, not the second stage, sets it.
      - overload bench, ``recovery_neg_us`` at every corner; a copy of the overload bench that also
        writes ``vbnf``, ``vcnf``, ``vcif``, ``gni`` and ``x``, run once at sf_m40 and tt_27 on the
        schematic of 72b3fb2
+   * - X1
+     - After -10 fC the nfet-into-mirror second stage drew 56 to 126 uA extracted (V8), against 12 uA.
+     - high
+     - The second stage is an nfet_01v8_lvt pair: ``m2a`` (gate ``x``, 2 fingers w 1 l 1) into the
+       diode ``m2d``, and ``m2b`` (gate ``vrb``, 5 fingers) straight onto ``amp``, over a tail ``m2t``
+       (6 fingers w 2 l 8 on ``vbnf``, 1.23 uA at tt_27). ``m2p`` has twice the fingers of ``m2d``. The
+       stage does not invert, and however far ``x`` runs it draws no more than the tail's current.
+       Extracted, every row holds at every corner and in the 30 samples: idd_overload 10.57 uA
+       (sf_27), ENC 40.28 e- (fs_27) and 41.25 e- (sample 12), pm 72.88 deg (ss_m40), idd 8.69 uA and
+       9.08 uA (sample 10), INL 0.33 % or less, dc gain 74.09 dB or more, 166 to 249 mV/fC over corners
+       and crossings, area 9663 um2 (the sign-off run at 0259558).
+     - overload bench, ``idd_overload``; every row of ``signoff run signoff/csa.toml``
+   * - X5
+     - With the pair stage, ngspice's Newton, gmin and source stepping fail at some corner of some
+       bench (the tran bench at ff_27 and the op bench at sf_m40 in the first trials; 1 to 5 of 210
+       operating points at nearby temperatures, against none of 420 for ``m2n``). Its transient
+       fallback then runs 10 us and stops with ``amp`` on the rail and ``x`` at 1.16 V (idd 5.3 uA),
+       or at a state with idd -0.77 uA, and the bench reads that state. It is not a rest point: the
+       reset returns I_K to ``in`` there, and a transient from it returns to rest in 0.38 ms. Operating
+       points solved at fixed gmin from 1e-6 down show ``amp`` on the rail until 1e-10; the regulated
+       point appears near 3e-12 for the pair stage against 3e-11 for ``m2n``, so the stepping must
+       jump between the two. Our reading is that the railed branch of a bounded stage has no gain from
+       ``x`` to lead Newton back.
+     - high
+     - ``[spice] init`` runs the fallback for 1 s in 1 ms steps (``optran 1 1 1 1m 1 0``), which powers
+       the cell up past the slowest settle of the start-up bench (363 ms at fs_27) and lands within
+       0.2 nA and 0.1 mV of the Newton point where both exist (ff_m40, the first trial). Every bench
+       that reads an operating point includes rest.inc or rest_tran.inc and ends on an error line when
+       ``amp`` rests more than 50 mV from ``vref``. No bench uses a ``.nodeset``.
+     - tests/test_rest.py (49 and 51 mV each side, a transient that only starts away, a deck without
+       ``amp``); start-up bench at the ten corners (settled and rest_state 1 at each)
+   * - X6
+     - The issue's trial pair (w 4 l 1, four fingers a side, 1 to 1 mirror) lost 12 deg of pm at the same
+       crossover. A probe of the loop by stage at ss_m40 put the lag at ``amp``: the second stage's
+       phase at the crossover was -21.4 deg against -10.3 for ``m2n``, while the mirror node's moved by
+       3 deg. A 1 to 1 pair sends only half the tail through ``m2p``, which doubles the resistance at
+       ``amp``, and the wide ``m2b`` adds its drain to ``amp``'s capacitance, so the output pole falls.
+     - high
+     - A narrow ``m2b`` (w 1) and a 1 to 2 mirror, so that the output branch carries about three
+       quarters of the tail (0.95 of 1.25 uA at tt_27 in the opdev bench, ``m2p``'s VSD adding to the
+       ratio of fingers).
+       Schematic pm 79.8 deg at ss_m40 against 74.96 for ``m2n``; the sizer predicts 83.9 deg at tt_27
+       against 83.9 in ngspice.
+     - loop bench, spec rows pm and pm_mc; proof 1 (``also-sized size csa --dry-run --proof``)
+   * - X7
+     - With ``m2b`` on ``vref`` the tail had 43 to 136 mV of VDS, under its 71 to 91 mV vdsat at the cold
+       corners, so its current was lower than its copy of the bias and the loop lost pm there. ``x`` also
+       followed ``vref``, so the op bench, which walks ``amp`` across the window by moving ``vref``,
+       moved ``x`` by 325 mV as well.
+     - medium
+     - ``m2b``'s gate takes ``vrb``, the VGS of a replica diode ``mbrd`` (nfet_01v8_lvt w 0.42 l 8 at
+       the 0.22 uA of ``mbrp`` on ``vbp``), filtered as the other biases (``mrfr``, ``mrrr``, ``mrsr``,
+       ``mcaprb``). The narrow replica runs at about ten times ``m2b``'s current density, so the tail
+       sits at the difference of the two VGS: 109 to 153 mV extracted, and ``m2b`` keeps 134 to 178 mV
+       of VDS with ``amp`` at the window's lower edge. ``x`` sits at 0.58 to 0.70 V, which leaves the
+       pfet cascode 211 mV of VSD or more. The sizer predicts the tail's VDS at each corner and refuses a
+       design that leaves it under vdsat plus 20 mV.
+     - op bench (``tail_vds``, ``pair_out_vds_lo``); the sizer's tail check (a specification case that
+       asks for 200 mV must be refused, tests/test_size.py)
+   * - X8
+     - Proof 1 on the pair stage: the dc gain reads 81.6 dB predicted against 76.6 dB in ngspice and the
+       follower's ENC 1.85 against 2.33 e- (0.791). A stage probe reads the second stage's gain at 22.7
+       dB against 24.2 dB predicted, so the tables' output conductance at ``amp`` is about 20 % low; the
+       rest of the dc gain's miss lies at 10 Hz, where the servo begins to act.
+     - low
+     - Not fixed. Both stay in the proof-1 test as listed misses, which do not fail CI. gm of every signal
+       device is within 2.1 %, pm within 0.1 deg and the ENC total 0.950 of ngspice.
+     - tests/test_size.py (proof 1, listed misses ``dc gain`` and ``ENC follower``)
+   * - X9
+     - The first layout of the pair stage put 57.5 fF of wiring on ``amp``, against 27.7 fF for ``m2n``'s,
+       and extracted pm read 59.6 deg at ss_m40 (schematic 78.7 deg). The row placer counted every net's
+       tracks alike, so ``amp``'s devices landed in rows far apart with a 100 um metal4 trunk between.
+     - high
+     - The record lists nets under ``short`` (``amp``, ``in``, ``gni``); the placer adds two tracks of
+       cost for each channel a short net's trunk crosses. ``amp`` now carries 25.7 fF and ``in`` 143.5
+       fF with the coupling to ``gni`` (172.7 fF when only ``amp`` was short); extracted pm 72.88 deg and
+       ENC 40.28 e- at worst.
+     - tests/test_layout.py (a short net's cost by hand, the record's list); the sign-off run
+   * - X10
+     - After -10 fC ``amp`` slews at about 22 mV/ns and the follower charges its 100 fF load with 2.1 uA
+       over rest (ff_m40, a probe of each supply lead on the first pair trial); with the pfet input's
+       1.2 to 1.5 uA this put the peak at 11.5 uA, 0.5 uA under the row.
+     - medium
+     - ``mfl``, two fingers of pfet_01v8_lvt w 4 l 4 on ``vbp`` in the follower's drain, limits its
+       current to about 0.44 uA. At rest it is in triode under the follower's 0.22 uA, so it adds no
+       current; by hand a 1 fC step needs about 0.2 uA of it (200 mV on 100 fF in 100 ns). The peak fell by about 1 uA.
+     - overload bench; tran bench (rise, INL at ``out``)
    * - T6
      - The overload bench's figures are our own: a peak taken over the wrong span, the lesser of two peaks,
        an ``amp`` that never returns or a short or garbled trace would each give a wrong idd_overload.

@@ -4,14 +4,15 @@ also-sized sizes a microwatt charge front end on SKY130 with the gm/ID method. I
 `csa`, a pixel charge-sensitive amplifier for a 500 fF detector at 1.2 V and 8.7 uA. Its first stage
 is a current-reuse pair: a pfet_01v8_lvt input and an nfet_01v8_lvt input whose gate is coupled to
 `in` by a 1.8 pF MIM, both cascoded into one node, with a slow servo that sets the nfet's current
-from a resistor ratio. A second, non-inverting stage drives `amp`. A Krummenacher continuous reset
-holds `amp` at `vref`, and an nfet_03v3_nvt follower drives `out`. Cf is 4 fF. ENC is 42.6 e- rms or
-less after extraction at every corner and mismatch sample (`signoff run signoff/csa.toml` on the
-design that `also-sized size csa` chose at 217e349, 2026-12-24). doc/csa-hand-sizing.md describes the
-hand sizing and doc/sizing.md the sizer's, doc/design_review.rst the faults found and fixed, and
-signoff/pending lists what is still unmet. The largest of these is the supply surge after an
-overload: after -10 fC the cell draws 57 to 126 uA against the 12 uA of idd_overload (72b3fb2,
-2026-12-24), because its second stage has no current limit yet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
+from a resistor ratio. The second stage is an nfet pair with a tail current source into a pfet
+mirror, so that its current is bounded however far the first stage runs. A Krummenacher continuous
+reset holds `amp` at `vref`, and an nfet_03v3_nvt follower with a current limit drives `out`. Cf is
+4 fF. After extraction every row of the specification holds at the ten corners and in the 30
+mismatch samples: ENC 41.3 e- rms or less, phase margin 72.9 deg or more, and 10.6 uA at most after
+an overload of -10 fC (`signoff run signoff/csa.toml` on the design that `also-sized size csa` chose
+at 0259558, 2026-12-24). doc/csa-hand-sizing.md describes the hand sizing and doc/sizing.md the
+sizer's, doc/design_review.rst the faults found and fixed, and signoff/pending lists what is still
+unmet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
 `python3 -m also_sized.noise` estimates the ENC device by device from them (doc/noise.md), and
 `also-sized size csa` chooses the current split and sizes the signal path from them (doc/sizing.md). Its track-and-hold `th` is
 drafted on its schematic (cells/th.json, benches/th/, doc/th.md) but not signed off: its benches do
@@ -64,7 +65,7 @@ group split into series white, series 1/f and parallel noise behind a 1 us CR-RC
 command is not built yet.
 
 `also-sized size csa` reads specs/pixel_csa.toml and the limits in signoff/csa.limits.toml,
-chooses the current split (the second stage's sink and the servo resistor that spends the idd
+chooses the current split (the second stage's tail and the servo resistor that spends the idd
 budget) and the gm/ID and L of the two inputs for the least predicted ENC, takes the fingers of
 the six signal devices from them, refuses a design that loses a saturation margin at any of the ten
 corners, and writes cells/csa.json. `--corners` checks the margins again at the rest point that

@@ -11,6 +11,160 @@ before 4ae3395, which changed only the `vbnf` filter. Extracted figures come fro
 signoff/csa.toml -j 5` in a clone of 4ae3395 on the same date (SIGNOFF OPEN, the one open item
 being the pending fault `csa:faults:cascode_bias_inl`). Other runs are named where they are used.
 
+The sections after this one describe the circuit with the nfet-into-mirror second stage (`m2n`,
+`m2s`) and keep its figures as they were measured. The second stage is now an nfet pair with a tail,
+described first.
+
+## The pair stage
+
+The second stage of `m2n` into the mirror had no bound on its current: after -10 fC it drew 56 to 126
+uA extracted against the 12 uA of idd_overload (design review V8). It is replaced by a differential
+stage whose current is bounded by construction (review X1):
+
+- `m2a` (nfet_01v8_lvt, 2 fingers w 1 l 1) has its gate on `x` and its drain on the diode `m2d`.
+  `m2b` (5 fingers) has its gate on `vrb` and its drain on `amp`. Both stand on the tail `m2t`
+  (6 fingers w 2 l 8 on the filtered `vbnf`, 1.25 uA at tt_27). `x` up turns current from `m2b` to
+  `m2a`, which `m2p` mirrors onto `amp`, so the stage does not invert, and however far `x` runs it
+  draws the tail's current and no more.
+- `m2p` has 4 fingers and `m2d` 2, so the output branch carries about three quarters of the tail
+  (0.95 uA at tt_27; `m2p`'s larger VSD adds to the ratio of fingers). A 1 to 1 mirror sent half the
+  tail to `amp`, doubled the resistance there and lost 12 deg of pm (review X6).
+- `vrb` is the VGS of `mbrd`, a nfet_01v8_lvt of w 0.42 l 8 fed with 0.22 uA by `mbrp` on `vbp`, and
+  filtered as the other biases (`mrfr`, `mrrr`, `mrsr` onto `mcaprb`). The replica runs at about ten
+  times `m2b`'s current density, so the tail sits at the difference of the two VGS, 109 to 153 mV
+  over the corners, above its 71 to 91 mV of vdsat. With `m2b` on `vref` the tail had 43 mV cold and
+  `x` followed `vref` (review X7).
+- `mfl`, two fingers of pfet_01v8_lvt w 4 l 4 on `vbp`, limits the follower's current to about
+  0.44 uA. At rest it is in triode under the follower's 0.22 uA (review X10).
+
+`also-sized size csa` chose the split and the fingers (tail 6 fingers, `rse` 18.49 um, `min` 12 and
+`mni` 12 fingers at 0259558, doc/sizing.md).
+
+### Current split at tt 27 C
+
+From the opdev bench at tt_27 on the schematic (`also-sized size csa --dry-run --corners` at the
+design of 0259558, 2026-12-24), each finger's current times its fingers:
+
+| branch | current (uA) |
+|---|---|
+| pfet input (nfet input 5.89 plus the servo reference 0.21) | 6.10 |
+| second stage tail (`m2a` 0.30, `m2b` 0.95) | 1.25 |
+| follower | 0.22 |
+| ibias reference | 0.22 |
+| pfet cascode bias | 0.22 |
+| nfet cascode bias and its pfet mirror | 0.45 |
+| second stage reference `mbrp` | 0.22 |
+| reset chain | 0.01 |
+| total, idd_ua | 8.69 |
+
+### Headroom
+
+From the op bench on the extracted netlist in the sign-off run below, in mV (VDS, not VDS less
+vdsat). `x` now sits at the tail plus `m2a`'s VGS, 0.58 to 0.70 V, where it sat at `m2n`'s VGS
+before. The pair's amp side is read with `amp` at the window's lower edge (0.275 V).
+
+| corner | x (V) | pfet input | pfet cascode | nfet cascode | nfet input | sense drop | tail | `m2a` | `m2b`, low edge |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 0.628 | 184 | 388 | 293 | 221 | 114 | 142 | 805 | 145 |
+| tt_m40 | 0.655 | 161 | 384 | 402 | 147 | 106 | 116 | 696 | 170 |
+| ss_27 | 0.676 | 292 | 232 | 280 | 269 | 126 | 153 | 681 | 134 |
+| ss_m40 | 0.699 | 290 | 211 | 406 | 175 | 117 | 125 | 574 | 161 |
+| ff_27 | 0.579 | 137 | 484 | 291 | 188 | 101 | 133 | 928 | 154 |
+| ff_m40 | 0.612 | 114 | 474 | 392 | 127 | 93 | 109 | 818 | 178 |
+| sf_27 | 0.605 | 296 | 299 | 291 | 200 | 114 | 143 | 636 | 143 |
+| sf_m40 | 0.630 | 294 | 276 | 391 | 133 | 106 | 117 | 526 | 169 |
+| fs_27 | 0.641 | 150 | 410 | 280 | 246 | 114 | 140 | 978 | 148 |
+| fs_m40 | 0.678 | 126 | 397 | 408 | 163 | 106 | 115 | 871 | 171 |
+
+The sizer's `--corners` check reads the same devices' VDS less vdsat at the ten corners: 59 mV or
+more for every signal device, 62 mV for `m2b` (ss_27) and 140 mV for the pfet cascode (ss_m40).
+
+### Figures over the corners
+
+Schematic, `signoff sim signoff/csa.toml op ac loop noise tran --schematic --samples 0` at 0259558,
+2026-12-24:
+
+| corner | idd (uA) | DC gain (dB) | PM (deg) | crossover (MHz) | ENC (e-) | INL+ (%) | INL- (%) | rise (ns) | gain at amp (mV/fC) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 8.69 | 76.6 | 83.9 | 1.91 | 32.1 | 0.02 | 0.23 | 106 | 240 |
+| tt_m40 | 8.38 | 75.7 | 82.7 | 2.24 | 28.3 | 0.09 | 0.26 | 90 | 241 |
+| ss_27 | 8.69 | 75.5 | 81.3 | 2.27 | 32.4 | 0.03 | 0.12 | 83 | 190 |
+| ss_m40 | 8.38 | 73.6 | 79.8 | 2.63 | 31.2 | 0.07 | 0.09 | 71 | 191 |
+| ff_27 | 8.69 | 73.6 | 86.8 | 1.53 | 31.9 | 0.03 | 0.52 | 138 | 304 |
+| ff_m40 | 8.37 | 73.3 | 85.7 | 1.85 | 27.1 | 0.10 | 0.55 | 115 | 306 |
+| sf_27 | 8.68 | 76.5 | 83.5 | 2.00 | 31.5 | 0.03 | 0.30 | 102 | 241 |
+| sf_m40 | 8.34 | 76.8 | 82.3 | 2.30 | 28.4 | 0.11 | 0.33 | 89 | 242 |
+| fs_27 | 8.70 | 74.7 | 85.2 | 1.63 | 32.7 | 0.01 | 0.17 | 121 | 238 |
+| fs_m40 | 8.39 | 73.8 | 83.1 | 2.16 | 28.4 | 0.08 | 0.20 | 92 | 240 |
+
+Extracted (capacitance only), `signoff run signoff/csa.toml --only drc,lvs,pex,spec -j 8` at 0259558,
+2026-12-24, DRC and LVS clean:
+
+| row | worst extracted figure | where |
+|---|---|---|
+| enc, enc_mc | 40.28 e-, 41.25 e- (limit 50) | fs_27, tt_27 sample 12 |
+| inl_pos, inl_pos_mc | 0.13 %, 0.10 % | ff_27, tt_27 sample 20 |
+| inl_neg, inl_neg_mc | 0.33 %, 0.20 % | ff_27, tt_27 sample 8 |
+| idd, idd_mc | 8.69 uA, 9.08 uA | ff_27, tt_27 sample 10 (8.13 the least) |
+| dc_gain, dc_gain_mc | 74.09 dB, 77.07 dB | ss_m40, tt_27 sample 15 |
+| pm, pm_mc | 72.88 deg, 78.51 deg | ss_m40, tt_27 sample 6 |
+| charge_gain | 169.9 to 245.7 mV/fC | ss_27 the least |
+| idd_overload | 10.57 uA (limit 12) | sf_27, after -10 fC |
+| area | 9663 um2 | bounding box |
+| rise (stretch) | 130 ns | ff_27 |
+
+At ss_m40 extraction costs 6.9 deg of pm, after the layout keeps `amp`, `in` and `gni` short (review
+X9); the first layout of the same circuit lost 19 deg there. ENC by term at tt 27 C on the schematic
+(`python3 -m also_sized.enc_terms --corner tt --temp 27` at 0259558): nfet input 25.6 e-, pfet input
+15.4, second stage 9.6, reset 3.6, servo 3.2, bias and filters 3.1, cascodes 2.5, follower 2.3, 32.1 in
+all; at fs_27 the second stage reads 10.6 e- of 32.7.
+
+### Overload
+
+The overload bench in the sign-off run above (extracted):
+
+| corner | idd at rest (uA) | idd_overload (uA), after | recovery after +10 fC (ms) | recovery after -10 fC (ms) |
+|---|---|---|---|---|
+| ss_m40 | 8.373 | 10.42, -10 fC | 1.91 | 1.50 |
+| sf_m40 | 8.340 | 10.49, -10 fC | 2.69 | 20.56 |
+| fs_m40 | 8.388 | 10.30, -10 fC | 3.06 | 3.49 |
+| tt_m40 | 8.375 | 10.39, -10 fC | 2.87 | 22.12 |
+| ff_m40 | 8.367 | 10.30, -10 fC | 3.95 | 26.02 |
+| ss_27 | 8.687 | 10.52, -10 fC | 6.73 | 5.81 |
+| sf_27 | 8.681 | 10.57, -10 fC | 5.15 | 5.51 |
+| fs_27 | 8.694 | 10.44, -10 fC | 5.77 | 6.67 |
+| tt_27 | 8.688 | 10.45, -10 fC | 5.47 | 6.44 |
+| ff_27 | 8.694 | 10.36, -10 fC | 4.70 | 6.72 |
+
+The peak lies 1.7 to 2.2 uA over rest. On the first pair trial at ff_m40 a probe of each supply lead
+put it 20 to 30 ns after -10 fC, while `amp` slewed to vdd: the pfet input adds 1.2 to 1.5 uA as `in`
+drops 13 mV, and without `mfl` the follower added 2.1 uA charging its load. The tail bounds the
+second stage: while `amp` slews `m2p` mirrors the whole tail, and once `amp` sits at vdd `m2p` has no
+VSD left and the stage draws the tail alone. The servo still winds up while `amp` is clipped, so the
+-10 fC recovery at tt_m40, sf_m40 and ff_m40 takes 20.6 to 26.0 ms, against 20.8 to 28.9 ms for `m2n`
+(review V18).
+
+### Start-up and crossings
+
+`signoff sim signoff/csa.toml startup --schematic --samples 0` at 0259558 settles at every corner,
+and the end of each run is the op bench's rest point (settled and rest_state 1): `amp` within 10 mV of
+vref after 41.5 (ss_m40) to 362.8 ms (fs_27). The power-up surge peaks at 11.1 to 41.8 uA in the
+first ms, against 64 to 108 uA for `m2n`. No operating point of a bench needs a `.nodeset`: where
+Newton fails, ngspice's transient fallback now powers the cell up for 1 s (review X5).
+
+`signoff sim signoff/csa_cross.toml op loop tran --samples 0` (extracted, capacitance only) at
+0259558, 2026-12-24:
+
+| corner | idd (uA) | PM (deg) | crossover (MHz) | gain at amp (mV/fC) | INL+ (%) | INL- (%) | rise (ns) | sense drop (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27 | 8.69 | 79.6 | 1.48 | 204 | 0.09 | 0.19 | 101 | 114 |
+| ss_m40, passives low | 8.35 | 82.4 | 1.58 | 248 | 0.10 | 0.27 | 94 | 87 |
+| ss_27, passives low | 8.69 | 82.8 | 1.38 | 249 | 0.10 | 0.29 | 109 | 94 |
+| ff_m40, passives high | 8.38 | 76.3 | 1.81 | 167 | 0.07 | 0.10 | 81 | 125 |
+| ff_27, passives high | 8.68 | 78.2 | 1.50 | 166 | 0.09 | 0.15 | 98 | 134 |
+
+Every row holds at the crossings.
+
 ## Circuit
 
 The amplifier has two stages. The first stage is a current-reuse pair, so that the current that
@@ -489,8 +643,9 @@ netlist at tt 27 C.
   would shorten both `in` and `gni`.
 - The planted cascode fault fails dc_gain, but no cascode mis-sizing that keeps the amplifier working
   fails INL (D17). The inl entry stays pending.
-- Start-up and overload. The supply current runs to 64 to 108 uA for tens of ms at power-up and
-  after large negative overloads or upward supply steps of 20 mV or more, because the second stage's
-  input has no current limit (review row V8). The start-up, vdd step and overload benches show it;
-  idd_overload (at most 12 uA) is unmet: of 41 trial limits, the one under 12 uA at every corner (G5)
-  loses 5.1 deg of pm and gains 2.8 e- of ENC (Overload, above).
+- Start-up and overload, for the circuit of `m2n`: the supply current ran to 64 to 108 uA for tens of
+  ms at power-up and after large negative overloads, because that second stage had no current limit
+  (review row V8). The pair stage bounds it (The pair stage, above): idd_overload reads 10.57 uA at
+  worst extracted.
+- The servo's wind-up after -10 fC (20.6 to 26.0 ms at the cold corners, review V18) is unchanged by
+  the pair stage.

@@ -108,6 +108,14 @@ checks only the cascode's part.
 The m2p share is the mirror's small-signal gain, gm of m2p over gm and gds of m2d plus gds of m2n
 (0.751 in the .op). The plain gm ratio (0.667) put it 13 % low.
 
+The case and its checks are of the circuit with `m2n` into the mirror, stored in
+tests/cases/noise/csa_tt27.spice. The pair stage that replaced it (doc/csa-hand-sizing.md, The pair
+stage) is described to the estimate by the sizer: `m2a` and `m2b` refer their drain noise to `x`
+through their own gm, `m2d` through m2a's at the mirror's gain times gm of m2a over the stage's
+transconductance, `m2p` through m2b's at gm of m2b over it, and the tail at what the mirror leaves
+uncancelled, (mirror gain times gm of m2a less gm of m2b) over their sum. Proof 1 holds that group at
+1.122 of ngspice's at tt 27 C (doc/sizing.md).
+
 ## Proof 2
 
 The noise bench runs .noise twice in one deck: at `shaped`, behind the in-netlist CR-RC, and at

@@ -10,20 +10,22 @@ the sized design goes through `signoff run signoff/csa.toml` like any other.
 specs/pixel_csa.toml holds what a user sets: vdd, vref, the bias current, Cdet, the full-scale
 charge, the peaking time, the ENC target (45 e-, under the limit of 50 e-), the output window, the
 corners and temperatures, and the architecture that the ENC work settled (current-reuse first
-stage with the nfet input behind `cc` and a servo, an nfet second stage into a pfet mirror, an
-nfet_03v3_nvt follower). The binding limits (ENC, idd, dc gain, phase margin) are read from
+stage with the nfet input behind `cc` and a servo, an nfet pair with a tail into a pfet mirror as the
+second stage, an nfet_03v3_nvt follower). The binding limits (ENC, idd, dc gain, phase margin) are read from
 signoff/csa.limits.toml. Cf and the other capacitors are the record's, and their values come from
 the kit's MIM density and width offset.
 
-The designer gives, for each signal device (`min`, `mni`, `mci`, `mcn`, `m2n`, `m2p`), the rest-point
+The designer gives, for each signal device (`min`, `mni`, `mci`, `mcn`, `m2a`, `m2b`, `m2p`), the rest-point
 VDS and VSB of the headroom plan and the least VDS - vdsat it may keep, and either a gm/ID and an L
 or the choices to search: a gm/ID range and a list of lengths. The two inputs are searched; the
 cascodes and the second stage keep the designer's gm/ID and L, because their VGS sets the rest
-points of the plan (`x` sits at m2n's VGS, the cascodes' sources at their gates less VGS). `m2d`
-takes the fingers of `m2p`, so the mirror stays 1 to 1 by area. The `[split]` table gives the idd
-budget, the pm target, the resistor and the sink that set the current split, the gm/ID grid step
-and the ENC tolerance. The 43 other bias, filter, servo and reset transistors, every capacitor and
-every resistor but `rse` are kept as drawn, and the report lists them.
+points of the plan (`x` sits at the tail plus m2a's VGS, the cascodes' sources at their gates less
+VGS). `m2p` takes a whole multiple of the mirror ratio in fingers (2) and `m2d` that many fewer, and
+`[architecture]` names the replica diode (`mbrd`) whose VGS sets the pair's reference. The `[split]`
+table gives the idd budget, the pm target, the crossover bound, the resistor and the tail that set the
+current split, the gm/ID grid step and the ENC tolerance. The other bias, filter, servo and reset
+transistors, every capacitor and every resistor but `rse` are kept as drawn, and the report lists
+them.
 
 ## Method
 
@@ -31,16 +33,18 @@ every resistor but `rse` are kept as drawn, and the report lists them.
   reads its current at its own VDS). The servo makes the nfet input carry the reference current
   times the resistance ratio of `rref` over `rse`, with the high_po resistor's 995 ohm/um and
   485 ohm a head (both read from the op bench's drops). The pfet input carries that plus the
-  reference. The second stage's input current follows from its output sink through the mirror at
-  amp's VSD.
-- Current split. For each count of fingers of the second stage's sink `m2s` (1 to 6), the sizer
+  reference. The tail's current parts between `m2d`'s branch and `m2p`'s at the VSG where the two
+  together carry it, `m2p` at amp's VSD and `m2d` at its own VSG, so with fingers of L 0.35 um the
+  output branch carries 3.2 times the input's on a 1 to 2 mirror (0.94 and 0.30 uA at tt 27 C).
+- Current split. For each count of fingers of the second stage's tail `m2t` (3 to 7), the sizer
   cuts `rse` so that the predicted idd at tt 27 C equals the budget (8.6 uA, leaving 1.4 uA of the
   limit to the mismatch, the corners and the estimate), rounded up to 0.01 um so that it stays
   within it. More sink fingers lower the second stage's noise and raise the pm, and leave less
   current to the inputs. The split of least predicted ENC whose pm reaches the target (78 deg at
-  tt 27 C) and whose crossover stays within the bound (1.75 MHz at tt 27 C) is kept. The crossover
-  bound stands in for what the pm estimate cannot see: it reads 83 to 84 deg at all ten corners,
-  from the tables, for designs whose extracted pm at ss_m40 was 65.9 and 55.6 deg (review row Z6).
+  tt 27 C) and whose crossover stays within the bound (2.1 MHz at tt 27 C) is kept. The crossover
+  bound stands in for what the pm estimate cannot see, the wiring at `amp` (review rows Z6 and X9).
+  It was 1.75 MHz for the stage of `m2n`, whose extracted pm lost 10 deg; the pair stage loses 7 deg
+  at the same corner once the layout keeps `amp` short.
 - gm/ID and L. Each searched device in turn runs over its gm/ID grid (0.5 1/V steps) and its
   lengths with the others held, until no device moves: first at the middle of the sink's range,
   then once more at the chosen split. The sizer keeps the least ENC, and among designs within 0.5 %
@@ -53,7 +57,10 @@ every resistor but `rse` are kept as drawn, and the report lists them.
 - Margins from the tables. At each of the ten corner-temperatures the same current in the same
   width gives vdsat, and VDS of the plan less vdsat must keep the device's margin. Where a device's
   VDS follows `amp` (`m2p`, whose VSD is vdd - amp), the check is made at both edges of the output
-  window too. A design that loses a margin is refused.
+  window too, and for `m2b`, whose drain is `amp` and whose source is the tail, the VDS is the edge
+  less the tail. The tail's own VDS at each corner is the replica's VGS less `m2b`'s, both from the
+  tables, and it must keep vdsat plus the 20 mV that `[[fixed]] m2t` gives. A design that loses a
+  margin is refused.
 - Margins at the solved bias point (`--corners`). The plan's VDS is the rest point at tt 27 C. The
   cascode gates come from replica chains whose triode devices (L 17 and 20 um, regular-Vt nfets of
   L 20 um among them) lie off the tables' grid, so the tables cannot solve the rest point at the
@@ -63,12 +70,72 @@ every resistor but `rse` are kept as drawn, and the report lists them.
   that follows `amp` to both edges of the window, and refuses a design that loses a margin.
 - Predictions. Gm is the pfet's gm plus the nfet's times the coupling of `cc` against the gate
   node. The first-stage output resistance is the two cascodes over their inputs in parallel. The
-  second stage's gain counts the mirror's gain (gm of m2p over gm and gds of m2d and gds of m2n)
-  and the resistance at `amp`. The crossover is Gm times the second stage's gain times Cf over the
-  input capacitance, over 2 pi Cx, and the phase margin counts the poles at `amp` and at the mirror.
-  ENC by term comes from the ENC estimate (doc/noise.md) on the sized devices.
+  second stage's transconductance is the mirror's gain (gm of m2p over gm and gds of m2d and gds of
+  m2a) plus one, times the pair's two gm in series, and the resistance at `amp` counts m2b's gds
+  divided by its source's degeneration through m2a. The crossover is Gm times the second stage's gain
+  times Cf over the input capacitance, over 2 pi Cx, and the phase margin counts the pole at `amp`
+  and the mirror's pole with its zero at (mirror gain + 1) times it, because the share of the signal
+  that `m2b` carries does not pass the mirror. ENC by term comes from the ENC estimate
+  (doc/noise.md) on the sized devices; a second-stage drain's noise reaches `x` through the gm of
+  m2a or m2b at the share that the pair's split and the mirror give it, and the tail's at what the
+  mirror leaves uncancelled.
 
 ## The sized design
+
+`also-sized size csa` at 0259558, on 2026-12-24, predicts 241 designs in about 12 s and chooses
+(the inputs here as first searched, at 5 tail fingers):
+
+| m2t fingers | second stage (uA) | first stage (uA) | rse (um) | pm (deg) | crossover (MHz) | ENC (e-) | kept |
+|---|---|---|---|---|---|---|---|
+| 3 | 0.617 | 6.658 | 16.63 | 78.5 | 2.22 | 33.07 | no |
+| 4 | 0.823 | 6.453 | 17.21 | 80.5 | 2.27 | 32.60 | no |
+| 5 | 1.028 | 6.247 | 17.83 | 82.8 | 2.10 | 32.32 | yes |
+| 6 | 1.234 | 6.042 | 18.49 | 83.9 | 2.04 | 32.30 | yes |
+| 7 | 1.440 | 5.837 | 19.2 | 84.5 | 2.03 | 32.43 | yes |
+
+The tail gets 6 fingers and `rse` 18.49 um. Searched again there, the pfet input takes 12 fingers at
+L 0.35 um (gm/ID 16.4) and the nfet input 12 at L 0.26 um (gm/ID 22.4). The pair follows its
+currents: `m2a` 2 fingers, `m2b` 5, `m2p` 4 and `m2d` 2. Predicted ENC 32.3 e-, pm 83.9 deg,
+crossover 2.04 MHz and idd 8.60 uA at tt 27 C.
+
+Proof 1 for this design (`also-sized size csa --dry-run --proof --corners` at 0259558, 2026-12-24):
+
+| figure | predicted | ngspice | ratio |
+|---|---|---|---|
+| gm min (uS) | 99.22 | 100.1 | 0.991 |
+| gm mni (uS) | 130.8 | 132.3 | 0.989 |
+| gm mci (uS) | 90.2 | 91.2 | 0.989 |
+| gm mcn (uS) | 134.2 | 135.6 | 0.990 |
+| gm m2a (uS) | 6.65 | 6.793 | 0.979 |
+| gm m2b (uS) | 20.87 | 21.08 | 0.990 |
+| gm m2d (uS) | 4.77 | 4.804 | 0.993 |
+| gm m2p (uS) | 14.43 | 14.2 | 1.016 |
+| dc gain (dB) | 81.57 | 76.57 | +5.0 dB |
+| pm (deg) | 83.85 | 83.88 | 1.000 |
+| loop-gain plateau (dB) | 37.82 | 34.96 | +2.9 dB |
+| crossover (MHz) | 2.036 | 1.912 | 1.064 |
+| idd (uA) | 8.598 | 8.69 | 0.989 |
+| ENC pfet input (e-) | 16.83 | 15.42 | 1.092 |
+| ENC nfet input (e-) | 22.16 | 25.57 | 0.867 |
+| ENC cascodes (e-) | 2.225 | 2.512 | 0.886 |
+| ENC second stage (e-) | 10.73 | 9.565 | 1.122 |
+| ENC bias and filters (e-) | 2.426 | 3.116 | 0.778 |
+| ENC follower (e-) | 1.845 | 2.332 | 0.791 |
+| ENC reset and servo at full shot (e-) | 11.81 | 11.27 | 1.048 |
+| ENC total (e-) | 32.3 | 33.99 | 0.950 |
+
+Three checks miss and stay listed in tests/test_size.py: bias and filters (0.778, as before), the
+follower (0.791, just past 20 %) and the dc gain, 5.0 dB over ngspice against the 3 dB held. A
+probe of the second stage alone reads its gain 1.6 dB under the prediction, so the tables' output
+conductance at `amp` is about 20 % low (review X8). The tail's split holds within 2 % of the opdev
+bench's currents (`test_the_tail_split_matches_ngspice_at_tt_27`).
+
+The rest point ngspice solves keeps every signal device 59 mV over vdsat or more (`min` at ff_m40),
+`m2b` at the window's lower edge 62 mV (ss_27) and the pfet cascode 140 mV (ss_m40); the tables gave
+`m2b` 72 mV there. Extracted, every row holds (doc/csa-hand-sizing.md, The pair stage): ENC 40.28 e-
+(fs_27) and 41.25 e- (sample 12), pm 72.88 deg (ss_m40), idd_mc 9.08 uA, idd_overload 10.57 uA.
+
+## The first sized design (the stage of `m2n`)
 
 `also-sized size csa` at 217e349, on 2026-12-24, predicts 244 designs in about 25 s on one core
 and chooses (the inputs here as first searched, at 3 sink fingers):
@@ -188,7 +255,8 @@ exit 1, and cells/csa.json is left as it was.
 
 ## Not done yet
 
-The th's sizer (size_th.py) is not built yet; signoff/pending keeps it under also-sized:size. The
+The first-stage inputs moved from 13 and 7 fingers to 12 and 12 with the pair stage, because its
+second-stage current and the crossover bound changed the split. The th's sizer (size_th.py) is not built yet; signoff/pending keeps it under also-sized:size. The
 rest point of the tables' margin check is the designer's plan at tt 27 C, because the cascodes'
 bias chains lie off the tables' grid; `--corners` checks the margins at the rest point ngspice
 solves instead.
