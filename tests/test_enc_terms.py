@@ -65,6 +65,19 @@ def test_missing_options_fail(tmp_path, config):
         enc_terms.options(tmp_path)
 
 
+def test_the_sign_off_init_lines_reach_the_deck():
+    assert enc_terms.init_lines(Path(__file__).parents[1]) == ["optran 1 1 1 1m 1 0"]
+
+
+@pytest.mark.parametrize("config", ['[spice]\noptions = "gmin=1e-15"\ninit = "optran"\n',
+                                    '[spice]\noptions = "gmin=1e-15"\ninit = [1]\n', "not toml [", "spice = 1\n"])
+def test_garbled_init_lines_fail(tmp_path, config):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/csa.toml").write_text(config)
+    with pytest.raises(enc_terms.TermError):
+        enc_terms.init_lines(tmp_path)
+
+
 def test_parts_split_each_term_into_thermal_and_flicker():
     folder = Path(__file__).parent / "cases/enc_parts"
     parts = enc_terms.group_parts((folder / "summary.txt").read_text().splitlines(), (folder / "gain.txt").read_text())

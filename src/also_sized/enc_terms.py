@@ -84,13 +84,22 @@ def group_parts(noise_lines, gain_text):
     return found
 
 
-def options(root):
-    """The simulator options that every bench of the sign-off configuration runs with."""
+def spice_table(root):
+    """The [spice] table of the sign-off configuration."""
     path = root / "signoff/csa.toml"
     try:
-        found = tomllib.loads(path.read_text())["spice"]["options"]
+        found = tomllib.loads(path.read_text())["spice"]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise TermError(f"{path}: no [spice] options ({error})") from error
+        raise TermError(f"{path}: no [spice] table ({error})") from error
+    if not isinstance(found, dict):
+        raise TermError(f"{path}: [spice] must be a table")
+    return path, found
+
+
+def options(root):
+    """The simulator options that every bench of the sign-off configuration runs with."""
+    path, table = spice_table(root)
+    found = table.get("options")
     if not isinstance(found, str) or not found.strip():
         raise TermError(f"{path}: [spice] options must be a non-empty string")
     return found
@@ -98,11 +107,8 @@ def options(root):
 
 def init_lines(root):
     """The start-up lines of the sign-off configuration, such as its transient fallback."""
-    path = root / "signoff/csa.toml"
-    try:
-        found = tomllib.loads(path.read_text())["spice"].get("init", [])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, AttributeError) as error:
-        raise TermError(f"{path}: no [spice] table ({error})") from error
+    path, table = spice_table(root)
+    found = table.get("init", [])
     if not isinstance(found, list) or not all(isinstance(line, str) for line in found):
         raise TermError(f"{path}: [spice] init must be a list of lines")
     return found

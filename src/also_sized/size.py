@@ -361,46 +361,34 @@ class Sizer:
         return found
 
     def tail_margins(self, chosen):
-        """(m2t, corner, VDS - vdsat) of the tail and (m2b, corner, VDS - vdsat) of the pair's amp side at
-        the window's low edge, where the tail sits at the reference's VGS less m2b's. The reference is a
-        diode (pair_reference) fed from vbp at the bias current."""
-        arch, fixed = self.spec["architecture"], {row["name"]: row for row in self.spec["fixed"]}
-        replica, tail, pair = self.device(arch["pair_reference"]), self.device(self.spec["split"]["sink"]), chosen["m2b"]
-        plan, low = self.plan["m2b"], self.spec["window"][0]
-        least = fixed["m2t"].get("margin", 0.0)
+        """(corner, VDS - vdsat) of the tail at each corner. The tail sits at the reference's VGS less m2b's;
+        the reference is a diode (pair_reference) fed from vbp at the bias current."""
+        replica, tail = self.device(self.spec["architecture"]["pair_reference"]), self.device(self.spec["split"]["sink"])
+        pair, plan, device = chosen["m2b"], self.plan["m2b"], self.device("m2b")
         found = []
         for corner in self.spec["corners"]:
             for temp in self.spec["temps"]:
-                pair_name = kit.pair_name(corner, int(temp))
                 nfet = self.table(replica["type"], corner, int(temp))
                 reference = vgs_at(nfet, self.spec["ibias"] / self.width(replica["name"]), replica["l"], 0, 0, diode=True)
+                pair_table = self.table(device["type"], corner, int(temp))
                 level = plan["vsb"]
                 for _ in range(3):
-                    vgs = vgs_at(self.table(self.device("m2b")["type"], corner, int(temp)),
-                                 pair.current / (pair.fingers * self.device("m2b")["w"]), plan["l"],
-                                 plan["vds"], level)
-                    level = reference - vgs
-                if level <= 0:
-                    found.append(("m2t", pair_name, level))
-                    continue
-                per_um = self.currents_at(corner, temp) / self.width(tail["name"])
-                tail_table = self.table(tail["type"], corner, int(temp))
-                vdsat = tail_table.at_vgs("vdsat", vgs_at(tail_table, per_um, tail["l"], level, 0.0), tail["l"],
-                                          level, 0.0)
-                found.append(("m2t", pair_name, level - vdsat - least))
-                pair_table = self.table(self.device("m2b")["type"], corner, int(temp))
-                vgs = vgs_at(pair_table, pair.current / (pair.fingers * self.device("m2b")["w"]), plan["l"],
-                             low - level, level)
-                found.append(("m2b", pair_name, low - level - pair_table.at_vgs("vdsat", vgs, plan["l"], low - level,
-                                                                                level) - plan["margin"]))
+                    level = reference - vgs_at(pair_table, pair.current / (pair.fingers * device["w"]), plan["l"],
+                                               plan["vds"], level)
+                margin = level
+                if level > 0:
+                    tail_table = self.table(tail["type"], corner, int(temp))
+                    per_um = self.tail_current(corner, temp) / self.width(tail["name"])
+                    margin -= tail_table.at_vgs("vdsat", vgs_at(tail_table, per_um, tail["l"], level, 0.0),
+                                                tail["l"], level, 0.0)
+                found.append((kit.pair_name(corner, int(temp)), margin))
         return found
 
-    def currents_at(self, corner, temp):
+    def tail_current(self, corner, temp):
         """The tail's current at a corner, mirrored from the bias reference."""
-        nfet = self.table("nfet_01v8_lvt", corner, int(temp))
         tail, fixed = self.device(self.spec["split"]["sink"]), {row["name"]: row for row in self.spec["fixed"]}
-        return mirrored(nfet, self.spec["ibias"] / self.width("mbn"), self.device("mbn")["l"], tail["l"],
-                        self.width(tail["name"]), fixed["m2t"]["vds"])
+        return mirrored(self.table(tail["type"], corner, int(temp)), self.spec["ibias"] / self.width("mbn"),
+                        self.device("mbn")["l"], tail["l"], self.width(tail["name"]), fixed["m2t"]["vds"])
 
     def check_drawable(self):
         for device in self.record["devices"]:
@@ -445,9 +433,7 @@ class Sizer:
             raise SizeError(f"the servo resistor {split['resistor']} would be {length:g} um long, under 1 um")
         self.device(split["resistor"])["l"] = length
 
-    def tail_margin(self, name):
-        if name == "m2b":
-            return self.plan["m2b"]["margin"]
+    def tail_margin(self):
         return next(row for row in self.spec["fixed"] if row["name"] == "m2t").get("margin", 0.0)
 
     def margin_of(self, name, point):
@@ -473,9 +459,7 @@ class Sizer:
             lost = [(name, pair, value) for name in SIGNAL
                     for pair, value in self.margin_of(name, chosen[name]).items()
                     if value < self.plan[name]["margin"]]
-            # the tail's rows hold what is left past their margin, so any below zero is short
-            lost += [(name, pair, value + self.tail_margin(name)) for name, pair, value in self.tail_margins(chosen)
-                     if value < 0]
+            lost += [("m2t", pair, value) for pair, value in self.tail_margins(chosen) if value < self.tail_margin()]
             figures = self.predict(currents, chosen)
             ok = (not lost and figures["pm_deg"] >= split["pm_target"]
                   and figures["crossover_hz"] <= split["crossover_max"]
@@ -493,7 +477,7 @@ class Sizer:
         if near.lost:
             name, pair, value = min(near.lost, key=lambda item: item[2])
             return (f"{name} keeps {value * 1e3:.0f} mV of VDS over vdsat at {pair}, under its "
-                    f"{(self.plan[name]['margin'] if name in self.plan else self.tail_margin(name)) * 1e3:.0f} mV "
+                    f"{(self.plan[name]['margin'] if name in self.plan else self.tail_margin()) * 1e3:.0f} mV "
                     f"({len(near.lost)} device-corners short)")
         split = self.spec["split"]
         pm = max(trial.figures["pm_deg"] for trial in trials if not trial.lost)
