@@ -35,8 +35,8 @@ lut: setup
 	$(PYTHON) -m also_sized.cli lut --grid specs/lut_ci.toml --out build/lut -j $(JOBS)
 
 # SIZING
-# Rewrites cells/csa.json from specs/pixel_csa.toml and the tables, and build/views/csa.spice from
-# it; `make views` copies the views over the committed ones.
+# Rewrites cells/csa.json from specs/pixel_csa.toml and the tables; `make views` then builds the
+# netlist, the bench conditions and the layout from it and copies them over the committed ones.
 size: lut hdl21
 	$(PYTHON) -m also_sized.cli size csa --spec specs/pixel_csa.toml
 
@@ -49,6 +49,11 @@ build/views/%.spice: cells/%.json $(GENERATOR) | hdl21
 	mkdir -p build/views
 	$(PYTHON) -m also_sized.generate $< -o $@
 
+# The specification's detector, full scale and peaking, as the .params that every bench reads
+build/views/%.bench.spice: cells/%.json src/also_sized/generate.py src/also_sized/netlist.py
+	mkdir -p build/views
+	$(PYTHON) -m also_sized.generate $< --bench -o $@
+
 build/views/%.tcl: cells/%.json $(wildcard src/also_sized/layout/*.py)
 	mkdir -p build/views
 	$(PYTHON) -m also_sized.layout $< -o $@
@@ -57,10 +62,10 @@ build/gds/%.gds: build/views/%.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
 
-netlist: $(CELLS:%=build/views/%.spice) $(CELLS:%=build/views/%.tcl)
+netlist: $(CELLS:%=build/views/%.spice) $(CELLS:%=build/views/%.bench.spice) $(CELLS:%=build/views/%.tcl)
 
 views: netlist
-	for cell in $(CELLS); do cp build/views/$$cell.spice cells/; cp build/views/$$cell.tcl layout/; done
+	for cell in $(CELLS); do cp build/views/$$cell.spice build/views/$$cell.bench.spice cells/; cp build/views/$$cell.tcl layout/; done
 
 gds: netlist $(CELLS:%=build/gds/%.gds)
 

@@ -123,7 +123,7 @@ def test_enc_white_noise_either_side_of_limit(case, enc):
 
 def own_limit(figure):
     config = tomllib.loads((ROOT / "signoff/csa.toml").read_text())
-    (bound,) = [entry["max"] for entry in config["spec"] if entry["figure"] == figure]
+    (bound,) = {entry["max"] for entry in config["spec"] if entry["figure"] == figure}
     return bound
 
 
@@ -133,6 +133,18 @@ def test_proof2_error_either_side_of_its_row(case, error):
     assert done.returncode == 0, done.stderr
     assert figures["proof2_error_pct"] == pytest.approx(error, abs=0.05)
     assert (figures["proof2_error_pct"] <= own_limit("noise.proof2_error_pct")) == (error < 2)
+
+
+def test_proof2_weights_with_the_peaking_the_deck_wrote():
+    # A flat density through a 2 us CR-RC: weighted at 2 us it gives back 49 e-, at 1 us sqrt(2) times that
+    done, figures = run("enc.py", CASES / "enc_peaking_2u")
+    assert done.returncode == 0, done.stderr
+    assert figures["enc_weighted_e"] == pytest.approx(49.0, rel=2e-3)
+    assert figures["proof2_error_pct"] < 0.2
+    done, figures = run("enc.py", CASES / "enc_peaking_2u_read_1u")
+    assert done.returncode == 0, done.stderr
+    assert figures["enc_weighted_e"] == pytest.approx(49.0 * math.sqrt(2), rel=2e-3)
+    assert figures["proof2_error_pct"] > own_limit("noise.proof2_error_pct")
 
 
 def test_enc_shot_added_on_flat_transfer():
@@ -150,7 +162,7 @@ def test_enc_shot_added_on_flat_transfer():
     "enc_no_gain", "enc_bad_gain", "enc_garbled", "enc_no_spectrum", "inl_flat",
     "enc_no_shot_files", "enc_no_transfer", "enc_garbled_transfer", "enc_transfer_off_grid",
     "enc_no_currents", "enc_garbled_currents", "enc_negative_current", "enc_nan_current",
-    "enc_no_out_spectrum", "enc_garbled_integral",
+    "enc_no_out_spectrum", "enc_garbled_integral", "enc_no_shaper", "enc_garbled_shaper",
 ])
 def test_enc_bad_input_fails(case):
     done, figures = run("enc.py", CASES / case)

@@ -95,3 +95,45 @@ def test_shielded_net_of_the_record_is_accepted():
     sizing = record([mos()])
     sizing["shielded"] = ["b"]
     netlist.check(sizing)
+
+
+# BENCH CONDITIONS
+
+BENCH = {"detector": 500e-15, "full_scale": 1e-15, "peaking": 1e-6}
+
+
+def test_bench_conditions_are_the_committed_ones():
+    text = netlist.bench_parameters(netlist.load(ROOT / "cells/csa.json"), "cells/csa.json")
+    assert text == (ROOT / "cells/csa.bench.spice").read_text()
+    assert text.splitlines()[1] == ".param cdet=5e-13 qfull=1e-15 peaking=1e-06"
+
+
+@pytest.mark.parametrize("bench, message", [
+    ({"detector": 500e-15, "full_scale": 1e-15}, "bench must hold"),
+    (dict(BENCH, colour=1), "bench must hold"),
+    (dict(BENCH, peaking=-1e-6), "bench peaking must be a positive number"),
+    (dict(BENCH, detector=0), "bench detector must be a positive number"),
+    (dict(BENCH, full_scale=True), "bench full_scale must be a positive number"),
+    (dict(BENCH, peaking="1u"), "bench peaking must be a positive number"),
+    ("500f", "bench must hold"),
+])
+def test_bad_bench_conditions_are_refused(bench, message):
+    sizing = record([mos()])
+    sizing["bench"] = bench
+    with pytest.raises(netlist.SizingError, match=message):
+        netlist.check(sizing)
+
+
+def test_a_record_without_bench_conditions_writes_none(tmp_path):
+    path = tmp_path / "cut.json"
+    path.write_text(json.dumps(record([mos()])))
+    result = subprocess.run([sys.executable, "-m", "also_sized.generate", str(path), "--bench"],
+                            capture_output=True, text=True, cwd=ROOT, env={"PYTHONPATH": str(ROOT / "src")})
+    assert result.returncode == 1 and result.stdout == ""
+    assert "holds no bench conditions" in result.stderr
+
+
+def test_another_detector_and_peaking_reach_the_parameters():
+    sizing = record([mos()])
+    sizing["bench"] = dict(BENCH, detector=1.2e-12, peaking=2.5e-6)
+    assert ".param cdet=1.2e-12 qfull=1e-15 peaking=2.5e-06\n" in netlist.bench_parameters(sizing, "cut.json")

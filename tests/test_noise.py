@@ -342,8 +342,10 @@ def injected(tmp_path_factory):
             steps.append(f"alter i.xdut.iinject{index - 1} acmag = 0")
         steps += [f"alter i.xdut.iinject{index} acmag = 1", "ac lin 1 100k 100k",
                   f"print vm(amp)/ac1.from_in"]
+    detector = noise.read_case(CASES / "csa_tt27.toml").detector
     (folder / "deck.sp").write_text(
-        f"{head}\n.lib {library} tt\n.include cell.spice\n.option {enc_terms.options(ROOT)}\n.temp 27\n"
+        f"{head}\n.lib {library} tt\n.include cell.spice\n.param cdet={detector:g}\n"
+        f".option {enc_terms.options(ROOT)}\n.temp 27\n"
         f"{body}\niinject 0 in dc 0 ac 1\n.control\n" + "\n".join(steps) + "\n.endc\n.end\n")
     (folder / ".spiceinit").write_text(enc_terms.SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)

@@ -58,17 +58,29 @@ def test_the_committed_record_is_the_sizers(copied, capsys):
     assert "| m2p | 0.35 | 4 | 15.4 | 14.4 | 0.273 | 196 at fs_27 |" in out
     assert "| m2d | 0.35 | 2 |" in out
     assert "Chosen: 6 fingers of m2t, rse 18.49 um." in out
-    assert "netlist build/views/csa.spice written by the Hdl21 generator" in out
+    assert "make views builds its netlist" in out
 
 
-def test_the_size_report_names_the_fallback_without_the_venv(copied, capsys, monkeypatch):
+def test_size_leaves_the_views_to_make(copied, capsys):
+    # A netlist written here by the sizer's own Python would be the Jinja2 fallback's where the
+    # sizer runs outside the venv, and make would take it as newer than the record.
     needs_tables()
-    monkeypatch.setenv("ALSO_SIZED_HDL21_VENV", str(copied / "no-venv"))
-    code, unchanged = run(copied)
-    assert code == 0 and unchanged, capsys.readouterr().err
-    out = capsys.readouterr().out
-    assert "netlist build/views/csa.spice written by the Jinja2 fallback (there is no venv" in out
-    assert (copied / "build/views/csa.spice").read_text().startswith("* csa from cells/csa.json by the Jinja2 fallback")
+    record = json.loads(RECORD.read_text())
+    record["devices"][0]["fingers"] += 1
+    code, unchanged = run(copied, record=record)
+    assert code == 0 and not unchanged, capsys.readouterr().err
+    assert not (copied / "build").exists()
+    assert json.loads((copied / "cells/csa.json").read_text()) == json.loads(RECORD.read_text())
+
+
+def test_the_record_keeps_the_specifications_bench_conditions(copied, capsys):
+    needs_tables()
+    text = SPEC.read_text().replace("peaking = 1e-6 ", "peaking = 1.5e-6 ", 1)
+    assert text != SPEC.read_text()
+    code, unchanged = run(copied, text, extra=["--out", "sized.json"])
+    assert code == 0, capsys.readouterr().err
+    assert json.loads((copied / "sized.json").read_text())["bench"] == {
+        "detector": 500e-15, "full_scale": 1e-15, "peaking": 1.5e-6}
 
 
 def fingers_of(out, name):
@@ -166,36 +178,39 @@ def one_line_error(capsys, said):
     assert err.startswith("error: ") and err.count("\n") == 1 and said in err, err
 
 
+def refusal(capsys, said, design=True):
+    """A refusal names what the nearest design lacks, its ENC, pm and idd, and the inputs that bound it."""
+    lines = capsys.readouterr().err.splitlines()
+    assert lines[0].startswith("error: ") and said in lines[0], lines
+    assert lines[-1].startswith("  bound by "), lines
+    if design:
+        assert len(lines) == 3 and lines[1].startswith("  best design: ENC ") and " pm " in lines[1] and " idd " in lines[1]
+    else:
+        assert len(lines) == 2
+    return lines
+
+
 @pytest.mark.parametrize("change, said", [
     (lambda text: "not toml [", "not TOML"),
     (lambda text: text.replace("vdd = 1.2\n", ""), "no vdd"),
     (lambda text: text.replace('name = "min"', 'name = "nokit"'), "signal devices must be"),
     (lambda text: text.replace('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["nokit"]'), "unknown corner"),
-    (lambda text: text.replace("enc_target = 45", "enc_target = 20"), "no design reaches the ENC target"),
-    (lambda text: text.replace("margin = 0.05", "margin = 0.5", 1), "under its 500 mV"),
     (lambda text: text.replace("l = [0.35, 0.5, 1.0]", "l = [0.3, 0.5, 1.0]", 1), "outside the model bins"),
     (lambda text: text.replace("gm_id = [12.0, 22.0]", "gm_id = [12.0, 45.0]", 1), "gm_id must lie in 1 to 40"),
     (lambda text: text.replace("gm_id = [12.0, 22.0]", "gm_id = [22.0, 12.0]", 1), "the least first"),
     (lambda text: text.replace("gm_id = [12.0, 22.0]", "gm_id = []", 1), "empty list"),
-    (lambda text: text.replace("gm_id = [12.0, 22.0]\nl = [0.35, 0.5, 1.0]", "gm_id = 31\nl = 0.5", 1),
-     "outside the tables"),
     (lambda text: text.replace("l = [0.35, 0.5, 1.0]", "l = [0.5, 0.5]", 1), "repeat one"),
     (lambda text: text.replace("idd_budget = 8.6e-6", "idd_budget = 2.0e-6"), "leaves no current"),
-    (lambda text: text.replace("pm_target = 78.0", "pm_target = 95.0"), "under the target of 95 deg"),
-    (lambda text: text.replace("crossover_max = 2.1e6", "crossover_max = 1.0e3"), "over the bound of 0.001 MHz"),
-    (lambda text: text.replace("crossover_max = 2.1e6", "crossover_max = 0.5e6"), "no design reaches the ENC target"),
     (lambda text: text.replace("sink_fingers = [3, 7]", "sink_fingers = [7, 3]"), "sink_fingers must be"),
     (lambda text: text.replace("sink_fingers = [3, 7]", "sink_fingers = [3.5, 7]"), "sink_fingers must be"),
     (lambda text: text.replace('second_stage = "nfet pair with a tail into a pfet mirror"',
                                'second_stage = "nfet into a pfet mirror"'), "the one the sizer models"),
     (lambda text: text.replace("mirror_ratio = 2 ", "mirror_ratio = 0 "), "mirror_ratio must be"),
     (lambda text: text.replace('pair_reference = "mbrd"', 'pair_reference = "nokit"'), "the record has no device nokit"),
-    (lambda text: text.replace("margin = 0.02", "margin = 0.2"), "m2t keeps"),
     (lambda text: text.replace('resistor = "rse"', 'resistor = "rref"'), "lower resistor"),
     (lambda text: text.replace("enc_tolerance = 0.005", "enc_tolerance = 0.5"), "enc_tolerance must lie"),
     (lambda text: text.replace("idd_budget = 8.6e-6", 'idd_budget = "nine"'), "idd_budget must be a number"),
     (lambda text: text + "colour = 1\n", "unknown key colour"),
-    (lambda text: text.replace("window = [0.275, 0.925]", "window = [0.275, 1.15]"), "m2p keeps"),
     (lambda text: text.replace('swing = "vdd - amp"', 'swing = "sideways"'), "swing must be one of"),
     (lambda text: text.replace('servo_ratio_from = ["rref", "rse"]', 'servo_ratio_from = ["rref", "nokit"]'),
      "no resistor nokit"),
@@ -207,6 +222,54 @@ def test_bad_specifications_fail_in_one_line_and_leave_the_record(copied, capsys
     code, unchanged = run(copied, text)
     assert code == 1 and unchanged
     one_line_error(capsys, said)
+
+
+# A refusal: the specification reads well, but no design meets it
+@pytest.mark.parametrize("change, said, bound", [
+    (lambda text: text.replace("enc_target = 45", "enc_target = 20"), "no design reaches the ENC target",
+     "enc_target (20 e-); of the ENC"),
+    (lambda text: text.replace("margin = 0.05", "margin = 0.5", 1), "under its 500 mV", "the margin of signal"),
+    (lambda text: text.replace("pm_target = 78.0", "pm_target = 95.0"), "under the target of 95 deg",
+     "split.pm_target (95 deg)"),
+    (lambda text: text.replace("crossover_max = 2.1e6", "crossover_max = 1.0e3"), "over the bound of 0.001 MHz",
+     "split.crossover_max (0.001 MHz"),
+    (lambda text: text.replace("crossover_max = 2.1e6", "crossover_max = 0.5e6"), "no design reaches the ENC target",
+     "enc_target (45 e-)"),
+    (lambda text: text.replace("margin = 0.02", "margin = 0.2"), "m2t keeps", "the margin of fixed m2t (200 mV)"),
+    (lambda text: text.replace("window = [0.275, 0.925]", "window = [0.275, 1.15]"), "m2p keeps",
+     "the margin of signal m2p"),
+])
+def test_a_refusal_names_the_best_design_and_its_bounds(copied, capsys, change, said, bound):
+    needs_tables()
+    text = change(SPEC.read_text())
+    assert text != SPEC.read_text(), "the case's edit found nothing to change"
+    code, unchanged = run(copied, text)
+    assert code == 1 and unchanged
+    lines = refusal(capsys, said)
+    assert bound in lines[-1], lines
+
+
+def test_a_refusal_without_a_design_in_the_tables(copied, capsys):
+    needs_tables()
+    text = SPEC.read_text().replace("gm_id = [12.0, 22.0]\nl = [0.35, 0.5, 1.0]", "gm_id = 31\nl = 0.5", 1)
+    code, unchanged = run(copied, text)
+    assert code == 1 and unchanged
+    refusal(capsys, "outside the tables", design=False)
+
+
+@pytest.mark.parametrize("full_scale, fits", [(1.30e-15, True), (1.32e-15, False)])
+def test_the_full_scale_must_fit_the_window(full_scale, fits):
+    # cf is 4.0328 fF and the window leaves 325 mV below vref: 1.30 fC moves amp 322 mV, 1.32 fC 327 mV
+    needs_tables()
+    spec = size.read_spec(SPEC)
+    spec["full_scale"] = full_scale
+    record, devices = size.read_record(RECORD)
+    sizer = size.Sizer(spec, size.read_limits(ROOT / spec["limits"]), record, devices, LUT)
+    if fits:
+        sizer.check_swing()
+    else:
+        with pytest.raises(size.SizeError, match="moves amp 327 mV, past the window's 325 mV"):
+            sizer.check_swing()
 
 
 @pytest.mark.parametrize("name, key, value, said", [
@@ -263,7 +326,8 @@ def _trial(enc, fingers, ok=True, pm=80.0, lost=(), crossover=1.5e6):
 
 
 class _Spec:
-    spec = {"split": {"enc_tolerance": 0.005, "pm_target": 78.0, "crossover_max": 1.75e6}}
+    spec = {"split": {"enc_tolerance": 0.005, "pm_target": 78.0, "crossover_max": 1.75e6, "sink_fingers": [3, 7],
+                      "idd_budget": 8.6e-6}}
     plan = {"min": {"margin": 0.05}}
 
 
@@ -288,15 +352,20 @@ def test_a_refused_design_never_wins():
     assert size.Sizer.best(_Spec(), [_trial(30.0, 4, ok=False)], ["min"]) is None
 
 
-def test_why_names_the_worst_lost_margin_and_the_best_pm():
+def test_the_refusal_names_the_worst_lost_margin_and_the_best_pm():
     lost = _trial(30.0, 4, ok=False, lost=[("min", "ss_27", 0.04), ("min", "fs_27", 0.01)])
-    assert "min keeps 10 mV of VDS over vdsat at fs_27, under its 50 mV" in size.Sizer.why(_Spec(), [lost])
+    reason, near, bounds = size.Sizer.refusal(_Spec(), [lost])
+    assert "min keeps 10 mV of VDS over vdsat at fs_27, under its 50 mV" in reason
+    assert near is lost and "the margin of signal min (50 mV)" in bounds
     low = [_trial(30.0, 4, ok=False, pm=70.0), _trial(31.0, 4, ok=False, pm=75.0)]
-    assert "pm 75.0 deg at best" in size.Sizer.why(_Spec(), low)
-    assert "pm 75.0 deg at best" in size.Sizer.why(_Spec(), low[::-1])
+    for trials in (low, low[::-1]):
+        reason, near, bounds = size.Sizer.refusal(_Spec(), trials)
+        assert "pm 75.0 deg at best" in reason and near.figures["pm_deg"] == 75.0 and "split.pm_target (78 deg)" in bounds
     fast = [_trial(30.0, 4, ok=False, crossover=1.9e6), _trial(31.0, 4, ok=False, crossover=1.8e6)]
-    assert "crossover 1.80 MHz at least" in size.Sizer.why(_Spec(), fast)
-    assert "crossover 1.80 MHz at least" in size.Sizer.why(_Spec(), fast[::-1])
+    for trials in (fast, fast[::-1]):
+        reason, near, bounds = size.Sizer.refusal(_Spec(), trials)
+        assert "crossover 1.80 MHz at least" in reason and near.figures["crossover_hz"] == 1.8e6
+    assert size.Sizer.refusal(_Spec(), [])[1] is None
 
 
 @pytest.fixture(scope="module")

@@ -5,7 +5,7 @@ vss vss 0 0
 vref vref 0 0.6
 vtest test 0 0.6
 ib vdd ibias 0.22u
-cdet in 0 500f
+cdet in 0 {cdet}
 vloop amp fb 0
 cl out 0 100f
 xdut in test amp fb out vref ibias vdd vss csa

@@ -11,7 +11,6 @@ from also_sized.noise import enc_of_output  # noqa: E402
 
 ELECTRON_CHARGE = 1.602176634e-19  # C
 CURRENTS = ("reset_tail_amps", "servo_tail_amps")
-PEAKING = 1e-6  # s, the bench's CR-RC
 
 
 def fail(message):
@@ -83,6 +82,10 @@ def read_integral(path):
     return read_named(path, "shaped_volts", "shaped noise")
 
 
+def read_peaking(path):
+    return read_named(path, "peaking_s", "peaking time")
+
+
 def read_currents(path):
     if not path.is_file():
         fail(f"{path} is missing")
@@ -111,6 +114,9 @@ def main():
     currents = read_currents(folder / "enc_currents.txt")
     out_frequency, out_density = read_table(folder / "noise_out_spectrum.txt", "noise")
     shaped_volts = read_integral(folder / "noise_integral.txt")
+    # The deck writes the peaking that ngspice simulated. signoff's environment holds SIGNOFF_PEAKING
+    # only where a corner or a row sets it, and the locked corners set none.
+    peaking = read_peaking(folder / "shaper.txt")
 
     # TRAPEZOID INTEGRAL OF THE POWER SPECTRUM
     enc_numpy = math.sqrt(np.trapezoid(density**2, frequency)) / gain
@@ -128,7 +134,7 @@ def main():
     # PROOF 2
     # The spectrum at out before the shaper, weighted by also_sized.noise, against ngspice's own
     # integral through the in-netlist CR-RC of the same run.
-    enc_weighted = enc_of_output(out_frequency, out_density**2, gain, PEAKING)
+    enc_weighted = enc_of_output(out_frequency, out_density**2, gain, peaking)
     print(f"enc_weighted_e = {enc_weighted:.8g}")
     print(f"proof2_error_pct = {100 * abs(enc_weighted * gain / shaped_volts - 1):.6g}")
 

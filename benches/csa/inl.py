@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-CHARGES_FC = [round(0.1 * step, 1) for step in range(11)]
+FRACTIONS = [round(0.1 * step, 1) for step in range(11)]  # of the full-scale charge
 
 
 def fail(message):
@@ -17,36 +17,36 @@ def read_table(path):
     if not path.is_file():
         fail(f"{path} is missing")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["polarity", "charge_fc", "peak_mv"]:
-        fail(f"{path} should begin with the header 'polarity charge_fc peak_mv'")
+    if not lines or lines[0].split() != ["polarity", "fraction", "peak_mv"]:
+        fail(f"{path} should begin with the header 'polarity fraction peak_mv'")
     peaks = {"pos": {}, "neg": {}}
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if not words:
             continue
         if len(words) != 3 or words[0] not in peaks:
-            fail(f"{path}:{number}: expected pos or neg, a charge and a peak, got {line.strip()!r}")
+            fail(f"{path}:{number}: expected pos or neg, a fraction of the full scale and a peak, got {line.strip()!r}")
         try:
-            charge, peak = float(words[1]), float(words[2])
+            fraction, peak = float(words[1]), float(words[2])
         except ValueError:
             fail(f"{path}:{number}: not a number in {line.strip()!r}")
-        if not (math.isfinite(charge) and math.isfinite(peak)):
+        if not (math.isfinite(fraction) and math.isfinite(peak)):
             fail(f"{path}:{number}: {line.strip()!r} is not finite")
-        key = round(charge, 6)
-        if key not in CHARGES_FC:
-            fail(f"{path}:{number}: {charge} fC is not one of the swept charges")
+        key = round(fraction, 6)
+        if key not in FRACTIONS:
+            fail(f"{path}:{number}: {fraction} is not one of the swept fractions of the full scale")
         if key in peaks[words[0]]:
-            fail(f"{path}:{number}: {words[0]} {charge} fC appears twice")
+            fail(f"{path}:{number}: {words[0]} {fraction} appears twice")
         peaks[words[0]][key] = peak
     return peaks
 
 
 def inl_pct(peaks, polarity):
-    missing = [charge for charge in CHARGES_FC if charge not in peaks]
+    missing = [fraction for fraction in FRACTIONS if fraction not in peaks]
     if missing:
-        fail(f"{polarity}: no peak at {', '.join(f'{charge:g}' for charge in missing)} fC")
-    charge = np.array(CHARGES_FC)
-    peak = np.array([peaks[value] for value in CHARGES_FC])
+        fail(f"{polarity}: no peak at {', '.join(f'{fraction:g}' for fraction in missing)} of the full scale")
+    charge = np.array(FRACTIONS)
+    peak = np.array([peaks[value] for value in FRACTIONS])
     full_scale = peak[-1] - peak[0]
     if full_scale <= 0:
         fail(f"{polarity}: the full-scale peak {full_scale:g} mV is not above the zero-charge one")

@@ -1,11 +1,11 @@
-* csa equivalent noise charge behind a 1 us CR-RC shaper
+* csa equivalent noise charge behind a CR-RC shaper at the specification's peaking time
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 0.6
 vtest test 0 0.6
 ib vdd ibias 0.22u
-cdet in 0 500f
+cdet in 0 {cdet}
 vloop amp fb 0
 cl out 0 100f
 xdut in test amp fb out vref ibias vdd vss csa
@@ -17,10 +17,11 @@ iq 0 in dc 0 ac 1 pulse(0 10n 50n 1n 1n 9n 1)
 * CR-RC SHAPER
 eshape_in shape_in 0 out 0 1
 chp shape_in hp 1p
-rhp hp 0 1meg noisy=0
+rhp hp 0 {peaking/1p} noisy=0
 eshape_mid shape_mid 0 hp 0 1
-rlp shape_mid shaped 1meg noisy=0
+rlp shape_mid shaped {peaking/1p} noisy=0
 clp shaped 0 1p
+.csparam peaking={peaking}
 
 * TAIL CURRENT COPIES
 * Kit nfets outside the cell copy mkt and msta over mstb at the cell's vbk, ks and st, because
@@ -38,6 +39,8 @@ xscopy_top scopy kgate scopy_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 xscopy_bottom scopy_mid kgate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1
 
 .control
+echo "peaking_s $&peaking" > shaper.txt
+
 * TAIL BIAS
 op
 .include rest.inc
@@ -68,11 +71,17 @@ setplot noise3
 wrdata noise_out_spectrum.txt onoise_spectrum
 
 * PEAK PER ELECTRON
-* Sampled every 1 ns, so element 49 is the baseline just before the pulse starts at 50 ns.
-tran 1n 2.5u 0 5n
+* Sampled every 1 ns, so element 49 is the baseline just before the pulse starts at 50 ns. The shaper
+* peaks one peaking time after the charge, so the run lasts 2.5 of them.
+let stop = 2.5*peaking
+tran 1n $&stop 0 5n
 linearize v(shaped)
 let electrons = 0.1e-15/echarge
 let volts_per_e = (v(shaped)[49] - vecmin(v(shaped)))/electrons
+let last = length(v(shaped)) - 1
+if v(shaped)[last] - vecmin(v(shaped)) < 0.1*(v(shaped)[49] - vecmin(v(shaped)))
+  echo "Error: the shaper is still at its peak at the end of the run"
+end
 echo "volts_per_electron $&volts_per_e" > enc_gain.txt
 
 * FIGURES

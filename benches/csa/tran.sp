@@ -1,37 +1,42 @@
-* csa charge response of both polarities behind a 1 us CR-RC shaper
+* csa charge response of both polarities up to the full scale, behind a CR-RC shaper at the specification's peaking time
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vref vref 0 0.6
 vtest test 0 0.6
 ib vdd ibias 0.22u
-cdet in 0 500f
+cdet in 0 {cdet}
 vloop amp fb 0
 cl out 0 100f
 xdut in test amp fb out vref ibias vdd vss csa
 
 * TEST CHARGE
-* The pulse is altered for each charge: Q / 10 ns for 10 ns (trapezoid area), starting at 50 ns.
+* The pulse is altered for each fraction of the full scale: Q / 10 ns for 10 ns (trapezoid area),
+* starting at 50 ns.
 iq 0 in dc 0 pulse(0 0 50n 1n 1n 9n 1)
 
 * CR-RC SHAPER
 eshape_in shape_in 0 out 0 1
 chp shape_in hp 1p
-rhp hp 0 1meg noisy=0
+rhp hp 0 {peaking/1p} noisy=0
 eshape_mid shape_mid 0 hp 0 1
-rlp shape_mid shaped 1meg noisy=0
+rlp shape_mid shaped {peaking/1p} noisy=0
 clp shaped 0 1p
+.csparam peaking={peaking}
+.csparam qfull={qfull}
 
 .control
-echo "polarity charge_fc peak_mv" > inl_table.txt
+echo "polarity fraction peak_mv" > inl_table.txt
+let stop = 3*peaking
+let full_scale_fc = qfull*1e15
 
 * CHARGE SWEEP
 * Positive charge drives amp, out and the shaper down, so each polarity's peak is signed to be positive.
 * Sampled every 2 ns, so element 24 is the baseline at 48 ns.
 foreach charge 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.7 -0.8 -0.9 -1.0
-  let current = $charge*1e-15/10e-9
+  let current = $charge*qfull/10e-9
   alter @iq[pulse] = [ 0 $&current 50n 1n 1n 9n 1 ]
-  tran 2n 3u 0 5n
+  tran 2n $&stop 0 5n
 .include rest_tran.inc
   linearize v(shaped) v(amp) v(out)
   let last = length(v(shaped)) - 1
@@ -48,7 +53,7 @@ foreach charge 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 -0.1 -0.2 -0.3 -0.4 -0.
   * The peak must lie well inside the run, or the sweep reads a truncated pulse.
   let tail = abs(v(shaped)[last] - v(shaped)[24])*1e3
   if tail > 0.9*(down + up) and (down + up) > 0.01
-    echo "Error: the shaper has not peaked by the end of the run at $charge fC"
+    echo "Error: the shaper has not peaked by the end of the run at $charge of the full scale"
   end
 
   * FULL SCALE STEP AND RISE AT AMP
@@ -64,8 +69,8 @@ foreach charge 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 -0.1 -0.2 -0.3 -0.4 -0.
     meas tran t20 when v(amp)=$&level_20 cross=1 from=50n
     meas tran t80 when v(amp)=$&level_80 cross=1 from=50n
     let rise = (t80 - t20)*1e9
-    let amp_mv = abs(amp_step)*1e3
-    let out_mv = abs(out_step)*1e3
+    let amp_mv = abs(amp_step)*1e3/full_scale_fc
+    let out_mv = abs(out_step)*1e3/full_scale_fc
     if $charge > 0
       set rise_pos = "$&rise"
       set amp_pos = "$&amp_mv"
@@ -79,7 +84,7 @@ foreach charge 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 -0.1 -0.2 -0.3 -0.4 -0.
 end
 
 * FIGURES
-* The charge gain is the mean of both polarities at 1 fC, the rise time the slower one.
+* The charge gain is the mean of both polarities at full scale, the rise time the slower one.
 let rise_ns = $rise_pos
 if $rise_neg > $rise_pos
   let rise_ns = $rise_neg

@@ -126,7 +126,7 @@ def deck(root, corner, temp):
         raise TermError(f"kit library not found: {library}")
     head, body = text.split("\n", 1)
     return (f"{head}\n.lib {library} {corner}\n.include {root / 'cells/csa.spice'}\n"
-            f".option {options(root)}\n.temp {temp}\n{body}")
+            f".include {root / 'cells/csa.bench.spice'}\n.option {options(root)}\n.temp {temp}\n{body}")
 
 
 def run(root, corner, temp):

@@ -111,18 +111,23 @@ def main(argv=None):
     parser.add_argument("-o", "--output")
     parser.add_argument("--path", choices=PATHS, default="auto",
                         help="auto: Hdl21 where the venv runs it, else the Jinja2 fallback")
+    parser.add_argument("--bench", action="store_true",
+                        help="the record's bench conditions as .param lines, in place of the netlist")
     args = parser.parse_args(argv)
     try:
-        text, said = generate(args.record, args.path)
+        if args.bench:
+            text, said = netlist.bench_parameters(netlist.load(args.record), args.record), "written from the record"
+        else:
+            text, said = generate(args.record, args.path)
     except (netlist.SizingError, GenerateError) as error:
         print(f"error: {str(error).removeprefix('error: ')}", file=sys.stderr)
         return 1
     if args.output:
         Path(args.output).write_text(text)
-        print(f"netlist {args.output} {said}")
+        print(f"{'bench conditions' if args.bench else 'netlist'} {args.output} {said}")
     else:
         sys.stdout.write(text)
-        print(f"netlist {said}", file=sys.stderr)
+        print(f"{'bench conditions' if args.bench else 'netlist'} {said}", file=sys.stderr)
     return 0
 
 

@@ -14,6 +14,10 @@ TERMINALS = {"mos": ("d", "g", "s", "b"), "cap": ("top", "bottom"), "res": ("r0"
 SIZES = {"mos": ("w", "l"), "cap": ("w", "l"), "res": ("l",), "diode": ("area", "perim")}
 
 
+# The specification's bench conditions as the record keeps them, and the .param each bench reads
+BENCH = {"detector": "cdet", "full_scale": "qfull", "peaking": "peaking"}
+
+
 class SizingError(ValueError):
     pass
 
@@ -67,6 +71,13 @@ def check(record):
     for port in record["ports"]:
         if port not in nets:
             raise SizingError(f"port '{port}' reaches no device")
+    if "bench" in record:
+        conditions = record["bench"]
+        if not isinstance(conditions, dict) or sorted(conditions) != sorted(BENCH):
+            raise SizingError(f"bench must hold {', '.join(BENCH)}")
+        for key, value in conditions.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise SizingError(f"bench {key} must be a positive number")
     for key in ("shielded", "short"):
         listed = record.get(key, [])
         if not isinstance(listed, list) or not all(isinstance(net, str) for net in listed):
@@ -109,6 +120,15 @@ def render(record, source="cells/csa.json"):
         devices.append(entry)
     return environment.get_template("cell.spice.j2").render(cell=record["cell"], ports=record["ports"],
                                                             devices=devices, source=source, prefix=KIT_PREFIX)
+
+
+def bench_parameters(record, source="cells/csa.json"):
+    """The .param line of the conditions the record was sized for, which every bench of the cell reads."""
+    if "bench" not in record:
+        raise SizingError(f"{source} holds no bench conditions: size it again")
+    values = " ".join(f"{name}={record['bench'][key]:.6g}" for key, name in BENCH.items())
+    return (f"* bench conditions of {record['cell']} from {source} by also_sized.generate; edit the specification "
+            f"and size again, not this file\n.param {values}\n")
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import generate, kit, lookup, netlist, noise
+from . import kit, lookup, netlist, noise
 from .layout.devices import CAPM_MIN
 
 SPEC_KEYS = {"block": str, "record": str, "limits": str, "vdd": float, "vref": float, "ibias": float,
@@ -36,6 +36,19 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 class SizeError(RuntimeError):
     pass
+
+
+class Refusal(SizeError):
+    """No design meets the specification: why, the best design's figures and the inputs that bound it."""
+
+    def __init__(self, reason, trial, bounds):
+        lines = [reason]
+        if trial is not None:
+            figures = trial.figures
+            lines.append(f"best design: ENC {figures['enc']:.1f} e-, pm {figures['pm_deg']:.1f} deg, idd "
+                         f"{figures['idd_ua']:.2f} uA, crossover {figures['crossover_hz'] / 1e6:.2f} MHz at tt 27 C")
+        lines.append(f"bound by {bounds}")
+        super().__init__("\n  ".join(lines))
 
 
 # SPECIFICATION
@@ -228,7 +241,7 @@ class Sizer:
         # The point each signal device is sized at: the designer's gm/ID and L where fixed, the first
         # of the choices where searched, until choose() moves it.
         self.plan = {row["name"]: dict(row, gm_id=_middle(row["gm_ids"]), l=row["ls"][0]) for row in spec["signal"]}
-        self.trials, self.kept_margins = {}, {}
+        self.trials, self.kept_margins, self.kept_mirrors = {}, {}, {}
 
     def table(self, device_type, corner="tt", temp=27):
         key = (device_type, corner, temp)
@@ -267,8 +280,7 @@ class Sizer:
         length = self.device("mbn")["l"]
 
         def sink(name, vds):
-            device = self.device(name)
-            return mirrored(nfet, reference, length, device["l"], self.width(name), vds)
+            return self.mirror_current(nfet, reference, length, name, vds)
 
         fixed = {row["name"]: row for row in spec["fixed"]}
         found = {"reference": spec["ibias"], "servo reference": sink("mbx", fixed["mbx"]["vds"])}
@@ -284,6 +296,14 @@ class Sizer:
         found["bias branches"] += spec["ibias"] * sum(self.width(n) for n in ("mbcn", "mbrp")) / self.width("mbpd")
         return found
 
+    def mirror_current(self, table, reference_per_um, reference_l, name, vds):
+        """mirrored() for a record device, kept for reuse: the tail and the sinks change only with their fingers."""
+        key = (id(table), reference_per_um, reference_l, name, self.device(name)["l"], self.width(name), vds)
+        if key not in self.kept_mirrors:
+            self.kept_mirrors[key] = mirrored(table, reference_per_um, reference_l, self.device(name)["l"],
+                                              self.width(name), vds)
+        return self.kept_mirrors[key]
+
     def mirror_fingers(self, output_fingers):
         return output_fingers // self.spec["architecture"]["mirror_ratio"]
 
@@ -294,6 +314,12 @@ class Sizer:
         settle them to the finger)."""
         pfet, plan = self.table("pfet_01v8_lvt"), self.plan["m2p"]
         m2d, m2p = self.device("m2d"), self.device("m2p")
+        key = ("split", tail, plan["gm_id"], plan["l"], plan["vds"], m2p["w"], m2d["w"], m2d["l"])
+        if key not in self.kept_mirrors:
+            self.kept_mirrors[key] = self.split_tail(tail, pfet, plan, m2d, m2p)
+        return self.kept_mirrors[key]
+
+    def split_tail(self, tail, pfet, plan, m2d, m2p):
         output = tail * self.spec["architecture"]["mirror_ratio"] / (self.spec["architecture"]["mirror_ratio"] + 1)
         for _ in range(3):
             fingers = self.fingers_for("m2p", output)
@@ -368,8 +394,7 @@ class Sizer:
         found = []
         for corner in self.spec["corners"]:
             for temp in self.spec["temps"]:
-                nfet = self.table(replica["type"], corner, int(temp))
-                reference = vgs_at(nfet, self.spec["ibias"] / self.width(replica["name"]), replica["l"], 0, 0, diode=True)
+                reference = self.replica_vgs(replica, corner, temp)
                 pair_table = self.table(device["type"], corner, int(temp))
                 level = plan["vsb"]
                 for _ in range(3):
@@ -384,11 +409,19 @@ class Sizer:
                 found.append((kit.pair_name(corner, int(temp)), margin))
         return found
 
+    def replica_vgs(self, replica, corner, temp):
+        key = ("replica", replica["name"], corner, int(temp))
+        if key not in self.kept_mirrors:
+            nfet = self.table(replica["type"], corner, int(temp))
+            self.kept_mirrors[key] = vgs_at(nfet, self.spec["ibias"] / self.width(replica["name"]), replica["l"], 0, 0,
+                                            diode=True)
+        return self.kept_mirrors[key]
+
     def tail_current(self, corner, temp):
         """The tail's current at a corner, mirrored from the bias reference."""
         tail, fixed = self.device(self.spec["split"]["sink"]), {row["name"]: row for row in self.spec["fixed"]}
-        return mirrored(self.table(tail["type"], corner, int(temp)), self.spec["ibias"] / self.width("mbn"),
-                        self.device("mbn")["l"], tail["l"], self.width(tail["name"]), fixed["m2t"]["vds"])
+        return self.mirror_current(self.table(tail["type"], corner, int(temp)), self.spec["ibias"] / self.width("mbn"),
+                                   self.device("mbn")["l"], tail["name"], fixed["m2t"]["vds"])
 
     def check_drawable(self):
         for device in self.record["devices"]:
@@ -404,6 +437,17 @@ class Sizer:
                 if not least <= l < greatest:
                     raise SizeError(f"{name}: L {l:g} um lies outside the model bins of "
                                     f"{device['type']} ({least:g} to {greatest:g} um)")
+
+    def check_swing(self):
+        """The full-scale charge over Cf must keep amp inside the window on both sides of vref."""
+        cf = kit.mim_capacitance(self.device("cf")["w"], self.device("cf")["l"])
+        low, high = self.spec["window"]
+        room = min(self.spec["vref"] - low, high - self.spec["vref"])
+        swing = self.spec["full_scale"] / cf
+        if swing > room:
+            raise SizeError(f"full_scale {self.spec['full_scale'] * 1e15:g} fC over cf {cf * 1e15:.2f} fF moves amp "
+                            f"{swing * 1e3:.0f} mV, past the window's {room * 1e3:.0f} mV from vref: draw a larger cf "
+                            "in the record or lower full_scale")
 
     # CHOICE OF THE CURRENT SPLIT, gm/ID AND L
 
@@ -469,25 +513,50 @@ class Sizer:
                                      key[0], key[1], lost, ok)
         return self.trials[key]
 
-    def why(self, trials):
-        """What the nearest of the refused designs (the fewest lost margins, then the least ENC) lacks."""
+    def refusal(self, trials):
+        """(what the nearest refused design lacks, that design, the inputs that bound it). The nearest has
+        the fewest lost margins, then the best pm, the least crossover or the least ENC, by what it lacks."""
         if not trials:
-            return "every choice lies outside the tables"
+            return "every choice lies outside the tables", None, "the tables' grid (specs/lut_ci.toml) and the gm_id and l choices"
+        split = self.spec["split"]
         near = min(trials, key=lambda trial: (len(trial.lost), trial.enc))
         if near.lost:
             name, pair, value = min(near.lost, key=lambda item: item[2])
-            return (f"{name} keeps {value * 1e3:.0f} mV of VDS over vdsat at {pair}, under its "
-                    f"{(self.plan[name]['margin'] if name in self.plan else self.tail_margin()) * 1e3:.0f} mV "
-                    f"({len(near.lost)} device-corners short)")
-        split = self.spec["split"]
-        pm = max(trial.figures["pm_deg"] for trial in trials if not trial.lost)
+            margin = self.plan[name]["margin"] if name in self.plan else self.tail_margin()
+            where = f"signal {name}" if name in self.plan else f"fixed {name}"
+            return (f"{name} keeps {value * 1e3:.0f} mV of VDS over vdsat at {pair}, under its {margin * 1e3:.0f} mV "
+                    f"({len(near.lost)} device-corners short)", near,
+                    f"the margin of {where} ({margin * 1e3:g} mV), its vds and l, and the window")
+        trials = [trial for trial in trials if not trial.lost]
+        pm = max(trial.figures["pm_deg"] for trial in trials)
         if pm < split["pm_target"]:
-            return f"pm {pm:.1f} deg at best, under the target of {split['pm_target']:g} deg"
-        crossover = min(trial.figures["crossover_hz"] for trial in trials if not trial.lost)
+            near = max(trials, key=lambda trial: trial.figures["pm_deg"])
+            return (f"pm {pm:.1f} deg at best, under the target of {split['pm_target']:g} deg", near,
+                    f"split.pm_target ({split['pm_target']:g} deg) and split.sink_fingers {split['sink_fingers']}")
+        crossover = min(trial.figures["crossover_hz"] for trial in trials)
         if crossover > split["crossover_max"]:
+            near = min(trials, key=lambda trial: trial.figures["crossover_hz"])
             return (f"crossover {crossover / 1e6:.2f} MHz at least, over the bound of "
-                    f"{split['crossover_max'] / 1e6:g} MHz")
-        return f"idd {near.figures['idd_ua']:.2f} uA, over the budget"
+                    f"{split['crossover_max'] / 1e6:g} MHz", near,
+                    f"split.crossover_max ({split['crossover_max'] / 1e6:g} MHz, the sizer's own bound) and "
+                    f"split.sink_fingers {split['sink_fingers']}")
+        return (f"idd {near.figures['idd_ua']:.2f} uA, over the budget", near,
+                f"split.idd_budget ({split['idd_budget'] * 1e6:g} uA)")
+
+    def noise_bounds(self, trial):
+        """The part of the ENC that dominates and the inputs that move it."""
+        parts = {part: math.sqrt(sum(entry[part] ** 2 for entry in trial.figures["enc_groups"].values()))
+                 for part in noise.PARTS}
+        largest = max(parts, key=parts.get)
+        spec, split = self.spec, self.spec["split"]
+        moves = {"series white": f"falls with more current (split.idd_budget, {split['idd_budget'] * 1e6:g} uA), "
+                                 f"a longer peaking ({spec['peaking'] * 1e6:g} us) or a smaller detector "
+                                 f"({spec['detector'] * 1e15:g} fF)",
+                 "series 1/f": f"falls with a smaller detector ({spec['detector'] * 1e15:g} fF)",
+                 "parallel": f"falls with a shorter peaking ({spec['peaking'] * 1e6:g} us)"}
+        said = ", ".join(f"{part} {value:.1f}" for part, value in parts.items())
+        return (f"enc_target ({spec['enc_target']:g} e-); of the ENC ({said} e-) the {largest} part leads, "
+                f"and it {moves[largest]}")
 
     def best(self, trials, names):
         """The least ENC; among designs within the tolerance of it, the least gate area of names."""
@@ -532,7 +601,8 @@ class Sizer:
                 found = self.best(trials, [name])
                 if found is None:
                     self.plan[name].update(gm_id=before[0], l=before[1])
-                    raise SizeError(f"no gm/ID and L of {name} in its search gives a design: {self.why(trials)}")
+                    reason, near, bounds = self.refusal(trials)
+                    raise Refusal(f"no gm/ID and L of {name} in its search gives a design: {reason}", near, bounds)
                 self.plan[name].update(gm_id=found.plan[name][0], l=found.plan[name][1])
                 moved |= (found.chosen[name].fingers, found.plan[name][1]) != (start, before[1])
             if not moved:
@@ -552,7 +622,8 @@ class Sizer:
             rows.append(self.evaluate())
         found = self.best(rows, [])
         if found is None:
-            raise SizeError(f"no sink of {least} to {greatest} fingers gives a design: {self.why(rows)}")
+            reason, near, bounds = self.refusal(rows)
+            raise Refusal(f"no sink of {least} to {greatest} fingers gives a design: {reason}", near, bounds)
         self.set_split(found.sink)
         self.descend()
         return self.evaluate(), rows
@@ -674,7 +745,10 @@ class Sizer:
                 "m2t": dict(stage, via="m2a", share=abs(mirror * gm_a - gm_b) * gm_a / ((gm_a + gm_b) * gm))}
 
     def written(self, chosen):
-        record = json.loads(json.dumps(self.record))
+        """The record with the chosen fingers and lengths, and the bench conditions it was sized for."""
+        record = {key: value for key, value in json.loads(json.dumps(self.record)).items() if key not in ("bench", "devices")}
+        record["bench"] = {key: self.spec[key] for key in netlist.BENCH}
+        record["devices"] = json.loads(json.dumps(self.record["devices"]))
         for device in record["devices"]:
             if device["name"] in chosen:
                 device["fingers"] = chosen[device["name"]].fingers
@@ -937,6 +1011,7 @@ def main(argv=None):
         record, devices = read_record(spec["record"])
         sizer = Sizer(spec, limits, record, devices, args.lut)
         sizer.check_drawable()
+        sizer.check_swing()
         trial, splits = sizer.choose()
         currents, chosen = trial.currents, trial.chosen
         margins = sizer.margins(chosen)
@@ -947,21 +1022,15 @@ def main(argv=None):
                             f"{sizer.plan[name]['margin'] * 1e3:.0f} mV ({len(lost)} device-corners short)")
         figures = sizer.predict(currents, chosen)
         if figures["enc"] > spec["enc_target"]:
-            raise SizeError(f"no design reaches the ENC target: the choices give {figures['enc']:.1f} e- "
-                            f"against {spec['enc_target']:g} e-")
+            raise Refusal(f"no design reaches the ENC target: the best gives {figures['enc']:.1f} e- "
+                          f"against {spec['enc_target']:g} e-", trial, sizer.noise_bounds(trial))
         print(report(spec, limits, currents, chosen, margins, figures, sizer, splits))
         if not args.dry_run:
             out = Path(args.out or spec["record"])
             text = json.dumps(sizer.written(chosen), indent=1) + "\n"
             if not out.exists() or out.read_text() != text:
                 out.write_text(text)
-            print(f"\nwrote {out}")
-            views = Path("build/views")
-            views.mkdir(parents=True, exist_ok=True)
-            spice = views / f"{record['cell']}.spice"
-            netlist_text, said = generate.generate(out)
-            spice.write_text(netlist_text)
-            print(f"netlist {spice} {said}; make views copies it over the committed one")
+            print(f"\nwrote {out}; make views builds its netlist, bench conditions and layout")
         if args.proof:
             in_place(spec, sizer, chosen)
             measured, terms = simulated(Path.cwd())
@@ -979,7 +1048,7 @@ def main(argv=None):
                                 f"vdsat at {pair}, under its {sizer.plan[name]['margin'] * 1e3:.0f} mV "
                                 f"({len(short)} device-corners short)")
     except (SizeError, kit.KitError, lookup.OffGrid, lookup.TableFault, noise.NoiseError, OSError,
-            netlist.SizingError, generate.GenerateError) as error:
+            netlist.SizingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,7 +1,8 @@
 # The netlist: Hdl21 generator and Jinja2 fallback
 
-`make views` (and `also-sized size`) write build/views/CELL.spice from the sizing record
-cells/CELL.json, and `make views` copies it over the committed cells/CELL.spice. `signoff run`
+`make views` writes build/views/CELL.spice from the sizing record cells/CELL.json and copies it
+over the committed cells/CELL.spice. `also-sized size` writes the record alone, so each view is
+written once, by make, and by the Hdl21 path where the venv exists. `signoff run`
 checks that the committed netlist equals a fresh build (its `rebuilt` check), runs LVS of the
 layout against it, and runs every bench on the extracted layout; the schematic benches (proof 1,
 `--corners`) run on the netlist itself.
@@ -20,7 +21,7 @@ layout against it, and runs every bench on the extracted layout; the schematic b
 
 The netlist's first line says which path wrote it, and the report does too: `also_sized.generate`
 prints `netlist OUT written by the Hdl21 generator` or `... written by the Jinja2 fallback
-(REASON)`, and `also-sized size` prints the same line for build/views/csa.spice. The committed
+(REASON)`. The committed
 netlist is the Hdl21 generator's. On a machine where the venv cannot be made, the fallback's netlist
 differs from the committed one in its first line and its layout of lines, so `signoff run` fails its
 `rebuilt` check until the venv is made; the two are equal after the normalisation below.
@@ -39,6 +40,15 @@ differs from the committed one in its first line and its layout of lines, so `si
   record of 217e349 the schematic's idd, the gm of each signal device and its VDS at tt 27 C moved
   by 0.2 % at most with them (idd 8.664 to 8.668 uA; `signoff sim signoff/csa.toml op opdev
   --corner tt_27 --samples 0 --schematic` on both netlists, 2026-12-24).
+
+## Bench conditions
+
+The record also keeps the bench conditions it was sized for (`bench`: the detector capacitance, the
+full-scale charge and the peaking time, from the specification). `python3 -m also_sized.generate
+cells/csa.json --bench` writes them as one `.param` line (`cdet`, `qfull`, `peaking`), and
+`make views` commits the result as cells/csa.bench.spice beside the netlist. signoff/csa.toml
+includes that file in every bench, and `signoff run` checks it against a fresh build like the
+netlist.
 
 ## Normalisation
 
