@@ -5,7 +5,8 @@ This table follows every fault of the design review of the plan (rows R1 to R11)
 second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
 V15), the checks of the benches (rows T2 to T5), the start-up, supply-step and overload benches (rows V16
-to V18, T6), the tail-limited second stage that replaced ``m2n`` (rows X1 and X5 to X10), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) the sizer (rows Z1 to Z7) and the netlist generators (rows G1 to G3). A row names the case that fails, its severity, the fix or the reason there is none yet,
+to V18, T6), the tail-limited second stage that replaced ``m2n`` (rows X1 and X5 to X10), the path from the
+specification to the benches (rows X2 to X4 and X11 to X13), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) the sizer (rows Z1 to Z7) and the netlist generators (rows G1 to G3). A row names the case that fails, its severity, the fix or the reason there is none yet,
 and the test, run or pending row that covers it. Figures come from the runs named in
 doc/csa-hand-sizing.md.
 
@@ -821,6 +822,65 @@ doc/csa-hand-sizing.md.
        current to about 0.44 uA. At rest it is in triode under the follower's 0.22 uA, so it adds no
        current; by hand a 1 fC step needs about 0.2 uA of it (200 mV on 100 fF in 100 ns). The peak fell by about 1 uA.
      - overload bench; tran bench (rise, INL at ``out``)
+   * - X2
+     - The benches did not read the specification: every csa bench wrote ``cdet in 0 500f``, and the
+       peaking sat in the shapers of the noise and tran decks and in enc.py. A design sized for another
+       detector was signed off at 500 fF and 1 us, and with the noise deck's shaper changed alone,
+       proof 2 read 29 % off. The noise bench's transient covered an output peak only up to about 2.4 us.
+     - high
+     - The sizer copies the detector, full scale and peaking into the record (``bench``), ``make
+       views`` writes them as ``.param cdet qfull peaking`` into cells/csa.bench.spice, and
+       signoff/csa.toml includes it in every bench. The shapers take ``peaking``, the noise and tran
+       runs last 2.5 and 3 peaking times, the tran bench sweeps tenths of the full scale, and enc.py
+       reads the peaking that the noise run simulated. With the locked specification every row reads
+       the same on the schematic at all ten corners; proof 2 reads 0.028 % at 2 us.
+     - tests/test_generalise.py (five copies, the deck ngspice ran); ``proof2_long``; tests/test_bench_post.py
+       (proof 2 at 2 us, and the same spectrum weighted at 1 us, which must fail); tests/test_netlist.py
+   * - X3
+     - ``make views`` after ``also-sized size csa`` copied the netlist that the sizer had left in
+       build/views, written by the Jinja2 fallback where the sizer ran outside the venv, because make
+       took it as newer than the record. A committed fallback netlist then failed the ``rebuilt`` check.
+     - medium
+     - The sizer writes the record alone, and make writes every view, by the Hdl21 path where the venv
+       exists.
+     - tests/test_size.py (``test_size_leaves_the_views_to_make``); .ci/run sizes, runs ``make views``
+       and compares the record, netlist, bench conditions and layout with the committed ones
+   * - X4
+     - Plan review: the sizer's pm estimate ran 4.7 to 5.7 deg over the schematic and about 20 deg over
+       the extracted figure, and the crossover was predicted 11 to 15 % low.
+     - medium
+     - On the pair stage the estimate reads 83.85 deg against 83.88 on the schematic at tt_27 and
+       within 1.5 deg on five other specifications; extracted, the worst pm is 72.88 deg (ss_m40). The
+       crossover bound (2.1 MHz) stands in for the wiring at ``amp``. Reading each net's wiring from
+       the last extraction is not built.
+     - tests/test_generalise.py (pm within 5 deg); proof 1 in tests/test_size.py
+   * - X11
+     - A specification that no design meets ended in "no design reaches the ENC target: the choices
+       give 49.4 e- against 45 e-", naming neither the best design nor the input to move.
+     - low
+     - A refusal gives what the nearest design lacks, its ENC, pm, idd and crossover, and the inputs
+       that bound it: for the ENC target, the part of the ENC that leads and the budget, peaking or
+       detector that moves it. The record is left as it was.
+     - tests/test_size.py (seven refusals, each naming its bound; the nearest design picked in both
+       orders)
+   * - X12
+     - The proof-1 table of the first sized design in doc/sizing.md gave pm 82.53 deg and plateau
+       41.97 dB, from 217e349's netlist without diffusion; the same record netlisted with each
+       finger's diffusion reads 80.65 deg and 36.71 dB at tt_27 on the schematic.
+     - low
+     - The table is marked as that netlist's, with the figures of the record netlisted today beside
+       it. The table of the committed design comes from ``also-sized size csa --dry-run --proof
+       --corners`` at beb88dc.
+     - doc/sizing.md; tests/test_size.py (proof 1)
+   * - X13
+     - At a 250 fF detector the sized design reads 32.6 e- at tt_27, no better than at 500 fF. The
+       feedback factor rises, the crossover would pass the sizer's 2.1 MHz bound, and the sizer's only
+       way to lower it is a larger input: the pfet input takes 103 fingers in weak inversion.
+     - medium
+     - Not fixed. cx and the second stage's current are the record's; searching cx, or a bound set
+       by the wiring at ``amp`` rather than a fixed crossover, would let a small detector keep a small
+       input. The prediction holds (0.987 of ngspice).
+     - tests/test_generalise.py (``detector_250f``)
    * - T6
      - The overload bench's figures are our own: a peak taken over the wrong span, the lesser of two peaks,
        an ``amp`` that never returns or a short or garbled trace would each give a wrong idd_overload.

@@ -14,7 +14,11 @@ at 0259558, 2026-12-24). doc/csa-hand-sizing.md describes the hand sizing and do
 sizer's, doc/design_review.rst the faults found and fixed, and signoff/pending lists what is still
 unmet. The gm/ID tables of its five transistor types are built by `also-sized lut` (doc/lut.md),
 `python3 -m also_sized.noise` estimates the ENC device by device from them (doc/noise.md), and
-`also-sized size csa` chooses the current split and sizes the signal path from them (doc/sizing.md). Its track-and-hold `th` is
+`also-sized size csa` chooses the current split and sizes the signal path from them (doc/sizing.md).
+The specification's detector capacitance, full-scale charge and peaking time go from the sizing
+record into cells/csa.bench.spice, which every csa bench includes, so a copy of the specification
+with other values is sized and simulated at its own values (doc/sizing.md, Another
+specification). Its track-and-hold `th` is
 drafted on its schematic (cells/th.json, benches/th/, doc/th.md) but not signed off: its benches do
 not yet run at every corner and vstress exceeds 1.95 V at fs_m40 (pending `th:*`).
 
@@ -42,7 +46,7 @@ not yet run at every corner and vstress exceeds 1.95 V at fs_m40 (pending `th:*`
     make pex        # build/extracted/CELL.spice with wire resistance and capacitance
     make hdl21      # .venv-hdl21, the Hdl21 generator's venv, from requirements-hdl21.txt
     make size       # also-sized size csa on the CI tables, rewriting cells/csa.json
-    make views      # rewrite the committed cells/CELL.spice and layout/CELL.tcl from cells/CELL.json
+    make views      # rewrite the committed cells/CELL.spice, cells/CELL.bench.spice and layout/CELL.tcl from cells/CELL.json
 
     also-sized size csa --spec specs/pixel_csa.toml   # current split, gm/ID and L, fingers, margins, predictions
     also-sized size csa --dry-run --proof            # proof 1: predictions beside ngspice at tt_27
@@ -53,7 +57,8 @@ not yet run at every corner and vstress exceeds 1.95 V at fs_m40 (pending `th:*`
     signoff sim signoff/csa.toml startup --samples 0   # power-up settle times at the ten corners
     signoff sim signoff/csa.toml vstep --corner tt_27  # the largest vdd step the cell recovers from
     signoff sim signoff/csa.toml overload              # idd peak and recovery after +-1, +-3, +-10 fC
-    signoff sim signoff/csa.toml window --schematic    # how far amp reaches for -2 and +2 fC
+    signoff sim signoff/csa.toml window --schematic    # how far amp reaches for twice the full scale of each sign
+    signoff sim signoff/csa.toml noise loop --corner tt_27 --schematic -D cells=build/my   # another sizing in build/my
     signoff sim signoff/csa_cross.toml op loop tran --samples 0   # passives against transistors
 
 Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,

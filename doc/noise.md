@@ -119,10 +119,12 @@ uncancelled, (mirror gain times gm of m2a less gm of m2b) over their sum. Proof 
 ## Proof 2
 
 The noise bench runs .noise twice in one deck: at `shaped`, behind the in-netlist CR-RC, and at
-`out`, before it. benches/csa/enc.py weights the unshaped spectrum with noise.py's own CR-RC weight,
-integrates it with numpy and compares the result with ngspice's integral at `shaped`. It prints
-`enc_weighted_e` and `proof2_error_pct`, and signoff/csa.toml bounds the error at 2 % in a row of
-its own (`proof2`), which the sign-off judges at every corner on the extracted netlist. At tt 27 C
+`out`, before it. benches/csa/enc.py weights the unshaped spectrum with noise.py's own CR-RC weight
+at the peaking that the run simulated (the deck writes it), integrates it with numpy and compares
+the result with ngspice's integral at `shaped`. It prints `enc_weighted_e` and `proof2_error_pct`,
+and signoff/csa.toml bounds the error at 2 % in a row of its own (`proof2`), which the sign-off
+judges at every corner on the extracted netlist, and again at 2 us peaking at tt_27
+(`proof2_long`, 0.028 % on the schematic). At tt 27 C
 on the schematic the two read 33.342 and 33.332 e- (0.029 %; `signoff sim signoff/csa.toml noise
 --corner tt_27 --samples 0 --schematic` on 25d9f68 with the bench change, on 2026-12-24).
 tests/cases/noise/proof2 keeps that run's unshaped spectrum, integral and gain, and

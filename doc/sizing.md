@@ -2,8 +2,10 @@
 
 `also-sized size csa --spec specs/pixel_csa.toml` chooses the csa's current split and the gm/ID
 and L of its inputs from the gm/ID tables, sizes the signal path, checks the headroom of each
-device at the ten corners, predicts the amplifier's figures and writes cells/csa.json. `make views` then rebuilds cells/csa.spice and layout/csa.tcl from it, and
-the sized design goes through `signoff run signoff/csa.toml` like any other.
+device at the ten corners, predicts the amplifier's figures and writes cells/csa.json. `make views`
+then rebuilds cells/csa.spice, cells/csa.bench.spice and layout/csa.tcl from it, and the sized
+design goes through `signoff run signoff/csa.toml` like any other. The sizer writes the record
+alone, so each view is written once, by make.
 
 ## Specification
 
@@ -13,7 +15,19 @@ corners and temperatures, and the architecture that the ENC work settled (curren
 stage with the nfet input behind `cc` and a servo, an nfet pair with a tail into a pfet mirror as the
 second stage, an nfet_03v3_nvt follower). The binding limits (ENC, idd, dc gain, phase margin) are read from
 signoff/csa.limits.toml. Cf and the other capacitors are the record's, and their values come from
-the kit's MIM density and width offset.
+the kit's MIM density and width offset. The full-scale charge over Cf must keep `amp` inside the
+window on both sides of vref (1 fC over 4.03 fF is 248 mV, against 325 mV), or the sizer refuses.
+
+The detector capacitance, the full-scale charge and the peaking time are the bench conditions.
+The sizer copies them into the record (`bench`), `make views` writes them as `.param cdet qfull
+peaking` into cells/csa.bench.spice, and signoff/csa.toml includes that file in every csa bench, so
+a design is simulated at the conditions it was sized for. The noise and tran benches build the
+CR-RC from `peaking` (1 pF and peaking / 1 pF) and run 2.5 and 3 peaking times, and the noise deck
+writes the peaking that ngspice simulated for enc.py, which weights proof 2 with it. (signoff puts a
+parameter in the post script's environment only where a corner or a row sets it, and the locked
+corners set none.) The tran bench sweeps tenths of the full scale and gives the charge gain per fC
+at full scale, and the window bench uses twice the full scale. The overload bench keeps the
+charges that its row names (+-1, +-3 and +-10 fC).
 
 The designer gives, for each signal device (`min`, `mni`, `mci`, `mcn`, `m2a`, `m2b`, `m2p`), the rest-point
 VDS and VSB of the headroom plan and the least VDS - vdsat it may keep, and either a gm/ID and an L
@@ -82,8 +96,8 @@ them.
 
 ## The sized design
 
-`also-sized size csa` at 0259558, on 2026-12-24, predicts 241 designs in about 12 s and chooses
-(the inputs here as first searched, at 5 tail fingers):
+`also-sized size csa` at 0259558, on 2026-12-24, predicts 241 designs and chooses (the inputs here
+as first searched, at 5 tail fingers). At beb88dc it gives the same design in 21 s on one core:
 
 | m2t fingers | second stage (uA) | first stage (uA) | rse (um) | pm (deg) | crossover (MHz) | ENC (e-) | kept |
 |---|---|---|---|---|---|---|---|
@@ -98,7 +112,7 @@ L 0.35 um (gm/ID 16.4) and the nfet input 12 at L 0.26 um (gm/ID 22.4). The pair
 currents: `m2a` 2 fingers, `m2b` 5, `m2p` 4 and `m2d` 2. Predicted ENC 32.3 e-, pm 83.9 deg,
 crossover 2.04 MHz and idd 8.60 uA at tt 27 C.
 
-Proof 1 for this design (`also-sized size csa --dry-run --proof --corners` at 0259558, 2026-12-24):
+Proof 1 for this design (`also-sized size csa --dry-run --proof --corners` at beb88dc, 2026-12-25):
 
 | figure | predicted | ngspice | ratio |
 |---|---|---|---|
@@ -120,12 +134,12 @@ Proof 1 for this design (`also-sized size csa --dry-run --proof --corners` at 02
 | ENC cascodes (e-) | 2.225 | 2.512 | 0.886 |
 | ENC second stage (e-) | 10.73 | 9.565 | 1.122 |
 | ENC bias and filters (e-) | 2.426 | 3.116 | 0.778 |
-| ENC follower (e-) | 1.845 | 2.332 | 0.791 |
+| ENC follower (e-) | 1.845 | 2.334 | 0.790 |
 | ENC reset and servo at full shot (e-) | 11.81 | 11.27 | 1.048 |
 | ENC total (e-) | 32.3 | 33.99 | 0.950 |
 
 Three checks miss and stay listed in tests/test_size.py: bias and filters (0.778, as before), the
-follower (0.791, just past 20 %) and the dc gain, 5.0 dB over ngspice against the 3 dB held. A
+follower (0.790, just past 20 %) and the dc gain, 5.0 dB over ngspice against the 3 dB held. A
 probe of the second stage alone reads its gain 1.6 dB under the prediction, so the tables' output
 conductance at `amp` is about 20 % low (review X8). The tail's split holds within 2 % of the opdev
 bench's currents (`test_the_tail_split_matches_ngspice_at_tt_27`).
@@ -194,6 +208,12 @@ signoff/csa.toml op ac loop noise opdev --corner tt_27 --samples 0 --schematic` 
 | ENC reset and servo at full shot (e-) | 11.79 | 11.23 | 1.050 |
 | ENC total (e-) | 32.57 | 34.99 | 0.931 |
 
+This run simulated 217e349's netlist, whose transistors had no diffusion (ad, as, pd and ps at the
+kit's 0), so its ngspice column is no longer that record's. The same record, netlisted with each
+finger's diffusion by the generator of beb88dc, reads pm 80.65 deg and plateau 36.71 dB at tt_27 on
+the schematic, and the dc gain stays 78.13 dB (`signoff sim signoff/csa.toml loop ac --corner tt_27
+--schematic -D cells=FOLDER`, 2026-12-25).
+
 The reset and servo are full shot noise in the estimate, so they are set beside the noise bench's
 full-shot addition (enc_shot_added_e), and the total beside enc_full_shot_e. tests/test_size.py
 holds gm within 10 %, dc gain within 3 dB and each ENC group within 20 %. One group misses and stays
@@ -243,15 +263,87 @@ tran --samples 0` on the extracted netlist of 217e349, on 2026-12-24, reads idd 
 pm 69.7 deg at least (ff_m40 with passives high), 171 to 274 mV/fC at `amp`, and INL 0.79 % at most
 (inl_neg at ss_m40 with passives low; 0.30 % for 13788a8's design there), under the limit of 2 %.
 
+## Another specification
+
+To size for another detector, full scale or peaking time, copy the specification, change it, size
+and rebuild the views. The benches then run at the new values:
+
+    cp specs/pixel_csa.toml specs/my_csa.toml      # detector, full_scale, peaking, ...
+    also-sized size csa --spec specs/my_csa.toml
+    make views
+    signoff sim signoff/csa.toml noise loop tran --corner tt_27 --schematic
+
+To keep the committed design, size into a folder of its own and point signoff at it with `-D
+cells`. It changes the schematic and the bench conditions, and the layout in build/gds stays the
+committed design's, so it goes with `--schematic`:
+
+    also-sized size csa --spec specs/my_csa.toml --out build/my/csa.json
+    python3 -m also_sized.generate build/my/csa.json -o build/my/csa.spice
+    python3 -m also_sized.generate build/my/csa.json --bench -o build/my/csa.bench.spice
+    signoff sim signoff/csa.toml noise loop --corner tt_27 --schematic -D cells=build/my
+
+tests/test_generalise.py sizes five copies of the specification this way and runs the noise and
+loop benches at tt_27 on the schematic (the last copy the tran bench too). The sizer's ENC (reset
+and servo at full shot) must lie within 15 % of the noise bench's enc_full_shot_e, and its pm within
+5 deg of the loop bench's. The test also reads the deck that ngspice ran, which must include the
+copy's conditions with no later `.param` over them, and the peaking that the noise run simulated.
+At beb88dc (`python3 -m pytest tests/test_generalise.py`, 2026-12-25), with the locked specification
+from proof 1 above:
+
+| copy | tail, rse; input fingers | ENC predicted (e-) | ENC ngspice (e-) | ratio | pm predicted (deg) | pm ngspice (deg) |
+|---|---|---|---|---|---|---|
+| locked (500 fF, 1 us) | 6, 18.49 um; min 12, mni 12 | 32.3 | 33.99 | 0.950 | 83.85 | 83.88 |
+| detector 250 fF | 7, 19.2 um; min 103, mni 27 | 32.2 | 32.62 | 0.987 | 84.3 | 84.34 |
+| detector 800 fF | 5, 17.83 um; min 17, mni 13 | 43.6 | 47.39 | 0.920 | 85.1 | 86.54 |
+| peaking 0.5 us | 7, 19.2 um; min 12, mni 12 | 42.0 | 43.78 | 0.959 | 84.5 | 84.47 |
+| peaking 2 us | 5, 17.83 um; min 13, mni 13 | 27.8 | 29.33 | 0.948 | 82.8 | 82.79 |
+| detector 700 fF, peaking 2 us | 4, 17.21 um; min 17, mni 13 | 33.2 | 35.63 | 0.932 | 82.8 | 84.14 |
+
+Every copy holds both checks, so none is a listed miss. The estimate reads 1 to 8 % under ngspice,
+and more at the larger detectors:
+
+- At 800 fF the sizer predicted 43.6 e-, under its 45 e- target, and ngspice reads 47.4 e- with full
+  shot noise (46.0 e- as the noise bench's enc_e, under the 50 e- limit). The target's 5 e- under
+  the limit covers the estimate's error here, but not by much.
+- At 250 fF the design is no better than at 500 fF. With less input capacitance the feedback factor
+  rises and the crossover would pass the sizer's 2.1 MHz bound, and the only choice the sizer has
+  that lowers it is a larger input, so the pfet input gets 103 fingers in weak inversion. cx and the
+  second stage's currents are the record's, not searched (review row X13).
+
+The copy with 700 fF and 2 us through `signoff sim signoff/csa.toml noise loop tran --corner tt_27
+--schematic -D cells=build/generalise/detector_700f_peaking_2u` (the same run) also reads 31.85 e-
+as enc_e, a charge gain of 239.1 mV/fC, INL 0.002 % and 0.198 %, and proof 2 at 0.028 %.
+
+Proof 2 holds at both peaking times. On the schematic the `proof2` row reads 0.030 % at worst over
+ten corners, and `proof2_long`, the noise bench at tt_27 with `peaking` set to 2 us by the row,
+0.028 % (`signoff sim signoff/csa.toml noise --corner tt_27 --schematic`, on the tree committed as
+beb88dc, 2026-12-25). With the locked specification the schematic figures did not move:
+`signoff sim signoff/csa.toml op ac loop noise tran window --schematic --samples 0` on 7314f70 and on
+that tree gave equal values of every row at all ten corners.
+
 ## Refusals
 
 A garbled or missing specification, a missing key, a device or corner the kit does not have, a
 missing table set, an L outside the device's model bins, a MIM side the layout cannot draw (under
-1 um, over 30 um or off the 0.01 um grid), a search range given backwards or empty, a budget that
-leaves the first stage no current, a split or search in which no design keeps the margins and the
-pm target (the error names what the nearest design lacks), a lost margin at the solved rest point
-(`--corners`) and an ENC target that the choices do not reach each end with a one-line error and
-exit 1, and cells/csa.json is left as it was.
+1 um, over 30 um or off the 0.01 um grid), a search range given backwards or empty, a full scale
+that drives `amp` out of the window, and a budget that leaves the first stage no current each end
+with a one-line error and exit 1.
+
+A specification that reads well but that no design meets is refused in a few lines: what the
+nearest design lacks, its ENC, pm, idd and crossover at tt 27 C, and the inputs that bound it. For
+an ENC target of 20 e- (beb88dc, 2026-12-25):
+
+    error: no design reaches the ENC target: the best gives 32.3 e- against 20 e-
+      best design: ENC 32.3 e-, pm 83.9 deg, idd 8.60 uA, crossover 2.04 MHz at tt 27 C
+      bound by enc_target (20 e-); of the ENC (series white 28.2, series 1/f 10.6, parallel 11.8 e-)
+      the series white part leads, and it falls with more current (split.idd_budget, 8.6 uA), a
+      longer peaking (1 us) or a smaller detector (500 fF)
+
+(The last line is one line on the terminal.) Where designs lose a margin, the pm target or the
+crossover bound, the nearest design is the one with the fewest lost margins, the best pm or the
+least crossover, and the bound names the margin, `split.pm_target` or `split.crossover_max` with the
+tail's range of fingers. A lost margin at the solved rest point (`--corners`) is one line. In every
+case cells/csa.json is left as it was.
 
 ## Not done yet
 
