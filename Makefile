@@ -2,6 +2,7 @@
 PYTHON ?= python3
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csa
+SCHEMATIC_CELLS = th          # netlists only; their layouts come with the next release
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all setup hdl21 lut size netlist views gds drc lvs pex signoff test pytest pending clean
@@ -62,10 +63,12 @@ build/gds/%.gds: build/views/%.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
 
-netlist: $(CELLS:%=build/views/%.spice) $(CELLS:%=build/views/%.bench.spice) $(CELLS:%=build/views/%.tcl)
+netlist: $(CELLS:%=build/views/%.spice) $(CELLS:%=build/views/%.bench.spice) $(CELLS:%=build/views/%.tcl) \
+	$(SCHEMATIC_CELLS:%=build/views/%.spice)
 
 views: netlist
 	for cell in $(CELLS); do cp build/views/$$cell.spice build/views/$$cell.bench.spice cells/; cp build/views/$$cell.tcl layout/; done
+	for cell in $(SCHEMATIC_CELLS); do cp build/views/$$cell.spice cells/; done
 
 gds: netlist $(CELLS:%=build/gds/%.gds)
 

@@ -6,9 +6,11 @@ second review of the plan (rows S1 and S2), the faults we found while sizing the
 onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
 V15), the checks of the benches (rows T2 to T5), the start-up, supply-step and overload benches (rows V16
 to V18, T6), the tail-limited second stage that replaced ``m2n`` (rows X1 and X5 to X10), the path from the
-specification to the benches (rows X2 to X4 and X11 to X13), the gm/ID tables (rows L1 to L6) and the ENC estimator (rows N1 to N7) the sizer (rows Z1 to Z7) and the netlist generators (rows G1 to G3). A row names the case that fails, its severity, the fix or the reason there is none yet,
-and the test, run or pending row that covers it. Figures come from the runs named in
-doc/csa-hand-sizing.md.
+specification to the benches (rows X2 to X4 and X11 to X13), the gm/ID tables (rows L1 to L6), the
+ENC estimator (rows N1 to N7), the sizer (rows Z1 to Z7), the netlist generators (rows G1 to G3) and
+the track-and-hold (rows W1 to W6). A row names the case that fails, its severity, the fix or the
+reason there is none yet, and the test, run or pending row that covers it. Figures come from the
+runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
 
 .. list-table::
    :header-rows: 1
@@ -903,11 +905,11 @@ doc/csa-hand-sizing.md.
      - Plan review: VGS = (Cb vdd - Cp Vin)/(Cb + Cg + Cp) falls with the input, so a boost capacitor of
        ten times the gate and parasitics spreads Ron by 30.5 % at fs -40 C.
      - medium
-     - ``cb`` is a 14 by 14 um MIM, 400 fF, against some 1.5 fF of switch gate and an estimated 10 fF of
-       parasitics on ``bt`` and ``gb``, so Cb is over 20 Cp + Cg. The ron bench (run named in doc/th.md,
-       Figures so far) read 1411.7 to 1413.9
-       ohm from 0.2 to 0.4 V at tt_27 before it was stopped; the spread over 0.2 to 1.0 V is not measured
-       yet.
+     - ``cb`` is a 14 by 14 um MIM, 400 fF, against 4.0 fF of gates and 3.1 fF of parasitics on the
+       boosted net (the sizer's Cg from the tables, and Cp from the boosted VGS of an ngspice run), so Cb
+       is over 20 Cp + Cg. The sizer keeps that bound for its own choice (102 fF). The ron bench read
+       1411.7 to 1413.9 ohm from 0.2 to 0.4 V at tt_27 before it was stopped; the spread over 0.2 to
+       1.0 V is not measured yet.
      - ron bench; pending ``th:*``
    * - W3
      - Plan review: the generator wrote no ad, as, pd or ps, so the schematic had no junctions and the
@@ -922,6 +924,24 @@ doc/csa-hand-sizing.md.
        1.990 V at fs_m40 and 1.953 V at ss_m40 (limit 1.95 V; 1.865 at ff_m40, 1.774 at sf_27; run named
        in doc/th.md, What is open).
      - high
-     - Not fixed. The boost must come down (which spreads Ron, W2) or the gate must rise no faster than
-       the held node follows. The 50 ps edge stops with "timestep too small" at these corners.
-     - stress bench; pending ``th:*``
+     - In the sizer, not yet in the committed cell. ``also-sized size th`` takes the largest boost
+       capacitor whose gate at the highest input, over a drain still at the lowest, stays 50 mV under
+       the limit (1.894 V predicted, with a 7 um MIM of 102 fF), which keeps Ron's predicted spread
+       under 2.1 %. On the stress bench that design read 1.838 V at ss_m40 and 1.597 V at sf_m40, the
+       two corners where it converged (row W6).
+     - tests/test_size_th.py (the largest capacitor within the bound); stress bench; pending ``th:*``
+   * - W6
+     - The th's benches stop with "timestep too small" at most corners, on the branch current of
+       ``vdd`` or ``vclk``. The kit's p-well to deep n-well diode gives its series resistance as
+       900e-12 ohm per unit of area, so the 20 um2 pocket has 45 pico-ohm in series with its junction.
+       Its internal node has 2.2e10 S to the cell's ``vdd``, and a rounding error of a part in 1e16 of a
+       volt there is microamperes on that branch. With an otherwise identical copy of the model whose
+       series resistance is 0 (a diagnostic, never in the product), the stress bench converged at all
+       ten corners on the committed cell; with the kit's model at no more than nine, whatever the
+       options (rshunt, abstol, KLU, maxord 2, a smaller step), and at none with 100 ohm loads on
+       ``vdd`` and ``clk`` (all on 2026-12-25).
+     - high
+     - Not fixed. The diode must stay on the body net (it carries the pocket's junction), and the kit's
+       model cannot be edited. Still to try: a body net that does not move at the clock edges' speed,
+       and asking whether ngspice can bound a diode's series conductance.
+     - pending ``th:*``

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from also_sized import size
+from also_sized.size import csa as size
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs/pixel_csa.toml"

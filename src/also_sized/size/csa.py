@@ -7,12 +7,13 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, lookup, netlist, noise
-from .layout.devices import CAPM_MIN
+from .. import kit, lookup, netlist, noise
+from ..layout.devices import CAPM_MIN
+from . import spec as common
+from .spec import Refusal, SizeError, read_record  # noqa: F401  (the tests reach them here)
 
 SPEC_KEYS = {"block": str, "record": str, "limits": str, "vdd": float, "vref": float, "ibias": float,
              "detector": float, "full_scale": float, "peaking": float, "enc_target": float,
@@ -34,73 +35,24 @@ MIM_MAX = 30.0  # um, the kit generator's largest side
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
-class SizeError(RuntimeError):
-    pass
+LIMIT_FIGURES = ("noise.enc_e", "op.idd_ua", "ac.dc_gain_db", "loop.pm_deg")
 
 
-class Refusal(SizeError):
-    """No design meets the specification: why, the best design's figures and the inputs that bound it."""
-
-    def __init__(self, reason, trial, bounds):
-        lines = [reason]
-        if trial is not None:
-            figures = trial.figures
-            lines.append(f"best design: ENC {figures['enc']:.1f} e-, pm {figures['pm_deg']:.1f} deg, idd "
-                         f"{figures['idd_ua']:.2f} uA, crossover {figures['crossover_hz'] / 1e6:.2f} MHz at tt 27 C")
-        lines.append(f"bound by {bounds}")
-        super().__init__("\n  ".join(lines))
-
-
-# SPECIFICATION
-
-def _typed(table, keys, where, optional=()):
-    found = {}
-    for key, kind in keys.items():
-        if key not in table:
-            if key in optional:
-                continue
-            raise SizeError(f"{where}: no {key}")
-        value = table[key]
-        if kind == (float, list):
-            value = _number_or_list(value, where, key)
-        elif kind is float:
-            value = _number(value, where, key)
-        elif not isinstance(value, kind):
-            raise SizeError(f"{where}: {key} must be a {kind.__name__}")
-        found[key] = value
-    unknown = sorted(set(table) - set(keys))
-    if unknown:
-        raise SizeError(f"{where}: unknown key {unknown[0]}")
-    return found
-
-
-def _number(value, where, key):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizeError(f"{where}: {key} must be a number")
-    return float(value)
-
-
-def _number_or_list(value, where, key):
-    """A number the designer fixes, or the choices the sizer searches: [least, greatest] for gm_id,
-    the candidate lengths for l."""
-    if isinstance(value, list):
-        if not value:
-            raise SizeError(f"{where}: {key} holds an empty list")
-        return [_number(item, where, key) for item in value]
-    return _number(value, where, key)
+def read_limits(path):
+    return common.read_limits(path, LIMIT_FIGURES)
 
 
 def read_spec(path):
     path = Path(path)
-    data = noise.load_toml(path, "specification", SizeError)
+    data = common.load(path)
     top = {key: value for key, value in data.items() if key not in ("architecture", "split", "signal", "fixed")}
-    spec = _typed(top, SPEC_KEYS, path)
-    spec["architecture"] = arch = _typed(data.get("architecture", {}), ARCHITECTURE_KEYS, f"{path} [architecture]")
+    spec = common.typed(top, SPEC_KEYS, path)
+    spec["architecture"] = arch = common.typed(data.get("architecture", {}), ARCHITECTURE_KEYS, f"{path} [architecture]")
     if arch["second_stage"] != SECOND_STAGE:
         raise SizeError(f"{path} [architecture]: second_stage must be \"{SECOND_STAGE}\", the one the sizer models")
     if isinstance(arch["mirror_ratio"], bool) or arch["mirror_ratio"] < 1:
         raise SizeError(f"{path} [architecture]: mirror_ratio must be a whole number, at least 1")
-    spec["split"] = split = _typed(data.get("split", {}), SPLIT_KEYS, f"{path} [split]")
+    spec["split"] = split = common.typed(data.get("split", {}), SPLIT_KEYS, f"{path} [split]")
     fingers = split["sink_fingers"]
     if (len(fingers) != 2 or not all(isinstance(n, int) and not isinstance(n, bool) for n in fingers)
             or not 1 <= fingers[0] <= fingers[1]):
@@ -110,13 +62,13 @@ def read_spec(path):
             raise SizeError(f"{path} [split]: {key} must be positive")
     if not 0 <= split["enc_tolerance"] < 0.1:
         raise SizeError(f"{path} [split]: enc_tolerance must lie in 0 to 0.1")
-    spec["signal"] = [_typed(row, SIGNAL_KEYS, f"{path} signal {index}", optional=("swing",))
+    spec["signal"] = [common.typed(row, SIGNAL_KEYS, f"{path} signal {index}", optional=("swing",))
                       for index, row in enumerate(data.get("signal", []), 1)]
     for row in spec["signal"]:
         row.setdefault("swing", "none")
         if row["swing"] not in SWINGS:
             raise SizeError(f"{path} signal {row['name']}: swing must be one of {', '.join(SWINGS)}")
-    spec["fixed"] = [_typed(row, FIXED_KEYS, f"{path} fixed {index}", optional=("share", "source", "margin"))
+    spec["fixed"] = [common.typed(row, FIXED_KEYS, f"{path} fixed {index}", optional=("share", "source", "margin"))
                      for index, row in enumerate(data.get("fixed", []), 1)]
     names = [row["name"] for row in spec["signal"]]
     if sorted(names) != sorted(SIGNAL):
@@ -135,39 +87,17 @@ def read_spec(path):
     for key in ("vdd", "ibias", "detector", "full_scale", "peaking", "enc_target"):
         if spec[key] <= 0:
             raise SizeError(f"{path}: {key} must be positive")
-    for corner in spec["corners"]:
-        kit.corner(corner)
-    for temp in spec["temps"]:
-        kit.temperature(temp)
+    common.corners(spec)
     return spec
 
 
-def read_limits(path):
-    try:
-        rows = tomllib.loads(Path(path).read_text())["spec"]
-    except FileNotFoundError:
-        raise SizeError(f"limits {path} are missing") from None
-    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise SizeError(f"limits {path} hold no [[spec]] rows ({error})") from None
-    limits = {}
-    for row in rows:
-        if isinstance(row, dict) and "samples" not in row:
-            limits[row.get("figure")] = row
-    for figure in ("noise.enc_e", "op.idd_ua", "ac.dc_gain_db", "loop.pm_deg"):
-        if figure not in limits:
-            raise SizeError(f"limits {path} have no row of {figure}")
-    return limits
-
-
-def read_record(path):
-    try:
-        record = json.loads(Path(path).read_text())
-        devices = {device["name"]: device for device in record["devices"]}
-    except FileNotFoundError:
-        raise SizeError(f"record {path} is missing") from None
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise SizeError(f"record {path} cannot be read: {error}") from None
-    return record, devices
+def design(trial):
+    """The refused design's figures at tt 27 C, in one line."""
+    if trial is None:
+        return None
+    figures = trial.figures
+    return (f"ENC {figures['enc']:.1f} e-, pm {figures['pm_deg']:.1f} deg, idd {figures['idd_ua']:.2f} uA, "
+            f"crossover {figures['crossover_hz'] / 1e6:.2f} MHz at tt 27 C")
 
 
 # TABLE HELPERS
@@ -602,7 +532,7 @@ class Sizer:
                 if found is None:
                     self.plan[name].update(gm_id=before[0], l=before[1])
                     reason, near, bounds = self.refusal(trials)
-                    raise Refusal(f"no gm/ID and L of {name} in its search gives a design: {reason}", near, bounds)
+                    raise Refusal(f"no gm/ID and L of {name} in its search gives a design: {reason}", design(near), bounds)
                 self.plan[name].update(gm_id=found.plan[name][0], l=found.plan[name][1])
                 moved |= (found.chosen[name].fingers, found.plan[name][1]) != (start, before[1])
             if not moved:
@@ -623,7 +553,7 @@ class Sizer:
         found = self.best(rows, [])
         if found is None:
             reason, near, bounds = self.refusal(rows)
-            raise Refusal(f"no sink of {least} to {greatest} fingers gives a design: {reason}", near, bounds)
+            raise Refusal(f"no sink of {least} to {greatest} fingers gives a design: {reason}", design(near), bounds)
         self.set_split(found.sink)
         self.descend()
         return self.evaluate(), rows
@@ -787,7 +717,7 @@ def simulated(root, config="signoff/csa.toml"):
                         figures[f"{bench}.{match.group(1)}"] = float(match.group(2))
                     except ValueError:
                         continue
-    from . import enc_terms
+    from .. import enc_terms
     return figures, enc_terms.run_parts(Path(root), "tt", 27)
 
 
@@ -1023,7 +953,7 @@ def main(argv=None):
         figures = sizer.predict(currents, chosen)
         if figures["enc"] > spec["enc_target"]:
             raise Refusal(f"no design reaches the ENC target: the best gives {figures['enc']:.1f} e- "
-                          f"against {spec['enc_target']:g} e-", trial, sizer.noise_bounds(trial))
+                          f"against {spec['enc_target']:g} e-", design(trial), sizer.noise_bounds(trial))
         print(report(spec, limits, currents, chosen, margins, figures, sizer, splits))
         if not args.dry_run:
             out = Path(args.out or spec["record"])

@@ -1,0 +1,102 @@
+import json
+import math
+import tomllib
+from pathlib import Path
+
+from .. import kit, noise
+
+
+class SizeError(RuntimeError):
+    pass
+
+
+class Refusal(SizeError):
+    """No design meets the specification: why, the best design's figures (a line, or None where no design
+    was found) and the inputs that bound it."""
+
+    def __init__(self, reason, design, bounds):
+        lines = [reason] + ([f"best design: {design}"] if design else []) + [f"bound by {bounds}"]
+        super().__init__("\n  ".join(lines))
+
+
+# SPECIFICATION
+
+def load(path):
+    return noise.load_toml(Path(path), "specification", SizeError)
+
+
+def typed(table, keys, where, optional=()):
+    """The keys of table, each of its kind: float, list, a (float, list) choice, str or int. A missing
+    key that is not optional, a key of the wrong kind and an unknown key fail."""
+    found = {}
+    for key, kind in keys.items():
+        if key not in table:
+            if key in optional:
+                continue
+            raise SizeError(f"{where}: no {key}")
+        value = table[key]
+        if kind == (float, list):
+            value = number_or_list(value, where, key)
+        elif kind is float:
+            value = number(value, where, key)
+        elif not isinstance(value, kind) or isinstance(value, bool) and kind is not bool:
+            raise SizeError(f"{where}: {key} must be a {kind.__name__}")
+        found[key] = value
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise SizeError(f"{where}: unknown key {unknown[0]}")
+    return found
+
+
+def number(value, where, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizeError(f"{where}: {key} must be a number")
+    return float(value)
+
+
+def number_or_list(value, where, key):
+    """A number the designer fixes, or the choices the sizer searches: [least, greatest] for gm_id,
+    the candidate lengths for l."""
+    if isinstance(value, list):
+        if not value:
+            raise SizeError(f"{where}: {key} holds an empty list")
+        return [number(item, where, key) for item in value]
+    return number(value, where, key)
+
+
+def corners(spec):
+    """Each corner and temperature of the specification, checked against the kit."""
+    for corner in spec["corners"]:
+        kit.corner(corner)
+    for temp in spec["temps"]:
+        kit.temperature(temp)
+    return [(corner, int(temp)) for corner in spec["corners"] for temp in spec["temps"]]
+
+
+def read_limits(path, figures):
+    """The rows of the locked limits by figure, without their mismatch rows; each of figures must have one."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+    except FileNotFoundError:
+        raise SizeError(f"limits {path} are missing") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizeError(f"limits {path} hold no [[spec]] rows ({error})") from None
+    limits = {}
+    for row in rows:
+        if isinstance(row, dict) and "samples" not in row:
+            limits[row.get("figure")] = row
+    for figure in figures:
+        if figure not in limits:
+            raise SizeError(f"limits {path} have no row of {figure}")
+    return limits
+
+
+def read_record(path):
+    try:
+        record = json.loads(Path(path).read_text())
+        devices = {device["name"]: device for device in record["devices"]}
+    except FileNotFoundError:
+        raise SizeError(f"record {path} is missing") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise SizeError(f"record {path} cannot be read: {error}") from None
+    return record, devices

@@ -18,9 +18,10 @@ unmet. The gm/ID tables of its five transistor types are built by `also-sized lu
 The specification's detector capacitance, full-scale charge and peaking time go from the sizing
 record into cells/csa.bench.spice, which every csa bench includes, so a copy of the specification
 with other values is sized and simulated at its own values (doc/sizing.md, Another
-specification). Its track-and-hold `th` is
-drafted on its schematic (cells/th.json, benches/th/, doc/th.md) but not signed off: its benches do
-not yet run at every corner and vstress exceeds 1.95 V at fs_m40 (pending `th:*`).
+specification). Its track-and-hold `th` is drafted on its schematic (cells/th.json, benches/th/,
+doc/th.md) but not signed off: its benches stop at most corners on the kit's deep n-well diode, and
+vstress exceeds 1.95 V at fs_m40 on the committed cell (pending `th:*`). `also-sized size th` sizes
+it from specs/peak_th.toml and predicts its Ron, pedestal, sampled noise and boosted VGS.
 
 ## Interface
 
@@ -46,11 +47,12 @@ not yet run at every corner and vstress exceeds 1.95 V at fs_m40 (pending `th:*`
     make pex        # build/extracted/CELL.spice with wire resistance and capacitance
     make hdl21      # .venv-hdl21, the Hdl21 generator's venv, from requirements-hdl21.txt
     make size       # also-sized size csa on the CI tables, rewriting cells/csa.json
-    make views      # rewrite the committed cells/CELL.spice, cells/CELL.bench.spice and layout/CELL.tcl from cells/CELL.json
+    make views      # rewrite the committed cells/CELL.spice, cells/CELL.bench.spice and layout/CELL.tcl from cells/CELL.json (th: the netlist)
 
     also-sized size csa --spec specs/pixel_csa.toml   # current split, gm/ID and L, fingers, margins, predictions
     also-sized size csa --dry-run --proof            # proof 1: predictions beside ngspice at tt_27
     also-sized size csa --dry-run --corners          # margins at the rest point ngspice solves at ten corners
+    also-sized size th --dry-run                     # switch, hold and boost capacitors, Ron, pedestal, kT/C, droop
     python3 -m also_sized.noise tests/cases/noise/csa_tt27.toml --ngspice   # ENC by term, ngspice's beside
     python3 -m also_sized.enc_terms --corner tt --temp 27                   # ngspice's terms alone
 

@@ -348,7 +348,8 @@ case cells/csa.json is left as it was.
 ## Not done yet
 
 The first-stage inputs moved from 13 and 7 fingers to 12 and 12 with the pair stage, because its
-second-stage current and the crossover bound changed the split. The th's sizer (size_th.py) is not built yet; signoff/pending keeps it under also-sized:size. The
+second-stage current and the crossover bound changed the split. The th's sizer is `also-sized size
+th` (doc/th.md); both sizers read their specification through src/also_sized/size/spec.py. The
 rest point of the tables' margin check is the designer's plan at tt 27 C, because the cascodes'
 bias chains lie off the tables' grid; `--corners` checks the margins at the rest point ngspice
 solves instead.

@@ -25,6 +25,63 @@ its well on the top plate, which reaches the input plus vdd. The gate goes to vs
 at a fast hold edge (review W1). `mbb` and `mbh` are w 0.42 l 1, so that the moment at the hold edge
 when they and the still-open `mib` and `mbt` pull the input towards vss stays short and weak.
 
+## Sizing
+
+`also-sized size th --spec specs/peak_th.toml` chooses the switch's L and fingers, the hold
+capacitor and the boost capacitor from the gm/ID tables and writes cells/th.json; `make views`
+builds the netlist from it. The csa's sizer and the th's share the specification reader
+(src/also_sized/size/spec.py), one module a block.
+
+- Boosted VGS. VGS = (Cb vdd - Cp Vin)/(Cb + Cg + Cp). Cg is the gates on the boosted net from the
+  tables at the boosted VGS (4.0 fF). Cp is the cascode's overlap from the tables (0.5 fF) plus 2.6 fF
+  of junctions and gate edges that the tables do not hold, read from the boosted VGS of an ngspice
+  run (below).
+- Boost capacitor. The largest square MIM whose gate at the highest input, over a drain still at
+  the lowest, stays 50 mV under the vstress limit (review W5), and at least 20 Cp + Cg (review W2).
+- Ron is the chord at the tables' first VDS step (50 mV), body on the source as the body tie holds
+  it. The tables' gds at VDS 0 gives a resistance 12 % under ngspice's chord at 1 mV, and their fingers carry no
+  diffusion resistance, which adds 159 ohm to a finger (an op run of one finger with and without the
+  generator's nrd and nrs at tt 27 C).
+- Pedestal. Half the channel charge (the tables' cgg integrated from -0.6 V to the boosted VGS, less
+  the overlap), half the overlap charge while the channel is on, the drain overlap times the gate's
+  fall from the input plus vth to vss, and the drain-to-body charge as the body falls from the input
+  to vss. The last comes from the specification's drain_body table, one finger's drain capacitance
+  less the tables' cgd, from an ac run of the kit's model with the generator's diffusion (0.655 fF at
+  0 V to 0.387 fF at 1 V). It gives the pedestal its slope with the input.
+- kT/C on the hold capacitor, Ron Ch against the peaking time (at most 1 %), and the channel's
+  leakage in hold (gate and body at vss, the input and the held value at the two ends of the range)
+  times the hold time over Ch. The droop through the input's move after the hold edge is left to the
+  droop bench.
+- Choice. Every L (0.15 and 0.25 um), 1 to 4 fingers and a hold capacitor of 10 to 30 um a side in
+  0.5 um steps; of the designs that keep the pedestal target (1.2 mV) at every corner, kT/C (200 uV),
+  the lag and the Ron spread row, the least hold capacitor, then the fewest fingers, then the shortest L.
+
+At 9beb6f4's tables on 2026-12-25 it predicts 300 designs in 5 s and chooses one finger of w 1 l
+0.15, a hold capacitor of 22 um a side (0.981 pF) and a boost capacitor of 7 um a side (102 fF). It
+predicts VGS 1.117 to 1.094 V, Ron 1546 to 1619 ohm at tt_27 and a spread of 6.8 % at worst
+(fs_m40), a pedestal of 1.19 mV at worst (sf_27), kT/C 65 uV, Ron Ch 2.0 ns at worst (ss_27) and the
+gate 1.894 V over the drain at the track edge. This design is not in cells/th.json yet, because the th's benches do
+not run at every corner (review W6). On the stress bench it read vstress 1.838 V at ss_m40 and 1.597
+V at sf_m40, where it converged.
+
+For the committed cell (one finger of w 1 l 0.15, 25 and 14 um capacitors) the predictions stand
+beside ngspice at tt_27 on the schematic (tests/test_size_th.py holds them):
+
+| figure | predicted | ngspice | ratio |
+|---|---|---|---|
+| VGS at 0.2 V (V) | 1.178 | 1.1766 | 1.001 |
+| VGS at 1.0 V (V) | 1.172 | 1.1710 | 1.001 |
+| Ron at 0.2 V (ohm) | 1384 | 1411.7 | 0.981 |
+| pedestal at 0.2 V (mV) | -0.494 | -0.596 | 0.829 |
+| pedestal at 1.0 V (mV) | -0.923 | -1.019 | 0.906 |
+
+VGS is the gate less the input at 2.8 us of a probe deck with the stress bench's clock; Ron and
+the pedestal come from `signoff sim signoff/th.toml pedestal ron --schematic --corner tt_27
+--samples 0` on 9beb6f4, which stopped with "timestep too small" at 0.9 V (pedestal) and after 30
+minutes at 0.4 V (ron); the rows before those are whole (tests/cases/th_tt27). Cp's 2.6 fF was read
+from the same probe on a 5 um boost capacitor (VGS 1.048 and 1.029 V at 0.2 and 0.6 V), so the VGS
+rows check the estimate at another capacitor, not a fit.
+
 ## Figures so far
 
 These come from `signoff sim signoff/th.toml ron pedestal --schematic --corner tt_27,fs_m40 --samples 0`
@@ -57,5 +114,8 @@ deck whose edges are 1 ns, `--schematic --corner fs_m40,ss_m40,ff_m40,sf_27 --sa
   fails at fs_m40 and ss_m40 for a held level far below the next input, whatever the edge (review
   W5). A lower boost, which costs Ron spread (W2), or a track edge that raises the gate no faster
   than `out` follows are the candidates.
-- `also-sized size th` and specs/peak_th.toml are not written; the sizes are hand choices.
+- The committed sizes are hand choices; `also-sized size th` chooses others (Sizing), which wait for
+  the benches.
+- The benches stop with "timestep too small" at most corners because of the kit's deep n-well
+  diode (review W6).
 - The crossings, the 30 mismatch samples of pedestal_mc and nine of the ten corners are not run.
