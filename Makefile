@@ -2,7 +2,8 @@
 PYTHON ?= python3
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = csa
-SCHEMATIC_CELLS = th          # netlists only; their layouts come with the next release
+# Blocks with a netlist only; their layouts come with the next release
+SCHEMATIC_CELLS = th
 export PYTHONPATH := $(CURDIR)/src
 
 .PHONY: all setup hdl21 lut size netlist views gds drc lvs pex signoff test pytest pending clean

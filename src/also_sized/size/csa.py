@@ -1,7 +1,6 @@
 """also-sized size csa: fingers of the signal path from gm/ID targets, margins at the ten corners,
 predictions, and proof 1 against ngspice."""
 
-import argparse
 import json
 import math
 import re
@@ -924,12 +923,7 @@ def spec_l(sizer, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="also-sized size")
-    parser.add_argument("block", choices=["csa"])
-    parser.add_argument("--spec", default="specs/pixel_csa.toml")
-    parser.add_argument("--lut", default="build/lut")
-    parser.add_argument("--out", help="record to write; the specification's record by default")
-    parser.add_argument("--dry-run", action="store_true", help="print, and write no record")
+    parser = common.parser("csa", "specs/pixel_csa.toml")
     parser.add_argument("--proof", action="store_true",
                         help="proof 1: each prediction beside ngspice's figure for the written design at tt_27")
     parser.add_argument("--corners", action="store_true",
@@ -957,9 +951,7 @@ def main(argv=None):
         print(report(spec, limits, currents, chosen, margins, figures, sizer, splits))
         if not args.dry_run:
             out = Path(args.out or spec["record"])
-            text = json.dumps(sizer.written(chosen), indent=1) + "\n"
-            if not out.exists() or out.read_text() != text:
-                out.write_text(text)
+            common.write_record(out, sizer.written(chosen))
             print(f"\nwrote {out}; make views builds its netlist, bench conditions and layout")
         if args.proof:
             in_place(spec, sizer, chosen)

@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import tomllib
@@ -100,3 +101,23 @@ def read_record(path):
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise SizeError(f"record {path} cannot be read: {error}") from None
     return record, devices
+
+
+# COMMAND LINE
+
+def parser(block, default_spec):
+    """The options every block's sizer takes; a block adds its own."""
+    found = argparse.ArgumentParser(prog="also-sized size")
+    found.add_argument("block", choices=[block])
+    found.add_argument("--spec", default=default_spec)
+    found.add_argument("--lut", default="build/lut")
+    found.add_argument("--out", help="record to write; the specification's record by default")
+    found.add_argument("--dry-run", action="store_true", help="print, and write no record")
+    return found
+
+
+def write_record(path, record):
+    """Write the record, leaving the file untouched where it already holds it, so make sees no change."""
+    path, text = Path(path), json.dumps(record, indent=1) + "\n"
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)

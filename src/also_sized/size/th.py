@@ -1,7 +1,6 @@
 """also-sized size th: the switch, hold and boost capacitors of the track-and-hold from the tables, and
 its predicted Ron, pedestal, sampled noise, droop and boosted VGS."""
 
-import argparse
 import json
 import math
 import sys
@@ -330,13 +329,7 @@ def report(spec, limits, design, designs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="also-sized size")
-    parser.add_argument("block", choices=["th"])
-    parser.add_argument("--spec", default="specs/peak_th.toml")
-    parser.add_argument("--lut", default="build/lut")
-    parser.add_argument("--out", help="record to write; the specification's record by default")
-    parser.add_argument("--dry-run", action="store_true", help="print, and write no record")
-    args = parser.parse_args(argv)
+    args = common.parser("th", "specs/peak_th.toml").parse_args(argv)
     try:
         spec = read_spec(args.spec)
         limits = read_limits(spec["limits"])
@@ -346,9 +339,7 @@ def main(argv=None):
         print(report(spec, limits, design, designs))
         if not args.dry_run:
             out = Path(args.out or spec["record"])
-            text = json.dumps(sizer.written(design), indent=1) + "\n"
-            if not out.exists() or out.read_text() != text:
-                out.write_text(text)
+            common.write_record(out, sizer.written(design))
             print(f"\nwrote {out}; make views builds its netlist")
     except (SizeError, kit.KitError, lookup.OffGrid, lookup.TableFault, OSError, netlist.SizingError) as error:
         print(f"error: {error}", file=sys.stderr)
