@@ -897,19 +897,18 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
        -40 C with the gate at 2.2 V.
      - high
      - The cascode ``mgc`` is five times the pull-down ``mgd`` (cells/th.json). The stress bench runs the
-       hold edge at 50 ps; at tt_27 it read 1.867 V, the worst on ``msw``'s VGD at the track edge, not on
-       the cascode. At fs_m40, ss_m40 and ff_m40 the run stopped at a clock edge (timestep too small), so
-       W1 is not shown at the cold corners yet.
+       hold edge at 50 ps. On the sized cell it ran at all ten corners (doc/th.md, Figures so far), and
+       at each the worst was ``msw``'s VGD at the track edge (1.895 V at most), not the cascode.
      - stress bench (benches/th/stress.sp, benches/th/stress.py, tests/test_stress.py); pending ``th:*``
    * - W2
      - Plan review: VGS = (Cb vdd - Cp Vin)/(Cb + Cg + Cp) falls with the input, so a boost capacitor of
        ten times the gate and parasitics spreads Ron by 30.5 % at fs -40 C.
      - medium
-     - ``cb`` is a 14 by 14 um MIM, 400 fF, against 4.0 fF of gates and 3.1 fF of parasitics on the
+     - ``cb`` is a 7 by 7 um MIM, 102 fF, against 4.0 fF of gates and 3.1 fF of parasitics on the
        boosted net (the sizer's Cg from the tables, and Cp from the boosted VGS of an ngspice run), so Cb
-       is over 20 Cp + Cg. The sizer keeps that bound for its own choice (102 fF). The ron bench read
-       1411.7 to 1413.9 ohm from 0.2 to 0.4 V at tt_27 before it was stopped; the spread over 0.2 to
-       1.0 V is not measured yet.
+       is over 20 Cp + Cg = 66 fF. The sizer predicts a spread of 6.8 % at worst (fs_m40). The ron
+       bench read Ron rising 1.1 % from 0.2 to 0.5 V at tt_27 and stopped at 0.6 V, so the spread over
+       0.2 to 1.0 V is not measured yet.
      - ron bench; pending ``th:*``
    * - W3
      - Plan review: the generator wrote no ad, as, pd or ps, so the schematic had no junctions and the
@@ -924,11 +923,11 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
        1.990 V at fs_m40 and 1.953 V at ss_m40 (limit 1.95 V; 1.865 at ff_m40, 1.774 at sf_27; run named
        in doc/th.md, What is open).
      - high
-     - In the sizer, not yet in the committed cell. ``also-sized size th`` takes the largest boost
-       capacitor whose gate at the highest input, over a drain still at the lowest, stays 50 mV under
-       the limit (1.894 V predicted, with a 7 um MIM of 102 fF), which keeps Ron's predicted spread
-       under 2.1 %. On the stress bench that design read 1.838 V at ss_m40 and 1.597 V at sf_m40, the
-       two corners where it converged (row W6).
+     - ``also-sized size th`` takes the largest boost capacitor whose gate at the highest input, over a
+       drain still at the lowest, stays 50 mV under the limit (1.894 V predicted, with a 7 um MIM of
+       102 fF, VGS 1.1 V), and cells/th.json holds that design. The stress bench with 50 ps edges read
+       1.589 to 1.895 V over the ten corners (fs_m40 the worst), the price being Ron about 8 % higher
+       than the draft's at 0.2 V (1532.5 against 1411.7 ohm at tt_27).
      - tests/test_size_th.py (the largest capacitor within the bound); stress bench; pending ``th:*``
    * - W6
      - The th's benches stop with "timestep too small" at most corners, on the branch current of
@@ -941,7 +940,10 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
        options (rshunt, abstol, KLU, maxord 2, a smaller step), and at none with 100 ohm loads on
        ``vdd`` and ``clk`` (all on 2026-12-25).
      - high
-     - Not fixed. The diode must stay on the body net (it carries the pocket's junction), and the kit's
-       model cannot be edited. Still to try: a body net that does not move at the clock edges' speed,
-       and asking whether ngspice can bound a diode's series conductance.
-     - pending ``th:*``
+     - The diode stays on the body net, and every th bench loads its ideal sources (100 ohm on vdd, 200
+       ohm from clk to each rail) so that their branch currents are milliamperes, against which the
+       test's part in a thousand exceeds the noise. The sources hold vdd and clk, so no voltage of the
+       cell moves. Stress, pedestal and droop then ran at all ten corners. The ron bench, at reltol
+       1e-5, still stops at inputs of 0.6 V and above, and 4 of the 30 mismatch samples of the
+       pedestal bench did not finish; larger loads (10 and 20 ohm) with reltol 1e-4 stalled at 0.8 V.
+     - th benches at ten corners (doc/th.md, Figures so far); pending ``th:*``

@@ -14,11 +14,12 @@ SPEC = ROOT / "specs/peak_th.toml"
 LUT = ROOT / "build/lut"
 RECORD = ROOT / "cells/th.json"
 CASES = ROOT / "tests/cases/th_tt27"
-# The committed record's switch (w 1 l 0.15, one finger), hold capacitor (25 um) and boost capacitor (14 um)
-COMMITTED = {"l": 0.15, "fingers": 1, "hold": 25.0, "boost": 14.0}
-# VGS that the stress bench's clock gives the committed cell while it tracks at tt_27 (a probe of
+# The hand draft that the sizer's design replaced: the switch (w 1 l 0.15, one finger), hold capacitor
+# (25 um) and boost capacitor (14 um)
+DRAFT = {"l": 0.15, "fingers": 1, "hold": 25.0, "boost": 14.0}
+# VGS that the stress bench's clock gives the draft while it tracks at tt_27 (a probe of
 # v(xdut.gb) - v(in) at 2.8 us on the schematic, 2026-12-25), and Ron from the ron bench there (the
-# run of the pedestal fixture, which passed 30 minutes after these three inputs)
+# run of the draft's pedestal fixture, which passed 30 minutes after these three inputs)
 MEASURED_VGS = {0.2: 1.17656, 0.6: 1.17372, 1.0: 1.17104}
 MEASURED_RON = {0.2: 1411.73, 0.3: 1412.74, 0.4: 1413.88}
 
@@ -36,14 +37,14 @@ def sizer():
     return th.Sizer(spec, th.read_limits(ROOT / spec["limits"]), record, devices, LUT)
 
 
-def committed(sizer, level):
-    cb = kit.mim_capacitance(COMMITTED["boost"], COMMITTED["boost"])
-    return sizer.boosted_vgs(cb, sizer.driven_gates(COMMITTED["l"], COMMITTED["fingers"]), sizer.parasitic(), level)
+def draft(sizer, level):
+    cb = kit.mim_capacitance(DRAFT["boost"], DRAFT["boost"])
+    return sizer.boosted_vgs(cb, sizer.driven_gates(DRAFT["l"], DRAFT["fingers"]), sizer.parasitic(), level)
 
 
-def measured_pedestal():
+def measured_pedestal(name):
     found = {}
-    for line in (CASES / "pedestal_table.txt").read_text().splitlines()[2:]:
+    for line in (CASES / name).read_text().splitlines()[2:]:
         words = line.split()
         if len(words) == 2:
             found[float(words[0])] = float(words[1]) * 1e-3
@@ -54,20 +55,27 @@ def measured_pedestal():
 
 @pytest.mark.parametrize("level", sorted(MEASURED_VGS))
 def test_boosted_vgs_matches_the_probe(sizer, level):
-    assert committed(sizer, level) == pytest.approx(MEASURED_VGS[level], abs=0.01)
+    assert draft(sizer, level) == pytest.approx(MEASURED_VGS[level], abs=0.01)
 
 
 @pytest.mark.parametrize("level", sorted(MEASURED_RON))
 def test_ron_within_20_percent_of_the_ron_bench(sizer, level):
-    ron = sizer.ron(COMMITTED["l"], COMMITTED["fingers"], committed(sizer, level), "tt", 27)
+    ron = sizer.ron(DRAFT["l"], DRAFT["fingers"], draft(sizer, level), "tt", 27)
     assert ron == pytest.approx(MEASURED_RON[level], rel=0.2)
 
 
 @pytest.mark.parametrize("level", [0.2, 0.5, 0.8, 1.0])
 def test_pedestal_within_20_percent_of_the_pedestal_bench(sizer, level):
-    ch = kit.mim_capacitance(COMMITTED["hold"], COMMITTED["hold"])
-    predicted = sizer.pedestal(COMMITTED["l"], COMMITTED["fingers"], committed(sizer, level), level, ch)
-    assert predicted == pytest.approx(measured_pedestal()[level], rel=0.2)
+    ch = kit.mim_capacitance(DRAFT["hold"], DRAFT["hold"])
+    predicted = sizer.pedestal(DRAFT["l"], DRAFT["fingers"], draft(sizer, level), level, ch)
+    assert predicted == pytest.approx(measured_pedestal("draft_pedestal_table.txt")[level], rel=0.2)
+
+
+@pytest.mark.parametrize("level", [0.2, 0.6, 1.0])
+def test_the_sized_pedestal_within_20_percent_of_the_pedestal_bench(sizer, level):
+    design, _ = sizer.choose()
+    predicted = design.figures["corners"]["tt_27"]["pedestal"][level]
+    assert predicted == pytest.approx(measured_pedestal("sized_pedestal_table.txt")[level], rel=0.2)
 
 
 def test_the_body_charge_by_hand(sizer):
@@ -138,10 +146,10 @@ def run(folder, text=None, record=None):
     return code, before == (folder / "cells/th.json").read_bytes()
 
 
-def test_size_th_writes_the_record(copied, capsys):
+def test_the_committed_record_is_the_sizers(copied, capsys):
     needs_tables()
     code, unchanged = run(copied)
-    assert code == 0, capsys.readouterr().err
+    assert code == 0 and unchanged, capsys.readouterr().err
     written = {device["name"]: device for device in json.loads((copied / "cells/th.json").read_text())["devices"]}
     assert written["msw"]["l"] == 0.15 and written["ch"]["w"] == written["ch"]["l"] == 22.0
     assert written["cb"]["w"] == 7.0

@@ -2,6 +2,15 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+
+* LOADS ON THE IDEAL SOURCES
+* The kit's deep n-well diode has 45 pico-ohm in series, whose rounding noise is microamperes on
+* vdd's branch. ngspice holds a branch current to a part in 1e3 of itself, so a branch of
+* microamperes fails with "timestep too small" (design review W6). These loads make the branches
+* milliamperes, and the sources hold vdd and clk, so they move no voltage of the cell.
+rvdd_load vdd 0 100
+rclk_up clk vdd 200
+rclk_down clk 0 200
 vin in 0 0.2
 vclk clk 0 pwl(0 0 1u 0 1.00005u {vdd} 3u {vdd} 3.00005u 0)
 xdut in clk out vdd vss th

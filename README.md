@@ -18,10 +18,10 @@ unmet. The gm/ID tables of its five transistor types are built by `also-sized lu
 The specification's detector capacitance, full-scale charge and peaking time go from the sizing
 record into cells/csa.bench.spice, which every csa bench includes, so a copy of the specification
 with other values is sized and simulated at its own values (doc/sizing.md, Another
-specification). Its track-and-hold `th` is drafted on its schematic (cells/th.json, benches/th/,
-doc/th.md) but not signed off: its benches stop at most corners on the kit's deep n-well diode, and
-vstress exceeds 1.95 V at fs_m40 on the committed cell (pending `th:*`). `also-sized size th` sizes
-it from specs/peak_th.toml and predicts its Ron, pedestal, sampled noise and boosted VGS.
+specification). Its track-and-hold `th`, sized by `also-sized size th` from specs/peak_th.toml,
+exists on its schematic (cells/th.json, benches/th/, doc/th.md) but is not signed off: vstress,
+pedestal and droop hold at all ten corners, but the ron bench still stops at high inputs on the
+kit's deep n-well diode (pending `th:*`).
 
 ## Interface
 

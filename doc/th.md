@@ -1,7 +1,7 @@
 # Track-and-hold
 
-The th samples the shaper output at its peak and holds it on `ch`, a 25 by 25 um MIM (1.27 pF), for
-the conversion. It is drafted on its schematic only and is not signed off yet (pending `th:*`).
+The th samples the shaper output at its peak and holds it on `ch`, a 22 by 22 um MIM (0.98 pF), for
+the conversion. It exists on its schematic only and is not signed off yet (pending `th:*`).
 
 | pin | use |
 |---|---|
@@ -17,10 +17,12 @@ the cell tracks, `mbt` ties the pocket (`bw`) to the input, so the body effect d
 while it holds, `mbh` ties it to vss. The kit's p-well to deep n-well diode `dpw` carries the pocket's
 junction, 20 um2 and 18 um of edge for a 5 by 4 um pocket.
 
-The gate is bootstrapped. While the cell holds, `mpc` charges the boost capacitor `cb` (14 by 14 um
-MIM, 400 fF) to vdd with its bottom plate on vss through `mbb`. While it tracks, `mib` puts the bottom
+The gate is bootstrapped. While the cell holds, `mpc` charges the boost capacitor `cb` (7 by 7 um
+MIM, 102 fF) to vdd with its bottom plate on vss through `mbb`. While it tracks, `mib` puts the bottom
 plate on the input and `mtg` joins the top plate to the gate `gb`, so VGS stays near vdd. `mpc` has
-its well on the top plate, which reaches the input plus vdd. The gate goes to vss through the cascode
+its well on the top plate, which reaches the input plus vdd. The boost capacitor is small enough that
+VGS stays near 1.1 V, so that at the track edge the gate, at the highest input plus VGS, stays under
+1.95 V above a held value at the lowest input (review W5). The gate goes to vss through the cascode
 `mgc` (gate at vdd), five times the pull-down `mgd`, because an equal cascode takes more than 1.95 V
 at a fast hold edge (review W1). `mbb` and `mbh` are w 0.42 l 1, so that the moment at the hold edge
 when they and the still-open `mib` and `mbt` pull the input towards vss stays short and weak.
@@ -57,15 +59,14 @@ builds the netlist from it. The csa's sizer and the th's share the specification
   the lag and the Ron spread row, the least hold capacitor, then the fewest fingers, then the shortest L.
 
 At 9beb6f4's tables on 2026-12-25 it predicts 300 designs in 5 s and chooses one finger of w 1 l
-0.15, a hold capacitor of 22 um a side (0.981 pF) and a boost capacitor of 7 um a side (102 fF). It
-predicts VGS 1.117 to 1.094 V, Ron 1546 to 1619 ohm at tt_27 and a spread of 6.8 % at worst
-(fs_m40), a pedestal of 1.19 mV at worst (sf_27), kT/C 65 uV, Ron Ch 2.0 ns at worst (ss_27) and the
-gate 1.894 V over the drain at the track edge. This design is not in cells/th.json yet, because the th's benches do
-not run at every corner (review W6). On the stress bench it read vstress 1.838 V at ss_m40 and 1.597
-V at sf_m40, where it converged.
+0.15, a hold capacitor of 22 um a side (0.981 pF) and a boost capacitor of 7 um a side (102 fF),
+which cells/th.json now holds. It predicts VGS 1.117 to 1.094 V, Ron 1546 to 1619 ohm at tt_27 and a
+spread of 6.8 % at worst (fs_m40), a pedestal of 1.19 mV at worst (sf_27), kT/C 65 uV, Ron Ch 2.0 ns
+at worst (ss_27) and the gate 1.894 V over the drain at the track edge.
 
-For the committed cell (one finger of w 1 l 0.15, 25 and 14 um capacitors) the predictions stand
-beside ngspice at tt_27 on the schematic (tests/test_size_th.py holds them):
+For the hand draft that it replaced (one finger of w 1 l 0.15, 25 and 14 um capacitors) the
+predictions stand beside ngspice at tt_27 on the schematic, and for the sized cell the pedestal and
+Ron (tests/test_size_th.py holds them):
 
 | figure | predicted | ngspice | ratio |
 |---|---|---|---|
@@ -74,48 +75,52 @@ beside ngspice at tt_27 on the schematic (tests/test_size_th.py holds them):
 | Ron at 0.2 V (ohm) | 1384 | 1411.7 | 0.981 |
 | pedestal at 0.2 V (mV) | -0.494 | -0.596 | 0.829 |
 | pedestal at 1.0 V (mV) | -0.923 | -1.019 | 0.906 |
+| sized: pedestal at 0.2 V (mV) | -0.588 | -0.725 | 0.811 |
+| sized: pedestal at 1.0 V (mV) | -1.125 | -1.260 | 0.893 |
+| sized: Ron at 0.2 V (ohm) | 1546 | 1532.5 | 1.009 |
 
 VGS is the gate less the input at 2.8 us of a probe deck with the stress bench's clock; Ron and
 the pedestal come from `signoff sim signoff/th.toml pedestal ron --schematic --corner tt_27
 --samples 0` on 9beb6f4, which stopped with "timestep too small" at 0.9 V (pedestal) and after 30
-minutes at 0.4 V (ron); the rows before those are whole (tests/cases/th_tt27). Cp's 2.6 fF was read
+minutes at 0.4 V (ron); the rows before those are whole (tests/cases/th_tt27). The sized cell's come
+from the runs of Figures below. Cp's 2.6 fF was read
 from the same probe on a 5 um boost capacitor (VGS 1.048 and 1.029 V at 0.2 and 0.6 V), so the VGS
 rows check the estimate at another capacitor, not a fit.
 
 ## Figures so far
 
-These come from `signoff sim signoff/th.toml ron pedestal --schematic --corner tt_27,fs_m40 --samples 0`
-and `signoff sim signoff/th.toml stress --schematic --corner tt_27,fs_m40,ss_m40,ff_m40` on the
-cell as committed, on 2026-12-24:
+Every th bench loads its ideal sources (100 ohm on vdd, 200 ohm from clk to each rail), because the
+kit's deep n-well diode otherwise stops most runs with "timestep too small" (review W6). The loads
+change no voltage of the cell. `signoff sim signoff/th.toml stress pedestal droop --schematic
+--samples 0`, `signoff sim signoff/th.toml pedestal --schematic --corner tt_27` (30 samples) and
+`signoff sim signoff/th.toml ron --schematic --samples 0`, on the sized cell and the loaded benches
+of the commit that adds these figures, on 2026-12-25, read:
 
-| figure | tt_27 | fs_m40 | row |
-|---|---|---|---|
-| pedestal, 0.2 to 0.8 V (mV) | -0.60 to -0.92 | -0.56 to -0.93 | 1.6 |
-| pedestal at 1.0 V (mV) | -1.02 | no value | 1.6 |
-| Ron, 0.2 to 0.4 V (ohm) | 1411.7 to 1413.9 | 1315.4 to 1316.3 (0.2, 0.3 V) | spread 20 % |
-| vstress (V) | 1.867 (`msw`, VGD at the track edge, 1.0 V input) | no value | 1.95 |
+| row | limit | worst | where | least |
+|---|---|---|---|---|
+| vstress | 1.95 V | 1.895 V | fs_m40, `msw`'s VGD just after the track edge, 1.0 V input | 1.589 V (sf_m40) |
+| pedestal | 1.6 mV | 1.370 mV | ff_27, 1.0 V input | 1.126 mV (ss_m40) |
+| pedestal_mc | 1.6 mV | 1.275 mV | sample 16 of the 26 that finished | 1.240 mV (sample 15) |
+| droop | 0.4 mV | 0.5 uV | sf_27 | under 0.1 uV (fs_m40, ss_m40) |
+| ron_spread | 20 % | not measured | | |
 
-An earlier run, `signoff sim signoff/th.toml droop peak --schematic --corner tt_27 --samples 0` on
-the draft before `mbb` and `mbh` were lengthened to l 1 (not committed), 2026-12-24, read droop within
-0.3 uV over 10 us for every held level and move, and a held value 0.65 to 1.02 mV below a CR-RC peak
-of 0.3 to 0.9 V; the 1.0 V peak gave no value.
+Every corner's worst stress is `msw`'s VGD at the track edge, so the gate pull-down's cascode (W1)
+stays under it at all ten. Four of the 30 samples of pedestal_mc (4, 18, 24 and 30) had not finished
+when these figures were taken, some after more than 20 minutes. The ron bench (reltol 1e-5) read Ron at 0.2 to 0.5 V only and stopped with "timestep too
+small" at 0.6 V or above, or was stopped: from 0.2 to 0.5 V 1532.5 to 1548.8 ohm at tt_27, 1771.6
+to 1788.7 at ss_27 and 1278.2 to 1292.3 at tt_m40; from 0.2 to 0.4 V 1473.0 to 1482.4 at ss_m40,
+1329.3 to 1339.6 at ff_27 and 1115.6 to 1123.7 at ff_m40; 1389.7 and 1394.1 at sf_27 (0.2 and
+0.3 V). At tt_27 Ron rises by 1.1 % from 0.2 to 0.5 V, against the sizer's 1.7 %.
+
+The hand draft (25 and 14 um capacitors, VGS 1.18 V) read vstress 1.990 V at fs_m40 with 1 ns edges
+(`signoff sim signoff/th.toml stress` with a copy of the deck whose edges are 1 ns, at 7f614fa,
+2026-12-24), pedestals of -0.60 to -1.02 mV at tt_27, and Ron 1411.7 to 1413.9 ohm from 0.2 to 0.4 V.
 
 ## What is open
 
-- The pedestal and peak benches stop at some inputs with ngspice's "timestep too small" at the hold
-  edge (0.9 and 1.0 V at fs_m40; the stress bench at fs_m40, ss_m40 and ff_m40), and the ron bench, which needs reltol 1e-5 to resolve a 70 mV drop,
-  took more than 25 minutes a corner. signoff/th.toml is therefore not run by `make test` yet.
-- With 1 ns clock edges in place of 50 ps the stress bench runs at fs_m40, ss_m40, ff_m40 and sf_27
-  and reads 1.990, 1.953, 1.865 and 1.774 V (`signoff sim signoff/th.toml` with a copy of the stress
-deck whose edges are 1 ns, `--schematic --corner fs_m40,ss_m40,ff_m40,sf_27 --samples 0`, on the cell of
-7f614fa, 2026-12-24). The
-  worst is always `msw`'s VGD just after the track edge at a 1.0 V input, while `out` still holds
-  0.2 V: the gate is at the input plus about 1.19 V and the drain has not followed yet. So vstress
-  fails at fs_m40 and ss_m40 for a held level far below the next input, whatever the edge (review
-  W5). A lower boost, which costs Ron spread (W2), or a track edge that raises the gate no faster
-  than `out` follows are the candidates.
-- The committed sizes are hand choices; `also-sized size th` chooses others (Sizing), which wait for
-  the benches.
-- The benches stop with "timestep too small" at most corners because of the kit's deep n-well
-  diode (review W6).
-- The crossings, the 30 mismatch samples of pedestal_mc and nine of the ten corners are not run.
+- The ron bench stops at inputs of 0.6 V and above, and a reltol of 1e-4 with a shorter run, which
+  read within 0.13 % at 0.2 and 0.3 V, stopped at 0.8 V. So the Ron spread row is not measured.
+- Four of the 30 mismatch samples of the pedestal bench did not finish.
+- signoff/th.toml is therefore not run by `make test`; its run time on two cores is not known yet.
+- The peak bench was not run on the sized cell, and the crossings were not run.
+- The droop through the input's move after the hold edge has no prediction in the sizer.
