@@ -122,22 +122,17 @@ class Sizer:
     def gate_net(self):
         return self.switch["g"]
 
-    def boost_top(self):
-        return self.device(self.spec["boost"]["name"])["top"]
-
-    def driven_gates(self, l, fingers, corner="tt", temp=27, vgs=None):
-        """Cg: the gates on the boosted net while the cell tracks, at VDS 0 and the boosted VGS. The switch
-        counts at l and fingers; the other nfets on the net (body tie, bottom-plate switch, level shifter)
-        as drawn; a pfet gate on the net is off and is left out (the tables hold its overlap only at L
-        outside the CI grid)."""
-        vgs = self.spec["vdd"] if vgs is None else vgs
-        total = 0.0
+    def driven_gates(self, l, fingers):
+        """Cg: the gates on the boosted net while the cell tracks, at VDS 0 and VGS = vdd at tt 27 C. The
+        switch counts at l and fingers; the other nfets on the net (body tie, bottom-plate switch, level
+        shifter) as drawn; a pfet gate on the net is off and is left out (the tables hold its overlap
+        only at L outside the CI grid)."""
+        table, total = self.table(SWITCH_TYPE), 0.0
         for device in self.record["devices"]:
             if device.get("g") != self.gate_net() or device.get("type") != SWITCH_TYPE:
                 continue
             length, count = (l, fingers) if device is self.switch else (device["l"], device.get("fingers", 1))
-            table = self.table(SWITCH_TYPE, corner, temp)
-            total += table.at_vgs("cgg_w", vgs, length, 0.0, 0.0) * device["w"] * count
+            total += table.at_vgs("cgg_w", self.spec["vdd"], length, 0.0, 0.0) * device["w"] * count
         return total
 
     def parasitic(self):
@@ -156,8 +151,7 @@ class Sizer:
         """(Cb in F, its side, Cg, Cp): the largest square MIM whose boosted gate keeps the switch's VGD at the
         track edge within the stress limit less the margin, with the output still at the lowest input and
         the input at the highest (review W5). It must reach ratio Cp + Cg (review W2)."""
-        cg, cp = self.driven_gates(l, fingers), self.parasitic()
-        boost, low, high = self.spec["boost"], self.spec["inputs"][0], self.spec["inputs"][-1]
+        cg, cp, boost = self.driven_gates(l, fingers), self.parasitic(), self.spec["boost"]
         bound = self.limits["stress.vmax_v"]["max"] - boost["stress_margin"]
         side, step = CAPM_MIN / 1000, boost["step"]
         if self.stress(kit.mim_capacitance(side, side), cg, cp) > bound:
