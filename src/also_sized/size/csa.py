@@ -163,7 +163,7 @@ class Trial:
         return sum(self.chosen[name].fingers * self.plan[name][1] for name in names)
 
 
-class Sizer:
+class Sizer(common.Block):
     def __init__(self, spec, limits, record, devices, lut):
         self.spec, self.limits, self.record, self.devices, self.lut = spec, limits, record, devices, lut
         self.tables = {}
@@ -171,18 +171,6 @@ class Sizer:
         # of the choices where searched, until choose() moves it.
         self.plan = {row["name"]: dict(row, gm_id=_middle(row["gm_ids"]), l=row["ls"][0]) for row in spec["signal"]}
         self.trials, self.kept_margins, self.kept_mirrors = {}, {}, {}
-
-    def table(self, device_type, corner="tt", temp=27):
-        key = (device_type, corner, temp)
-        if key not in self.tables:
-            kit.device(device_type)
-            self.tables[key] = lookup.Table.load(self.lut, device_type, corner, temp)
-        return self.tables[key]
-
-    def device(self, name):
-        if name not in self.devices:
-            raise SizeError(f"the record has no device {name}")
-        return self.devices[name]
 
     def width(self, name):
         device = self.device(name)

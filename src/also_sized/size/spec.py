@@ -4,7 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from .. import kit, noise
+from .. import kit, lookup, noise
 
 
 class SizeError(RuntimeError):
@@ -18,6 +18,23 @@ class Refusal(SizeError):
     def __init__(self, reason, design, bounds):
         lines = [reason] + ([f"best design: {design}"] if design else []) + [f"bound by {bounds}"]
         super().__init__("\n  ".join(lines))
+
+
+class Block:
+    """What every block's sizer reads: the record's devices by name and the tables by device, corner and
+    temperature, each table loaded once."""
+
+    def device(self, name):
+        if name not in self.devices:
+            raise SizeError(f"the record has no device {name}")
+        return self.devices[name]
+
+    def table(self, device_type, corner="tt", temp=27):
+        key = (device_type, corner, temp)
+        if key not in self.tables:
+            kit.device(device_type)
+            self.tables[key] = lookup.Table.load(self.lut, device_type, corner, temp)
+        return self.tables[key]
 
 
 # SPECIFICATION

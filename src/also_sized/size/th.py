@@ -92,7 +92,7 @@ class Design:
         return self.hold_side ** 2
 
 
-class Sizer:
+class Sizer(common.Block):
     def __init__(self, spec, limits, record, devices, lut):
         self.spec, self.limits, self.record, self.devices, self.lut = spec, limits, record, devices, lut
         self.tables, self.kept = {}, {}
@@ -106,18 +106,6 @@ class Sizer:
                                 f"({least:g} to {greatest:g} um)")
         self.finger_w = kit.device(SWITCH_TYPE).finger_w
         self.pairs = common.corners(spec)
-
-    def device(self, name):
-        if name not in self.devices:
-            raise SizeError(f"the record has no device {name}")
-        return self.devices[name]
-
-    def table(self, device_type, corner="tt", temp=27):
-        key = (device_type, corner, temp)
-        if key not in self.tables:
-            kit.device(device_type)
-            self.tables[key] = lookup.Table.load(self.lut, device_type, corner, temp)
-        return self.tables[key]
 
     def gate_net(self):
         return self.switch["g"]
