@@ -907,8 +907,8 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
      - ``cb`` is a 7 by 7 um MIM, 102 fF, against 4.0 fF of gates and 3.1 fF of parasitics on the
        boosted net (the sizer's Cg from the tables, and Cp from the boosted VGS of an ngspice run), so Cb
        is over 20 Cp + Cg = 66 fF. The sizer predicts a spread of 6.8 % at worst (fs_m40). The ron
-       bench read Ron rising 1.1 % from 0.2 to 0.5 V at tt_27 and stopped at 0.6 V, so the spread over
-       0.2 to 1.0 V is not measured yet.
+       bench read Ron rising 1.1 % from 0.2 to 0.5 V at tt_27 and stopped at 0.5 to 0.7 V at every
+       corner, so the spread over 0.2 to 1.0 V is not measured yet.
      - ron bench; pending ``th:*``
    * - W3
      - Plan review: the generator wrote no ad, as, pd or ps, so the schematic had no junctions and the
@@ -944,6 +944,6 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
        ohm from clk to each rail) so that their branch currents are milliamperes, against which the
        test's part in a thousand exceeds the noise. The sources hold vdd and clk, so no voltage of the
        cell moves. Stress, pedestal and droop then ran at all ten corners. The ron bench, at reltol
-       1e-5, still stops at inputs of 0.6 V and above, and 4 of the 30 mismatch samples of the
+       1e-5, still stops at inputs of 0.5 to 0.7 V, and 4 of the 30 mismatch samples of the
        pedestal bench did not finish; larger loads (10 and 20 ohm) with reltol 1e-4 stalled at 0.8 V.
      - th benches at ten corners (doc/th.md, Figures so far); pending ``th:*``

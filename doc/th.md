@@ -106,11 +106,14 @@ of the commit that adds these figures, on 2026-12-25, read:
 
 Every corner's worst stress is `msw`'s VGD at the track edge, so the gate pull-down's cascode (W1)
 stays under it at all ten. Four of the 30 samples of pedestal_mc (4, 18, 24 and 30) had not finished
-when these figures were taken, some after more than 20 minutes. The ron bench (reltol 1e-5) read Ron at 0.2 to 0.5 V only and stopped with "timestep too
-small" at 0.6 V or above, or was stopped: from 0.2 to 0.5 V 1532.5 to 1548.8 ohm at tt_27, 1771.6
-to 1788.7 at ss_27 and 1278.2 to 1292.3 at tt_m40; from 0.2 to 0.4 V 1473.0 to 1482.4 at ss_m40,
-1329.3 to 1339.6 at ff_27 and 1115.6 to 1123.7 at ff_m40; 1389.7 and 1394.1 at sf_27 (0.2 and
-0.3 V). At tt_27 Ron rises by 1.1 % from 0.2 to 0.5 V, against the sizer's 1.7 %.
+when these figures were taken, some after more than 20 minutes.
+
+The ron bench (reltol 1e-5) read Ron from 0.2 V up to the input where it stopped with "timestep too
+small": to 0.6 V at ff_27 (1329.3 to 1350.9 ohm) and sf_27 (1389.7 to 1406.1), to 0.5 V at
+tt_27 (1532.5 to 1548.8), tt_m40 (1278.2 to 1292.3), ss_27 (1771.6 to 1788.7), ff_m40 (1115.6 to
+1127.6) and sf_m40 (1152.4 to 1162.7), and to 0.4 V at fs_27 (1724.5 to 1740.6). At fs_m40 (1452.7
+to 1466.1) and ss_m40 (1473.0 to 1482.4) it was stopped after 0.4 V. At tt_27 Ron rises by 1.1 %
+from 0.2 to 0.5 V, against the sizer's 1.7 %.
 
 The hand draft (25 and 14 um capacitors, VGS 1.18 V) read vstress 1.990 V at fs_m40 with 1 ns edges
 (`signoff sim signoff/th.toml stress` with a copy of the deck whose edges are 1 ns, at 7f614fa,
@@ -118,7 +121,7 @@ The hand draft (25 and 14 um capacitors, VGS 1.18 V) read vstress 1.990 V at fs_
 
 ## What is open
 
-- The ron bench stops at inputs of 0.6 V and above, and a reltol of 1e-4 with a shorter run, which
+- The ron bench stops at inputs of 0.5 to 0.7 V, and a reltol of 1e-4 with a shorter run, which
   read within 0.13 % at 0.2 and 0.3 V, stopped at 0.8 V. So the Ron spread row is not measured.
 - Four of the 30 mismatch samples of the pedestal bench did not finish.
 - signoff/th.toml is therefore not run by `make test`; its run time on two cores is not known yet.
