@@ -676,18 +676,22 @@ class Sizer(common.Block):
 
 # PROOF 1
 
+def signoff_sim(root, words, seconds, what):
+    """Run signoff sim with words; a missing signoff or a failed run ends the sizing with its last line."""
+    try:
+        done = subprocess.run(["signoff", "sim", *words], cwd=root, capture_output=True, text=True, timeout=seconds)
+    except FileNotFoundError:
+        raise SizeError(f"signoff is not on PATH, so {what} cannot run") from None
+    if done.returncode != 0:
+        last = (done.stdout + done.stderr).strip().splitlines()
+        raise SizeError(f"signoff sim failed: {last[-1] if last else 'no output'}")
+
+
 def simulated(root, config="signoff/csa.toml"):
     """Figures of the op, ac, loop, noise and opdev benches at tt_27 on the schematic, and ngspice's
     ENC terms."""
     benches = ["op", "ac", "loop", "noise", "opdev"]
-    command = ["signoff", "sim", config, *benches, "--corner", "tt_27", "--samples", "0", "--schematic"]
-    try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=900)
-    except FileNotFoundError:
-        raise SizeError("signoff is not on PATH, so proof 1 cannot run") from None
-    if done.returncode != 0:
-        last = (done.stdout + done.stderr).strip().splitlines()
-        raise SizeError(f"signoff sim failed: {last[-1] if last else 'no output'}")
+    signoff_sim(root, [config, *benches, "--corner", "tt_27", "--samples", "0", "--schematic"], 900, "proof 1")
     folder = Path(root) / "build/signoff" / f"csa.sim.{'+'.join(benches)}" / "spec"
     figures = {}
     for bench in benches:
@@ -767,15 +771,8 @@ def solved_margins(logs, spec):
 def simulate_corners(root, spec, config="signoff/csa.toml"):
     pairs = [kit.pair_name(corner, int(temp)) for corner in spec["corners"] for temp in spec["temps"]]
     out = Path(root) / "build/size/corners"
-    command = ["signoff", "sim", config, "opdev", "--corner", ",".join(pairs), "--samples", "0", "--schematic",
-               "--out", str(out), "-j", "2"]
-    try:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=1800)
-    except FileNotFoundError:
-        raise SizeError("signoff is not on PATH, so the corners cannot run") from None
-    if done.returncode != 0:
-        last = (done.stdout + done.stderr).strip().splitlines()
-        raise SizeError(f"signoff sim failed: {last[-1] if last else 'no output'}")
+    signoff_sim(root, [config, "opdev", "--corner", ",".join(pairs), "--samples", "0", "--schematic",
+                       "--out", str(out), "-j", "2"], 1800, "the corners")
     return corner_logs(out / "spec", pairs)
 
 
