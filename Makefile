@@ -37,10 +37,12 @@ lut: setup
 	$(PYTHON) -m also_sized.cli lut --grid specs/lut_ci.toml --out build/lut -j $(JOBS)
 
 # SIZING
-# Rewrites cells/csa.json from specs/pixel_csa.toml and the tables; `make views` then builds the
-# netlist, the bench conditions and the layout from it and copies them over the committed ones.
+# Rewrites cells/csa.json from specs/pixel_csa.toml and cells/th.json from specs/peak_th.toml with the
+# tables; `make views` then builds the netlists, the bench conditions and the layout from them and
+# copies them over the committed ones.
 size: lut hdl21
 	$(PYTHON) -m also_sized.cli size csa --spec specs/pixel_csa.toml
+	$(PYTHON) -m also_sized.cli size th --spec specs/peak_th.toml
 
 # NETLISTS AND LAYOUTS
 # Views are built under build/views; `make views` copies them over the committed ones,
@@ -82,8 +84,9 @@ drc lvs: gds
 pex: gds
 	for cell in $(CELLS); do signoff run signoff/$${cell}_rc.toml --only pex && signoff extract signoff/$${cell}_rc.toml $$cell || exit 1; done
 
+# The csa's sign-off, then the th's on its schematic
 signoff: gds
-	for cell in $(CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+	for cell in $(CELLS) $(SCHEMATIC_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
 
 # TESTS
 pytest: setup netlist

@@ -8,7 +8,7 @@ V15), the checks of the benches (rows T2 to T5), the start-up, supply-step and o
 to V18, T6), the tail-limited second stage that replaced ``m2n`` (rows X1 and X5 to X10), the path from the
 specification to the benches (rows X2 to X4 and X11 to X13), the gm/ID tables (rows L1 to L6), the
 ENC estimator (rows N1 to N7), the sizer (rows Z1 to Z7), the netlist generators (rows G1 to G3) and
-the track-and-hold (rows W1 to W6). A row names the case that fails, its severity, the fix or the
+the track-and-hold (rows W1 to W8). A row names the case that fails, its severity, the fix or the
 reason there is none yet, and the test, run or pending row that covers it. Figures come from the
 runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
 
@@ -897,19 +897,22 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
        -40 C with the gate at 2.2 V.
      - high
      - The cascode ``mgc`` is five times the pull-down ``mgd`` (cells/th.json). The stress bench runs the
-       hold edge at 50 ps. On the sized cell it ran at all ten corners (doc/th.md, Figures so far), and
-       at each the worst was ``msw``'s VGD at the track edge (1.895 V at most), not the cascode.
-     - stress bench (benches/th/stress.sp, benches/th/stress.py, tests/test_stress.py); pending ``th:*``
+       hold edge at 50 ps. On the sized cell it ran at all ten corners and the four crossings, and at each
+       the worst was ``msw``'s VGD at the track edge (1.901 V at most, fs_m40), not the cascode
+       (doc/th.md, Figures).
+     - stress bench (benches/th/stress.sp, benches/th/stress.py, tests/test_stress.py) in
+       ``signoff run signoff/th.toml``, which ``make test`` runs; pending ``th:spec:vstress`` until the
+       layout exists
    * - W2
      - Plan review: VGS = (Cb vdd - Cp Vin)/(Cb + Cg + Cp) falls with the input, so a boost capacitor of
        ten times the gate and parasitics spreads Ron by 30.5 % at fs -40 C.
      - medium
      - ``cb`` is a 7 by 7 um MIM, 102 fF, against 4.0 fF of gates and 3.1 fF of parasitics on the
        boosted net (the sizer's Cg from the tables, and Cp from the boosted VGS of an ngspice run), so Cb
-       is over 20 Cp + Cg = 66 fF. The sizer predicts a spread of 6.8 % at worst (fs_m40). The ron
-       bench read Ron rising 1.1 % from 0.2 to 0.5 V at tt_27 and stopped at 0.5 to 0.7 V at every
-       corner, so the spread over 0.2 to 1.0 V is not measured yet.
-     - ron bench; pending ``th:*``
+       is over 20 Cp + Cg = 66 fF. The sizer predicts a spread of 6.8 % at worst (fs_m40); the ron bench
+       reads 2.37 to 4.26 % over the ten corners (fs_27 the worst) and 4.13 % at most at the crossings.
+     - ron bench in ``signoff run signoff/th.toml``; tests/test_size_th.py (Ron and the spread against
+       the bench at tt_27)
    * - W3
      - Plan review: the generator wrote no ad, as, pd or ps, so the schematic had no junctions and the
        pedestal at 1.0 V rose by a third with them.
@@ -920,30 +923,59 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
    * - W5
      - Stress bench with 1 ns clock edges: at the track edge, with 0.2 V held and a 1.0 V input, the
        boosted gate reaches the input plus about 1.19 V before ``out`` follows, so ``msw``'s VGD peaks at
-       1.990 V at fs_m40 and 1.953 V at ss_m40 (limit 1.95 V; 1.865 at ff_m40, 1.774 at sf_27; run named
-       in doc/th.md, What is open).
+       1.990 V at fs_m40 and 1.953 V at ss_m40 (limit 1.95 V; 1.865 at ff_m40, 1.774 at sf_27; the hand
+       draft, run named in doc/th.md).
      - high
      - ``also-sized size th`` takes the largest boost capacitor whose gate at the highest input, over a
        drain still at the lowest, stays 50 mV under the limit (1.894 V predicted, with a 7 um MIM of
-       102 fF, VGS 1.1 V), and cells/th.json holds that design. The stress bench with 50 ps edges read
-       1.589 to 1.895 V over the ten corners (fs_m40 the worst), the price being Ron about 8 % higher
-       than the draft's at 0.2 V (1532.5 against 1411.7 ohm at tt_27).
-     - tests/test_size_th.py (the largest capacitor within the bound); stress bench; pending ``th:*``
+       102 fF, VGS 1.1 V), and cells/th.json holds that design. The stress bench with 50 ps edges reads
+       1.601 to 1.901 V over the ten corners (fs_m40 the worst), the price being Ron about 8 % higher
+       than the draft's at 0.2 V (1533.0 against 1411.7 ohm at tt_27).
+     - tests/test_size_th.py (the largest capacitor within the bound); stress bench; pending
+       ``th:spec:vstress`` until the layout exists
    * - W6
-     - The th's benches stop with "timestep too small" at most corners, on the branch current of
-       ``vdd`` or ``vclk``. The kit's p-well to deep n-well diode gives its series resistance as
-       900e-12 ohm per unit of area, so the 20 um2 pocket has 45 pico-ohm in series with its junction.
-       Its internal node has 2.2e10 S to the cell's ``vdd``, and a rounding error of a part in 1e16 of a
-       volt there is microamperes on that branch. With an otherwise identical copy of the model whose
-       series resistance is 0 (a diagnostic, never in the product), the stress bench converged at all
-       ten corners on the committed cell; with the kit's model at no more than nine, whatever the
-       options (rshunt, abstol, KLU, maxord 2, a smaller step), and at none with 100 ohm loads on
-       ``vdd`` and ``clk`` (all on 2026-12-25).
+     - The th's benches stopped with "timestep too small" at most corners, on the branch current of
+       ``vdd`` or ``vclk`` or on the pocket, at inputs of 0.5 V and above. The kit's p-well to deep
+       n-well diode gives its series resistance as 900e-12 ohm per um2, so the 20 um2 pocket has 45
+       pico-ohm in series with its junction, 2.2e10 S from the pocket to an inner node. A solution holds
+       a node's voltage to about a part in 1e16 of itself, so with the pocket at 1 V the current in that
+       conductance is known to some microamperes. With an otherwise identical copy of the model whose
+       series resistance is 0 or 900 ohm um2 (a diagnostic, never in the product) a stalled run finished
+       in seconds; with the kit's model no option helped (abstol, rshunt, KLU, pivtol, pivrel, trap,
+       maxord, chgtol, trtol, a smaller step), nor did 100 ohm loads on ``vdd`` and ``clk``, which
+       were committed at 6fa4cf2 and left the ron bench stopping at 0.5 to 0.7 V.
      - high
-     - The diode stays on the body net, and every th bench loads its ideal sources (100 ohm on vdd, 200
-       ohm from clk to each rail) so that their branch currents are milliamperes, against which the
-       test's part in a thousand exceeds the noise. The sources hold vdd and clk, so no voltage of the
-       cell moves. Stress, pedestal and droop then ran at all ten corners. The ron bench, at reltol
-       1e-5, still stops at inputs of 0.5 to 0.7 V, and 4 of the 30 mismatch samples of the
-       pedestal bench did not finish; larger loads (10 and 20 ohm) with reltol 1e-4 stalled at 0.8 V.
-     - th benches at ten corners (doc/th.md, Figures so far); pending ``th:*``
+     - The diode stays on the body net. Every th bench puts its ground on the input (``vref in 0 0``,
+       the level from ``in`` down to ``vss``), so the pocket sits at 0 V while the cell tracks and its
+       rounding is small; no voltage of the cell changes. The loads are gone. The ron, pedestal and
+       peak benches run at reltol 1e-4, which reads Ron within 0.5 ohm and the pedestal within 3 uV of
+       1e-5 at tt_27. Every bench now runs at all ten corners and the 30 samples, the whole
+       ``signoff run signoff/th.toml`` in 26 s on six cores. The droop bench's figure (16 uV at most)
+       is set by the tolerance (-15.9 uV at reltol 1e-4 against -7.6 uV at 1e-5, ff_27), 25 times
+       under its limit.
+     - ``signoff run signoff/th.toml`` in ``make test`` (doc/th.md, Bench numerics and Figures)
+   * - W7
+     - The sizer's droop through the input's move after the hold edge takes the largest off-state
+       drain-to-source capacitance of the specification's source_drain table (12.95 aF at 0.2 V) times
+       the whole move, 10.6 uV for the sized cell. With the drain held at 0.2 V that capacitance falls
+       under 0.2 aF once the source is 50 mV above it, and a transient of one off finger on the sized
+       Ch, input moved from 0.2 to 1.0 V in 1 us at reltol 1e-6, moves the held node by 0.2 uV.
+     - low
+     - Kept as an upper estimate, said so in the sizer's report and doc/th.md: it is 40 times under the
+       droop limit, and the bench's figure is set by the solver's tolerance. The test holds the
+       estimate by hand (12.95e-18 * 0.8 / 0.981e-12 = 10.56 uV), the table against its ac run within
+       2 %, and the transient under a tenth of the estimate; it does not check the estimate within a
+       factor of 2 of the transient, which it is not.
+     - tests/test_size_th.py (``test_the_droop_from_the_move_by_hand``,
+       ``test_the_source_drain_table_matches_an_ac_run``,
+       ``test_the_droop_from_the_move_bounds_a_second_simulation``)
+   * - W8
+     - Crossings, passives against transistors: the pedestal reads 1.457 mV at ss 27 C with
+       capacitors low (limit 1.6 mV), against 1.363 mV at worst over the ten corners, because Ch is
+       smaller there. The sizer's corners do not cross passives with transistors, so its 1.2 mV target
+       holds the margin only by the target's own room.
+     - low
+     - No change: every row holds at the four crossings (ron_spread 4.13 % at most, vstress 1.812 V at
+       most, ff -40 C with passives high). The sizer does not model the MIM corner.
+     - ``signoff sim signoff/th_cross.toml ron pedestal stress --schematic --samples 0`` (doc/th.md,
+       Figures), outside CI

@@ -1,5 +1,7 @@
 import json
+import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -42,12 +44,16 @@ def draft(sizer, level):
     return sizer.boosted_vgs(cb, sizer.driven_gates(DRAFT["l"], DRAFT["fingers"]), sizer.parasitic(), level)
 
 
-def measured_pedestal(name):
+def measured_table(name):
+    return measured_pedestal(name, scale=1.0)
+
+
+def measured_pedestal(name, scale=1e-3):
     found = {}
     for line in (CASES / name).read_text().splitlines()[2:]:
         words = line.split()
         if len(words) == 2:
-            found[float(words[0])] = float(words[1]) * 1e-3
+            found[float(words[0])] = float(words[1]) * scale
     return found
 
 
@@ -62,6 +68,24 @@ def test_boosted_vgs_matches_the_probe(sizer, level):
 def test_ron_within_20_percent_of_the_ron_bench(sizer, level):
     ron = sizer.ron(DRAFT["l"], DRAFT["fingers"], draft(sizer, level), "tt", 27)
     assert ron == pytest.approx(MEASURED_RON[level], rel=0.2)
+
+
+@pytest.mark.parametrize("level", [0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0])
+def test_the_sized_ron_within_20_percent_of_the_ron_bench(sizer, level):
+    design, _ = sizer.choose()
+    predicted = design.figures["corners"]["tt_27"]["ron"][level]
+    assert predicted == pytest.approx(measured_table("sized_ron_table.txt")[level], rel=0.2)
+
+
+def test_the_sized_ron_spread_against_the_ron_bench(sizer):
+    # 4.72 % predicted at tt_27 against 2.94 % read: the sizer's chord rises faster with the input
+    # than the bench's, so its spread is the larger, within a factor of 2
+    design, _ = sizer.choose()
+    predicted = design.figures["corners"]["tt_27"]["spread_pct"]
+    read = measured_table("sized_ron_table.txt")
+    spread = 100 * (max(read.values()) - min(read.values())) / min(read.values())
+    assert spread == pytest.approx(2.94, abs=0.01)
+    assert spread < predicted < 2 * spread
 
 
 @pytest.mark.parametrize("level", [0.2, 0.5, 0.8, 1.0])
@@ -92,6 +116,61 @@ def test_sampled_noise_by_hand(sizer):
     figures = sizer.predict(0.15, 1, 22.0)
     assert figures["ch"] == pytest.approx(kit.mim_capacitance(22.0, 22.0))
     assert figures["corners"]["tt_27"]["kt_c"] == pytest.approx(65.0e-6, rel=2e-3)
+
+
+def test_the_droop_from_the_move_by_hand(sizer):
+    # The largest source_drain value, 12.95 aF at 0.2 V, times the move from 0.2 to 1.0 V over Ch
+    # (22 um, 0.981 pF): 12.95e-18 * 0.8 / 0.981e-12 = 10.56 uV at every corner
+    figures = sizer.predict(0.15, 1, 22.0)
+    expected = 12.95e-18 * 0.8 / kit.mim_capacitance(22.0, 22.0)
+    assert expected == pytest.approx(10.56e-6, rel=2e-3)
+    for entry in figures["corners"].values():
+        assert entry["droop_move"] == pytest.approx(expected, rel=1e-9)
+        assert entry["droop"] == pytest.approx(entry["droop_leak"] + expected, rel=1e-9)
+
+
+def ngspice_case(name, tmp_path):
+    library = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        pytest.fail(f"kit library not found: {library}")
+    deck = (ROOT / "tests/cases" / name).read_text()
+    assert deck.count(".lib LIBRARY tt") == 1
+    (tmp_path / "deck.sp").write_text(deck.replace(".lib LIBRARY tt", f".lib {library} tt"))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout[-400:] + result.stderr[-400:]
+    return result.stdout
+
+
+def test_the_source_drain_table_matches_an_ac_run(tmp_path):
+    # The specification's table against the ac run that it was read from, within 2 %
+    found = {}
+    for line in ngspice_case("th_source_drain.sp", tmp_path).splitlines():
+        if line.startswith("source_drain "):
+            found[float(line.split()[1])] = float(line.split()[2])
+    table = dict((volts, farads) for volts, farads in th.read_spec(SPEC)["switch"]["source_drain"])
+    assert sorted(found) == sorted(table)
+    for volts, farads in table.items():
+        assert found[volts] == pytest.approx(farads, rel=0.02)
+
+
+def test_the_droop_from_the_move_bounds_a_second_simulation(sizer, tmp_path):
+    # One off finger on the sized Ch with the input moved 0.2 to 1.0 V: the sizer's figure is an upper
+    # estimate, and the simulated change (0.2 uV on 2026-12-25) lies well under it. This is a bound,
+    # not a match within a factor of 2 (design review W7).
+    lines = [line for line in ngspice_case("th_move.sp", tmp_path).splitlines() if line.startswith("move_v ")]
+    assert len(lines) == 1
+    moved = abs(float(lines[0].split()[1]))
+    bound = sizer.predict(0.15, 1, 22.0)["corners"]["tt_27"]["droop_move"]
+    assert moved < bound / 10
+
+
+@pytest.mark.parametrize("over", [False, True])
+def test_the_droop_limit_just_past_and_just_under(sizer, over):
+    figures = sizer.predict(0.15, 1, 22.0)
+    limit = sizer.limits["droop.droop_mv"]["max"] * 1e-3
+    figures["corners"]["sf_27"]["droop"] = limit * (1.001 if over else 0.999)
+    said = sizer.judge(figures)
+    assert (said == "droop 0.400 mV at sf_27, over 0.4 mV") if over else said == ""
 
 
 # THE CHOICE
@@ -166,6 +245,9 @@ def test_the_committed_record_is_the_sizers(copied, capsys):
     (lambda text: text.replace("sides = [10.0, 30.0]", "sides = [10.0, 31.0]"), "sides must be"),
     (lambda text: text.replace("inputs = [0.2, 0.3,", "inputs = [0.3, 0.2,"), "inputs must rise"),
     (lambda text: text.replace("[0.0, 0.655e-15]", "[0.1, 0.655e-15]"), "drain_body must rise from 0 V"),
+    (lambda text: text.replace("[0.2, 12.95e-18]", "[0.3, 12.95e-18]"), "source_drain must rise from 0.2 V or below"),
+    (lambda text: text.replace("[1.0, 0.0304e-18]", "[1.0, -0.0304e-18]"), "source_drain must rise"),
+    (lambda text: text.replace("source_drain = [", "source_drain = [0.1, "), "source_drain must list"),
     (lambda text: text + "colour = 1\n", "unknown key colour"),
     (lambda text: text.replace("stress_margin = 0.05 ", "stress_margin = 1.0 "), "stress_margin"),
 ])

@@ -14,10 +14,10 @@ from .spec import Refusal, SizeError
 
 SPEC_KEYS = {"block": str, "record": str, "limits": str, "vdd": float, "inputs": list, "hold_time": float,
              "peaking": float, "kt_c": float, "pedestal_target": float, "corners": list, "temps": list}
-SWITCH_KEYS = {"name": str, "l": list, "fingers": list, "lag": float, "drain_body": list}
+SWITCH_KEYS = {"name": str, "l": list, "fingers": list, "lag": float, "drain_body": list, "source_drain": list}
 HOLD_KEYS = {"name": str, "sides": list, "step": float}
 BOOST_KEYS = {"name": str, "ratio": float, "step": float, "stress_margin": float, "parasitic_extra": float}
-LIMIT_FIGURES = ("pedestal.pedestal_mv", "ron.ron_spread_pct", "stress.vmax_v")
+LIMIT_FIGURES = ("pedestal.pedestal_mv", "ron.ron_spread_pct", "stress.vmax_v", "droop.droop_mv")
 SWITCH_TYPE = "nfet_01v8_lvt"
 RON_VDS = 0.05  # V, the tables' first VDS step, near the ron bench's 70 mV drop
 OFF_VGS = -0.6  # V, the tables' least VGS: the switch's gate at vss with its source at 0.6 V
@@ -49,15 +49,10 @@ def read_spec(path):
         raise SizeError(f"{path} [switch]: fingers must be [least, greatest] whole fingers, at least 1")
     if not switch["l"] or not 0 < switch["lag"] < 1:
         raise SizeError(f"{path} [switch]: l must list lengths and lag lie between 0 and 1")
-    pairs = switch["drain_body"]
-    if (len(pairs) < 2 or not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs)):
-        raise SizeError(f"{path} [switch]: drain_body must list [volts, farads] pairs")
-    pairs = [[common.number(volts, f"{path} [switch]", "drain_body"), common.number(farads, f"{path} [switch]", "drain_body")]
-             for volts, farads in pairs]
-    if [volts for volts, _ in pairs] != sorted({volts for volts, _ in pairs}) or pairs[0][0] != 0 \
-            or pairs[-1][0] < inputs[-1] or any(farads <= 0 for _, farads in pairs):
-        raise SizeError(f"{path} [switch]: drain_body must rise from 0 V past the highest input, with positive farads")
-    switch["drain_body"] = pairs
+    switch["drain_body"] = farads_table(switch["drain_body"], f"{path} [switch]", "drain_body", 0.0, inputs[-1],
+                                        exact=True)
+    switch["source_drain"] = farads_table(switch["source_drain"], f"{path} [switch]", "source_drain", inputs[0],
+                                          inputs[-1])
     sides = [common.number(value, f"{path} [hold]", "sides") for value in spec["hold"]["sides"]]
     if len(sides) != 2 or not CAPM_MIN / 1000 <= sides[0] <= sides[1] <= MIM_MAX:
         raise SizeError(f"{path} [hold]: sides must be [least, greatest] within {CAPM_MIN / 1000:g} to {MIM_MAX:g} um")
@@ -70,6 +65,21 @@ def read_spec(path):
                         "parasitic_extra not be negative")
     common.corners(spec)
     return spec
+
+
+def farads_table(pairs, where, key, first, last, exact=False):
+    """[volts, farads] pairs whose volts rise from first (exactly first, or at or below it) to last or
+    above, farads positive."""
+    if len(pairs) < 2 or not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs):
+        raise SizeError(f"{where}: {key} must list [volts, farads] pairs")
+    pairs = [[common.number(volts, where, key), common.number(farads, where, key)] for volts, farads in pairs]
+    volts = [pair[0] for pair in pairs]
+    start = volts[0] != first if exact else volts[0] > first
+    if volts != sorted(set(volts)) or start or volts[-1] < last or any(farads <= 0 for _, farads in pairs):
+        below = "" if exact else " or below"
+        raise SizeError(f"{where}: {key} must rise from {first:g} V{below} to {last:g} V or above, with "
+                        "positive farads")
+    return pairs
 
 
 def read_limits(path):
@@ -205,12 +215,21 @@ class Sizer(common.Block):
         table, low, high = self.table(SWITCH_TYPE, corner, temp), self.spec["inputs"][0], self.spec["inputs"][-1]
         return table.at_vgs("id_w", -low, l, high - low, low) * self.finger_w * fingers
 
+    def moved(self, fingers, ch):
+        """The held value's change in V as the input moves over the whole range after the hold edge,
+        through the off switch's drain-to-source capacitance: its largest value in the specification's
+        source_drain table (one finger, at the lowest input) times the move, over Ch. An upper estimate,
+        as that capacitance falls steeply with the input."""
+        low, high = self.spec["inputs"][0], self.spec["inputs"][-1]
+        largest = max(farads for _, farads in self.spec["switch"]["source_drain"])
+        return largest * fingers * (high - low) / ch
+
     def predict(self, l, fingers, side):
         spec = self.spec
         ch = kit.mim_capacitance(side, side)
         cb, cb_side, cg, cp = self.boost(l, fingers)
         vgs = {level: self.boosted_vgs(cb, cg, cp, level) for level in spec["inputs"]}
-        corners = {}
+        corners, move = {}, self.moved(fingers, ch)
         for corner, temp in self.pairs:
             ron = {level: self.ron(l, fingers, vgs[level], corner, temp) for level in spec["inputs"]}
             pedestal = {level: self.pedestal(l, fingers, vgs[level], level, ch, corner, temp) for level in spec["inputs"]}
@@ -219,7 +238,8 @@ class Sizer(common.Block):
                 "ron": ron, "spread_pct": 100 * (max(ron.values()) - min(ron.values())) / min(ron.values()),
                 "pedestal": pedestal, "pedestal_worst": max(abs(value) for value in pedestal.values()),
                 "kt_c": math.sqrt(BOLTZMANN * (temp + 273.15) / ch), "lag": max(ron.values()) * ch,
-                "leakage": leak, "droop": leak * spec["hold_time"] / ch}
+                "leakage": leak, "droop_leak": leak * spec["hold_time"] / ch, "droop_move": move,
+                "droop": leak * spec["hold_time"] / ch + move}
         return {"ch": ch, "cb": cb, "cb_side": cb_side, "cg": cg, "cp": cp, "vgs": vgs, "corners": corners,
                 "stress": self.stress(cb, cg, cp)}
 
@@ -235,6 +255,8 @@ class Sizer(common.Block):
                 return f"Ron Ch {entry['lag'] * 1e9:.1f} ns at {pair}, over {spec['switch']['lag']:g} of the peaking time"
             if entry["spread_pct"] > spread_limit:
                 return f"Ron spread {entry['spread_pct']:.1f} % at {pair}, over {spread_limit:g} %"
+            if entry["droop"] * 1e3 > self.limits["droop.droop_mv"]["max"]:
+                return f"droop {entry['droop'] * 1e3:.3f} mV at {pair}, over {self.limits['droop.droop_mv']['max']:g} mV"
         return ""
 
     def choose(self):
@@ -298,15 +320,18 @@ def report(spec, limits, design, designs):
                      f"{typical['pedestal'][level] * 1e3:.3f} |")
     spread_limit, pedestal_limit = limits["ron.ron_spread_pct"]["max"], limits["pedestal.pedestal_mv"]["max"]
     lines += ["", "| corner | Ron min to max (ohm) | spread (%) | worst pedestal (mV) | kT/C (uV) | Ron Ch (ns) | "
-              "leakage (fA) | droop (uV) |", "|---|---|---|---|---|---|---|---|"]
+              "leakage (fA) | droop, leakage (uV) | droop, move (uV) |", "|---|---|---|---|---|---|---|---|---|"]
     for pair, entry in corners.items():
         lines.append(f"| {pair} | {min(entry['ron'].values()):.0f} to {max(entry['ron'].values()):.0f} | "
                      f"{entry['spread_pct']:.2f} | {entry['pedestal_worst'] * 1e3:.3f} | {entry['kt_c'] * 1e6:.1f} | "
-                     f"{entry['lag'] * 1e9:.2f} | {entry['leakage'] * 1e15:.3g} | {entry['droop'] * 1e6:.3g} |")
+                     f"{entry['lag'] * 1e9:.2f} | {entry['leakage'] * 1e15:.3g} | {entry['droop_leak'] * 1e6:.3g} | "
+                     f"{entry['droop_move'] * 1e6:.3g} |")
     lines += ["", f"Limits: Ron spread at most {spread_limit:g} %, pedestal at most {pedestal_limit:g} mV (the "
               f"sizer's target {spec['pedestal_target'] * 1e3:g} mV), kT/C at most {spec['kt_c'] * 1e6:g} uV, Ron Ch "
-              f"at most {spec['switch']['lag']:g} of {spec['peaking'] * 1e6:g} us. The droop is the channel's "
-              "leakage alone; the junctions and the input's move after the hold edge are left to the droop bench."]
+              f"at most {spec['switch']['lag']:g} of {spec['peaking'] * 1e6:g} us, droop at most "
+              f"{limits['droop.droop_mv']['max']:g} mV. The droop is the channel's leakage over the hold time plus "
+              "the input's move over the whole range through the off switch's drain-to-source capacitance, an "
+              "upper estimate; the junctions' leakage is left to the droop bench."]
     return "\n".join(lines)
 
 

@@ -17,11 +17,13 @@ unmet. The gm/ID tables of its five transistor types are built by `also-sized lu
 `also-sized size csa` chooses the current split and sizes the signal path from them (doc/sizing.md).
 The specification's detector capacitance, full-scale charge and peaking time go from the sizing
 record into cells/csa.bench.spice, which every csa bench includes, so a copy of the specification
-with other values is sized and simulated at its own values (doc/sizing.md, Another
-specification). Its track-and-hold `th`, sized by `also-sized size th` from specs/peak_th.toml,
-exists on its schematic (cells/th.json, benches/th/, doc/th.md) but is not signed off: vstress,
-pedestal and droop hold at all ten corners, but the ron bench still stops at high inputs on the
-kit's deep n-well diode (pending `th:*`).
+with other values is sized and simulated at its own values (doc/sizing.md, Another specification).
+Its track-and-hold `th`, sized by `also-sized size th` from specs/peak_th.toml, runs on its
+schematic in this release (cells/th.json, benches/th/, doc/th.md): every row holds there at the ten
+corners and pedestal_mc in its 30 samples (Ron spread 4.26 % at most, pedestal 1.363 mV, droop 16
+uV, vstress 1.901 V; `signoff run signoff/th.toml` on the tree of commit THCOMMIT, 2026-12-25). It
+is not signed off: its layout comes with the next release, so the run ends SIGNOFF OPEN on the
+pending row `th:spec:vstress`.
 
 ## Interface
 
@@ -46,7 +48,7 @@ kit's deep n-well diode (pending `th:*`).
     make drc lvs
     make pex        # build/extracted/CELL.spice with wire resistance and capacitance
     make hdl21      # .venv-hdl21, the Hdl21 generator's venv, from requirements-hdl21.txt
-    make size       # also-sized size csa on the CI tables, rewriting cells/csa.json
+    make size       # also-sized size csa and size th on the CI tables, rewriting cells/csa.json and cells/th.json
     make views      # rewrite the committed cells/CELL.spice, cells/CELL.bench.spice and layout/CELL.tcl from cells/CELL.json (th: the netlist)
 
     also-sized size csa --spec specs/pixel_csa.toml   # current split, gm/ID and L, fingers, margins, predictions
@@ -62,6 +64,8 @@ kit's deep n-well diode (pending `th:*`).
     signoff sim signoff/csa.toml window --schematic    # how far amp reaches for twice the full scale of each sign
     signoff sim signoff/csa.toml noise loop --corner tt_27 --schematic -D cells=build/my   # another sizing in build/my
     signoff sim signoff/csa_cross.toml op loop tran --samples 0   # passives against transistors
+    signoff sim signoff/th.toml peak --schematic --samples 0        # the th's held value against a CR-RC peak
+    signoff sim signoff/th_cross.toml ron pedestal stress --schematic --samples 0   # the th's crossings
 
 Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,
 spicelib, jinja2 and pytest, and the generator's venv by `make hdl21`). The command-line tool is
