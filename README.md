@@ -21,7 +21,7 @@ with other values is sized and simulated at its own values (doc/sizing.md, Anoth
 Its track-and-hold `th`, sized by `also-sized size th` from specs/peak_th.toml, runs on its
 schematic in this release (cells/th.json, benches/th/, doc/th.md): every row holds there at the ten
 corners and pedestal_mc in its 30 samples (Ron spread 4.26 % at most, pedestal 1.363 mV, droop 16
-uV, vstress 1.901 V; `signoff run signoff/th.toml` on the tree of commit THCOMMIT, 2026-12-25). It
+uV, vstress 1.901 V; `signoff run signoff/th.toml` on the tree of commit 988d9b4, 2026-12-25). It
 is not signed off: its layout comes with the next release, so the run ends SIGNOFF OPEN on the
 pending row `th:spec:vstress`.
 

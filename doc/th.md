@@ -130,11 +130,11 @@ mV at 1.0 V; 1.9 s and 85 s for nine inputs). The droop bench's figure is set by
 ff_27 the move from 0.2 to 1.0 V reads -15.9 uV at reltol 1e-4 and -7.6 uV at 1e-5, against a
 droop limit of 400 uV. The stress bench reads 1.9008 V at fs_m40 at its default tolerance, 1.9023 V
 at reltol 1e-4 and 1.9008 V with a tenth of the step (runs of copies of its deck, 2026-12-25). These
-are runs of copies of the bench decks in a scratch folder, on the tree of commit THCOMMIT.
+are runs of copies of the bench decks in a scratch folder, on the tree of commit 988d9b4.
 
 ## Figures
 
-`signoff run signoff/th.toml -j 6` on the tree of commit THCOMMIT, 2026-12-25, on the schematic of
+`signoff run signoff/th.toml -j 6` on the tree of commit 988d9b4, 2026-12-25, on the schematic of
 the sized cell (26 s on six cores), ended SIGNOFF OPEN: every row holds at the ten corners, and only
 vstress is open, on the pending row `th:spec:vstress` for the missing layout (droop, pedestal,
 pedestal_mc and ron_spread are stretch rows, which signoff prints as notes).
