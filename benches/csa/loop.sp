@@ -30,6 +30,9 @@ let ti = (1 + ac2.i(vinj))/(-ac2.i(vinj))
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+set wr_vecnames
+set wr_singlescale
+wrdata loop_gain.txt loop_db loop_deg
 
 .include margin.inc
 .endc

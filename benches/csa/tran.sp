@@ -58,6 +58,11 @@ foreach charge 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 -0.1 -0.2 -0.3 -0.4 -0.
 
   * FULL SCALE STEP AND RISE AT AMP
   if magnitude > 0.99
+    if $charge > 0
+      set wr_vecnames
+      set wr_singlescale
+      wrdata pulse_full_scale.txt v(amp) v(shaped)
+    end
     let amp_step = vecmax(v(amp)) - v(amp)[24]
     let out_step = vecmax(v(out)) - v(out)[24]
     if $charge > 0

@@ -21,19 +21,19 @@ def main(argv=None):
                      help="ngspice runs at a time, one thread each")
 
     commands.add_parser("size", help="size a block from its specification", add_help=False)
-    commands.add_parser("verify", help="compare predictions with ngspice")
+    commands.add_parser("verify", help="predictions beside ngspice at every corner, and the datasheet", add_help=False)
     args, rest = parser.parse_known_args(argv)
     if args.command == "size":
         from . import size
         return size.main(rest)
-    if args.command == "lut":
-        if rest:
-            parser.error(f"unrecognized arguments: {' '.join(rest)}")
-        from . import lut as lut_module
-        args.grid = args.grid or lut_module.FULL_GRID
-        return lut_module.main(args)
-    print(f"error: also-sized {args.command} is not built yet (see signoff/pending)", file=sys.stderr)
-    return 1
+    if args.command == "verify":
+        from . import verify
+        return verify.main(rest)
+    if rest:
+        parser.error(f"unrecognized arguments: {' '.join(rest)}")
+    from . import lut as lut_module
+    args.grid = args.grid or lut_module.FULL_GRID
+    return lut_module.main(args)
 
 
 if __name__ == "__main__":

@@ -261,7 +261,9 @@ class Sizer(common.Block):
         step = self.spec["architecture"]["mirror_ratio"] if name == "m2p" else 1
         return step * max(1, round(current / (per_um * device["w"] * step)))
 
-    def size(self):
+    def size(self, fingers=None):
+        """Currents and the signal devices' bias points; fingers, where given, are kept rather than
+        chosen from the gm/ID targets."""
         currents = self.currents()
         drain = {"min": currents["pfet input"], "mci": currents["pfet input"], "mni": currents["nfet input"],
                  "mcn": currents["nfet input"], "m2a": currents["second stage input"],
@@ -270,14 +272,24 @@ class Sizer(common.Block):
         for name in SIGNAL:
             plan, device = self.plan[name], self.device(name)
             table = self.table(device["type"])
-            fingers = self.fingers_for(name, drain[name])
-            chosen[name] = bias(table, device["w"], fingers, drain[name], plan["l"],
+            count = fingers[name] if fingers else self.fingers_for(name, drain[name])
+            chosen[name] = bias(table, device["w"], count, drain[name], plan["l"],
                                 plan["vds"], plan["vsb"])
         # The diode takes m2p's fingers over the mirror ratio.
         m2d = self.device("m2d")
         chosen["m2d"] = bias(self.table(m2d["type"]), m2d["w"], self.mirror_fingers(chosen["m2p"].fingers),
                              currents["second stage input"], m2d["l"], chosen["m2p"].vgs, 0.0)
         return currents, chosen
+
+    def at_corner(self, corner, temp, chosen):
+        """The sized design at another corner: its currents from the mirrors and the servo there, and its
+        signal devices at their fingers, with every table read at that corner."""
+        self.at = (corner, int(temp))
+        try:
+            currents, found = self.size({name: point.fingers for name, point in chosen.items()})
+            return currents, found, self.predict(currents, found)
+        finally:
+            del self.at
 
     def drains(self, plan):
         """The device's VDS at rest and, where it swings with amp, at both edges of the window. A drain on
@@ -642,7 +654,7 @@ class Sizer(common.Block):
             transfer = "gate" if name.startswith("ms") else "in"
             keys = {"gate_of": "mni"} if transfer == "gate" else {}
             add(name, arch[tail] / 2, 0.3, 0.0, transfer, shot=True, **keys)
-        case = noise.Case(corner="tt", temp=27, peaking=self.spec["peaking"], detector=self.spec["detector"],
+        case = noise.Case(corner=self.at[0], temp=self.at[1], peaking=self.spec["peaking"], detector=self.spec["detector"],
                           feedback=figures["cf"], test=kit.mim_capacitance(self.device("ctest")["w"],
                                                                             self.device("ctest")["l"]),
                           wiring=0.0, first_stage=figures["first_stage_output"],

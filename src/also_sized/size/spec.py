@@ -29,7 +29,11 @@ class Block:
             raise SizeError(f"the record has no device {name}")
         return self.devices[name]
 
-    def table(self, device_type, corner="tt", temp=27):
+    at = ("tt", 27)  # the corner and temperature that table() reads when it is not told
+
+    def table(self, device_type, corner=None, temp=None):
+        corner = self.at[0] if corner is None else corner
+        temp = self.at[1] if temp is None else temp
         key = (device_type, corner, temp)
         if key not in self.tables:
             kit.device(device_type)

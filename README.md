@@ -68,12 +68,11 @@ pending row `th:spec:vstress`.
     signoff sim signoff/th_cross.toml ron pedestal stress --schematic --samples 0   # the th's crossings
 
 Each target does its own set-up on a fresh machine (`pip install -e .` of this package with numpy,
-spicelib, jinja2 and pytest, and the generator's venv by `make hdl21`). The command-line tool is
+spicelib, jinja2, pytest and matplotlib, and the generator's venv by `make hdl21`). The command-line tool is
 `also-sized`. Its `lut` command writes build/lut/DEVICE/CORNER_TEMP.npz and build/lut/manifest.json, and src/also_sized/lookup.py
 reads them by gm/ID, L, VDS and VSB. src/also_sized/noise.py reads a case of devices and operating
 points, takes gm, cgg and the drain-noise densities from the tables, and prints the ENC of every
-group split into series white, series 1/f and parallel noise behind a 1 us CR-RC. Its `verify`
-command is not built yet.
+group split into series white, series 1/f and parallel noise behind a 1 us CR-RC.
 
 `also-sized size csa` reads specs/pixel_csa.toml and the limits in signoff/csa.limits.toml,
 chooses the current split (the second stage's tail and the servo resistor that spends the idd
@@ -92,6 +91,24 @@ ngspice solves at each corner. An excerpt of its output (`also-sized size csa --
     | pm (deg) | 85.4 | at least 60 |
     | idd (uA) | 8.60 | at most 10 |
     | ENC, reset and servo at full shot (e-) | 32.6 | target 45, at most 50 |
+
+## Verify
+
+`also-sized verify csa` is the run before a tape-out review. It runs the csa's benches through
+`signoff sim` at the named processes at -40 and 27 C, on the extracted netlist unless `--schematic`
+is given, the opdev bench on the schematic for each device's gm, the mismatch benches at tt_27 with
+`--mc N --seed S`, proof 4 through `signoff sim` and proof 3 on the schematic, and with `--rc` the op,
+ac, loop and noise benches again on the netlist with wire resistance at tt_27 and each row's worst
+corner. It prints, corner by corner, the sizer's prediction for the committed sizing (the tables read
+at that corner) beside ngspice's figure and their ratio, the mean, sigma and extremes of the samples,
+and signoff's own row lines; it judges no row. It writes doc/csa-datasheet.md and its plots in
+doc/csa-datasheet/ (matplotlib, a dependency of the package). A progress line follows each finished
+corner and sample batch, and a datasheet is only replaced once a run has finished.
+
+    also-sized verify csa --corners tt ss ff sf fs --mc 30 --seed 11 --rc -j 8
+    also-sized verify csa --corners tt --schematic            # a quick look at one process
+    also-sized verify csa --mc 30 --seed 11 --rc --reuse      # redraw the datasheet from the runs in build/verify
+
 
 ## Tools
 
