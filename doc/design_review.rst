@@ -8,7 +8,7 @@ V15), the checks of the benches (rows T2 to T5), the start-up, supply-step and o
 to V18, T6), the tail-limited second stage that replaced ``m2n`` (rows X1 and X5 to X10), the path from the
 specification to the benches (rows X2 to X4 and X11 to X13), the gm/ID tables (rows L1 to L6), the
 ENC estimator (rows N1 to N7), the sizer (rows Z1 to Z7), the netlist generators (rows G1 to G3) and
-the track-and-hold (rows W1 to W8). A row names the case that fails, its severity, the fix or the
+the track-and-hold (rows W1 to W8) and ``also-sized verify`` with proofs 3 and 4 (rows Y1 to Y8). A row names the case that fails, its severity, the fix or the
 reason there is none yet, and the test, run or pending row that covers it. Figures come from the
 runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
 
@@ -979,3 +979,74 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
        most, ff -40 C with passives high). The sizer does not model the MIM corner.
      - ``signoff sim signoff/th_cross.toml ron pedestal stress --schematic --samples 0`` (doc/th.md,
        Figures), outside CI
+   * - Y1
+     - Proof 3 needs a fixed seed, but ngspice 45 seeds its trnoise generator from its process id at
+       start-up: with ``set rndseed``, ``.option seed`` or ``setseed``, in the control section or in
+       .spiceinit, two runs of the same deck drew different noise.
+     - medium
+     - also_sized.proof3 runs ngspice as the first process of a new PID namespace (``unshare --user
+       --map-root-user --pid --fork``), so every run draws the same noise; records of repeated runs were
+       equal byte for byte. Where unshare cannot make the namespace, the proof stops with a one-line
+       error rather than run unseeded.
+     - tests/test_proof3.py (the real proof, and the doubled amplitude, which fails)
+   * - Y2
+     - Proof 4's T is the loop bench's plateau_db, but the csa's loop gain has a peak rather than a
+       plateau: on the schematic at tt_27 it rises at about 20 dB a decade to 35.0 dB near 38 kHz, where
+       the reset's own loop lets go, and falls towards the crossover along the amplifier's dominant
+       pole. A step on the test capacitor peaks about 0.5 us later and sees the smaller T of those
+       frequencies. On the schematic the proof holds at 1.27 % below (Ctest/Cf) T/(1+T), but it checks T
+       only weakly there, because T/(1+T) is within 1.8 % of 1 either way.
+     - medium
+     - None yet; see Y7 for the extracted netlist, where it fails. The behavioural case at A0 = 60 dB
+       (T = 7.9, a flat plateau) is the test that T/(1+T) is applied.
+     - tests/test_proof4.py (the behavioural loop, Cf and Ctest swapped, either side of 2 %)
+   * - Y3
+     - On the extracted netlist a wiring capacitor lies beside each of Cf and Ctest (0.343 fF between
+       ``fb`` and ``in``, 0.346 fF between ``in`` and ``test``), 8.5 % of each 4.03 fF MIM. Read from the
+       MIMs alone, Cf and Ctest would each be 8 % low.
+     - low
+     - also_sized.proof4 adds every capacitor between the same two nets to the MIM.
+     - tests/test_proof4.py (``test_wiring_between_the_plates_adds_to_them``)
+   * - Y4
+     - ngspice ignores ``mf`` on the kit's MIM subcircuit: with ``mf='2'`` on Cf the step at ``amp`` did
+       not change.
+     - low
+     - also_sized.proof4 refuses a MIM with m, mult or mf other than 1, and the generators write mf 1.
+     - tests/test_proof4.py (the bad inputs)
+   * - Y5
+     - The CI tables held noise at tt 27 C only, so ``also-sized verify`` could not predict the ENC at
+       any other corner (``OffGrid``: no noise columns).
+     - medium
+     - specs/lut_ci.toml builds noise at all ten corners: 65 s instead of 41 s on two cores.
+     - tests/test_verify.py (the prediction at tt_m40 against ngspice)
+   * - Y6
+     - The predictions at a corner other than tt_27 had no check of their own: a sizer reading the
+       tables at the wrong corner or temperature would print plausible figures.
+     - medium
+     - ``Sizer.at_corner`` reads every table at the corner with the sizing's fingers. A test holds it at
+       tt_m40 against ngspice's figures on the schematic (gm of ``min`` and ``mni`` within 5 %, which
+       the 17 % between 27 and -40 C would break, idd within 5 %, pm within 3 deg, crossover within 25
+       %, ENC within 20 %, charge gain within 5 %), and at tt_27 against the sizer's own figures.
+     - tests/test_verify.py; tests/cases/verify/tt_m40_schematic.toml
+   * - Y7
+     - Proof 4 on the extracted netlist at tt_27 (``also-sized verify``): the loop gain's peak is 30.3 dB
+       at 6.6 kHz (T = 32.6), Cf and Ctest 4.376 and 4.379 fF with their wiring, so the formula gives
+       0.9709, and the step gives 0.8930, 8.03 % below (limit 2 %). The charge gain at ``amp`` drops by
+       the same share, 204.3 mV/fC against 240.3 on the schematic. Of the wiring from ``in`` to nets that
+       move with ``amp`` (out 0.079 fF at 0.82 of amp's step, x 0.816 fF at 0.075, ks 0.113 fF at 0.057,
+       kd 0.055 fF at 0.018, a probe of the proof's deck), about 0.13 fF acts as feedback beside Cf,
+       3 % of it; we read the rest as the T of Y2, lower on the extracted netlist.
+     - medium
+     - Not fixed, and not shown out of reach: pending ``also-sized:proof4`` holds the figures. The rows
+       of the specification are met (charge gain 169.9 to 245.7 mV/fC against 125 to 500).
+     - ``also-sized verify csa`` (doc/csa-datasheet.md, Proofs 3 and 4); pending ``also-sized:proof4``
+   * - Y8
+     - The sizer predicts the schematic, so beside the extracted netlist its loop figures run high: at
+       tt_27 the loop-gain peak 37.8 against 30.3 dB, the crossover 2.04 against 1.48 MHz, the charge
+       gain 244.8 against 204.3 mV/fC, the ENC 32.3 against 41.1 e-, while gm, idd and pm stay within
+       6 %. The wiring at ``in`` (57 fF to vss, 78 fF beside ``cc``) is not in its input capacitance.
+     - low
+     - None: proof 1 holds the sizer against the schematic, and the datasheet prints the extracted
+       ratios so that the gap is seen; the sizer's ENC target of 45 e- leaves room for it (40.3 e- at
+       worst after extraction).
+     - doc/csa-datasheet.md (Predictions beside ngspice)
