@@ -49,6 +49,7 @@ pending row `th:spec:vstress`.
     make pex        # build/extracted/CELL.spice with wire resistance and capacitance
     make hdl21      # .venv-hdl21, the Hdl21 generator's venv, from requirements-hdl21.txt
     make size       # also-sized size csa and size th on the CI tables, rewriting cells/csa.json and cells/th.json
+    also-sized verify csa --corners tt ss ff sf fs --mc 30 --seed 11   # predictions beside ngspice, proofs 3 and 4, doc/csa-datasheet.md
     make views      # rewrite the committed cells/CELL.spice, cells/CELL.bench.spice and layout/CELL.tcl from cells/CELL.json (th: the netlist)
 
     also-sized size csa --spec specs/pixel_csa.toml   # current split, gm/ID and L, fingers, margins, predictions
@@ -108,6 +109,31 @@ corner and sample batch, and a datasheet is only replaced once a run has finishe
     also-sized verify csa --corners tt ss ff sf fs --mc 30 --seed 11 --rc -j 8
     also-sized verify csa --corners tt --schematic            # a quick look at one process
     also-sized verify csa --mc 30 --seed 11 --rc --reuse      # redraw the datasheet from the runs in build/verify
+
+An excerpt of its output, the tt_27 table and the mismatch lines (`also-sized verify csa --corners tt
+ss ff sf fs --mc 30 --seed 11 --rc -j 6` at b4baba4, 26.9 min on six cores, 2026-12-25; the whole
+datasheet is doc/csa-datasheet.md). The loop figures run high beside the extracted netlist, because
+the sizer predicts the schematic (review Y8), and proof 4 fails there (review Y7):
+
+    tt_27
+    | figure | predicted | ngspice | ratio |
+    |---|---|---|---|
+    | gm min (uS) | 99.22 | 100.1 | 0.991 |
+    | gm mni (uS) | 130.8 | 132.3 | 0.989 |
+    ...
+    | phase margin (deg) | 83.85 | 79.63 | 1.053 |
+    | idd (uA) | 8.598 | 8.688 | 0.990 |
+    | ENC nfet input (e-) | 22.16 | 25.57 | 0.867 |
+    | ENC total, full shot (e-) | 32.3 | 41.08 | 0.786 |
+    | charge gain at amp (mV/fC) | 244.8 | 204.3 | 1.198 |
+
+    mismatch, 30 samples at tt_27
+    ENC (e-): mean 39.77, sigma 0.607, least 38.41, largest 40.84
+    idd (uA): mean 8.638, sigma 0.318, least 8.155, largest 9.299
+    pm (deg): mean 79.62, sigma 0.688, least 78.13, largest 80.62
+
+    proof 4 fails: the step gain is 8.03 % below (Ctest/Cf) T/(1+T), beyond 2 %
+    proof 3 PASS: tran rms 341.8 uV over 500 us is 0.9789 of the noise integral 349.2 uV, against 1 +- 0.0786 (3 sigma, N_eff 729)
 
 
 ## Tools
