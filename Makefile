@@ -6,7 +6,7 @@ CELLS = csa
 SCHEMATIC_CELLS = th
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all setup hdl21 lut size netlist views gds drc lvs pex signoff test pytest pending clean
+.PHONY: all setup hdl21 lut size netlist views gds drc lvs pex signoff layout-rules test pytest pending clean
 
 all: setup hdl21 size netlist gds signoff
 
@@ -88,11 +88,17 @@ pex: gds
 signoff: gds
 	for cell in $(CELLS) $(SCHEMATIC_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
 
+# OWN LAYOUT RULES
+# The input devices' guard rings and the shields of the quiet nets, which signoff's DRC and LVS pass
+# without (doc/layout-rules.md)
+layout-rules: gds
+	for cell in $(CELLS); do $(PYTHON) -m also_sized.layout_rules build/gds/$$cell.gds --record cells/$$cell.json || exit 1; done
+
 # TESTS
 pytest: setup netlist
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-test: pytest signoff
+test: pytest layout-rules signoff
 
 pending:
 	cat signoff/pending

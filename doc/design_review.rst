@@ -8,7 +8,7 @@ V15), the checks of the benches (rows T2 to T5), the start-up, supply-step and o
 to V18, T6), the tail-limited second stage that replaced ``m2n`` (rows X1 and X5 to X10), the path from the
 specification to the benches (rows X2 to X4 and X11 to X13), the gm/ID tables (rows L1 to L6), the
 ENC estimator (rows N1 to N7), the sizer (rows Z1 to Z7), the netlist generators (rows G1 to G3) and
-the track-and-hold (rows W1 to W8) and ``also-sized verify`` with proofs 3 and 4 (rows Y1 to Y8). A row names the case that fails, its severity, the fix or the
+the track-and-hold (rows W1 to W8) and ``also-sized verify`` with proofs 3 and 4 (rows Y1 to Y8) and the project's own layout check (rows K1 and K2). A row names the case that fails, its severity, the fix or the
 reason there is none yet, and the test, run or pending row that covers it. Figures come from the
 runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
 
@@ -1050,3 +1050,25 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
        ratios so that the gap is seen; the sizer's ENC target of 45 e- leaves room for it (40.3 e- at
        worst after extraction).
      - doc/csa-datasheet.md (Predictions beside ngspice)
+   * - K1
+     - The specification asks for a guard ring around each input device and a grounded shield along
+       ``in`` and every net the record lists as shielded (``gni``), and signoff's DRC and LVS pass a layout
+       without either.
+     - high
+     - also_sized.layout_rules reads the GDS with KLayout: each input's fingers inside one closed tap
+       ring of the right type, contacted along its length and joined to its body net, and every edge of
+       a shielded net facing vss on the same layer within the spacing another wire would need, or a vss
+       plane above or below, with 1 um of bare edge allowed per net and layer (doc/layout-rules.md).
+       Three planted patches open the pfet input's ring, unshield a stretch of ``in`` and unshield
+       ``gni``, and each fails the check by name.
+     - ``make layout-rules`` in ``make test``; tests/test_layout_rules.py; [[fault]] input_ring_open,
+       in_unshielded and gni_unshielded in signoff/csa.toml
+   * - K2
+     - Each guard drop beside an input drop stops at the track's edge, 0.17 um from its centre, while the
+       input drop runs on to the via's overhang, 0.19 um, so 20 nm of the input drop is bare on each
+       side: 0.240 um on ``in`` and 0.160 um on ``gni`` in metal2 today. With about 25 drops on one net
+       the sum would pass the check's 1 um tolerance.
+     - low
+     - Not changed: the check reports every stretch with its place, and the tolerance stands. The
+       generator can carry the guard drops to the overhang when a net grows that many drops.
+     - ``make layout-rules`` (doc/layout-rules.md, today's figures)

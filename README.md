@@ -46,6 +46,7 @@ pending row `th:spec:vstress`.
     make test       # pytest, then a whole `signoff run` on every block
     make gds        # build/gds/CELL.gds from the generated Magic Tcl
     make drc lvs
+    make layout-rules   # the project's own check of the input guard rings and the shields (doc/layout-rules.md)
     make pex        # build/extracted/CELL.spice with wire resistance and capacitance
     make hdl21      # .venv-hdl21, the Hdl21 generator's venv, from requirements-hdl21.txt
     make size       # also-sized size csa and size th on the CI tables, rewriting cells/csa.json and cells/th.json
