@@ -1029,17 +1029,22 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
        %, ENC within 20 %, charge gain within 5 %), and at tt_27 against the sizer's own figures.
      - tests/test_verify.py; tests/cases/verify/tt_m40_schematic.toml
    * - Y7
-     - Proof 4 on the extracted netlist at tt_27 (``also-sized verify``): the loop gain's peak is 30.3 dB
-       at 6.6 kHz (T = 32.6), Cf and Ctest 4.376 and 4.379 fF with their wiring, so the formula gives
-       0.9709, and the step gives 0.8930, 8.03 % below (limit 2 %). The charge gain at ``amp`` drops by
-       the same share, 204.3 mV/fC against 240.3 on the schematic. Of the wiring from ``in`` to nets that
-       move with ``amp`` (out 0.079 fF at 0.82 of amp's step, x 0.816 fF at 0.075, ks 0.113 fF at 0.057,
-       kd 0.055 fF at 0.018, a probe of the proof's deck), about 0.13 fF acts as feedback beside Cf,
-       3 % of it; we read the rest as the T of Y2, lower on the extracted netlist.
+     - Proof 4 on the extracted netlist at tt_27 (``also-sized verify``): plateau_db reads 30.3 dB at
+       6.6 kHz (T = 32.6), Cf and Ctest 4.376 and 4.379 fF with their wiring, so the formula gives 0.9709,
+       and the step gives 0.8930, 8.03 % below (limit 2 %). The charge gain at ``amp`` drops by the same
+       share, 204.3 mV/fC against 240.3 on the schematic. The loop bench's own trace shows why: the 30.3
+       dB is a resonant peak with the phase at +60 deg, and from 30 to 300 kHz, the band of the
+       step's rise and peak, ``|T|`` falls from 18.5 to 12.6 dB and ``|T/(1+T)|`` from 0.895 to 0.885,
+       around the step's 0.893. Wiring from ``in`` to nets that move with ``amp`` (out 0.079 fF at 0.82
+       of amp's step, x 0.816 fF at 0.075, ks 0.113 fF at 0.057, a probe of the proof's deck) adds only
+       about 0.13 fF, 3 % of Cf.
      - medium
-     - Not fixed, and not shown out of reach: pending ``also-sized:proof4`` holds the figures. The rows
-       of the specification are met (charge gain 169.9 to 245.7 mV/fC against 125 to 500).
-     - ``also-sized verify csa`` (doc/csa-datasheet.md, Proofs 3 and 4); pending ``also-sized:proof4``
+     - Not fixed, and not shown out of reach: plateau_db, the largest ``|T|`` between 1 kHz and the
+       crossover, is the plan's T, and the csa's loop has no flat plateau for it to find. Pending
+       ``also-sized:proof4`` holds the figures. The rows of the specification are met (charge gain 169.9
+       to 245.7 mV/fC against 125 to 500).
+     - ``also-sized verify csa`` (doc/csa-datasheet.md, Proofs 3 and 4; the loop trace of its tt_27 run);
+       pending ``also-sized:proof4``
    * - Y8
      - The sizer predicts the schematic, so beside the extracted netlist its loop figures run high: at
        tt_27 the loop-gain peak 37.8 against 30.3 dB, the crossover 2.04 against 1.48 MHz, the charge
