@@ -1,4 +1,5 @@
 import shutil
+import sys
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -94,30 +95,52 @@ def test_samples_are_taken_in_their_order(tmp_path):
     assert verify.sample_folders(tmp_path) == ["tt_27_sample_110001", "tt_27_sample_110002", "tt_27_sample_110010"]
 
 
-def fake_signoff(tmp_path, monkeypatch, lines, code):
+def fake_signoff(tmp_path, monkeypatch, lines, code, runs=()):
+    """A signoff that writes the run logs of runs, (bench, place, ended), under its --out, then prints
+    lines and exits with code."""
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "signoff"
-    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines) + f"exit {code}\n")
+    script.write_text(f"""#!{sys.executable}
+import sys
+from pathlib import Path
+out = Path(sys.argv[sys.argv.index("--out") + 1])
+for bench, place, ended in {list(runs)!r}:
+    (out / "spec" / bench / place).mkdir(parents=True, exist_ok=True)
+    text = "figures\\n" + ("Note: Simulation executed from .control section\\n" if ended else "")
+    (out / "spec" / bench / place / "run.log").write_text(text)
+print({chr(10).join(lines)!r})
+sys.exit({code})
+""")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{Path('/usr/bin')}:{Path('/bin')}")
 
 
-def test_progress_once_a_corner_has_every_bench(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, ["op tt_27: idd_ua=8.7", "loop tt_m40: pm_deg=82", "loop tt_27: pm_deg=83",
-                                         "row idd, met on the schematic: 8.7 uA", "Not a sign-off."], 0)
+def test_progress_once_a_place_has_every_bench(tmp_path, monkeypatch):
+    runs = [("op", "tt_27", True), ("loop", "tt_27", True), ("op", "tt_m40", True), ("loop", "tt_m40", False),
+            ("op", "tt_27_sample_110001", True), ("loop", "tt_27_sample_110001", True)]
+    fake_signoff(tmp_path, monkeypatch, ["op tt_27: idd_ua=8.7", "row idd, met on the schematic: 8.7 uA",
+                                         "Not a sign-off."], 0, runs)
     said = []
     rows = verify.signoff_sim(tmp_path, ("op", "loop"), ["tt_27", "tt_m40"], tmp_path / "out", 0, None, True, 1,
-                              "corners", 0.0, say=said.append)
-    assert [line.split(" done")[0] for line in said] == ["corners: tt_27"]
+                              "corners", 0.0, say=said.append, poll=0.05)
+    assert sorted(line.split(" done")[0] for line in said) == ["corners: tt_27", "corners: tt_27_sample_110001"]
     assert rows == ["row idd, met on the schematic: 8.7 uA"]
+
+
+def test_a_stale_run_folder_is_not_progress(tmp_path):
+    log = tmp_path / "spec/op/tt_27/run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("Note: Simulation executed from .control section\n")
+    assert verify.finished_places(tmp_path, ("op",), log.stat().st_mtime + 10) == []
+    assert verify.finished_places(tmp_path, ("op",), log.stat().st_mtime - 10) == ["tt_27"]
 
 
 def test_a_failed_signoff_ends_on_its_last_line(tmp_path, monkeypatch):
     fake_signoff(tmp_path, monkeypatch, ["op tt_27: idd_ua=8.7", "error: no such bench"], 1)
     with pytest.raises(verify.VerifyError, match="signoff sim failed: error: no such bench"):
         verify.signoff_sim(tmp_path, ("op",), ["tt_27"], tmp_path / "out", 0, None, True, 1, "corners", 0.0,
-                           say=lambda line: None)
+                           say=lambda line: None, poll=0.05)
 
 
 # FIGURES

@@ -12,6 +12,7 @@ import shutil
 import statistics
 import subprocess
 import sys
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -30,7 +31,7 @@ RC_ROWS = (("enc (e-)", "noise.enc_e", True), ("idd (uA)", "op.idd_ua", True),
 ROW_BENCHES = ("op", "ac", "loop", "noise", "tran", "overload")
 SAMPLE_BENCHES = ("op", "ac", "loop", "noise", "tran")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
-FINISHED = re.compile(r"^(\w+) (\w+?)( mismatch)?: ")
+END_OF_RUN = "Note: Simulation executed from .control section"
 SIGNAL = ("min", "mni", "mci", "mcn", "m2a", "m2b", "m2d", "m2p")
 GROUPS = ("pfet input", "nfet input", "cascodes", "second stage", "bias and filters", "follower")
 SAMPLED = (("ENC (e-)", "noise.enc_e"), ("idd (uA)", "op.idd_ua"), ("pm (deg)", "loop.pm_deg"),
@@ -111,32 +112,49 @@ def check(args, root):
 
 # RUNS
 
+def finished_places(out, benches, since):
+    """Corners and samples whose runs of every bench have ended, each run.log newer than since."""
+    spec, places = Path(out) / "spec", set()
+    for bench in benches:
+        if (spec / bench).is_dir():
+            places.update(path.name for path in (spec / bench).iterdir() if path.is_dir())
+    done = []
+    for place in places:
+        logs = [spec / bench / place / "run.log" for bench in benches]
+        if all(log.is_file() and log.stat().st_mtime >= since and
+               log.read_text(errors="replace").rstrip().endswith(END_OF_RUN) for log in logs):
+            done.append(place)
+    return done
+
+
 def signoff_sim(root, benches, corners, out, samples, seed, schematic, jobs, label, started, say=print,
-                config=CONFIG):
-    """signoff sim with a progress line as each corner or sample batch finishes; the row lines as it
-    printed them."""
+                config=CONFIG, poll=2.0):
+    """signoff sim with a progress line as each corner or sample finishes all its benches; the row lines
+    as signoff printed them."""
     words = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--samples", str(samples),
              "--out", str(out), "-j", str(jobs)]
     if seed is not None and samples:
         words += ["--seed", str(seed)]
     if schematic:
         words.append("--schematic")
+    since = time.time()
     try:
         process = subprocess.Popen(words, cwd=root, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise VerifyError("signoff is not on PATH") from None
-    finished, lines = {}, []
-    for line in process.stdout:
-        line = line.rstrip("\n")
-        lines.append(line)
-        match = FINISHED.match(line)
-        if not match or match.group(1) not in benches:
-            continue
-        key = "samples" if match.group(3) else match.group(2)
-        finished.setdefault(key, set()).add(match.group(1))
-        wanted = [bench for bench in benches if not match.group(3) or bench in SAMPLE_BENCHES]
-        if set(wanted) <= finished[key]:
-            say(f"{label}: {key} done at {time.time() - started:.0f} s")
+    lines, told = [], set()
+
+    def tell():
+        for place in sorted(set(finished_places(Path(root) / out, benches, since)) - told):
+            told.add(place)
+            say(f"{label}: {place} done at {time.time() - started:.0f} s")
+
+    # signoff prints a bench only once all its corners have run, so the run folders give the progress
+    reader = threading.Thread(target=lambda: lines.extend(line.rstrip("\n") for line in process.stdout))
+    reader.start()
+    while reader.is_alive():
+        reader.join(poll)
+        tell()
     if process.wait() != 0:
         raise VerifyError(f"signoff sim failed: {lines[-1] if lines else 'no output'}")
     return [line for line in lines if line.startswith("row ")]

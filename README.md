@@ -104,8 +104,9 @@ ac, loop and noise benches again on the netlist with wire resistance at tt_27 an
 corner. It prints, corner by corner, the sizer's prediction for the committed sizing (the tables read
 at that corner) beside ngspice's figure and their ratio, the mean, sigma and extremes of the samples,
 and signoff's own row lines; it judges no row. It writes doc/csa-datasheet.md and its plots in
-doc/csa-datasheet/ (matplotlib, a dependency of the package). A progress line follows each finished
-corner and sample batch, and a datasheet is only replaced once a run has finished.
+doc/csa-datasheet/ (matplotlib, a dependency of the package). A progress line follows each corner
+and each sample as it finishes all its benches, and a datasheet is only replaced once a run has
+finished.
 
     also-sized verify csa --corners tt ss ff sf fs --mc 30 --seed 11 --rc -j 8
     also-sized verify csa --corners tt --schematic            # a quick look at one process
