@@ -261,3 +261,9 @@ def test_the_rc_changes_by_hand():
 def test_rc_with_the_schematic_is_refused(project, capsys):
     assert verify.main(["csa", "--rc", "--schematic"], root=project) == 1
     assert "--rc reads the extracted netlist" in capsys.readouterr().err
+
+
+def test_a_missing_plot_file_fails(tmp_path):
+    # a run that left no loop trace must not give a datasheet with the plot quietly left out
+    with pytest.raises(verify.VerifyError, match="loop_gain.txt is missing"):
+        verify.needed(tmp_path / "spec/loop/tt_27/loop_gain.txt")

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .layout.floorplan import SHIELD, quiet_nets
+
 LAYER_MAP = Path(__file__).with_name("sky130.layers")
-INPUT = "in"
-SHIELD = "vss"
 SUPPLIES = ("vss", "vdd")
 MOS_PREFIXES = ("pfet", "nfet")
 
@@ -83,7 +83,7 @@ def read_record(path):
 
 
 def shielded_nets(record):
-    return list(dict.fromkeys([INPUT, *record.get("shielded", [])]))
+    return list(quiet_nets(record))
 
 
 def input_devices(record):

@@ -361,6 +361,13 @@ def proofs(root, args, out, started):
 
 # PLOTS
 
+def needed(path):
+    """A plot's data file, which a finished run must have left."""
+    if not path.is_file():
+        raise VerifyError(f"{path} is missing, so its plot cannot be drawn")
+    return path
+
+
 def plots(folder, out, samples_out, pairs, predicted, terms, worst_pm, worst_inl):
     import matplotlib
     import numpy
@@ -387,52 +394,48 @@ def plots(folder, out, samples_out, pairs, predicted, terms, worst_pm, worst_inl
     drawn.append("enc_groups.png")
 
     # INL AT THE WORST CORNER
-    table = Path(out) / "spec/tran" / worst_inl / "inl_table.txt"
-    if table.is_file():
-        figure, axes = plot.subplots(figsize=(5, 3))
-        for polarity in ("pos", "neg"):
-            points = [line.split() for line in table.read_text().splitlines()[1:]]
-            points = sorted((float(fraction), float(peak)) for kind, fraction, peak in points if kind == polarity)
-            if len(points) > 2:
-                fractions, peaks = [p[0] for p in points], [p[1] for p in points]
-                slope, offset = numpy.polyfit(fractions, peaks, 1)
-                scale = peaks[-1] - peaks[0]
-                axes.plot(fractions, [(peak - slope * fraction - offset) / scale * 100
-                                      for fraction, peak in zip(fractions, peaks)], marker="o", label=polarity)
-        axes.set_xlabel("fraction of full scale")
-        axes.set_ylabel("residual (% of full scale)")
-        axes.set_title(f"INL at {worst_inl}, least-squares line as the tran bench's")
-        axes.legend()
-        figure.tight_layout()
-        figure.savefig(folder / "inl.png", dpi=80)
-        plot.close(figure)
-        drawn.append("inl.png")
+    table = needed(Path(out) / "spec/tran" / worst_inl / "inl_table.txt")
+    figure, axes = plot.subplots(figsize=(5, 3))
+    for polarity in ("pos", "neg"):
+        points = [line.split() for line in table.read_text().splitlines()[1:]]
+        points = sorted((float(fraction), float(peak)) for kind, fraction, peak in points if kind == polarity)
+        if len(points) > 2:
+            fractions, peaks = [p[0] for p in points], [p[1] for p in points]
+            slope, offset = numpy.polyfit(fractions, peaks, 1)
+            scale = peaks[-1] - peaks[0]
+            axes.plot(fractions, [(peak - slope * fraction - offset) / scale * 100
+                                  for fraction, peak in zip(fractions, peaks)], marker="o", label=polarity)
+    axes.set_xlabel("fraction of full scale")
+    axes.set_ylabel("residual (% of full scale)")
+    axes.set_title(f"INL at {worst_inl}, least-squares line as the tran bench's")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(folder / "inl.png", dpi=80)
+    plot.close(figure)
+    drawn.append("inl.png")
 
     # LOOP GAIN AT THE LEAST MARGIN
-    data = Path(out) / "spec/loop" / worst_pm / "loop_gain.txt"
-    if data.is_file():
-        columns = [line.split() for line in data.read_text().splitlines()[1:] if line.strip()]
-        frequency = [float(row[0]) for row in columns]
-        figure, (upper, lower) = plot.subplots(2, 1, sharex=True, figsize=(5, 4))
-        upper.semilogx(frequency, [float(row[1]) for row in columns])
-        upper.axhline(0, color="grey", linewidth=0.5)
-        upper.set_ylabel("|T| (dB)")
-        lower.semilogx(frequency, [float(row[2]) for row in columns])
-        lower.set_ylabel("phase (deg)")
-        lower.set_xlabel("frequency (Hz)")
-        upper.set_title(f"loop gain at {worst_pm}")
-        figure.tight_layout()
-        figure.savefig(folder / "loop_gain.png", dpi=80)
-        plot.close(figure)
-        drawn.append("loop_gain.png")
+    data = needed(Path(out) / "spec/loop" / worst_pm / "loop_gain.txt")
+    columns = [line.split() for line in data.read_text().splitlines()[1:] if line.strip()]
+    frequency = [float(row[0]) for row in columns]
+    figure, (upper, lower) = plot.subplots(2, 1, sharex=True, figsize=(5, 4))
+    upper.semilogx(frequency, [float(row[1]) for row in columns])
+    upper.axhline(0, color="grey", linewidth=0.5)
+    upper.set_ylabel("|T| (dB)")
+    lower.semilogx(frequency, [float(row[2]) for row in columns])
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    upper.set_title(f"loop gain at {worst_pm}")
+    figure.tight_layout()
+    figure.savefig(folder / "loop_gain.png", dpi=80)
+    plot.close(figure)
+    drawn.append("loop_gain.png")
 
     # FULL-SCALE PULSE AT THREE CORNERS
     shown = [pair for pair in ("tt_27", "ss_m40", "ff_27") if pair in pairs] or pairs[:3]
     figure, (upper, lower) = plot.subplots(2, 1, sharex=True, figsize=(5, 4))
     for pair in shown:
-        data = Path(out) / "spec/tran" / pair / "pulse_full_scale.txt"
-        if not data.is_file():
-            continue
+        data = needed(Path(out) / "spec/tran" / pair / "pulse_full_scale.txt")
         columns = [line.split() for line in data.read_text().splitlines()[1:] if line.strip()]
         moment = [float(row[0]) * 1e6 for row in columns]
         upper.plot(moment, [float(row[1]) for row in columns], label=pair)
