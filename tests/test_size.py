@@ -145,8 +145,8 @@ def test_proof1_within_tolerance(proof_rows, kind):
 @pytest.mark.xfail(reason="listed miss of proof 1: 81.6 against 76.6 dB on the pair stage (design review X8)",
                    strict=False)
 def test_proof1_dc_gain_within_3_db(proof_rows):
-    ours, theirs = proof_rows["dc gain (dB)"]
-    assert abs(ours - theirs) < 3, f"proof 1 mismatch: dc gain {ours:.1f} against {theirs:.1f} dB"
+    ours, theirs = proof_rows["open-loop gain at 10 Hz (dB)"]
+    assert abs(ours - theirs) < 3, f"proof 1 mismatch: open-loop gain at 10 Hz {ours:.1f} against {theirs:.1f} dB"
 
 
 @pytest.mark.parametrize("label", sorted(MISSES))

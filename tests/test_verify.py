@@ -223,7 +223,7 @@ def test_the_datasheet_names_its_command_and_commit(tmp_path):
     chosen = {name: point for name in verify.SIGNAL}
     figures = {"dc_gain_db": 80.0, "plateau_db": 40.0, "crossover_hz": 2e6, "pm_deg": 80.0, "idd_ua": 8.6,
                "enc": 32.0, "cf": 4e-15, "enc_groups": {"pfet input": {"total": 15.0}}}
-    measured = {"opdev.gm_min": 50e-6, "loop.pm_deg": 79.0}
+    measured = {"opdev.gm_min": 50e-6, "loop.pm_deg": 79.0, "ac.gain_1hz_db": 71.37}
     args = SimpleNamespace(corners=["tt"], seed=11)
     origin = "`also-sized verify csa --corners tt` at commit abc1234 on 2026-12-25, 2.0 min"
     text = verify.datasheet(args, tmp_path, "also-sized verify csa --corners tt --reuse", origin, ["tt_27"],
@@ -234,7 +234,26 @@ def test_the_datasheet_names_its_command_and_commit(tmp_path):
     assert f"The simulated figures below come from the runs of {origin}, on the extracted netlist." in text
     assert "| gm min (uS) | 100 | 100 | 1.000 |" in text
     assert "| phase margin (deg) | 80 | 79 | 1.013 |" in text
-    assert "| DC gain (dB) | 80 | n/a | n/a |" in text
+    assert "| open-loop gain at 10 Hz (dB) | 80 | n/a | n/a |" in text
+    assert "at 1 Hz the ac bench reads 71.37 dB at tt_27, the lowest, to 71.37 dB at tt_27." in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_gain_note_names_the_least_1_hz_gain_in_either_order(order):
+    measured = {"tt_27": {"ac.gain_1hz_db": 71.37}, "ff_27": {"ac.gain_1hz_db": 68.30},
+                "ss_m40": {"ac.gain_1hz_db": 73.20}}
+    note = verify.gain_note(list(measured)[::order], measured)
+    assert "at 1 Hz the ac bench reads 68.30 dB at ff_27, the lowest, to 73.20 dB at ss_m40." in note
+    assert note.startswith("The dc_gain rows, and the open-loop gain in the tables below, are the ac bench's "
+                           "reading at 10 Hz.")
+
+
+def test_a_corner_without_the_1_hz_gain_fails():
+    measured = {"tt_27": {"ac.gain_1hz_db": 71.37}, "ff_27": {"ac.dc_gain_db": 75.54}}
+    with pytest.raises(verify.VerifyError, match="printed no gain_1hz_db at ff_27"):
+        verify.gain_note(["tt_27", "ff_27"], measured)
+    with pytest.raises(verify.VerifyError, match="at any corner"):
+        verify.gain_note([], measured)
 
 
 # R AND C

@@ -35,7 +35,7 @@ END_OF_RUN = "Note: Simulation executed from .control section"
 SIGNAL = ("min", "mni", "mci", "mcn", "m2a", "m2b", "m2d", "m2p")
 GROUPS = ("pfet input", "nfet input", "cascodes", "second stage", "bias and filters", "follower")
 SAMPLED = (("ENC (e-)", "noise.enc_e"), ("idd (uA)", "op.idd_ua"), ("pm (deg)", "loop.pm_deg"),
-           ("dc gain (dB)", "ac.dc_gain_db"), ("INL pos (%)", "tran.inl_pos_pct"),
+           ("open-loop gain at 10 Hz (dB)", "ac.dc_gain_db"), ("INL pos (%)", "tran.inl_pos_pct"),
            ("INL neg (%)", "tran.inl_neg_pct"), ("charge gain (mV/fC)", "tran.mv_per_fc_amp"))
 
 
@@ -241,7 +241,7 @@ def corner_rows(chosen, figures, measured, terms):
     for name in SIGNAL:
         gm = measured.get(f"opdev.gm_{name}")
         rows.append((f"gm {name} (uS)", chosen[name].gm * 1e6, None if gm is None else gm * chosen[name].fingers * 1e6))
-    for label, ours, theirs, scale in (("DC gain (dB)", "dc_gain_db", "ac.dc_gain_db", 1),
+    for label, ours, theirs, scale in (("open-loop gain at 10 Hz (dB)", "dc_gain_db", "ac.dc_gain_db", 1),
                                        ("loop-gain plateau (dB)", "plateau_db", "loop.plateau_db", 1),
                                        ("crossover (MHz)", "crossover_hz", "loop.crossover_hz", 1e-6),
                                        ("phase margin (deg)", "pm_deg", "loop.pm_deg", 1),
@@ -304,6 +304,20 @@ def worst_rows(limits_rows, values):
         room, value, where = min(margins)
         lines.append(f"| {name} | {limit} {unit} | {value:.4g} {unit} | {where} | {room:.4g} {unit} |")
     return lines
+
+
+def gain_note(pairs, measured):
+    """The sentence under the rows: the dc_gain rows are the 10 Hz reading, and the 1 Hz reading, below the
+    servo's crossover, with its least corner."""
+    missing = [pair for pair in pairs if "ac.gain_1hz_db" not in measured[pair]]
+    if not pairs or missing:
+        raise VerifyError(f"the ac bench printed no gain_1hz_db at {', '.join(missing) or 'any corner'}")
+    least = min(pairs, key=lambda pair: measured[pair]["ac.gain_1hz_db"])
+    largest = max(pairs, key=lambda pair: measured[pair]["ac.gain_1hz_db"])
+    return ("The dc_gain rows, and the open-loop gain in the tables below, are the ac bench's reading at 10 Hz. "
+            "Below the servo's crossover the servo removes the nfet input's share, so the gain at DC is lower "
+            f"than the 10 Hz figure: at 1 Hz the ac bench reads {measured[least]['ac.gain_1hz_db']:.2f} dB at "
+            f"{least}, the lowest, to {measured[largest]['ac.gain_1hz_db']:.2f} dB at {largest}.")
 
 
 def rc_corners(pairs, measured):
@@ -501,7 +515,7 @@ def datasheet(args, root, command, origin, pairs, predicted, measured, terms, va
              f"vdd 1.2 V, -40 and 27 C, processes {', '.join(args.corners)}; the detector, full scale and "
              "peaking of cells/csa.bench.spice.", "", "## Rows of the specification", ""]
     lines += worst_rows(limits_rows, values)
-    lines += ["", "signoff's lines:", "", "```", *row_lines, "```", "", "## Predictions beside ngspice", "",
+    lines += ["", gain_note(pairs, measured), "", "signoff's lines:", "", "```", *row_lines, "```", "", "## Predictions beside ngspice", "",
               "gm per device and the ENC groups are read on the schematic (the groups from ngspice's "
               "per-device noise, also_sized.enc_terms); the rest on the netlist named above.", ""]
     for pair in pairs:

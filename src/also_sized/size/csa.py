@@ -795,7 +795,8 @@ def proof_rows(chosen, figures, measured, terms):
         if key not in measured:
             raise SizeError(f"the opdev bench printed no gm_{name}")
         rows.append((f"gm {name} (uS)", chosen[name].gm * 1e6, measured[key] * chosen[name].fingers * 1e6))
-    for label, ours, theirs in (("dc gain (dB)", "dc_gain_db", "ac.dc_gain_db"), ("pm (deg)", "pm_deg", "loop.pm_deg"),
+    for label, ours, theirs in (("open-loop gain at 10 Hz (dB)", "dc_gain_db", "ac.dc_gain_db"),
+                                ("pm (deg)", "pm_deg", "loop.pm_deg"),
                                 ("loop-gain plateau (dB)", "plateau_db", "loop.plateau_db"),
                                 ("crossover (MHz)", "crossover_hz", "loop.crossover_hz"),
                                 ("idd (uA)", "idd_ua", "op.idd_ua")):
@@ -883,7 +884,8 @@ def report(spec, limits, currents, chosen, margins, figures, sizer, splits):
               f"| input capacitance (fF) | {figures['input_capacitance'] * 1e15:.0f} | |",
               f"| first-stage output resistance (MOhm) | {figures['r_x'] / 1e6:.2f} | |",
               f"| second-stage gain | {figures['stage2_gain']:.1f} | |",
-              f"| dc gain (dB) | {figures['dc_gain_db']:.1f} | at least {limits['ac.dc_gain_db'].get('min', '-')} |",
+              f"| open-loop gain at 10 Hz (dB) | {figures['dc_gain_db']:.1f} | "
+              f"at least {limits['ac.dc_gain_db'].get('min', '-')} |",
               f"| loop-gain plateau (dB) | {figures['plateau_db']:.1f} | |",
               f"| crossover (MHz) | {figures['crossover_hz'] / 1e6:.2f} | at most {split['crossover_max'] / 1e6:g}, the split's bound |",
               f"| pm (deg) | {figures['pm_deg']:.1f} | at least {limits['loop.pm_deg'].get('min', '-')} |",
