@@ -2,15 +2,16 @@ Design review
 =============
 
 This table follows every fault of the design review of the plan (rows R1 to R11), the cases of the
-second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1
-onwards), the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to
-V15), the checks of the benches (rows T2 to T5), the start-up, supply-step and overload benches (rows V16
-to V18, T6), the tail-limited second stage that replaced ``m2n`` (rows X1 and X5 to X10), the path from the
-specification to the benches (rows X2 to X4 and X11 to X13), the gm/ID tables (rows L1 to L6), the
-ENC estimator (rows N1 to N7), the sizer (rows Z1 to Z7), the netlist generators (rows G1 to G3) and
-the track-and-hold (rows W1 to W8) and ``also-sized verify`` with proofs 3 and 4 (rows Y1 to Y8) and the project's own layout check (rows K1 and K2). A row names the case that fails, its severity, the fix or the
-reason there is none yet, and the test, run or pending row that covers it. Figures come from the
-runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
+second review of the plan (rows S1 and S2), the faults we found while sizing the csa (rows D1 onwards),
+the review of the ENC change (rows V1 to V6), the review of the current-reuse stage (rows V7 to V15),
+the checks of the benches (rows T2 to T5), the start-up, supply-step and overload benches (rows V16 to
+V18, T6), the tail-limited second stage that replaced ``m2n`` (rows X1 and X5 to X10), the path from
+the specification to the benches (rows X2 to X4 and X11 to X13), the gm/ID tables (rows L1 to L6), the
+ENC estimator (rows N1 to N7), the sizer (rows Z1 to Z7), the netlist generators (rows G1 to G3),
+the track-and-hold (rows W1 to W8), ``also-sized verify`` with proofs 3 and 4 (rows Y1 to Y8), the
+project's own layout check (rows K1 and K2) and the user documents (row U1). A row names the case that
+fails, its severity, the fix or the reason there is none yet, and the test, run or pending row that
+covers it. Figures come from the runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
 
 .. list-table::
    :header-rows: 1
@@ -1077,3 +1078,9 @@ runs named in doc/csa-hand-sizing.md, doc/sizing.md and doc/th.md.
      - Not changed: the check reports every stretch with its place, and the tolerance stands. The
        generator can carry the guard drops to the overhang when a net grows that many drops.
      - ``make layout-rules`` (doc/layout-rules.md, today's figures)
+   * - U1
+     - The README's ``out`` window matched neither netlist, the 10 Hz gain was called DC gain, and no
+       document bounded DC leakage at ``in``.
+     - low
+     - Restated from the extracted runs.
+     - ``also-sized verify csa`` (doc/csa-datasheet.md)

@@ -29,14 +29,18 @@ pending row `th:spec:vstress`.
 
 | pin | use |
 |---|---|
-| in | detector and charge input |
+| in | detector and charge input. The figures are for a detector without DC leakage. The Krummenacher reset returns only a few pA (its tail I_K is 7.1 pA at tt_27), and a larger leakage into or out of `in` drives `amp` to a rail |
 | test | top plate of the 4 fF calibration capacitor to `in` |
 | amp | amplifier output; the benches and the level above join it to `fb` |
 | fb | top plate of Cf |
-| out | follower output, 10 mV above to 110 mV below `amp` over the corners |
+| out | follower output, 37 mV above to 143 mV below `amp` at the ten corners on the extracted netlist. The schematic reads 54 to 77 mV higher, because `mfol` (w 1, l 0.6) sits on the corner of four of the kit's model bins and the two netlists fall in different ones |
 | vref | rest level of `amp`, 0.6 V from the periphery |
 | ibias | bias reference, 0.22 uA into the pin |
 | vdd, vss | 1.2 V supply |
+
+The `out` window is the op bench's `out_v` less `amp_v` (`signoff sim signoff/csa.toml op --samples 0`,
+with and without `--schematic`, on the tree of 3a9e623, 2026-12-25), and I_K is the noise bench's
+copy of the reset tail on the extracted netlist in the run of doc/csa-datasheet.md.
 
 ## Use
 

@@ -84,7 +84,7 @@ more for every signal device, 62 mV for `m2b` (ss_27) and 140 mV for the pfet ca
 Schematic, `signoff sim signoff/csa.toml op ac loop noise tran --schematic --samples 0` at 0259558,
 2026-12-24:
 
-| corner | idd (uA) | DC gain (dB) | PM (deg) | crossover (MHz) | ENC (e-) | INL+ (%) | INL- (%) | rise (ns) | gain at amp (mV/fC) |
+| corner | idd (uA) | open-loop gain at 10 Hz (dB) | PM (deg) | crossover (MHz) | ENC (e-) | INL+ (%) | INL- (%) | rise (ns) | gain at amp (mV/fC) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt_27 | 8.69 | 76.6 | 83.9 | 1.91 | 32.1 | 0.02 | 0.23 | 106 | 240 |
 | tt_m40 | 8.38 | 75.7 | 82.7 | 2.24 | 28.3 | 0.09 | 0.26 | 90 | 241 |
@@ -193,7 +193,11 @@ review D7 and D13).
   0.66 V, which leaves the nfet stack room for its cascode, input and sense drop.
 - Compensation. `cx` (28 um MIM, 1.6 pF) at `x` sets the dominant pole. A Miller capacitor cannot be
   used, because every node of the first stage is in phase with `amp`.
-- Output. The follower `mfol` (nfet_03v3_nvt, w 1, l 0.6) drives `out` about 20 mV below `amp`.
+- Output. The follower `mfol` (nfet_03v3_nvt, w 1, l 0.6) drives `out` 24 mV below `amp` at tt_27
+  on the extracted netlist. The schematic reads 43 mV above `amp` there, because w 1, l 0.6 sits on
+  the corner of four of the kit's model bins and the two netlists fall in different ones
+  (`signoff sim signoff/csa.toml op --samples 0`, with and without `--schematic`, on the tree of
+  3a9e623, 2026-12-25). The README's Interface table gives the window over the corners.
 - Reset. A Krummenacher pair (`mka` on `vref`, `mkb` on `amp`, both l 2) draws its tail `mkt`
   (I_K = 7.1 pA at tt 27 C). A mirror `mkd`/`mkc` returns the hold current to `in`, and `clc` (a 7 um
   MIM) filters that mirror for leakage compensation. The return is bounded to +-I_K/2. The pair was
@@ -275,7 +279,7 @@ change checked the margins at the peak of a real step. The crossings of passives
 
 ## Figures over the corners (schematic)
 
-| corner | idd (uA) | DC gain 10 Hz (dB) | DC gain 1 Hz (dB) | PM (deg) | crossover (MHz) | ENC (e-) | ENC, full shot (e-) | INL+ (%) | INL- (%) | rise (ns) | gain at amp (mV/fC) |
+| corner | idd (uA) | open-loop gain at 10 Hz (dB) | open-loop gain at 1 Hz (dB) | PM (deg) | crossover (MHz) | ENC (e-) | ENC, full shot (e-) | INL+ (%) | INL- (%) | rise (ns) | gain at amp (mV/fC) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt_27 | 8.64 | 80.4 | 75.7 | 81.1 | 1.99 | 33.3 | 35.2 | 0.09 | 0.22 | 101 | 244 |
 | tt_m40 | 8.44 | 80.4 | 79.6 | 79.0 | 2.54 | 29.0 | 33.3 | 0.23 | 0.26 | 79 | 245 |
@@ -288,8 +292,8 @@ change checked the margins at the peak of a real step. The crossings of passives
 | fs_27 | 8.46 | 77.0 | 72.0 | 83.9 | 1.46 | 34.1 | 35.8 | 0.13 | 0.16 | 131 | 239 |
 | fs_m40 | 8.32 | 78.1 | 76.8 | 79.3 | 2.39 | 29.4 | 33.4 | 0.22 | 0.22 | 81 | 244 |
 
-The DC gain row reads the ac bench at 10 Hz. Below about 10 Hz the servo holds the nfet input's
-current, so the 1 Hz figure is the pfet input alone; it stays above 71 dB.
+The dc_gain row reads the ac bench's open-loop gain at 10 Hz. Below about 10 Hz the servo holds the
+nfet input's current, so the 1 Hz figure is the pfet input alone; it stays above 71 dB.
 
 On the extracted netlist every binding row is met at all ten corners and in all 30 samples. These
 figures come from `signoff run signoff/csa.toml -j 5` in a clone of 4ae3395 on 2026-12-23, after the
@@ -310,10 +314,10 @@ figures come from `signoff run signoff/csa.toml -j 5` in a clone of 4ae3395 on 2
 | rise (stretch) | 131 ns (limit 440) | fs_27 |
 
 With the old pfet filter, whose replica carried under 1.4 pA at the cold corners, the sign-off at
-2b09bf2 read ENC 43.9 e-, INL- 0.21 %, DC gain 75.7 dB and PM 65.3 deg at worst. With the new
-filter the 1 fC peak at the shaper rises 6 % at ff_m40 and INL- there from 0.14 to 0.42 %. `vbnf`
-biases both the second-stage sink and the follower sink, but the path by which its filter moves
-the step has not been traced.
+2b09bf2 read ENC 43.9 e-, INL- 0.21 %, open-loop gain at 10 Hz 75.7 dB and PM 65.3 deg at worst.
+With the new filter the 1 fC peak at the shaper rises 6 % at ff_m40 and INL- there from 0.14 to 0.42
+%. `vbnf` biases both the second-stage sink and the follower sink, but the path by which its filter
+moves the step has not been traced.
 
 Extraction adds about 25 % to ENC, against 7 % for the folded cascode. `in` carries 66 fF of wiring
 to the supplies and `gni` 60 fF, about 30 fF of it the bottom plate of `cc`, and both add to the

@@ -11,12 +11,13 @@ alone, so each view is written once, by make.
 
 specs/pixel_csa.toml holds what a user sets: vdd, vref, the bias current, Cdet, the full-scale
 charge, the peaking time, the ENC target (45 e-, under the limit of 50 e-), the output window, the
-corners and temperatures, and the architecture that the ENC work settled (current-reuse first
-stage with the nfet input behind `cc` and a servo, an nfet pair with a tail into a pfet mirror as the
-second stage, an nfet_03v3_nvt follower). The binding limits (ENC, idd, dc gain, phase margin) are read from
-signoff/csa.limits.toml. Cf and the other capacitors are the record's, and their values come from
-the kit's MIM density and width offset. The full-scale charge over Cf must keep `amp` inside the
-window on both sides of vref (1 fC over 4.03 fF is 248 mV, against 325 mV), or the sizer refuses.
+corners and temperatures, and the architecture that the ENC work settled (current-reuse first stage
+with the nfet input behind `cc` and a servo, an nfet pair with a tail into a pfet mirror as the
+second stage, an nfet_03v3_nvt follower). The binding limits (ENC, idd, the dc_gain row's open-loop
+gain at 10 Hz, phase margin) are read from signoff/csa.limits.toml. Cf and the other capacitors are
+the record's, and their values come from the kit's MIM density and width offset. The full-scale
+charge over Cf must keep `amp` inside the window on both sides of vref (1 fC over 4.03 fF is 248 mV,
+against 325 mV), or the sizer refuses.
 
 The detector capacitance, the full-scale charge and the peaking time are the bench conditions.
 The sizer copies them into the record (`bench`), `make views` writes them as `.param cdet qfull
@@ -124,7 +125,7 @@ Proof 1 for this design (`also-sized size csa --dry-run --proof --corners` at be
 | gm m2b (uS) | 20.87 | 21.08 | 0.990 |
 | gm m2d (uS) | 4.77 | 4.804 | 0.993 |
 | gm m2p (uS) | 14.43 | 14.2 | 1.016 |
-| dc gain (dB) | 81.57 | 76.57 | +5.0 dB |
+| open-loop gain at 10 Hz (dB) | 81.57 | 76.57 | +5.0 dB |
 | pm (deg) | 83.85 | 83.88 | 1.000 |
 | loop-gain plateau (dB) | 37.82 | 34.96 | +2.9 dB |
 | crossover (MHz) | 2.036 | 1.912 | 1.064 |
@@ -139,10 +140,10 @@ Proof 1 for this design (`also-sized size csa --dry-run --proof --corners` at be
 | ENC total (e-) | 32.3 | 33.99 | 0.950 |
 
 Three checks miss and stay listed in tests/test_size.py: bias and filters (0.778, as before), the
-follower (0.790, just past 20 %) and the dc gain, 5.0 dB over ngspice against the 3 dB held. A
-probe of the second stage alone reads its gain 1.6 dB under the prediction, so the tables' output
-conductance at `amp` is about 20 % low (review X8). The tail's split holds within 2 % of the opdev
-bench's currents (`test_the_tail_split_matches_ngspice_at_tt_27`).
+follower (0.790, just past 20 %) and the open-loop gain at 10 Hz, 5.0 dB over ngspice against the 3
+dB held. A probe of the second stage alone reads its gain 1.6 dB under the prediction, so the
+tables' output conductance at `amp` is about 20 % low (review X8). The tail's split holds within 2 %
+of the opdev bench's currents (`test_the_tail_split_matches_ngspice_at_tt_27`).
 
 The rest point ngspice solves keeps every signal device 59 mV over vdsat or more (`min` at ff_m40),
 `m2b` at the window's lower edge 62 mV (ss_27) and the pfet cascode 140 mV (ss_m40); the tables gave
@@ -194,7 +195,7 @@ signoff/csa.toml op ac loop noise opdev --corner tt_27 --samples 0 --schematic` 
 | gm m2n (uS) | 11.57 | 11.69 | 0.990 |
 | gm m2d (uS) | 9.022 | 9.015 | 1.001 |
 | gm m2p (uS) | 13.79 | 13.49 | 1.022 |
-| dc gain (dB) | 80.21 | 78.13 | +2.1 dB |
+| open-loop gain at 10 Hz (dB) | 80.21 | 78.13 | +2.1 dB |
 | pm (deg) | 85.37 | 82.53 | 1.034 |
 | loop-gain plateau (dB) | 36.52 | 41.97 | -5.5 dB |
 | crossover (MHz) | 1.748 | 2.013 | 0.869 |
@@ -211,16 +212,16 @@ signoff/csa.toml op ac loop noise opdev --corner tt_27 --samples 0 --schematic` 
 This run simulated 217e349's netlist, whose transistors had no diffusion (ad, as, pd and ps at the
 kit's 0), so its ngspice column is no longer that record's. The same record, netlisted with each
 finger's diffusion by the generator of beb88dc, reads pm 80.65 deg and plateau 36.71 dB at tt_27 on
-the schematic, and the dc gain stays 78.13 dB (`signoff sim signoff/csa.toml loop ac --corner tt_27
---schematic -D cells=FOLDER`, 2026-12-25).
+the schematic, and the open-loop gain at 10 Hz stays 78.13 dB (`signoff sim signoff/csa.toml loop ac
+--corner tt_27 --schematic -D cells=FOLDER`, 2026-12-25).
 
 The reset and servo are full shot noise in the estimate, so they are set beside the noise bench's
 full-shot addition (enc_shot_added_e), and the total beside enc_full_shot_e. tests/test_size.py
-holds gm within 10 %, dc gain within 3 dB and each ENC group within 20 %. One group misses and stays
-listed: bias and filters (0.691), where the estimate counts `mbx` alone and ngspice also counts the
-filtered bias devices. The cascodes, a listed miss at 0.769 on the design of 13788a8, read 0.885
-here and are held. The plateau and crossover are printed, not held. The nfet input's estimate fell
-from 0.951 to 0.864 of ngspice's with the smaller device (review row Z5).
+holds gm within 10 %, the open-loop gain at 10 Hz within 3 dB and each ENC group within 20 %. One
+group misses and stays listed: bias and filters (0.691), where the estimate counts `mbx` alone and
+ngspice also counts the filtered bias devices. The cascodes, a listed miss at 0.769 on the design of
+13788a8, read 0.885 here and are held. The plateau and crossover are printed, not held. The nfet
+input's estimate fell from 0.951 to 0.864 of ngspice's with the smaller device (review row Z5).
 
 The same run gives the least VDS - vdsat (mV) at the rest point ngspice solves at each corner, and
 in brackets the tables' figure at the plan:
