@@ -153,8 +153,8 @@ covers it. Figures come from the runs named in doc/csa-hand-sizing.md, doc/sizin
        cascode at the low edge of the window.
      - high
      - A second, non-inverting stage (nfet input, pfet mirror) drives ``amp``, and the first-stage output
-       ``x`` swings only tens of mV. The dominant pole is a 1.6 pF MIM at ``x``. Extracted DC gain is
-       77.9 dB or more at every corner and 80.6 dB or more in every sample (4ae3395).
+       ``x`` swings only tens of mV. The dominant pole is a 1.6 pF MIM at ``x``. Extracted, the open-loop
+       gain at 10 Hz is 77.9 dB or more at every corner and 80.6 dB or more in every sample (4ae3395).
      - ``signoff run``, spec rows dc_gain, dc_gain_mc, pm, pm_mc
    * - D7
      - ENC 46.9 to 60.9 e- extracted against 50 e-. At tt 27 C on the schematic: input 31.0, second
@@ -448,7 +448,7 @@ covers it. Figures come from the runs named in doc/csa-hand-sizing.md, doc/sizin
      - tests/test_size.py (``test_proof1_listed_misses``, a listed miss; the cascodes are held)
    * - Z3
      - Proof 1: the crossover is predicted at 0.869 of the loop bench's and the loop-gain plateau 5.5 dB
-       low, while dc gain is 2.1 dB high and pm 2.8 deg high (chosen design).
+       low, while the open-loop gain at 10 Hz is 2.1 dB high and pm 2.8 deg high (chosen design).
      - low
      - None yet; these two are printed and not held. The plateau is read at 52 kHz, where the
        first-stage output is no longer resistive. The split bounds the crossover (row Z6).
@@ -747,7 +747,7 @@ covers it. Figures come from the runs named in doc/csa-hand-sizing.md, doc/sizin
        stage does not invert, and however far ``x`` runs it draws no more than the tail's current.
        Extracted, every row holds at every corner and in the 30 samples: idd_overload 10.57 uA
        (sf_27), ENC 40.28 e- (fs_27) and 41.25 e- (sample 12), pm 72.88 deg (ss_m40), idd 8.69 uA and
-       9.08 uA (sample 10), INL 0.33 % or less, dc gain 74.09 dB or more, 166 to 249 mV/fC over corners
+       9.08 uA (sample 10), INL 0.33 % or less, open-loop gain at 10 Hz 74.09 dB or more, 166 to 249 mV/fC over corners
        and crossings, area 9663 um2 (the sign-off run at 0259558).
      - overload bench, ``idd_overload``; every row of ``signoff run signoff/csa.toml``
    * - X5
@@ -798,14 +798,15 @@ covers it. Figures come from the runs named in doc/csa-hand-sizing.md, doc/sizin
      - op bench (``tail_vds``, ``pair_out_vds_lo``); the sizer's tail check (a specification case that
        asks for 200 mV must be refused, tests/test_size.py)
    * - X8
-     - Proof 1 on the pair stage: the dc gain reads 81.6 dB predicted against 76.6 dB in ngspice and the
-       follower's ENC 1.85 against 2.33 e- (0.791). A stage probe reads the second stage's gain at 22.7
-       dB against 24.2 dB predicted, so the tables' output conductance at ``amp`` is about 20 % low; the
-       rest of the dc gain's miss lies at 10 Hz, where the servo begins to act.
+     - Proof 1 on the pair stage: the open-loop gain at 10 Hz reads 81.6 dB predicted against 76.6 dB in
+       ngspice and the follower's ENC 1.85 against 2.33 e- (0.791). A stage probe reads the second
+       stage's gain at 22.7 dB against 24.2 dB predicted, so the tables' output conductance at ``amp`` is
+       about 20 % low; the rest of that gain's miss lies at 10 Hz, where the servo begins to act.
      - low
      - Not fixed. Both stay in the proof-1 test as listed misses, which do not fail CI. gm of every signal
        device is within 2.1 %, pm within 0.1 deg and the ENC total 0.950 of ngspice.
-     - tests/test_size.py (proof 1, listed misses ``dc gain`` and ``ENC follower``)
+     - tests/test_size.py (proof 1, listed misses ``test_proof1_dc_gain_within_3_db`` and ``ENC
+       follower``)
    * - X9
      - The first layout of the pair stage put 57.5 fF of wiring on ``amp``, against 27.7 fF for ``m2n``'s,
        and extracted pm read 59.6 deg at ss_m40 (schematic 78.7 deg). The row placer counted every net's
