@@ -1084,4 +1084,4 @@ covers it. Figures come from the runs named in doc/csa-hand-sizing.md, doc/sizin
        document bounded DC leakage at ``in``.
      - low
      - Restated from the extracted runs.
-     - ``also-sized verify csa`` (doc/csa-datasheet.md)
+     - op and ac benches in ``also-sized verify csa`` (doc/csa-datasheet.md)

@@ -235,7 +235,7 @@ def test_the_datasheet_names_its_command_and_commit(tmp_path):
     assert "| gm min (uS) | 100 | 100 | 1.000 |" in text
     assert "| phase margin (deg) | 80 | 79 | 1.013 |" in text
     assert "| open-loop gain at 10 Hz (dB) | 80 | n/a | n/a |" in text
-    assert "at 1 Hz the ac bench reads 71.37 dB at tt_27, the lowest, to 71.37 dB at tt_27." in text
+    assert "at 1 Hz the ac bench reads 71.37 dB at tt_27." in text
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -314,10 +314,12 @@ def gain_note(pairs, measured):
         raise VerifyError(f"the ac bench printed no gain_1hz_db at {', '.join(missing) or 'any corner'}")
     least = min(pairs, key=lambda pair: measured[pair]["ac.gain_1hz_db"])
     largest = max(pairs, key=lambda pair: measured[pair]["ac.gain_1hz_db"])
+    reading = f"{measured[least]['ac.gain_1hz_db']:.2f} dB at {least}"
+    if largest != least:
+        reading += f", the lowest, to {measured[largest]['ac.gain_1hz_db']:.2f} dB at {largest}"
     return ("The dc_gain rows, and the open-loop gain in the tables below, are the ac bench's reading at 10 Hz. "
             "Below the servo's crossover the servo removes the nfet input's share, so the gain at DC is lower "
-            f"than the 10 Hz figure: at 1 Hz the ac bench reads {measured[least]['ac.gain_1hz_db']:.2f} dB at "
-            f"{least}, the lowest, to {measured[largest]['ac.gain_1hz_db']:.2f} dB at {largest}.")
+            f"than the 10 Hz figure: at 1 Hz the ac bench reads {reading}.")
 
 
 def rc_corners(pairs, measured):
@@ -515,7 +517,8 @@ def datasheet(args, root, command, origin, pairs, predicted, measured, terms, va
              f"vdd 1.2 V, -40 and 27 C, processes {', '.join(args.corners)}; the detector, full scale and "
              "peaking of cells/csa.bench.spice.", "", "## Rows of the specification", ""]
     lines += worst_rows(limits_rows, values)
-    lines += ["", gain_note(pairs, measured), "", "signoff's lines:", "", "```", *row_lines, "```", "", "## Predictions beside ngspice", "",
+    lines += ["", gain_note(pairs, measured), "", "signoff's lines:", "", "```", *row_lines, "```", "",
+              "## Predictions beside ngspice", "",
               "gm per device and the ENC groups are read on the schematic (the groups from ngspice's "
               "per-device noise, also_sized.enc_terms); the rest on the netlist named above.", ""]
     for pair in pairs:

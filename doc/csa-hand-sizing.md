@@ -315,8 +315,8 @@ figures come from `signoff run signoff/csa.toml -j 5` in a clone of 4ae3395 on 2
 
 With the old pfet filter, whose replica carried under 1.4 pA at the cold corners, the sign-off at
 2b09bf2 read ENC 43.9 e-, INL- 0.21 %, open-loop gain at 10 Hz 75.7 dB and PM 65.3 deg at worst.
-With the new filter the 1 fC peak at the shaper rises 6 % at ff_m40 and INL- there from 0.14 to 0.42
-%. `vbnf` biases both the second-stage sink and the follower sink, but the path by which its filter
+With the new filter the 1 fC peak at the shaper rises 6 % at ff_m40 and INL- there from 0.14 to
+0.42 %. `vbnf` biases both the second-stage sink and the follower sink, but the path by which its filter
 moves the step has not been traced.
 
 Extraction adds about 25 % to ENC, against 7 % for the folded cascode. `in` carries 66 fF of wiring

@@ -140,8 +140,8 @@ Proof 1 for this design (`also-sized size csa --dry-run --proof --corners` at be
 | ENC total (e-) | 32.3 | 33.99 | 0.950 |
 
 Three checks miss and stay listed in tests/test_size.py: bias and filters (0.778, as before), the
-follower (0.790, just past 20 %) and the open-loop gain at 10 Hz, 5.0 dB over ngspice against the 3
-dB held. A probe of the second stage alone reads its gain 1.6 dB under the prediction, so the
+follower (0.790, just past 20 %) and the open-loop gain at 10 Hz, 5.0 dB over ngspice against the
+3 dB held. A probe of the second stage alone reads its gain 1.6 dB under the prediction, so the
 tables' output conductance at `amp` is about 20 % low (review X8). The tail's split holds within 2 %
 of the opdev bench's currents (`test_the_tail_split_matches_ngspice_at_tt_27`).
 
